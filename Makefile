@@ -6,9 +6,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl loop signoff test clean
+.PHONY: all setup cells rtl loop signoff test clean
 
-all: cells rtl
+all: setup cells rtl
+
+# Install the Python packages the benches import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 cells: $(NETLISTS)
 
@@ -19,6 +27,13 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || (echo "no netlist for $*"; exit 1)
 	@if grep -Eq '\bnet[0-9]+\b' $@; then echo "$@: unconnected pins"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; fi
 
+# Compile the logic for d_cosim (Icarus, model simulation="ivlng").
+rtl: build/rtl/cowmix_cosim.vvp
+
+build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s cowmix_cosim -o $@ $^
+
 loop: all
 	signoff sim signoff/cowmix.toml loop --corner $(CORNER)
 
@@ -27,6 +42,9 @@ signoff: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/cowmix.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,170 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pdrx, sampling receiver} -400 -480 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=d_p}
+C {ipin.sym} -400 -370 0 0 {name=p2 lab=d_n}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=ck_p}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=ck_n}
+C {opin.sym} -250 -280 0 0 {name=p5 lab=q_p}
+C {opin.sym} -250 -250 0 0 {name=p6 lab=q_n}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=ib}
+C {iopin.sym} -400 -190 0 0 {name=p8 lab=vcc}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M0 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
+T {reference, 20 uA} -30 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M1 l=1u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=tm}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 280 30 0 0 {name=l7 lab=gnd}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=gnd}
+T {master tail, 400 uA} 230 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M2 l=1u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=ts}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=gnd}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=gnd}
+T {slave tail, 400 uA} 490 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=M3 l=1u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=ckf_p}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=gnd}
+T {follower sink, 160 uA} 750 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M4 l=1u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=ckf_n}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ib}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=gnd}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=gnd}
+T {follower sink, 160 uA} 1010 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vcc}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=ck_p}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=ckf_p}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=gnd}
+T {drops ck by one Vbe} 1270 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=vcc}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=ck_n}
+C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=ckf_n}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=gnd}
+T {drops ck by one Vbe} 1530 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=em_t}
+C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=ckf_n}
+C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=tm}
+C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=gnd}
+T {master track switch} 1790 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 190 0 0 {name=l33 lab=em_h}
+C {lab_pin.sym} -20 220 0 0 {name=l34 lab=ckf_p}
+C {lab_pin.sym} 20 250 0 0 {name=l35 lab=tm}
+C {lab_pin.sym} 20 220 0 0 {name=l36 lab=gnd}
+T {master hold switch} -30 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 220 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 190 0 0 {name=l37 lab=m_n}
+C {lab_pin.sym} 240 220 0 0 {name=l38 lab=d_p}
+C {lab_pin.sym} 280 250 0 0 {name=l39 lab=em_t}
+C {lab_pin.sym} 280 220 0 0 {name=l40 lab=gnd}
+T {sampling pair} 230 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 190 0 0 {name=l41 lab=m_p}
+C {lab_pin.sym} 500 220 0 0 {name=l42 lab=d_n}
+C {lab_pin.sym} 540 250 0 0 {name=l43 lab=em_t}
+C {lab_pin.sym} 540 220 0 0 {name=l44 lab=gnd}
+T {sampling pair} 490 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 220 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 800 190 0 0 {name=l45 lab=m_n}
+C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_p}
+C {lab_pin.sym} 800 250 0 0 {name=l47 lab=em_h}
+C {lab_pin.sym} 800 220 0 0 {name=l48 lab=gnd}
+T {regeneration pair} 750 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 190 0 0 {name=l49 lab=m_p}
+C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_n}
+C {lab_pin.sym} 1060 250 0 0 {name=l51 lab=em_h}
+C {lab_pin.sym} 1060 220 0 0 {name=l52 lab=gnd}
+T {regeneration pair} 1010 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 190 0 0 {name=l53 lab=vcc}
+C {lab_pin.sym} 1300 250 0 0 {name=l54 lab=m_p}
+T {500 ohm, 200 mV keeps Vbc of Q5 low} 1270 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 220 0 0 {name=R2 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 190 0 0 {name=l55 lab=vcc}
+C {lab_pin.sym} 1560 250 0 0 {name=l56 lab=m_n}
+T {500 ohm, 200 mV keeps Vbc of Q6 low} 1530 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1820 220 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1840 190 0 0 {name=l57 lab=es_t}
+C {lab_pin.sym} 1800 220 0 0 {name=l58 lab=ckf_p}
+C {lab_pin.sym} 1840 250 0 0 {name=l59 lab=ts}
+C {lab_pin.sym} 1840 220 0 0 {name=l60 lab=gnd}
+T {slave track switch} 1790 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 440 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 410 0 0 {name=l61 lab=es_h}
+C {lab_pin.sym} -20 440 0 0 {name=l62 lab=ckf_n}
+C {lab_pin.sym} 20 470 0 0 {name=l63 lab=ts}
+C {lab_pin.sym} 20 440 0 0 {name=l64 lab=gnd}
+T {slave hold switch} -30 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 440 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 410 0 0 {name=l65 lab=q_n}
+C {lab_pin.sym} 240 440 0 0 {name=l66 lab=m_p}
+C {lab_pin.sym} 280 470 0 0 {name=l67 lab=es_t}
+C {lab_pin.sym} 280 440 0 0 {name=l68 lab=gnd}
+T {slave input pair} 230 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 440 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 410 0 0 {name=l69 lab=q_p}
+C {lab_pin.sym} 500 440 0 0 {name=l70 lab=m_n}
+C {lab_pin.sym} 540 470 0 0 {name=l71 lab=es_t}
+C {lab_pin.sym} 540 440 0 0 {name=l72 lab=gnd}
+T {slave input pair} 490 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 800 410 0 0 {name=l73 lab=q_n}
+C {lab_pin.sym} 760 440 0 0 {name=l74 lab=q_p}
+C {lab_pin.sym} 800 470 0 0 {name=l75 lab=es_h}
+C {lab_pin.sym} 800 440 0 0 {name=l76 lab=gnd}
+T {regeneration pair} 750 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 410 0 0 {name=l77 lab=q_p}
+C {lab_pin.sym} 1020 440 0 0 {name=l78 lab=q_n}
+C {lab_pin.sym} 1060 470 0 0 {name=l79 lab=es_h}
+C {lab_pin.sym} 1060 440 0 0 {name=l80 lab=gnd}
+T {regeneration pair} 1010 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=R3 w=2e-6 l=4.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 410 0 0 {name=l81 lab=vcc}
+C {lab_pin.sym} 1300 470 0 0 {name=l82 lab=q_p}
+T {600 ohm, 240 mV keeps Vbc low} 1270 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=R4 w=2e-6 l=4.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 410 0 0 {name=l83 lab=vcc}
+C {lab_pin.sym} 1560 470 0 0 {name=l84 lab=q_n}
+T {600 ohm, 240 mV keeps Vbc low} 1530 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 440 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 0 {name=l85 lab=vcc}
+C {lab_pin.sym} 1820 470 0 0 {name=l86 lab=m_p}
+T {10 fF, centres the sampling instant on ck} 1790 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C6 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 630 0 0 {name=l87 lab=vcc}
+C {lab_pin.sym} 0 690 0 0 {name=l88 lab=m_n}
+T {10 fF, centres the sampling instant on ck} -30 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 660 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 260 630 0 0 {name=l89 lab=ckf_p}
+C {lab_pin.sym} 260 690 0 0 {name=l90 lab=gnd}
+T {clock route to both latches} 230 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 630 0 0 {name=l91 lab=ckf_n}
+C {lab_pin.sym} 520 690 0 0 {name=l92 lab=gnd}
+T {clock route to both latches} 490 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 660 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 630 0 0 {name=l93 lab=m_p}
+C {lab_pin.sym} 780 690 0 0 {name=l94 lab=gnd}
+T {master to slave} 750 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 630 0 0 {name=l95 lab=m_n}
+C {lab_pin.sym} 1040 690 0 0 {name=l96 lab=gnd}
+T {master to slave} 1010 705 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+# cowmix benches and loop model

@@ -1,0 +1,25 @@
+"""Bench entry points that signoff runs."""
+
+import sys
+
+from cowmix import headroom, loop, measure, spice
+
+BENCHES = {"loop": loop.run, "headroom": headroom.run}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m cowmix.entry {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]]()
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
