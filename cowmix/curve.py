@@ -7,8 +7,10 @@ import numpy as np
 from cowmix import measure, netlist, spice
 
 VC_LEVELS_MV = (-50, 0, 25, 50, 75, 100, 150, 200, 300)
-CYCLES_PER_LEVEL = 10
-SETTLE_CYCLES = 5
+CYCLES_PER_LEVEL = 8
+SETTLE_CYCLES = 4
+POWER_UP = 40e-9
+STEPS_PER_CYCLE = 50
 
 
 @dataclass
@@ -48,11 +50,11 @@ def measure_curve(frequency: float) -> Curve:
     dwell = CYCLES_PER_LEVEL * period
     levels = [mv * 1e-3 for mv in VC_LEVELS_MV]
     schedule = [(0, vc) for vc in levels] + [(1, vc) for vc in levels]
-    stop = (len(schedule) + 1) * dwell
+    stop = POWER_UP + len(schedule) * dwell
 
     vc_points, sel_points = [], []
     for index, (quadrant, vc) in enumerate(schedule):
-        start = (index + 1) * dwell
+        start = POWER_UP + index * dwell
         vc_points += [(start, vc), (start + dwell - 20e-12, vc)]
         sel_points += [(start, 1.0 * quadrant), (start + dwell - 20e-12, 1.0 * quadrant)]
     vc_points = [(0.0, levels[0])] + vc_points
@@ -84,8 +86,8 @@ def measure_curve(frequency: float) -> Curve:
         "vhold hold 0 {vdd_logic}",
         "vholdb hold_b 0 0",
         netlist.top_instance(),
-        f".tran 2p {stop:.4e}",
-        ".option method=trap",
+        f".tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e} uic",
+        netlist.OPTIONS,
     ]
     control = [
         "set wr_singlescale",
@@ -110,8 +112,8 @@ def _reduce(table, schedule, dwell, period) -> Curve:
     ckout = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
     delays = []
     for index, _ in enumerate(schedule):
-        start = (index + 1) * dwell + SETTLE_CYCLES * period
-        stop = (index + 2) * dwell
+        start = POWER_UP + index * dwell + SETTLE_CYCLES * period
+        stop = POWER_UP + (index + 1) * dwell
         window = ckout[(ckout > start) & (ckout < stop)]
         if len(window) < 2:
             raise measure.MeasureError(f"no output edges at curve level {index}")

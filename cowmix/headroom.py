@@ -7,9 +7,14 @@ import numpy as np
 from cowmix import netlist, spice
 
 FREQUENCY = 2.4e9
+POWER_UP = 40e-9
 CYCLES = 24
 TURBO_CYCLE = 12
 NPN = "npn13g2"
+KIT_DEVICES = {
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+    "rppd", "rsil", "rhigh", "cap_cmim", "cparasitic",
+}
 
 
 def parse_subcircuits(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
@@ -52,12 +57,20 @@ def npn_terminals(circuits, top: str, instance: str) -> list[tuple[str, str, str
             resolved = [mapping.get(net, f"{path}.{net}") for net in nets]
             if child == NPN:
                 found.append((f"{path}.{tokens[0]}", resolved[0], resolved[1], resolved[2]))
+            elif child in KIT_DEVICES:
+                continue
             elif child in circuits:
                 child_ports = circuits[child][0]
                 if len(child_ports) != len(resolved):
                     raise spice.SpiceError(f"{tokens[0]} in {name}: {len(resolved)} nets for {len(child_ports)} ports of {child}")
                 walk(child, f"{path}.{tokens[0]}", dict(zip(child_ports, resolved)))
+            else:
+                raise spice.SpiceError(f"{tokens[0]} in {name}: no subcircuit {child}")
 
+    if top not in circuits:
+        raise spice.SpiceError(f"no subcircuit {top}")
+    if len(circuits[top][0]) != len(netlist.TOP_PORTS):
+        raise spice.SpiceError(f"{top} has {len(circuits[top][0])} ports, the deck connects {len(netlist.TOP_PORTS)}")
     walk(top, instance, dict(zip(circuits[top][0], netlist.TOP_PORTS)))
     return found
 
@@ -66,7 +79,7 @@ def run() -> dict[str, float]:
     corner = spice.corner()
     vcc = corner["vcc"]
     period = 1.0 / FREQUENCY
-    stop = CYCLES * period
+    stop = POWER_UP + CYCLES * period
 
     text = spice.cells_text() + "\n" + netlist.levels_text()
     circuits = parse_subcircuits(text)
@@ -76,9 +89,9 @@ def run() -> dict[str, float]:
     nodes = sorted({node for _, c, b, e in devices for node in (c, b, e) if node != "0"})
 
     clock = netlist.Clock(period)
-    edges = list(100e-12 + period * np.arange(CYCLES + 1))
+    edges = list(100e-12 + period * np.arange(int(stop / period) + 1))
     ck_p, ck_n = clock.pwl(edges, vcc, vcc - netlist.CML_SWING, stop)
-    turbo_at = TURBO_CYCLE * period
+    turbo_at = POWER_UP + TURBO_CYCLE * period
     body = netlist.supplies()
     body += netlist.cml_source("ckin", "ckin_p", "ckin_n", ck_p, ck_n)
     body += netlist.cml_source("ckref", "ckref_p", "ckref_n", ck_p, ck_n)
@@ -91,8 +104,8 @@ def run() -> dict[str, float]:
         f"vturbob turbo_b 0 pwl(0 {{vdd_logic}} {turbo_at:.4e} {{vdd_logic}} {turbo_at + 50e-12:.4e} 0)",
         "vhold hold 0 0", "vholdb hold_b 0 {vdd_logic}",
         netlist.top_instance(),
-        f".tran 2p {stop:.4e}",
-        ".option method=trap",
+        f".tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e} uic",
+        netlist.OPTIONS,
     ]
     saved = " ".join(f"v({node})" for node in nodes)
     control = [
@@ -106,8 +119,12 @@ def run() -> dict[str, float]:
     spice.run(netlist.deck("cowmix headroom", body, control), folder, "headroom")
     table = spice.read_table(folder / "headroom.txt")
 
+    # Judge the running deck, not its power-up
+    settled = table["time"] >= POWER_UP
+
     def voltage(node):
-        return np.zeros_like(table["time"]) if node == "0" else table[f"v({node})"]
+        values = np.zeros_like(table["time"]) if node == "0" else table[f"v({node})"]
+        return values[settled]
 
     vce = {path: float(np.max(voltage(c) - voltage(e))) for path, c, b, e in devices}
     vbc = {path: float(np.max(voltage(b) - voltage(c))) for path, c, b, e in devices}

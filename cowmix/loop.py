@@ -19,6 +19,9 @@ WINDOW_CYCLES = 128
 
 DITHER_BAND = 15e-12
 
+# The pump's common mode settles within a nanosecond from any preset, so only the difference matters
+PRESET_COMMON = 1.45
+
 # Cosim vectors, most significant bit first as d_cosim takes them
 LOGIC_INPUTS = ["clk_ok", "lo", "hi", "pd", "rst_n", "clk"]
 LOGIC_OUTPUTS = [
@@ -81,7 +84,6 @@ def run(frequency: float = FREQUENCY) -> dict[str, float]:
     period = setting.period
     stop = END_CYCLE * period
     t_step = STEP_CYCLE * period
-    common = cm_preset()
 
     clock = netlist.Clock(period)
     ckin_edges = 100e-12 + period * np.arange(0, END_CYCLE + 1)
@@ -100,9 +102,9 @@ def run(frequency: float = FREQUENCY) -> dict[str, float]:
     body += [
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
         netlist.top_instance(),
-        f".ic v(vc_p)={common + setting.vc_start / 2:.5f} v(vc_n)={common - setting.vc_start / 2:.5f}",
-        f".tran 2p {stop:.4e}",
-        f".option method=trap",
+        f".ic v(vc_p)={PRESET_COMMON + setting.vc_start / 2:.5f} v(vc_n)={PRESET_COMMON - setting.vc_start / 2:.5f}",
+        f".tran {period / curve.STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / curve.STEPS_PER_CYCLE:.4e} uic",
+        netlist.OPTIONS,
     ]
     control = [
         "set wr_singlescale",
@@ -121,31 +123,18 @@ def run(frequency: float = FREQUENCY) -> dict[str, float]:
     return figures
 
 
-def cm_preset() -> float:
-    """Common mode of vc with the pump held, from an operating point of the top."""
-    body = netlist.supplies() + netlist.receiver_load("ckout_p", "ckout_n")
-    vcc = spice.corner()["vcc"]
-    body += [
-        f"vckinp ckin_p 0 {vcc}", f"vckinn ckin_n 0 {vcc - netlist.CML_SWING}",
-        f"vckrefp ckref_p 0 {vcc}", f"vckrefn ckref_n 0 {vcc - netlist.CML_SWING}",
-        "vsel_i sel_i 0 0", "vsel_ib sel_i_b 0 {vdd_logic}",
-        "vsel_q sel_q 0 0", "vsel_qb sel_q_b 0 {vdd_logic}",
-        "vpol pol 0 0", "vpolb pol_b 0 {vdd_logic}",
-        "vturbo turbo 0 0", "vturbob turbo_b 0 {vdd_logic}",
-        "vhold hold 0 {vdd_logic}", "vholdb hold_b 0 0",
-        netlist.top_instance(),
-    ]
-    control = ["op", 'echo "cm_v = $&v(vc_p) $&v(vc_n)"']
-    folder = spice.run_folder("preset")
-    log = spice.run(netlist.deck("cowmix vc common mode", body, control), folder, "preset")
-    for line in log.splitlines():
-        if line.startswith("cm_v = "):
-            values = [float(item) for item in line.split("=")[1].split()]
-            return sum(values) / 2
-    raise spice.SpiceError("no common mode in the preset run")
+COLUMNS = (
+    "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
+    "v(lock)", "v(sel_i)", "v(sel_q)", "v(turbo)", "v(hold)", "i(vccip)", "i(vddip)",
+)
 
 
 def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold) -> dict[str, float]:
+    for name in COLUMNS:
+        if name not in table:
+            raise measure.MeasureError(f"loop table has no column {name}")
+        if not np.all(np.isfinite(table[name])):
+            raise measure.MeasureError(f"loop table column {name} is not finite")
     time = table["time"]
     out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
     ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)

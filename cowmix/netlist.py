@@ -1,5 +1,6 @@
 """Deck assembly for the whole-deck benches."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +21,11 @@ TOP_PORTS = (
     "vc_p vc_n vbg vcc_ip vdd_ip 0"
 ).split()
 
+RAMP = 2e-9
+
+# A shunt of 1 Tohm on every node lets the level-shift diodes of cml2cmos pass their
+# near-zero-current corners without a time-step collapse.
+OPTIONS = ".option method=trap rshunt=1e12"
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
 
@@ -33,9 +39,19 @@ def levels_text() -> str:
     return "\n".join(parts)
 
 
+def without_self_heating(text: str) -> str:
+    """Turn off the npn13G2 thermal node for whole-deck runs.
+
+    With self-heating on, the VBIC thermal network collapses the time step within the
+    first 40 ns of the whole deck (in cml2cmos and qbd diodes), and no tolerance or
+    integration method fixed it.
+    """
+    return re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+)npn13G2\b", r"\1npn13G2 selft=0", text)
+
+
 def deck(title: str, body: list[str], control: list[str]) -> str:
-    lines = [title, spice.header_text(), spice.cells_text(), levels_text()]
-    lines += body
+    circuit = "\n".join([spice.cells_text(), levels_text(), *body])
+    lines = [title, spice.header_text(), without_self_heating(circuit)]
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -83,27 +99,48 @@ def cml_source(name: str, node_p: str, node_n: str, pwl_p: str, pwl_n: str) -> l
 
 
 def receiver_load(node_p: str, node_n: str) -> list[str]:
-    """Data-receiver copies and their wire on ckout, fed from the load supply."""
+    """The data receivers' clock inputs and their wire on ckout, fed from the load supply.
+
+    Each receiver is its clock input stage alone: the pdrx followers and the four clock
+    pairs they drive, at pdrx's own currents, with the pairs' collectors held where the
+    latches' emitters sit. The latches above them barely load ckout, and leaving them
+    out saves a fifth of the whole deck's run time.
+    """
     lines = [
+        ".subckt rxclock ck_p ck_n vcc gnd",
+        "xq1 vcc ck_p ckf_p gnd npn13G2 Nx=1",
+        "xq2 vcc ck_n ckf_n gnd npn13G2 Nx=1",
+        "xq3 emitters ckf_n tm gnd npn13G2 Nx=1",
+        "xq4 emitters ckf_p tm gnd npn13G2 Nx=1",
+        "xq9 emitters ckf_p ts gnd npn13G2 Nx=1",
+        "xq10 emitters ckf_n ts gnd npn13G2 Nx=1",
+        "vemitters emitters gnd 1.6",
+        "ifp ckf_p gnd 160u",
+        "ifn ckf_n gnd 160u",
+        "itm tm gnd 400u",
+        "its ts gnd 400u",
+        "xcfp ckf_p gnd cparasitic C=10f",
+        "xcfn ckf_n gnd cparasitic C=10f",
+        ".ends rxclock",
         f"xw_rxp {node_p} 0 cparasitic C={RECEIVER_WIRE}",
         f"xw_rxn {node_n} 0 cparasitic C={RECEIVER_WIRE}",
-        "vrxd_p rxd_p 0 {vdd}",
-        "vrxd_n rxd_n 0 {vdd-0.3}",
     ]
     for index in range(RECEIVERS):
-        lines += [
-            f"xrx{index} rxd_p rxd_n {node_p} {node_n} rxq{index}_p rxq{index}_n rxib{index} vcc_load 0 pdrx",
-            f"irx{index} vcc_load rxib{index} 20u",
-        ]
+        lines.append(f"xrx{index} {node_p} {node_n} vcc_load 0 rxclock")
     return lines
 
 
 def supplies() -> list[str]:
-    """IP supplies apart from the load supply, so power counts the IP alone."""
+    """IP supplies apart from the load supply, so power counts the IP alone.
+
+    The supplies ramp up at the start of every run, because the whole deck has no DC
+    operating point that ngspice finds; runs start from zero with uic instead.
+    """
+    ramp = f"{RAMP:.3e}"
     return [
-        "vccip vcc_ip 0 {vdd}",
-        "vddip vdd_ip 0 {vdd_logic}",
-        "vccload vcc_load 0 {vdd}",
+        f"vccip vcc_ip 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vddip vdd_ip 0 pwl(0 0 {ramp} {{vdd_logic}})",
+        f"vccload vcc_load 0 pwl(0 0 {ramp} {{vdd}})",
     ]
 
 

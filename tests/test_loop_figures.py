@@ -1,0 +1,450 @@
+# Loop, curve and headroom figure tests
+
+import pathlib
+import re
+
+import numpy
+import pytest
+
+from cowmix import curve, headroom, loop, netlist, spice
+from cowmix.measure import MeasureError
+
+PS = 1e-12
+CYCLE = 1 / 2.4e9
+DEGREE = CYCLE / 360
+SAMPLES_PER_CYCLE = 50
+EDGE = 40 * PS
+LOGIC_EDGE = 30 * PS
+SWING = 0.3
+COMMON = 2.35
+VCC = 2.5
+VDD_LOGIC = 1.2
+THRESHOLD = VDD_LOGIC / 2
+CASES = pathlib.Path(__file__).parent / "cases" / "loop"
+
+LEVELS = numpy.array(curve.VC_LEVELS_MV) * 1e-3
+RELATIVE_Q0_DEG = numpy.array([-100, -85, -75, -62, -50, -40, -25, -12, 0], dtype=float)
+RELATIVE_Q1_DEG = numpy.array([95, 80, 70, 60, 48, 38, 24, 10, 0], dtype=float)
+
+
+def grid(stop):
+    return numpy.linspace(0.0, stop, round(stop / CYCLE * SAMPLES_PER_CYCLE) + 1)
+
+
+def clock_pair(time, rising, duty):
+    # Draw the difference as a trapezoid crossing zero on each edge
+    corners_t, corners_v = [], []
+    for start in rising:
+        fall = start + duty * CYCLE
+        corners_t += [start - EDGE / 2, start + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [-SWING, SWING, SWING, -SWING]
+    assert (numpy.diff(corners_t) > 0).all(), "planted edges overlap"
+    difference = numpy.interp(time, corners_t, corners_v)
+    return COMMON + difference / 2, COMMON - difference / 2
+
+
+def logic(time, changes, start=0.0):
+    # Step between levels with short ramps, each change given as (time, volts)
+    corners_t, corners_v, level = [0.0], [start], start
+    for at, new in changes:
+        corners_t += [at, at + LOGIC_EDGE]
+        corners_v += [level, new]
+        level = new
+    return numpy.interp(time, corners_t, corners_v)
+
+
+# Closed-loop run
+
+RUN_CYCLES = 600
+STEP_CYCLE = 300
+RELEASE_CYCLE = 24
+ACQUIRED_CYCLE = 150
+RECOVERY_CYCLES = 60
+LATE_CYCLE = 400
+REFERENCE_DELAY = 150 * PS
+TRIANGLE_CYCLES = 8
+
+DITHER = 8 * PS
+OFFSET = 3 * PS
+LOCK_AT = 180.3 * CYCLE
+TURBO_OFF = 170 * CYCLE
+VCC_MA = 10.4
+VDD_MA = 1.5
+TURBO_EXTRA_MA = 3.0
+RIPPLE_MA = 2.0
+POWER_MW = VCC_MA * VCC + VDD_MA * VDD_LOGIC
+
+
+def output_error(dither=DITHER, late_offset=OFFSET):
+    cycle = numpy.arange(RUN_CYCLES + 1)
+
+    # Slew in from 60 degrees early after release
+    share = numpy.clip((cycle - RELEASE_CYCLE) / (ACQUIRED_CYCLE - RELEASE_CYCLE), 0.0, 1.0)
+    error = -60 * DEGREE * (1 - share)
+
+    # Recover from the 30-degree step of the reference
+    since = cycle - STEP_CYCLE
+    recovery = numpy.where(since >= 0, numpy.clip(1 - since / RECOVERY_CYCLES, 0.0, 1.0), 0.0)
+    error += 30 * DEGREE * recovery
+
+    # Add the bang-bang triangle and the static offset
+    triangle = dither * (numpy.abs(cycle % TRIANGLE_CYCLES - TRIANGLE_CYCLES / 2) / (TRIANGLE_CYCLES / 2) - 0.5)
+    return error + triangle + numpy.where(cycle < LATE_CYCLE, OFFSET, late_offset)
+
+
+def loop_table(
+    lock=((LOCK_AT, VDD_LOGIC),),
+    turbo=((RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0)),
+    dither=DITHER,
+    late_offset=OFFSET,
+):
+    stop = RUN_CYCLES * CYCLE
+    time = grid(stop)
+    t_step = STEP_CYCLE * CYCLE
+
+    # Place the reference, stepped 30 degrees early, and the output on it
+    ckin = 100 * PS + CYCLE * numpy.arange(RUN_CYCLES + 1)
+    reference = ckin + REFERENCE_DELAY - numpy.where(ckin >= t_step, 30 * DEGREE, 0.0)
+    output = reference + output_error(dither, late_offset)
+    ckref_p, ckref_n = clock_pair(time, reference, 0.5)
+
+    # Give the output a 42% duty, so that a falling edge taken for a rising one moves the skew by 33 ps
+    ckout_p, ckout_n = clock_pair(time, output, 0.42)
+
+    # Draw the logic outputs
+    turbo_wave = logic(time, turbo)
+    table = {
+        "time": time,
+        "v(ckout_p)": ckout_p,
+        "v(ckout_n)": ckout_n,
+        "v(ckref_p)": ckref_p,
+        "v(ckref_n)": ckref_n,
+        "v(vc_p)": 1.45 + 0.05 * numpy.sin(time / stop),
+        "v(vc_n)": 1.45 - 0.05 * numpy.sin(time / stop),
+        "v(lock)": logic(time, lock),
+        "v(sel_i)": logic(time, [(90 * CYCLE, VDD_LOGIC)]),
+        "v(sel_q)": logic(time, [(340 * CYCLE, 0.0)], start=VDD_LOGIC),
+        "v(turbo)": turbo_wave,
+        "v(hold)": numpy.zeros_like(time),
+    }
+
+    # Draw the supply currents, negative as ngspice reports a delivering source.
+    # The turbo gear draws 3 mA more, which the tracking-gear power must leave out.
+    ripple = RIPPLE_MA * numpy.sin(2 * numpy.pi * time / CYCLE)
+    vcc_ma = VCC_MA + ripple + TURBO_EXTRA_MA * turbo_wave / VDD_LOGIC
+    table["i(vccip)"] = -vcc_ma * 1e-3
+    table["i(vddip)"] = numpy.full_like(time, -VDD_MA * 1e-3)
+    return table
+
+
+def evaluate(table):
+    return loop.evaluate(
+        table, CYCLE, STEP_CYCLE * CYCLE, RELEASE_CYCLE * CYCLE, VCC, VDD_LOGIC, THRESHOLD
+    )
+
+
+def test_loop_locked_figures():
+    figures = evaluate(loop_table())
+    assert figures["locked"] == 1.0
+    assert figures["tracking_end"] == 1.0
+    assert figures["crossings"] == 2.0
+    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+    assert figures["power_mw"] == pytest.approx(POWER_MW, rel=0.01)
+    expected_lock = (LOCK_AT + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
+    assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+
+
+def test_loop_lock_time_ignores_unknown_flag_before_reset():
+    # Start the flag at the threshold, where the bridge puts an unknown output
+    table = loop_table()
+    time = table["time"]
+    table["v(lock)"] = logic(time, [(5 * CYCLE, 0.0), (LOCK_AT, VDD_LOGIC)], start=THRESHOLD)
+    figures = evaluate(table)
+    assert figures["locked"] == 1.0
+    expected_lock = (LOCK_AT + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
+    assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+
+
+def test_loop_power_counts_delivered_current():
+    table = loop_table()
+    table["i(vccip)"] = numpy.full_like(table["time"], -12e-3)
+    table["i(vddip)"] = numpy.full_like(table["time"], -2e-3)
+    assert evaluate(table)["power_mw"] == pytest.approx(12 * VCC + 2 * VDD_LOGIC, rel=1e-6)
+
+
+def test_loop_unlocked_when_flag_drops_after_step():
+    lock = [(LOCK_AT, VDD_LOGIC), (320 * CYCLE, 0.0), (360 * CYCLE, VDD_LOGIC)]
+    figures = evaluate(loop_table(lock=lock))
+    assert figures["locked"] == 0.0
+    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+
+
+def test_loop_unlocked_when_flag_never_rises():
+    figures = evaluate(loop_table(lock=()))
+    assert figures["locked"] == 0.0
+    assert "lock_ns" not in figures
+
+
+def test_loop_unlocked_when_flag_rises_after_step():
+    late = 330 * CYCLE
+    figures = evaluate(loop_table(lock=[(late, VDD_LOGIC)]))
+    assert figures["locked"] == 0.0
+    expected_lock = (late + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
+    assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+
+
+@pytest.mark.parametrize("late_offset", [40 * PS, -40 * PS], ids=["late", "early"])
+def test_loop_unlocked_when_output_ends_off_reference(late_offset):
+    figures = evaluate(loop_table(late_offset=late_offset))
+    assert figures["locked"] == 0.0
+    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+
+
+def test_loop_unlocked_when_dither_exceeds_band():
+    figures = evaluate(loop_table(dither=20 * PS))
+    assert figures["locked"] == 0.0
+    assert figures["dither_pp_ps"] == pytest.approx(20, abs=0.2)
+
+
+def test_loop_unlocked_when_turbo_high_at_end():
+    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0), (450 * CYCLE, VDD_LOGIC)]
+    figures = evaluate(loop_table(turbo=turbo))
+    assert figures["locked"] == 0.0
+    assert figures["tracking_end"] == 0.0
+    assert "dither_pp_ps" not in figures
+
+
+# Garbled loop tables
+
+LOOP_COLUMNS = [
+    "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(lock)",
+    "v(sel_i)", "v(sel_q)", "v(turbo)", "i(vccip)", "i(vddip)",
+]
+
+
+def test_loop_empty_table_fails():
+    table = {name: numpy.array([]) for name in loop_table()}
+    with pytest.raises(MeasureError):
+        evaluate(table)
+
+
+@pytest.mark.parametrize("column", LOOP_COLUMNS)
+def test_loop_missing_column_fails(column):
+    table = loop_table()
+    del table[column]
+    with pytest.raises((KeyError, MeasureError), match=re.escape(column)):
+        evaluate(table)
+
+
+@pytest.mark.parametrize("column", [
+    *LOOP_COLUMNS[:8], "v(turbo)", "i(vccip)", "i(vddip)",
+])
+def test_loop_nan_fails(column):
+    table = loop_table()
+
+    # Spoil one sample inside the final window
+    table[column] = table[column].copy()
+    table[column][-SAMPLES_PER_CYCLE * 10] = numpy.nan
+    with pytest.raises(MeasureError):
+        evaluate(table)
+
+
+# Curve lookup and plan
+
+BOUNDARY = 380 * PS
+
+
+def known_curve(wrapped=False):
+    q0 = BOUNDARY + RELATIVE_Q0_DEG * DEGREE
+    q1 = BOUNDARY + RELATIVE_Q1_DEG * DEGREE
+    if wrapped:
+        q1 = numpy.where(q1 >= CYCLE, q1 - CYCLE, q1)
+    return curve.Curve(CYCLE, LEVELS.copy(), q0, q1)
+
+
+def test_curve_boundary_is_last_quadrant0_delay():
+    assert known_curve().boundary == pytest.approx(BOUNDARY, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("wrapped", [False, True], ids=["unwrapped", "wrapped"])
+@pytest.mark.parametrize("quadrant, offset_deg, vc_mv", [
+    (0, -62.0, 50.0),
+    (0, -45.0, 87.5),
+    (0, -100.0, -50.0),
+    (1, 15.0, 200 - 5 / 14 * 50),
+    (1, 60.0, 50.0),
+    (1, 0.0, 300.0),
+])
+def test_curve_vc_for_planted_delay(wrapped, quadrant, offset_deg, vc_mv):
+    shape = known_curve(wrapped)
+    assert shape.vc_for(quadrant, offset_deg * DEGREE) == pytest.approx(vc_mv * 1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("quadrant, offset_deg", [(0, 5.0), (0, -101.0), (1, -5.0), (1, 96.0)])
+def test_curve_vc_for_outside_raises(quadrant, offset_deg):
+    with pytest.raises(MeasureError, match=f"quadrant {quadrant}"):
+        known_curve().vc_for(quadrant, offset_deg * DEGREE)
+
+
+def test_plan_places_lock_and_start():
+    setting = loop.plan(known_curve())
+    assert setting.period == CYCLE
+    assert setting.reference_delay == pytest.approx(BOUNDARY + 15 * DEGREE, abs=1e-3 * PS)
+
+    # Start 60 degrees before lock in quadrant 0, relock 30 degrees before it
+    assert setting.vc_start == pytest.approx(87.5e-3, abs=1e-6)
+    assert setting.vc_lock == pytest.approx((200 - 5 / 14 * 50) * 1e-3, abs=1e-6)
+    assert setting.vc_relock == pytest.approx((150 + 10 / 13 * 50) * 1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("value, expected", [
+    (CYCLE / 2 + 10 * PS, -CYCLE / 2 + 10 * PS),
+    (-CYCLE / 2 - 10 * PS, CYCLE / 2 - 10 * PS),
+    (CYCLE + 5 * PS, 5 * PS),
+    (-CYCLE - 5 * PS, -5 * PS),
+    (3 * CYCLE - 20 * PS, -20 * PS),
+    (100 * PS, 100 * PS),
+])
+def test_wrap_across_period(value, expected):
+    assert float(curve.wrap(value, CYCLE)) == pytest.approx(expected, abs=1e-6 * PS)
+
+
+def test_wrap_array():
+    values = numpy.array([-CYCLE + 1 * PS, 0.0, CYCLE - 1 * PS])
+    assert curve.wrap(values, CYCLE) == pytest.approx([1 * PS, 0.0, -1 * PS], abs=1e-6 * PS)
+
+
+# Curve reduction
+
+SETTLING_GARBAGE = 25 * PS
+
+
+def curve_table(boundary, flat_from_level=None):
+    schedule = [(0, vc) for vc in LEVELS] + [(1, vc) for vc in LEVELS]
+    dwell = curve.CYCLES_PER_LEVEL * CYCLE
+    stop = curve.POWER_UP + len(schedule) * dwell
+    time = grid(stop)
+    planted = boundary + numpy.concatenate((RELATIVE_Q0_DEG, RELATIVE_Q1_DEG)) * DEGREE
+
+    # Give each ckin edge the delay of its level, off the curve while the level settles
+    ckin = 100 * PS + CYCLE * numpy.arange(int(stop / CYCLE) + 1)
+    level = numpy.clip(numpy.floor((ckin - curve.POWER_UP) / dwell).astype(int), 0, len(schedule) - 1)
+    cycle_in_level = numpy.floor((ckin - curve.POWER_UP - level * dwell) / CYCLE).astype(int)
+    delay = planted[level]
+    settling = (ckin > curve.POWER_UP) & (level > 0) & (cycle_in_level < 3)
+    midway = (planted[level - 1] + planted[level]) / 2 + SETTLING_GARBAGE
+    delay = numpy.where(settling, midway, delay)
+
+    ckin_p, ckin_n = clock_pair(time, ckin, 0.5)
+    ckout_p, ckout_n = clock_pair(time, ckin + delay, 0.5)
+
+    # Hold the output still from a chosen level on
+    if flat_from_level is not None:
+        still = time >= curve.POWER_UP + flat_from_level * dwell
+        ckout_p[still], ckout_n[still] = COMMON - SWING / 2, COMMON + SWING / 2
+
+    table = {"time": time, "v(ckin_p)": ckin_p, "v(ckin_n)": ckin_n, "v(ckout_p)": ckout_p, "v(ckout_n)": ckout_n}
+    return table, schedule, dwell, planted
+
+
+@pytest.mark.parametrize("boundary", [265 * PS, 400 * PS, 100 * PS], ids=["half_period", "past_period", "before_ckin"])
+def test_reduce_known_curve(boundary):
+    table, schedule, dwell, planted = curve_table(boundary)
+    shape = curve._reduce(table, schedule, dwell, CYCLE)
+    half = len(LEVELS)
+
+    assert shape.period == CYCLE
+    assert shape.vc == pytest.approx(LEVELS, abs=1e-12)
+    assert float(curve.wrap(shape.boundary - boundary, CYCLE)) == pytest.approx(0.0, abs=0.05 * PS)
+
+    # Compare each quadrant against the boundary, where the period drops out
+    assert shape.past_boundary(shape.delay_q0) == pytest.approx(RELATIVE_Q0_DEG * DEGREE, abs=0.05 * PS)
+    assert shape.past_boundary(shape.delay_q1) == pytest.approx(RELATIVE_Q1_DEG * DEGREE, abs=0.05 * PS)
+
+    # Check that both quadrants come out continuous, without a period jump
+    assert numpy.diff(shape.delay_q0) == pytest.approx(numpy.diff(planted[:half]), abs=0.05 * PS)
+    assert shape.delay_q1 - shape.boundary == pytest.approx(planted[half:] - planted[half - 1], abs=0.05 * PS)
+
+
+def test_reduce_fails_without_output_edges():
+    table, schedule, dwell, _ = curve_table(265 * PS, flat_from_level=5)
+    with pytest.raises(MeasureError, match="curve level 5"):
+        curve._reduce(table, schedule, dwell, CYCLE)
+
+
+def test_reduce_empty_table_fails():
+    table, schedule, dwell, _ = curve_table(265 * PS)
+    empty = {name: numpy.array([]) for name in table}
+    with pytest.raises(MeasureError):
+        curve._reduce(empty, schedule, dwell, CYCLE)
+
+
+@pytest.mark.parametrize("column", ["time", "v(ckin_p)", "v(ckin_n)", "v(ckout_p)", "v(ckout_n)"])
+def test_reduce_missing_column_fails(column):
+    table, schedule, dwell, _ = curve_table(265 * PS)
+    del table[column]
+    with pytest.raises((KeyError, MeasureError)):
+        curve._reduce(table, schedule, dwell, CYCLE)
+
+
+@pytest.mark.parametrize("column", ["time", "v(ckin_p)", "v(ckin_n)", "v(ckout_p)", "v(ckout_n)"])
+def test_reduce_nan_fails(column):
+    table, schedule, dwell, _ = curve_table(265 * PS)
+    table[column][len(table["time"]) // 2] = numpy.nan
+    with pytest.raises(MeasureError):
+        curve._reduce(table, schedule, dwell, CYCLE)
+
+
+# Netlist walk for headroom
+
+def circuits(name):
+    return headroom.parse_subcircuits((CASES / name).read_text())
+
+
+def test_parse_subcircuits_ports_and_instances():
+    found = circuits("levels.sp")
+    assert set(found) == {"pair", "stage", "cowmix"}
+    assert found["pair"][0] == ["in_p", "in_n", "out_p", "out_n", "ib", "vcc", "gnd"]
+    assert found["stage"][0] == ["ck_p", "ck_n", "q_p", "q_n", "ib", "vcc", "gnd"]
+    assert len(found["cowmix"][0]) == len(netlist.TOP_PORTS)
+    assert found["cowmix"][0][-3:] == ["vcc", "vdd", "gnd"]
+
+    # Join continuation lines into one instance
+    pair_lines = {tokens[0]: tokens for tokens in found["pair"][1]}
+    assert set(pair_lines) == {"xq1", "xq2", "xr1", "xr2", "xm1"}
+    assert pair_lines["xq2"] == ["xq2", "out_p", "in_n", "tail", "gnd", "npn13g2", "nx=1"]
+    assert [tokens[0] for tokens in found["cowmix"][1]] == ["xq1", "xa", "xc", "xw_midp"]
+    assert found["cowmix"][1][2][-1] == "stage"
+
+
+def test_npn_terminals_node_names():
+    devices = headroom.npn_terminals(circuits("levels.sp"), "cowmix", "xtop")
+    expected = [
+        ("xtop.xq1", "vcc_ip", "vbg", "xtop.ib0"),
+        ("xtop.xa.xq1", "vcc_ip", "ckin_p", "xtop.xa.f_p"),
+        ("xtop.xa.xq2", "vcc_ip", "ckin_n", "xtop.xa.f_n"),
+        ("xtop.xa.xq3", "xtop.xa.ref", "xtop.xa.ref", "0"),
+        ("xtop.xa.xb.xq1", "xtop.mid_n", "xtop.xa.f_p", "xtop.xa.xb.tail"),
+        ("xtop.xa.xb.xq2", "xtop.mid_p", "xtop.xa.f_n", "xtop.xa.xb.tail"),
+        ("xtop.xc.xq1", "vcc_ip", "xtop.mid_p", "xtop.xc.f_p"),
+        ("xtop.xc.xq2", "vcc_ip", "xtop.mid_n", "xtop.xc.f_n"),
+        ("xtop.xc.xq3", "xtop.xc.ref", "xtop.xc.ref", "0"),
+        ("xtop.xc.xb.xq1", "ckout_n", "xtop.xc.f_p", "xtop.xc.xb.tail"),
+        ("xtop.xc.xb.xq2", "ckout_p", "xtop.xc.f_n", "xtop.xc.xb.tail"),
+    ]
+    assert sorted(devices) == sorted(expected)
+
+
+def test_npn_terminals_inner_port_mismatch_raises():
+    with pytest.raises(spice.SpiceError, match="xb in stage"):
+        headroom.npn_terminals(circuits("inner_port_mismatch.sp"), "cowmix", "xtop")
+
+
+def test_npn_terminals_top_port_mismatch_raises():
+    with pytest.raises(spice.SpiceError):
+        headroom.npn_terminals(circuits("top_port_mismatch.sp"), "cowmix", "xtop")
+
+
+def test_parse_subcircuits_stray_ends_raises():
+    with pytest.raises(spice.SpiceError, match=".ends"):
+        headroom.parse_subcircuits("* stray end\nXQ1 c b e gnd npn13G2\n.ends pair\n")
