@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: bandgap and 20 uA mirror} -200 -120 0 0 0.5 0.5 {}
+T {bias: bandgap, 20 uA mirror and preset start-up} -200 -120 0 0 0.5 0.5 {}
 C {opin.sym} -200 0 0 0 {name=p1 lab=vbg}
 C {opin.sym} -200 40 0 0 {name=p2 lab=ib0}
 C {opin.sym} -200 80 0 0 {name=p3 lab=ib1}
@@ -34,159 +34,211 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 lab=bt}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=e2}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=gnd}
 T {8 emitters, dVbe = VT ln 8} 270 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RC1 w=1u l=22.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RC1 w=1e-6 l=22.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l9 lab=c1}
 C {lab_pin.sym} 480 30 0 0 {name=l10 lab=k1}
 T {6 k, Vce below 1.3 V at ff_cold} 510 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RC2 w=1u l=22.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RC2 w=1e-6 l=22.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 720 30 0 0 {name=l12 lab=k2}
 T {6 k, matches RC1} 750 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R2 w=1u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R2 w=1e-6 l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=e2}
 C {lab_pin.sym} 960 30 0 0 {name=l14 lab=e}
 T {2.7 k, 20 uA from dVbe} 990 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=1u l=27u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=1e-6 l=27u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=e}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 lab=gnd}
 T {7.1 k, zero TC of bt at 1.04 V} 1230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MP1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=MP1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=c1}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 lab=c1}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 lab=vcc}
-T {16u/2u, Vsg 1.1 V at 20 uA} 1470 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8u/1u, Vsg 1.05 V at 20 uA} 1470 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l21 lab=vcc}
 C {lab_pin.sym} 1660 0 0 0 {name=l22 lab=c1}
 C {lab_pin.sym} 1700 30 0 0 {name=l23 lab=pg}
 C {lab_pin.sym} 1700 0 0 0 {name=l24 lab=vcc}
 T {same unit as MP1} 1710 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP3 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=vcc}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=bg}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vcc}
 T {same unit as outputs} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 200 0 0 {name=RA w=1u l=30.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 200 0 0 {name=RA w=0.5e-6 l=15.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 170 0 0 {name=l29 lab=bg}
 C {lab_pin.sym} 240 230 0 0 {name=l30 lab=bt}
-T {8 k, lifts bt to 1.2 V at bg} 270 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 200 0 0 {name=RB w=1u l=200u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {8 k, narrow for a fast bg} 270 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 200 0 0 {name=RB w=0.5e-6 l=100u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 170 0 0 {name=l31 lab=bt}
 C {lab_pin.sym} 480 230 0 0 {name=l32 lab=gnd}
 T {52 k, RA + RB sets 20 uA} 510 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RF w=1u l=77u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RF w=0.5e-6 l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 170 0 0 {name=l33 lab=bg}
 C {lab_pin.sym} 720 230 0 0 {name=l34 lab=vbg}
 T {20 k, keeps vbg load off the loop} 750 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 170 0 0 {name=l35 lab=vbg}
-C {lab_pin.sym} 960 230 0 0 {name=l36 lab=gnd}
-T {1 pF, vbg filter} 990 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CG model=cap_cmim w=40u l=40u m=4 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l37 lab=vcc}
-C {lab_pin.sym} 1200 230 0 0 {name=l38 lab=pg}
-T {10 pF, dominant pole and gate decoupling} 1230 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 170 0 0 {name=l39 lab=sd}
-C {lab_pin.sym} 1420 200 0 0 {name=l40 lab=bg}
-C {lab_pin.sym} 1460 230 0 0 {name=l41 lab=gnd}
-C {lab_pin.sym} 1460 200 0 0 {name=l42 lab=gnd}
-T {releases start-up as bg rises} 1470 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MS2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 0 {name=l43 lab=vcc}
-C {lab_pin.sym} 1660 200 0 0 {name=l44 lab=gnd}
-C {lab_pin.sym} 1700 230 0 0 {name=l45 lab=sd}
-C {lab_pin.sym} 1700 200 0 0 {name=l46 lab=vcc}
-T {about 4 uA pull-up} 1710 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l47 lab=pg}
-C {lab_pin.sym} -20 400 0 0 {name=l48 lab=sd}
-C {lab_pin.sym} 20 430 0 0 {name=l49 lab=gnd}
-C {lab_pin.sym} 20 400 0 0 {name=l50 lab=gnd}
-T {outruns CG charge on a 1 us ramp} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MO0 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 370 0 0 {name=l51 lab=vcc}
-C {lab_pin.sym} 220 400 0 0 {name=l52 lab=pg}
-C {lab_pin.sym} 260 430 0 0 {name=l53 lab=ib0}
-C {lab_pin.sym} 260 400 0 0 {name=l54 lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=CG model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 170 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 960 230 0 0 {name=l36 lab=pg}
+T {0.3 pF, dominant pole with the gates} 990 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MO0 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=pg}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=ib0}
+C {lab_pin.sym} 1220 200 0 0 {name=l40 lab=vcc}
+T {same unit as MP3, 20 uA} 1230 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 200 0 0 {name=MO1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 170 0 0 {name=l41 lab=vcc}
+C {lab_pin.sym} 1420 200 0 0 {name=l42 lab=pg}
+C {lab_pin.sym} 1460 230 0 0 {name=l43 lab=ib1}
+C {lab_pin.sym} 1460 200 0 0 {name=l44 lab=vcc}
+T {same unit as MP3, 20 uA} 1470 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MO2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 170 0 0 {name=l45 lab=vcc}
+C {lab_pin.sym} 1660 200 0 0 {name=l46 lab=pg}
+C {lab_pin.sym} 1700 230 0 0 {name=l47 lab=ib2}
+C {lab_pin.sym} 1700 200 0 0 {name=l48 lab=vcc}
+T {same unit as MP3, 20 uA} 1710 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MO3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=vcc}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=pg}
+C {lab_pin.sym} 20 430 0 0 {name=l51 lab=ib3}
+C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vcc}
+T {same unit as MP3, 20 uA} 30 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 400 0 0 {name=MO4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 370 0 0 {name=l53 lab=vcc}
+C {lab_pin.sym} 220 400 0 0 {name=l54 lab=pg}
+C {lab_pin.sym} 260 430 0 0 {name=l55 lab=ib4}
+C {lab_pin.sym} 260 400 0 0 {name=l56 lab=vcc}
 T {same unit as MP3, 20 uA} 270 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MO1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=l55 lab=vcc}
-C {lab_pin.sym} 460 400 0 0 {name=l56 lab=pg}
-C {lab_pin.sym} 500 430 0 0 {name=l57 lab=ib1}
-C {lab_pin.sym} 500 400 0 0 {name=l58 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=MO5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 370 0 0 {name=l57 lab=vcc}
+C {lab_pin.sym} 460 400 0 0 {name=l58 lab=pg}
+C {lab_pin.sym} 500 430 0 0 {name=l59 lab=ib5}
+C {lab_pin.sym} 500 400 0 0 {name=l60 lab=vcc}
 T {same unit as MP3, 20 uA} 510 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MO2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 370 0 0 {name=l59 lab=vcc}
-C {lab_pin.sym} 700 400 0 0 {name=l60 lab=pg}
-C {lab_pin.sym} 740 430 0 0 {name=l61 lab=ib2}
-C {lab_pin.sym} 740 400 0 0 {name=l62 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MO6 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l61 lab=vcc}
+C {lab_pin.sym} 700 400 0 0 {name=l62 lab=pg}
+C {lab_pin.sym} 740 430 0 0 {name=l63 lab=ib6}
+C {lab_pin.sym} 740 400 0 0 {name=l64 lab=vcc}
 T {same unit as MP3, 20 uA} 750 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 400 0 0 {name=MO3 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 370 0 0 {name=l63 lab=vcc}
-C {lab_pin.sym} 940 400 0 0 {name=l64 lab=pg}
-C {lab_pin.sym} 980 430 0 0 {name=l65 lab=ib3}
-C {lab_pin.sym} 980 400 0 0 {name=l66 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 400 0 0 {name=MO7 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 370 0 0 {name=l65 lab=vcc}
+C {lab_pin.sym} 940 400 0 0 {name=l66 lab=pg}
+C {lab_pin.sym} 980 430 0 0 {name=l67 lab=ib7}
+C {lab_pin.sym} 980 400 0 0 {name=l68 lab=vcc}
 T {same unit as MP3, 20 uA} 990 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MO4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l67 lab=vcc}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=pg}
-C {lab_pin.sym} 1220 430 0 0 {name=l69 lab=ib4}
-C {lab_pin.sym} 1220 400 0 0 {name=l70 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MO8 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l69 lab=vcc}
+C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=pg}
+C {lab_pin.sym} 1220 430 0 0 {name=l71 lab=ib8}
+C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=vcc}
 T {same unit as MP3, 20 uA} 1230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=MO5 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 0 {name=l71 lab=vcc}
-C {lab_pin.sym} 1420 400 0 0 {name=l72 lab=pg}
-C {lab_pin.sym} 1460 430 0 0 {name=l73 lab=ib5}
-C {lab_pin.sym} 1460 400 0 0 {name=l74 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=MO9 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 0 {name=l73 lab=vcc}
+C {lab_pin.sym} 1420 400 0 0 {name=l74 lab=pg}
+C {lab_pin.sym} 1460 430 0 0 {name=l75 lab=ib9}
+C {lab_pin.sym} 1460 400 0 0 {name=l76 lab=vcc}
 T {same unit as MP3, 20 uA} 1470 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=MO6 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 0 {name=l75 lab=vcc}
-C {lab_pin.sym} 1660 400 0 0 {name=l76 lab=pg}
-C {lab_pin.sym} 1700 430 0 0 {name=l77 lab=ib6}
-C {lab_pin.sym} 1700 400 0 0 {name=l78 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=MO10 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 0 {name=l77 lab=vcc}
+C {lab_pin.sym} 1660 400 0 0 {name=l78 lab=pg}
+C {lab_pin.sym} 1700 430 0 0 {name=l79 lab=ib10}
+C {lab_pin.sym} 1700 400 0 0 {name=l80 lab=vcc}
 T {same unit as MP3, 20 uA} 1710 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MO7 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l79 lab=vcc}
-C {lab_pin.sym} -20 600 0 0 {name=l80 lab=pg}
-C {lab_pin.sym} 20 630 0 0 {name=l81 lab=ib7}
-C {lab_pin.sym} 20 600 0 0 {name=l82 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MO11 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l81 lab=vcc}
+C {lab_pin.sym} -20 600 0 0 {name=l82 lab=pg}
+C {lab_pin.sym} 20 630 0 0 {name=l83 lab=ib11}
+C {lab_pin.sym} 20 600 0 0 {name=l84 lab=vcc}
 T {same unit as MP3, 20 uA} 30 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MO8 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=l83 lab=vcc}
-C {lab_pin.sym} 220 600 0 0 {name=l84 lab=pg}
-C {lab_pin.sym} 260 630 0 0 {name=l85 lab=ib8}
-C {lab_pin.sym} 260 600 0 0 {name=l86 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=MO12 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 570 0 0 {name=l85 lab=vcc}
+C {lab_pin.sym} 220 600 0 0 {name=l86 lab=pg}
+C {lab_pin.sym} 260 630 0 0 {name=l87 lab=ib12}
+C {lab_pin.sym} 260 600 0 0 {name=l88 lab=vcc}
 T {same unit as MP3, 20 uA} 270 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=MO9 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l87 lab=vcc}
-C {lab_pin.sym} 460 600 0 0 {name=l88 lab=pg}
-C {lab_pin.sym} 500 630 0 0 {name=l89 lab=ib9}
-C {lab_pin.sym} 500 600 0 0 {name=l90 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=MO13 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l89 lab=vcc}
+C {lab_pin.sym} 460 600 0 0 {name=l90 lab=pg}
+C {lab_pin.sym} 500 630 0 0 {name=l91 lab=ib13}
+C {lab_pin.sym} 500 600 0 0 {name=l92 lab=vcc}
 T {same unit as MP3, 20 uA} 510 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MO10 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=l91 lab=vcc}
-C {lab_pin.sym} 700 600 0 0 {name=l92 lab=pg}
-C {lab_pin.sym} 740 630 0 0 {name=l93 lab=ib10}
-C {lab_pin.sym} 740 600 0 0 {name=l94 lab=vcc}
-T {same unit as MP3, 20 uA} 750 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MO11 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=l95 lab=vcc}
-C {lab_pin.sym} 940 600 0 0 {name=l96 lab=pg}
-C {lab_pin.sym} 980 630 0 0 {name=l97 lab=ib11}
-C {lab_pin.sym} 980 600 0 0 {name=l98 lab=vcc}
-T {same unit as MP3, 20 uA} 990 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MO12 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l99 lab=vcc}
-C {lab_pin.sym} 1180 600 0 0 {name=l100 lab=pg}
-C {lab_pin.sym} 1220 630 0 0 {name=l101 lab=ib12}
-C {lab_pin.sym} 1220 600 0 0 {name=l102 lab=vcc}
-T {same unit as MP3, 20 uA} 1230 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MO13 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 570 0 0 {name=l103 lab=vcc}
-C {lab_pin.sym} 1420 600 0 0 {name=l104 lab=pg}
-C {lab_pin.sym} 1460 630 0 0 {name=l105 lab=ib13}
-C {lab_pin.sym} 1460 600 0 0 {name=l106 lab=vcc}
-T {same unit as MP3, 20 uA} 1470 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MSD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 570 0 0 {name=l93 lab=vcc}
+C {lab_pin.sym} 700 600 0 0 {name=l94 lab=c1}
+C {lab_pin.sym} 740 630 0 0 {name=l95 lab=q}
+C {lab_pin.sym} 740 600 0 0 {name=l96 lab=vcc}
+T {senses half the Q1 current} 750 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MWD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 570 0 0 {name=l97 lab=q}
+C {lab_pin.sym} 940 600 0 0 {name=l98 lab=q}
+C {lab_pin.sym} 980 630 0 0 {name=l99 lab=gnd}
+C {lab_pin.sym} 980 600 0 0 {name=l100 lab=gnd}
+T {diode for the sense current} 990 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MN1 l=1u w=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=sd}
+C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=q}
+C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=gnd}
+C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=gnd}
+T {x8, clears sd once Q1 conducts} 1230 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MS2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 570 0 0 {name=l105 lab=vcc}
+C {lab_pin.sym} 1420 600 0 0 {name=l106 lab=gnd}
+C {lab_pin.sym} 1460 630 0 0 {name=l107 lab=sd}
+C {lab_pin.sym} 1460 600 0 0 {name=l108 lab=vcc}
+T {about 2 uA pull-up on sd} 1470 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=CS model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=l109 lab=vcc}
+C {lab_pin.sym} 1680 630 0 0 {name=l110 lab=sd}
+T {20 fF, sd follows a fast ramp} 1710 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l111 lab=vcc}
+C {lab_pin.sym} -20 800 0 0 {name=l112 lab=sd}
+C {lab_pin.sym} 20 830 0 0 {name=l113 lab=sb}
+C {lab_pin.sym} 20 800 0 0 {name=l114 lab=vcc}
+T {inverter, sd to sb} 30 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=MI2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 770 0 0 {name=l115 lab=sb}
+C {lab_pin.sym} 220 800 0 0 {name=l116 lab=sd}
+C {lab_pin.sym} 260 830 0 0 {name=l117 lab=gnd}
+C {lab_pin.sym} 260 800 0 0 {name=l118 lab=gnd}
+T {inverter, sd to sb} 270 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 770 0 0 {name=l119 lab=vcc}
+C {lab_pin.sym} 460 800 0 0 {name=l120 lab=sb}
+C {lab_pin.sym} 500 830 0 0 {name=l121 lab=se}
+C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vcc}
+T {inverter, sb to se} 510 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MI4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 770 0 0 {name=l123 lab=se}
+C {lab_pin.sym} 700 800 0 0 {name=l124 lab=sb}
+C {lab_pin.sym} 740 830 0 0 {name=l125 lab=gnd}
+C {lab_pin.sym} 740 800 0 0 {name=l126 lab=gnd}
+T {inverter, sb to se} 750 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MR l=1u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 770 0 0 {name=l127 lab=vcc}
+C {lab_pin.sym} 940 800 0 0 {name=l128 lab=pg}
+C {lab_pin.sym} 980 830 0 0 {name=l129 lab=x}
+C {lab_pin.sym} 980 800 0 0 {name=l130 lab=vcc}
+T {8 output units, preset replica} 990 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MSP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l131 lab=x}
+C {lab_pin.sym} 1180 800 0 0 {name=l132 lab=sb}
+C {lab_pin.sym} 1220 830 0 0 {name=l133 lab=pg}
+C {lab_pin.sym} 1220 800 0 0 {name=l134 lab=vcc}
+T {closes MR as a diode on pg} 1230 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 800 0 0 {name=RPR w=1e-6 l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 770 0 0 {name=l135 lab=pg}
+C {lab_pin.sym} 1440 830 0 0 {name=l136 lab=y}
+T {10 k, presets pg near 18 uA} 1470 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 770 0 0 {name=l137 lab=y}
+C {lab_pin.sym} 1660 800 0 0 {name=l138 lab=se}
+C {lab_pin.sym} 1700 830 0 0 {name=l139 lab=gnd}
+C {lab_pin.sym} 1700 800 0 0 {name=l140 lab=gnd}
+T {opens one gate delay after MSP} 1710 840 0 0 0.2 0.2 {}

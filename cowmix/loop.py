@@ -19,8 +19,9 @@ WINDOW_CYCLES = 128
 
 DITHER_BAND = 15e-12
 
-# The pump's common mode settles within a nanosecond from any preset, so only the difference matters
-PRESET_COMMON = 1.45
+# Preset the difference alone: the supplies start at zero, so a common mode at t = 0 would
+# forward-bias every control pair; the pump's loads bring it up with the supply
+PRESET_COMMON = 0.0
 
 # Cosim vectors, most significant bit first as d_cosim takes them
 LOGIC_INPUTS = ["clk_ok", "lo", "hi", "pd", "rst_n", "clk"]

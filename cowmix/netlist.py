@@ -25,7 +25,7 @@ RAMP = 2e-9
 
 # A shunt of 1 Tohm on every node lets the level-shift diodes of cml2cmos pass their
 # near-zero-current corners without a time-step collapse.
-OPTIONS = ".option method=trap rshunt=1e12"
+OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7"
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
 
