@@ -26,10 +26,10 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 120 130 0 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 sig_type=std_logic lab=gnd}
 T {20 uA reference} 140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5e-6 l=43.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5e-6 l=85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l5 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 130 0 0 {name=l6 sig_type=std_logic lab=cms}
-T {drops the sign levels below the upper emitters} 440 140 0 0 0.2 0.2 {}
+T {85u: sign levels 0.15 V under the upper emitters (Vbc rule)} 440 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=M1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l7 sig_type=std_logic lab=sx_p}
 C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=nx}

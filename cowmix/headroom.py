@@ -8,6 +8,9 @@ from cowmix import netlist, spice
 
 FREQUENCY = 2.4e9
 POWER_UP = 40e-9
+
+# Pump held at a typical lock point, 15 degrees past a boundary
+LOCK_VC = 0.06
 CYCLES = 24
 TURBO_CYCLE = 12
 NPN = "npn13g2"
@@ -102,8 +105,9 @@ def run() -> dict[str, float]:
         "vpol pol 0 0", "vpolb pol_b 0 {vdd_logic}",
         f"vturbo turbo 0 pwl(0 0 {turbo_at:.4e} 0 {turbo_at + 50e-12:.4e} {{vdd_logic}})",
         f"vturbob turbo_b 0 pwl(0 {{vdd_logic}} {turbo_at:.4e} {{vdd_logic}} {turbo_at + 50e-12:.4e} 0)",
-        "vhold hold 0 0", "vholdb hold_b 0 {vdd_logic}",
+        "vhold hold 0 {vdd_logic}", "vholdb hold_b 0 0",
         netlist.top_instance(),
+        f".ic v(vc_p)={LOCK_VC / 2} v(vc_n)={-LOCK_VC / 2}",
         f".tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e} uic",
         netlist.OPTIONS,
     ]
