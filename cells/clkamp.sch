@@ -99,14 +99,14 @@ C {lab_pin.sym} 1740 240 0 1 {name=l_MT2_g lab=ib}
 C {lab_pin.sym} 1780 270 0 0 {name=l_MT2_s lab=gnd}
 C {lab_pin.sym} 1780 240 0 0 {name=l_MT2_b lab=gnd}
 T {stage 2 tail} 1790 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 240 0 0 {name=R2P w=1e-6 l=2.05e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 240 0 0 {name=R2P w=1e-6 l=1.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 210 0 1 {name=l_R2P_p lab=vcc}
 C {lab_pin.sym} 2020 270 0 0 {name=l_R2P_m lab=out_p}
-T {300 mV swing} 2050 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R2N w=1e-6 l=2.05e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {275 mV swing, next stage Vbc under 0.3 V} 2050 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R2N w=1e-6 l=1.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 450 0 1 {name=l_R2N_p lab=vcc}
 C {lab_pin.sym} 200 510 0 0 {name=l_R2N_m lab=out_n}
-T {300 mV swing} 230 520 0 0 0.2 0.2 {}
+T {275 mV swing, next stage Vbc under 0.3 V} 230 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 480 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 480 450 0 0 {name=l_Q5_c lab=s_n}
 C {lab_pin.sym} 440 480 0 1 {name=l_Q5_b lab=in_p}
@@ -223,11 +223,11 @@ C {lab_pin.sym} 700 1200 0 1 {name=l_MTCH_g lab=ib}
 C {lab_pin.sym} 740 1230 0 0 {name=l_MTCH_s lab=gnd}
 C {lab_pin.sym} 740 1200 0 0 {name=l_MTCH_b lab=gnd}
 T {preamp tail} 750 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=RC1H w=1e-6 l=57.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=RC1H w=1e-6 l=52e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 1170 0 1 {name=l_RC1H_p lab=vcc}
 C {lab_pin.sym} 980 1230 0 0 {name=l_RC1H_m lab=ch_p}
 T {preamp load} 1010 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RC2H w=1e-6 l=57.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RC2H w=1e-6 l=52e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 1170 0 1 {name=l_RC2H_p lab=vcc}
 C {lab_pin.sym} 1240 1230 0 0 {name=l_RC2H_m lab=ch_n}
 T {preamp load} 1270 1240 0 0 0.2 0.2 {}
@@ -311,11 +311,11 @@ C {lab_pin.sym} 700 1680 0 1 {name=l_MTCL_g lab=ib}
 C {lab_pin.sym} 740 1710 0 0 {name=l_MTCL_s lab=gnd}
 C {lab_pin.sym} 740 1680 0 0 {name=l_MTCL_b lab=gnd}
 T {preamp tail} 750 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 1680 0 0 {name=RC1L w=1e-6 l=57.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 1680 0 0 {name=RC1L w=1e-6 l=52e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 1650 0 1 {name=l_RC1L_p lab=vcc}
 C {lab_pin.sym} 980 1710 0 0 {name=l_RC1L_m lab=cl_p}
 T {preamp load} 1010 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 1680 0 0 {name=RC2L w=1e-6 l=57.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 1680 0 0 {name=RC2L w=1e-6 l=52e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 1650 0 1 {name=l_RC2L_p lab=vcc}
 C {lab_pin.sym} 1240 1710 0 0 {name=l_RC2L_m lab=cl_n}
 T {preamp load} 1270 1720 0 0 0.2 0.2 {}

@@ -73,17 +73,17 @@ C {lab_pin.sym} 20 250 0 0 {name=l35 lab=gnd}
 C {lab_pin.sym} 20 220 0 0 {name=l36 lab=gnd}
 T {turbo half, 39 uA} -30 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 220 0 0 {name=M9 l=1u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l37 lab=vc_p}
+C {lab_pin.sym} 280 190 0 0 {name=l37 lab=vc_p_drop}
 C {lab_pin.sym} 240 220 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} 280 250 0 0 {name=l39 lab=gnd}
 C {lab_pin.sym} 280 220 0 0 {name=l40 lab=gnd}
-T {standing sink, 6 uA} 230 265 0 0 0.2 0.2 {}
+T {standing sink, 6 uA, drawn through R13} 230 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 220 0 0 {name=M10 l=1u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l41 lab=vc_n}
+C {lab_pin.sym} 540 190 0 0 {name=l41 lab=vc_n_drop}
 C {lab_pin.sym} 500 220 0 0 {name=l42 lab=ib}
 C {lab_pin.sym} 540 250 0 0 {name=l43 lab=gnd}
 C {lab_pin.sym} 540 220 0 0 {name=l44 lab=gnd}
-T {standing sink, 6 uA} 490 265 0 0 0.2 0.2 {}
+T {standing sink, 6 uA, drawn through R14} 490 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 220 0 0 {name=M11 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 190 0 0 {name=l45 lab=pol_n}
 C {lab_pin.sym} 760 220 0 0 {name=l46 lab=pol}
@@ -312,3 +312,75 @@ C {sg13g2_pr/cap_cpara.sym} 1300 1320 0 0 {name=C3 model=cparasitic C=20f spicep
 C {lab_pin.sym} 1300 1290 0 0 {name=l185 lab=vc_n}
 C {lab_pin.sym} 1300 1350 0 0 {name=l186 lab=gnd}
 T {route to mixers and qbd} 1270 1365 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1320 0 0 {name=R13 w=0.5e-6 l=71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1290 0 0 {name=l187 lab=vc_p}
+C {lab_pin.sym} 1560 1350 0 0 {name=l188 lab=vc_p_drop}
+T {36.8 kohm, 0.22 V limit offset at 6 uA} 1530 1365 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1820 1320 0 0 {name=R14 w=0.5e-6 l=71e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 1290 0 0 {name=l189 lab=vc_n}
+C {lab_pin.sym} 1820 1350 0 0 {name=l190 lab=vc_n_drop}
+T {36.8 kohm, 0.22 V limit offset at 6 uA} 1790 1365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=M39 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=l191 lab=vcc}
+C {lab_pin.sym} -20 1540 0 0 {name=l192 lab=vc_p_drop}
+C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=lim_tail_p}
+C {lab_pin.sym} 20 1540 0 0 {name=l194 lab=gnd}
+T {limit pair, weak inversion} -30 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1540 0 0 {name=M40 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1510 0 0 {name=l195 lab=lim_p}
+C {lab_pin.sym} 240 1540 0 0 {name=l196 lab=vc_n}
+C {lab_pin.sym} 280 1570 0 0 {name=l197 lab=lim_tail_p}
+C {lab_pin.sym} 280 1540 0 0 {name=l198 lab=gnd}
+T {limit pair, weak inversion} 230 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1540 0 0 {name=M41 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1510 0 0 {name=l199 lab=lim_tail_p}
+C {lab_pin.sym} 500 1540 0 0 {name=l200 lab=ib}
+C {lab_pin.sym} 540 1570 0 0 {name=l201 lab=gnd}
+C {lab_pin.sym} 540 1540 0 0 {name=l202 lab=gnd}
+T {limit tail, 10 uA} 490 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1540 0 0 {name=R15 w=0.5e-6 l=300e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1510 0 0 {name=l203 lab=vcc}
+C {lab_pin.sym} 780 1570 0 0 {name=l204 lab=lim_p}
+T {148 kohm, 1.5 V swing} 750 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1540 0 0 {name=M42 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1510 0 0 {name=l205 lab=vcc}
+C {lab_pin.sym} 1020 1540 0 0 {name=l206 lab=vc_n_drop}
+C {lab_pin.sym} 1060 1570 0 0 {name=l207 lab=lim_tail_n}
+C {lab_pin.sym} 1060 1540 0 0 {name=l208 lab=gnd}
+T {limit pair, weak inversion} 1010 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1540 0 0 {name=M43 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1510 0 0 {name=l209 lab=lim_n}
+C {lab_pin.sym} 1280 1540 0 0 {name=l210 lab=vc_p}
+C {lab_pin.sym} 1320 1570 0 0 {name=l211 lab=lim_tail_n}
+C {lab_pin.sym} 1320 1540 0 0 {name=l212 lab=gnd}
+T {limit pair, weak inversion} 1270 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1540 0 0 {name=M44 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1510 0 0 {name=l213 lab=lim_tail_n}
+C {lab_pin.sym} 1540 1540 0 0 {name=l214 lab=ib}
+C {lab_pin.sym} 1580 1570 0 0 {name=l215 lab=gnd}
+C {lab_pin.sym} 1580 1540 0 0 {name=l216 lab=gnd}
+T {limit tail, 10 uA} 1530 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1820 1540 0 0 {name=R16 w=0.5e-6 l=300e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 1510 0 0 {name=l217 lab=vcc}
+C {lab_pin.sym} 1820 1570 0 0 {name=l218 lab=lim_n}
+T {148 kohm, 1.5 V swing} 1790 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=M45 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l219 lab=vc_p}
+C {lab_pin.sym} -20 1760 0 0 {name=l220 lab=lim_p}
+C {lab_pin.sym} 20 1790 0 0 {name=l221 lab=pump}
+C {lab_pin.sym} 20 1760 0 0 {name=l222 lab=gnd}
+T {as M24, takes the pump at the limit} -30 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1760 0 0 {name=M46 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1730 0 0 {name=l223 lab=vc_n}
+C {lab_pin.sym} 240 1760 0 0 {name=l224 lab=lim_n}
+C {lab_pin.sym} 280 1790 0 0 {name=l225 lab=pump}
+C {lab_pin.sym} 280 1760 0 0 {name=l226 lab=gnd}
+T {as M23, takes the pump at the limit} 230 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1760 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1730 0 0 {name=l227 lab=lim_p}
+C {lab_pin.sym} 520 1790 0 0 {name=l228 lab=gnd}
+T {route to M45} 490 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1760 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 780 1730 0 0 {name=l229 lab=lim_n}
+C {lab_pin.sym} 780 1790 0 0 {name=l230 lab=gnd}
+T {route to M46} 750 1805 0 0 0.2 0.2 {}

@@ -26,10 +26,10 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 120 130 0 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 sig_type=std_logic lab=gnd}
 T {20 uA reference} 140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5e-6 l=85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5e-6 l=43.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l5 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 130 0 0 {name=l6 sig_type=std_logic lab=cms}
-T {85u: sign levels 0.15 V under the upper emitters (Vbc rule)} 440 140 0 0 0.2 0.2 {}
+T {drops the sign levels below the upper emitters} 440 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=M1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l7 sig_type=std_logic lab=sx_p}
 C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=nx}
@@ -124,14 +124,14 @@ C {lab_pin.sym} 680 620 0 0 {name=l64 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 720 650 0 0 {name=l65 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 720 620 0 0 {name=l66 sig_type=std_logic lab=gnd}
 T {crossed, unit emitter} 740 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R6 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R6 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 590 0 0 {name=l67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1000 650 0 0 {name=l68 sig_type=std_logic lab=cx_p}
-T {300 mV swing} 1040 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 620 0 0 {name=R7 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {260 mV swing, next base-collector under 0.3 V} 1040 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 620 0 0 {name=R7 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 590 0 0 {name=l69 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 650 0 0 {name=l70 sig_type=std_logic lab=cx_n}
-T {300 mV swing} 1340 660 0 0 0.2 0.2 {}
+T {260 mV swing, next base-collector under 0.3 V} 1340 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 620 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 590 0 0 {name=l71 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1580 620 0 0 {name=l72 sig_type=std_logic lab=sy_p}
@@ -174,14 +174,14 @@ C {lab_pin.sym} 980 880 0 0 {name=l96 sig_type=std_logic lab=y_n}
 C {lab_pin.sym} 1020 910 0 0 {name=l97 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 1020 880 0 0 {name=l98 sig_type=std_logic lab=gnd}
 T {crossed, unit emitter} 1040 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=R8 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=R8 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 850 0 0 {name=l99 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 910 0 0 {name=l100 sig_type=std_logic lab=cy_p}
-T {300 mV swing} 1340 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 880 0 0 {name=R9 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {260 mV swing, next base-collector under 0.3 V} 1340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 880 0 0 {name=R9 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 850 0 0 {name=l101 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1600 910 0 0 {name=l102 sig_type=std_logic lab=cy_n}
-T {300 mV swing} 1640 920 0 0 0.2 0.2 {}
+T {260 mV swing, next base-collector under 0.3 V} 1640 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 880 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1920 850 0 0 {name=l103 sig_type=std_logic lab=ey}
 C {lab_pin.sym} 1880 880 0 0 {name=l104 sig_type=std_logic lab=vc_p}
@@ -224,14 +224,14 @@ C {lab_pin.sym} 1280 1140 0 0 {name=l128 sig_type=std_logic lab=cy_n}
 C {lab_pin.sym} 1320 1170 0 0 {name=l129 sig_type=std_logic lab=ey}
 C {lab_pin.sym} 1320 1140 0 0 {name=l130 sig_type=std_logic lab=gnd}
 T {slot Y} 1340 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1140 0 0 {name=R10 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1140 0 0 {name=R10 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1110 0 0 {name=l131 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1600 1170 0 0 {name=l132 sig_type=std_logic lab=out_p}
-T {300 mV at full weight} 1640 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 1140 0 0 {name=R11 w=2e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {260 mV at full weight, Vbc under 0.3 V} 1640 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 1140 0 0 {name=R11 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 1110 0 0 {name=l133 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1900 1170 0 0 {name=l134 sig_type=std_logic lab=out_n}
-T {300 mV at full weight} 1940 1180 0 0 0.2 0.2 {}
+T {260 mV at full weight, Vbc under 0.3 V} 1940 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 1140 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1110 0 0 {name=l135 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2200 1170 0 0 {name=l136 sig_type=std_logic lab=vcc}

@@ -86,14 +86,14 @@ C {lab_pin.sym} 980 360 0 0 {name=l46 sig_type=std_logic lab=i_n}
 C {lab_pin.sym} 1020 390 0 0 {name=l47 sig_type=std_logic lab=mh}
 C {lab_pin.sym} 1020 360 0 0 {name=l48 sig_type=std_logic lab=gnd}
 T {master hold} 1040 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=R1 w=2e-6 l=2.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 330 0 0 {name=l49 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 390 0 0 {name=l50 sig_type=std_logic lab=i_p}
-T {300 mV at the tail current} 1340 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R2 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {240 mV swing keeps the latch Vbc under 0.3 V} 1340 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R2 w=2e-6 l=2.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 330 0 0 {name=l51 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1600 390 0 0 {name=l52 sig_type=std_logic lab=i_n}
-T {300 mV at the tail current} 1640 400 0 0 0.2 0.2 {}
+T {240 mV swing keeps the latch Vbc under 0.3 V} 1640 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 360 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1920 330 0 0 {name=l53 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 1880 360 0 0 {name=l54 sig_type=std_logic lab=ckf_p}
@@ -136,14 +136,14 @@ C {lab_pin.sym} 1280 620 0 0 {name=l78 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1320 650 0 0 {name=l79 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 1320 620 0 0 {name=l80 sig_type=std_logic lab=gnd}
 T {slave hold} 1340 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 620 0 0 {name=R3 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 620 0 0 {name=R3 w=2e-6 l=2.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 590 0 0 {name=l81 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1600 650 0 0 {name=l82 sig_type=std_logic lab=q_p}
-T {300 mV at the tail current} 1640 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 620 0 0 {name=R4 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {240 mV swing keeps the latch Vbc under 0.3 V} 1640 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 620 0 0 {name=R4 w=2e-6 l=2.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 590 0 0 {name=l83 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1900 650 0 0 {name=l84 sig_type=std_logic lab=q_n}
-T {300 mV at the tail current} 1940 660 0 0 0.2 0.2 {}
+T {240 mV swing keeps the latch Vbc under 0.3 V} 1940 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 620 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2200 590 0 0 {name=l85 sig_type=std_logic lab=ckf_p}
 C {lab_pin.sym} 2200 650 0 0 {name=l86 sig_type=std_logic lab=gnd}

@@ -6,10 +6,10 @@ import numpy as np
 
 from cowmix import measure, netlist, spice
 
-VC_LEVELS_MV = (-50, 0, 25, 50, 75, 100, 150, 200, 300)
-CYCLES_PER_LEVEL = 8
-SETTLE_CYCLES = 4
-POWER_UP = 40e-9
+VC_LEVELS_MV = (-150, -75, -25, 0, 25, 50, 75, 100, 150, 200, 300)
+CYCLES_PER_LEVEL = 6
+SETTLE_CYCLES = 3
+POWER_UP = 80e-9
 STEPS_PER_CYCLE = 50
 
 
@@ -103,7 +103,7 @@ def measure_curve(frequency: float) -> Curve:
 
 
 def _pwl(points) -> str:
-    return "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9e} {v:.5f}" for t, v in points) + ")"
 
 
 def _reduce(table, schedule, dwell, period) -> Curve:

@@ -7,7 +7,7 @@ import numpy as np
 from cowmix import netlist, spice
 
 FREQUENCY = 2.4e9
-POWER_UP = 40e-9
+POWER_UP = 100e-9
 
 # Pump held at a typical lock point, 15 degrees past a boundary
 LOCK_VC = 0.06

@@ -85,7 +85,7 @@ def _monotonic(points, stop):
 
 
 def _pwl_text(points) -> str:
-    body = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    body = " ".join(f"{t:.9e} {v:.5f}" for t, v in points)
     return f"pwl({body})"
 
 
