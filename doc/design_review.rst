@@ -44,7 +44,7 @@ First review
      - 250 core-minutes of benches exceed CI's time on a two-core machine, and a BIST from reset is longer than signoff's run limit.
      - high
      - A whole signoff run must stay within 200 core-minutes and a transistor run within 8 minutes. Whole-deck benches are capped in bus cycles, and the BIST bench starts from preset lock.
-     - The table of core-minutes per bench in the README, from the CI run. The BIST bench is not built.
+     - The table of core-minutes per bench in the README, from the CI run. The budget is not met: a whole-deck loop run takes close to an hour of one core. The BIST bench is not built.
    * - 7
      - hv PMOS diode loads put vc near 1.2 V in turbo, which leaves no headroom for a follower to the control pairs or for their tail.
      - medium
@@ -72,7 +72,7 @@ Second review
      - The loop bench locks 10 to 20 degrees past a boundary, where the phase slope against vc is 17 to 34% of its mid-curve value. A tracking step that dithers 24 ps at mid-curve reads 4 to 8 ps there and passes the dither row.
      - high
      - The loop bench adds a short run that starts in lock at mid-curve (vc near zero), and dither_pp_ps is the worst of all lock positions.
-     - See the loop bench's description in the README for the state of this run.
+     - Not covered yet. A whole-deck run at tt takes close to an hour, so the mid-curve run was not added. It stands in the pending list.
    * - 10
      - If the wanted phase lies inside the small step between two quadrants, each swap reverses the detector's sign, so the FSM swaps back and forth, the gear stays in turbo and lock is never flagged.
      - medium
