@@ -22,6 +22,11 @@ Vcm cm gnd 1.45
 Rleak_p vc_p cm 20Meg
 Rleak_n vc_n cm 20Meg
 
+* Restore the common mode within about 10 ns, as the diode loads do,
+* so a run that starts from zero reaches it before the loop acts
+Bcm_p gnd vc_p I=(1.45-(v(vc_p)+v(vc_n))/2)/10k
+Bcm_n gnd vc_n I=(1.45-(v(vc_p)+v(vc_n))/2)/10k
+
 * Draw the supply current
 Isupply vcc gnd 0.2m
 

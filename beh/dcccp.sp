@@ -26,6 +26,11 @@ Rlo lo_drive rng_lo 1k
 Chi rng_hi gnd 14f
 Clo rng_lo gnd 14f
 
+* Restore the common mode within about 10 ns, as the diode loads do,
+* so a run that starts from zero reaches it before the loop acts
+Bcm_p gnd dcc_p I=(1.45-(v(dcc_p)+v(dcc_n))/2)/10k
+Bcm_n gnd dcc_n I=(1.45-(v(dcc_p)+v(dcc_n))/2)/10k
+
 * Draw the supply current
 Isupply vcc gnd 0.2m
 

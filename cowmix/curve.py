@@ -7,10 +7,9 @@ import numpy as np
 from cowmix import measure, netlist, spice
 
 VC_LEVELS_MV = (-150, -75, -25, 0, 25, 50, 75, 100, 150, 200, 300)
-CYCLES_PER_LEVEL = 6
-SETTLE_CYCLES = 3
+CYCLES_PER_LEVEL = 7
+SETTLE_CYCLES = 4
 POWER_UP = 80e-9
-STEPS_PER_CYCLE = 50
 
 
 @dataclass
@@ -86,16 +85,9 @@ def measure_curve(frequency: float) -> Curve:
         "vhold hold 0 {vdd_logic}",
         "vholdb hold_b 0 0",
         netlist.top_instance(),
-        f".tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e} uic",
-        netlist.OPTIONS,
+        *netlist.transient(period, stop),
     ]
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        "wrdata curve.txt v(ckin_p) v(ckin_n) v(ckout_p) v(ckout_n)",
-    ]
+    control = netlist.table_run("curve.txt", "v(ckin_p) v(ckin_n) v(ckout_p) v(ckout_n)")
     folder = spice.run_folder("curve")
     spice.run(netlist.deck("cowmix mixer curve", body, control), folder, "curve")
     table = spice.read_table(folder / "curve.txt")

@@ -108,17 +108,10 @@ def run() -> dict[str, float]:
         "vhold hold 0 {vdd_logic}", "vholdb hold_b 0 0",
         netlist.top_instance(),
         f".ic v(vc_p)={LOCK_VC / 2} v(vc_n)={-LOCK_VC / 2}",
-        f".tran {period / 50:.4e} {stop:.4e} 0 {period / 50:.4e} uic",
-        netlist.OPTIONS,
+        *netlist.transient(period, stop),
     ]
     saved = " ".join(f"v({node})" for node in nodes)
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "run",
-        f"wrdata headroom.txt {saved}",
-    ]
+    control = netlist.table_run("headroom.txt", saved)
     folder = spice.run_folder("headroom")
     spice.run(netlist.deck("cowmix headroom", body, control), folder, "headroom")
     table = spice.read_table(folder / "headroom.txt")

@@ -104,17 +104,9 @@ def run(frequency: float = FREQUENCY) -> dict[str, float]:
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
         netlist.top_instance(),
         f".ic v(vc_p)={PRESET_COMMON + setting.vc_start / 2:.5f} v(vc_n)={PRESET_COMMON - setting.vc_start / 2:.5f}",
-        f".tran {period / curve.STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / curve.STEPS_PER_CYCLE:.4e} uic",
-        netlist.OPTIONS,
+        *netlist.transient(period, stop),
     ]
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        "wrdata loop.txt v(ckout_p) v(ckout_n) v(ckref_p) v(ckref_n) v(vc_p) v(vc_n) "
-        "v(lock) v(sel_i) v(sel_q) v(turbo) v(hold) i(vccip) i(vddip)",
-    ]
+    control = netlist.table_run("loop.txt", " ".join(COLUMNS[1:]))
     folder = spice.run_folder("loop")
     spice.run(netlist.deck("cowmix closed loop", body, control), folder, "loop")
     table = spice.read_table(folder / "loop.txt")

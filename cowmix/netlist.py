@@ -26,6 +26,7 @@ RAMP = 2e-9
 # A shunt of 1 Tohm on every node lets the level-shift diodes of cml2cmos pass their
 # near-zero-current corners without a time-step collapse.
 OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7"
+STEPS_PER_CYCLE = 50
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
 
@@ -47,6 +48,17 @@ def without_self_heating(text: str) -> str:
     integration method fixed it.
     """
     return re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+)npn13G2\b", r"\1npn13G2 selft=0", text)
+
+
+def transient(period: float, stop: float) -> list[str]:
+    """A run from zero with the step capped at a fiftieth of the bus period."""
+    step = period / STEPS_PER_CYCLE
+    return [f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", OPTIONS]
+
+
+def table_run(path: str, vectors: str) -> list[str]:
+    """Control lines that run the deck and write the vectors as one table."""
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run", f"wrdata {path} {vectors}"]
 
 
 def deck(title: str, body: list[str], control: list[str]) -> str:

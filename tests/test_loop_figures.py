@@ -22,7 +22,8 @@ VDD_LOGIC = 1.2
 THRESHOLD = VDD_LOGIC / 2
 CASES = pathlib.Path(__file__).parent / "cases" / "loop"
 
-LEVELS = numpy.array(curve.VC_LEVELS_MV) * 1e-3
+# A planted curve of its own, apart from the levels the bench steps through
+LEVELS = numpy.array([-50, 0, 25, 50, 75, 100, 150, 200, 300], dtype=float) * 1e-3
 RELATIVE_Q0_DEG = numpy.array([-100, -85, -75, -62, -50, -40, -25, -12, 0], dtype=float)
 RELATIVE_Q1_DEG = numpy.array([95, 80, 70, 60, 48, 38, 24, 10, 0], dtype=float)
 
