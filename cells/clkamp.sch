@@ -125,19 +125,19 @@ C {lab_pin.sym} 960 480 0 1 {name=l_MT3_g lab=ib}
 C {lab_pin.sym} 1000 510 0 0 {name=l_MT3_s lab=gnd}
 C {lab_pin.sym} 1000 480 0 0 {name=l_MT3_b lab=gnd}
 T {sensor tail} 1010 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=RSP1 w=1e-6 l=7.29e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=RSP1 w=1e-6 l=6.93e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 450 0 1 {name=l_RSP1_p lab=vcc}
 C {lab_pin.sym} 1240 510 0 0 {name=l_RSP1_m lab=t_p}
 T {tap at 0.77 of swing} 1270 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=RSP2 w=1e-6 l=1.84e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=RSP2 w=1e-6 l=1.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 450 0 1 {name=l_RSP2_p lab=t_p}
 C {lab_pin.sym} 1500 510 0 0 {name=l_RSP2_m lab=s_p}
 T {tap at 0.77 of swing} 1530 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 480 0 0 {name=RSN1 w=1e-6 l=7.29e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 480 0 0 {name=RSN1 w=1e-6 l=6.93e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 450 0 1 {name=l_RSN1_p lab=vcc}
 C {lab_pin.sym} 1760 510 0 0 {name=l_RSN1_m lab=t_n}
 T {tap at 0.77 of swing} 1790 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 480 0 0 {name=RSN2 w=1e-6 l=1.84e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 480 0 0 {name=RSN2 w=1e-6 l=1.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 450 0 1 {name=l_RSN2_p lab=t_n}
 C {lab_pin.sym} 2020 510 0 0 {name=l_RSN2_m lab=s_n}
 T {tap at 0.77 of swing} 2050 520 0 0 0.2 0.2 {}

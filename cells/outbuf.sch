@@ -96,14 +96,14 @@ C {lab_pin.sym} 1740 240 0 1 {name=l_MT3_g lab=ib}
 C {lab_pin.sym} 1780 270 0 0 {name=l_MT3_s lab=gnd}
 C {lab_pin.sym} 1780 240 0 0 {name=l_MT3_b lab=gnd}
 T {sharpening tail} 1790 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 240 0 0 {name=R3P w=1e-6 l=2.05e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 240 0 0 {name=R3P w=1e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 210 0 1 {name=l_R3P_p lab=vcc}
 C {lab_pin.sym} 2020 270 0 0 {name=l_R3P_m lab=c_p}
-T {300 mV swing} 2050 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R3N w=1e-6 l=2.05e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {280 mV swing, next stage Vbc under 0.3 V} 2050 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R3N w=1e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 450 0 1 {name=l_R3N_p lab=vcc}
 C {lab_pin.sym} 200 510 0 0 {name=l_R3N_m lab=c_n}
-T {300 mV swing} 230 520 0 0 0.2 0.2 {}
+T {280 mV swing, next stage Vbc under 0.3 V} 230 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 480 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 480 450 0 0 {name=l_Q3_c lab=out_n}
 C {lab_pin.sym} 440 480 0 1 {name=l_Q3_b lab=c_p}
@@ -122,11 +122,11 @@ C {lab_pin.sym} 960 480 0 1 {name=l_MT2_g lab=ib}
 C {lab_pin.sym} 1000 510 0 0 {name=l_MT2_s lab=gnd}
 C {lab_pin.sym} 1000 480 0 0 {name=l_MT2_b lab=gnd}
 T {output tail} 1010 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=R2P w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=R2P w=4e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 450 0 1 {name=l_R2P_p lab=vcc}
 C {lab_pin.sym} 1240 510 0 0 {name=l_R2P_m lab=out_p}
-T {300 mV swing, 285 fF load} 1270 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=R2N w=4e-6 l=2.04e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {280 mV swing into 285 fF, Vbc under 0.3 V} 1270 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=R2N w=4e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 450 0 1 {name=l_R2N_p lab=vcc}
 C {lab_pin.sym} 1500 510 0 0 {name=l_R2N_m lab=out_n}
-T {300 mV swing, 285 fF load} 1530 520 0 0 0.2 0.2 {}
+T {280 mV swing into 285 fF, Vbc under 0.3 V} 1530 520 0 0 0.2 0.2 {}
