@@ -50,7 +50,7 @@ The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the fault
 
 ## The loop bench
 
-The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. The loop then locks, crossing the boundary in turbo. At bus cycle 1000 ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 1800.
+The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. The loop then locks, crossing the boundary in turbo. At bus cycle 1250 (521 ns) ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2300 (958 ns).
 
 | Figure | Meaning |
 |---|---|
