@@ -43,9 +43,9 @@ def levels_text() -> str:
 def without_self_heating(text: str) -> str:
     """Turn off the npn13G2 thermal node for whole-deck runs.
 
-    With self-heating on, the VBIC thermal network collapses the time step within the
-    first 40 ns of the whole deck (in cml2cmos and qbd diodes), and no tolerance or
-    integration method fixed it.
+    It was turned off while time-step collapses in the whole deck were chased. Those
+    came from the bias cell's start-up, which has since been fixed, and no whole-deck
+    run with self-heating on has been made since.
     """
     return re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+)npn13G2\b", r"\1npn13G2 selft=0", text)
 

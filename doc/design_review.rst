@@ -24,7 +24,7 @@ First review
      - ckin fed both the clock amplifier and the detector, so a phase step on it reached the detector one path delay later and was never seen. Lock sat at a corner-dependent place, so a 60-degree start crossed a quadrant boundary only by chance.
      - high
      - The detector samples a separate reference input, ckref, from its own source. The loop bench places lock 15 degrees past the quadrant 0/1 boundary from the curve it measures at the corner, starts 60 degrees before lock on the other side, and steps ckref back 30 degrees across the same boundary.
-     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither). Row model_step is not covered yet, because the model is not built.
+     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither). Two swaps are made at every corner, and lock is held through the step at tt and ff_cold but not at ss_hot, where the lock flag rises only after the step. Row model_step is not covered yet, because the model is not built.
    * - 3
      - A 30-degree step takes 6 to 48 one-sign logic cycles near a quadrant end, so a loss-of-lock count of 4 fires on the loop's own step.
      - high
@@ -49,7 +49,7 @@ First review
      - hv PMOS diode loads put vc near 1.2 V in turbo, which leaves no headroom for a follower to the control pairs or for their tail.
      - medium
      - vc drives the control pairs directly with a common mode of at least 1.25 V in both gears, and turbo must not move it. pol is applied ahead of the pump. No npn13G2 sees more than 1.3 V from collector to emitter or 0.3 V of forward base-collector voltage.
-     - The headroom bench (rows npn_vce, npn_vbc) on the whole deck at every corner, and the cp bench's common mode in both gears and in hold.
+     - The headroom bench (rows npn_vce, npn_vbc) on the whole deck at every corner, and the cp bench's common mode in both gears and in hold. npn_vce is met at every corner (1.245 V at most). npn_vbc is met at tt and ss_hot and missed by 1.5 mV at ff_cold.
    * - 8
      - Hysteresis of three times the dither lets a swap happen at 2.4 to 4.6% of weight after a step back, a 7 to 13 ps phase step against the 5 ps row.
      - medium
