@@ -40,11 +40,11 @@ loop: all
 signoff: all
 	signoff run signoff/cowmix.toml
 
+# Print the pending list whatever signoff says, then pass on its status
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/cowmix.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; signoff run signoff/cowmix.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
