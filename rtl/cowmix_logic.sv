@@ -1,18 +1,22 @@
-// Loop logic top
+// Loop logic on clk
 
 `timescale 1ns/1ps
 
-module cowmix_logic #(
-    parameter int TURBO      = 64,
-    parameter int LOCK_COUNT = 6,
-    parameter int LOL_COUNT  = 16
-) (
+module cowmix_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
     input  logic       hi,
     input  logic       lo,
     input  logic       clk_ok,
+    input  logic       enable,
+    input  logic       force_track,
+    input  logic       relock_on_lol,
+    input  logic [7:0] turbo_limit,
+    input  logic [7:0] lock_reversals,
+    input  logic [7:0] run_lock,
+    input  logic [7:0] run_turbo,
+    input  logic [7:0] run_lol,
     output logic       sel_i,
     output logic       sel_i_b,
     output logic       sel_q,
@@ -24,13 +28,12 @@ module cowmix_logic #(
     output logic       hold,
     output logic       hold_b,
     output logic       lock,
-    output logic       lol,
+    output logic [7:0] lock_count,
+    output logic       loss_toggle,
     output logic [1:0] quadrant
 );
 
-    logic [1:0] reset_pipe;
     logic [1:0] run_pipe;
-    logic reset_n;
     logic run_n;
     logic run_clear_n;
     logic flush;
@@ -39,30 +42,24 @@ module cowmix_logic #(
     logic class_zeros;
     logic class_both;
     logic class_one_sign;
+    logic reversal;
     logic hi_sync;
     logic lo_sync;
 
-    // Release reset on clk
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_pipe <= '0;
-        else        reset_pipe <= {reset_pipe[0], 1'b1};
-
-    assign reset_n = reset_pipe[1];
-
-    // Stop the loop while the clock is lost
+    // Stop the loop while the clock is lost or the loop is disabled
     // run_n drops with clk_ok at once and returns two clk edges after it, in the
     // same way as a reset, so every flop it clears is released on clk.
-    assign run_clear_n = reset_n && clk_ok;
+    assign run_clear_n = rst_n && clk_ok;
 
     always_ff @(posedge clk or negedge run_clear_n)
         if (!run_clear_n) run_pipe <= '0;
-        else              run_pipe <= {run_pipe[0], 1'b1};
+        else              run_pipe <= {run_pipe[0], enable};
 
     assign run_n = run_pipe[1];
 
     pd_capture capture (
         .clk         (clk),
-        .rst_n       (reset_n),
+        .rst_n       (rst_n),
         .run_n       (run_n),
         .pd          (pd),
         .hi          (hi),
@@ -78,7 +75,7 @@ module cowmix_logic #(
 
     phase_fsm fsm (
         .clk            (clk),
-        .rst_n          (reset_n),
+        .rst_n          (rst_n),
         .run_n          (run_n),
         .hi_sync        (hi_sync),
         .lo_sync        (lo_sync),
@@ -98,25 +95,34 @@ module cowmix_logic #(
         .class_one_sign (class_one_sign)
     );
 
+    lock_detect detector (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .run_n          (run_n),
+        .relock_on_lol  (relock_on_lol),
+        .lock_reversals (lock_reversals),
+        .run_lock       (run_lock),
+        .run_lol        (run_lol),
+        .class_both     (class_both),
+        .class_one_sign (class_one_sign),
+        .class_ones     (class_ones),
+        .reversal       (reversal),
+        .lock           (lock),
+        .lock_count     (lock_count),
+        .loss_toggle    (loss_toggle)
+    );
+
     // Restart turbo after a clock loss
-    gear #(.TURBO(TURBO)) gearbox (
+    gear gearbox (
         .clk            (clk),
         .rst_n          (run_n),
-        .class_both     (class_both),
+        .force_track    (force_track),
+        .turbo_limit    (turbo_limit),
+        .run_turbo      (run_turbo),
+        .reversal       (reversal),
         .class_one_sign (class_one_sign),
         .turbo          (turbo),
         .turbo_b        (turbo_b)
-    );
-
-    lock_detect #(.LOCK_COUNT(LOCK_COUNT), .LOL_COUNT(LOL_COUNT)) detector (
-        .clk            (clk),
-        .rst_n          (reset_n),
-        .run_n          (run_n),
-        .clk_ok         (clk_ok),
-        .class_both     (class_both),
-        .class_one_sign (class_one_sign),
-        .lock           (lock),
-        .lol            (lol)
     );
 
     // Number the quadrant

@@ -2,30 +2,42 @@
 
 `timescale 1ns/1ps
 
-module gear #(
-    parameter int TURBO = 64
-) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic class_both,
-    input  logic class_one_sign,
-    output logic turbo,
-    output logic turbo_b
+module gear (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       force_track,
+    input  logic [7:0] turbo_limit,
+    input  logic [7:0] run_turbo,
+    input  logic       reversal,
+    input  logic       class_one_sign,
+    output logic       turbo,
+    output logic       turbo_b
 );
 
-    localparam int COUNT_BITS = $clog2(TURBO + 1);
-
-    logic [COUNT_BITS-1:0] turbo_count;
-    logic one_sign_run;
+    logic [7:0] turbo_count;
+    logic [8:0] run;
+    logic [8:0] run_next;
     logic turbo_next;
+
+    // Track the one-sign run in tracking
+    // A one-sign class of the other sign is a reversal and opens a run of one.
+    always_comb begin
+        run_next = run;
+        if (reversal)
+            run_next = class_one_sign ? 9'd1 : 9'd0;
+        else if (class_one_sign && run != '1)
+            run_next = run + 1'b1;
+    end
 
     // Choose the gear
     always_comb begin
         turbo_next = turbo;
-        if (turbo) begin
-            if (class_both || turbo_count == COUNT_BITS'(TURBO))
+        if (force_track)
+            turbo_next = 1'b0;
+        else if (turbo) begin
+            if (reversal || turbo_count >= turbo_limit)
                 turbo_next = 1'b0;
-        end else if (class_one_sign && one_sign_run) begin
+        end else if (class_one_sign && run_next > {1'b0, run_turbo}) begin
             turbo_next = 1'b1;
         end
     end
@@ -33,25 +45,28 @@ module gear #(
     // Register gear and counters
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            turbo        <= 1'b1;
-            turbo_b      <= 1'b0;
-            turbo_count  <= '0;
-            one_sign_run <= 1'b0;
+            turbo       <= 1'b1;
+            turbo_b     <= 1'b0;
+            turbo_count <= '0;
+            run         <= '0;
         end else begin
             turbo   <= turbo_next;
             turbo_b <= !turbo_next;
 
             if (!turbo_next)
                 turbo_count <= '0;
-            else if (turbo)
+            else if (turbo && turbo_count != '1)
                 turbo_count <= turbo_count + 1'b1;
-            else
-                turbo_count <= COUNT_BITS'(1);
+            else if (!turbo)
+                turbo_count <= 8'd1;
 
-            if (turbo || turbo_next || class_both)
-                one_sign_run <= 1'b0;
-            else if (class_one_sign)
-                one_sign_run <= 1'b1;
+            // Start every tracking run from the class that ends turbo
+            if (turbo_next)
+                run <= '0;
+            else if (turbo)
+                run <= class_one_sign ? 9'd1 : 9'd0;
+            else
+                run <= run_next;
         end
 
 endmodule

@@ -2,47 +2,77 @@
 
 `timescale 1ns/1ps
 
-module lock_detect #(
-    parameter int LOCK_COUNT = 6,
-    parameter int LOL_COUNT  = 16
-) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic run_n,
-    input  logic clk_ok,
-    input  logic class_both,
-    input  logic class_one_sign,
-    output logic lock,
-    output logic lol
+module lock_detect (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run_n,
+    input  logic       relock_on_lol,
+    input  logic [7:0] lock_reversals,
+    input  logic [7:0] run_lock,
+    input  logic [7:0] run_lol,
+    input  logic       class_both,
+    input  logic       class_one_sign,
+    input  logic       class_ones,
+    output logic       reversal,
+    output logic       lock,
+    output logic [7:0] lock_count,
+    output logic       loss_toggle
 );
 
-    localparam int BOTH_BITS     = $clog2(LOCK_COUNT + 1);
-    localparam int ONE_SIGN_BITS = $clog2(LOL_COUNT + 1);
-
-    logic [BOTH_BITS-1:0] both_run;
-    logic [ONE_SIGN_BITS-1:0] one_sign_run;
-    logic qualified;
+    logic last_known;
+    logic last_ones;
+    logic other_sign;
+    logic [8:0] run;
+    logic [8:0] run_next;
+    logic [7:0] count_next;
+    logic long_run;
     logic lost;
-    logic lol_set;
+    logic qualified;
+    logic lost_hold;
 
-    assign qualified = class_both && both_run == BOTH_BITS'(LOCK_COUNT - 1);
-    assign lost      = lock && class_one_sign && one_sign_run == ONE_SIGN_BITS'(LOL_COUNT - 1);
+    // Find reversals
+    assign other_sign = class_one_sign && last_known && (class_ones != last_ones);
+    assign reversal   = class_both || other_sign;
 
-    // Count runs of each class
+    // Measure the one-sign run
+    always_comb begin
+        run_next = run;
+        if (class_both)
+            run_next = '0;
+        else if (other_sign)
+            run_next = 9'd1;
+        else if (class_one_sign && run != '1)
+            run_next = run + 1'b1;
+    end
+
+    // Count reversals since the last long run
+    assign long_run = run_next > {1'b0, run_lock};
+
+    always_comb begin
+        count_next = lock_count;
+        if (long_run)
+            count_next = '0;
+        else if (reversal && lock_count != '1)
+            count_next = lock_count + 1'b1;
+    end
+
+    assign qualified = !lock && !lost_hold && reversal && !long_run && count_next >= lock_reversals;
+    assign lost      = lock && run_next > {1'b0, run_lol};
+
+    // Register the counters and the last sign
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            both_run     <= '0;
-            one_sign_run <= '0;
-        end else if (class_both) begin
-            if (both_run != BOTH_BITS'(LOCK_COUNT))
-                both_run <= both_run + 1'b1;
-            one_sign_run <= '0;
-        end else if (class_one_sign) begin
-            both_run <= '0;
-            if (lost || !lock)
-                one_sign_run <= '0;
-            else
-                one_sign_run <= one_sign_run + 1'b1;
+            last_known <= 1'b0;
+            last_ones  <= 1'b0;
+            run        <= '0;
+            lock_count <= '0;
+        end else begin
+            run        <= run_next;
+            lock_count <= count_next;
+            if (class_one_sign) begin
+                last_known <= 1'b1;
+                last_ones  <= class_ones;
+            end
         end
 
     // Register the lock flag
@@ -54,18 +84,21 @@ module lock_detect #(
         else if (lost)
             lock <= 1'b0;
 
-    // Set the sticky loss flag
-    // clk_ok must act without clk, because clk has already stopped when it falls.
-    // Reset clears lol on clk instead, because the only cell in the kit's library
-    // with both an asynchronous set and clear is a scan flop that Yosys does not map.
-    assign lol_set = rst_n && !clk_ok;
-
-    always_ff @(posedge clk or posedge lol_set)
-        if (lol_set)
-            lol <= 1'b1;
-        else if (!rst_n)
-            lol <= 1'b0;
+    // Report each loss of lock by a long run
+    // The toggle survives a clock loss, so the host side sees every change.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            loss_toggle <= 1'b0;
         else if (lost)
-            lol <= 1'b1;
+            loss_toggle <= !loss_toggle;
+
+    // Keep lock clear after a loss unless relock is allowed
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            lost_hold <= 1'b0;
+        else if (relock_on_lol)
+            lost_hold <= 1'b0;
+        else if (lost || !run_n)
+            lost_hold <= 1'b1;
 
 endmodule

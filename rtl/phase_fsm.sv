@@ -95,8 +95,9 @@ module phase_fsm (
         end
 
     // Track the class that started the last swap
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    // A clock loss forgets the swap, as it restarts gear and lock.
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
             after_swap <= 1'b0;
             swap_sign  <= 1'b0;
         end else if (swap) begin

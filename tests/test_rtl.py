@@ -38,15 +38,17 @@ def run(command, cwd):
 
 def test_rtl_present():
     names = {path.stem for path in RTL}
-    expected = {"pd_capture", "phase_fsm", "gear", "lock_detect", "cowmix_logic", "cowmix_cosim"}
+    expected = {"pd_capture", "phase_fsm", "gear", "lock_detect", "cowmix_logic", "dcc_monitor", "bist", "regs",
+                "cowmix_top", "cowmix_cosim", "cowmix_cosim_host"}
     assert expected <= names, f"missing RTL: {sorted(expected - names)}"
     assert len(BENCHES) >= 9, "logic benches are missing"
 
 
-def test_rtl_compiles(tmp_path):
-    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", "cowmix_cosim",
-                  "-o", tmp_path / "cowmix_cosim.vvp", *RTL], ROOT)
-    assert result.returncode == 0, "iverilog failed on the RTL"
+@pytest.mark.parametrize("top", ["cowmix_cosim", "cowmix_cosim_host"])
+def test_rtl_compiles(top, tmp_path):
+    result = run([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", tmp_path / f"{top}.vvp", *RTL], ROOT)
+    assert result.returncode == 0, f"iverilog failed on {top}"
+    assert "warning" not in (result.stdout + result.stderr).lower(), "iverilog warned"
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=[path.stem for path in BENCHES])
@@ -66,21 +68,21 @@ def test_bench(bench, tmp_path):
 @pytest.mark.parametrize("reader", ["read_slang", "read_verilog -sv"])
 def test_synthesis_without_latches(reader, tmp_path):
     files = " ".join(str(path) for path in RTL)
-    top = "--top cowmix_logic " if reader == "read_slang" else ""
-    script = (f"{reader} {top}{files}; synth -top cowmix_logic; stat; "
+    top = "--top cowmix_top " if reader == "read_slang" else ""
+    script = (f"{reader} {top}{files}; synth -top cowmix_top; stat; "
               f"check -assert; select -assert-none {LATCH_CELLS}; select -assert-min 40 t:*DFF*")
     result = run([tool("yosys"), "-l", tmp_path / "yosys.log", "-p", script], ROOT)
     assert result.returncode == 0, "yosys failed or found a latch"
     log = (tmp_path / "yosys.log").read_text()
     assert "Latch inferred" not in log
     assert "logic loop" not in log
-    assert "cowmix_logic" in log
+    assert "cowmix_top" in log
 
 
 def test_flops_map_to_kit_cells(tmp_path):
     files = " ".join(str(path) for path in RTL)
     cells = liberty()
-    script = (f"read_slang --top cowmix_logic {files}; synth -top cowmix_logic; "
+    script = (f"read_slang --top cowmix_top {files}; synth -top cowmix_top; "
               f"dfflibmap -liberty {cells}; abc -liberty {cells}; opt_clean; "
               f"stat -liberty {cells}; select -assert-none t:$_*")
     result = run([tool("yosys"), "-p", script], ROOT)

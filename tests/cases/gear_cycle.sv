@@ -13,17 +13,17 @@ module tb;
         $display("gear_cycle: reset");
         start();
 
-        // Windows: Z 0-4, B 5-12, O 13, B 14, O 15-16, B 17-19
+        // Windows: Z 0-4, B 5-12, O 13-18, B 19, O 20-26, B 27-29
+        // A run of G ones keeps tracking and a run of G + 1 returns turbo.
         $display("gear_cycle: turbo, tracking, turbo and back");
-        play("ZZZZZBBBBBBBBOBOOBBB", first);
+        play({"ZZZZZ", {8{"B"}}, {RUN_TURBO{"O"}}, "B", {(RUN_TURBO + 1){"O"}}, "BBB"}, first);
         wait_edges(LATENCY);
-
-        check(high_count(first, first + 8, TURBO_BIT) == 9, "turbo left before a both window");
-        check(at(first + 9, TURBO_BIT) === 1'b0, "no tracking after the first both window");
-        check(at(first + 13, LOCK_BIT) === 1'b0 && at(first + 14, LOCK_BIT) === 1'b1, "lock not set at the sixth both window");
-        check(high_count(first + 9, first + 19, TURBO_BIT) == 0, "turbo after a single one-sign window");
-        check(at(first + 20, TURBO_BIT) === 1'b1, "no turbo after two one-sign windows");
-        check(at(first + 21, TURBO_BIT) === 1'b0, "no tracking after a both window in turbo");
+        check(high_count(first, first + 8, TURBO_BIT) == 9, "turbo left before a reversal");
+        check(at(first + 9, TURBO_BIT) === 1'b0, "no tracking after the first reversal");
+        check(at(first + 13, LOCK_BIT) === 1'b0 && at(first + 14, LOCK_BIT) === 1'b1, "lock not set at the sixth reversal");
+        check(high_count(first + 9, first + 29, TURBO_BIT) == 0, "turbo after a run of G one-sign windows");
+        check(at(first + 30, TURBO_BIT) === 1'b1, "no turbo after a run longer than G");
+        check(at(first + 31, TURBO_BIT) === 1'b0, "no tracking after a reversal in turbo");
         check(high_count(first + 14, edges - 1, LOCK_BIT) == edges - first - 14, "lock dropped on the gear change");
 
         // Only one-sign windows from reset
@@ -36,8 +36,9 @@ module tb;
         check(high_count(first - 8, tracking_edge, TURBO_BIT) - high_count(first - 8, tracking_edge, HOLD_BIT) == 64,
               $sformatf("turbo held for %0d cycles out of hold",
                         high_count(first - 8, tracking_edge, TURBO_BIT) - high_count(first - 8, tracking_edge, HOLD_BIT)));
-        check(at(tracking_edge + 1, TURBO_BIT) === 1'b0 && at(tracking_edge + 2, TURBO_BIT) === 1'b1,
-              "turbo not restored by two one-sign windows in tracking");
+        check(high_count(tracking_edge, tracking_edge + RUN_TURBO - 1, TURBO_BIT) == 0 &&
+              at(tracking_edge + RUN_TURBO, TURBO_BIT) === 1'b1,
+              "turbo not restored by a run longer than G in tracking");
 
         finish("gear_cycle");
     end

@@ -4,6 +4,11 @@
 localparam realtime PERIOD = 13.333ns;
 localparam int LATENCY = 4;
 localparam int MAX_EDGES = 4096;
+localparam realtime HOST_PERIOD = 10ns;
+
+// Register defaults of cowmix_top
+localparam int RUN_TURBO = 6;
+localparam int RUN_LOL = 24;
 
 // Stimulus and outputs
 logic clk = 1'b0;
@@ -13,6 +18,13 @@ logic pd = 1'b0;
 logic hi = 1'b0;
 logic lo = 1'b0;
 logic clk_ok = 1'b1;
+logic hclk = 1'b0;
+logic duty_hi = 1'b0, duty_lo = 1'b0;
+logic rng1_hi = 1'b0, rng1_lo = 1'b0, rng2_hi = 1'b0, rng2_lo = 1'b0;
+logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+logic [3:0] paddr = 4'h0;
+logic [7:0] pwdata = 8'h00;
+logic [7:0] prdata;
 
 logic sel_i, sel_i_b, sel_q, sel_q_b, pol, pol_b;
 logic turbo, turbo_b, hold, hold_b, lock, lol;
@@ -33,10 +45,11 @@ int errors = 0;
 bit checking = 1'b0;
 logic [13:0] trace [0:MAX_EDGES-1];
 
-cowmix_logic dut (.*);
+cowmix_top dut (.*);
 
-// Run the logic clock
+// Run the logic and host clocks
 always #(PERIOD / 2) if (clock_run) clk = !clk;
+always #(HOST_PERIOD / 2) hclk = !hclk;
 
 // Record the outputs after every edge
 // trace[n] holds the outputs a quarter period after edge n.
