@@ -2,9 +2,9 @@
 
 import sys
 
-from cowmix import headroom, loop, measure, spice
+from cowmix import headroom, logic, loop, measure, reset, spice
 
-BENCHES = {"loop": loop.run, "headroom": headroom.run}
+BENCHES = {"loop": loop.run, "headroom": headroom.run, "logic": logic.run, "reset": reset.run}
 
 
 def main(argv: list[str]) -> int:
