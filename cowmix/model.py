@@ -1,0 +1,443 @@
+# Phase-domain loop model
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+LOGIC_DIVIDE = 32
+QUADRANT_DEG = 90.0
+
+
+def thermal_voltage(temperature_c: float) -> float:
+    return BOLTZMANN_OVER_Q * (temperature_c + 273.15)
+
+
+@dataclass(frozen=True)
+class MixerCurve:
+    """Half-rate phase of J against vc, one set of coefficients per quadrant.
+
+    In quadrant q the phase is 90 q + offset + span * shape(w), with the slot Y weight
+    w = 1 / (1 + exp(-(vc - centre) / scale)) and
+    shape(w) = linearity w + (1 - linearity) (2 / pi) atan2(w, 1 - w).
+    Even quadrants have a positive span and odd ones a negative span, so the phase rises
+    through all four quadrants. One bus period is 180 degrees of this phase.
+    """
+
+    offset_deg: tuple[float, float, float, float]
+    span_deg: tuple[float, float, float, float]
+    centre_v: tuple[float, float, float, float]
+    scale_v: tuple[float, float, float, float]
+    linearity: tuple[float, float, float, float]
+
+    @classmethod
+    def ideal(cls, scale_v: float, linearity: float = 0.5) -> "MixerCurve":
+        return cls(
+            offset_deg=(0.0, QUADRANT_DEG, 0.0, QUADRANT_DEG),
+            span_deg=(QUADRANT_DEG, -QUADRANT_DEG, QUADRANT_DEG, -QUADRANT_DEG),
+            centre_v=(0.0,) * 4,
+            scale_v=(scale_v,) * 4,
+            linearity=(linearity,) * 4,
+        )
+
+    def phase_deg(self, quadrant, vc) -> np.ndarray:
+        quadrant = np.asarray(quadrant, dtype=int)
+        vc = np.asarray(vc, dtype=float)
+        offset = np.take(self.offset_deg, quadrant)
+        span = np.take(self.span_deg, quadrant)
+        centre = np.take(self.centre_v, quadrant)
+        scale = np.take(self.scale_v, quadrant)
+        linearity = np.take(self.linearity, quadrant)
+        weight = 1.0 / (1.0 + np.exp(-np.clip((vc - centre) / scale, -60, 60)))
+        return QUADRANT_DEG * quadrant + offset + span * shape(weight, linearity)
+
+    def vc_for(self, quadrant: int, phase_deg: float, limit: float) -> float:
+        """vc that puts J at phase_deg in the quadrant, clipped to the control range."""
+        grid = np.linspace(-limit, limit, 4001)
+        phases = self.phase_deg(np.full(grid.shape, quadrant), grid)
+        order = np.argsort(phases)
+        return float(np.interp(phase_deg, phases[order], grid[order]))
+
+
+def shape(weight, linearity):
+    return linearity * weight + (1 - linearity) * (2 / np.pi) * np.arctan2(weight, 1 - weight)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Block figures of one corner, in units that do not depend on the clock rate.
+
+    Pump slews are in V/s, so a step per bus cycle is the slew over the clock rate.
+    The leak restores vc toward zero at leak_linear * vc + leak_cubic * vc**3 (V/s) in
+    every gear and in hold. The detector reads late (pd = 1) once the output edge is
+    later than ckref less detector_offset.
+    """
+
+    corner: str
+    source: str
+    temperature_c: float
+    curve: MixerCurve
+    track_slew: float
+    turbo_slew: float
+    leak_linear: float
+    leak_cubic: float
+    pump_offset_slew: float
+    detector_offset: float
+    latency_cycles: int
+    hi_assert: float
+    hi_release: float
+    lo_assert: float
+    lo_release: float
+    flag_lag: float
+    vc_limit: float
+
+    def leak_slew(self, vc):
+        return self.leak_linear * vc + self.leak_cubic * vc**3
+
+
+@dataclass(frozen=True)
+class LogicSettings:
+    """Register values of the loop logic, in logic cycles."""
+
+    lock_count: int = 6
+    run_lock: int = 6
+    run_turbo: int = 7
+    run_loss: int = 30
+    turbo_limit: int = 64
+    hold_cycles: int = 4
+    reset_hold_edges: int = 5
+
+
+# Typed-in corners, from the block benches of commit 195f6a7 and the notes
+# (pump step and limit from bench cp, offset from bench pdrx, flags from bench qbd).
+# Where no bench figure exists the value is marked as an estimate.
+def _typed(corner, temperature_c, track_mv, turbo_mv, leak_mv_at_200, offset_ps, hi_assert_mv, hi_release_mv, limit_mv):
+    bus = 2.4e9
+    vt = thermal_voltage(temperature_c)
+    leak = leak_mv_at_200 * 1e-3 * bus / 0.2
+    return Parameters(
+        corner=corner,
+        source="typed in from the README block table and doc/notes (schematic, commit 195f6a7)",
+        temperature_c=temperature_c,
+        curve=MixerCurve.ideal(scale_v=1.3 * vt),
+        track_slew=track_mv * 1e-3 * bus,
+        turbo_slew=turbo_mv * 1e-3 * bus,
+        leak_linear=leak,
+        leak_cubic=0.0,
+        pump_offset_slew=0.0,
+        detector_offset=offset_ps * 1e-12,
+        latency_cycles=2,
+        hi_assert=hi_assert_mv * 1e-3,
+        hi_release=hi_release_mv * 1e-3,
+        lo_assert=-hi_assert_mv * 1e-3,
+        lo_release=-hi_release_mv * 1e-3,
+        flag_lag=25e-9,
+        vc_limit=limit_mv * 1e-3,
+    )
+
+
+TYPED = {
+    # tt: step 0.20 to 0.23 mV, turbo 2.31 mV, droop 0.012 mV a cycle, offset 1.68 ps, hi 158.7/138.5 mV
+    "tt": _typed("tt", 27.0, 0.215, 2.31, 0.012, 1.68, 158.7, 138.5, 300),
+    # ss_hot: step 0.244 mV (7.8 mV a logic cycle), droop 278 mV/us at 200 mV, offset 2.7 ps,
+    # flags at 6 and 5.3 VT at 100 C (estimate), turbo as tt (estimate)
+    "ss_hot": _typed("ss_hot", 100.0, 0.244, 2.31, 0.116, 2.7, 193.0, 170.0, 297),
+    # ff_cold: step and turbo as tt (estimate), droop as tt, offset 2.7 ps, flags at 6 and 5.3 VT at 0 C
+    "ff_cold": _typed("ff_cold", 0.0, 0.215, 2.31, 0.012, 2.7, 141.0, 125.0, 299),
+}
+
+
+class Analog:
+    """The analog loop for a batch of runs, one bus cycle a step.
+
+    Each step applies the pump for the detector decision made latency_cycles earlier,
+    then updates the boundary flags and takes the new decision at the output edge.
+    """
+
+    def __init__(self, parameters: Parameters, frequency: float, vc, quadrant, reference, duty=0.5):
+        self.parameters = parameters
+        self.frequency = frequency
+        self.period = 1.0 / frequency
+        self.vc = np.array(vc, dtype=float, ndmin=1)
+        size = self.vc.size
+        self.quadrant = _batch(quadrant, size, int)
+        self.reference = _batch(reference, size, float)
+        self.duty = _batch(duty, size, float)
+        self.track_step = parameters.track_slew / frequency
+        self.turbo_step = parameters.turbo_slew / frequency
+
+        # Decision and flag delay lines
+        self.pd = self._decide()
+        self.decisions = np.repeat(self.pd[None, :], max(parameters.latency_cycles, 1), axis=0)
+        self.hi = self.vc > parameters.hi_assert
+        self.lo = self.vc < parameters.lo_assert
+        lag = max(int(round(parameters.flag_lag * frequency)), 0)
+        self.flags = np.repeat(np.stack([self.hi, self.lo])[None], lag + 1, axis=0)
+        self.cycle = 0
+
+    def delay(self):
+        """Output edge time within the bus period, relative to ckin."""
+        phase = self.parameters.curve.phase_deg(self.quadrant, self.vc)
+        return phase / 180.0 * self.period
+
+    def skew(self):
+        """Output edge against ckref, wrapped into half a period either way."""
+        error = self.delay() - self.reference
+        return (error + self.period / 2) % self.period - self.period / 2
+
+    def _decide(self):
+        sampled = (self.delay() - self.reference + self.parameters.detector_offset) % self.period
+        return sampled < self.duty * self.period
+
+    def step(self, sel_i, sel_q, turbo, hold):
+        p = self.parameters
+        sel_i = _batch(sel_i, self.vc.size, bool)
+        sel_q = _batch(sel_q, self.vc.size, bool)
+        turbo = _batch(turbo, self.vc.size, bool)
+        hold = _batch(hold, self.vc.size, bool)
+        self.quadrant = np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
+        pol = sel_i ^ sel_q
+
+        # Pump the decision of latency cycles ago
+        decision = self.decisions[0]
+        direction = np.where(decision == pol, 1.0, -1.0)
+        pump = np.where(turbo, self.turbo_step, self.track_step) * direction
+        pump = np.where(hold, 0.0, pump)
+        drift = (p.pump_offset_slew - p.leak_slew(self.vc)) / self.frequency
+        self.vc = np.clip(self.vc + pump + drift, -p.vc_limit, p.vc_limit)
+
+        # Update the boundary flags with hysteresis
+        self.hi = np.where(self.hi, self.vc > p.hi_release, self.vc > p.hi_assert)
+        self.lo = np.where(self.lo, self.vc < p.lo_release, self.vc < p.lo_assert)
+        self.flags = np.concatenate([self.flags[1:], np.stack([self.hi, self.lo])[None]])
+
+        # Decide at the new output edge
+        self.pd = self._decide()
+        self.decisions = np.concatenate([self.decisions[1:], self.pd[None]])
+        self.cycle += 1
+        return self.pd, self.flags[0][0], self.flags[0][1]
+
+
+def _batch(value, size, kind):
+    array = np.asarray(value, dtype=kind)
+    if array.ndim == 0:
+        return np.full(size, array, dtype=kind)
+    if array.shape != (size,):
+        raise ValueError(f"expected {size} values, got shape {array.shape}")
+    return array.copy()
+
+
+class Plant:
+    """One analog loop for a logic bench, stepped one bus cycle at a time.
+
+    step(sel_i, sel_q, turbo, hold) returns (pd, hi, lo) as ints. pd is the decision
+    of pdrx: 1 when ckref is already high at the rising output edge, so the output is
+    late. pol is sel_i XOR sel_q, and the pump raises vc while pd equals pol.
+    """
+
+    def __init__(self, parameters: Parameters, frequency: float = 2.4e9, reference_deg: float = 0.0,
+                 vc: float = 0.0, quadrant: int = 0, duty: float = 0.5):
+        period = 1.0 / frequency
+        self._loop = Analog(parameters, frequency, vc, quadrant, reference_deg / 360.0 * period, duty)
+
+    @classmethod
+    def typed(cls, corner: str, **options) -> "Plant":
+        return cls(TYPED[corner], **options)
+
+    def step(self, sel_i: int, sel_q: int, turbo: int, hold: int) -> tuple[int, int, int]:
+        pd, hi, lo = self._loop.step(bool(sel_i), bool(sel_q), bool(turbo), bool(hold))
+        return int(pd[0]), int(hi[0]), int(lo[0])
+
+    def step_reference(self, degrees: float):
+        """Move ckref later by degrees of the bus clock."""
+        self._loop.reference = self._loop.reference + degrees / 360.0 * self._loop.period
+
+    @property
+    def vc(self) -> float:
+        return float(self._loop.vc[0])
+
+    @property
+    def skew(self) -> float:
+        """Output edge against ckref in seconds, positive when late."""
+        return float(self._loop.skew()[0])
+
+    @property
+    def quadrant(self) -> int:
+        return int(self._loop.quadrant[0])
+
+
+@dataclass
+class Logic:
+    """The loop logic for a batch of runs, one logic cycle a step.
+
+    Pipeline and swap rules follow rtl/: sticky early and late bits per logic cycle, a
+    class that reaches the state machine three edges after its cycle closes, hi and lo
+    through two flops, a swap only on a whole one-sign cycle toward the boundary, and
+    the pump held for the swap. Gear and lock follow the run rules: a reversal is a
+    both-signs class or a one-sign class of the other sign than the last one-sign class.
+    """
+
+    size: int
+    settings: LogicSettings
+    quadrant: np.ndarray | None = None
+    turbo_start: bool = True
+    lock_start: bool = False
+    edges: int = 0
+    state: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        n = self.size
+        zeros = lambda kind=bool: np.zeros(n, dtype=kind)
+        quadrant = np.zeros(n, dtype=int) if self.quadrant is None else _batch(self.quadrant, n, int)
+        self.sel_i = (quadrant == 1) | (quadrant == 2)
+        self.sel_q = (quadrant == 2) | (quadrant == 3)
+        self.turbo = np.full(n, self.turbo_start)
+        self.hold = np.ones(n, dtype=bool) if self.settings.reset_hold_edges > 0 else zeros()
+        self.lock = np.full(n, self.lock_start)
+        self.lol = zeros()
+        self.seen_one, self.seen_zero = zeros(), zeros()
+        self.ones = np.zeros((3, n), dtype=bool)
+        self.zeros = np.zeros((3, n), dtype=bool)
+        self.valid = np.zeros((3, n), dtype=bool)
+        self.hi_pipe = np.zeros((2, n), dtype=bool)
+        self.lo_pipe = np.zeros((2, n), dtype=bool)
+        self.hold_left = zeros(int)
+        self.turbo_count = zeros(int)
+        self.reversals = np.full(n, self.settings.lock_count if self.lock_start else 0)
+        self.run = zeros(int)
+        self.last_sign = zeros()
+        self.has_last = zeros()
+        self.swaps = zeros(int)
+        self.class_one_sign = zeros()
+        self.class_both = zeros()
+
+    def sample(self, pd):
+        """Set the sticky bits for one bus cycle."""
+        self.seen_one |= pd
+        self.seen_zero |= ~pd
+
+    def edge(self, pd, hi, lo):
+        s = self.settings
+        running = self.edges >= s.reset_hold_edges
+
+        # Decode the class against the pump sense
+        valid, ones, zeros = self.valid[2] & running, self.ones[2], self.zeros[2]
+        one_sign = valid & (ones ^ zeros)
+        both = valid & ones & zeros
+        pol = self.sel_i ^ self.sel_q
+        push_up = one_sign & (ones == pol)
+        push_down = one_sign & (ones != pol)
+
+        # Start a swap at a boundary
+        swap_i = self.hi_pipe[1] & push_up
+        swap_q = self.lo_pipe[1] & push_down
+        swap = swap_i | swap_q
+
+        # Count runs and reversals
+        same = one_sign & self.has_last & (ones == self.last_sign)
+        other = one_sign & self.has_last & (ones != self.last_sign)
+        reversal = both | other
+        self.run = np.where(both, 0, np.where(same, self.run + 1, np.where(one_sign, 1, self.run)))
+        self.last_sign = np.where(one_sign, ones, self.last_sign)
+        self.has_last |= one_sign
+
+        # Choose the gear
+        leave = reversal | (self.turbo_count >= s.turbo_limit)
+        enter = one_sign & (self.run > s.run_turbo)
+        turbo_next = np.where(self.turbo, ~leave, enter)
+        self.turbo_count = np.where(turbo_next, self.turbo_count + 1, 0)
+
+        # Qualify and lose lock
+        count = np.where(reversal, self.reversals + 1, self.reversals)
+        count = np.where(one_sign & (self.run > s.run_lock), 0, count)
+        lost = self.lock & one_sign & (self.run > s.run_loss)
+        self.reversals = np.where(lost, 0, np.minimum(count, s.lock_count))
+        self.lock = np.where(lost, False, self.lock | (self.reversals >= s.lock_count))
+        self.lol |= lost
+
+        # Register quadrant and hold
+        hold_next = swap | (self.hold_left != 0)
+        if not running:
+            hold_next = np.ones_like(hold_next)
+            turbo_next = np.full_like(turbo_next, self.turbo_start)
+        self.hold_left = np.where(swap, s.hold_cycles - 1, np.maximum(self.hold_left - 1, 0))
+        blank = self.hold
+        self.sel_i = self.sel_i ^ swap_i
+        self.sel_q = self.sel_q ^ swap_q
+        self.swaps += swap
+        self.turbo = turbo_next
+        self.hold = hold_next
+        self.class_one_sign, self.class_both = one_sign, both
+
+        # Shift the class and flag pipelines
+        self.ones = np.stack([self.seen_one, self.ones[0], self.ones[1]])
+        self.zeros = np.stack([self.seen_zero, self.zeros[0], self.zeros[1]])
+        valid_in = np.stack([~blank, self.valid[0], self.valid[1]])
+        self.valid = np.where(swap[None, :], False, valid_in)
+        self.hi_pipe = np.stack([hi, self.hi_pipe[0]])
+        self.lo_pipe = np.stack([lo, self.lo_pipe[0]])
+        self.seen_one, self.seen_zero = pd.copy(), ~pd
+        self.edges += 1
+
+
+@dataclass
+class Trace:
+    """Per bus cycle and per logic edge records of a batch run."""
+
+    skew: np.ndarray
+    vc: np.ndarray
+    quadrant: np.ndarray
+    turbo: np.ndarray
+    lock_edge: np.ndarray
+    lost: np.ndarray
+    runs: np.ndarray
+    class_one_sign: np.ndarray
+    period: float
+
+
+def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant, reference,
+             duty=0.5, settings: LogicSettings = LogicSettings(), turbo_start=True, lock_start=False,
+             reference_steps=(), keep_trace=True) -> Trace:
+    """Run the analog loop and the logic together for a whole number of logic cycles.
+
+    reference_steps is a list of (bus cycle, seconds) moves of ckref.
+    """
+    analog = Analog(parameters, frequency, vc, quadrant, reference, duty)
+    size = analog.vc.size
+    logic = Logic(size, settings, quadrant=analog.quadrant, turbo_start=turbo_start, lock_start=lock_start)
+    if lock_start or not turbo_start:
+        logic.edges = settings.reset_hold_edges
+        logic.hold[:] = False
+    edges = -(-cycles // LOGIC_DIVIDE)
+    steps = dict(reference_steps)
+    lock_edge = np.full(size, -1)
+    lost = np.zeros(size, dtype=bool)
+    runs = np.zeros((edges, size), dtype=int)
+    one_sign = np.zeros((edges, size), dtype=bool)
+    record = (edges * LOGIC_DIVIDE, size) if keep_trace else (0, size)
+    skew, vcs = np.zeros(record), np.zeros(record)
+    quadrants, turbos = np.zeros(record, dtype=np.int8), np.zeros(record, dtype=bool)
+
+    for edge in range(edges):
+        for offset in range(LOGIC_DIVIDE):
+            cycle = edge * LOGIC_DIVIDE + offset
+            if cycle in steps:
+                analog.reference = analog.reference + steps[cycle]
+            pd, hi, lo = analog.step(logic.sel_i, logic.sel_q, logic.turbo, logic.hold)
+            logic.sample(pd)
+            if keep_trace:
+                skew[cycle], vcs[cycle] = analog.skew(), analog.vc
+                quadrants[cycle], turbos[cycle] = analog.quadrant, logic.turbo
+        was_locked = logic.lock.copy()
+        logic.edge(analog.pd, hi, lo)
+        first = (lock_edge < 0) & logic.lock
+        lock_edge = np.where(first, edge + 1, lock_edge)
+        lost |= was_locked & ~logic.lock
+        runs[edge] = np.where(logic.class_one_sign, logic.run, 0)
+        one_sign[edge] = logic.class_one_sign
+
+    return Trace(skew, vcs, quadrants, turbos, lock_edge, lost, runs, one_sign, analog.period)
+
+
+def with_settings(parameters: Parameters, **changes) -> Parameters:
+    return replace(parameters, **changes)

@@ -1,0 +1,88 @@
+# Phase-domain model tests
+
+import numpy
+import pytest
+
+from cowmix import model
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+
+
+def test_curve_turns_through_quadrants():
+    curve = model.MixerCurve.ideal(scale_v=0.03)
+    print("checking the ideal curve at the ends of each quadrant")
+    for quadrant in range(4):
+        low, high = curve.phase_deg(quadrant, [-0.4, 0.4])
+        start, end = sorted((low, high))
+        assert start == pytest.approx(90 * quadrant, abs=0.01)
+        assert end == pytest.approx(90 * quadrant + 90, abs=0.01)
+    assert curve.phase_deg(0, 0.0) == pytest.approx(45.0)
+    assert curve.phase_deg(1, 0.0) == pytest.approx(135.0)
+
+
+def test_curve_inverse():
+    curve = model.MixerCurve.ideal(scale_v=0.03)
+    for quadrant, phase in ((0, 20.0), (1, 100.0), (2, 250.0), (3, 300.0)):
+        vc = curve.vc_for(quadrant, phase, 0.3)
+        assert curve.phase_deg(quadrant, vc) == pytest.approx(phase, abs=0.01)
+
+
+def test_pump_sense_and_step():
+    # pd = 0 (early) with pol = 0 raises vc by one tracking step
+    parameters = model.replace(model.TYPED["tt"], leak_linear=0.0, latency_cycles=1)
+    reference = parameters.curve.phase_deg(0, 0.1) / 180 * PERIOD
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, reference)
+    assert not analog.pd[0], "output ahead of ckref must read early"
+    analog.step(False, False, False, False)
+    assert analog.vc[0] == pytest.approx(parameters.track_slew / FREQUENCY, rel=1e-9)
+    analog.step(True, False, True, False)
+    expected = parameters.track_slew / FREQUENCY - parameters.turbo_slew / FREQUENCY
+    assert analog.vc[0] == pytest.approx(expected, rel=1e-9)
+    held = analog.vc[0]
+    analog.step(True, False, True, True)
+    assert analog.vc[0] == pytest.approx(held, rel=1e-9)
+
+
+def test_detector_duty_and_offset():
+    parameters = model.replace(model.TYPED["tt"], detector_offset=2e-12)
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0, duty=0.45)
+    delay = analog.delay()[0]
+    cases = [(-1e-12, True), (-3e-12, False), (0.44 * PERIOD, True), (0.46 * PERIOD, False)]
+    for skew, late in cases:
+        analog.reference = numpy.array([delay - skew])
+        assert bool(analog._decide()[0]) is late, f"skew {skew * 1e12:.1f} ps"
+
+
+def test_plant_closes_with_a_simple_logic():
+    # Drive the plant as a logic bench would, with a bare bang-bang rule and no swaps
+    plant = model.Plant.typed("tt", frequency=FREQUENCY, reference_deg=120.0, vc=-0.05)
+    print("stepping the plant 4000 bus cycles in tracking")
+    skews = []
+    for _ in range(4000):
+        pd, hi, lo = plant.step(sel_i=0, sel_q=0, turbo=0, hold=0)
+        assert pd in (0, 1) and hi in (0, 1) and lo in (0, 1)
+        skews.append(plant.skew)
+    settled = numpy.array(skews[-500:])
+    offset = model.TYPED["tt"].detector_offset
+    assert abs(numpy.mean(settled) + offset) < 1.5e-12
+    assert numpy.ptp(settled) < 5e-12
+
+
+def test_plant_flags_and_swap():
+    plant = model.Plant.typed("tt", frequency=FREQUENCY, reference_deg=0.0, vc=0.29)
+    flags = [plant.step(0, 0, 0, 1) for _ in range(200)]
+    assert flags[-1][1] == 1 and flags[-1][2] == 0, "vc at +290 mV must assert hi"
+    plant = model.Plant.typed("tt", frequency=FREQUENCY, reference_deg=0.0, vc=-0.29)
+    flags = [plant.step(0, 0, 0, 1) for _ in range(200)]
+    assert flags[-1][1] == 0 and flags[-1][2] == 1, "vc at -290 mV must assert lo"
+
+
+@pytest.mark.parametrize("corner", sorted(model.TYPED))
+def test_typed_corners_lock(corner):
+    parameters = model.TYPED[corner]
+    reference = parameters.curve.phase_deg(1, 0.0) / 180 * PERIOD
+    starts = numpy.linspace(-0.28, 0.28, 8)
+    print(f"locking 8 starts at {corner}")
+    trace = model.simulate(parameters, FREQUENCY, 4000, starts, 0, reference, keep_trace=False)
+    assert (trace.lock_edge > 0).all()
