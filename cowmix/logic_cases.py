@@ -323,16 +323,17 @@ async def model_settings(dut):
     run_lock, run_turbo, run_lol = (bench.default(address) for address in (RUNLOCK, RUNTURBO, LOLCFG))
     bench.check(run_turbo >= run_lock + 1, f"G = {run_turbo} is less than R + 1 = {run_lock + 1}")
     bench.check(run_lol > run_turbo, f"L = {run_lol} is not above G = {run_turbo}")
-    settings = logic_plant.largest_settings()
+    settings = logic_plant.settings()
     for address, name in WRITABLE.items():
         if name not in settings:
             continue
         value = settings[name]
-        bench.check(0 <= value < 1 << FIELD_WIDTH[address], f"{name} cannot hold the model's largest value {value}")
+        bench.check(bench.default(address) == value, f"{name} default {bench.default(address)}, model {value}")
+        bench.check(0 <= value < 1 << FIELD_WIDTH[address], f"{name} cannot hold the model's value {value}")
         await bench.write(address, value & 0xFF)
         read = await bench.read(address)
-        bench.check(read == value, f"{name} reads 0x{read:x} after the model's largest value 0x{value:x}")
-        bench.info("%s holds the model's largest value %d", name, value)
+        bench.check(read == value, f"{name} reads 0x{read:x} after the model's value 0x{value:x}")
+        bench.info("%s holds the model's value %d", name, value)
     bench.finish()
 
 
@@ -529,7 +530,7 @@ async def step_across_boundary(dut):
     bench.check(bench.high_count(first, last, "lock") == last - first + 1, "lock dropped after the step")
     status = await bench.read(STATUS)
     bench.check(not status & ST_LOL and status & ST_LOCK, f"STATUS 0x{status:02x} after the step")
-    error = loop.plant.error_ps()
+    error = loop.error_ps()
     bench.check(abs(error) < logic_plant.SETTLED_PS, f"phase error {error:.1f} ps at the end")
     bench.info("%d swaps, final error %.2f ps", swaps, error)
     bench.finish()
@@ -545,6 +546,7 @@ async def clock_stop_relock(dut):
     await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
     await bench.edges_wait(32)
     await bench.stop_bus_clock(2000)
+    loop.hold_for(2e-6)
     status = await bench.read(STATUS)
     bench.check(status & ST_LOL and not status & ST_LOCK and not status & ST_CLK_OK,
                 f"STATUS 0x{status:02x} while stopped")

@@ -9,7 +9,10 @@ from cocotb.triggers import RisingEdge
 CLK_OK_FALL_NS = 46.0
 CLK_OK_RISE_NS = 9.0
 
+FREQUENCY = 2.4e9
+BUS_PER_LOGIC = 32
 LOCK_LIMIT_NS = 1500.0
+STEP_LOCK_PAST_DEG = 15.0
 STEP_DEG = 30.0
 STEP_CYCLES = 400
 SETTLED_PS = 15.0
@@ -43,20 +46,44 @@ def dcc_flags(duty_pct: float) -> dict[str, int]:
     }
 
 
-def largest_settings() -> dict[str, int]:
-    raise PlantMissing("the model's largest R, G and L are not available")
+def settings():
+    """The register values that the model runs the loop with."""
+    values = model().LogicSettings()
+    return {"LOCKCFG": values.lock_count, "RUNLOCK": values.run_lock, "RUNTURBO": values.run_turbo,
+            "LOLCFG": values.run_loss, "TURBO": values.turbo_limit}
+
+
+def bus_deg(quadrant: int, within_deg: float) -> float:
+    """Output delay in degrees of the bus clock, within_deg past the quadrant's start."""
+    return 180.0 * quadrant + within_deg
+
+
+def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0):
+    """A plant at 2.4 GHz whose ckref puts lock at lock_deg, started at start_deg.
+
+    The mixer's half-rate phase is half the output delay in bus degrees.
+    """
+    loop = model()
+    parameters = loop.TYPED[corner]
+    start_quadrant = int(start_deg // 180) % 4
+    vc = parameters.curve.vc_for(start_quadrant, start_deg / 2, parameters.vc_limit)
+    return loop.Plant(parameters, frequency=FREQUENCY, reference_deg=lock_deg, vc=vc, quadrant=start_quadrant,
+                      duty=duty_pct / 100)
 
 
 def step_plant():
-    raise PlantMissing("the model's plant is not available")
+    """ss_hot, lock 15 degrees past the quadrant 0/1 boundary, start 60 degrees before lock."""
+    lock = bus_deg(1, STEP_LOCK_PAST_DEG)
+    return plant("ss_hot", lock, lock - 60.0)
 
 
 def good_plant(duty_pct: float = 50.0):
-    raise PlantMissing("the model's plant is not available")
+    """tt, lock at mid-curve in quadrant 1, start at mid-curve in quadrant 0."""
+    return plant("tt", bus_deg(1, 90.0), bus_deg(0, 90.0), duty_pct)
 
 
 class ClosedLoop:
-    """Advance the plant one logic cycle at every clk edge and play its decisions."""
+    """Step the plant through the bus cycles of each logic cycle and play its decisions."""
 
     def __init__(self, bench, plant):
         self.bench = bench
@@ -66,13 +93,24 @@ class ClosedLoop:
     def start(self):
         cocotb.start_soon(self.run())
 
+    def error_ps(self) -> float:
+        return self.plant.skew * 1e12
+
+    def hold_for(self, seconds: float):
+        """Let the held pump leak for a clock stop, with no decision taken."""
+        for _ in range(round(seconds * FREQUENCY)):
+            self.plant.step(self.controls["sel_i"], self.controls["sel_q"], 0, 1)
+
     async def run(self):
         dut = self.bench.dut
         await RisingEdge(dut.clk)
         while True:
-            controls = {name: int(getattr(dut, name).value) for name in ("sel_i", "sel_q", "pol", "turbo", "hold")}
-            decisions, hi, lo = self.plant.advance(controls)
-            dut.hi.value = int(hi)
-            dut.lo.value = int(lo)
+            self.controls = {name: int(getattr(dut, name).value) for name in ("sel_i", "sel_q", "turbo", "hold")}
+            decisions = []
+            for _ in range(BUS_PER_LOGIC):
+                pd, hi, lo = self.plant.step(**self.controls)
+                decisions.append(pd)
+            dut.hi.value = hi
+            dut.lo.value = lo
             await self.bench.window(set(decisions), decisions[-1])
             self.cycles += 1

@@ -3,17 +3,18 @@
 `timescale 1ns/1ps
 
 // Reset values of the registers
-// RUNLOCK, RUNTURBO and LOLCFG (R, G and L) are placeholders that keep
-// G >= R + 1 and L > G until the phase-domain model gives their values.
+// RUNLOCK, RUNTURBO and LOLCFG (R, G and L) follow the phase-domain model's
+// logic settings, which keep G >= R + 1 and L > G. The logic bench fails when
+// the two differ.
 module cowmix_top #(
     parameter logic [7:0] ID         = 8'hC1,
     parameter logic [3:0] CTRL       = 4'b1001,
     parameter logic [7:0] TURBO      = 8'd64,
     parameter logic [7:0] LOCKCFG    = 8'd6,
     parameter logic [7:0] BISTHOLD   = 8'd64,
-    parameter logic [7:0] RUNLOCK    = 8'd4,
-    parameter logic [7:0] RUNTURBO   = 8'd6,
-    parameter logic [7:0] LOLCFG     = 8'd24,
+    parameter logic [7:0] RUNLOCK    = 8'd6,
+    parameter logic [7:0] RUNTURBO   = 8'd7,
+    parameter logic [7:0] LOLCFG     = 8'd30,
     parameter logic [7:0] DCCWIN     = 8'd16,
     parameter int         BIST_LIMIT = 16384
 ) (

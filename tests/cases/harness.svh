@@ -7,8 +7,9 @@ localparam int MAX_EDGES = 4096;
 localparam realtime HOST_PERIOD = 10ns;
 
 // Register defaults of cowmix_top
-localparam int RUN_TURBO = 6;
-localparam int RUN_LOL = 24;
+localparam int RUN_LOCK = 6;
+localparam int RUN_TURBO = 7;
+localparam int RUN_LOL = 30;
 
 // Stimulus and outputs
 logic clk = 1'b0;

@@ -46,18 +46,19 @@ module tb;
         check(high_count(first, edges - 1, LOL_BIT) == 0, "lol set");
 
         // A swap that keeps the sign is an ordinary crossing
-        // Windows: B 0-7, Z 8-23. The swap starts at Z 8, windows 9-15 are
-        // dropped, and Z 16-21 extend the run to G + 1, so turbo returns.
+        // Windows: B 0-7, Z from 8. The swap starts at Z 8, windows 9-15 are
+        // dropped, and Z 16 to 15+G extend the run to G + 1, so turbo returns.
         $display("swap_reversal: crossing that keeps the sign");
         follow = 1'b0;
         hi = 1'b0;
         start();
         play("BBBB", lead);
         hi = 1'b1;
-        play({{8{"B"}}, {16{"Z"}}}, first);
+        play({{8{"B"}}, {(RUN_TURBO + 10){"Z"}}}, first);
         wait_edges(LATENCY);
         check(at(first + 12, SEL_I_BIT) === 1'b1 && at(first + 11, SEL_I_BIT) === 1'b0, "no swap at the first zeros window");
-        check(at(first + 24, TURBO_BIT) === 1'b0 && at(first + 25, TURBO_BIT) === 1'b1, "first class after the swap not one-sign");
+        check(at(first + 18 + RUN_TURBO, TURBO_BIT) === 1'b0 && at(first + 19 + RUN_TURBO, TURBO_BIT) === 1'b1,
+              "first class after the swap not one-sign");
         check(lock === 1'b1, "lock dropped");
 
         finish("swap_reversal");
