@@ -93,6 +93,7 @@ class Bench:
             await self.after(0.25)
             sample = {name: level(getattr(self.dut, name)) for name in OUTPUTS}
             sample["count"] = level(self.dut.loop.lock_count)
+            sample["run"] = level(self.dut.loop.detector.run)
             sample["time"] = cocotb.utils.get_sim_time("ns")
             self.trace.append(sample)
             self.check_pairs(sample)
@@ -387,6 +388,97 @@ async def register_bad_writes(dut):
 
 
 @cocotb.test()
+async def control_bits(dut):
+    """enable holds the loop, force_track keeps tracking, relock_on_lol clear keeps lock low after a loss."""
+    bench = Bench(dut, "control_bits")
+    await bench.start()
+    default = bench.default(CTRL)
+    await locked_by_pattern(bench)
+
+    # Disable and enable the loop
+    await bench.write(CTRL, default & ~CTRL_ENABLE)
+    await bench.settle()
+    bench.check(level(dut.hold) == 1 and level(dut.lock) == 0 and level(dut.turbo) == 1,
+                "enable clear does not hold the loop")
+    await bench.write(CTRL, default)
+    await bench.settle()
+    await bench.edges_wait(16)
+    bench.check(level(dut.hold) == 0 and level(dut.lock) == 1, "no relock after enable")
+
+    # Keep tracking through a long run
+    await bench.write(CTRL, default | CTRL_FORCE_TRACK)
+    await bench.settle()
+    bench.stop_dithering()
+    first = await bench.play("B" + "O" * (bench.default(RUNTURBO) + 4))
+    await bench.edges_wait(LATENCY)
+    bench.check(bench.high_count(first, bench.edges - 1, "turbo") == 0, "turbo with force_track set")
+    await bench.write(CTRL, default)
+
+    # Lose lock with relock_on_lol clear
+    await bench.write(CTRL, default & ~CTRL_RELOCK)
+    await bench.settle()
+    await bench.play("B" * 8 + "O" * (bench.default(LOLCFG) + 2))
+    await bench.edges_wait(LATENCY)
+    bench.check(level(dut.lock) == 0, "lock kept through a run longer than L")
+    first = await bench.play("B" * 12)
+    await bench.edges_wait(LATENCY)
+    bench.check(bench.high_count(first, bench.edges - 1, "lock") == 0, "relock with relock_on_lol clear")
+    bench.keep_dithering()
+    await bench.write(CTRL, default)
+    await bench.settle()
+    await bench.edges_wait(12)
+    bench.check(level(dut.lock) == 1, "no relock once relock_on_lol is set again")
+    status = await bench.read(STATUS)
+    bench.check(status & ST_LOL, "loss of lock by a long run did not set lol")
+    bench.finish()
+
+
+@cocotb.test()
+async def dcc_window_flags(dut):
+    """A flag held through a whole window is kept, one that drops for a cycle is not."""
+    bench = Bench(dut, "dcc_window_flags")
+    await bench.start()
+    await locked_by_pattern(bench)
+    window = bench.default(DCCWIN)
+    dut.duty_hi.value = 1
+    dut.rng2_lo.value = 1
+
+    async def blink():
+        # Drop rng2_lo for one logic cycle in every window
+        while True:
+            await bench.edges_wait(window - 1)
+            dut.rng2_lo.value = 0
+            await bench.edges_wait(1)
+            dut.rng2_lo.value = 1
+
+    task = cocotb.start_soon(blink())
+    await bench.edges_wait(3 * window)
+    await bench.settle()
+    monitor = await bench.read(DCCMON)
+    status = await bench.read(STATUS)
+    bench.check(monitor == DCC_DUTY_HI | DCC_RANGE | 0x80, f"DCCMON 0x{monitor:02x} with duty_hi held")
+    bench.check(status & ST_DCC_RANGE, "STATUS dcc_range clear")
+    task.cancel()
+    dut.duty_hi.value = 0
+    dut.rng2_lo.value = 0
+
+    # Shorten the window and check that a held integrator flag is seen
+    await bench.write(DCCWIN, 4)
+    dut.rng1_hi.value = 1
+    await bench.edges_wait(12)
+    await bench.settle()
+    monitor = await bench.read(DCCMON)
+    bench.check(monitor == DCC_RNG1_HI | DCC_RANGE | 0x80, f"DCCMON 0x{monitor:02x} with rng1_hi held")
+    dut.rng1_hi.value = 0
+    await bench.edges_wait(12)
+    await bench.settle()
+    monitor = await bench.read(DCCMON)
+    bench.check(monitor == 0x80, f"DCCMON 0x{monitor:02x} with no flag")
+    await bench.write(DCCWIN, window)
+    bench.finish()
+
+
+@cocotb.test()
 async def lockcnt_while_counting(dut):
     """Read LOCKCNT on hclk while reversals count it up and long runs clear it."""
     bench = Bench(dut, "lockcnt_while_counting")
@@ -532,7 +624,11 @@ async def step_across_boundary(dut):
     bench.check(not status & ST_LOL and status & ST_LOCK, f"STATUS 0x{status:02x} after the step")
     error = loop.error_ps()
     bench.check(abs(error) < logic_plant.SETTLED_PS, f"phase error {error:.1f} ps at the end")
-    bench.info("%d swaps, final error %.2f ps", swaps, error)
+    longest = max(bench.at(n, "run") for n in range(first, last + 1))
+    bench.check(bench.default(LOLCFG) >= 1.5 * longest, f"L = {bench.default(LOLCFG)} is less than 1.5 times "
+                f"the step's longest one-sign run of {longest}")
+    bench.info("%d swaps, longest one-sign run %d (L = %d), final error %.2f ps", swaps, longest,
+               bench.default(LOLCFG), error)
     bench.finish()
 
 
