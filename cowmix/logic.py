@@ -67,8 +67,11 @@ def run() -> dict[str, float]:
     except SystemExit as error:
         raise spice.SpiceError(f"iverilog failed, see {folder / 'build.log'}") from error
     print("logic bench: running the cases", flush=True)
-    xml = runner.test(test_module=CASES, hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
-                      results_xml=str(folder / "results.xml"), seed=1)
+    try:
+        xml = runner.test(test_module=CASES, hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
+                          results_xml=str(folder / "results.xml"), seed=1)
+    except SystemExit as error:
+        raise spice.SpiceError(f"the simulation stopped with {error.code}") from error
 
     outcome = results(Path(xml))
     missing = [name for name in expected_cases() if name not in outcome]
