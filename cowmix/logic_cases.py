@@ -498,13 +498,16 @@ async def lockcnt_while_counting(dut):
             history.append((cocotb.utils.get_sim_time("ns"), level(dut.loop.lock_count)))
 
     tasks = [cocotb.start_soon(reader()), cocotb.start_soon(recorder())]
-    await bench.play("B" * 40 + "ZZZZZZ" + "B" * 30 + "OOOOOO" + "B" * 20)
+    long_run = bench.default(RUNLOCK) + 2
+    await bench.play("B" * 40 + "Z" * long_run + "B" * 30 + "O" * long_run + "B" * 20)
     done = True
     await Timer(100, unit="ns")
     for task in tasks:
         task.cancel()
     values_seen = {value for _, value in history}
     bench.check(max(values_seen) >= 30, f"count only reached {max(values_seen)}")
+    clears = sum(later < earlier for (_, earlier), (_, later) in zip(history, history[1:]))
+    bench.check(clears == 2, f"the count was cleared {clears} times, not twice")
     torn = [(time, value) for time, value in reads if value not in values_seen]
     bench.check(not torn, f"reads that the counter never held: {torn[:5]}")
     late = 0
@@ -513,7 +516,7 @@ async def lockcnt_while_counting(dut):
         if recent and value not in recent:
             late += 1
     bench.check(late == 0, f"{late} reads older than 120 ns")
-    bench.info("%d reads, count up to %d", len(reads), max(values_seen))
+    bench.info("%d reads, count up to %d, cleared %d times", len(reads), max(values_seen), clears)
     bench.finish()
 
 

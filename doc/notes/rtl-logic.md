@@ -1,40 +1,68 @@
 # Loop logic
 
-The loop logic closes the phase loop around the analog blocks. It reads the bang-bang detector, chooses the quadrant of the phase mixers, sets the pump polarity, gear and hold, and reports lock. It runs on clk, the bus clock divided by 32 (50 to 75 MHz), and every output comes from a flop. The RTL is in `rtl/`, with `cowmix_logic` as the top and `cowmix_cosim` as its wrapper for d_cosim.
+The loop logic closes the phase loop around the analog blocks. It reads the bang-bang detector, chooses the quadrant of the phase mixers, sets the pump polarity, gear and hold, and reports lock. The loop runs on clk, the bus clock divided by 32 (50 to 75 MHz). The register port runs on the host's clock hclk, so status can be read while the bus clock is stopped. Every output to the analog blocks comes from a flop. The RTL is in `rtl/`, with `cowmix_top` as the top for synthesis.
 
-| Module | Contents |
-|---|---|
-| pd_capture | sticky bits on pd, the class pipeline, synchronisers for hi and lo |
-| phase_fsm | quadrant state, pol, hold, discard of classes around a swap |
-| gear | turbo and tracking |
-| lock_detect | lock, loss of lock, lol |
-| cowmix_logic | reset synchroniser, clock-loss synchroniser, the four blocks |
+| Module | Clock | Contents |
+|---|---|---|
+| pd_capture | clk | sticky bits on pd, the class pipeline, synchronisers for hi and lo |
+| phase_fsm | clk | quadrant state, pol, hold, discard of classes around a swap |
+| lock_detect | clk | reversals, one-sign runs, lock, the loss toggle |
+| gear | clk | turbo and tracking |
+| cowmix_logic | clk | clock-loss synchroniser and the four blocks above |
+| dcc_monitor | clk | windows of the duty and integrator flags and of lock |
+| bist | clk and hclk | self-test sequence on clk, time limit on hclk |
+| regs | hclk and clk | register port, configuration handshake, status crossings, lol |
+| sync_bus | hclk | synchroniser for a bus that changes in several bits |
+| cowmix_top | both | reset synchronisers and the blocks above |
+| cowmix_cosim, cowmix_cosim_host | | wrappers for d_cosim |
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | logic clock from tspc16 |
-| rst_n | in | reset, asserted low at any time, released on clk inside the logic |
+| rst_n | in | reset, asserted low at any time, released on clk and on hclk inside the logic |
 | pd | in | detector decision after cml2cmos, 1 when the output edge is late |
 | hi, lo | in | boundary flags from qbd, asynchronous levels |
 | clk_ok | in | clock activity from cml2cmos |
+| duty_hi, duty_lo | in | duty sensor flags of clkamp, asynchronous levels |
+| rng1_hi, rng1_lo, rng2_hi, rng2_lo | in | range flags of the two DCC integrators, asynchronous levels |
+| hclk | in | host clock |
+| psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | register port |
+| prdata[7:0] | out | register read data, decoded from paddr without a clock |
 | sel_i, sel_i_b | out | negation of slot X in both mixers |
 | sel_q, sel_q_b | out | negation of slot Y (mixer B uses the complement) |
 | pol, pol_b | out | pump polarity, sel_i XOR sel_q |
 | turbo, turbo_b | out | pump gear |
 | hold, hold_b | out | pump hold |
-| lock | out | lock flag |
-| lol | out | loss of lock, sticky until reset |
-| quadrant[1:0] | out | quadrant number 0 to 3 ({sel_q, pol}) |
+| lock | out | lock flag on clk |
+| lol | out | STATUS.lol, sticky on hclk |
+| quadrant[1:0] | out | quadrant number 0 to 3 on clk ({sel_q, pol}) |
 
 Each `_b` output has its own flop and is never the inverse of its partner through a gate.
 
-| Parameter | Default | Meaning |
-|---|---|---|
-| TURBO | 64 | logic cycles in turbo before tracking is forced |
-| LOCK_COUNT | 6 | successive both-sign cycles that set lock |
-| LOL_COUNT | 16 | successive one-sign cycles in lock that clear it and set lol |
+## Registers
+
+A transfer is APB style without wait states. The address and data are set with psel in the setup cycle, and a write takes effect on the hclk edge that ends the cycle with penable high. Writes to read-only or unused addresses change nothing, and an unused address reads 0.
+
+| Address | Register | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x0 | CTRL | read/write | 0x09 | bit 0 enable, bit 1 bist_start, bit 2 force_track, bit 3 relock_on_lol |
+| 0x1 | STATUS | read, bit 1 write 1 to clear | 0x00 | bit 0 lock, 1 lol, 2 dcc_range, 3 clk_ok, 4 bist_done, 5 bist_pass, 7:6 quadrant |
+| 0x2 | TURBO | read/write | 64 | logic cycles in turbo before tracking is forced |
+| 0x3 | LOCKCFG | read/write | 6 | reversals that qualify lock |
+| 0x4 | LOCKCNT | read | 0 | reversals counted since the last run longer than R (saturates at 255) |
+| 0x5 | DCCMON | read | 0x00 | bit 0 duty_hi, 1 duty_lo, 2 rng1_hi, 3 rng1_lo, 4 rng2_hi, 5 rng2_lo, 6 dcc_range, 7 lock held, each over the last whole window |
+| 0x6 | BISTHOLD | read/write | 64 | logic cycles that lock must hold in the self-test |
+| 0x7 | ID | read | 0xC1 | constant |
+| 0x8 | RUNLOCK | read/write | 6 | R, the longest one-sign run that lock allows |
+| 0x9 | RUNTURBO | read/write | 7 | G, the one-sign run in tracking after which turbo returns |
+| 0xA | LOLCFG | read/write | 30 | L, the one-sign run in lock after which lock is lost |
+| 0xB | DCCWIN | read/write | 16 | DCC window in logic cycles |
+
+The reset values are the parameters of `cowmix_top` and nowhere else. R, G and L are the values of the phase-domain model's logic settings. The model does not yet give the largest R, G and L over corners and clock rates, so the 8-bit fields are checked against the model's settings and their own maximum of 255.
+
+enable clear holds the pump and clears lock, the gear and the class pipeline, as a clock loss does, but leaves lol alone. force_track keeps the gear in tracking. relock_on_lol clear keeps lock low after a loss of lock until the bit is set again.
 
 ## Detector classes
 
@@ -55,15 +83,21 @@ The quadrant starts at 0 (sel_i = sel_q = 0). A swap is made on one usable one-s
 
 The sel bit and pol change on the same edge on which hold rises, and hold stays high for exactly 4 logic cycles. Every class sampled while hold is high is discarded, and so is every class still in the pipeline at the swap, so they count as neither sign in the swap logic, the gear and the lock detector. The first usable class is the cycle that opens on the edge where hold falls, and it reaches the state machine eight edges after the swap. A loop that dithers at a boundary cannot chatter, because a swap needs the detector to push vc toward the boundary for a whole logic cycle.
 
+When the wanted phase lies inside the small step between two quadrants, every swap reverses the detector sign. The first usable class after a swap is therefore passed to gear and lock_detect as BOTH when its sign is the opposite of the class that started the swap. A first class with the same sign as the starting one is an ordinary crossing and counts as one-sign.
+
 ## Gear and lock
 
-turbo is high from reset. The first BOTH cycle changes the gear to tracking, and so does the TURBO limit. In tracking, two successive one-sign cycles return the gear to turbo without touching lock, and the next BOTH cycle returns it to tracking.
+A loop locked where the mixer curve is flat dithers slowly, so a locked loop can show several one-sign cycles in a row. Lock and gear therefore work on reversals and one-sign runs. A reversal is a BOTH class, or a one-sign class of the other sign than the last one-sign class. A one-sign run is the number of successive one-sign classes of one sign. Discarded classes neither count nor break a run.
 
-lock is set by LOCK_COUNT successive BOTH cycles. While lock is set, LOL_COUNT successive one-sign cycles clear it and set lol. After that, lock can be set again in the same way, and lol stays set until reset. Discarded classes do not break a run.
+| Rule | Action |
+|---|---|
+| LOCKCFG reversals with no run longer than R | lock set |
+| a run longer than R | reversal count cleared |
+| a run longer than L while locked | lock cleared, loss toggle flips |
+| reset, or the first reversal or TURBO cycles in turbo | tracking |
+| a run longer than G in tracking | turbo, lock kept |
 
-## Swap across the wanted phase
-
-When the wanted phase lies inside the small step between two quadrants, every swap reverses the detector sign. The state machine then swaps back and forth with only one-sign classes, and neither gear nor lock would ever see a BOTH cycle. For this reason, the first usable class after a swap is passed to gear and lock_detect as BOTH when its sign is the opposite of the class that started the swap. The swaps themselves are unchanged, so the loop dithers across the step, which is below 0.5% weight on each side. A first class with the same sign as the starting one is an ordinary crossing and counts as one-sign.
+G must be at least R + 1 and L more than G.
 
 ## Reset and clock loss
 
@@ -73,22 +107,43 @@ When the wanted phase lies inside the small step between two quadrants, every sw
 | sel_i_b, sel_q_b, pol_b | 1 |
 | turbo, hold | 1 |
 | turbo_b, hold_b | 0 |
-| lock, lol | 0 |
+| lock, lol, prdata of every register but CTRL and ID | 0 |
 
-Reset is asserted asynchronously and released by a two-flop synchroniser. The pump is held during reset and until the fifth clk edge after rst_n rises, so the preset vc is kept until the logic runs.
+Reset is asserted asynchronously and released by a two-flop synchroniser in each clock domain. The pump is held during reset and until the fifth clk edge after rst_n rises, so the preset vc is kept until the logic runs.
 
-clk stops before clk_ok falls, so the loss of the clock must act without clk. A second synchroniser, cleared by reset or by clk_ok low, gives run_n. run_n clears lock, forces hold and turbo, and empties the class pipeline at once. It returns two clk edges after clk_ok rises, so every flop it drives is released on clk as after a reset. hold falls on the third edge after clk_ok returns. lol is set directly by clk_ok low (outside reset) and is cleared by reset on the next clk edge, because the only cell in the kit's library with both an asynchronous set and clear is a scan flop that Yosys does not map. The quadrant is kept through a clock loss.
+clk stops before clk_ok falls, so the loss of the clock must act without clk. A second synchroniser on clk, cleared by reset or by clk_ok low, gives run_n. run_n clears lock, the reversal count and the runs, forces hold and turbo, forgets the last swap and empties the class pipeline at once. It returns two clk edges after clk_ok rises, so every flop it drives is released on clk as after a reset, lock needs LOCKCFG new reversals and acquisition restarts in turbo. hold falls on the third edge after clk_ok returns. The quadrant is kept through a clock loss.
 
-For timing, pd reaches the asynchronous set pins of the two sticky flops, and clk_ok reaches the clear of the clock-loss synchroniser and the set of lol. Constrain pd, hi, lo and clk_ok as asynchronous inputs.
+lol is captured by a flop clocked by the fall of clk_ok, which toggles at every fall and is cleared by reset, so it is known while reset is held and no clock has run. lock_detect has a second toggle that flips at each loss of lock by a long run. Both toggles are synchronised to hclk, and STATUS.lol is set on every change of either one, so a second stop after a write-1-to-clear is recorded. A change wins over a clear in the same cycle.
+
+## Crossings
+
+Configuration is written on hclk and crosses to clk as one 60-bit word through a request and acknowledge toggle pair. The word that is sent holds still from the request until the acknowledge returns, and the clk side loads it on one clk edge, so a field never changes in the middle of a logic cycle. While clk is stopped the word waits, and the host still reads the value it wrote.
+
+| Status | Crossing to hclk |
+|---|---|
+| lock, clk_ok, sel_i, sel_q, both toggles | two flops each; the quadrant is numbered on hclk from sel_i and sel_q, which change one at a time |
+| LOCKCNT | Gray code on clk, then sync_bus, then back to binary |
+| DCCMON | sync_bus, which takes a value only when two successive samples agree |
+| bist_done, bist_pass | two flops each; pass is set one clk edge ahead of done |
+
+For timing, pd reaches the asynchronous set pins of the two sticky flops, clk_ok reaches the clear of the clock-loss synchroniser and the clock of the lol flop, and hi, lo and the DCC flags enter through synchronisers. Constrain them as asynchronous inputs. The configuration word and the status buses cross between clk and hclk through the synchronisers above and need a maximum delay of one clk period rather than a timing path.
+
+## DCC monitor and self-test
+
+dcc_monitor counts windows of DCCWIN logic cycles. A flag in DCCMON is set for a window when its input was high on every cycle of that window, and dcc_range is the OR of the six flags. Bit 7 is set when lock stayed set through the window.
+
+Writing CTRL.bist_start = 1 starts the self-test and writing it back to 0 clears its result. On clk the test waits for lock, then for the next whole DCC window, and fails if dcc_range is set at its end. It then counts BISTHOLD logic cycles, and fails if lock drops. A pass sets bist_pass and then bist_done. On hclk a limit of 16384 cycles (parameter BIST_LIMIT, 164 us at 100 MHz) ends a test that has not finished, with bist_done set and bist_pass clear, because clk stops with the bus clock. The limit must cover the longest test, about 11 us at 1.6 GHz with 255 in BISTHOLD and DCCWIN.
 
 ## Co-simulation
 
-`make rtl` compiles `rtl/*.sv` with `iverilog -g2012 -s cowmix_cosim` into `build/rtl/cowmix_cosim.vvp`. The wrapper has one input vector and one output vector, because vlnggen reorders ports.
+`make rtl` compiles `rtl/*.sv` with `iverilog -g2012 -s cowmix_cosim` into `build/rtl/cowmix_cosim.vvp`. cowmix_cosim holds the register port idle and hclk low, so every register keeps its reset value and lol stays 0. The wrappers have one input vector and one output vector, because vlnggen reorders ports.
 
 | Vector | Bits |
 |---|---|
-| in[5:0] | clk_ok, lo, hi, pd, rst_n, clk (bit 0 is clk) |
-| out[14:0] | spare (always 0), quadrant[1:0], lol, lock, hold_b, hold, turbo_b, turbo, pol_b, pol, sel_q_b, sel_q, sel_i_b, sel_i (bit 0 is sel_i) |
+| cowmix_cosim in[5:0] | clk_ok, lo, hi, pd, rst_n, clk (bit 0 is clk) |
+| cowmix_cosim out[14:0] | spare (always 0), quadrant[1:0], lol, lock, hold_b, hold, turbo_b, turbo, pol_b, pol, sel_q_b, sel_q, sel_i_b, sel_i (bit 0 is sel_i) |
+| cowmix_cosim_host in[27:0] | hclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0], rng2_lo, rng2_hi, rng1_lo, rng1_hi, duty_lo, duty_hi, then the six inputs of cowmix_cosim |
+| cowmix_cosim_host out[22:0] | prdata[7:0], then the fifteen outputs of cowmix_cosim |
 
 d_cosim connects the first node of each bracket to the most significant bit, so list the nodes in the order of the table:
 
@@ -105,31 +160,43 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 
 ## Verification
 
-`python3 -m pytest tests/test_rtl.py` compiles the RTL, runs every bench in `tests/cases/` under vvp, and synthesises the logic with Yosys. A bench passes only when it prints its pass line and no error.
+`python3 -m pytest tests/test_rtl.py` compiles the RTL, runs every testbench in `tests/cases/` under vvp, and synthesises `cowmix_top` with Yosys. A testbench passes only when it prints its pass line and no error.
 
 | Test | What it checks |
 |---|---|
 | reset_known | no X or Z on any output during and after reset, asynchronous assertion, reset with clk_ok low |
-| swap_i | sel_i toggles at hi on the first up-moving class, hold high for exactly 4 cycles, quadrant 1 |
-| swap_q | sel_q toggles at lo on the first down-moving class, hold for 4 cycles, quadrant 3 |
+| swap_i, swap_q | sel_i toggles at hi on the first up-moving class, sel_q at lo on the first down-moving class, hold for exactly 4 cycles |
 | no_swap | no swap at hi or lo while the class moves vc away |
-| gear_cycle | turbo, tracking, turbo after two one-sign cycles with lock kept, tracking again, TURBO limit |
-| lock_count | no lock after five BOTH cycles, lock on the sixth |
-| lock_loss | lock kept after 15 one-sign cycles, lost on the 16th with lol set, relock with lol kept |
-| clock_loss | clk_ok falling clears lock, sets lol and forces hold without a clk edge, hold until clk_ok is synchronised, relock |
+| gear_cycle | turbo until the first reversal, no turbo after a run of G, turbo after G + 1 with lock kept, the TURBO limit |
+| lock_count | a run longer than R clears the reversal count, lock at the sixth reversal after it |
+| lock_loss | lock kept through a run of L, lost after L + 1 with lol set, relock with lol kept |
+| clock_loss | clk_ok falling clears lock and forces hold without a clk edge, lol on hclk, relock |
 | swap_reversal | lock and tracking while each swap reverses the detector, ordinary crossing still one-sign |
-| cosim_ports | bit order of cowmix_cosim against the named ports |
+| cosim_ports, cosim_host_ports | bit order of both wrappers against the named ports |
 | synthesis | Yosys with read_slang and with read_verilog -sv, no latch and no logic loop, every flop mapped to a kit cell |
 
-`benches/cosim_smoke.sp` runs the compiled logic in ngspice through d_cosim. Run `ngspice -b benches/cosim_smoke.sp` from the project root after `make rtl`. pd toggles until 600 ns, stays low across a swap at hi (asserted at 650 ns), and toggles again from 800 ns.
+The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-| Figure | Value |
-|---|---|
-| lock_ns | 285.04 |
-| swap_ns | 685.03 |
-| hold_cycles | 4 |
-| quadrant | 1 |
-| lock | 1 |
-| lol | 0 |
+Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit caf9c20 (RTL, Icarus 13.0, cocotb 2.1.0, model plant at 2.4 GHz):
 
-The register block, DCC monitor and BIST are not written yet. Until they are, TURBO, LOCK_COUNT and LOL_COUNT are parameters rather than registers. No timing run of the logic through the OpenROAD flow has been made.
+| Case | Result | Figures |
+|---|---|---|
+| pattern_OBZB, pattern_OOOBZB, pattern_OOBZZB | pass | lock qualifies, no turbo while locked |
+| quadrant_walk | pass | all eight swaps, two from each quadrant, STATUS quadrant on hclk |
+| model_settings | pass | TURBO 64, LOCKCFG 6, R 6, G 7, L 30 as in the model |
+| register_fields | pass | every field at its default and largest value, on hclk and on clk |
+| register_bad_writes | pass | read-only, unused and setup-only writes change nothing |
+| control_bits | pass | enable, force_track, relock_on_lol |
+| dcc_window_flags | pass | a flag held through a window is kept, one that drops for a cycle is not |
+| lockcnt_while_counting | pass | 35 reads while the count rose to 88 and was cleared twice, none torn |
+| restart_needs_new_reversals | pass | lock at the sixth usable reversal after the restart, turbo restarted |
+| two_stops_with_clear | pass | lol set by both stops with a write-1-to-clear between them |
+| bist_timeout | pass | done with pass clear after 164.6 us of hclk with the bus clock stopped |
+| step_across_boundary | pass | ss_hot, lock 320 ns after reset, 1 swap in the step, longest one-sign run 17 against L = 30, final skew -2.6 ps |
+| clock_stop_relock | pass | tt, 2 us stop with the held pump leaking, relock 173 ns after restart |
+| bist_good_clock | pass | tt, 50% input, STATUS 0x79 after 1.28 us |
+| bist_duty_42 | pass | 42% input, dcc_range and duty_lo set, done with pass clear |
+| failures | 0 | |
+| unknown_outputs (bench `reset`) | 0 | |
+
+The duty and integrator flags of the self-test cases are set by the bench from the clkamp sensor thresholds (43.5 and 56.5%) and the DCC's reach of 5.6% of duty, because the model has no duty path. A torn LOCKCNT read cannot appear in an RTL simulation, which has no metastability, so the case checks the values read but only the Gray code itself guards the crossing. No timing run of the logic through the OpenROAD flow has been made.
