@@ -1,11 +1,12 @@
 """Logic bench: cocotb on Icarus, the RTL closed around the phase-domain model's plant."""
 
+import importlib
 import importlib.util
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from cowmix import logic_plant, measure, rtl, spice
+from cowmix import measure, rtl, spice
 
 TOP = "cowmix_top"
 CASES = "cowmix.logic_cases"
@@ -47,9 +48,9 @@ def run() -> dict[str, float]:
     if importlib.util.find_spec("cocotb") is None:
         raise spice.SpiceError("cocotb is not installed")
     try:
-        logic_plant.model()
-    except logic_plant.PlantMissing as error:
-        raise spice.SpiceError(str(error)) from error
+        importlib.import_module("cowmix.model")
+    except ImportError as error:
+        raise spice.SpiceError("the phase-domain model cowmix.model is not available") from error
     rtl.tool("iverilog")
     rtl.tool("vvp")
     from cocotb_tools.runner import get_runner
