@@ -177,7 +177,7 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 
 The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit caf9c20 (RTL, Icarus 13.0, cocotb 2.1.0, model plant at 2.4 GHz):
+Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit 884ae82 (RTL, Icarus 13.0, cocotb 2.1.0, model plant at 2.4 GHz):
 
 | Case | Result | Figures |
 |---|---|---|
@@ -188,7 +188,7 @@ Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --
 | register_bad_writes | pass | read-only, unused and setup-only writes change nothing |
 | control_bits | pass | enable, force_track, relock_on_lol |
 | dcc_window_flags | pass | a flag held through a window is kept, one that drops for a cycle is not |
-| lockcnt_while_counting | pass | 35 reads while the count rose to 88 and was cleared twice, none torn |
+| lockcnt_while_counting | pass | 36 reads while the count rose to 40 and was cleared twice, each a value the counter held |
 | restart_needs_new_reversals | pass | lock at the sixth usable reversal after the restart, turbo restarted |
 | two_stops_with_clear | pass | lol set by both stops with a write-1-to-clear between them |
 | bist_timeout | pass | done with pass clear after 164.6 us of hclk with the bus clock stopped |
