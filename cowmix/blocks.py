@@ -1,0 +1,589 @@
+# Block benches for the model
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from cowmix import measure, netlist, spice
+
+SWING = 0.3
+EDGE = 40e-12
+VC_COMMON = 1.5
+DCC_COMMON = 1.45
+SOURCE_OHMS = 50.0
+LOGIC_OHMS = 1e3
+
+# Mixer curve schedule, levels in mV, both ways from the middle so the bends are dense
+CURVE_LEVELS_MV = (-300, -220, -180, -155, -130, -100, -60, -20, 20, 60, 100, 130, 155, 180, 220, 300)
+CURVE_QUADRANTS = (0, 1)
+CURVE_SETTLE = 4
+CURVE_AVERAGE = 2
+CURVE_START = 12
+
+# Mixer delay: vc steps of +-40 mV placed at four points of the bus period
+DELAY_STEP_MV = 40.0
+DELAY_PLACES = (0.1, 0.35, 0.6, 0.85)
+DELAY_CYCLES = 6
+
+# Pump schedule in bus cycles
+PUMP_PRESET = 6
+PUMP_SLOPE = 20
+PUMP_SKIP = 4
+# The hold line takes about 13 bus cycles to release the pump at 2.4 GHz
+PUMP_START = 28
+PUMP_HOLD_LEVELS_MV = (-240, -160, -80, 0, 80, 160, 240)
+PUMP_HOLD = 30
+PUMP_HOLD_SKIP = 6
+PUMP_LIMIT_START_MV = 260.0
+PUMP_LIMIT = 45
+
+# Detector schedule: a creep of d across ck, then clean toggles for clock-to-q
+DETECTOR_CREEP = 1e-12
+DETECTOR_FIRST = -20e-12
+DETECTOR_CREEP_CYCLES = 40
+DETECTOR_TOGGLES = 4
+DETECTOR_TOGGLE_CYCLES = 4
+
+# Boundary detector ramps
+FLAG_SPAN = 0.3
+FLAG_SWEEP = 4e-6
+FLAG_FAST_SLEW = 5e6
+
+
+def _cml(name, node_p, node_n, rising, period, duty, vcc, stop):
+    clock = netlist.Clock(period, duty)
+    pwl_p, pwl_n = clock.pwl(list(rising), vcc, vcc - SWING, stop)
+    return netlist.cml_source(name, node_p, node_n, pwl_p, pwl_n)
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6f}" for t, v in points) + ")"
+
+
+def _steps(levels, times, rise=20e-12):
+    """Piecewise-linear points that hold each level from its time to the next."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times, levels):
+        if time > 0:
+            points.append((time, points[-1][1]))
+            points.append((time + rise, level))
+        else:
+            points[0] = (0.0, level)
+    return points
+
+
+def _logic_pair(name, node, points_high, vdd_logic):
+    """A CMOS pair from the logic through 1 kohm, high where points_high is 1."""
+    high = [(t, v * vdd_logic) for t, v in points_high]
+    low = [(t, (1 - v) * vdd_logic) for t, v in points_high]
+    return [
+        f"v{name} {name}_s 0 {_pwl(high)}",
+        f"v{name}b {name}b_s 0 {_pwl(low)}",
+        f"r{name} {name}_s {node} {LOGIC_OHMS:g}",
+        f"r{name}b {name}b_s {node}_b {LOGIC_OHMS:g}",
+    ]
+
+
+def _deck(title, body, control, levels=False):
+    parts = [title, spice.header_text(), spice.cells_text()]
+    if levels:
+        parts.append((netlist.ROOT / "spice" / "mixpair.sp").read_text())
+    parts += body
+    parts += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", *control, ".endc", ".end", ""]
+    return "\n".join(parts)
+
+
+def _run(name, deck, vectors):
+    folder = spice.run_folder(name)
+    print(f"blocks: running {name}", flush=True)
+    spice.run(deck, folder, name)
+    table = spice.read_table(folder / f"{name}.txt")
+    for vector in ["time", *vectors]:
+        if vector not in table:
+            raise measure.MeasureError(f"{name} table has no column {vector}")
+    return table
+
+
+# Mixer curve and delay
+
+@dataclass
+class CurveSchedule:
+    period: float
+    levels: list
+    windows: list
+    delay_steps: list
+    stop: float
+
+
+def curve_schedule(period: float) -> CurveSchedule:
+    """Levels with their start, settled and stop times, then the delay steps."""
+    time = CURVE_START * period
+    levels, windows = [], []
+    for quadrant in CURVE_QUADRANTS:
+        for index, mv in enumerate(CURVE_LEVELS_MV):
+            settle = CURVE_SETTLE + (4 if index == 0 else 0)
+            levels.append((quadrant, mv * 1e-3))
+            windows.append((time, time + settle * period, time + (settle + CURVE_AVERAGE) * period))
+            time = windows[-1][2]
+    delay_start = time
+    delay_steps = []
+    for index, place in enumerate(DELAY_PLACES):
+        sign = 1 if index % 2 == 0 else -1
+        delay_steps.append((time + (DELAY_CYCLES - place) * period, sign * DELAY_STEP_MV * 1e-3))
+        time += DELAY_CYCLES * period
+    return CurveSchedule(period, levels, windows + [(delay_start, None, None)], delay_steps, time + DELAY_CYCLES * period)
+
+
+def curve_deck(frequency: float, duty: float = 0.5) -> str:
+    corner = spice.corner()
+    period = 1.0 / frequency
+    schedule = curve_schedule(period)
+    stop = schedule.stop
+    rising = 100e-12 + period * np.arange(0, int(stop / period) + 2)
+
+    # Hold each level from its start, then step around zero in quadrant 0
+    vc_levels = [vc for _, vc in schedule.levels] + [-DELAY_STEP_MV * 1e-3 / 2]
+    sel = [float(quadrant) for quadrant, _ in schedule.levels] + [0.0]
+    times = [start for start, _, _ in schedule.windows]
+    for time, step in schedule.delay_steps:
+        vc_levels.append(step / 2)
+        sel.append(0.0)
+        times.append(time)
+    vc_points = _steps(vc_levels, times)
+    sel_points = _steps(sel, times, rise=200e-12)
+
+    body = [
+        "vcc vcc 0 {vdd}",
+        "vccb vccb 0 {vdd}",
+        *[f"iib{name} vccb ib{name} 20u" for name in ("d", "a", "b", "x", "o")],
+        *_cml("ck", "ck_p", "ck_n", rising, period, duty, corner["vcc"], stop),
+        "xdiv ck_p ck_n i_p i_n q_p q_n ibd vcc 0 qdiv",
+        "xwckp ck_p 0 cparasitic C=20f",
+        "xwckn ck_n 0 cparasitic C=20f",
+        "xwip i_p 0 cparasitic C=15f",
+        "xwin i_n 0 cparasitic C=15f",
+        "xwqp q_p 0 cparasitic C=15f",
+        "xwqn q_n 0 cparasitic C=15f",
+        *_logic_pair("si", "sel_i", sel_points, corner["vdd"]),
+        "vsq sq_s 0 0",
+        "vsqb sqb_s 0 {vdd_logic}",
+        f"rsq sq_s sel_q {LOGIC_OHMS:g}",
+        f"rsqb sqb_s sel_q_b {LOGIC_OHMS:g}",
+        f"vvc vcd 0 {_pwl(vc_points)}",
+        f"bvcp vc_p 0 v={VC_COMMON}+0.5*v(vcd)",
+        f"bvcn vc_n 0 v={VC_COMMON}-0.5*v(vcd)",
+        "xmix i_p i_n q_p q_n sel_i sel_i_b sel_q sel_q_b vc_p vc_n mx_p mx_n iba ibb ibx vcc 0 mixpair",
+        "xwmxp mx_p 0 cparasitic C=10f",
+        "xwmxn mx_n 0 cparasitic C=10f",
+        f"vdccp dcc_p 0 {DCC_COMMON}",
+        f"vdccn dcc_n 0 {DCC_COMMON}",
+        "xbuf mx_p mx_n dcc_p dcc_n ckout_p ckout_n ibo vcc 0 outbuf",
+        # Nine receiver clock inputs at 15 fF and 150 fF of wire, as in the outbuf bench, because
+        # the operating point fails with a pdrx instance on ckout
+        "xrxp ckout_p 0 cparasitic C=285f",
+        "xrxn ckout_n 0 cparasitic C=285f",
+        f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        ".option method=trap",
+    ]
+    control = ["run", "wrdata curve.txt v(ck_p) v(ck_n) v(ckout_p) v(ckout_n) v(vcd)"]
+    return _deck("cowmix model: mixer curve and delay", body, control, levels=True)
+
+
+@dataclass
+class CurvePoints:
+    period: float
+    vc: np.ndarray
+    quadrant: np.ndarray
+    phase_deg: np.ndarray
+    delay: float
+
+
+def curve_points(table, frequency: float) -> CurvePoints:
+    """Output phase against ck at every level, in half-rate degrees, and the mixer delay."""
+    period = 1.0 / frequency
+    schedule = curve_schedule(period)
+    time = table["time"]
+    ck = measure.edges(time, table["v(ck_p)"], table["v(ck_n)"], +1)
+    out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
+
+    # Average the last edges of each level, an even count to cancel J rise against J fall
+    delays = []
+    for (quadrant, vc), (_, settled, stop) in zip(schedule.levels, schedule.windows):
+        window = out[(out > settled) & (out <= stop)]
+        if window.size < CURVE_AVERAGE:
+            raise measure.MeasureError(f"curve: {window.size} output edges at quadrant {quadrant}, {vc * 1e3:.0f} mV")
+        skews = measure.skew(window[:CURVE_AVERAGE], ck, period)
+        delays.append(_circular_mean(skews, period))
+    delays = np.array(delays)
+
+    # Unwrap along the sweep, so the phase rises through quadrant 0 and on into quadrant 1
+    quadrant = np.array([q for q, _ in schedule.levels])
+    vc = np.array([v for _, v in schedule.levels])
+    order = np.concatenate([np.nonzero(quadrant == 0)[0], np.nonzero(quadrant == 1)[0][::-1]])
+    unwrapped = np.unwrap(delays[order] / period * 2 * np.pi) / (2 * np.pi) * period
+    phase = np.empty_like(delays)
+    phase[order] = unwrapped / period * 180.0
+    phase -= phase[order[0]]
+    return CurvePoints(period, vc, quadrant, phase, mixer_delay(out, schedule, period))
+
+
+def _circular_mean(skews, period):
+    angle = np.asarray(skews) / period * 2 * np.pi
+    return float(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period)
+
+
+def mixer_delay(out_edges, schedule: CurveSchedule, period: float) -> float:
+    """Time from a vc step to the point where the output edge has moved half way.
+
+    The fraction of the move seen at each output edge is interpolated against the edge
+    times. Steps at four places in the period average out the edge sampling.
+    """
+    estimates = []
+    for time, _ in schedule.delay_steps:
+        before = out_edges[(out_edges > time - 3 * period) & (out_edges <= time)]
+        after = out_edges[(out_edges > time) & (out_edges < time + (DELAY_CYCLES - 1) * period)]
+        if before.size < 2 or after.size < 4:
+            raise measure.MeasureError(f"mixer delay: too few edges around the step at {time * 1e9:.2f} ns")
+        reference = before[-1]
+        start = float(np.mean(before[-2:] - before[-1] - period * np.round((before[-2:] - before[-1]) / period)))
+        moved = after - reference - period * np.round((after - reference) / period) - start
+        final = float(np.mean(moved[-2:]))
+        if abs(final) < 1e-13:
+            raise measure.MeasureError(f"mixer delay: the output did not move at {time * 1e9:.2f} ns")
+        fraction = moved / final
+        if not (fraction[-1] > 0.5 and fraction.max() >= 0.5):
+            raise measure.MeasureError("mixer delay: the response never reaches half way")
+        crossing = int(np.argmax(fraction >= 0.5))
+        if crossing == 0:
+            estimates.append(float(after[0] - time))
+            continue
+        t0, t1 = after[crossing - 1], after[crossing]
+        f0, f1 = fraction[crossing - 1], fraction[crossing]
+        estimates.append(float(t0 + (0.5 - f0) / (f1 - f0) * (t1 - t0) - time))
+    return float(np.mean(estimates))
+
+
+# Pump
+
+@dataclass
+class PumpSchedule:
+    slopes: dict
+    holds: list
+    limits: dict
+    stop: float
+
+
+def pump_schedule(period: float) -> PumpSchedule:
+    cycle = PUMP_START
+    slopes = {}
+    for name in ("track_up", "track_down", "turbo_up", "turbo_down"):
+        slopes[name] = (cycle, cycle + PUMP_SKIP, cycle + PUMP_SLOPE)
+        cycle += PUMP_SLOPE
+    holds = []
+    for mv in PUMP_HOLD_LEVELS_MV:
+        holds.append((mv * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_HOLD))
+        cycle += PUMP_PRESET + PUMP_HOLD
+    limits = {}
+    for name, sign in (("limit_pos", 1), ("limit_neg", -1)):
+        limits[name] = (sign * PUMP_LIMIT_START_MV * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_LIMIT)
+        cycle += PUMP_PRESET + PUMP_LIMIT
+    return PumpSchedule(slopes, holds, limits, cycle * period)
+
+
+def pump_deck(frequency: float) -> str:
+    corner = spice.corner()
+    period = 1.0 / frequency
+    schedule = pump_schedule(period)
+    stop = schedule.stop
+    t = lambda cycle: cycle * period
+
+    # up: high for rising moves; gear, hold and preset per window
+    up, turbo, hold, preset, target = [], [], [], [], []
+    up += [(0.0, 1.0)]
+    hold += [(0.0, 1.0), (t(1), 0.0)]
+    turbo += [(0.0, 0.0)]
+    preset += [(0.0, 1.0), (t(PUMP_PRESET), 0.0)]
+    target += [(0.0, 0.0)]
+    for name, (change, _, _) in schedule.slopes.items():
+        up.append((t(change), 1.0 if name.endswith("up") else 0.0))
+        turbo.append((t(change), 1.0 if name.startswith("turbo") else 0.0))
+    for level, first, _ in schedule.holds:
+        hold.append((t(first), 1.0))
+        turbo.append((t(first), 0.0))
+        preset += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
+        target.append((t(first) - 4 * EDGE, level))
+    for name, (level, first, _) in schedule.limits.items():
+        hold += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
+        turbo.append((t(first), 1.0))
+        up.append((t(first), 1.0 if level > 0 else 0.0))
+        preset += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
+        target.append((t(first) - 4 * EDGE, level))
+
+    vcc = corner["vcc"]
+    up_points = _steps([v for _, v in up], [time for time, _ in up], rise=EDGE)
+    up_p = [(time, vcc - SWING + SWING * v) for time, v in up_points]
+    up_n = [(time, vcc - SWING * v) for time, v in up_points]
+    body = [
+        "vcc vcc 0 {vdd}",
+        "vccl vccl 0 {vdd}",
+        # ib as the bias cell makes it, the bandgap voltage over its rppd pair
+        "vbg bg 0 1.2",
+        "xrbg_a bg bg_m 0 rppd w=0.5e-6 l=15.25e-6 m=1 b=0",
+        "xrbg_b bg_m bg_s 0 rppd w=0.5e-6 l=100e-6 m=1 b=0",
+        "vbg_sense bg_s 0 0",
+        "fib vccl ib vbg_sense 1",
+        f"vupp upp_s 0 {_pwl(up_p)}",
+        f"vupn upn_s 0 {_pwl(up_n)}",
+        f"rupp upp_s up_p {SOURCE_OHMS:g}",
+        f"rupn upn_s up_n {SOURCE_OHMS:g}",
+        "vpol pol_s 0 0",
+        "vpolb polb_s 0 {vdd_logic}",
+        f"rpol pol_s pol {LOGIC_OHMS:g}",
+        f"rpolb polb_s pol_b {LOGIC_OHMS:g}",
+        *_logic_pair("turbo", "turbo", _steps([v for _, v in turbo], [x for x, _ in turbo], 200e-12), corner["vdd"]),
+        *_logic_pair("hold", "hold", _steps([v for _, v in hold], [x for x, _ in hold], 200e-12), corner["vdd"]),
+        "xdut up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc 0 cp",
+        "xwvcp vc_p 0 cparasitic C=20f",
+        "xwvcn vc_n 0 cparasitic C=20f",
+        # The control pairs of both mixers at 400 uA and of the qbd replica, with their tails
+        "xqa1 vccl vc_p ea 0 npn13G2 Nx=1",
+        "xqa2 vccl vc_n ea 0 npn13G2 Nx=1",
+        "ita ea 0 400u",
+        "xqb1 vccl vc_p eb 0 npn13G2 Nx=1",
+        "xqb2 vccl vc_n eb 0 npn13G2 Nx=1",
+        "itb eb 0 400u",
+        "xqc1 vccl vc_p ec 0 npn13G2 Nx=1",
+        "xqc2 vccl vc_n ec 0 npn13G2 Nx=1",
+        "itc ec 0 400u",
+        # Preset the difference through a switch that is open in every measured window
+        ".model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
+        "spreset vc_p target preset 0 preset_switch",
+        f"vtarget target vc_n {_pwl(_steps([v for _, v in target], [x for x, _ in target], EDGE))}",
+        f"vpreset preset 0 {_pwl(_steps([v for _, v in preset], [x for x, _ in preset], EDGE))}",
+        f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        ".option method=trap reltol=1e-4",
+    ]
+    control = ["run", "let vd = v(vc_p) - v(vc_n)", "wrdata pump.txt vd"]
+    return _deck("cowmix model: pump steps and leak", body, control)
+
+
+@dataclass
+class PumpFigures:
+    track_step: float
+    turbo_step: float
+    track_offset: float
+    hold_vc: np.ndarray
+    hold_slew: np.ndarray
+    limit: float
+
+
+def pump_figures(table, frequency: float) -> PumpFigures:
+    """Steps in V a bus cycle, the offset in tracking, and the drift in hold (V/s)."""
+    period = 1.0 / frequency
+    schedule = pump_schedule(period)
+    time, vd = table["time"], table["vd"]
+    at = lambda cycle: float(np.interp(cycle * period, time, vd))
+    if time[-1] < schedule.stop * 0.999:
+        raise measure.MeasureError("pump: the run stopped early")
+
+    slope = {}
+    for name, (_, first, last) in schedule.slopes.items():
+        slope[name] = (at(last) - at(first)) / (last - first)
+    if not (slope["track_up"] > 0 > slope["track_down"] and slope["turbo_up"] > 0 > slope["turbo_down"]):
+        raise measure.MeasureError(f"pump: slopes of the wrong sign {slope}")
+    track = (slope["track_up"] - slope["track_down"]) / 2
+    turbo = (slope["turbo_up"] - slope["turbo_down"]) / 2
+    offset = (slope["track_up"] + slope["track_down"]) / 2
+
+    levels, slews = [], []
+    for level, first, _ in schedule.holds:
+        start = first + PUMP_PRESET + PUMP_HOLD_SKIP
+        stop = first + PUMP_PRESET + PUMP_HOLD
+        mask = (time >= start * period) & (time <= stop * period)
+        if mask.sum() < 10:
+            raise measure.MeasureError(f"pump: too few samples in hold at {level * 1e3:.0f} mV")
+        fit = np.polyfit(time[mask], vd[mask], 1)
+        levels.append(float(np.mean(vd[mask])))
+        slews.append(float(fit[0]))
+        if abs(levels[-1] - level) > 0.03:
+            raise measure.MeasureError(f"pump: preset to {level * 1e3:.0f} mV reached {levels[-1] * 1e3:.0f} mV")
+
+    ends = []
+    for name, (level, first, last) in schedule.limits.items():
+        mask = (time >= (last - 5) * period) & (time <= last * period)
+        ends.append(abs(float(np.mean(vd[mask]))))
+    return PumpFigures(track, turbo, offset, np.array(levels), np.array(slews), min(ends))
+
+
+# Detector
+
+def detector_d_edges(period, stop):
+    """Rising edges of d: a creep across ck, then toggles of half a period."""
+    edges = []
+    skew = DETECTOR_FIRST
+    for cycle in range(2, 2 + DETECTOR_CREEP_CYCLES):
+        edges.append(cycle * period + skew)
+        skew += DETECTOR_CREEP
+    cycle = 2 + DETECTOR_CREEP_CYCLES
+    for toggle in range(DETECTOR_TOGGLES):
+        shift = -0.25 * period if toggle % 2 else 0.25 * period
+        for _ in range(DETECTOR_TOGGLE_CYCLES):
+            edges.append(cycle * period + shift)
+            cycle += 1
+    return [edge for edge in edges if edge < stop]
+
+
+def detector_deck(frequency: float) -> str:
+    corner = spice.corner()
+    period = 1.0 / frequency
+    cycles = 2 + DETECTOR_CREEP_CYCLES + DETECTOR_TOGGLES * DETECTOR_TOGGLE_CYCLES + 2
+    stop = cycles * period
+    ck_rising = period * np.arange(0, cycles + 1) + 0.0
+    d_rising = detector_d_edges(period, stop)
+    body = [
+        "vcc vcc 0 {vdd}",
+        "vccl vccl 0 {vdd}",
+        "vddl vddl 0 {vdd_logic}",
+        "iib vccl ib 20u",
+        *_cml("ck", "ck_p", "ck_n", ck_rising + 100e-12, period, 0.5, corner["vcc"], stop),
+        *_cml("d", "d_p", "d_n", np.array(d_rising) + 100e-12, period, 0.5, corner["vcc"], stop),
+        "xdut d_p d_n ck_p ck_n q_p q_n ib vcc 0 pdrx",
+        # The pump's up input and the detector's converter, as in the top
+        "xcp q_n q_p 0 vddl 0 vddl 0 vddl vc_p vc_n ibcp vccl 0 cp",
+        "iibcp vccl ibcp 20u",
+        "xconv q_p q_n pd_out pd_ok ibconv vccl vddl 0 cml2cmos",
+        "iibconv vccl ibconv 20u",
+        "xwqp q_p 0 cparasitic C=15f",
+        "xwqn q_n 0 cparasitic C=15f",
+        f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        ".option method=trap reltol=1e-4",
+    ]
+    control = ["run", "wrdata detector.txt v(ck_p) v(ck_n) v(d_p) v(d_n) v(q_p) v(q_n)"]
+    return _deck("cowmix model: detector offset and clock to output", body, control)
+
+
+@dataclass
+class DetectorFigures:
+    offset: float
+    clock_to_q: float
+
+
+def detector_figures(table, frequency: float) -> DetectorFigures:
+    """Skew of d against ck where the decision flips, and the clean clock-to-output delay.
+
+    The decision of ck edge k is q after that edge, read just before edge k + 1. The
+    offset is the d-minus-ck skew half way between the last 1 and the first 0 of the creep.
+    """
+    period = 1.0 / frequency
+    time = table["time"]
+    ck = measure.edges(time, table["v(ck_p)"], table["v(ck_n)"], +1)
+    d = measure.edges(time, table["v(d_p)"], table["v(d_n)"], +1)
+    q = table["v(q_p)"] - table["v(q_n)"]
+    if ck.size < DETECTOR_CREEP_CYCLES + 4 or d.size < DETECTOR_CREEP_CYCLES:
+        raise measure.MeasureError("detector: too few clock edges")
+
+    bits, skews = [], []
+    for edge in ck[2:2 + DETECTOR_CREEP_CYCLES]:
+        nearest = d[np.argmin(np.abs(d - edge))]
+        if abs(nearest - edge) > 0.25 * period:
+            continue
+        skews.append(nearest - edge)
+        bits.append(np.interp(edge + 0.9 * period, time, q) > 0)
+    bits, skews = np.array(bits), np.array(skews)
+    flips = np.nonzero(bits[:-1] & ~bits[1:])[0]
+    if flips.size != 1 or bits[0] != 1 or bits[-1] != 0:
+        raise measure.MeasureError(f"detector: the creep did not flip once from 1 to 0 ({bits.astype(int)})")
+    offset = float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
+
+    # Time each clean change of q from the ck edge that took it
+    changes = measure.crossings(time, q, 0.0, 0)
+    start = ck[2 + DETECTOR_CREEP_CYCLES]
+    delays = []
+    for change in changes[changes > start]:
+        edge = ck[ck < change][-1]
+        delays.append(change - edge)
+    if len(delays) < DETECTOR_TOGGLES - 1:
+        raise measure.MeasureError(f"detector: {len(delays)} clean output changes")
+    return DetectorFigures(offset, float(np.median(delays)))
+
+
+# Boundary detector
+
+def flag_deck() -> str:
+    sweep = FLAG_SWEEP
+    fast = 2 * FLAG_SPAN / FLAG_FAST_SLEW
+    start = 0.2e-6
+    points = [(0, -FLAG_SPAN), (start, -FLAG_SPAN), (start + sweep, FLAG_SPAN), (start + 2 * sweep, -FLAG_SPAN),
+              (start + 2 * sweep + 0.2e-6, -FLAG_SPAN), (start + 2 * sweep + 0.2e-6 + fast, FLAG_SPAN)]
+    stop = points[-1][0] + 0.1e-6
+    body = [
+        "vcc vcc 0 {vdd}",
+        "vdd vdd 0 {vdd_logic}",
+        "vbias bias_supply 0 {vdd}",
+        "iib bias_supply ib 20u",
+        f"vdiff diff 0 {_pwl(points)}",
+        f"bvcp drive_p 0 v={VC_COMMON}+v(diff)/2",
+        f"bvcn drive_n 0 v={VC_COMMON}-v(diff)/2",
+        "rvcp drive_p vc_p 1k",
+        "rvcn drive_n vc_n 1k",
+        "xdut vc_p vc_n hi lo ib vcc vdd 0 qbd",
+        "xload_hi hi 0 cparasitic c=10f",
+        "xload_lo lo 0 cparasitic c=10f",
+        f".tran 0.5n {stop:.6e} 0 2n",
+        ".option method=trap",
+    ]
+    control = ["run", "let vd = v(vc_p) - v(vc_n)", "wrdata flags.txt vd v(hi) v(lo) v(vdd)"]
+    return _deck("cowmix model: boundary flags", body, control)
+
+
+@dataclass
+class FlagFigures:
+    hi_assert: float
+    hi_release: float
+    lo_assert: float
+    lo_release: float
+    lag: float
+
+
+def flag_figures(table) -> FlagFigures:
+    """vc at each flag edge on the slow triangle, and the hi lag on the fast ramp."""
+    time, vc = table["time"], table["vd"]
+    half = float(np.median(table["v(vdd)"])) / 2
+    slow_end = 0.2e-6 + 2 * FLAG_SWEEP
+    hi_rise = measure.crossings(time, table["v(hi)"], half, +1)
+    hi_fall = measure.crossings(time, table["v(hi)"], half, -1)
+    lo_rise = measure.crossings(time, table["v(lo)"], half, +1)
+    lo_fall = measure.crossings(time, table["v(lo)"], half, -1)
+    slow = lambda edges: edges[(edges > 0.2e-6) & (edges < slow_end)]
+    found = [slow(hi_rise), slow(hi_fall), slow(lo_rise), slow(lo_fall)]
+    if any(edges.size != 1 for edges in found):
+        raise measure.MeasureError(f"flags: expected one edge of each kind on the triangle, got {[e.size for e in found]}")
+    hi_on, hi_off, lo_on, lo_off = (float(np.interp(edges[0], time, vc)) for edges in found)
+    if not (hi_on > hi_off > 0 > lo_off > lo_on):
+        raise measure.MeasureError(f"flags: thresholds out of order ({hi_on:.4f}, {hi_off:.4f}, {lo_off:.4f}, {lo_on:.4f})")
+
+    fast = hi_rise[hi_rise > slow_end]
+    crossing = measure.crossings(time, vc, hi_on, +1)
+    crossing = crossing[crossing > slow_end]
+    if fast.size != 1 or crossing.size != 1:
+        raise measure.MeasureError("flags: hi missed the fast ramp")
+    return FlagFigures(hi_on, hi_off, lo_on, lo_off, float(fast[0] - crossing[0]))
+
+
+# All blocks at one corner and clock rate
+
+@dataclass
+class BlockFigures:
+    frequency: float
+    curve: CurvePoints
+    pump: PumpFigures
+    detector: DetectorFigures
+    flags: FlagFigures
+
+
+def measure_blocks(frequency: float) -> BlockFigures:
+    curve = curve_points(_run("curve", curve_deck(frequency), ["v(ckout_p)", "v(ck_p)"]), frequency)
+    pump = pump_figures(_run("pump", pump_deck(frequency), ["vd"]), frequency)
+    detector = detector_figures(_run("detector", detector_deck(frequency), ["v(q_p)"]), frequency)
+    flags = flag_figures(_run("flags", flag_deck(), ["vd", "v(hi)", "v(lo)"]))
+    return BlockFigures(frequency, curve, pump, detector, flags)
