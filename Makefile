@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells rtl loop signoff test clean
+.PHONY: all setup cells rtl loop model signoff test clean
 
 all: setup cells rtl
 
@@ -36,6 +36,10 @@ build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
 
 loop: all
 	signoff sim signoff/cowmix.toml loop --corner $(CORNER)
+
+# Measure the blocks, fit the model and sweep lock at both clock rates
+model: all
+	signoff sim signoff/cowmix.toml model --corner $(CORNER)
 
 signoff: all
 	signoff run signoff/cowmix.toml

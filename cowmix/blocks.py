@@ -38,11 +38,16 @@ PUMP_LIMIT_START_MV = 260.0
 PUMP_LIMIT = 45
 
 # Detector schedule: a creep of d across ck, then clean toggles for clock-to-q
-DETECTOR_CREEP = 1e-12
-DETECTOR_FIRST = -20e-12
+DETECTOR_CREEP = 0.15e-12
+DETECTOR_FIRST = -2e-12
 DETECTOR_CREEP_CYCLES = 40
+DETECTOR_LEAD = 4
 DETECTOR_TOGGLES = 4
-DETECTOR_TOGGLE_CYCLES = 4
+DETECTOR_TOGGLE_CYCLES = 8
+# d is high for 0.4 of a period and toggles 0.2 of a period to either side of ck, so
+# every toggle is clear of the ck edge and no two d pulses meet
+DETECTOR_DUTY = 0.4
+DETECTOR_SHIFT = 0.2
 
 # Boundary detector ramps
 FLAG_SPAN = 0.3
@@ -417,94 +422,124 @@ def pump_figures(table, frequency: float) -> PumpFigures:
 
 # Detector
 
-def detector_d_edges(period, stop):
-    """Rising edges of d: a creep across ck, then toggles of half a period."""
+def detector_d_edges(period):
+    """Rising edges of d against ck edge k at k periods: a creep across ck, then toggles."""
     edges = []
+    for cycle in range(DETECTOR_LEAD):
+        edges.append(cycle * period - DETECTOR_SHIFT * period)
     skew = DETECTOR_FIRST
-    for cycle in range(2, 2 + DETECTOR_CREEP_CYCLES):
+    for cycle in range(DETECTOR_LEAD, DETECTOR_LEAD + DETECTOR_CREEP_CYCLES):
         edges.append(cycle * period + skew)
         skew += DETECTOR_CREEP
-    cycle = 2 + DETECTOR_CREEP_CYCLES
+    cycle = DETECTOR_LEAD + DETECTOR_CREEP_CYCLES
     for toggle in range(DETECTOR_TOGGLES):
-        shift = -0.25 * period if toggle % 2 else 0.25 * period
+        shift = (-DETECTOR_SHIFT if toggle % 2 else DETECTOR_SHIFT) * period
         for _ in range(DETECTOR_TOGGLE_CYCLES):
             edges.append(cycle * period + shift)
             cycle += 1
-    return [edge for edge in edges if edge < stop]
+    return edges
+
+
+def detector_cycles():
+    return DETECTOR_LEAD + DETECTOR_CREEP_CYCLES + DETECTOR_TOGGLES * DETECTOR_TOGGLE_CYCLES + 2
 
 
 def detector_deck(frequency: float) -> str:
     corner = spice.corner()
     period = 1.0 / frequency
-    cycles = 2 + DETECTOR_CREEP_CYCLES + DETECTOR_TOGGLES * DETECTOR_TOGGLE_CYCLES + 2
-    stop = cycles * period
-    ck_rising = period * np.arange(0, cycles + 1) + 0.0
-    d_rising = detector_d_edges(period, stop)
+    stop = detector_cycles() * period
+    ck_rising = period * np.arange(0, detector_cycles() + 1) + 100e-12
+    d_rising = np.array(detector_d_edges(period)) + 100e-12
     body = [
         "vcc vcc 0 {vdd}",
         "vccl vccl 0 {vdd}",
         "vddl vddl 0 {vdd_logic}",
         "iib vccl ib 20u",
-        *_cml("ck", "ck_p", "ck_n", ck_rising + 100e-12, period, 0.5, corner["vcc"], stop),
-        *_cml("d", "d_p", "d_n", np.array(d_rising) + 100e-12, period, 0.5, corner["vcc"], stop),
-        "xdut d_p d_n ck_p ck_n q_p q_n ib vcc 0 pdrx",
-        # The pump's up input and the detector's converter, as in the top
-        "xcp q_n q_p 0 vddl 0 vddl 0 vddl vc_p vc_n ibcp vccl 0 cp",
         "iibcp vccl ibcp 20u",
-        "xconv q_p q_n pd_out pd_ok ibconv vccl vddl 0 cml2cmos",
         "iibconv vccl ibconv 20u",
+        *_cml("ck", "ck_p", "ck_n", ck_rising, period, 0.5, corner["vcc"], stop),
+        *_cml("d", "d_p", "d_n", d_rising, period, DETECTOR_DUTY, corner["vcc"], stop),
+        "xdut d_p d_n ck_p ck_n q_p q_n ib vcc 0 pdrx",
         "xwqp q_p 0 cparasitic C=15f",
         "xwqn q_n 0 cparasitic C=15f",
+        # The pump in tracking as in the top (pd late lowers vc with pol = 0) and the converter
+        "xcp q_n q_p 0 vddl 0 vddl 0 vddl vc_p vc_n ibcp vccl 0 cp",
+        "xconv q_p q_n pd_out pd_ok ibconv vccl vddl 0 cml2cmos",
+        # vc loaded by three control pairs with their tails, and preset to zero for the first cycles
+        "xqa1 vccl vc_p ea 0 npn13G2 Nx=1",
+        "xqa2 vccl vc_n ea 0 npn13G2 Nx=1",
+        "ita ea 0 400u",
+        "xqb1 vccl vc_p eb 0 npn13G2 Nx=1",
+        "xqb2 vccl vc_n eb 0 npn13G2 Nx=1",
+        "itb eb 0 400u",
+        "xqc1 vccl vc_p ec 0 npn13G2 Nx=1",
+        "xqc2 vccl vc_n ec 0 npn13G2 Nx=1",
+        "itc ec 0 400u",
+        ".model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
+        "spreset vc_p vc_n preset 0 preset_switch",
+        f"vpreset preset 0 {_pwl([(0.0, 1.0), (2 * period, 1.0), (2 * period + EDGE, 0.0)])}",
         f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
         ".option method=trap reltol=1e-4",
     ]
-    control = ["run", "wrdata detector.txt v(ck_p) v(ck_n) v(d_p) v(d_n) v(q_p) v(q_n)"]
-    return _deck("cowmix model: detector offset and clock to output", body, control)
+    control = ["run", "let vd = v(vc_p) - v(vc_n)", "wrdata detector.txt v(ck_p) v(ck_n) v(d_p) v(d_n) v(q_p) v(q_n) vd"]
+    return _deck("cowmix model: detector offset, width and delay", body, control)
 
 
 @dataclass
 class DetectorFigures:
     offset: float
-    clock_to_q: float
+    pump_delay: float
 
 
 def detector_figures(table, frequency: float) -> DetectorFigures:
-    """Skew of d against ck where the decision flips, and the clean clock-to-output delay.
+    """Offset of the detector and the delay from a decision to the pump's turn.
 
-    The decision of ck edge k is q after that edge, read just before edge k + 1. The
-    offset is the d-minus-ck skew half way between the last 1 and the first 0 of the creep.
+    The offset is the d-minus-ck skew half way between the last 1 and the first 0 of q
+    over the creep, read late in each cycle. The delay runs from the ck edge that takes
+    a new decision to the corner of vc, where lines fitted before and after a toggle meet.
     """
     period = 1.0 / frequency
     time = table["time"]
     ck = measure.edges(time, table["v(ck_p)"], table["v(ck_n)"], +1)
     d = measure.edges(time, table["v(d_p)"], table["v(d_n)"], +1)
     q = table["v(q_p)"] - table["v(q_n)"]
-    if ck.size < DETECTOR_CREEP_CYCLES + 4 or d.size < DETECTOR_CREEP_CYCLES:
+    vd = table["vd"]
+    if ck.size < detector_cycles() - 2 or d.size < DETECTOR_CREEP_CYCLES:
         raise measure.MeasureError("detector: too few clock edges")
+    vd_at = lambda when: np.interp(when, time, vd)
 
-    bits, skews = [], []
-    for edge in ck[2:2 + DETECTOR_CREEP_CYCLES]:
+    # Find the flip over the creep
+    creep = ck[DETECTOR_LEAD:DETECTOR_LEAD + DETECTOR_CREEP_CYCLES]
+    skews, bits = [], []
+    for edge in creep:
         nearest = d[np.argmin(np.abs(d - edge))]
-        if abs(nearest - edge) > 0.25 * period:
-            continue
         skews.append(nearest - edge)
         bits.append(np.interp(edge + 0.9 * period, time, q) > 0)
-    bits, skews = np.array(bits), np.array(skews)
+    skews, bits = np.array(skews), np.array(bits)
     flips = np.nonzero(bits[:-1] & ~bits[1:])[0]
-    if flips.size != 1 or bits[0] != 1 or bits[-1] != 0:
+    if flips.size != 1 or not bits[0] or bits[-1]:
         raise measure.MeasureError(f"detector: the creep did not flip once from 1 to 0 ({bits.astype(int)})")
     offset = float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
 
-    # Time each clean change of q from the ck edge that took it
-    changes = measure.crossings(time, q, 0.0, 0)
-    start = ck[2 + DETECTOR_CREEP_CYCLES]
+    # Time the corner of vc after each toggle
     delays = []
-    for change in changes[changes > start]:
-        edge = ck[ck < change][-1]
-        delays.append(change - edge)
-    if len(delays) < DETECTOR_TOGGLES - 1:
-        raise measure.MeasureError(f"detector: {len(delays)} clean output changes")
-    return DetectorFigures(offset, float(np.median(delays)))
+    first = DETECTOR_LEAD + DETECTOR_CREEP_CYCLES
+    for toggle in range(1, DETECTOR_TOGGLES):
+        index = first + toggle * DETECTOR_TOGGLE_CYCLES
+        if index + DETECTOR_TOGGLE_CYCLES > ck.size:
+            raise measure.MeasureError("detector: the toggles ran past the end of the run")
+        edge = ck[index]
+        before = np.linspace(edge - 4 * period, edge - 0.5 * period, 20)
+        after = np.linspace(edge + 2.5 * period, edge + (DETECTOR_TOGGLE_CYCLES - 1) * period, 20)
+        slope_before, level_before = np.polyfit(before - edge, vd_at(before), 1)
+        slope_after, level_after = np.polyfit(after - edge, vd_at(after), 1)
+        if slope_before * slope_after >= 0:
+            raise measure.MeasureError(f"detector: vc did not turn at toggle {toggle}")
+        delays.append((level_before - level_after) / (slope_after - slope_before))
+    delay = float(np.median(delays))
+    if not 0 < delay < 4 * period:
+        raise measure.MeasureError(f"detector: pump delay {delay * 1e12:.0f} ps out of range")
+    return DetectorFigures(offset, delay)
 
 
 # Boundary detector

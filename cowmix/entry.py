@@ -2,9 +2,9 @@
 
 import sys
 
-from cowmix import headroom, loop, measure, spice
+from cowmix import headroom, loop, measure, modelbench, spice
 
-BENCHES = {"loop": loop.run, "headroom": headroom.run}
+BENCHES = {"loop": loop.run, "headroom": headroom.run, "model": modelbench.run}
 
 
 def main(argv: list[str]) -> int:

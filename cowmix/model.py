@@ -17,27 +17,31 @@ def thermal_voltage(temperature_c: float) -> float:
 class MixerCurve:
     """Half-rate phase of J against vc, one set of coefficients per quadrant.
 
-    In quadrant q the phase is 90 q + offset + span * shape(w), with the slot Y weight
-    w = 1 / (1 + exp(-(vc - centre) / scale)) and
-    shape(w) = linearity w + (1 - linearity) (2 / pi) atan2(w, 1 - w).
-    Even quadrants have a positive span and odd ones a negative span, so the phase rises
-    through all four quadrants. One bus period is 180 degrees of this phase.
+    In quadrant q the phase is 90 q + offset + span * g(w), with the slot Y weight
+    w = 1 / (1 + exp(-(vc - centre) / scale)) and the interpolation shape
+    g(w) = w - sine * sin(2 pi w) / (2 pi) + cosine * (1 - cos(2 pi w)) / (2 pi).
+    g runs from 0 to 1 and is monotonic while sine^2 + cosine^2 <= 1. sine = 0.36 is
+    close to the interpolation of two sinusoids, and cosine tilts the middle toward one
+    slot. Even quadrants have a positive span and odd ones a negative span, so the
+    phase rises through all four quadrants. One bus period is 180 degrees of this phase.
     """
 
     offset_deg: tuple[float, float, float, float]
     span_deg: tuple[float, float, float, float]
     centre_v: tuple[float, float, float, float]
     scale_v: tuple[float, float, float, float]
-    linearity: tuple[float, float, float, float]
+    sine: tuple[float, float, float, float]
+    cosine: tuple[float, float, float, float]
 
     @classmethod
-    def ideal(cls, scale_v: float, linearity: float = 0.5) -> "MixerCurve":
+    def ideal(cls, scale_v: float, sine: float = 0.36) -> "MixerCurve":
         return cls(
             offset_deg=(0.0, QUADRANT_DEG, 0.0, QUADRANT_DEG),
             span_deg=(QUADRANT_DEG, -QUADRANT_DEG, QUADRANT_DEG, -QUADRANT_DEG),
             centre_v=(0.0,) * 4,
             scale_v=(scale_v,) * 4,
-            linearity=(linearity,) * 4,
+            sine=(sine,) * 4,
+            cosine=(0.0,) * 4,
         )
 
     def phase_deg(self, quadrant, vc) -> np.ndarray:
@@ -47,9 +51,10 @@ class MixerCurve:
         span = np.take(self.span_deg, quadrant)
         centre = np.take(self.centre_v, quadrant)
         scale = np.take(self.scale_v, quadrant)
-        linearity = np.take(self.linearity, quadrant)
+        sine = np.take(self.sine, quadrant)
+        cosine = np.take(self.cosine, quadrant)
         weight = 1.0 / (1.0 + np.exp(-np.clip((vc - centre) / scale, -60, 60)))
-        return QUADRANT_DEG * quadrant + offset + span * shape(weight, linearity)
+        return QUADRANT_DEG * quadrant + offset + span * shape(weight, sine, cosine)
 
     def vc_for(self, quadrant: int, phase_deg: float, limit: float) -> float:
         """vc that puts J at phase_deg in the quadrant, clipped to the control range."""
@@ -59,8 +64,9 @@ class MixerCurve:
         return float(np.interp(phase_deg, phases[order], grid[order]))
 
 
-def shape(weight, linearity):
-    return linearity * weight + (1 - linearity) * (2 / np.pi) * np.arctan2(weight, 1 - weight)
+def shape(weight, sine, cosine):
+    turn = 2 * np.pi * weight
+    return weight - sine * np.sin(turn) / (2 * np.pi) + cosine * (1 - np.cos(turn)) / (2 * np.pi)
 
 
 @dataclass(frozen=True)
@@ -310,6 +316,7 @@ class Logic:
         self.swaps = zeros(int)
         self.class_one_sign = zeros()
         self.class_both = zeros()
+        self.reversal = zeros()
 
     def sample(self, pd):
         """Set the sticky bits for one bus cycle."""
@@ -367,7 +374,7 @@ class Logic:
         self.swaps += swap
         self.turbo = turbo_next
         self.hold = hold_next
-        self.class_one_sign, self.class_both = one_sign, both
+        self.class_one_sign, self.class_both, self.reversal = one_sign, both, reversal
 
         # Shift the class and flag pipelines
         self.ones = np.stack([self.seen_one, self.ones[0], self.ones[1]])
@@ -382,7 +389,7 @@ class Logic:
 
 @dataclass
 class Trace:
-    """Per bus cycle and per logic edge records of a batch run."""
+    """Records of a batch run: per bus cycle (when kept) and per logic edge."""
 
     skew: np.ndarray
     vc: np.ndarray
@@ -391,16 +398,23 @@ class Trace:
     lock_edge: np.ndarray
     lost: np.ndarray
     runs: np.ndarray
-    class_one_sign: np.ndarray
+    gear: np.ndarray
+    reversal: np.ndarray
+    swaps: np.ndarray
+    skew_low: np.ndarray
+    skew_high: np.ndarray
     period: float
 
 
 def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant, reference,
              duty=0.5, settings: LogicSettings = LogicSettings(), turbo_start=True, lock_start=False,
-             reference_steps=(), keep_trace=True) -> Trace:
+             wander=None, keep_trace=True, window_from=None) -> Trace:
     """Run the analog loop and the logic together for a whole number of logic cycles.
 
-    reference_steps is a list of (bus cycle, seconds) moves of ckref.
+    The logic starts from reset with the pump held, unless it starts locked or in
+    tracking, when it starts running. wander is a move of ckref in seconds for every
+    bus cycle, one row a cycle (a column a run, or one column for all). From the bus
+    cycle window_from on, the lowest and highest skew of each run are kept.
     """
     analog = Analog(parameters, frequency, vc, quadrant, reference, duty)
     size = analog.vc.size
@@ -409,11 +423,18 @@ def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant
         logic.edges = settings.reset_hold_edges
         logic.hold[:] = False
     edges = -(-cycles // LOGIC_DIVIDE)
-    steps = dict(reference_steps)
+    base = analog.reference.copy()
+    if wander is not None:
+        wander = np.asarray(wander, dtype=float)
+        if wander.shape[0] < edges * LOGIC_DIVIDE:
+            raise ValueError(f"wander has {wander.shape[0]} cycles, {edges * LOGIC_DIVIDE} needed")
+
     lock_edge = np.full(size, -1)
     lost = np.zeros(size, dtype=bool)
     runs = np.zeros((edges, size), dtype=int)
-    one_sign = np.zeros((edges, size), dtype=bool)
+    gear = np.zeros((edges, size), dtype=bool)
+    reversal = np.zeros((edges, size), dtype=bool)
+    skew_low, skew_high = np.full(size, np.inf), np.full(size, -np.inf)
     record = (edges * LOGIC_DIVIDE, size) if keep_trace else (0, size)
     skew, vcs = np.zeros(record), np.zeros(record)
     quadrants, turbos = np.zeros(record, dtype=np.int8), np.zeros(record, dtype=bool)
@@ -421,22 +442,26 @@ def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant
     for edge in range(edges):
         for offset in range(LOGIC_DIVIDE):
             cycle = edge * LOGIC_DIVIDE + offset
-            if cycle in steps:
-                analog.reference = analog.reference + steps[cycle]
+            if wander is not None:
+                analog.reference = base + wander[cycle]
             pd, hi, lo = analog.step(logic.sel_i, logic.sel_q, logic.turbo, logic.hold)
             logic.sample(pd)
+            if window_from is not None and cycle >= window_from:
+                now = analog.skew()
+                skew_low, skew_high = np.minimum(skew_low, now), np.maximum(skew_high, now)
             if keep_trace:
                 skew[cycle], vcs[cycle] = analog.skew(), analog.vc
                 quadrants[cycle], turbos[cycle] = analog.quadrant, logic.turbo
         was_locked = logic.lock.copy()
         logic.edge(analog.pd, hi, lo)
-        first = (lock_edge < 0) & logic.lock
-        lock_edge = np.where(first, edge + 1, lock_edge)
+        lock_edge = np.where((lock_edge < 0) & logic.lock, edge + 1, lock_edge)
         lost |= was_locked & ~logic.lock
         runs[edge] = np.where(logic.class_one_sign, logic.run, 0)
-        one_sign[edge] = logic.class_one_sign
+        gear[edge] = logic.turbo
+        reversal[edge] = logic.reversal
 
-    return Trace(skew, vcs, quadrants, turbos, lock_edge, lost, runs, one_sign, analog.period)
+    return Trace(skew, vcs, quadrants, turbos, lock_edge, lost, runs, gear, reversal, logic.swaps.copy(),
+                 skew_low, skew_high, analog.period)
 
 
 def with_settings(parameters: Parameters, **changes) -> Parameters:

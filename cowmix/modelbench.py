@@ -1,0 +1,456 @@
+# Lock time, run lengths and step response from the model
+
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import sys
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from cowmix import blocks, fit, measure, model, spice
+
+LOCK_LIMIT_NS = 2000.0
+START_POINTS = 40
+DUTIES = (0.45, 0.50, 0.55)
+NEAR_BOUNDARY_DEG = (1.0, 10.0, 20.0)
+FINE_SPAN_DEG = 3.0
+FINE_STEP_DEG = 0.25
+SETTLED_EDGES = 300
+SETTLE_SKIP_EDGES = 40
+STEP_DEG = 30.0
+STEP_LOCK_DEG = (10.0, 15.0, 20.0)
+STEP_SETTLE_EDGES = 16
+STEP_EDGES = 120
+UNBOUNDED = 10**6
+LOCK_BAND = 15e-12
+END_WINDOW_CYCLES = 128
+RATES_GHZ = (1.6, 2.4)
+
+
+def bus_to_halfrate(degrees):
+    return np.asarray(degrees, dtype=float) / 2.0
+
+
+def boundaries(parameters: model.Parameters):
+    """Half-rate phase of the two boundaries in a bus period: lo (sel_q swaps) and hi (sel_i swaps)."""
+    curve, limit = parameters.curve, parameters.vc_limit
+    hi = (curve.phase_deg(0, limit) + curve.phase_deg(1, limit)) / 2
+    lo = (curve.phase_deg(3, -limit) + curve.phase_deg(0, -limit) + 360.0) / 2 - 360.0
+    return {"lo": float(lo % 180.0), "hi": float(hi % 180.0)}
+
+
+def lock_positions(parameters: model.Parameters):
+    """Lock positions in half-rate degrees: mid-curve, near each boundary and across it."""
+    edges = boundaries(parameters)
+    positions = []
+    for name, at in edges.items():
+        positions.append((f"mid after {name}", at + 45.0))
+        for distance in NEAR_BOUNDARY_DEG:
+            for side in (-1, 1):
+                positions.append((f"{side * distance:+g} deg from {name}", at + side * bus_to_halfrate(distance)))
+        for offset in np.arange(-FINE_SPAN_DEG, FINE_SPAN_DEG + 1e-9, FINE_STEP_DEG):
+            positions.append((f"{offset:+.2f} deg across {name}", at + bus_to_halfrate(offset)))
+    return [(label, float(phase % 180.0)) for label, phase in positions]
+
+
+def state_at(parameters: model.Parameters, phase_deg: float):
+    """Quadrant and vc that put J at a half-rate phase, taken in quadrant 0 or 1."""
+    phase = phase_deg % 180.0
+    boundary = boundaries(parameters)["hi"]
+    quadrant = 0 if phase < boundary else 1
+    return quadrant, parameters.curve.vc_for(quadrant, phase, parameters.vc_limit)
+
+
+def reference_for(parameters: model.Parameters, frequency: float, lock_phase_deg: float) -> float:
+    """ckref that puts lock, where the output is detector_offset ahead of ckref, at a half-rate phase."""
+    return lock_phase_deg / 180.0 / frequency + parameters.detector_offset
+
+
+@dataclass
+class Batch:
+    vc: np.ndarray
+    quadrant: np.ndarray
+    reference: np.ndarray
+    duty: np.ndarray
+    labels: list
+
+
+def acquisition_batch(parameters, frequency, positions, starts=START_POINTS, duties=DUTIES) -> Batch:
+    vc, quadrant, reference, duty, labels = [], [], [], [], []
+    start_states = [state_at(parameters, phase) for phase in np.arange(starts) * 180.0 / starts]
+    for label, lock in positions:
+        for index, (start_quadrant, start_vc) in enumerate(start_states):
+            for ratio in duties:
+                vc.append(start_vc)
+                quadrant.append(start_quadrant)
+                reference.append(reference_for(parameters, frequency, lock))
+                duty.append(ratio)
+                labels.append((label, index * 360.0 / starts, ratio))
+    return Batch(np.array(vc), np.array(quadrant), np.array(reference), np.array(duty), labels)
+
+
+def settled_batch(parameters, frequency, positions, duties=DUTIES) -> Batch:
+    vc, quadrant, reference, duty, labels = [], [], [], [], []
+    for label, lock in positions:
+        lock_quadrant, lock_vc = state_at(parameters, lock)
+        for ratio in duties:
+            vc.append(lock_vc)
+            quadrant.append(lock_quadrant)
+            reference.append(reference_for(parameters, frequency, lock))
+            duty.append(ratio)
+            labels.append((label, ratio))
+    return Batch(np.array(vc), np.array(quadrant), np.array(reference), np.array(duty), labels)
+
+
+# Lock time
+
+@dataclass
+class LockResult:
+    worst_ns: float
+    worst_label: tuple
+    all_locked: bool
+    false_locks: int
+    false_label: tuple | None
+    reached_ns: float
+    reached_label: tuple
+    lost: int
+    runs: int
+
+
+def lock_time(parameters, frequency, settings: model.LogicSettings, positions=None, starts=START_POINTS,
+              duties=DUTIES, limit_ns=LOCK_LIMIT_NS) -> LockResult:
+    """Worst time from the release of reset to the lock flag over the whole sweep.
+
+    A run counts as locked only when its flag rose and its output ends within
+    LOCK_BAND of the lock point. A run whose flag rose elsewhere is a false lock and
+    counts as never locked, at the length of the run.
+    """
+    positions = lock_positions(parameters) if positions is None else positions
+    batch = acquisition_batch(parameters, frequency, positions, starts, duties)
+    cycles = int(math.ceil(limit_ns * 1e-9 * frequency))
+    window = cycles - END_WINDOW_CYCLES
+    trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference,
+                           batch.duty, settings, keep_trace=False, window_from=window)
+    edge_ns = model.LOGIC_DIVIDE / frequency * 1e9
+    error = np.maximum(np.abs(trace.skew_low + parameters.detector_offset),
+                       np.abs(trace.skew_high + parameters.detector_offset))
+    flagged = trace.lock_edge > 0
+    true = flagged & (error < LOCK_BAND)
+    false = flagged & ~true
+    times = np.where(true, trace.lock_edge * edge_ns, np.inf)
+    worst = int(np.argmax(times))
+    all_locked = bool(np.isfinite(times).all())
+    worst_ns = float(times[worst]) if all_locked else float(cycles / frequency * 1e9)
+    finite = np.isfinite(times)
+    reached = float(times[finite].max()) if finite.any() else math.nan
+    reached_label = batch.labels[int(np.argmax(np.where(finite, times, -1)))]
+    false_label = batch.labels[int(np.argmax(false))] if false.any() else None
+    return LockResult(worst_ns, batch.labels[worst], all_locked, int(false.sum()), false_label, reached, reached_label,
+                      int(trace.lost.sum()), len(batch.labels))
+
+
+# Run lengths for R, G and L
+
+def settled_positions(parameters, step_deg=1.0):
+    """Lock positions over a whole bus period, with a finer grid across both boundaries."""
+    grid = [(f"{phase:.2f}", phase) for phase in bus_to_halfrate(np.arange(0.0, 360.0, step_deg))]
+    fine = [entry for entry in lock_positions(parameters) if "across" in entry[0]]
+    return grid + fine
+
+
+@dataclass
+class SettledResult:
+    longest_run: int
+    worst_label: tuple
+    dither_pp: float
+    dither_label: tuple
+
+
+def settled_runs(parameters, frequency, settings=None, positions=None, duties=DUTIES) -> SettledResult:
+    """Longest one-sign run and dither in settled tracking, the gear kept in tracking."""
+    settings = settings or model.LogicSettings()
+    settings = replace(settings, run_turbo=UNBOUNDED, run_loss=UNBOUNDED)
+    positions = settled_positions(parameters) if positions is None else positions
+    batch = settled_batch(parameters, frequency, positions, duties)
+    cycles = SETTLED_EDGES * model.LOGIC_DIVIDE
+    trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference, batch.duty,
+                           settings, turbo_start=False, lock_start=True, keep_trace=False,
+                           window_from=SETTLE_SKIP_EDGES * model.LOGIC_DIVIDE)
+    longest = trace.runs[SETTLE_SKIP_EDGES:].max(axis=0)
+    dither = trace.skew_high - trace.skew_low
+    run_worst, dither_worst = int(np.argmax(longest)), int(np.argmax(dither))
+    return SettledResult(int(longest[run_worst]), batch.labels[run_worst], float(dither[dither_worst]),
+                         batch.labels[dither_worst])
+
+
+def run_after_turbo_exit(trace: model.Trace) -> np.ndarray:
+    """Longest one-sign run between the first turbo exit and the next reversal, per run."""
+    edges, size = trace.gear.shape
+    result = np.zeros(size, dtype=int)
+    for run in range(size):
+        exits = np.nonzero(trace.gear[:-1, run] & ~trace.gear[1:, run])[0]
+        if exits.size == 0:
+            continue
+        after = exits[0] + 1
+        reversals = np.nonzero(trace.reversal[after + 1:, run])[0]
+        stop = after + 1 + (reversals[0] if reversals.size else edges)
+        result[run] = int(trace.runs[after:stop, run].max(initial=0))
+    return result
+
+
+def exit_runs(parameters, frequency, settings, starts=16, duties=DUTIES) -> int:
+    """Longest one-sign run after a turbo exit in acquisition, turbo never re-entered."""
+    settings = replace(settings, run_turbo=UNBOUNDED, run_loss=UNBOUNDED)
+    batch = acquisition_batch(parameters, frequency, lock_positions(parameters), starts, duties)
+    cycles = int(math.ceil(LOCK_LIMIT_NS * 1e-9 * frequency))
+    trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference, batch.duty,
+                           settings, keep_trace=False)
+    return int(run_after_turbo_exit(trace).max(initial=0))
+
+
+def step_batch(parameters, frequency):
+    """Locks 10 to 20 degrees to either side of each boundary and the 30-degree step back across it."""
+    vc, quadrant, reference, duty, moves, labels = [], [], [], [], [], []
+    for name, at in boundaries(parameters).items():
+        for distance in STEP_LOCK_DEG:
+            for side in (-1, 1):
+                lock = (at + side * bus_to_halfrate(distance)) % 180.0
+                lock_quadrant, lock_vc = state_at(parameters, lock)
+                for ratio in DUTIES:
+                    vc.append(lock_vc)
+                    quadrant.append(lock_quadrant)
+                    reference.append(reference_for(parameters, frequency, lock))
+                    duty.append(ratio)
+                    moves.append(-side * STEP_DEG / 360.0 / frequency)
+                    labels.append((f"{side * distance:+g} deg from {name}", ratio))
+    batch = Batch(np.array(vc), np.array(quadrant), np.array(reference), np.array(duty), labels)
+    return batch, np.array(moves)
+
+
+def step_runs(parameters, frequency, settings) -> tuple[int, int]:
+    """Longest one-sign run after a 30-degree step across a boundary, and the swaps it made."""
+    settings = replace(settings, run_loss=UNBOUNDED)
+    batch, moves = step_batch(parameters, frequency)
+    step_cycle = STEP_SETTLE_EDGES * model.LOGIC_DIVIDE
+    cycles = (STEP_SETTLE_EDGES + STEP_EDGES) * model.LOGIC_DIVIDE
+    wander = np.zeros((cycles, moves.size))
+    wander[step_cycle:] = moves
+    before = model.simulate(parameters, frequency, step_cycle, batch.vc, batch.quadrant, batch.reference,
+                            batch.duty, settings, turbo_start=False, lock_start=True, keep_trace=False)
+    trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference, batch.duty,
+                           settings, turbo_start=False, lock_start=True, wander=wander, keep_trace=False)
+    longest = trace.runs[STEP_SETTLE_EDGES:].max(axis=0)
+    crossed = trace.swaps - before.swaps
+    if (crossed < 1).any():
+        missed = [batch.labels[index] for index in np.nonzero(crossed < 1)[0]]
+        raise measure.MeasureError(f"step: no swap after the step at {missed}")
+    return int(longest.max()), int(crossed.min())
+
+
+@dataclass
+class RunLimits:
+    run_lock: int
+    run_turbo: int
+    run_loss: int
+    settled_run: int
+    exit_run: int
+    step_run: int
+    dither_pp: float
+
+
+def run_limits(parameters, frequency, settings=None) -> RunLimits:
+    """R, G and L that this corner and rate need, by the rules of the architecture's Quadrants section."""
+    settings = settings or model.LogicSettings()
+    settled = settled_runs(parameters, frequency, settings)
+    run_lock = max(1, math.ceil(1.5 * settled.longest_run))
+    exit_run = exit_runs(parameters, frequency, replace(settings, run_lock=run_lock))
+    run_turbo = max(run_lock + 1, exit_run + 1)
+    step_run, _ = step_runs(parameters, frequency, replace(settings, run_lock=run_lock, run_turbo=run_turbo))
+    run_loss = max(math.ceil(1.5 * step_run), run_turbo + 1)
+    return RunLimits(run_lock, run_turbo, run_loss, settled.longest_run, exit_run, step_run, settled.dither_pp)
+
+
+# Step response against the transistors
+
+def step_error_pct(transistor_skew, model_skew, step, transistor_quadrant=None, model_quadrant=None) -> float:
+    """Largest gap between the two step responses, as a share of the step, in percent.
+
+    Both skews are the output edge against ckref in seconds, one value a bus cycle,
+    from the first output edge after ckref steps to the end of the run, over the same
+    cycles. The error is 100 max |transistor - model| / |step| over that whole span.
+    Where quadrant traces are given and the two runs make a different number of
+    swaps, the responses differ in kind and the error is at least 100%.
+    """
+    measured = _trace(transistor_skew, "transistor skew")
+    modelled = _trace(model_skew, "model skew")
+    if measured.size != modelled.size:
+        raise measure.MeasureError(f"step error: {measured.size} transistor cycles against {modelled.size} model cycles")
+    try:
+        size = abs(float(step))
+    except (TypeError, ValueError):
+        raise measure.MeasureError("step error: step is not a number") from None
+    if not math.isfinite(size) or size == 0:
+        raise measure.MeasureError("step error: step must be finite and not zero")
+    error = 100.0 * float(np.max(np.abs(measured - modelled))) / size
+
+    if (transistor_quadrant is None) != (model_quadrant is None):
+        raise measure.MeasureError("step error: give both quadrant traces or neither")
+    if transistor_quadrant is not None:
+        swaps = [int(np.count_nonzero(np.diff(_trace(trace, "quadrant")))) for trace in (transistor_quadrant, model_quadrant)]
+        if swaps[0] != swaps[1]:
+            error = max(error, 100.0)
+    return error
+
+
+def _trace(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"step error: {name} is not numeric") from None
+    if array.ndim != 1 or array.size < 2:
+        raise measure.MeasureError(f"step error: {name} needs at least two cycles")
+    if not np.isfinite(array).all():
+        raise measure.MeasureError(f"step error: {name} holds NaN or infinite values")
+    return array
+
+
+def model_step_response(parameters, frequency, vc, quadrant, skew, step, cycles, turbo=False, locked=True,
+                        duty=0.5, settings=None) -> model.Trace:
+    """The model's response to a move of ckref by step seconds, from the loop's own state.
+
+    vc, quadrant and skew are the transistor run's values at the step, so the model's
+    ckref is placed from its own curve to give the same skew. The returned trace's skew
+    starts at the first bus cycle after the step.
+    """
+    settings = settings or model.LogicSettings()
+    period = 1.0 / frequency
+    delay = parameters.curve.phase_deg(quadrant, vc) / 180.0 * period
+    reference = float(delay - skew)
+    wander = np.full((-(-cycles // model.LOGIC_DIVIDE) * model.LOGIC_DIVIDE, 1), float(step))
+    trace = model.simulate(parameters, frequency, cycles, vc, quadrant, reference, duty, settings,
+                           turbo_start=turbo, lock_start=locked, wander=wander)
+    trace.skew = trace.skew[:cycles, 0]
+    trace.quadrant = trace.quadrant[:cycles, 0]
+    trace.turbo = trace.turbo[:cycles, 0]
+    trace.vc = trace.vc[:cycles, 0]
+    return trace
+
+
+# Bench
+
+def rate_ghz() -> float:
+    value = (os.environ.get("SIGNOFF_FCLK_GHZ") or os.environ.get("SIGNOFF_fclk_ghz") or "").strip()
+    if not value:
+        raise spice.SpiceError("SIGNOFF_FCLK_GHZ is not set (the model bench runs at fclk_ghz 1.6 and 2.4)")
+    try:
+        rate = float(value)
+    except ValueError:
+        raise spice.SpiceError(f"SIGNOFF_FCLK_GHZ is not a number: {value!r}") from None
+    if not 1.0 <= rate <= 3.0:
+        raise spice.SpiceError(f"SIGNOFF_FCLK_GHZ {rate} is outside the clock range")
+    return rate
+
+
+def fitted(frequency: float) -> model.Parameters:
+    corner = spice.corner()
+    figures = blocks.measure_blocks(frequency)
+    source = f"block benches at {corner['name']} and {frequency / 1e9:g} GHz (schematic)"
+    parameters = fit.parameters(figures, corner["name"], corner["temp"], source)
+    _, rms = fit.fit_curve(figures.curve, corner["temp"])
+    describe(parameters, rms)
+    return parameters
+
+
+def describe(parameters: model.Parameters, rms=None):
+    curve = parameters.curve
+    print(f"model: parameters from {parameters.source}", file=sys.stderr)
+    for quadrant in (0, 1):
+        print(f"model: quadrant {quadrant} curve offset {curve.offset_deg[quadrant]:.2f} span {curve.span_deg[quadrant]:.2f} deg,"
+              f" centre {curve.centre_v[quadrant] * 1e3:.1f} mV, scale {curve.scale_v[quadrant] * 1e3:.2f} mV,"
+              f" sine {curve.sine[quadrant]:.3f}, cosine {curve.cosine[quadrant]:.3f}", file=sys.stderr)
+    if rms is not None:
+        print(f"model: curve fit residual {rms:.3f} half-rate degrees rms", file=sys.stderr)
+
+
+def parameter_figures(parameters: model.Parameters, frequency: float) -> dict[str, float]:
+    curve = parameters.curve
+    figures = {
+        "track_step_mv": parameters.track_slew / frequency * 1e3,
+        "turbo_step_mv": parameters.turbo_slew / frequency * 1e3,
+        "leak_200mv_pct": 100 * parameters.leak_slew(0.2) / parameters.track_slew,
+        "pump_offset_pct": 100 * parameters.pump_offset_slew / parameters.track_slew,
+        "detector_offset_ps": parameters.detector_offset * 1e12,
+        "latency_cycles": float(parameters.latency_cycles),
+        "hi_assert_mv": parameters.hi_assert * 1e3,
+        "hi_release_mv": parameters.hi_release * 1e3,
+        "lo_assert_mv": parameters.lo_assert * 1e3,
+        "lo_release_mv": parameters.lo_release * 1e3,
+        "flag_lag_ns": parameters.flag_lag * 1e9,
+        "vc_limit_mv": parameters.vc_limit * 1e3,
+    }
+    for quadrant in (0, 1):
+        figures[f"curve_q{quadrant}_centre_mv"] = curve.centre_v[quadrant] * 1e3
+        figures[f"curve_q{quadrant}_scale_mv"] = curve.scale_v[quadrant] * 1e3
+    return figures
+
+
+def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> dict[str, float]:
+    """Figures of the model bench for one set of parameters and one clock rate."""
+    settings = settings or model.LogicSettings()
+    figures = parameter_figures(parameters, frequency)
+
+    print("model: settled runs, turbo exits and the 30-degree step", file=sys.stderr, flush=True)
+    limits = run_limits(parameters, frequency, settings)
+    figures.update({
+        "settled_run": float(limits.settled_run),
+        "exit_run": float(limits.exit_run),
+        "step_run": float(limits.step_run),
+        "run_lock_need": float(limits.run_lock),
+        "run_turbo_need": float(limits.run_turbo),
+        "run_loss_need": float(limits.run_loss),
+        "dither_pp_ps": limits.dither_pp * 1e12,
+    })
+    covered = (settings.run_lock >= limits.run_lock and settings.run_turbo >= limits.run_turbo
+               and settings.run_loss >= limits.run_loss)
+    figures["defaults_cover"] = 1.0 if covered else 0.0
+
+    print(f"model: lock sweep with R {settings.run_lock}, G {settings.run_turbo}, L {settings.run_loss}",
+          file=sys.stderr, flush=True)
+    result = lock_time(parameters, frequency, settings)
+    print(f"model: worst lock {result.worst_ns:.1f} ns at {result.worst_label} (lock position, start phase in"
+          f" bus degrees, input duty), {result.runs} runs, {result.lost} lost lock", file=sys.stderr)
+    if not result.all_locked:
+        print(f"model: some runs never reached lock within {LOCK_LIMIT_NS:g} ns, so lock_ns is the length of the run;"
+              f" the slowest run that did lock took {result.reached_ns:.1f} ns at {result.reached_label}", file=sys.stderr)
+    if result.false_locks:
+        print(f"model: {result.false_locks} runs raised the lock flag away from the lock point, first at"
+              f" {result.false_label}", file=sys.stderr)
+    figures["lock_ns"] = result.worst_ns
+    figures["false_lock_runs"] = float(result.false_locks)
+    figures["lock_lost_runs"] = float(result.lost)
+    return figures
+
+
+def save(parameters: model.Parameters, frequency: float):
+    """Keep the fitted parameters beside the run's decks, for studies outside the bench."""
+    folder = spice.run_folder(f"parameters_{frequency / 1e9:g}ghz")
+    record = dataclasses.asdict(parameters)
+    record["frequency"] = frequency
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def load(path) -> tuple[model.Parameters, float]:
+    record = json.loads(pathlib.Path(path).read_text())
+    frequency = record.pop("frequency")
+    record["curve"] = model.MixerCurve(**{key: tuple(value) for key, value in record["curve"].items()})
+    return model.Parameters(**record), frequency
+
+
+def run() -> dict[str, float]:
+    frequency = rate_ghz() * 1e9
+    parameters = fitted(frequency)
+    save(parameters, frequency)
+    return evaluate(parameters, frequency)
