@@ -4,7 +4,13 @@ import sys
 
 from cowmix import headroom, logic, loop, measure, modelbench, reset, spice
 
-BENCHES = {"loop": loop.run, "headroom": headroom.run, "model": modelbench.run, "logic": logic.run, "reset": reset.run}
+BENCHES = {
+    "loop": loop.run,
+    "headroom": headroom.run,
+    "model": modelbench.run,
+    "logic": logic.run,
+    "reset": reset.run,
+}
 
 
 def main(argv: list[str]) -> int:
