@@ -50,6 +50,7 @@ class Bench:
         self.clock = None
         self.running = False
         self.dither = None
+        self.release_ns = 0.0
 
     # Report and count a failed check
     def check(self, condition: bool, what: str) -> bool:
@@ -125,6 +126,7 @@ class Bench:
         await self.edges_wait(4)
         await self.after(0.33)
         self.dut.rst_n.value = 1
+        self.release_ns = cocotb.utils.get_sim_time("ns")
         await self.edges_wait(6)
 
     async def edges_wait(self, count: int):
@@ -613,8 +615,8 @@ async def step_across_boundary(dut):
     await bench.start()
     loop = logic_plant.ClosedLoop(bench, logic_plant.step_plant())
     loop.start()
-    lock_ns = await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
-    bench.info("lock %.0f ns after reset", lock_ns)
+    await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
+    bench.info("lock %.0f ns after the release of reset", cocotb.utils.get_sim_time("ns") - bench.release_ns)
     await bench.edges_wait(64)
     first = bench.edges
     loop.plant.step_reference(-logic_plant.STEP_DEG)
@@ -632,6 +634,25 @@ async def step_across_boundary(dut):
                 f"the step's longest one-sign run of {longest}")
     bench.info("%d swaps, longest one-sign run %d (L = %d), final error %.2f ps", swaps, longest,
                bench.default(LOLCFG), error)
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_at_1g6(dut):
+    """At 1.6 GHz the loop locks across a boundary and stays in tracking."""
+    bench = Bench(dut, "lock_at_1g6", frequency=1.6e9)
+    await bench.start()
+    loop = logic_plant.ClosedLoop(bench, logic_plant.good_plant(frequency=1.6e9), 1.6e9)
+    loop.start()
+    await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
+    lock_ns = cocotb.utils.get_sim_time("ns") - bench.release_ns
+    first = bench.edges
+    await bench.edges_wait(200)
+    last = bench.edges - 1
+    bench.check(bench.high_count(first, last, "lock") == last - first + 1, "lock dropped")
+    bench.check(bench.high_count(first, last, "turbo") == 0, "turbo while locked")
+    bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"skew {loop.error_ps():.1f} ps at the end")
+    bench.info("lock %.0f ns after the release of reset, skew %.2f ps at the end", lock_ns, loop.error_ps())
     bench.finish()
 
 

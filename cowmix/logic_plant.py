@@ -58,7 +58,7 @@ def bus_deg(quadrant: int, within_deg: float) -> float:
     return 180.0 * quadrant + within_deg
 
 
-def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0):
+def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0, frequency: float = FREQUENCY):
     """A plant at 2.4 GHz whose ckref puts lock at lock_deg, started at start_deg.
 
     The mixer's half-rate phase is half the output delay in bus degrees.
@@ -67,7 +67,7 @@ def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0
     parameters = loop.TYPED[corner]
     start_quadrant = int(start_deg // 180) % 4
     vc = parameters.curve.vc_for(start_quadrant, start_deg / 2, parameters.vc_limit)
-    return loop.Plant(parameters, frequency=FREQUENCY, reference_deg=lock_deg, vc=vc, quadrant=start_quadrant,
+    return loop.Plant(parameters, frequency=frequency, reference_deg=lock_deg, vc=vc, quadrant=start_quadrant,
                       duty=duty_pct / 100)
 
 
@@ -77,17 +77,18 @@ def step_plant():
     return plant("ss_hot", lock, lock - 60.0)
 
 
-def good_plant(duty_pct: float = 50.0):
+def good_plant(duty_pct: float = 50.0, frequency: float = FREQUENCY):
     """tt, lock at mid-curve in quadrant 1, start at mid-curve in quadrant 0."""
-    return plant("tt", bus_deg(1, 90.0), bus_deg(0, 90.0), duty_pct)
+    return plant("tt", bus_deg(1, 90.0), bus_deg(0, 90.0), duty_pct, frequency)
 
 
 class ClosedLoop:
     """Step the plant through the bus cycles of each logic cycle and play its decisions."""
 
-    def __init__(self, bench, plant):
+    def __init__(self, bench, plant, frequency: float = FREQUENCY):
         self.bench = bench
         self.plant = plant
+        self.frequency = frequency
         self.cycles = 0
 
     def start(self):
@@ -98,7 +99,7 @@ class ClosedLoop:
 
     def hold_for(self, seconds: float):
         """Let the held pump leak for a clock stop, with no decision taken."""
-        for _ in range(round(seconds * FREQUENCY)):
+        for _ in range(round(seconds * self.frequency)):
             self.plant.step(self.controls["sel_i"], self.controls["sel_q"], 0, 1)
 
     async def run(self):
