@@ -1,6 +1,6 @@
 # Lock time at 1.6 GHz in the logic bench
 
-The lock_at_1g6 case of the logic bench (typed-in tt plant of the phase-domain model, start at mid-curve in quadrant 0, lock at mid-curve in quadrant 1, which is half a bus period away) raised lock 558 ns after the release of reset (the case prints 573 ns, the clk edge at which it reads the flag), against the 500 ns that the specification allows for lock at either end of the clock range. The same start at 2.4 GHz locks in 359 ns. From the outputs after each clk edge: The time goes to the logic's own pipeline, which is counted in logic cycles of 20 ns at 1.6 GHz:
+The lock_at_1g6 case of the logic bench (typed-in tt plant of the phase-domain model, start at mid-curve in quadrant 0, lock at mid-curve in quadrant 1, which is half a bus period away) raised lock 558 ns after the release of reset (the case prints 573 ns, the clk edge at which it reads the flag), against the 500 ns that the specification allows for lock at either end of the clock range. The same start at 2.4 GHz locks in 359 ns. Most of the time goes to the logic's own pipeline, which is counted in logic cycles of 20 ns at 1.6 GHz. The steps below are read from the outputs after each clk edge.
 
 | Step | Time | Plan's budget |
 |---|---|---|

@@ -177,7 +177,7 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 
 The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit 884ae82 (RTL, Icarus 13.0, cocotb 2.1.0, model plant at 2.4 GHz):
+Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit c1be89b (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated):
 
 | Case | Result | Figures |
 |---|---|---|
@@ -192,7 +192,8 @@ Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --
 | restart_needs_new_reversals | pass | lock at the sixth usable reversal after the restart, turbo restarted |
 | two_stops_with_clear | pass | lol set by both stops with a write-1-to-clear between them |
 | bist_timeout | pass | done with pass clear after 164.6 us of hclk with the bus clock stopped |
-| step_across_boundary | pass | ss_hot, lock 320 ns after reset, 1 swap in the step, longest one-sign run 17 against L = 30, final skew -2.6 ps |
+| step_across_boundary | pass | ss_hot, lock 409 ns after the release of reset, 1 swap in the step, longest one-sign run 17 against L = 30, final skew -2.7 ps |
+| lock_at_1g6 | pass | tt at 1.6 GHz, half a bus period from lock, lock 573 ns after the release of reset (over the 500 ns of the lock row, see the note on lock time at 1.6 GHz), skew -1.1 ps |
 | clock_stop_relock | pass | tt, 2 us stop with the held pump leaking, relock 173 ns after restart |
 | bist_good_clock | pass | tt, 50% input, STATUS 0x79 after 1.28 us |
 | bist_duty_42 | pass | 42% input, dcc_range and duty_lo set, done with pass clear |
