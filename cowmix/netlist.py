@@ -1,6 +1,5 @@
 """Deck assembly for the whole-deck benches."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,16 +39,6 @@ def levels_text() -> str:
     return "\n".join(parts)
 
 
-def without_self_heating(text: str) -> str:
-    """Turn off the npn13G2 thermal node for whole-deck runs.
-
-    It was turned off while time-step collapses in the whole deck were chased. Those
-    came from the bias cell's start-up, which has since been fixed, and no whole-deck
-    run with self-heating on has been made since.
-    """
-    return re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+)npn13G2\b", r"\1npn13G2 selft=0", text)
-
-
 def transient(period: float, stop: float) -> list[str]:
     """A run from zero with the step capped at a fiftieth of the bus period."""
     step = period / STEPS_PER_CYCLE
@@ -63,7 +52,7 @@ def table_run(path: str, vectors: str) -> list[str]:
 
 def deck(title: str, body: list[str], control: list[str]) -> str:
     circuit = "\n".join([spice.cells_text(), levels_text(), *body])
-    lines = [title, spice.header_text(), without_self_heating(circuit)]
+    lines = [title, spice.header_text(), circuit]
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
