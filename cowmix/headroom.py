@@ -160,6 +160,9 @@ def run() -> dict[str, float]:
         netlist.top_instance(),
         f".ic v(vc_p)={LOCK_VC / 2} v(vc_n)={-LOCK_VC / 2}",
         *netlist.transient(period, stop),
+        # Tighten reltol, because with the npn13G2 thermal node on the deck stops near 60 ns
+        # at ff_cold on a NaN temperature in a cml2cmos level-shift diode.
+        ".option reltol=1e-4",
     ]
 
     # Find every npn13G2 in the deck, the receiver loads too
