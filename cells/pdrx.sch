@@ -82,13 +82,13 @@ C {lab_pin.sym} 540 220 0 0 {name=l44 lab=gnd}
 T {sampling pair} 490 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 220 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 190 0 0 {name=l45 lab=m_n}
-C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_p}
+C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_tap_p}
 C {lab_pin.sym} 800 250 0 0 {name=l47 lab=em_h}
 C {lab_pin.sym} 800 220 0 0 {name=l48 lab=gnd}
 T {regeneration pair} 750 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 190 0 0 {name=l49 lab=m_p}
-C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_n}
+C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_tap_n}
 C {lab_pin.sym} 1060 250 0 0 {name=l51 lab=em_h}
 C {lab_pin.sym} 1060 220 0 0 {name=l52 lab=gnd}
 T {regeneration pair} 1010 265 0 0 0.2 0.2 {}
@@ -114,25 +114,25 @@ C {lab_pin.sym} 20 440 0 0 {name=l64 lab=gnd}
 T {slave hold switch} -30 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 440 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 410 0 0 {name=l65 lab=q_n}
-C {lab_pin.sym} 240 440 0 0 {name=l66 lab=m_p}
+C {lab_pin.sym} 240 440 0 0 {name=l66 lab=m_tap_p}
 C {lab_pin.sym} 280 470 0 0 {name=l67 lab=es_t}
 C {lab_pin.sym} 280 440 0 0 {name=l68 lab=gnd}
 T {slave input pair} 230 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 440 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 410 0 0 {name=l69 lab=q_p}
-C {lab_pin.sym} 500 440 0 0 {name=l70 lab=m_n}
+C {lab_pin.sym} 500 440 0 0 {name=l70 lab=m_tap_n}
 C {lab_pin.sym} 540 470 0 0 {name=l71 lab=es_t}
 C {lab_pin.sym} 540 440 0 0 {name=l72 lab=gnd}
 T {slave input pair} 490 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 410 0 0 {name=l73 lab=q_n}
-C {lab_pin.sym} 760 440 0 0 {name=l74 lab=q_p}
+C {lab_pin.sym} 760 440 0 0 {name=l74 lab=q_tap_p}
 C {lab_pin.sym} 800 470 0 0 {name=l75 lab=es_h}
 C {lab_pin.sym} 800 440 0 0 {name=l76 lab=gnd}
 T {regeneration pair} 750 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 410 0 0 {name=l77 lab=q_p}
-C {lab_pin.sym} 1020 440 0 0 {name=l78 lab=q_n}
+C {lab_pin.sym} 1020 440 0 0 {name=l78 lab=q_tap_n}
 C {lab_pin.sym} 1060 470 0 0 {name=l79 lab=es_h}
 C {lab_pin.sym} 1060 440 0 0 {name=l80 lab=gnd}
 T {regeneration pair} 1010 485 0 0 0.2 0.2 {}
@@ -144,11 +144,11 @@ C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=R4 w=2e-6 l=4.4e-6 model=rppd body=gnd
 C {lab_pin.sym} 1560 410 0 0 {name=l83 lab=vcc}
 C {lab_pin.sym} 1560 470 0 0 {name=l84 lab=q_n}
 T {600 ohm, 240 mV keeps Vbc low} 1530 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 440 0 0 {name=C5 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 440 0 0 {name=C5 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 410 0 0 {name=l85 lab=vcc}
 C {lab_pin.sym} 1820 470 0 0 {name=l86 lab=m_p}
 T {10 fF, centres the sampling instant on ck} 1790 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C6 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C6 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l87 lab=vcc}
 C {lab_pin.sym} 0 690 0 0 {name=l88 lab=m_n}
 T {10 fF, centres the sampling instant on ck} -30 705 0 0 0.2 0.2 {}
@@ -168,3 +168,75 @@ C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=C4 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 1040 630 0 0 {name=l95 lab=m_n}
 C {lab_pin.sym} 1040 690 0 0 {name=l96 lab=gnd}
 T {master to slave} 1010 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R5 w=1e-6 l=12e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 850 0 0 {name=l97 sig_type=std_logic lab=m_p}
+C {lab_pin.sym} 0 910 0 0 {name=l98 sig_type=std_logic lab=m_tap_p}
+T {tap shift, 20 uA puts the latch bases 65 mV under the collectors} 40 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 880 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 850 0 0 {name=l99 sig_type=std_logic lab=m_tap_p}
+C {lab_pin.sym} 240 880 0 0 {name=l100 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 280 910 0 0 {name=l101 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 880 0 0 {name=l102 sig_type=std_logic lab=gnd}
+T {tap sink, 20 uA} 300 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=C7 w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 850 0 0 {name=l103 sig_type=std_logic lab=m_p}
+C {lab_pin.sym} 520 910 0 0 {name=l104 sig_type=std_logic lab=m_tap_p}
+T {carries the edges past the shift resistor} 560 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 880 0 0 {name=R6 w=1e-6 l=12e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 780 850 0 0 {name=l105 sig_type=std_logic lab=m_n}
+C {lab_pin.sym} 780 910 0 0 {name=l106 sig_type=std_logic lab=m_tap_n}
+T {tap shift, 20 uA puts the latch bases 65 mV under the collectors} 820 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 850 0 0 {name=l107 sig_type=std_logic lab=m_tap_n}
+C {lab_pin.sym} 1020 880 0 0 {name=l108 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1060 910 0 0 {name=l109 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 880 0 0 {name=l110 sig_type=std_logic lab=gnd}
+T {tap sink, 20 uA} 1080 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=C8 w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 850 0 0 {name=l111 sig_type=std_logic lab=m_n}
+C {lab_pin.sym} 1300 910 0 0 {name=l112 sig_type=std_logic lab=m_tap_n}
+T {carries the edges past the shift resistor} 1340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 880 0 0 {name=R7 w=1e-6 l=12e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1560 850 0 0 {name=l113 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1560 910 0 0 {name=l114 sig_type=std_logic lab=q_tap_p}
+T {tap shift, 20 uA puts the latch bases 65 mV under the collectors} 1600 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 880 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 850 0 0 {name=l115 sig_type=std_logic lab=q_tap_p}
+C {lab_pin.sym} 1800 880 0 0 {name=l116 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1840 910 0 0 {name=l117 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1840 880 0 0 {name=l118 sig_type=std_logic lab=gnd}
+T {tap sink, 20 uA} 1860 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 880 0 0 {name=C9 w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2080 850 0 0 {name=l119 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 2080 910 0 0 {name=l120 sig_type=std_logic lab=q_tap_p}
+T {carries the edges past the shift resistor} 2120 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2340 880 0 0 {name=R8 w=1e-6 l=12e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2340 850 0 0 {name=l121 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 2340 910 0 0 {name=l122 sig_type=std_logic lab=q_tap_n}
+T {tap shift, 20 uA puts the latch bases 65 mV under the collectors} 2380 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 880 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 850 0 0 {name=l123 sig_type=std_logic lab=q_tap_n}
+C {lab_pin.sym} 2580 880 0 0 {name=l124 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2620 910 0 0 {name=l125 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 880 0 0 {name=l126 sig_type=std_logic lab=gnd}
+T {tap sink, 20 uA} 2640 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 880 0 0 {name=C10 w=8e-6 l=8e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2860 850 0 0 {name=l127 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 2860 910 0 0 {name=l128 sig_type=std_logic lab=q_tap_n}
+T {carries the edges past the shift resistor} 2900 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1140 0 0 {name=C11 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 400 1110 0 0 {name=l129 sig_type=std_logic lab=m_tap_p}
+C {lab_pin.sym} 400 1170 0 0 {name=l130 sig_type=std_logic lab=gnd}
+T {wire estimate} 440 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1140 0 0 {name=C12 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 700 1110 0 0 {name=l131 sig_type=std_logic lab=m_tap_n}
+C {lab_pin.sym} 700 1170 0 0 {name=l132 sig_type=std_logic lab=gnd}
+T {wire estimate} 740 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1140 0 0 {name=C13 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1000 1110 0 0 {name=l133 sig_type=std_logic lab=q_tap_p}
+C {lab_pin.sym} 1000 1170 0 0 {name=l134 sig_type=std_logic lab=gnd}
+T {wire estimate} 1040 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1140 0 0 {name=C14 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1300 1110 0 0 {name=l135 sig_type=std_logic lab=q_tap_n}
+C {lab_pin.sym} 1300 1170 0 0 {name=l136 sig_type=std_logic lab=gnd}
+T {wire estimate} 1340 1180 0 0 0.2 0.2 {}

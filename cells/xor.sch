@@ -64,25 +64,25 @@ C {lab_pin.sym} 2220 100 0 0 {name=l32 sig_type=std_logic lab=gnd}
 T {tail} 2240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 360 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 330 0 0 {name=l33 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 80 360 0 0 {name=l34 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 80 360 0 0 {name=l34 sig_type=std_logic lab=a_tap_p}
 C {lab_pin.sym} 120 390 0 0 {name=l35 sig_type=std_logic lab=ua}
 C {lab_pin.sym} 120 360 0 0 {name=l36 sig_type=std_logic lab=gnd}
 T {a on the upper level} 140 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 360 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 330 0 0 {name=l37 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 380 360 0 0 {name=l38 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 380 360 0 0 {name=l38 sig_type=std_logic lab=a_tap_n}
 C {lab_pin.sym} 420 390 0 0 {name=l39 sig_type=std_logic lab=ua}
 C {lab_pin.sym} 420 360 0 0 {name=l40 sig_type=std_logic lab=gnd}
 T {unit emitter} 440 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 360 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 330 0 0 {name=l41 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 680 360 0 0 {name=l42 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 680 360 0 0 {name=l42 sig_type=std_logic lab=a_tap_p}
 C {lab_pin.sym} 720 390 0 0 {name=l43 sig_type=std_logic lab=ub}
 C {lab_pin.sym} 720 360 0 0 {name=l44 sig_type=std_logic lab=gnd}
 T {unit emitter} 740 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 360 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 330 0 0 {name=l45 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 980 360 0 0 {name=l46 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 980 360 0 0 {name=l46 sig_type=std_logic lab=a_tap_n}
 C {lab_pin.sym} 1020 390 0 0 {name=l47 sig_type=std_logic lab=ub}
 C {lab_pin.sym} 1020 360 0 0 {name=l48 sig_type=std_logic lab=gnd}
 T {unit emitter} 1040 400 0 0 0.2 0.2 {}
@@ -102,3 +102,39 @@ C {sg13g2_pr/cap_cpara.sym} 2200 360 0 0 {name=C2 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 2200 330 0 0 {name=l55 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} 2200 390 0 0 {name=l56 sig_type=std_logic lab=gnd}
 T {wire estimate} 2240 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 620 0 0 {name=R3 w=1e-6 l=6.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 100 590 0 0 {name=l57 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 100 650 0 0 {name=l58 sig_type=std_logic lab=a_tap_p}
+T {tap shift, 40 uA puts the upper bases 85 mV under a} 140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 620 0 0 {name=M4 l=1u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 590 0 0 {name=l59 sig_type=std_logic lab=a_tap_p}
+C {lab_pin.sym} 380 620 0 0 {name=l60 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 420 650 0 0 {name=l61 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 620 0 0 {name=l62 sig_type=std_logic lab=gnd}
+T {tap sink, 40 uA} 440 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 620 0 0 {name=C3 w=12e-6 l=12e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 700 590 0 0 {name=l63 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 700 650 0 0 {name=l64 sig_type=std_logic lab=a_tap_p}
+T {carries the a edges past the shift resistor} 740 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R4 w=1e-6 l=6.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1000 590 0 0 {name=l65 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 1000 650 0 0 {name=l66 sig_type=std_logic lab=a_tap_n}
+T {tap shift, 40 uA puts the upper bases 85 mV under a} 1040 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 620 0 0 {name=M5 l=1u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 590 0 0 {name=l67 sig_type=std_logic lab=a_tap_n}
+C {lab_pin.sym} 1280 620 0 0 {name=l68 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1320 650 0 0 {name=l69 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 620 0 0 {name=l70 sig_type=std_logic lab=gnd}
+T {tap sink, 40 uA} 1340 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 620 0 0 {name=C4 w=12e-6 l=12e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 590 0 0 {name=l71 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 1600 650 0 0 {name=l72 sig_type=std_logic lab=a_tap_n}
+T {carries the a edges past the shift resistor} 1640 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1140 0 0 {name=C5 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 400 1110 0 0 {name=l73 sig_type=std_logic lab=a_tap_p}
+C {lab_pin.sym} 400 1170 0 0 {name=l74 sig_type=std_logic lab=gnd}
+T {wire estimate} 440 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1140 0 0 {name=C6 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 700 1110 0 0 {name=l75 sig_type=std_logic lab=a_tap_n}
+C {lab_pin.sym} 700 1170 0 0 {name=l76 sig_type=std_logic lab=gnd}
+T {wire estimate} 740 1180 0 0 0.2 0.2 {}
