@@ -34,11 +34,11 @@ Ports are listed in subcircuit order.
 | bias | vbg ib0 ib1 ... ib13 vcc gnd | bandgap with start-up, fourteen 20 uA outputs |
 | clkamp | in_p in_n dcc_p dcc_n out_p out_n duty_hi duty_lo ib vcc vdd gnd | two-stage CML clock amplifier, offset port at the internal node, duty sensor on the first stage |
 | dcccp | ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd gnd | duty integrator with cross-coupled loads and a window comparator |
-| qdiv | ck_p ck_n i_p i_n q_p q_n ib vcc gnd | CML master-slave divide-by-2 |
+| qdiv | ck_p ck_n i_p i_n q_p q_n ib vcc gnd | CML master-slave divide-by-2; every latch base is fed from a tap 100 mV below its collector load |
 | mixer | x_p x_n y_p y_n nx nx_b ny ny_b vc_p vc_n out_p out_n ib vcc gnd | sign commutators on X and Y, Gilbert weighting core with vc on its lower pair |
-| xor | a_p a_n b_p b_n out_p out_n ib vcc gnd | CML Gilbert XOR, a on the upper level |
+| xor | a_p a_n b_p b_n out_p out_n ib vcc gnd | CML Gilbert XOR, a on the upper level through an 85 mV shift that draws 40 uA from each a input |
 | outbuf | in_p in_n dcc_p dcc_n out_p out_n ib vcc gnd | CML output buffer with an offset port |
-| pdrx | d_p d_n ck_p ck_n q_p q_n ib vcc gnd | sampling CML master-slave receiver, the data receiver's copy |
+| pdrx | d_p d_n ck_p ck_n q_p q_n ib vcc gnd | sampling CML master-slave receiver, the data receiver's copy; the regeneration and slave input bases are fed from taps 65 mV below the collector loads |
 | cp | up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc gnd | differential charge pump with polarity, gear and hold |
 | qbd | vc_p vc_n hi lo ib vcc vdd gnd | replica of the mixer control pair, comparators with hysteresis |
 | cml2cmos | in_p in_n out clk_ok ib vcc vdd gnd | level shift and 1.2 V comparator, with a clock activity detector |
