@@ -1,0 +1,9 @@
+# xor: upper quad at the base-collector limit
+
+The upper quad took a straight from the mixer output, so the on device carried the whole output swing across its base-collector junction. The xor bench, with ideal 300 mV inputs, read 0.339 V at ff_cold, and the headroom bench 0.287 V at ff_cold and 0.266 V at tt with self-heating on.
+
+Each a input now passes a 6.5 um rppd to a tap with a 40 uA sink, and the upper quad hangs on the taps, about 85 mV below a. The shift cannot be as deep as in the latches. The lower pair's collectors are the upper emitters, and at each a crossing they dip by half the swing, so the lower pair's Vbc is about the shift plus 170 mV. With 100 mV of shift the bench read 0.268 V in the lower pair and 0.237 V in the upper quad, and 85 mV balances them at 0.240 and 0.254 V (bench, ff_cold). A drop resistor in the b followers would lower the lower pair further, but with the follower sink's drain on that node it slowed b by 17 ps and moved the duty to 56.9%, so it was left out.
+
+Without a bypass the tap slowed a by 33 ps and the duty fell from 53.1 to 45.9% (bench, ff_cold). A 12 um cap_cmim (about 216 fF) across each shift resistor carries the edges, and the duty is 52.7% at ff_cold and 53.3% at tt (53.7% before). The headroom bench now reads 0.220 V at ff_cold and 0.205 V at ss_hot in the xor.
+
+Note that the sinks draw their 80 uA from the mixer outputs, whose common mode falls by about 25 mV.
