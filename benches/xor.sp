@@ -20,9 +20,17 @@ rbn bn_s b_n 50
 
 xdut a_p a_n b_p b_n out_p out_n ib vcc 0 xor
 
-* load the output with an estimate of 20 fF per side, because no outbuf cell exists yet
-xcp out_p 0 cparasitic C=20f
-xcn out_n 0 cparasitic C=20f
+* load the output with outbuf on its own supply, dcc centred, its output on the ckout estimate
+vload vccl 0 {vdd}
+iibl vccl ibl 20u
+vdcc dcc 0 1.45
+rdccp dcc dcc_p 20k
+rdccn dcc dcc_n 20k
+xbuf out_p out_n dcc_p dcc_n bo_p bo_n ibl vccl 0 outbuf
+xbp bo_p 0 cparasitic C=285f
+xbn bo_n 0 cparasitic C=285f
+xwp out_p 0 cparasitic C=10f
+xwn out_n 0 cparasitic C=10f
 
 .option method=trap
 .control
