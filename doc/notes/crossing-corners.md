@@ -13,7 +13,7 @@ signoff refuses the tspc16 deck in that configuration ("the deck of bench tspc16
 
 ## Figures
 
-The tt column repeats the README's block table (commit 195f6a7) for bias, mixer, outbuf, cml2cmos and tspc16, and gives the tt run of commit 35b37e5 for qdiv, xor and pdrx.
+The xor bench was then loaded with outbuf in place of 20 fF per side, and its rows come from a second run of the same command on commit 7819e6b. The tt column repeats the README's block table (commit 195f6a7) for bias, mixer, outbuf, cml2cmos and tspc16, and gives tt runs of the same commits for qdiv, xor and pdrx.
 
 | Block | Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The tt column repeats the README's block table (commit 195f6a7) for bias, mixer,
 | mixer | span_deg | 90.3 | 90.40 | 90.13 | 90.16 | 90.36 |
 | mixer | amp_min_mv | | 179.3 | 189.0 | 183.3 | 184.1 |
 | mixer | toggle_ps | | 1.87 | 1.31 | 1.55 | 1.38 |
-| xor | duty_pct | 53.3 | 53.56 | 53.59 | 54.33 | 52.66 |
-| xor | rise_ps, fall_ps | 22.6, 26.4 | 26.2, 28.5 | 20.4, 26.4 | 21.3, 29.1 | 25.5, 25.5 |
-| xor | delay_a_ps, delay_b_ps | 12.1, 27.9 | 14.0, 30.4 | 10.5, 27.8 | 11.7, 31.7 | 13.1, 26.0 |
+| xor | duty_pct | 53.39 | 53.62 | 53.65 | 54.34 | 52.80 |
+| xor | rise_ps, fall_ps | 19.6, 26.6 | 22.0, 27.5 | 18.3, 26.5 | 19.7, 29.0 | 20.2, 25.0 |
+| xor | delay_a_ps, delay_b_ps | 9.3, 26.4 | 11.3, 28.7 | 7.8, 26.5 | 10.1, 30.6 | 9.3, 24.1 |
 | outbuf | rise_ps, fall_ps | 54.6 | 61.6, 61.3 | 50.5, 50.0 | 54.9, 53.9 | 60.6, 60.3 |
 | outbuf | swing_mv | 265 | 271.3 | 255.0 | 251.7 | 277.3 |
 | outbuf | delay_ps | | 96.3 | 75.1 | 81.9 | 90.6 |
@@ -60,10 +60,10 @@ cml2cmos gives 44.7% duty at ss_cold with 305 ps of delay (48.8% at tt). Its ben
 
 ## Base-collector voltage of the changed cells
 
-For qdiv, xor and pdrx, the same crossing decks were run once more by hand with every npn13G2 terminal written out, to read the largest forward base-collector voltage in the cell. These benches drive their inputs from ideal 300 mV sources with 40 ps edges through 50 ohm, so they read higher than the whole deck.
+For qdiv, xor and pdrx, the same crossing decks were run once more by hand with every npn13G2 terminal written out, to read the largest forward base-collector voltage in the cell. These benches drive their inputs from ideal 300 mV sources with 40 ps edges through 50 ohm, and they feed each cell a fixed 20 uA reference where the bias cell would give vbg over an rppd resistor. At the wcs corners the cell's own swing therefore grows with its load resistors (the xor's output swing reaches 340 mV at ff_wcs), and they read higher than the whole deck would. The whole deck at ff_cold reads 0.208, 0.220 and 0.249 V in these cells.
 
 | Cell | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | qdiv (clock pair) | 0.220 V | 0.198 V | 0.207 V | 0.217 V |
-| xor (upper quad or lower pair) | 0.260 V | 0.244 V | 0.244 V | 0.275 V |
+| xor (upper quad or lower pair) | 0.270 V | 0.246 V | 0.244 V | 0.299 V |
 | pdrx (master input pair, from d) | 0.261 V | 0.234 V | 0.226 V | 0.274 V |
