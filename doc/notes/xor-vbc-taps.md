@@ -7,3 +7,5 @@ Each a input now passes a 6.5 um rppd to a tap with a 40 uA sink, and the upper 
 Without a bypass the tap slowed a by 33 ps and the duty fell from 53.1 to 45.9% (bench, ff_cold). A 12 um cap_cmim (about 216 fF) across each shift resistor carries the edges, and the duty is 52.7% at ff_cold and 53.3% at tt (53.7% before). The headroom bench now reads 0.220 V at ff_cold and 0.205 V at ss_hot in the xor.
 
 Note that the sinks draw their 80 uA from the mixer outputs, whose common mode falls by about 25 mV.
+
+The xor bench now loads the cell with outbuf, as the deck does, in place of 20 fF per side. On that bench the duty at tt is 53.4% with the taps and 53.8% with the old cell, and the upper quad reads 0.266 V at ff_cold.
