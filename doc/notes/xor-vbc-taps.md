@@ -9,3 +9,5 @@ Without a bypass the tap slowed a by 33 ps and the duty fell from 53.1 to 45.9% 
 Note that the sinks draw their 80 uA from the mixer outputs, whose common mode falls by about 25 mV.
 
 The xor bench now loads the cell with outbuf, as the deck does, in place of 20 fF per side. On that bench the duty at tt is 53.4% with the taps and 53.8% with the old cell, and the upper quad reads 0.266 V at ff_cold.
+
+With the new qdiv and xor, the mixpair bench at tt (commit 7819e6b) gives quadrant steps of -0.59 to -0.61 ps and an output duty of 50.7 to 51.6%. The same deck with the old qdiv and xor netlists gives -0.505 to -0.535 ps and 52.6 to 52.9%.
