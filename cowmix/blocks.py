@@ -255,14 +255,12 @@ def mixer_delay(out_edges, schedule: CurveSchedule, period: float) -> float:
         final = float(np.mean(moved[-2:]))
         if abs(final) < 1e-13:
             raise measure.MeasureError(f"mixer delay: the output did not move at {time * 1e9:.2f} ns")
-        fraction = moved / final
+        fraction = np.concatenate([[0.0], moved / final])
+        times = np.concatenate([[reference], after])
         if not (fraction[-1] > 0.5 and fraction.max() >= 0.5):
             raise measure.MeasureError("mixer delay: the response never reaches half way")
         crossing = int(np.argmax(fraction >= 0.5))
-        if crossing == 0:
-            estimates.append(float(after[0] - time))
-            continue
-        t0, t1 = after[crossing - 1], after[crossing]
+        t0, t1 = times[crossing - 1], times[crossing]
         f0, f1 = fraction[crossing - 1], fraction[crossing]
         estimates.append(float(t0 + (0.5 - f0) / (f1 - f0) * (t1 - t0) - time))
     return float(np.mean(estimates))
@@ -282,7 +280,7 @@ def pump_schedule(period: float) -> PumpSchedule:
     cycle = PUMP_START
     slopes = {}
     for name in ("track_up", "track_down", "turbo_up", "turbo_down"):
-        slopes[name] = (cycle, cycle + PUMP_SKIP, cycle + PUMP_SLOPE)
+        slopes[name] = (cycle, cycle + PUMP_SKIP, cycle + PUMP_SLOPE - 1)
         cycle += PUMP_SLOPE
     holds = []
     for mv in PUMP_HOLD_LEVELS_MV:
@@ -403,7 +401,7 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     levels, slews = [], []
     for level, first, _ in schedule.holds:
         start = first + PUMP_PRESET + PUMP_HOLD_SKIP
-        stop = first + PUMP_PRESET + PUMP_HOLD
+        stop = first + PUMP_PRESET + PUMP_HOLD - 1
         mask = (time >= start * period) & (time <= stop * period)
         if mask.sum() < 10:
             raise measure.MeasureError(f"pump: too few samples in hold at {level * 1e3:.0f} mV")
@@ -415,7 +413,7 @@ def pump_figures(table, frequency: float) -> PumpFigures:
 
     ends = []
     for name, (level, first, last) in schedule.limits.items():
-        mask = (time >= (last - 5) * period) & (time <= last * period)
+        mask = (time >= (last - 6) * period) & (time <= (last - 1) * period)
         ends.append(abs(float(np.mean(vd[mask]))))
     return PumpFigures(track, turbo, offset, np.array(levels), np.array(slews), min(ends))
 

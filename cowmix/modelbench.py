@@ -134,9 +134,12 @@ def lock_time(parameters, frequency, settings: model.LogicSettings, positions=No
     window = cycles - END_WINDOW_CYCLES
     trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference,
                            batch.duty, settings, keep_trace=False, window_from=window)
+    return lock_summary(trace, parameters.detector_offset, frequency, cycles, batch.labels)
+
+
+def lock_summary(trace: model.Trace, detector_offset, frequency, cycles, labels) -> LockResult:
     edge_ns = model.LOGIC_DIVIDE / frequency * 1e9
-    error = np.maximum(np.abs(trace.skew_low + parameters.detector_offset),
-                       np.abs(trace.skew_high + parameters.detector_offset))
+    error = np.maximum(np.abs(trace.skew_low + detector_offset), np.abs(trace.skew_high + detector_offset))
     flagged = trace.lock_edge > 0
     true = flagged & (error < LOCK_BAND)
     false = flagged & ~true
@@ -146,10 +149,10 @@ def lock_time(parameters, frequency, settings: model.LogicSettings, positions=No
     worst_ns = float(times[worst]) if all_locked else float(cycles / frequency * 1e9)
     finite = np.isfinite(times)
     reached = float(times[finite].max()) if finite.any() else math.nan
-    reached_label = batch.labels[int(np.argmax(np.where(finite, times, -1)))]
-    false_label = batch.labels[int(np.argmax(false))] if false.any() else None
-    return LockResult(worst_ns, batch.labels[worst], all_locked, int(false.sum()), false_label, reached, reached_label,
-                      int(trace.lost.sum()), len(batch.labels))
+    reached_label = labels[int(np.argmax(np.where(finite, times, -1)))]
+    false_label = labels[int(np.argmax(false))] if false.any() else None
+    return LockResult(worst_ns, labels[worst], all_locked, int(false.sum()), false_label, reached, reached_label,
+                      int(trace.lost.sum()), len(labels))
 
 
 # Run lengths for R, G and L

@@ -1,0 +1,243 @@
+# Block bench measure tests
+
+import numpy
+import pytest
+
+from cowmix import blocks, model
+from cowmix.measure import MeasureError
+
+PS = 1e-12
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+EDGE = 30 * PS
+STEPS_PER_CYCLE = 40
+
+
+def pair(time, rising, duty=0.5, swing=0.6, common=2.2):
+    # Draw a CML pair whose difference crosses zero at each rising edge and duty later
+    corners_t, corners_v = [0.0], [-swing / 2]
+    for start in rising:
+        fall = start + duty * PERIOD
+        corners_t += [start - EDGE / 2, start + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [-swing / 2, swing / 2, swing / 2, -swing / 2]
+    keep = numpy.concatenate([[True], numpy.diff(corners_t) > 0])
+    difference = numpy.interp(time, numpy.array(corners_t)[keep], numpy.array(corners_v)[keep])
+    return common + difference / 2, common - difference / 2
+
+
+def grid(stop):
+    return numpy.linspace(0.0, stop, int(stop / PERIOD * STEPS_PER_CYCLE) + 1)
+
+
+# Mixer curve
+
+PLANTED = model.MixerCurve((0.2, 90.3, 0.2, 90.3), (90.1, -90.0, 90.1, -90.0), (0.001, 0.003, 0.001, 0.003),
+                           (0.024, 0.023, 0.024, 0.023), (-0.1, -0.2, -0.1, -0.2), (0.4, -0.5, 0.4, -0.5))
+BASE_DELAY = 120 * PS
+MIXER_DELAY = 260 * PS
+
+
+def curve_table(mixer_delay=MIXER_DELAY, flat=False):
+    schedule = blocks.curve_schedule(PERIOD)
+    time = grid(schedule.stop)
+    ck = 100 * PS + PERIOD * numpy.arange(int(schedule.stop / PERIOD) + 2)
+
+    # Output delay at each ck edge, from the planted curve; the delay steps move linearly over a period
+    starts = [start for start, _, _ in schedule.windows[:-1]]
+    phases = PLANTED.phase_deg([q for q, _ in schedule.levels], [v for _, v in schedule.levels])
+    delay = numpy.empty(ck.size)
+    for index, edge in enumerate(ck):
+        level = numpy.searchsorted(starts, edge, side="right") - 1
+        delay[index] = phases[max(level, 0)] / 180 * PERIOD
+    low, high = (PLANTED.phase_deg(0, vc) / 180 * PERIOD for vc in (-0.02, 0.02))
+    first = schedule.windows[-1][0]
+    delay[ck >= first] = low
+    out = ck + BASE_DELAY + delay
+    for time_step, step in schedule.delay_steps:
+        # Move each output edge linearly in its own time, half way at mixer_delay after the step
+        target, source = (high, low) if step > 0 else (low, high)
+        move, start = target - source, time_step + mixer_delay - PERIOD / 2
+        still = ck + BASE_DELAY + source
+        moving = (still - move * start / PERIOD) / (1 - move / PERIOD)
+        share = numpy.clip((moving - start) / PERIOD, 0, 1)
+        after = ck >= time_step - PERIOD
+        out[after] = still[after] + share[after] * move
+    if flat:
+        out = out[: len(out) // 3]
+    ck_p, ck_n = pair(time, ck)
+    out_p, out_n = pair(time, out)
+    return {"time": time, "v(ck_p)": ck_p, "v(ck_n)": ck_n, "v(ckout_p)": out_p, "v(ckout_n)": out_n}
+
+
+def test_curve_points_known_answer():
+    print("reading a planted mixer curve")
+    points = blocks.curve_points(curve_table(), FREQUENCY)
+    expected = PLANTED.phase_deg(points.quadrant, points.vc)
+    expected -= expected[0]
+    assert points.phase_deg == pytest.approx(expected, abs=0.05)
+    assert points.phase_deg[points.quadrant == 1].max() > 179.0
+    assert points.delay == pytest.approx(MIXER_DELAY, abs=40 * PS)
+
+
+def test_curve_delay_scales():
+    points = blocks.curve_points(curve_table(mixer_delay=2 * MIXER_DELAY), FREQUENCY)
+    assert points.delay == pytest.approx(2 * MIXER_DELAY, abs=40 * PS)
+
+
+def test_curve_missing_edges_fail():
+    with pytest.raises(MeasureError):
+        blocks.curve_points(curve_table(flat=True), FREQUENCY)
+
+
+# Pump
+
+def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6, limit=0.29, up_sign=1):
+    schedule = blocks.pump_schedule(PERIOD)
+    time = grid(schedule.stop)
+    vd = numpy.zeros_like(time)
+    level, last = 0.0, 0.0
+    slopes = {"track_up": up_sign * track, "track_down": -track, "turbo_up": turbo, "turbo_down": -turbo}
+    moves = []
+    for name, (change, _, _) in schedule.slopes.items():
+        moves.append((change, change + blocks.PUMP_SLOPE, slopes[name] / PERIOD, None))
+    for target, first, stop in schedule.holds:
+        moves.append((first, stop, None, target))
+    for name, (target, first, stop) in schedule.limits.items():
+        moves.append((first, stop, numpy.sign(target) * turbo / PERIOD, target))
+
+    # Integrate each window, presetting where a level is given
+    for start, stop, slew, target in moves:
+        window = (time >= start * PERIOD) & (time < stop * PERIOD)
+        relative = time[window] - start * PERIOD
+        if slew is None:
+            drift = offset - linear * target - cubic * target**3
+            vd[window] = target + drift * numpy.clip(relative - blocks.PUMP_PRESET * PERIOD, 0, None)
+        elif target is None:
+            base = vd[time < start * PERIOD][-1] if start > 0 else 0.0
+            vd[window] = base + slew * relative
+        else:
+            moved = target + slew * numpy.clip(relative - blocks.PUMP_PRESET * PERIOD, 0, None)
+            vd[window] = numpy.clip(moved, -limit, limit)
+    vd[time >= schedule.stop] = vd[time < schedule.stop][-1]
+    return {"time": time, "vd": vd}
+
+
+def test_pump_known_answer():
+    print("reading a planted pump")
+    figures = blocks.pump_figures(pump_table(), FREQUENCY)
+    assert figures.track_step == pytest.approx(0.22e-3, rel=0.01)
+    assert figures.turbo_step == pytest.approx(2.3e-3, rel=0.01)
+    assert figures.track_offset == pytest.approx(0.0, abs=1e-6)
+    expected = -6e3 - 2.6e5 * figures.hold_vc - 4e6 * figures.hold_vc**3
+    assert figures.hold_slew == pytest.approx(expected, rel=0.02, abs=200)
+    assert figures.limit == pytest.approx(0.29, abs=1e-3)
+
+
+def test_pump_unequal_directions_give_offset():
+    figures = blocks.pump_figures(pump_table(track=0.2e-3), FREQUENCY)
+    assert figures.track_step == pytest.approx(0.2e-3, rel=0.01)
+    figures = blocks.pump_figures(pump_table(track=0.4e-3), FREQUENCY)
+    assert figures.track_step == pytest.approx(0.4e-3, rel=0.01)
+
+
+def test_pump_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="wrong sign"):
+        blocks.pump_figures(pump_table(up_sign=-1), FREQUENCY)
+
+
+def test_pump_short_run_fails():
+    table = pump_table()
+    keep = table["time"] < 0.5 * table["time"][-1]
+    with pytest.raises(MeasureError):
+        blocks.pump_figures({name: values[keep] for name, values in table.items()}, FREQUENCY)
+
+
+# Detector
+
+def detector_table(offset=1.85 * PS, delay=300 * PS, step=0.22e-3, flip=True):
+    cycles = blocks.detector_cycles()
+    stop = cycles * PERIOD
+    time = grid(stop)
+    ck = PERIOD * numpy.arange(cycles + 1) + 100 * PS
+    d = numpy.array(blocks.detector_d_edges(PERIOD)) + 100 * PS
+
+    # Decide at each ck edge, q follows 30 ps later, the pump turns delay after the edge
+    q = numpy.full(time.shape, 0.24)
+    slew = numpy.zeros(time.shape)
+    for edge in ck[:-1]:
+        nearest = d[numpy.argmin(numpy.abs(d - edge))]
+        skew = nearest - edge
+        high = (nearest <= edge + offset) if abs(skew) < 0.3 * PERIOD else (edge - nearest) % PERIOD < 0.4 * PERIOD
+        if not flip:
+            high = True
+        q[time >= edge + 30 * PS] = 0.24 if high else -0.24
+        slew[time >= edge + delay] = (-step if high else step) / PERIOD
+    vd = numpy.concatenate([[0.0], numpy.cumsum(slew[1:] * numpy.diff(time))])
+    ck_p, ck_n = pair(time, ck)
+    d_p, d_n = pair(time, d, duty=blocks.DETECTOR_DUTY)
+    return {"time": time, "v(ck_p)": ck_p, "v(ck_n)": ck_n, "v(d_p)": d_p, "v(d_n)": d_n,
+            "v(q_p)": 2.2 + q / 2, "v(q_n)": 2.2 - q / 2, "vd": vd}
+
+
+def test_detector_known_answer():
+    print("reading a planted detector")
+    figures = blocks.detector_figures(detector_table(), FREQUENCY)
+    assert figures.offset == pytest.approx(1.85 * PS, abs=blocks.DETECTOR_CREEP)
+    assert figures.pump_delay == pytest.approx(300 * PS, abs=10 * PS)
+
+
+def test_detector_sign_of_offset():
+    figures = blocks.detector_figures(detector_table(offset=-1.0 * PS, delay=600 * PS), FREQUENCY)
+    assert figures.offset == pytest.approx(-1.0 * PS, abs=blocks.DETECTOR_CREEP)
+    assert figures.pump_delay == pytest.approx(600 * PS, abs=10 * PS)
+
+
+def test_detector_without_flip_fails():
+    with pytest.raises(MeasureError):
+        blocks.detector_figures(detector_table(flip=False), FREQUENCY)
+
+
+# Boundary flags
+
+def flag_table(on=0.16, off=0.137, lag=24e-9, drop_lo=False):
+    start, sweep = 0.2e-6, blocks.FLAG_SWEEP
+    fast = 2 * blocks.FLAG_SPAN / blocks.FLAG_FAST_SLEW
+    points = [(0, -0.3), (start, -0.3), (start + sweep, 0.3), (start + 2 * sweep, -0.3),
+              (start + 2 * sweep + 0.2e-6, -0.3), (start + 2 * sweep + 0.2e-6 + fast, 0.3)]
+    time = numpy.arange(0.0, points[-1][0] + 0.1e-6, 0.5e-9)
+    vc = numpy.interp(time, *zip(*points))
+
+    # Switch each flag with hysteresis, then delay it by lag
+    hi, lo = numpy.zeros(time.size), numpy.zeros(time.size)
+    state_hi, state_lo = False, True
+    for index, value in enumerate(vc):
+        state_hi = value > off if state_hi else value > on
+        state_lo = value < -off if state_lo else value < -on
+        hi[index], lo[index] = state_hi, state_lo
+    shift = int(round(lag / 0.5e-9))
+    hi = numpy.concatenate([numpy.zeros(shift), hi[:-shift]]) * 1.2
+    lo = numpy.concatenate([numpy.ones(shift), lo[:-shift]]) * 1.2
+    if drop_lo:
+        lo[:] = 0.0
+    return {"time": time, "vd": vc, "v(hi)": hi, "v(lo)": lo, "v(vdd)": numpy.full(time.size, 1.2)}
+
+
+def test_flags_known_answer():
+    print("reading planted boundary flags")
+    figures = blocks.flag_figures(flag_table())
+    slow_slew = 2 * blocks.FLAG_SPAN / blocks.FLAG_SWEEP
+    assert figures.hi_assert == pytest.approx(0.16 + 24e-9 * slow_slew, abs=1e-4)
+    assert figures.hi_release == pytest.approx(0.137 - 24e-9 * slow_slew, abs=1e-4)
+    assert figures.lo_assert == pytest.approx(-0.16 - 24e-9 * slow_slew, abs=1e-4)
+    assert figures.lo_release == pytest.approx(-0.137 + 24e-9 * slow_slew, abs=1e-4)
+    assert figures.lag == pytest.approx(24e-9 - 24e-9 * slow_slew / blocks.FLAG_FAST_SLEW, abs=1e-9)
+
+
+def test_flags_missing_edge_fails():
+    with pytest.raises(MeasureError):
+        blocks.flag_figures(flag_table(drop_lo=True))
+
+
+def test_flags_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        blocks.flag_figures(flag_table(on=0.12, off=0.137, lag=1e-9))

@@ -1,0 +1,95 @@
+# Model fit tests
+
+import numpy
+import pytest
+
+from cowmix import blocks, fit, model
+from cowmix.measure import MeasureError
+
+PLANTED = model.MixerCurve((0.2, 90.3, 0.2, 90.3), (90.1, -90.0, 90.1, -90.0), (-0.01, 0.02, -0.01, 0.02),
+                           (0.024, 0.023, 0.024, 0.023), (-0.1, -0.25, -0.1, -0.25), (0.45, -0.6, 0.45, -0.6))
+LEVELS = numpy.array(blocks.CURVE_LEVELS_MV) * 1e-3
+
+
+def points(curve=PLANTED):
+    quadrant = numpy.repeat([0, 1], LEVELS.size)
+    vc = numpy.tile(LEVELS, 2)
+    return blocks.CurvePoints(1 / 2.4e9, vc, quadrant, curve.phase_deg(quadrant, vc), 260e-12)
+
+
+def test_fit_curve_known_answer():
+    print("fitting a planted curve")
+    curve, rms = fit.fit_curve(points(), 27.0)
+    assert rms < 0.05
+    grid = numpy.linspace(-0.3, 0.3, 61)
+    for quadrant in range(4):
+        assert curve.phase_deg(quadrant, grid) == pytest.approx(PLANTED.phase_deg(quadrant, grid), abs=0.1)
+    assert curve.centre_v[0] == pytest.approx(-0.01, abs=1e-3)
+    assert curve.centre_v[1] == pytest.approx(0.02, abs=1e-3)
+
+
+def test_fit_curve_scale_is_not_halved():
+    wide = model.MixerCurve(PLANTED.offset_deg, PLANTED.span_deg, PLANTED.centre_v, (0.048,) * 4,
+                            PLANTED.sine, PLANTED.cosine)
+    curve, _ = fit.fit_curve(points(wide), 27.0)
+    assert curve.scale_v[0] == pytest.approx(0.048, rel=0.05)
+
+
+def test_fit_quadrant_wrong_direction_fails():
+    phase = PLANTED.phase_deg(0, LEVELS)
+    with pytest.raises(MeasureError, match="wrong way"):
+        fit.fit_quadrant(LEVELS, phase, rising=False, temperature_c=27.0)
+
+
+def test_fit_quadrant_missing_or_garbled_fails():
+    phase = PLANTED.phase_deg(0, LEVELS)
+    with pytest.raises(MeasureError):
+        fit.fit_quadrant(LEVELS[:5], phase[:5], rising=True, temperature_c=27.0)
+    garbled = phase.copy()
+    garbled[3] = numpy.nan
+    with pytest.raises(MeasureError):
+        fit.fit_quadrant(LEVELS, garbled, rising=True, temperature_c=27.0)
+    with pytest.raises(MeasureError):
+        fit.fit_quadrant(LEVELS, phase[:-1], rising=True, temperature_c=27.0)
+
+
+def test_fit_curve_poor_fit_fails():
+    scrambled = points()
+    scrambled.phase_deg = scrambled.phase_deg + numpy.where(numpy.arange(scrambled.vc.size) % 2, 4.0, -4.0)
+    with pytest.raises(MeasureError):
+        fit.fit_curve(scrambled, 27.0)
+
+
+def test_fit_leak_known_answer():
+    levels = numpy.array([-0.24, -0.16, -0.08, 0.0, 0.08, 0.16, 0.24])
+    slews = -6e3 - 2.6e5 * levels - 4e6 * levels**3
+    offset, linear, cubic = fit.fit_leak(levels, slews)
+    assert offset == pytest.approx(-6e3, rel=1e-6)
+    assert linear == pytest.approx(2.6e5, rel=1e-6)
+    assert cubic == pytest.approx(4e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.fit_leak(levels[:2], slews[:2])
+
+
+def test_latency_known_answers():
+    period = 1 / 2.4e9
+    assert fit.latency_cycles(283e-12, 261e-12, 2.4e9) == 2
+    assert fit.latency_cycles(0.1 * period, 0.1 * period, 2.4e9) == 1
+    assert fit.latency_cycles(2 * 283e-12, 2 * 261e-12, 2.4e9) == 4
+    with pytest.raises(MeasureError):
+        fit.latency_cycles(-1e-12, 261e-12, 2.4e9)
+
+
+def test_parameters_from_figures():
+    frequency = 2.4e9
+    pump = blocks.PumpFigures(0.22e-3, 2.3e-3, 0.0, numpy.array([-0.2, 0.0, 0.2]),
+                              numpy.array([5.2e4, 0.0, -5.2e4]), 0.29)
+    detector = blocks.DetectorFigures(1.85e-12, 283e-12)
+    flags = blocks.FlagFigures(0.16, 0.137, -0.16, -0.137, 24e-9)
+    figures = blocks.BlockFigures(frequency, points(), pump, detector, flags)
+    parameters = fit.parameters(figures, "tt", 27.0, "planted")
+    assert parameters.track_slew / frequency == pytest.approx(0.22e-3)
+    assert parameters.turbo_slew / frequency == pytest.approx(2.3e-3)
+    assert parameters.leak_slew(0.2) == pytest.approx(5.2e4, rel=1e-6)
+    assert parameters.latency_cycles == 2
+    assert parameters.hi_assert == 0.16 and parameters.lo_release == -0.137

@@ -1,0 +1,197 @@
+# Model bench tests: step error, run lengths, lock summary, logic rules
+
+import numpy
+import pytest
+
+from cowmix import model, modelbench
+from cowmix.measure import MeasureError
+
+PS = 1e-12
+FREQUENCY = 2.4e9
+STEP = 30 / 360 / FREQUENCY
+
+
+# Step error
+
+def response(cycles=600, tau=120):
+    return STEP * numpy.exp(-numpy.arange(cycles) / tau)
+
+
+def test_step_error_known_answer():
+    model_skew = response()
+    transistor = model_skew.copy()
+    transistor[200] += 0.1 * STEP
+    assert modelbench.step_error_pct(transistor, model_skew, STEP) == pytest.approx(10.0)
+    assert modelbench.step_error_pct(model_skew, transistor, STEP) == pytest.approx(10.0)
+    assert modelbench.step_error_pct(transistor, model_skew, -STEP) == pytest.approx(10.0)
+
+
+def test_step_error_picks_the_largest_gap_in_both_orders():
+    base = response()
+    transistor = base.copy()
+    transistor[100] += 0.05 * STEP
+    transistor[400] -= 0.15 * STEP
+    assert modelbench.step_error_pct(transistor, base, STEP) == pytest.approx(15.0)
+    transistor = base.copy()
+    transistor[100] -= 0.15 * STEP
+    transistor[400] += 0.05 * STEP
+    assert modelbench.step_error_pct(transistor, base, STEP) == pytest.approx(15.0)
+
+
+def test_step_error_slower_model_is_caught():
+    assert modelbench.step_error_pct(response(tau=120), response(tau=240), STEP) > 20.0
+
+
+def test_step_error_swap_count_differs():
+    skew = response()
+    one_swap = numpy.where(numpy.arange(600) < 150, 0, 1)
+    no_swap = numpy.zeros(600)
+    assert modelbench.step_error_pct(skew, skew, STEP, one_swap, one_swap) == 0.0
+    assert modelbench.step_error_pct(skew, skew, STEP, one_swap, no_swap) >= 100.0
+
+
+def test_step_error_bad_inputs_fail():
+    skew = response()
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew, skew[:-1], STEP)
+    garbled = skew.copy()
+    garbled[5] = numpy.nan
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(garbled, skew, STEP)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew, skew, 0.0)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct([], [], STEP)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew, skew, STEP, numpy.zeros(600), None)
+
+
+def test_model_step_response_settles_on_the_step():
+    parameters = model.TYPED["tt"]
+    quadrant, vc = modelbench.state_at(parameters, 60.0)
+    trace = modelbench.model_step_response(parameters, FREQUENCY, vc, quadrant, -parameters.detector_offset,
+                                           -STEP, 1200)
+    print(f"model step: first skew {trace.skew[0] * 1e12:.1f} ps, last {trace.skew[-1] * 1e12:.1f} ps")
+    assert trace.skew.shape == (1200,)
+    assert trace.skew[0] == pytest.approx(STEP - parameters.detector_offset, abs=2 * PS)
+    assert abs(trace.skew[-1] + parameters.detector_offset) < 3 * PS
+
+
+# Run lengths and lock summary
+
+def planted_trace(gear, runs, reversal, lock_edge=None, low=None, high=None):
+    gear = numpy.array(gear, dtype=bool).reshape(-1, 1)
+    size = gear.shape[1]
+    return model.Trace(None, None, None, None,
+                       numpy.array(lock_edge if lock_edge is not None else [-1] * size),
+                       numpy.zeros(size, dtype=bool), numpy.array(runs).reshape(-1, 1), gear,
+                       numpy.array(reversal, dtype=bool).reshape(-1, 1), numpy.zeros(size),
+                       numpy.array(low if low is not None else [0.0] * size),
+                       numpy.array(high if high is not None else [0.0] * size), 1 / FREQUENCY)
+
+
+def test_run_after_turbo_exit():
+    #         turbo then tracking at edge 3, a run of 4 before the next reversal, then a run of 6 later
+    gear = [1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    runs = [0, 0, 0, 1, 2, 3, 4, 0, 1, 2, 3, 4, 5, 6]
+    reversal = [0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0]
+    assert modelbench.run_after_turbo_exit(planted_trace(gear, runs, reversal))[0] == 4
+
+
+def test_lock_summary_picks_the_worst_and_checks_the_lock_point():
+    offset = 2 * PS
+    labels = ["a", "b", "c"]
+    trace = planted_trace([[1, 1, 1]], [[0, 0, 0]], [[0, 0, 0]], lock_edge=[10, 30, 20],
+                          low=[-3 * PS, -3 * PS, -3 * PS], high=[-1 * PS, -1 * PS, -1 * PS])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    edge_ns = 32 / FREQUENCY * 1e9
+    assert result.worst_ns == pytest.approx(30 * edge_ns)
+    assert result.worst_label == "b"
+    trace.lock_edge = numpy.array([30, 10, 20])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert result.worst_label == "a" and result.all_locked
+
+    # A flag raised half a period away is a false lock, and a run without a flag never locked
+    trace.skew_high = numpy.array([-1 * PS, 200 * PS, -1 * PS])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert result.false_locks == 1 and not result.all_locked
+    assert result.worst_ns == pytest.approx(4800 / FREQUENCY * 1e9)
+    trace.lock_edge = numpy.array([30, 10, -1])
+    trace.skew_high = numpy.array([-1 * PS] * 3)
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert not result.all_locked and result.false_locks == 0
+
+
+def test_lock_positions_cover_both_boundaries():
+    parameters = model.TYPED["tt"]
+    edges = modelbench.boundaries(parameters)
+    assert edges["lo"] == pytest.approx(0.0, abs=0.01) or edges["lo"] == pytest.approx(180.0, abs=0.01)
+    assert edges["hi"] == pytest.approx(90.0, abs=0.01)
+    positions = dict(modelbench.lock_positions(parameters))
+    assert positions["+10 deg from hi"] == pytest.approx(95.0, abs=0.01)
+    assert positions["-1 deg from hi"] == pytest.approx(89.5, abs=0.01)
+    assert positions["mid after hi"] == pytest.approx(135.0, abs=0.01)
+    across = [label for label in positions if "across" in label]
+    assert len(across) == 2 * 25
+
+
+# Logic rules, class by class
+
+def run_logic(classes, settings=model.LogicSettings(run_lock=3, run_turbo=4, run_loss=8), hi=False):
+    """Feed whole logic cycles of one class each: O (ones), Z (zeros) or B (both)."""
+    logic = model.Logic(1, settings)
+    logic.edges = settings.reset_hold_edges
+    logic.hold[:] = False
+    record = []
+    for letter in classes:
+        pattern = {"O": [True], "Z": [False], "B": [True, False]}[letter]
+        for value in pattern * (32 // len(pattern)):
+            logic.sample(numpy.array([value]))
+        logic.seen_one, logic.seen_zero = numpy.array([letter != "Z"]), numpy.array([letter != "O"])
+        logic.edge(numpy.array([letter != "Z"]), numpy.array([hi]), numpy.array([False]))
+        record.append((bool(logic.lock[0]), bool(logic.turbo[0]), int(logic.reversals[0]), bool(logic.sel_i[0])))
+    return record
+
+
+def test_logic_locks_after_lock_count_reversals():
+    settings = model.LogicSettings(lock_count=6, run_lock=3, run_turbo=4, run_loss=8)
+    # Classes reach the rules three edges late; five reversals are not enough, the sixth locks
+    record = run_logic("OOOBZBOB" + "ZZ" + "OOO", settings)
+    locks = [lock for lock, *_ in record]
+    first = locks.index(True)
+    assert sum(1 for _, _, count, _ in record[:first] if count) >= 1
+    assert record[first][2] == 6
+
+
+def test_logic_long_run_clears_the_count():
+    settings = model.LogicSettings(lock_count=6, run_lock=2, run_turbo=10, run_loss=20)
+    record = run_logic("OBOBO" + "OOO" + "BB", settings)
+    counts = [count for _, _, count, _ in record]
+    assert 0 in counts[6:], "a run of 3 against R = 2 must clear the reversal count"
+
+
+def test_logic_gear_returns_to_turbo_after_g():
+    settings = model.LogicSettings(lock_count=6, run_lock=3, run_turbo=3, run_loss=20)
+    record = run_logic("OOO" + "B" + "OOO" + "O" + "O" + "B" + "BBB", settings)
+    turbo = [gear for _, gear, _, _ in record]
+    assert turbo[0] and not turbo[6], "the first reversal must leave turbo"
+    assert turbo[10] or turbo[11], "a run of 4 against G = 3 must return to turbo"
+    assert not turbo[-1], "the next reversal must leave turbo again"
+
+
+def test_logic_loses_lock_after_l():
+    settings = model.LogicSettings(lock_count=2, run_lock=3, run_turbo=30, run_loss=5)
+    record = run_logic("BBBB" + "BB" + "OOOOO" + "O" + "OOO", settings)
+    locks = [lock for lock, *_ in record]
+    assert locks[6]
+    assert not locks[-1], "a run of 6 against L = 5 must clear lock"
+    record = run_logic("BBBB" + "BB" + "OOOOO" + "BBBB", settings)
+    assert all(lock for lock, *_ in record[6:]), "a run of 5 must keep lock"
+
+
+def test_logic_swaps_only_on_a_push_toward_hi():
+    # In quadrant 0 (pol = 0) ZEROS raise vc, so only a ZEROS class swaps at hi
+    record = run_logic("OOOOO", hi=True)
+    assert not any(sel for *_, sel in record)
+    record = run_logic("ZZZZZ", hi=True)
+    assert any(sel for *_, sel in record)
