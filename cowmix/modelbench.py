@@ -420,6 +420,11 @@ def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> d
                and settings.run_loss >= limits.run_loss)
     figures["defaults_cover"] = 1.0 if covered else 0.0
 
+    print(f"model: jitter transfer at {JITTER_AMPLITUDE * 1e12:g} ps", file=sys.stderr, flush=True)
+    gains = jitter_transfer(parameters, frequency)
+    figures["jitter_bw_mhz"] = bandwidth(JITTER_FREQUENCIES, gains) / 1e6
+    figures["jitter_peak_db"] = 20 * math.log10(max(gains.max(), 1.0))
+
     print(f"model: lock sweep with R {settings.run_lock}, G {settings.run_turbo}, L {settings.run_loss}",
           file=sys.stderr, flush=True)
     result = lock_time(parameters, frequency, settings)
@@ -457,3 +462,47 @@ def run() -> dict[str, float]:
     parameters = fitted(frequency)
     save(parameters, frequency)
     return evaluate(parameters, frequency)
+
+
+# Jitter transfer
+
+JITTER_AMPLITUDE = 2e-12
+JITTER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6, 300e6)
+JITTER_PERIODS = 4
+
+
+def jitter_transfer(parameters, frequency, lock_phase_deg=None, amplitude=JITTER_AMPLITUDE,
+                    frequencies=JITTER_FREQUENCIES) -> np.ndarray:
+    """Output phase over ckref phase for a sine of ckref phase, one gain for each frequency.
+
+    The loop starts settled in tracking at mid-curve. Because the detector is bang-bang,
+    the gain depends on the amplitude as well as the frequency.
+    """
+    if lock_phase_deg is None:
+        lock_phase_deg = boundaries(parameters)["hi"] + 45.0
+    quadrant, vc = state_at(parameters, lock_phase_deg)
+    reference = reference_for(parameters, frequency, lock_phase_deg)
+    frequencies = np.asarray(frequencies, dtype=float)
+    cycles = int(math.ceil(JITTER_PERIODS * frequency / frequencies.min() / model.LOGIC_DIVIDE)) * model.LOGIC_DIVIDE
+    time = np.arange(cycles) / frequency
+    wander = amplitude * np.sin(2 * np.pi * time[:, None] * frequencies[None, :])
+    trace = model.simulate(parameters, frequency, cycles, np.full(frequencies.size, vc), quadrant, reference,
+                           0.5, model.LogicSettings(run_turbo=UNBOUNDED, run_loss=UNBOUNDED),
+                           turbo_start=False, lock_start=True, wander=wander)
+    gains = []
+    for index, modulation in enumerate(frequencies):
+        keep = time >= time[-1] - (JITTER_PERIODS - 1) / modulation
+        output = trace.skew[:cycles, index] + wander[:, index]
+        gains.append(measure.sine_amplitude(time[keep], output[keep], modulation) / amplitude)
+    return np.array(gains)
+
+
+def bandwidth(frequencies, gains) -> float:
+    """Lowest frequency where the gain falls below -3 dB, interpolated on log scales."""
+    frequencies, gains = np.asarray(frequencies, dtype=float), np.asarray(gains, dtype=float)
+    below = np.nonzero(gains < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasureError("jitter transfer: the -3 dB point lies outside the swept frequencies")
+    high, low = below[0], below[0] - 1
+    share = (math.log(gains[low]) - math.log(1 / math.sqrt(2))) / (math.log(gains[low]) - math.log(gains[high]))
+    return float(math.exp(math.log(frequencies[low]) + share * (math.log(frequencies[high]) - math.log(frequencies[low]))))
