@@ -34,6 +34,9 @@ PUMP_START = 28
 PUMP_HOLD_LEVELS_MV = (-240, -160, -80, 0, 80, 160, 240)
 PUMP_HOLD = 30
 PUMP_HOLD_SKIP = 6
+HOLD_LEAD = 6
+HOLD_LENGTH = 16
+HOLD_TAIL = 24
 PUMP_LIMIT_START_MV = 260.0
 PUMP_LIMIT = 45
 
@@ -271,6 +274,7 @@ def mixer_delay(out_edges, schedule: CurveSchedule, period: float) -> float:
 @dataclass
 class PumpSchedule:
     slopes: dict
+    hold_timing: tuple
     holds: list
     limits: dict
     stop: float
@@ -282,6 +286,8 @@ def pump_schedule(period: float) -> PumpSchedule:
     for name in ("track_up", "track_down", "turbo_up", "turbo_down"):
         slopes[name] = (cycle, cycle + PUMP_SKIP, cycle + PUMP_SLOPE - 1)
         cycle += PUMP_SLOPE
+    hold_timing = (cycle, cycle + HOLD_LEAD, cycle + HOLD_LEAD + HOLD_LENGTH, cycle + HOLD_LEAD + HOLD_LENGTH + HOLD_TAIL)
+    cycle = hold_timing[3]
     holds = []
     for mv in PUMP_HOLD_LEVELS_MV:
         holds.append((mv * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_HOLD))
@@ -290,7 +296,7 @@ def pump_schedule(period: float) -> PumpSchedule:
     for name, sign in (("limit_pos", 1), ("limit_neg", -1)):
         limits[name] = (sign * PUMP_LIMIT_START_MV * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_LIMIT)
         cycle += PUMP_PRESET + PUMP_LIMIT
-    return PumpSchedule(slopes, holds, limits, cycle * period)
+    return PumpSchedule(slopes, hold_timing, holds, limits, cycle * period)
 
 
 def pump_deck(frequency: float) -> str:
@@ -310,6 +316,10 @@ def pump_deck(frequency: float) -> str:
     for name, (change, _, _) in schedule.slopes.items():
         up.append((t(change), 1.0 if name.endswith("up") else 0.0))
         turbo.append((t(change), 1.0 if name.startswith("turbo") else 0.0))
+    start, rise, fall, _ = schedule.hold_timing
+    up.append((t(start), 1.0))
+    turbo.append((t(start), 0.0))
+    hold += [(t(rise), 1.0), (t(fall), 0.0)]
     for level, first, _ in schedule.holds:
         hold.append((t(first), 1.0))
         turbo.append((t(first), 0.0))
@@ -375,6 +385,8 @@ class PumpFigures:
     track_step: float
     turbo_step: float
     track_offset: float
+    hold_engage: float
+    hold_release: float
     hold_vc: np.ndarray
     hold_slew: np.ndarray
     limit: float
@@ -398,6 +410,17 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     turbo = (slope["turbo_up"] - slope["turbo_down"]) / 2
     offset = (slope["track_up"] + slope["track_down"]) / 2
 
+    # Find the first cycle that moves less, then more, than half a step after hold rises and falls
+    start, rise, fall, stop = schedule.hold_timing
+    cycles = np.arange(start + 2, stop - 1)
+    moves = np.array([at(cycle + 1) - at(cycle) for cycle in cycles])
+    stopped = cycles[(cycles >= rise) & (moves < track / 2)]
+    moving = cycles[(cycles >= fall) & (moves > track / 2)]
+    if stopped.size == 0 or moving.size == 0 or stopped[0] >= fall:
+        raise measure.MeasureError("pump: hold did not stop and restart the pump")
+    engage = (stopped[0] - rise) * period
+    release = (moving[0] - fall) * period
+
     levels, slews = [], []
     for level, first, _ in schedule.holds:
         start = first + PUMP_PRESET + PUMP_HOLD_SKIP
@@ -415,7 +438,7 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     for name, (level, first, last) in schedule.limits.items():
         mask = (time >= (last - 6) * period) & (time <= (last - 1) * period)
         ends.append(abs(float(np.mean(vd[mask]))))
-    return PumpFigures(track, turbo, offset, np.array(levels), np.array(slews), min(ends))
+    return PumpFigures(track, turbo, offset, engage, release, np.array(levels), np.array(slews), min(ends))
 
 
 # Detector

@@ -109,4 +109,6 @@ def parameters(figures: blocks.BlockFigures, corner: str, temperature_c: float, 
         lo_release=flags.lo_release,
         flag_lag=flags.lag,
         vc_limit=figures.pump.limit,
+        hold_engage=figures.pump.hold_engage,
+        hold_release=figures.pump.hold_release,
     )

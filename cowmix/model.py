@@ -76,7 +76,8 @@ class Parameters:
     Pump slews are in V/s, so a step per bus cycle is the slew over the clock rate.
     The leak restores vc toward zero at leak_linear * vc + leak_cubic * vc**3 (V/s) in
     every gear and in hold. The detector reads late (pd = 1) once the output edge is
-    later than ckref less detector_offset.
+    later than ckref less detector_offset. hold reaches the pump hold_engage after it
+    rises and hold_release after it falls.
     """
 
     corner: str
@@ -96,6 +97,8 @@ class Parameters:
     lo_release: float
     flag_lag: float
     vc_limit: float
+    hold_engage: float = 0.0
+    hold_release: float = 0.0
 
     def leak_slew(self, vc):
         return self.leak_linear * vc + self.leak_cubic * vc**3
@@ -179,6 +182,9 @@ class Analog:
         self.lo = self.vc < parameters.lo_assert
         lag = max(int(round(parameters.flag_lag * frequency)), 0)
         self.flags = np.repeat(np.stack([self.hi, self.lo])[None], lag + 1, axis=0)
+        self.engage = max(int(round(parameters.hold_engage * frequency)), 0)
+        self.release = max(int(round(parameters.hold_release * frequency)), 0)
+        self.holds = np.zeros((max(self.engage, self.release) + 1, size), dtype=bool)
         self.cycle = 0
 
     def delay(self):
@@ -203,6 +209,14 @@ class Analog:
         hold = _batch(hold, self.vc.size, bool)
         self.quadrant = np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
         pol = sel_i ^ sel_q
+
+        # Delay hold by its engage and release times
+        self.holds = np.concatenate([self.holds[1:], hold[None]])
+        newest = self.holds.shape[0] - 1
+        if self.release >= self.engage:
+            hold = self.holds[newest - self.release:newest - self.engage + 1].any(axis=0)
+        else:
+            hold = self.holds[newest - self.engage:newest - self.release + 1].all(axis=0)
 
         # Pump the decision of latency cycles ago
         decision = self.decisions[0]

@@ -422,8 +422,13 @@ def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> d
 
     print(f"model: jitter transfer at {JITTER_AMPLITUDE * 1e12:g} ps", file=sys.stderr, flush=True)
     gains = jitter_transfer(parameters, frequency)
-    figures["jitter_bw_mhz"] = bandwidth(JITTER_FREQUENCIES, gains) / 1e6
+    print("model: jitter gains " + ", ".join(f"{f / 1e6:g} MHz {g:.3f}" for f, g in zip(JITTER_FREQUENCIES, gains)),
+          file=sys.stderr)
     figures["jitter_peak_db"] = 20 * math.log10(max(gains.max(), 1.0))
+    try:
+        figures["jitter_bw_mhz"] = bandwidth(JITTER_FREQUENCIES, gains) / 1e6
+    except measure.MeasureError as error:
+        print(f"model: no jitter bandwidth printed: {error}", file=sys.stderr)
 
     print(f"model: lock sweep with R {settings.run_lock}, G {settings.run_turbo}, L {settings.run_loss}",
           file=sys.stderr, flush=True)
@@ -467,7 +472,7 @@ def run() -> dict[str, float]:
 # Jitter transfer
 
 JITTER_AMPLITUDE = 2e-12
-JITTER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6, 300e6)
+JITTER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6, 200e6, 400e6)
 JITTER_PERIODS = 4
 
 

@@ -91,7 +91,8 @@ def test_curve_missing_edges_fail():
 
 # Pump
 
-def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6, limit=0.29, up_sign=1):
+def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6, limit=0.29, up_sign=1,
+               engage=2, release=12):
     schedule = blocks.pump_schedule(PERIOD)
     time = grid(schedule.stop)
     vd = numpy.zeros_like(time)
@@ -100,6 +101,10 @@ def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6
     moves = []
     for name, (change, _, _) in schedule.slopes.items():
         moves.append((change, change + blocks.PUMP_SLOPE, slopes[name] / PERIOD, None))
+    start, rise, fall, stop = schedule.hold_timing
+    moves.append((start, rise + engage, track / PERIOD, None))
+    moves.append((rise + engage, fall + release, 0.0, None))
+    moves.append((fall + release, stop, track / PERIOD, None))
     for target, first, stop in schedule.holds:
         moves.append((first, stop, None, target))
     for name, (target, first, stop) in schedule.limits.items():
@@ -131,6 +136,14 @@ def test_pump_known_answer():
     expected = -6e3 - 2.6e5 * figures.hold_vc - 4e6 * figures.hold_vc**3
     assert figures.hold_slew == pytest.approx(expected, rel=0.02, abs=200)
     assert figures.limit == pytest.approx(0.29, abs=1e-3)
+    assert figures.hold_engage == pytest.approx(2 * PERIOD)
+    assert figures.hold_release == pytest.approx(12 * PERIOD)
+
+
+def test_pump_hold_delays_in_both_orders():
+    figures = blocks.pump_figures(pump_table(engage=12, release=2), FREQUENCY)
+    assert figures.hold_engage == pytest.approx(12 * PERIOD)
+    assert figures.hold_release == pytest.approx(2 * PERIOD)
 
 
 def test_pump_unequal_directions_give_offset():

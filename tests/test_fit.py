@@ -82,7 +82,7 @@ def test_latency_known_answers():
 
 def test_parameters_from_figures():
     frequency = 2.4e9
-    pump = blocks.PumpFigures(0.22e-3, 2.3e-3, 0.0, numpy.array([-0.2, 0.0, 0.2]),
+    pump = blocks.PumpFigures(0.22e-3, 2.3e-3, 0.0, 1e-9, 5e-9, numpy.array([-0.2, 0.0, 0.2]),
                               numpy.array([5.2e4, 0.0, -5.2e4]), 0.29)
     detector = blocks.DetectorFigures(1.85e-12, 283e-12)
     flags = blocks.FlagFigures(0.16, 0.137, -0.16, -0.137, 24e-9)
@@ -93,3 +93,4 @@ def test_parameters_from_figures():
     assert parameters.leak_slew(0.2) == pytest.approx(5.2e4, rel=1e-6)
     assert parameters.latency_cycles == 2
     assert parameters.hi_assert == 0.16 and parameters.lo_release == -0.137
+    assert parameters.hold_engage == 1e-9 and parameters.hold_release == 5e-9

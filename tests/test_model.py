@@ -86,3 +86,20 @@ def test_typed_corners_lock(corner):
     print(f"locking 8 starts at {corner}")
     trace = model.simulate(parameters, FREQUENCY, 4000, starts, 0, reference, keep_trace=False)
     assert (trace.lock_edge > 0).all()
+
+
+def test_hold_reaches_the_pump_late():
+    parameters = model.replace(model.TYPED["tt"], leak_linear=0.0, latency_cycles=1,
+                               hold_engage=2 * PERIOD, hold_release=5 * PERIOD)
+    reference = parameters.curve.phase_deg(0, 0.1) / 180 * PERIOD
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, reference)
+    step = parameters.track_slew / FREQUENCY
+    pattern = [0] * 3 + [1] * 6 + [0] * 8
+    levels = []
+    for hold in pattern:
+        analog.step(False, False, False, bool(hold))
+        levels.append(analog.vc[0] / step)
+    moves = numpy.round(numpy.diff([0.0] + levels), 6)
+    print("moves in steps:", moves)
+    # hold rises at cycle 3 and stops the pump from cycle 5, falls at 9 and restarts it at 14
+    assert list(moves) == [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]

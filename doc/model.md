@@ -1,0 +1,69 @@
+# Phase-domain model
+
+The phase-domain model predicts what a linear PLL calculator cannot for this loop: lock time from any start, the one-sign runs that set the lock detector's limits, dither and jitter transfer. It steps the loop one bus cycle at a time in NumPy, on parameters fitted from short block benches run at the same corner, and it runs the loop logic's rules once every logic cycle (32 bus cycles). Every figure it prints is a model figure.
+
+You run it with `make model CORNER=tt` (or `ss_hot`, `ff_cold`). The target runs bench `model` through `signoff sim` at fclk_ghz 1.6 and 2.4, one rate after the other. At each rate the bench measures the blocks, fits the parameters, works out R, G and L for that corner and rate, and sweeps lock time. The code is in `cowmix/blocks.py` (block decks and their measures), `cowmix/fit.py` (parameters), `cowmix/model.py` (loop and plant) and `cowmix/modelbench.py` (sweeps, step comparison and the bench).
+
+## Loop equations
+
+In each bus cycle n the model applies the pump for the decision taken latency cycles earlier, then updates vc, the boundary flags and the new decision:
+
+| Quantity | Equation |
+|---|---|
+| pump | vc[n+1] = vc[n] + s step(gear) + (offset - leak(vc[n])) / f, clipped to the control range; s = +1 when the delayed decision equals pol and -1 otherwise; s = 0 in hold |
+| leak | leak(vc) = g1 vc + g3 vc^3, in V/s, in both gears and in hold |
+| weight | w = 1 / (1 + exp(-(vc - centre) / scale)) |
+| phase of J | theta = 90 q + offset_q + span_q g(w), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees |
+| output edge | t_out = theta / 180 T, so a quadrant is half a bus period |
+| decision | pd = 1 (output late) when (t_out - t_ref + t_offset) mod T < duty T |
+| flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero, both delayed by the measured lag |
+
+pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Quadrants 2 and 3 reuse the fits of quadrants 0 and 1. With both signs negated the mixers give J and K inverted, and the XOR's output is then the same as in the quadrant two away.
+
+## Block benches
+
+Each bench is a short ngspice deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so it picks up the cells as they are at the time of the run. Clocks come through 50 ohm with 40 ps edges, and logic inputs through 1 kohm.
+
+| Deck | Cells | What is measured |
+|---|---|---|
+| curve | qdiv, mixpair, outbuf | output phase against ckin at 16 vc levels from -300 to +300 mV in quadrants 0 and 1, then four +-40 mV steps of vc placed across the period for the mixer delay; outbuf is loaded with 285 fF a side as in the outbuf bench |
+| pump | cp | tracking and turbo slopes in both directions, the drift in hold after presets from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, and ib comes from the bandgap voltage over the bias cell's rppd pair |
+| detector | pdrx, cp, cml2cmos | the skew of ckref against the clock at which the decision flips, from a 0.15 ps creep, and the delay from a deciding edge to the turn of vc |
+| flags | qbd | hi and lo assert and release points on a 4 us triangle, and the hi lag on a 5 mV/ns ramp |
+
+The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
+
+## Bench figures
+
+| Figure | Meaning |
+|---|---|
+| lock_ns | worst time from the release of reset to the lock flag, over the sweep below; a run that never locks, or raises the flag away from the lock point, counts as the whole run (2000 ns) |
+| false_lock_runs, lock_lost_runs | runs whose flag rose more than 15 ps from the lock point, and runs that lost lock |
+| settled_run, exit_run, step_run | longest one-sign run in settled tracking, after a turbo exit, and after a 30-degree step across a boundary |
+| run_lock_need, run_turbo_need, run_loss_need | R, G and L that this corner and rate need |
+| defaults_cover | 1 when the logic's defaults are at least those needs |
+| dither_pp_ps | peak-to-peak output skew in settled tracking, worst lock position and duty |
+| jitter_bw_mhz, jitter_peak_db | -3 dB frequency and peaking of the jitter transfer at mid-curve for a 2 ps sine |
+| track_step_mv, turbo_step_mv, leak_200mv_pct, pump_offset_pct, detector_offset_ps, latency_cycles, hi_assert_mv, hi_release_mv, lo_assert_mv, lo_release_mv, flag_lag_ns, vc_limit_mv, curve_q0_centre_mv, curve_q0_scale_mv, curve_q1_centre_mv, curve_q1_scale_mv | the fitted parameters |
+
+The lock sweep starts from reset at 40 start phases a bus period (each set by a quadrant and vc preset), with inputs of 45, 50 and 55% duty, at lock positions on mid-curve, 1, 10 and 20 degrees to either side of both boundaries, and every 0.25 degrees from 3 degrees before to 3 degrees past each boundary. Because the start phases cover a whole period, the loop travels in both directions. Degrees are bus-clock degrees.
+
+## R, G and L
+
+R, G and L follow the architecture's Quadrants section. R is 1.5 times the longest one-sign run in settled tracking over lock positions every bus degree and finely across both boundaries. G is at least R + 1 and above the longest one-sign run that follows the first turbo exit in the acquisition sweep. L is at least 1.5 times the longest one-sign run after a 30-degree step back across a boundary from lock 10, 15 and 20 degrees past it, with G at its value, and above G. The defaults in `model.LogicSettings` are the largest values over the three corners and both clock rates.
+
+## Plant for the logic bench
+
+`model.Plant` is the analog loop alone, for a testbench that runs the RTL. Each call to `step(sel_i, sel_q, turbo, hold)` advances one bus cycle and returns `(pd, hi, lo)`. pd is the decision of pdrx, 1 when ckref is already high at the rising output edge, so the output is late. `Plant.typed(corner)` builds it from typed-in parameters, so it needs no ngspice, and `step_reference(degrees)` moves ckref.
+
+```python
+from cowmix import model
+
+plant = model.Plant.typed("ss_hot", frequency=2.4e9, reference_deg=120.0, vc=-0.05)
+pd, hi, lo = plant.step(sel_i=0, sel_q=0, turbo=1, hold=0)
+plant.step_reference(-30.0)
+```
+
+## Comparison with the transistors
+
+`modelbench.step_error_pct(transistor_skew, model_skew, step, transistor_quadrant, model_quadrant)` gives the model's error on a step response. Both skews are the output edge against ckref in seconds, one value a bus cycle, from the first output edge after ckref steps to the end of the run. The error is 100 max |transistor - model| / |step| over that span. When the two runs make a different number of quadrant swaps, the error is at least 100%. `modelbench.model_step_response` runs the model from the transistor run's vc, quadrant and skew at the step.
