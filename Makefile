@@ -39,7 +39,7 @@ loop: all
 
 # Measure the blocks, fit the model and sweep lock at both clock rates
 model: all
-	signoff sim -j 1 signoff/cowmix.toml model --corner $(CORNER)
+	signoff sim -j 1 --out build/signoff/model.$(CORNER) signoff/cowmix.toml model --corner $(CORNER)
 
 signoff: all
 	signoff run signoff/cowmix.toml

@@ -342,6 +342,21 @@ def model_step_response(parameters, frequency, vc, quadrant, skew, step, cycles,
     return trace
 
 
+def model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before, step,
+                    turbo=False, locked=True) -> float:
+    """Error of the model on the transistor loop's step response, by step_error_pct.
+
+    skew_after and quadrant_after are the transistor run's traces, one value a bus
+    cycle from the first output edge after ckref moves by step seconds (negative when
+    ckref moves earlier) to the end of the run. vc, quadrant and skew_before are its
+    state just before the step, and turbo and locked its gear and lock flag there.
+    """
+    skew_after = _trace(skew_after, "transistor skew")
+    trace = model_step_response(parameters, frequency, vc, quadrant, skew_before, step, skew_after.size,
+                                turbo=turbo, locked=locked)
+    return step_error_pct(skew_after, trace.skew, step, quadrant_after, trace.quadrant)
+
+
 # Bench
 
 def rate_ghz() -> float:

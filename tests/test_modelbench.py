@@ -77,6 +77,20 @@ def test_model_step_response_settles_on_the_step():
     assert abs(trace.skew[-1] + parameters.detector_offset) < 3 * PS
 
 
+def test_model_error_against_its_own_response():
+    parameters = model.TYPED["tt"]
+    quadrant, vc = modelbench.state_at(parameters, 60.0)
+    skew_before = -parameters.detector_offset
+    trace = modelbench.model_step_response(parameters, FREQUENCY, vc, quadrant, skew_before, -STEP, 900)
+    error = modelbench.model_error_pct(parameters, FREQUENCY, trace.skew, trace.quadrant, vc, quadrant,
+                                       skew_before, -STEP)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    late = numpy.concatenate([trace.skew[:1].repeat(40), trace.skew[:-40]])
+    error = modelbench.model_error_pct(parameters, FREQUENCY, late, trace.quadrant, vc, quadrant, skew_before, -STEP)
+    print(f"a response 40 cycles late gives {error:.1f}%")
+    assert error > 20.0
+
+
 # Run lengths and lock summary
 
 def planted_trace(gear, runs, reversal, lock_edge=None, low=None, high=None):
