@@ -106,12 +106,18 @@ class Parameters:
 
 @dataclass(frozen=True)
 class LogicSettings:
-    """Register values of the loop logic, in logic cycles."""
+    """Register values of the loop logic, in logic cycles.
+
+    R, G and L are the largest that the model asks for over tt, ss_hot and ff_cold at
+    1.6 and 2.4 GHz (bench model, schematic). ss_hot sets all three: a settled run of 13
+    at 2.4 GHz gives R, G is R + 1, and the 30-degree step's run of 30 at 2.4 GHz with
+    that G gives L.
+    """
 
     lock_count: int = 6
-    run_lock: int = 6
-    run_turbo: int = 7
-    run_loss: int = 30
+    run_lock: int = 20
+    run_turbo: int = 21
+    run_loss: int = 45
     turbo_limit: int = 64
     hold_cycles: int = 4
     reset_hold_edges: int = 5

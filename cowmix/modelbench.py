@@ -434,6 +434,9 @@ def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> d
     covered = (settings.run_lock >= limits.run_lock and settings.run_turbo >= limits.run_turbo
                and settings.run_loss >= limits.run_loss)
     figures["defaults_cover"] = 1.0 if covered else 0.0
+    figures["run_lock"] = float(settings.run_lock)
+    figures["run_turbo"] = float(settings.run_turbo)
+    figures["run_loss"] = float(settings.run_loss)
 
     print(f"model: jitter transfer at {JITTER_AMPLITUDE * 1e12:g} ps", file=sys.stderr, flush=True)
     gains = jitter_transfer(parameters, frequency)
