@@ -123,42 +123,80 @@ class LogicSettings:
     reset_hold_edges: int = 5
 
 
-# Typed-in corners, from the block benches of commit 195f6a7 and the notes
-# (pump step and limit from bench cp, offset from bench pdrx, flags from bench qbd).
-# Where no bench figure exists the value is marked as an estimate.
-def _typed(corner, temperature_c, track_mv, turbo_mv, leak_mv_at_200, offset_ps, hi_assert_mv, hi_release_mv, limit_mv):
-    bus = 2.4e9
-    vt = thermal_voltage(temperature_c)
-    leak = leak_mv_at_200 * 1e-3 * bus / 0.2
-    return Parameters(
-        corner=corner,
-        source="typed in from the README block table and doc/notes (schematic, commit 195f6a7)",
-        temperature_c=temperature_c,
-        curve=MixerCurve.ideal(scale_v=1.3 * vt),
-        track_slew=track_mv * 1e-3 * bus,
-        turbo_slew=turbo_mv * 1e-3 * bus,
-        leak_linear=leak,
-        leak_cubic=0.0,
-        pump_offset_slew=0.0,
-        detector_offset=offset_ps * 1e-12,
-        latency_cycles=2,
-        hi_assert=hi_assert_mv * 1e-3,
-        hi_release=hi_release_mv * 1e-3,
-        lo_assert=-hi_assert_mv * 1e-3,
-        lo_release=-hi_release_mv * 1e-3,
-        flag_lag=25e-9,
-        vc_limit=limit_mv * 1e-3,
-    )
-
-
+# Typed-in corners, so a logic bench can run without ngspice. Each set is the fit of bench
+# model at 2.4 GHz on the schematic, printed by the bench into parameters.json beside its
+# decks. The slews and delays do not depend on the clock rate; latency_cycles is that of
+# 2.4 GHz, and the 1.6 GHz runs gave the same count at every corner.
 TYPED = {
-    # tt: step 0.20 to 0.23 mV, turbo 2.31 mV, droop 0.012 mV a cycle, offset 1.68 ps, hi 158.7/138.5 mV
-    "tt": _typed("tt", 27.0, 0.215, 2.31, 0.012, 1.68, 158.7, 138.5, 300),
-    # ss_hot: step 0.244 mV (7.8 mV a logic cycle), droop 278 mV/us at 200 mV, offset 2.7 ps,
-    # flags at 6 and 5.3 VT at 100 C (estimate), turbo as tt (estimate)
-    "ss_hot": _typed("ss_hot", 100.0, 0.244, 2.31, 0.116, 2.7, 193.0, 170.0, 297),
-    # ff_cold: step and turbo as tt (estimate), droop as tt, offset 2.7 ps, flags at 6 and 5.3 VT at 0 C
-    "ff_cold": _typed("ff_cold", 0.0, 0.215, 2.31, 0.012, 2.7, 141.0, 125.0, 299),
+    "tt": Parameters(
+        corner="tt",
+        source="bench model at tt, 2.4 GHz, commit 5889022 (schematic)",
+        temperature_c=27,
+        curve=MixerCurve(offset_deg=(0.1736, 90.3, 0.1736, 90.3), span_deg=(90.17, -90.02, 90.17, -90.02),
+                         centre_v=(0.000455, 0.00284, 0.000455, 0.00284), scale_v=(0.0239, 0.0229, 0.0239, 0.0229),
+                         sine=(-0.115, -0.243, -0.115, -0.243), cosine=(0.487, -0.617, 0.487, -0.617)),
+        track_slew=5.276e+05,
+        turbo_slew=5.491e+06,
+        leak_linear=2.763e+05,
+        leak_cubic=5.275e+06,
+        pump_offset_slew=2969,
+        detector_offset=1.851e-12,
+        latency_cycles=2,
+        hi_assert=0.1608,
+        hi_release=0.137,
+        lo_assert=-0.1608,
+        lo_release=-0.137,
+        flag_lag=2.423e-08,
+        vc_limit=0.2872,
+        hold_engage=2.5e-09,
+        hold_release=3.75e-09,
+    ),
+    "ss_hot": Parameters(
+        corner="ss_hot",
+        source="bench model at ss_hot, 2.4 GHz, commit 5889022 (schematic)",
+        temperature_c=100,
+        curve=MixerCurve(offset_deg=(0.3111, 90.29, 0.3111, 90.29), span_deg=(89.97, -89.94, 89.97, -89.94),
+                         centre_v=(-0.00149, 0.0041, -0.00149, 0.0041), scale_v=(0.0291, 0.0294, 0.0291, 0.0294),
+                         sine=(-0.262, -0.259, -0.262, -0.259), cosine=(0.473, -0.505, 0.473, -0.505)),
+        track_slew=4.264e+05,
+        turbo_slew=4.105e+06,
+        leak_linear=1.457e+06,
+        leak_cubic=-7.067e+06,
+        pump_offset_slew=3952,
+        detector_offset=2.609e-12,
+        latency_cycles=2,
+        hi_assert=0.2019,
+        hi_release=0.1747,
+        lo_assert=-0.2019,
+        lo_release=-0.1747,
+        flag_lag=2.516e-08,
+        vc_limit=0.279,
+        hold_engage=2.917e-09,
+        hold_release=3.75e-09,
+    ),
+    "ff_cold": Parameters(
+        corner="ff_cold",
+        source="bench model at ff_cold, 2.4 GHz, commit 5889022 (schematic)",
+        temperature_c=0,
+        curve=MixerCurve(offset_deg=(0.08607, 90.22, 0.08607, 90.22), span_deg=(90.2, -90.06, 90.2, -90.06),
+                         centre_v=(0.00293, 0.00279, 0.00293, 0.00279), scale_v=(0.024, 0.0216, 0.024, 0.0216),
+                         sine=(0.279, 0.0489, 0.279, 0.0489), cosine=(0.433, -0.526, 0.433, -0.526)),
+        track_slew=6.69e+05,
+        turbo_slew=7.08e+06,
+        leak_linear=-4.853e+04,
+        leak_cubic=9.947e+06,
+        pump_offset_slew=3181,
+        detector_offset=2.729e-12,
+        latency_cycles=2,
+        hi_assert=0.1447,
+        hi_release=0.1234,
+        lo_assert=-0.1448,
+        lo_release=-0.1236,
+        flag_lag=2.104e-08,
+        vc_limit=0.2988,
+        hold_engage=2.5e-09,
+        hold_release=3.75e-09,
+    ),
 }
 
 

@@ -8,6 +8,10 @@ from cowmix import model
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
 
+# The typed-in tt corner with an ideal curve and no drift or hold delay, for exact answers
+IDEAL = model.replace(model.TYPED["tt"], curve=model.MixerCurve.ideal(scale_v=0.024), leak_linear=0.0,
+                      leak_cubic=0.0, pump_offset_slew=0.0, latency_cycles=1, hold_engage=0.0, hold_release=0.0)
+
 
 def test_curve_turns_through_quadrants():
     curve = model.MixerCurve.ideal(scale_v=0.03)
@@ -30,7 +34,7 @@ def test_curve_inverse():
 
 def test_pump_sense_and_step():
     # pd = 0 (early) with pol = 0 raises vc by one tracking step
-    parameters = model.replace(model.TYPED["tt"], leak_linear=0.0, latency_cycles=1)
+    parameters = IDEAL
     reference = parameters.curve.phase_deg(0, 0.1) / 180 * PERIOD
     analog = model.Analog(parameters, FREQUENCY, 0.0, 0, reference)
     assert not analog.pd[0], "output ahead of ckref must read early"
@@ -89,8 +93,7 @@ def test_typed_corners_lock(corner):
 
 
 def test_hold_reaches_the_pump_late():
-    parameters = model.replace(model.TYPED["tt"], leak_linear=0.0, latency_cycles=1,
-                               hold_engage=2 * PERIOD, hold_release=5 * PERIOD)
+    parameters = model.replace(IDEAL, hold_engage=2 * PERIOD, hold_release=5 * PERIOD)
     reference = parameters.curve.phase_deg(0, 0.1) / 180 * PERIOD
     analog = model.Analog(parameters, FREQUENCY, 0.0, 0, reference)
     step = parameters.track_slew / FREQUENCY

@@ -137,7 +137,7 @@ def test_lock_summary_picks_the_worst_and_checks_the_lock_point():
 
 
 def test_lock_positions_cover_both_boundaries():
-    parameters = model.TYPED["tt"]
+    parameters = model.replace(model.TYPED["tt"], curve=model.MixerCurve.ideal(scale_v=0.024))
     edges = modelbench.boundaries(parameters)
     assert edges["lo"] == pytest.approx(0.0, abs=0.01) or edges["lo"] == pytest.approx(180.0, abs=0.01)
     assert edges["hi"] == pytest.approx(90.0, abs=0.01)
