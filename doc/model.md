@@ -67,3 +67,25 @@ plant.step_reference(-30.0)
 ## Comparison with the transistors
 
 `modelbench.step_error_pct(transistor_skew, model_skew, step, transistor_quadrant, model_quadrant)` gives the model's error on a step response. Both skews are the output edge against ckref in seconds, one value a bus cycle, from the first output edge after ckref steps to the end of the run. The error is 100 max |transistor - model| / |step| over that span. When the two runs make a different number of quadrant swaps, the error is at least 100%. `modelbench.model_step_response` runs the model from the transistor run's vc, quadrant and skew at the step, and `modelbench.model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before, step)` does both in one call, which is what the loop bench needs for model_error_pct.
+
+## Results
+
+Bench `model` on commit 5889022, block benches on the schematic, with R = 20, G = 21, L = 45 and LOCKCFG = 6. All figures are from the model.
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 1420 | 2000 (false lock) | 1460 | 1040 | 700 | 2000 (false lock) |
+| settled_run, exit_run, step_run | 1, 1, 10 | 0, 1, 11 | 9, 1, 22 | 13, 1, 30 | 0, 0, 8 | 0, 1, 10 |
+| R, G, L needed | 2, 3, 15 | 1, 2, 17 | 14, 15, 33 | 20, 21, 45 | 1, 2, 12 | 1, 2, 15 |
+| dither_pp_ps | 6.08 | 2.54 | 4.10 | 1.56 | 9.80 | 3.56 |
+| jitter_bw_mhz, jitter_peak_db | above 400, 3.15 | 203, 0.43 | 272, 0.97 | 126, 0.08 | above 400, 5.58 | 325, 0.82 |
+| track_step_mv, turbo_step_mv | 0.331, 3.47 | 0.220, 2.29 | 0.269, 2.62 | 0.178, 1.71 | 0.419, 4.45 | 0.279, 2.95 |
+| leak_200mv_pct | 18.1 | 18.5 | 54.5 | 55.1 | 10.0 | 10.4 |
+| detector_offset_ps | 2.15 | 1.85 | 3.06 | 2.61 | 2.88 | 2.73 |
+| latency_cycles | 2 | 2 | 2 | 2 | 2 | 2 |
+| hi assert, release (mV) | 160.8, 137.0 | 160.8, 137.0 | 201.9, 174.7 | 201.9, 174.7 | 144.7, 123.4 | 144.7, 123.4 |
+| flag_lag_ns | 24.2 | 24.2 | 25.2 | 25.2 | 21.0 | 21.0 |
+| vc_limit_mv | 295 | 287 | 288 | 279 | 305 | 299 |
+| curve scale q0, q1 (mV) | 27.3, 25.3 | 23.9, 22.9 | 28.0, 26.5 | 29.1, 29.4 | 23.8, 25.4 | 24.0, 21.6 |
+
+The lock-time row is not met. The causes and the attempts are in doc/notes/model-lock-time.md, model-boundary-lock-qualify.md and model-false-lock-at-boundary.md. Each corner's bench run took 6 to 7 minutes of one core for both clock rates, about 4 of them in ngspice.

@@ -6,9 +6,9 @@ The model misses the lock-time row (at most 500 ns from any initial phase) at ev
 |---|---|---|
 | tt | 1420 ns, lock on the lo boundary | 2000 ns (false lock, see model-false-lock-at-boundary); slowest true lock 547 ns |
 | ss_hot | 1460 ns, lock 0.25 degrees across lo | 1040 ns, lock on the lo boundary |
-| ff_cold | see below | see below |
+| ff_cold | 700 ns, lock 1 degree before lo, 55% input | 2000 ns (false lock); slowest true lock 520 ns |
 
-Three causes stand apart. Lock on a boundary qualifies at one reversal a swap, about 8 logic cycles each (model-boundary-lock-qualify). A 45 or 55% input with a start near the detector's other sign change needs two swaps, which alone takes 547 to 780 ns away from any boundary (tt 740 ns and ss_hot 780 ns at 1.6 GHz). Even with a 50% input and lock away from the boundaries, the slowest start takes 540 ns at tt and 580 ns at ss_hot at 1.6 GHz (387 and 427 ns at 2.4 GHz), against the architecture's budget of 420 ns. Of that, 100 ns is the pump held for five logic cycles after reset and about 30 ns a swap is the pump's own hold delay.
+Three causes stand apart. Lock on a boundary qualifies at one reversal a swap, about 8 logic cycles each (model-boundary-lock-qualify). A 45 or 55% input with a start near the detector's other sign change needs two swaps, which alone takes 547 to 780 ns away from any boundary (tt 740 ns and ss_hot 780 ns at 1.6 GHz). Even with a 50% input and lock away from the boundaries, the slowest start takes 540 ns at tt and 580 ns at ss_hot at 1.6 GHz (387 and 427 ns at 2.4 GHz), against the architecture's budget of 420 ns. Of that, 100 ns is the pump held for five logic cycles after reset. At ff_cold the same case takes 520 ns at 1.6 GHz and 373 ns at 2.4 GHz.
 
 Attempts so far, each a model run of the whole sweep:
 
