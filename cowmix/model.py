@@ -521,6 +521,3 @@ def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant
     return Trace(skew, vcs, quadrants, turbos, lock_edge, lost, runs, gear, reversal, logic.swaps.copy(),
                  skew_low, skew_high, analog.period)
 
-
-def with_settings(parameters: Parameters, **changes) -> Parameters:
-    return replace(parameters, **changes)

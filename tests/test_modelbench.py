@@ -209,3 +209,27 @@ def test_logic_swaps_only_on_a_push_toward_hi():
     assert not any(sel for *_, sel in record)
     record = run_logic("ZZZZZ", hi=True)
     assert any(sel for *_, sel in record)
+
+
+# Jitter transfer
+
+def test_bandwidth_known_answer():
+    frequencies = [1e6, 10e6, 100e6, 1000e6]
+    gains = [1.0, 1.0, 0.5, 0.05]
+    expected = 10 ** (7 + numpy.log10(1 / 0.5 ** 0.5) / numpy.log10(1 / 0.5))
+    assert modelbench.bandwidth(frequencies, gains) == pytest.approx(expected, rel=1e-9)
+    assert modelbench.bandwidth(frequencies, [1.0, 0.5, 0.1, 0.01]) < 10e6
+
+
+def test_bandwidth_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        modelbench.bandwidth([1e6, 10e6], [1.0, 0.9])
+    with pytest.raises(MeasureError):
+        modelbench.bandwidth([1e6, 10e6], [0.5, 0.1])
+
+
+def test_jitter_transfer_passes_slow_wander_and_filters_fast():
+    gains = modelbench.jitter_transfer(model.TYPED["tt"], FREQUENCY, frequencies=(1e6, 600e6))
+    print(f"jitter gains {gains}")
+    assert gains[0] == pytest.approx(1.0, abs=0.05)
+    assert gains[1] < 0.5
