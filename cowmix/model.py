@@ -254,7 +254,9 @@ class Analog:
         self.quadrant = np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
         pol = sel_i ^ sel_q
 
-        # Delay hold by its engage and release times
+        # Delay hold by its engage and release times, from a history that starts at the first value
+        if self.cycle == 0:
+            self.holds[:] = hold
         self.holds = np.concatenate([self.holds[1:], hold[None]])
         newest = self.holds.shape[0] - 1
         if self.release >= self.engage:
