@@ -70,11 +70,11 @@ plant.step_reference(-30.0)
 
 ## Results
 
-Bench `model` on commit 5889022, block benches on the schematic, with R = 20, G = 21, L = 45 and LOCKCFG = 6. All figures are from the model.
+Bench `model` on commit 4ea8b8a, block benches on the schematic, with R = 20, G = 21, L = 45 and LOCKCFG = 6. All figures are from the model.
 
 | Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
 |---|---|---|---|---|---|---|
-| lock_ns (limit 500) | 1420 | 2000 (false lock) | 1460 | 1040 | 700 | 2000 (false lock) |
+| lock_ns (limit 500) | 1420 | 2000 (false lock) | 1460 | 1040 | 720 | 2000 (false lock) |
 | settled_run, exit_run, step_run | 1, 1, 10 | 0, 1, 11 | 9, 1, 22 | 13, 1, 30 | 0, 0, 8 | 0, 1, 10 |
 | R, G, L needed | 2, 3, 15 | 1, 2, 17 | 14, 15, 33 | 20, 21, 45 | 1, 2, 12 | 1, 2, 15 |
 | dither_pp_ps | 6.08 | 2.54 | 4.10 | 1.56 | 9.80 | 3.56 |
