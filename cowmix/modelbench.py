@@ -134,9 +134,12 @@ def lock_time(parameters, frequency, settings: model.LogicSettings, positions=No
     window = cycles - END_WINDOW_CYCLES
     trace = model.simulate(parameters, frequency, cycles, batch.vc, batch.quadrant, batch.reference,
                            batch.duty, settings, keep_trace=False, window_from=window)
+    return lock_summary(trace, parameters.detector_offset, frequency, cycles, batch.labels)
+
+
+def lock_summary(trace: model.Trace, detector_offset, frequency, cycles, labels) -> LockResult:
     edge_ns = model.LOGIC_DIVIDE / frequency * 1e9
-    error = np.maximum(np.abs(trace.skew_low + parameters.detector_offset),
-                       np.abs(trace.skew_high + parameters.detector_offset))
+    error = np.maximum(np.abs(trace.skew_low + detector_offset), np.abs(trace.skew_high + detector_offset))
     flagged = trace.lock_edge > 0
     true = flagged & (error < LOCK_BAND)
     false = flagged & ~true
@@ -146,10 +149,10 @@ def lock_time(parameters, frequency, settings: model.LogicSettings, positions=No
     worst_ns = float(times[worst]) if all_locked else float(cycles / frequency * 1e9)
     finite = np.isfinite(times)
     reached = float(times[finite].max()) if finite.any() else math.nan
-    reached_label = batch.labels[int(np.argmax(np.where(finite, times, -1)))]
-    false_label = batch.labels[int(np.argmax(false))] if false.any() else None
-    return LockResult(worst_ns, batch.labels[worst], all_locked, int(false.sum()), false_label, reached, reached_label,
-                      int(trace.lost.sum()), len(batch.labels))
+    reached_label = labels[int(np.argmax(np.where(finite, times, -1)))]
+    false_label = labels[int(np.argmax(false))] if false.any() else None
+    return LockResult(worst_ns, labels[worst], all_locked, int(false.sum()), false_label, reached, reached_label,
+                      int(trace.lost.sum()), len(labels))
 
 
 # Run lengths for R, G and L
@@ -339,6 +342,21 @@ def model_step_response(parameters, frequency, vc, quadrant, skew, step, cycles,
     return trace
 
 
+def model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before, step,
+                    turbo=False, locked=True) -> float:
+    """Error of the model on the transistor loop's step response, by step_error_pct.
+
+    skew_after and quadrant_after are the transistor run's traces, one value a bus
+    cycle from the first output edge after ckref moves by step seconds (negative when
+    ckref moves earlier) to the end of the run. vc, quadrant and skew_before are its
+    state just before the step, and turbo and locked its gear and lock flag there.
+    """
+    skew_after = _trace(skew_after, "transistor skew")
+    trace = model_step_response(parameters, frequency, vc, quadrant, skew_before, step, skew_after.size,
+                                turbo=turbo, locked=locked)
+    return step_error_pct(skew_after, trace.skew, step, quadrant_after, trace.quadrant)
+
+
 # Bench
 
 def rate_ghz() -> float:
@@ -416,6 +434,19 @@ def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> d
     covered = (settings.run_lock >= limits.run_lock and settings.run_turbo >= limits.run_turbo
                and settings.run_loss >= limits.run_loss)
     figures["defaults_cover"] = 1.0 if covered else 0.0
+    figures["run_lock"] = float(settings.run_lock)
+    figures["run_turbo"] = float(settings.run_turbo)
+    figures["run_loss"] = float(settings.run_loss)
+
+    print(f"model: jitter transfer at {JITTER_AMPLITUDE * 1e12:g} ps", file=sys.stderr, flush=True)
+    gains = jitter_transfer(parameters, frequency)
+    print("model: jitter gains " + ", ".join(f"{f / 1e6:g} MHz {g:.3f}" for f, g in zip(JITTER_FREQUENCIES, gains)),
+          file=sys.stderr)
+    figures["jitter_peak_db"] = 20 * math.log10(max(gains.max(), 1.0))
+    try:
+        figures["jitter_bw_mhz"] = bandwidth(JITTER_FREQUENCIES, gains) / 1e6
+    except measure.MeasureError as error:
+        print(f"model: no jitter bandwidth printed: {error}", file=sys.stderr)
 
     print(f"model: lock sweep with R {settings.run_lock}, G {settings.run_turbo}, L {settings.run_loss}",
           file=sys.stderr, flush=True)
@@ -454,3 +485,47 @@ def run() -> dict[str, float]:
     parameters = fitted(frequency)
     save(parameters, frequency)
     return evaluate(parameters, frequency)
+
+
+# Jitter transfer
+
+JITTER_AMPLITUDE = 2e-12
+JITTER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6, 200e6, 400e6)
+JITTER_PERIODS = 4
+
+
+def jitter_transfer(parameters, frequency, lock_phase_deg=None, amplitude=JITTER_AMPLITUDE,
+                    frequencies=JITTER_FREQUENCIES) -> np.ndarray:
+    """Output phase over ckref phase for a sine of ckref phase, one gain for each frequency.
+
+    The loop starts settled in tracking at mid-curve. Because the detector is bang-bang,
+    the gain depends on the amplitude as well as the frequency.
+    """
+    if lock_phase_deg is None:
+        lock_phase_deg = boundaries(parameters)["hi"] + 45.0
+    quadrant, vc = state_at(parameters, lock_phase_deg)
+    reference = reference_for(parameters, frequency, lock_phase_deg)
+    frequencies = np.asarray(frequencies, dtype=float)
+    cycles = int(math.ceil(JITTER_PERIODS * frequency / frequencies.min() / model.LOGIC_DIVIDE)) * model.LOGIC_DIVIDE
+    time = np.arange(cycles) / frequency
+    wander = amplitude * np.sin(2 * np.pi * time[:, None] * frequencies[None, :])
+    trace = model.simulate(parameters, frequency, cycles, np.full(frequencies.size, vc), quadrant, reference,
+                           0.5, model.LogicSettings(run_turbo=UNBOUNDED, run_loss=UNBOUNDED),
+                           turbo_start=False, lock_start=True, wander=wander)
+    gains = []
+    for index, modulation in enumerate(frequencies):
+        keep = time >= time[-1] - (JITTER_PERIODS - 1) / modulation
+        output = trace.skew[:cycles, index] + wander[:, index]
+        gains.append(measure.sine_amplitude(time[keep], output[keep], modulation) / amplitude)
+    return np.array(gains)
+
+
+def bandwidth(frequencies, gains) -> float:
+    """Lowest frequency where the gain falls below -3 dB, interpolated on log scales."""
+    frequencies, gains = np.asarray(frequencies, dtype=float), np.asarray(gains, dtype=float)
+    below = np.nonzero(gains < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasureError("jitter transfer: the -3 dB point lies outside the swept frequencies")
+    high, low = below[0], below[0] - 1
+    share = (math.log(gains[low]) - math.log(1 / math.sqrt(2))) / (math.log(gains[low]) - math.log(gains[high]))
+    return float(math.exp(math.log(frequencies[low]) + share * (math.log(frequencies[high]) - math.log(frequencies[low]))))
