@@ -110,14 +110,15 @@ class LogicSettings:
 
     R, G and L are the largest that the model asks for over tt, ss_hot and ff_cold at
     1.6 and 2.4 GHz (bench model, schematic). ss_hot sets all three: a settled run of 13
-    at 2.4 GHz gives R, G is R + 1, and the 30-degree step's run of 30 at 2.4 GHz with
-    that G gives L.
+    at 2.4 GHz gives R, and G is R + 1. L is 1.5 times the longer of the 30-degree
+    step's run in the model bench (30 at 2.4 GHz) and in the logic bench's step case
+    with the typed-in ss_hot plant (32).
     """
 
     lock_count: int = 6
     run_lock: int = 20
     run_turbo: int = 21
-    run_loss: int = 45
+    run_loss: int = 48
     turbo_limit: int = 64
     hold_cycles: int = 4
     reset_hold_edges: int = 5
