@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+FCLK ?= 2.4
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
@@ -34,8 +35,9 @@ build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s cowmix_cosim -o $@ $^
 
+# Run the closed loop at one corner; FCLK=1.6 runs it at the low end of the clock range
 loop: all
-	signoff sim signoff/cowmix.toml loop --corner $(CORNER)
+	signoff sim signoff/cowmix.toml loop --corner $(CORNER) $(if $(filter-out 2.4,$(FCLK)),--at fclk_ghz=$(FCLK))
 
 signoff: all
 	signoff run signoff/cowmix.toml

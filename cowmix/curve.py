@@ -6,10 +6,11 @@ import numpy as np
 
 from cowmix import measure, netlist, spice
 
-VC_LEVELS_MV = (-150, -75, -25, 0, 25, 50, 75, 100, 150, 200, 300)
-CYCLES_PER_LEVEL = 7
+VC_LEVELS_MV = (-100, -50, 0, 50, 100, 150, 200, 300)
+CYCLES_PER_LEVEL = 6
 SETTLE_CYCLES = 4
 POWER_UP = 80e-9
+FIRST_EDGE = 100e-12
 
 
 @dataclass
@@ -39,6 +40,15 @@ class Curve:
         return float(np.interp(offset, relative[order], self.vc[order]))
 
 
+    def steepest(self, quadrant: int) -> tuple[float, float]:
+        """vc and delay where the delay moves most per volt, between two measured levels."""
+        delays = self.delay_q0 if quadrant == 0 else self.delay_q1
+        slopes = np.abs(np.diff(delays) / np.diff(self.vc))
+        index = int(np.argmax(slopes))
+        vc = float(self.vc[index] + self.vc[index + 1]) / 2
+        return vc, float(delays[index] + delays[index + 1]) / 2
+
+
 def wrap(value, period):
     return (np.asarray(value) + period / 2) % period - period / 2
 
@@ -59,13 +69,11 @@ def measure_curve(frequency: float) -> Curve:
     vc_points = [(0.0, levels[0])] + vc_points
     sel_points = [(0.0, 0.0)] + sel_points
 
-    clock = netlist.Clock(period)
-    rising = list(np.arange(100e-12, stop, period))
     vcc = spice.corner()["vcc"]
-    ck_p, ck_n = clock.pwl(rising, vcc, vcc - netlist.CML_SWING, stop)
-
-    body = netlist.supplies() + netlist.cml_source("ckin", "ckin_p", "ckin_n", ck_p, ck_n)
-    body += netlist.cml_source("ckref", "ckref_p", "ckref_n", ck_p, ck_n)
+    high, low = vcc, vcc - netlist.CML_SWING
+    body = netlist.supplies()
+    body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
+    body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE, high, low)
     body += netlist.receiver_load("ckout_p", "ckout_n")
     body += [
         "bvcp vc_p 0 v=1.45+0.5*v(vcdrive)",

@@ -1,5 +1,6 @@
-"""Closed loop on transistors: start off lock, lock, phase step back across the boundary."""
+"""Closed loop on transistors."""
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,13 +12,16 @@ LOCK_PAST_BOUNDARY_DEG = 15.0
 START_BEFORE_LOCK_DEG = 60.0
 STEP_DEG = 30.0
 
-# Run length in bus cycles
+# Run lengths in bus cycles
 RESET_CYCLES = 24
-STEP_CYCLE = 1250
+STEP_CYCLE = 1450
 END_CYCLE = 2300
+MIDDLE_END_CYCLE = 950
+SETTLED_CYCLES = 512
 WINDOW_CYCLES = 128
 
 DITHER_BAND = 15e-12
+FIRST_EDGE = 100e-12
 
 # Preset the difference alone: the supplies start at zero, so a common mode at t = 0 would
 # forward-bias every control pair; the pump's loads bring it up with the supply
@@ -31,6 +35,11 @@ LOGIC_OUTPUTS = [
 ]
 LOGIC_MODEL = netlist.ROOT / "build" / "rtl" / "cowmix_cosim.vvp"
 
+COLUMNS = (
+    "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
+    "v(lock)", "v(sel_i)", "v(sel_q)", "v(turbo)", "v(hold)", "v(clk_ok)", "i(vccip)", "i(vddip)",
+)
+
 
 @dataclass
 class Plan:
@@ -39,22 +48,66 @@ class Plan:
     vc_start: float
     vc_lock: float
     vc_relock: float
+    middle_delay: float
+    vc_middle: float
+
+
+@dataclass
+class Run:
+    """One whole-deck loop run: its reference placement, preset and length."""
+
+    name: str
+    period: float
+    reference_delay: float
+    vc_preset: float
+    end_cycle: int
+    step_cycle: int | None = None
+
+    @property
+    def steps(self) -> tuple[tuple[int, float], ...]:
+        if self.step_cycle is None:
+            return ()
+        return ((self.step_cycle, -STEP_DEG / 360.0 * self.period),)
+
+
+def clock_frequency() -> float:
+    """Bus clock of the run: 2.4 GHz, or the fclk_ghz that `signoff sim --at` sets."""
+    text = os.environ.get("SIGNOFF_FCLK_GHZ", "").strip()
+    if not text:
+        return FREQUENCY
+    try:
+        gigahertz = float(text)
+    except ValueError:
+        raise spice.SpiceError(f"SIGNOFF_FCLK_GHZ is not a number: {text!r}") from None
+    if not 1.6 <= gigahertz <= 2.4:
+        raise spice.SpiceError(f"SIGNOFF_FCLK_GHZ {gigahertz} lies outside the clock range of 1.6 to 2.4 GHz")
+    return gigahertz * 1e9
 
 
 def plan(shape: curve.Curve) -> Plan:
-    """Place lock past the 0/1 boundary and the start before it, from the measured curve."""
+    """Place lock past the 0/1 boundary, the start before it, and the mid-curve lock, from the measured curve."""
     period = shape.period
     degree = period / 360.0
     lock = LOCK_PAST_BOUNDARY_DEG * degree
     start = lock - START_BEFORE_LOCK_DEG * degree
     relock = lock - STEP_DEG * degree
+    vc_middle, middle_delay = shape.steepest(0)
     return Plan(
         period=period,
         reference_delay=shape.boundary + lock,
         vc_start=shape.vc_for(0, start),
         vc_lock=shape.vc_for(1, lock),
         vc_relock=shape.vc_for(0, relock),
+        middle_delay=middle_delay,
+        vc_middle=vc_middle,
     )
+
+
+def runs(setting: Plan) -> tuple[Run, Run]:
+    """The run across the boundary with its step, and the run started in lock at mid-curve."""
+    boundary = Run("loop", setting.period, setting.reference_delay, setting.vc_start, END_CYCLE, STEP_CYCLE)
+    middle = Run("middle", setting.period, setting.middle_delay, setting.vc_middle, MIDDLE_END_CYCLE)
+    return boundary, middle
 
 
 def logic_lines(vdd_logic: float) -> list[str]:
@@ -77,57 +130,123 @@ def logic_lines(vdd_logic: float) -> list[str]:
     ]
 
 
-def run(frequency: float = FREQUENCY) -> dict[str, float]:
-    shape = curve.measure_curve(frequency)
-    setting = plan(shape)
-    corner = spice.corner()
-    vcc, vdd_logic = corner["vcc"], corner["vdd"]
-    period = setting.period
-    stop = END_CYCLE * period
-    t_step = STEP_CYCLE * period
-
-    clock = netlist.Clock(period)
-    ckin_edges = 100e-12 + period * np.arange(0, END_CYCLE + 1)
-    reference = ckin_edges + setting.reference_delay
-    reference[ckin_edges >= t_step] -= STEP_DEG / 360.0 * period
+def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
+    """The whole deck with the logic, ckin and a stepped ckref, started from a preset vc."""
+    period = job.period
+    stop = job.end_cycle * period
     high, low = vcc, vcc - netlist.CML_SWING
-    ckin_p, ckin_n = clock.pwl(list(ckin_edges), high, low, stop)
-    ckref_p, ckref_n = clock.pwl(list(reference), high, low, stop)
 
     body = netlist.supplies()
-    body += netlist.cml_source("ckin", "ckin_p", "ckin_n", ckin_p, ckin_n)
-    body += netlist.cml_source("ckref", "ckref_p", "ckref_n", ckref_p, ckref_n)
+    body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
+    body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE + job.reference_delay, high, low, job.steps)
     body += netlist.receiver_load("ckout_p", "ckout_n")
     body += logic_lines(vdd_logic)
     release = RESET_CYCLES * period
     body += [
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
         netlist.top_instance(),
-        f".ic v(vc_p)={PRESET_COMMON + setting.vc_start / 2:.5f} v(vc_n)={PRESET_COMMON - setting.vc_start / 2:.5f}",
+        f".ic v(vc_p)={PRESET_COMMON + job.vc_preset / 2:.5f} v(vc_n)={PRESET_COMMON - job.vc_preset / 2:.5f}",
         *netlist.transient(period, stop),
     ]
-    control = netlist.table_run("loop.txt", " ".join(COLUMNS[1:]))
+    control = netlist.table_run(f"{job.name}.txt", " ".join(COLUMNS[1:]))
+    return netlist.deck(f"cowmix closed loop ({job.name})", body, control)
+
+
+def run(frequency: float | None = None) -> dict[str, float]:
+    frequency = frequency or clock_frequency()
+    shape = curve.measure_curve(frequency)
+    setting = plan(shape)
+    corner = spice.corner()
+    vcc, vdd_logic = corner["vcc"], corner["vdd"]
+    threshold = vdd_logic / 2
+    period = setting.period
+    release = RESET_CYCLES * period
+
+    # Run both placements side by side
+    boundary, middle = runs(setting)
     folder = spice.run_folder("loop")
-    spice.run(netlist.deck("cowmix closed loop", body, control), folder, "loop")
-    table = spice.read_table(folder / "loop.txt")
-    figures = evaluate(table, period, t_step, release, vcc, vdd_logic, vdd_logic / 2)
+    spice.run_together([(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (boundary, middle)])
+    table = spice.read_table(folder / f"{boundary.name}.txt")
+    middle_table = spice.read_table(folder / f"{middle.name}.txt")
+
+    t_step = FIRST_EDGE + boundary.step_cycle * period
+    figures, response = evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold)
+
+    # Keep the step response for the comparison with the model
+    np.savetxt(
+        folder / "step_response.txt", np.column_stack(response),
+        header="cycle time_s skew_s (ckout against ckref, from the step on)",
+    )
+
+    figures["fclk_ghz"] = frequency / 1e9
     figures["lock_past_boundary_deg"] = LOCK_PAST_BOUNDARY_DEG
     figures["vc_start_mv"] = setting.vc_start * 1e3
+    figures["vc_middle_mv"] = setting.vc_middle * 1e3
     return figures
 
 
-COLUMNS = (
-    "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
-    "v(lock)", "v(sel_i)", "v(sel_q)", "v(turbo)", "v(hold)", "i(vccip)", "i(vddip)",
-)
-
-
-def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold) -> dict[str, float]:
-    for name in COLUMNS:
+def check_columns(table, names=COLUMNS):
+    for name in names:
         if name not in table:
             raise measure.MeasureError(f"loop table has no column {name}")
         if not np.all(np.isfinite(table[name])):
             raise measure.MeasureError(f"loop table column {name} is not finite")
+
+
+def settled_dither(table, period, until, threshold) -> float | None:
+    """Peak-to-peak skew over the SETTLED_CYCLES bus cycles before `until`, or None unless all in tracking."""
+    check_columns(table)
+    time = table["time"]
+    since = until - SETTLED_CYCLES * period
+    if since < time[0] or until > time[-1] + period / 2:
+        raise measure.MeasureError(f"the run holds no {SETTLED_CYCLES} bus cycles before {until * 1e9:.1f} ns")
+    span = (time >= since) & (time <= until)
+    tracking = np.all(table["v(turbo)"][span] < threshold) and np.all(table["v(hold)"][span] < threshold)
+    if not tracking:
+        return None
+    out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
+    ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)
+    window = (out >= since) & (out <= until)
+    if np.count_nonzero(window) < SETTLED_CYCLES - 2:
+        raise measure.MeasureError(f"only {np.count_nonzero(window)} output edges in {SETTLED_CYCLES} bus cycles")
+    return measure.peak_to_peak(measure.skew(out[window], ref, period))
+
+
+def evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold):
+    """Figures of both runs, with the dither the worse of the two, and the step response."""
+    figures, response = evaluate(table, period, t_step, release, vcc, vdd_logic, threshold)
+    middle = settled_dither(middle_table, period, middle_table["time"][-1], threshold)
+    if middle is not None:
+        figures["dither_middle_ps"] = middle * 1e12
+    worst = worst_dither(figures.get("dither_boundary_ps"), figures.get("dither_middle_ps"))
+    if worst is not None:
+        figures["dither_pp_ps"] = worst
+    return figures, response
+
+
+def worst_dither(*values) -> float | None:
+    """The larger dither, and None when either run gave none."""
+    if any(value is None for value in values):
+        return None
+    for value in values:
+        if not np.isfinite(value) or value < 0:
+            raise measure.MeasureError(f"dither {value!r} is not a peak-to-peak value")
+    return float(max(values))
+
+
+def swaps(time, table, threshold, t_step) -> tuple[int, int]:
+    """Quadrant swaps (toggles of sel_i and sel_q) before and after the step."""
+    before = after = 0
+    for name in ("v(sel_i)", "v(sel_q)"):
+        toggles = measure.crossings(time, table[name], threshold, 0)
+        before += int(np.count_nonzero(toggles < t_step))
+        after += int(np.count_nonzero(toggles >= t_step))
+    return before, after
+
+
+def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold):
+    """Figures of the run across the boundary, and its step response per bus cycle."""
+    check_columns(table)
     time = table["time"]
     out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
     ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)
@@ -135,19 +254,19 @@ def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold) -> dict[
 
     lock = table["v(lock)"] > threshold
     rises = measure.crossings(time, table["v(lock)"], threshold, +1)
+    rises = rises[rises > release]
     first_lock = float(rises[0]) if len(rises) else np.inf
     held = first_lock < t_step and bool(np.all(lock[time >= first_lock + period]))
 
+    # Judge the end of the run for settled tracking
     end = time[-1]
-    window = (out > end - WINDOW_CYCLES * period)
+    window = out > end - WINDOW_CYCLES * period
     tracking = bool(np.all(table["v(turbo)"][time > end - WINDOW_CYCLES * period] < threshold))
-    dither = measure.peak_to_peak(skews[window])
+    dither_end = measure.peak_to_peak(skews[window])
     centred = abs(float(np.median(skews[window]))) < DITHER_BAND
-    settled = tracking and dither <= DITHER_BAND and centred
+    settled = tracking and dither_end <= DITHER_BAND and centred
 
-    toggles = 0
-    for name in ("v(sel_i)", "v(sel_q)"):
-        toggles += len(measure.crossings(time, table[name], threshold, 0))
+    before, after = swaps(time, table, threshold, t_step)
 
     current = -table["i(vccip)"] * vcc - table["i(vddip)"] * vdd_logic
     span = time > end - WINDOW_CYCLES * period
@@ -155,12 +274,20 @@ def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold) -> dict[
 
     figures = {
         "locked": 1.0 if (held and settled) else 0.0,
-        "crossings": float(toggles),
+        "crossings": float(min(before, after)),
+        "swaps_before_step": float(before),
+        "swaps_after_step": float(after),
         "power_mw": power * 1e3,
         "tracking_end": 1.0 if tracking else 0.0,
     }
     if np.isfinite(first_lock):
         figures["lock_ns"] = (first_lock - release) * 1e9
-    if tracking:
-        figures["dither_pp_ps"] = dither * 1e12
-    return figures
+    dither = settled_dither(table, period, t_step, threshold)
+    if dither is not None:
+        figures["dither_boundary_ps"] = dither * 1e12
+
+    # Step response: output skew against ckref for each bus cycle from the step to the end
+    after_step = out >= t_step
+    cycles = np.floor((out[after_step] - t_step) / period).astype(int)
+    response = (cycles, out[after_step], skews[after_step])
+    return figures, response

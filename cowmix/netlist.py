@@ -1,6 +1,5 @@
 """Deck assembly for the whole-deck benches."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,7 +24,7 @@ RAMP = 2e-9
 
 # A shunt of 1 Tohm on every node lets the level-shift diodes of cml2cmos pass their
 # near-zero-current corners without a time-step collapse.
-OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7"
+OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7 klu"
 STEPS_PER_CYCLE = 50
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
@@ -40,16 +39,6 @@ def levels_text() -> str:
     return "\n".join(parts)
 
 
-def without_self_heating(text: str) -> str:
-    """Turn off the npn13G2 thermal node for whole-deck runs.
-
-    It was turned off while time-step collapses in the whole deck were chased. Those
-    came from the bias cell's start-up, which has since been fixed, and no whole-deck
-    run with self-heating on has been made since.
-    """
-    return re.sub(r"(?im)^(x\S+(?:\s+\S+){4}\s+)npn13G2\b", r"\1npn13G2 selft=0", text)
-
-
 def transient(period: float, stop: float) -> list[str]:
     """A run from zero with the step capped at a fiftieth of the bus period."""
     step = period / STEPS_PER_CYCLE
@@ -57,13 +46,21 @@ def transient(period: float, stop: float) -> list[str]:
 
 
 def table_run(path: str, vectors: str) -> list[str]:
-    """Control lines that run the deck and write the vectors as one table."""
-    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run", f"wrdata {path} {vectors}"]
+    """Control lines that keep only the vectors read, run the deck and write them as one table."""
+    return [
+        f"save {vectors}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        "rusage all",
+        f"wrdata {path} {vectors}",
+    ]
 
 
 def deck(title: str, body: list[str], control: list[str]) -> str:
     circuit = "\n".join([spice.cells_text(), levels_text(), *body])
-    lines = [title, spice.header_text(), without_self_heating(circuit)]
+    lines = [title, spice.header_text(), circuit]
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -83,6 +80,38 @@ class Clock:
         points_p = _monotonic(points_p, stop)
         points_n = [(t, high + low - v) for t, v in points_p]
         return _pwl_text(points_p), _pwl_text(points_n)
+
+
+def clock_source(
+    name: str, node_p: str, node_n: str, period: float, delay: float, high: float, low: float,
+    steps: tuple[tuple[int, float], ...] = (), duty: float = 0.5,
+) -> list[str]:
+    """A CML clock through the source resistance, with rising edges at delay + n * period.
+
+    Each (n, shift) in steps moves rising edge n and every one after it by `shift`.
+    The trapezoid is drawn by a behavioural source because it sets no breakpoints, whereas a
+    pwl source stops the step at each of its four corners a cycle and restarts it at a tenth.
+    """
+    rise = EDGE / period
+    phase = f"(time-{delay:.6e}"
+    for cycle, shift in steps:
+        # Switch while the old and the new wave are both low, so the step makes no glitch
+        at = delay + cycle * period
+        late = at + min(0.0, shift)
+        early = at - period + (duty + rise) * period + max(0.0, shift)
+        if late - early < EDGE:
+            raise spice.SpiceError(f"clock {name}: a shift of {shift * 1e12:.1f} ps leaves no low time to switch in")
+        phase += f"-({shift:.6e})*u(time-{(early + late) / 2:.6e})"
+    phase += f")/{period:.6e}"
+    fraction = f"({phase}-floor({phase}))"
+    level = f"max(0,min(1,min({fraction}/{rise:.6f},({duty + rise:.6f}-{fraction})/{rise:.6f})))"
+    swing = high - low
+    return [
+        f"b{name}p {name}_sp 0 v={low:.5f}+{swing:.5f}*{level}",
+        f"b{name}n {name}_sn 0 v={high:.5f}-{swing:.5f}*{level}",
+        f"r{name}p {name}_sp {node_p} {SOURCE_OHMS}",
+        f"r{name}n {name}_sn {node_n} {SOURCE_OHMS}",
+    ]
 
 
 def _monotonic(points, stop):

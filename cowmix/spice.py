@@ -6,6 +6,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy
 
@@ -122,8 +123,11 @@ def _error_line(log):
     return None
 
 
-def run(deck: str, folder, name: str = "run", steps_limit: int | None = None) -> str:
-    # steps_limit is kept for the callers and not applied. A run is bounded by the stop time of its deck.
+def _usage_text(seconds, megabytes):
+    return f"{seconds:.1f} s of CPU, {megabytes:.0f} MB peak"
+
+
+def _start(deck: str, folder, name: str):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -133,21 +137,33 @@ def run(deck: str, folder, name: str = "run", steps_limit: int | None = None) ->
     deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
     write_spiceinit(folder)
 
-    # Run ngspice in the folder
+    # Start ngspice in the folder
     program = shutil.which("ngspice")
     if program is None:
         raise SpiceError("ngspice is not on PATH")
     with open(log_path, "w") as log_file:
         try:
-            status = subprocess.run(
+            process = subprocess.Popen(
                 [program, "-b", deck_path.name],
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=log_file,
                 stderr=subprocess.STDOUT,
-            ).returncode
+            )
         except OSError as exc:
             raise SpiceError(f"cannot start ngspice: {exc.strerror}") from exc
+    return process, deck_path, log_path
+
+
+def _finish(process, deck_path, log_path) -> str:
+    # Reap the process with its own CPU time and peak memory
+    _, code, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(code)
+    status = process.returncode
+    seconds = usage.ru_utime + usage.ru_stime
+    megabytes = usage.ru_maxrss / 1024
+    deck_path.with_suffix(".usage").write_text(f"cpu_s = {seconds:.2f}\npeak_mb = {megabytes:.1f}\n")
+    print(f"{deck_path.stem}: {_usage_text(seconds, megabytes)}", file=sys.stderr)
 
     # Check the exit status and the log
     log = log_path.read_text(errors="replace")
@@ -158,6 +174,31 @@ def run(deck: str, folder, name: str = "run", steps_limit: int | None = None) ->
     if line:
         raise SpiceError(f"ngspice reported an error on {deck_path}: {line} (log {log_path})")
     return log
+
+
+def run(deck: str, folder, name: str = "run", steps_limit: int | None = None) -> str:
+    # steps_limit is kept for the callers and not applied. A run is bounded by the stop time of its deck.
+    return _finish(*_start(deck, folder, name))
+
+
+def run_together(jobs) -> list[str]:
+    """Run (deck, folder, name) jobs as parallel ngspice processes and return their logs.
+
+    Every job is waited for before the first failure is raised, so no process outlives the call.
+    """
+    started, logs, failures = [], [], []
+    try:
+        for deck, folder, name in jobs:
+            started.append(_start(deck, folder, name))
+    finally:
+        for job in started:
+            try:
+                logs.append(_finish(*job))
+            except SpiceError as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    return logs
 
 
 def read_table(path) -> dict[str, numpy.ndarray]:

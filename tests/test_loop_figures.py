@@ -56,12 +56,12 @@ def logic(time, changes, start=0.0):
 
 # Closed-loop run
 
-RUN_CYCLES = 600
-STEP_CYCLE = 300
+RUN_CYCLES = 1000
+STEP_CYCLE = 720
 RELEASE_CYCLE = 24
 ACQUIRED_CYCLE = 150
 RECOVERY_CYCLES = 60
-LATE_CYCLE = 400
+LATE_CYCLE = 850
 REFERENCE_DELAY = 150 * PS
 TRIANGLE_CYCLES = 8
 
@@ -69,11 +69,21 @@ DITHER = 8 * PS
 OFFSET = 3 * PS
 LOCK_AT = 180.3 * CYCLE
 TURBO_OFF = 170 * CYCLE
+SWAPS = ((90, "v(sel_i)"), (760, "v(sel_q)"))
 VCC_MA = 10.4
 VDD_MA = 1.5
 TURBO_EXTRA_MA = 3.0
 RIPPLE_MA = 2.0
 POWER_MW = VCC_MA * VCC + VDD_MA * VDD_LOGIC
+
+# Mid-curve run, started in lock
+MIDDLE_CYCLES = 600
+MIDDLE_TURBO_OFF = 60 * CYCLE
+MIDDLE_DITHER = 3 * PS
+
+
+def triangle(cycle, dither):
+    return dither * (numpy.abs(cycle % TRIANGLE_CYCLES - TRIANGLE_CYCLES / 2) / (TRIANGLE_CYCLES / 2) - 0.5)
 
 
 def output_error(dither=DITHER, late_offset=OFFSET):
@@ -89,8 +99,25 @@ def output_error(dither=DITHER, late_offset=OFFSET):
     error += 30 * DEGREE * recovery
 
     # Add the bang-bang triangle and the static offset
-    triangle = dither * (numpy.abs(cycle % TRIANGLE_CYCLES - TRIANGLE_CYCLES / 2) / (TRIANGLE_CYCLES / 2) - 0.5)
-    return error + triangle + numpy.where(cycle < LATE_CYCLE, OFFSET, late_offset)
+    return error + triangle(cycle, dither) + numpy.where(cycle < LATE_CYCLE, OFFSET, late_offset)
+
+
+def select_lines(time, swaps):
+    lines = {"v(sel_i)": [], "v(sel_q)": []}
+    for cycle, name in sorted(swaps):
+        level = VDD_LOGIC if len(lines[name]) % 2 == 0 else 0.0
+        lines[name].append((cycle * CYCLE, level))
+    return {name: logic(time, changes) for name, changes in lines.items()}
+
+
+def supply_currents(table, turbo_wave):
+    # Draw the supply currents, negative as ngspice reports a delivering source.
+    # The turbo gear draws 3 mA more, which the tracking-gear power must leave out.
+    time = table["time"]
+    ripple = RIPPLE_MA * numpy.sin(2 * numpy.pi * time / CYCLE)
+    vcc_ma = VCC_MA + ripple + TURBO_EXTRA_MA * turbo_wave / VDD_LOGIC
+    table["i(vccip)"] = -vcc_ma * 1e-3
+    table["i(vddip)"] = numpy.full_like(time, -VDD_MA * 1e-3)
 
 
 def loop_table(
@@ -98,6 +125,7 @@ def loop_table(
     turbo=((RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0)),
     dither=DITHER,
     late_offset=OFFSET,
+    swaps=SWAPS,
 ):
     stop = RUN_CYCLES * CYCLE
     time = grid(stop)
@@ -123,36 +151,139 @@ def loop_table(
         "v(vc_p)": 1.45 + 0.05 * numpy.sin(time / stop),
         "v(vc_n)": 1.45 - 0.05 * numpy.sin(time / stop),
         "v(lock)": logic(time, lock),
-        "v(sel_i)": logic(time, [(90 * CYCLE, VDD_LOGIC)]),
-        "v(sel_q)": logic(time, [(340 * CYCLE, 0.0)], start=VDD_LOGIC),
+        **select_lines(time, swaps),
         "v(turbo)": turbo_wave,
         "v(hold)": numpy.zeros_like(time),
+        "v(clk_ok)": logic(time, [(10 * CYCLE, VDD_LOGIC)]),
     }
-
-    # Draw the supply currents, negative as ngspice reports a delivering source.
-    # The turbo gear draws 3 mA more, which the tracking-gear power must leave out.
-    ripple = RIPPLE_MA * numpy.sin(2 * numpy.pi * time / CYCLE)
-    vcc_ma = VCC_MA + ripple + TURBO_EXTRA_MA * turbo_wave / VDD_LOGIC
-    table["i(vccip)"] = -vcc_ma * 1e-3
-    table["i(vddip)"] = numpy.full_like(time, -VDD_MA * 1e-3)
+    supply_currents(table, turbo_wave)
     return table
 
 
-def evaluate(table):
+def middle_table(dither=MIDDLE_DITHER, turbo_off=MIDDLE_TURBO_OFF, cycles=MIDDLE_CYCLES):
+    time = grid(cycles * CYCLE)
+    cycle = numpy.arange(cycles + 1)
+    reference = 100 * PS + CYCLE * cycle + REFERENCE_DELAY
+    output = reference + OFFSET + triangle(cycle, dither)
+    ckref_p, ckref_n = clock_pair(time, reference, 0.5)
+    ckout_p, ckout_n = clock_pair(time, output, 0.42)
+    turbo_wave = logic(time, [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), (turbo_off, 0.0)])
+    table = {
+        "time": time,
+        "v(ckout_p)": ckout_p,
+        "v(ckout_n)": ckout_n,
+        "v(ckref_p)": ckref_p,
+        "v(ckref_n)": ckref_n,
+        "v(vc_p)": numpy.full_like(time, 1.45),
+        "v(vc_n)": numpy.full_like(time, 1.45),
+        "v(lock)": logic(time, [(200 * CYCLE, VDD_LOGIC)]),
+        **select_lines(time, ()),
+        "v(turbo)": turbo_wave,
+        "v(hold)": numpy.zeros_like(time),
+        "v(clk_ok)": logic(time, [(10 * CYCLE, VDD_LOGIC)]),
+    }
+    supply_currents(table, turbo_wave)
+    return table
+
+
+def evaluate_with_response(table):
     return loop.evaluate(
         table, CYCLE, STEP_CYCLE * CYCLE, RELEASE_CYCLE * CYCLE, VCC, VDD_LOGIC, THRESHOLD
     )
+
+
+def evaluate(table):
+    return evaluate_with_response(table)[0]
+
+
+def evaluate_runs(table, middle):
+    figures, _ = loop.evaluate_runs(
+        table, middle, CYCLE, STEP_CYCLE * CYCLE, RELEASE_CYCLE * CYCLE, VCC, VDD_LOGIC, THRESHOLD
+    )
+    return figures
 
 
 def test_loop_locked_figures():
     figures = evaluate(loop_table())
     assert figures["locked"] == 1.0
     assert figures["tracking_end"] == 1.0
-    assert figures["crossings"] == 2.0
-    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+    assert figures["crossings"] == 1.0
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
     assert figures["power_mw"] == pytest.approx(POWER_MW, rel=0.01)
     expected_lock = (LOCK_AT + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
     assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+
+
+@pytest.mark.parametrize("swaps, before, after", [
+    (((90, "v(sel_i)"),), 1, 0),
+    (((760, "v(sel_q)"),), 0, 1),
+    (((90, "v(sel_i)"), (130, "v(sel_q)"), (760, "v(sel_i)")), 2, 1),
+    (((90, "v(sel_i)"), (760, "v(sel_i)"), (790, "v(sel_q)"), (830, "v(sel_i)")), 1, 3),
+    ((), 0, 0),
+], ids=["before_only", "after_only", "two_before", "three_after", "none"])
+def test_loop_crossings_are_the_fewer_side_of_the_step(swaps, before, after):
+    figures = evaluate(loop_table(swaps=swaps))
+    assert figures["swaps_before_step"] == before
+    assert figures["swaps_after_step"] == after
+    assert figures["crossings"] == min(before, after)
+
+
+@pytest.mark.parametrize("boundary_ps, middle_ps", [(8, 3), (3, 8)], ids=["boundary_worse", "middle_worse"])
+def test_loop_dither_is_the_worse_run(boundary_ps, middle_ps):
+    figures = evaluate_runs(loop_table(dither=boundary_ps * PS), middle_table(dither=middle_ps * PS))
+    assert figures["dither_boundary_ps"] == pytest.approx(boundary_ps, abs=0.2)
+    assert figures["dither_middle_ps"] == pytest.approx(middle_ps, abs=0.2)
+    assert figures["dither_pp_ps"] == pytest.approx(max(boundary_ps, middle_ps), abs=0.2)
+
+
+def test_loop_boundary_dither_is_taken_before_the_step():
+    # A wide dither after the step must not reach the figure
+    table = loop_table()
+    cycle_after = table["time"] > (STEP_CYCLE + 200) * CYCLE
+    spoiled = loop_table(dither=40 * PS)
+    for name in ("v(ckout_p)", "v(ckout_n)"):
+        table[name] = numpy.where(cycle_after, spoiled[name], table[name])
+    figures = evaluate(table)
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+
+
+def test_loop_no_dither_when_middle_run_not_tracking():
+    middle = middle_table(turbo_off=200 * CYCLE)
+    figures = evaluate_runs(loop_table(), middle)
+    assert "dither_middle_ps" not in figures
+    assert "dither_pp_ps" not in figures
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+
+
+def test_loop_no_dither_when_boundary_run_not_tracking_before_step():
+    # Turbo ends 400 cycles before the step, fewer than the 512 that settled tracking needs
+    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), ((STEP_CYCLE - 400) * CYCLE, 0.0)]
+    figures = evaluate_runs(loop_table(turbo=turbo), middle_table())
+    assert "dither_boundary_ps" not in figures
+    assert "dither_pp_ps" not in figures
+    assert figures["dither_middle_ps"] == pytest.approx(MIDDLE_DITHER / PS, abs=0.2)
+
+
+def test_loop_short_middle_run_fails():
+    with pytest.raises(MeasureError, match="512"):
+        evaluate_runs(loop_table(), middle_table(cycles=500))
+
+
+def test_loop_step_response_follows_the_step():
+    _, (cycles, times, skews) = evaluate_with_response(loop_table())
+    assert cycles[0] == 0
+    assert (numpy.diff(cycles) == 1).all()
+    assert len(cycles) == RUN_CYCLES - STEP_CYCLE
+
+    # The reference steps early, so the output starts 30 degrees late and recovers
+    assert skews[0] == pytest.approx(30 * DEGREE + OFFSET + triangle(STEP_CYCLE, DITHER), abs=0.2 * PS)
+    assert skews[RECOVERY_CYCLES + 2] == pytest.approx(OFFSET + triangle(STEP_CYCLE + RECOVERY_CYCLES + 2, DITHER), abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("value", [numpy.nan, -1.0, numpy.inf])
+def test_loop_worst_dither_rejects_garbled_value(value):
+    with pytest.raises(MeasureError):
+        loop.worst_dither(2.0, value)
 
 
 def test_loop_lock_time_ignores_unknown_flag_before_reset():
@@ -174,10 +305,10 @@ def test_loop_power_counts_delivered_current():
 
 
 def test_loop_unlocked_when_flag_drops_after_step():
-    lock = [(LOCK_AT, VDD_LOGIC), (320 * CYCLE, 0.0), (360 * CYCLE, VDD_LOGIC)]
+    lock = [(LOCK_AT, VDD_LOGIC), (740 * CYCLE, 0.0), (780 * CYCLE, VDD_LOGIC)]
     figures = evaluate(loop_table(lock=lock))
     assert figures["locked"] == 0.0
-    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
 def test_loop_unlocked_when_flag_never_rises():
@@ -187,7 +318,7 @@ def test_loop_unlocked_when_flag_never_rises():
 
 
 def test_loop_unlocked_when_flag_rises_after_step():
-    late = 330 * CYCLE
+    late = 750 * CYCLE
     figures = evaluate(loop_table(lock=[(late, VDD_LOGIC)]))
     assert figures["locked"] == 0.0
     expected_lock = (late + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
@@ -198,29 +329,25 @@ def test_loop_unlocked_when_flag_rises_after_step():
 def test_loop_unlocked_when_output_ends_off_reference(late_offset):
     figures = evaluate(loop_table(late_offset=late_offset))
     assert figures["locked"] == 0.0
-    assert figures["dither_pp_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
 def test_loop_unlocked_when_dither_exceeds_band():
     figures = evaluate(loop_table(dither=20 * PS))
     assert figures["locked"] == 0.0
-    assert figures["dither_pp_ps"] == pytest.approx(20, abs=0.2)
+    assert figures["dither_boundary_ps"] == pytest.approx(20, abs=0.2)
 
 
 def test_loop_unlocked_when_turbo_high_at_end():
-    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0), (450 * CYCLE, VDD_LOGIC)]
+    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0), (950 * CYCLE, VDD_LOGIC)]
     figures = evaluate(loop_table(turbo=turbo))
     assert figures["locked"] == 0.0
     assert figures["tracking_end"] == 0.0
-    assert "dither_pp_ps" not in figures
 
 
 # Garbled loop tables
 
-LOOP_COLUMNS = [
-    "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(lock)",
-    "v(sel_i)", "v(sel_q)", "v(turbo)", "i(vccip)", "i(vddip)",
-]
+LOOP_COLUMNS = list(loop.COLUMNS)
 
 
 def test_loop_empty_table_fails():
@@ -237,9 +364,15 @@ def test_loop_missing_column_fails(column):
         evaluate(table)
 
 
-@pytest.mark.parametrize("column", [
-    *LOOP_COLUMNS[:8], "v(turbo)", "i(vccip)", "i(vddip)",
-])
+@pytest.mark.parametrize("column", LOOP_COLUMNS)
+def test_loop_middle_missing_column_fails(column):
+    middle = middle_table()
+    del middle[column]
+    with pytest.raises((KeyError, MeasureError), match=re.escape(column)):
+        evaluate_runs(loop_table(), middle)
+
+
+@pytest.mark.parametrize("column", LOOP_COLUMNS)
 def test_loop_nan_fails(column):
     table = loop_table()
 
@@ -248,6 +381,15 @@ def test_loop_nan_fails(column):
     table[column][-SAMPLES_PER_CYCLE * 10] = numpy.nan
     with pytest.raises(MeasureError):
         evaluate(table)
+
+
+@pytest.mark.parametrize("column", ["v(ckout_p)", "v(ckref_n)", "v(turbo)", "time"])
+def test_loop_middle_nan_fails(column):
+    middle = middle_table()
+    middle[column] = middle[column].copy()
+    middle[column][-SAMPLES_PER_CYCLE * 10] = numpy.nan
+    with pytest.raises(MeasureError):
+        evaluate_runs(loop_table(), middle)
 
 
 # Curve lookup and plan
@@ -296,6 +438,24 @@ def test_plan_places_lock_and_start():
     assert setting.vc_start == pytest.approx(87.5e-3, abs=1e-6)
     assert setting.vc_lock == pytest.approx((200 - 5 / 14 * 50) * 1e-3, abs=1e-6)
     assert setting.vc_relock == pytest.approx((150 + 10 / 13 * 50) * 1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("wrapped", [False, True], ids=["unwrapped", "wrapped"])
+def test_curve_steepest_between_levels(wrapped):
+    vc, delay = known_curve(wrapped).steepest(0)
+    assert vc == pytest.approx(37.5e-3, abs=1e-9)
+    assert float(curve.wrap(delay - BOUNDARY, CYCLE)) == pytest.approx(-68.5 * DEGREE, abs=1e-3 * PS)
+
+
+def test_plan_places_middle_at_steepest_point():
+    setting = loop.plan(known_curve())
+    assert setting.vc_middle == pytest.approx(37.5e-3, abs=1e-9)
+    assert setting.middle_delay == pytest.approx(BOUNDARY - 68.5 * DEGREE, abs=1e-3 * PS)
+    boundary, middle = loop.runs(setting)
+    assert boundary.steps == ((loop.STEP_CYCLE, pytest.approx(-30 * DEGREE)),)
+    assert middle.steps == ()
+    assert middle.vc_preset == setting.vc_middle
+    assert boundary.vc_preset == setting.vc_start
 
 
 @pytest.mark.parametrize("value, expected", [

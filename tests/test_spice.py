@@ -261,6 +261,49 @@ def test_run_exit_status_with_clean_log(tmp_path, fake_ngspice):
         spice.run("* deck\n.end\n", tmp_path / "run")
 
 
+def test_run_writes_usage(tmp_path, fake_ngspice):
+    fake_ngspice("Circuit: * deck\n")
+    spice.run("* deck\n.end\n", tmp_path / "run", name="bench")
+    usage = spice.figures((tmp_path / "run" / "bench.usage").read_text())
+    assert set(usage) == {"cpu_s", "peak_mb"}
+    assert usage["cpu_s"] >= 0 and usage["peak_mb"] > 0
+
+
+def test_run_together_returns_each_log(tmp_path, fake_ngspice):
+    fake_ngspice("Circuit: * deck\n")
+    jobs = [("* first\n.end\n", tmp_path / "a", "first"), ("* second\n.end\n", tmp_path / "b", "second")]
+    logs = spice.run_together(jobs)
+    assert logs == ["Circuit: * deck\n"] * 2
+    assert (tmp_path / "a" / "first.usage").is_file()
+    assert (tmp_path / "b" / "second.usage").is_file()
+
+
+@pytest.mark.parametrize("failing", [0, 1], ids=["first", "second"])
+def test_run_together_fails_after_both_end(tmp_path, monkeypatch, fake_ngspice, failing):
+    fake_ngspice("Circuit: * deck\ndoAnalyses: TRAN:  Timestep too small\n")
+    clean = tmp_path / "clean.log"
+    clean.write_text("Circuit: * deck\n")
+
+    # Hand the clean log to the job that must pass
+    jobs = [("* one\n.end\n", tmp_path / "one", "one"), ("* two\n.end\n", tmp_path / "two", "two")]
+    original = spice._start
+
+    def start(deck, folder, name):
+        if name != jobs[failing][2]:
+            os.environ["FAKE_LOG"], saved = str(clean), os.environ["FAKE_LOG"]
+            try:
+                return original(deck, folder, name)
+            finally:
+                os.environ["FAKE_LOG"] = saved
+        return original(deck, folder, name)
+
+    monkeypatch.setattr(spice, "_start", start)
+    with pytest.raises(spice.SpiceError, match=jobs[failing][2]):
+        spice.run_together(jobs)
+    for _, folder, name in jobs:
+        assert (folder / f"{name}.usage").is_file()
+
+
 def test_run_without_ngspice(tmp_path, monkeypatch, fake_kit):
     empty = tmp_path / "empty"
     empty.mkdir()
