@@ -26,6 +26,12 @@ RAMP = 2e-9
 # near-zero-current corners without a time-step collapse.
 OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7 klu"
 STEPS_PER_CYCLE = 50
+
+# Keep the step below twice the regeneration time constant of the CML latches (about 4.5 ps
+# in qdiv and pdrx deciding from balance). At a step of exactly twice that constant the
+# trapezoidal Jacobian of the latch is singular, and the Newton step that follows sends the
+# npn13G2 thermal nodes below absolute zero.
+MAX_STEP = 6e-12
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
 
@@ -40,8 +46,8 @@ def levels_text() -> str:
 
 
 def transient(period: float, stop: float) -> list[str]:
-    """A run from zero with the step capped at a fiftieth of the bus period."""
-    step = period / STEPS_PER_CYCLE
+    """A run from zero with the step capped at a fiftieth of the bus period, and never above MAX_STEP."""
+    step = min(period / STEPS_PER_CYCLE, MAX_STEP)
     return [f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", OPTIONS]
 
 

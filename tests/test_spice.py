@@ -405,3 +405,64 @@ def test_real_rc_run(tmp_path, monkeypatch):
     assert out.max() == pytest.approx(1.2 * (1 - numpy.exp(-4.98)), rel=0.01)
     assert abs(numpy.interp(0.5e-9, time, drain)) < 1e-6
     assert abs(numpy.interp(5.5e-9, time, drain)) > 1e-5
+
+
+# Behavioural clock source
+
+CLOCK_PERIOD = 1 / 2.4e9
+CLOCK_DELAY = 300e-12
+CLOCK_SHIFT = -CLOCK_PERIOD / 12
+SHIFT_CYCLE = 40
+
+
+def clock_deck(steps):
+    from cowmix import netlist
+
+    lines = netlist.clock_source("ck", "a", "b", CLOCK_PERIOD, CLOCK_DELAY, 2.5, 2.2, steps)
+    step = netlist.transient(CLOCK_PERIOD, 60 * CLOCK_PERIOD)
+    control = netlist.table_run("ck.txt", "v(a) v(b)")
+    return "\n".join(["* clock source", *lines, "c1 a 0 10f", "c2 b 0 10f", *step, ".control", *control, ".endc", ".end"])
+
+
+def test_real_clock_source_edges_and_shift(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.skip("PDK_ROOT is not set")
+    from cowmix import measure
+
+    folder = tmp_path / "clock"
+    spice.run(clock_deck(((SHIFT_CYCLE, CLOCK_SHIFT),)), folder, "ck")
+    table = spice.read_table(folder / "ck.txt")
+    rising = measure.edges(table["time"], table["v(a)"], table["v(b)"], +1)
+    falling = measure.edges(table["time"], table["v(a)"], table["v(b)"], -1)
+
+    # Rising edges cross half way up their 40 ps ramp, one period apart, and step early once
+    expected = CLOCK_DELAY + 20e-12 + CLOCK_PERIOD * numpy.arange(len(rising))
+    expected[SHIFT_CYCLE:] += CLOCK_SHIFT
+    assert len(rising) >= 55
+    assert rising == pytest.approx(expected, abs=1e-12)
+    intervals = numpy.diff(rising)
+    assert numpy.count_nonzero(numpy.abs(intervals - CLOCK_PERIOD) > 1e-12) == 1
+
+    # Falling edges half a period after each rising edge
+    later = falling[falling > rising[0]][: len(rising) - 1]
+    assert later - rising[: len(later)] == pytest.approx(CLOCK_PERIOD / 2, abs=1e-12)
+
+
+def test_clock_source_rejects_a_shift_with_no_low_time():
+    from cowmix import netlist
+
+    with pytest.raises(spice.SpiceError, match="low time"):
+        netlist.clock_source("ck", "a", "b", CLOCK_PERIOD, CLOCK_DELAY, 2.5, 2.2, ((10, -CLOCK_PERIOD / 2),))
+
+
+@pytest.mark.parametrize("frequency, step", [(2.4e9, 6e-12), (1.6e9, 6e-12), (12e9, 1 / 12e9 / 50)])
+def test_transient_step_cap(frequency, step):
+    from cowmix import netlist
+
+    line = netlist.transient(1 / frequency, 1e-6)[0]
+    fields = line.split()
+    assert fields[0] == ".tran" and fields[-1] == "uic"
+    assert float(fields[1]) == pytest.approx(step, rel=1e-3)
+    assert float(fields[4]) == pytest.approx(step, rel=1e-3)

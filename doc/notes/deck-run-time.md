@@ -1,0 +1,15 @@
+# Run time of the whole-deck loop
+
+Each lever below was measured on a short run before it was kept. The short runs are the loop deck of `cowmix/loop.py` (commit 3bd19ed, schematic, tt, 2.4 GHz, npn13G2 self-heating on, KLU unless stated) over its first 60 ns (144 bus cycles) with ckref fixed 300 ps after ckin and vc preset to 10 mV. The three ran side by side on the shared machine, so their CPU times compare with each other and not with the CI machine.
+
+| Run | Clock sources | Options | Time points | Newton iterations | CPU time | Matrix load |
+|---|---|---|---|---|---|---|
+| L1 | pwl | trap, KLU | 10686 (74 a cycle) | 36989 (3.46 a point) | 261.5 s | 238.8 s |
+| L2 | behavioural trapezoid | trap, KLU | 7239 (50 a cycle) | 26970 (3.73 a point) | 190.5 s | 170.7 s |
+| L3 | behavioural trapezoid | trap, KLU, abstol=1e-9, vntol=1e-5 | 7239 | 24931 (3.44 a point) | 175.7 s | 160.1 s |
+
+A pwl clock has four corners a cycle, and ngspice stops the step at each corner and restarts it at a tenth, so ckin and ckref together added 24 time points to every bus cycle. The behavioural trapezoid draws the same 40 ps edges through the same 50 ohm without breakpoints, and it saved 27% (L2 against L1). In a stand-alone check (50 ohm into 10 fF) its edges crossed within 0.4 ps of the ideal trapezoid, and a 30-degree shift moved exactly one edge. KLU had already been measured at 19% less time than the default solver on the first landing's deck and is kept for every transient deck. The looser abstol and vntol of L3 saved 8% and were not kept, because they would need their own check against the pump's leak and the dither, which was not made.
+
+Self-heating on costs 16% (measured on the first landing's deck). The 6 ps step cap that stops the latch collapse (see the note on the latch time step) costs 21% at 2.4 GHz: the mixer-curve deck took 481.9 s for 90 ns (15052 time points, 53032 iterations) against 381.0 s for 86 ns at the 8.3 ps cap before it collapsed (10406 time points, 40739 iterations). At 1.6 GHz the cap doubles the time points (9193 against 4059 over 55 and 50 ns) but the iterations a point fall from 3.9 to 3.2.
+
+The mixer curve now steps through 8 levels of vc a quadrant (was 11) and dwells 6 bus cycles on each (was 7), so it takes 96 bus cycles after its 80 ns power-up (was 154). Each run saves only the vectors it reads, and an ngspice process of the whole deck peaked at 45 to 51 MB of resident memory (was 2.4 to 3.4 GB).
