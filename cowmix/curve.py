@@ -39,7 +39,6 @@ class Curve:
             raise measure.MeasureError(f"offset {offset * 1e12:.1f} ps outside the measured curve of quadrant {quadrant}")
         return float(np.interp(offset, relative[order], self.vc[order]))
 
-
     def steepest(self, quadrant: int) -> tuple[float, float]:
         """vc and delay where the delay moves most per volt, between two measured levels."""
         delays = self.delay_q0 if quadrant == 0 else self.delay_q1

@@ -170,11 +170,11 @@ def run(frequency: float | None = None) -> dict[str, float]:
     middle_table = spice.read_table(folder / f"{middle.name}.txt")
 
     t_step = FIRST_EDGE + boundary.step_cycle * period
-    figures, response = evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold)
+    figures, step_response = evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold)
 
-    # Keep the step response for the comparison with the model
+    # Keep the step response (bus cycle, edge time, skew of ckout against ckref) for the model comparison
     np.savetxt(
-        folder / "step_response.txt", np.column_stack(response),
+        folder / "step_response.txt", np.column_stack(step_response),
         header="cycle time_s skew_s (ckout against ckref, from the step on)",
     )
 

@@ -23,7 +23,8 @@ TOP_PORTS = (
 RAMP = 2e-9
 
 # A shunt of 1 Tohm on every node lets the level-shift diodes of cml2cmos pass their
-# near-zero-current corners without a time-step collapse.
+# near-zero-current corners without a time-step collapse. KLU factors the whole deck
+# faster than the default solver; it breaks .noise, and these decks run transients only.
 OPTIONS = ".option method=trap rshunt=1e12 xtrtol=7 klu"
 STEPS_PER_CYCLE = 50
 
@@ -32,6 +33,7 @@ STEPS_PER_CYCLE = 50
 # trapezoidal Jacobian of the latch is singular, and the Newton step that follows sends the
 # npn13G2 thermal nodes below absolute zero.
 MAX_STEP = 6e-12
+
 RECEIVERS = 8
 RECEIVER_WIRE = "150f"
 
