@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: bandgap, 20 uA mirror and preset start-up} -200 -120 0 0 0.5 0.5 {}
+T {bias: bandgap, 20 uA mirror and current-sensing start-up} -200 -120 0 0 0.5 0.5 {}
 C {opin.sym} -200 0 0 0 {name=p1 lab=vbg}
 C {opin.sym} -200 40 0 0 {name=p2 lab=ib0}
 C {opin.sym} -200 80 0 0 {name=p3 lab=ib1}
@@ -22,13 +22,13 @@ C {opin.sym} -200 520 0 0 {name=p14 lab=ib12}
 C {opin.sym} -200 560 0 0 {name=p15 lab=ib13}
 C {iopin.sym} -200 600 0 0 {name=p16 lab=vcc}
 C {iopin.sym} -200 640 0 0 {name=p17 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=k1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bt}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=e}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
-T {unit emitter, 20 uA} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+T {unit emitter, 20 uA, no thermal node} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="8 selft=0"}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=k2}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=bt}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=e2}
@@ -169,76 +169,66 @@ C {lab_pin.sym} 500 630 0 0 {name=l91 lab=ib13}
 C {lab_pin.sym} 500 600 0 0 {name=l92 lab=vcc}
 T {same unit as MP3, 20 uA} 510 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MSD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=l93 lab=vcc}
-C {lab_pin.sym} 700 600 0 0 {name=l94 lab=c1}
-C {lab_pin.sym} 740 630 0 0 {name=l95 lab=q}
-C {lab_pin.sym} 740 600 0 0 {name=l96 lab=vcc}
-T {senses half the Q1 current} 750 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MWD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=l97 lab=q}
-C {lab_pin.sym} 940 600 0 0 {name=l98 lab=q}
-C {lab_pin.sym} 980 630 0 0 {name=l99 lab=gnd}
-C {lab_pin.sym} 980 600 0 0 {name=l100 lab=gnd}
+C {lab_pin.sym} 740 570 0 0 {name=lMSDs lab=vcc}
+C {lab_pin.sym} 700 600 0 0 {name=lMSDg lab=c1}
+C {lab_pin.sym} 740 630 0 0 {name=lMSDd lab=q}
+C {lab_pin.sym} 740 600 0 0 {name=lMSDb lab=vcc}
+T {half the Q1 current} 750 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MWD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 570 0 0 {name=lMWDd lab=q}
+C {lab_pin.sym} 940 600 0 0 {name=lMWDg lab=q}
+C {lab_pin.sym} 980 630 0 0 {name=lMWDs lab=gnd}
+C {lab_pin.sym} 980 600 0 0 {name=lMWDb lab=gnd}
 T {diode for the sense current} 990 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MN1 l=1u w=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=sd}
-C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=q}
-C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=gnd}
-C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=gnd}
-T {x8, clears sd once Q1 conducts} 1230 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MS2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 570 0 0 {name=l105 lab=vcc}
-C {lab_pin.sym} 1420 600 0 0 {name=l106 lab=gnd}
-C {lab_pin.sym} 1460 630 0 0 {name=l107 lab=sd}
-C {lab_pin.sym} 1460 600 0 0 {name=l108 lab=vcc}
-T {about 2 uA pull-up on sd} 1470 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=CS model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=l109 lab=vcc}
-C {lab_pin.sym} 1680 630 0 0 {name=l110 lab=sd}
-T {20 fF, sd follows a fast ramp} 1710 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l111 lab=vcc}
-C {lab_pin.sym} -20 800 0 0 {name=l112 lab=sd}
-C {lab_pin.sym} 20 830 0 0 {name=l113 lab=sb}
-C {lab_pin.sym} 20 800 0 0 {name=l114 lab=vcc}
-T {inverter, sd to sb} 30 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 800 0 0 {name=MI2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=l115 lab=sb}
-C {lab_pin.sym} 220 800 0 0 {name=l116 lab=sd}
-C {lab_pin.sym} 260 830 0 0 {name=l117 lab=gnd}
-C {lab_pin.sym} 260 800 0 0 {name=l118 lab=gnd}
-T {inverter, sd to sb} 270 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 770 0 0 {name=l119 lab=vcc}
-C {lab_pin.sym} 460 800 0 0 {name=l120 lab=sb}
-C {lab_pin.sym} 500 830 0 0 {name=l121 lab=se}
-C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vcc}
-T {inverter, sb to se} 510 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MI4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 770 0 0 {name=l123 lab=se}
-C {lab_pin.sym} 700 800 0 0 {name=l124 lab=sb}
-C {lab_pin.sym} 740 830 0 0 {name=l125 lab=gnd}
-C {lab_pin.sym} 740 800 0 0 {name=l126 lab=gnd}
-T {inverter, sb to se} 750 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MR l=1u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 770 0 0 {name=l127 lab=vcc}
-C {lab_pin.sym} 940 800 0 0 {name=l128 lab=pg}
-C {lab_pin.sym} 980 830 0 0 {name=l129 lab=x}
-C {lab_pin.sym} 980 800 0 0 {name=l130 lab=vcc}
-T {8 output units, preset replica} 990 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MSP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l131 lab=x}
-C {lab_pin.sym} 1180 800 0 0 {name=l132 lab=sb}
-C {lab_pin.sym} 1220 830 0 0 {name=l133 lab=pg}
-C {lab_pin.sym} 1220 800 0 0 {name=l134 lab=vcc}
-T {closes MR as a diode on pg} 1230 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 800 0 0 {name=RPR w=1e-6 l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 770 0 0 {name=l135 lab=pg}
-C {lab_pin.sym} 1440 830 0 0 {name=l136 lab=y}
-T {10 k, presets pg near 18 uA} 1470 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MS3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 0 {name=l137 lab=y}
-C {lab_pin.sym} 1660 800 0 0 {name=l138 lab=se}
-C {lab_pin.sym} 1700 830 0 0 {name=l139 lab=gnd}
-C {lab_pin.sym} 1700 800 0 0 {name=l140 lab=gnd}
-T {opens one gate delay after MSP} 1710 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=lMN1d lab=sd}
+C {lab_pin.sym} 1180 600 0 0 {name=lMN1g lab=q}
+C {lab_pin.sym} 1220 630 0 0 {name=lMN1s lab=gnd}
+C {lab_pin.sym} 1220 600 0 0 {name=lMN1b lab=gnd}
+T {sinks half the Q1 current from sd} 1230 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MSU l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 570 0 0 {name=lMSUs lab=vcc}
+C {lab_pin.sym} 1420 600 0 0 {name=lMSUg lab=pg}
+C {lab_pin.sym} 1460 630 0 0 {name=lMSUd lab=sd}
+C {lab_pin.sym} 1460 600 0 0 {name=lMSUb lab=vcc}
+T {a quarter of the output current into sd} 1470 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MS2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 0 {name=lMS2s lab=vcc}
+C {lab_pin.sym} 1660 600 0 0 {name=lMS2g lab=gnd}
+C {lab_pin.sym} 1700 630 0 0 {name=lMS2d lab=sd}
+C {lab_pin.sym} 1700 600 0 0 {name=lMS2b lab=vcc}
+T {under 1 uA, holds sd high with the core off} 1710 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=lCSa lab=vcc}
+C {lab_pin.sym} 0 830 0 0 {name=lCSb lab=sd}
+T {0.1 pF, sd follows a 2 ns ramp} 30 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MR l=1u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 770 0 0 {name=lMRs lab=vcc}
+C {lab_pin.sym} 220 800 0 0 {name=lMRg lab=pg}
+C {lab_pin.sym} 260 830 0 0 {name=lMRd lab=w}
+C {lab_pin.sym} 260 800 0 0 {name=lMRb lab=vcc}
+T {4 output units, replica of the outputs} 270 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=MSK l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 770 0 0 {name=lMSKd lab=pg}
+C {lab_pin.sym} 460 800 0 0 {name=lMSKg lab=pg}
+C {lab_pin.sym} 500 830 0 0 {name=lMSKs lab=w}
+C {lab_pin.sym} 500 800 0 0 {name=lMSKb lab=gnd}
+T {pulls pg down only, never up} 510 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 770 0 0 {name=lMS3d lab=w}
+C {lab_pin.sym} 700 800 0 0 {name=lMS3g lab=sd}
+C {lab_pin.sym} 740 830 0 0 {name=lMS3s lab=gnd}
+C {lab_pin.sym} 740 800 0 0 {name=lMS3b lab=gnd}
+T {sink, off once MR carries its current} 750 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 960 770 0 0 {name=lCW1a lab=pg}
+C {lab_pin.sym} 960 830 0 0 {name=lCW1b lab=gnd}
+T {wire, gate line to 20 gates} 990 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=lCW2a lab=bt}
+C {lab_pin.sym} 1200 830 0 0 {name=lCW2b lab=gnd}
+T {wire, core bases} 1230 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1440 770 0 0 {name=lCW3a lab=sd}
+C {lab_pin.sym} 1440 830 0 0 {name=lCW3b lab=gnd}
+T {wire, start-up sense} 1470 840 0 0 0.2 0.2 {}
