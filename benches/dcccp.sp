@@ -1,4 +1,4 @@
-* dcccp bench: integration slope, common mode, range and flags for a 55% clock at 2.4 GHz
+* dcccp bench: slope, common mode, range flags and own duty offset at 2.4 GHz
 
 .param period=416.67p edge=40p dutyin=0.55
 .option method=trap
@@ -16,7 +16,7 @@ iibl vld ibl 20u
 vsp sp0 0 pulse({vdd-0.3} {vdd} 1n {edge} {edge} {dutyin*period-edge} {period})
 vsn sn0 0 pulse({vdd} {vdd-0.3} 1n {edge} {edge} {dutyin*period-edge} {period})
 
-* Hold both inputs at mid level until 1 ns, so the integrator starts from zero.
+* Hold both inputs at mid level until 1 ns, so the integrator starts balanced.
 vhp sp sp0 pulse(0.15 0 1n {edge} {edge} 1 2)
 vhn sn sn0 pulse(-0.15 0 1n {edge} {edge} 1 2)
 rsp sp ck_p 50
@@ -31,33 +31,29 @@ xln lo_n 0 cparasitic c=25f
 
 .control
 let ok = 1
-echo "running 160 ns at 55% duty"
-tran 8p 160n
+
+* slope, common mode and rng_hi at 55 %
+echo "running 200 ns at 55% duty"
+tran 8p 200n
 let diff = v(dcc_p) - v(dcc_n)
 let cm = (v(dcc_p) + v(dcc_n)) / 2
-
-* measure slope, common mode, range and flags
+let half = mean(v(vdd)) / 2
 let d10 = -10
 let d40 = 10
 let cmv = -1
-let dmax = -1
-let dmin = 1
 let vhi = -1
-let vlo = -1
+let vlo55 = -1
 let tflag = -1
-let dflag = -1
 meas tran d10 find diff at=10n
 meas tran d40 find diff at=40n
 meas tran cmv avg cm from=3n to=8n
-meas tran dmax max diff from=1n to=160n
-meas tran dmin min diff from=1n to=160n
-meas tran vhi avg v(rng_hi) from=155n to=160n
-meas tran vlo avg v(rng_lo) from=155n to=160n
-let half = mean(v(vdd)) / 2
+meas tran dend find diff at=200n
+meas tran vhi avg v(rng_hi) from=190n to=200n
+meas tran vlo55 max v(rng_lo) from=1n to=200n
 meas tran tflag when v(rng_hi)=$&half rise=1
 meas tran dflag find diff at=$&tflag
-meas tran icc avg i(vcc) from=5n to=160n
-meas tran idd avg i(vdl) from=5n to=160n
+meas tran icc avg i(vcc) from=5n to=200n
+meas tran idd avg i(vdl) from=5n to=200n
 if d10 lt -5
   let ok = 0
 end
@@ -73,34 +69,104 @@ end
 if tflag lt 0
   let ok = 0
 end
-if vlo lt -0.5
+if vlo55 lt -0.5
   let ok = 0
 end
 
 if ok = 1
   let slope = (d40 - d10) * 1000 / 30
-  let range = 1000 * dmax
-  if -dmin gt dmax
-    let range = -1000 * dmin
-  end
   let threshold = mean(v(vdd)) / 2
   let flag_hi = vhi gt threshold
-  let flag_lo = vlo gt threshold
+  let stray_lo = vlo55 gt threshold
   let icc_ma = -1000 * icc
   let idd_ma = -1000 * idd
+  let flag_at = 1000 * dflag
+  let range = 1000 * dend
   echo "slope_mv_per_ns = $&slope"
   echo "cm_v = $&cmv"
   echo "range_mv = $&range"
-  let flag_at = 1000 * dflag
-  let flag_share = 100 * dflag / dmax
   echo "rng_hi_at_mv = $&flag_at"
-  echo "rng_hi_at_pct_of_end = $&flag_share"
   echo "rng_hi_end = $&flag_hi"
-  echo "rng_lo_end = $&flag_lo"
+  echo "rng_lo_at_55 = $&stray_lo"
   echo "icc_ma = $&icc_ma"
   echo "idd_ma = $&idd_ma"
 else
-  echo "error: a level was not found, no figures printed"
+  echo "error: a level was not found at 55 %, no figures printed"
+end
+
+* rng_lo at 45 %
+echo "running 200 ns at 45% duty"
+alterparam dutyin=0.45
+reset
+tran 8p 200n
+let diff = v(dcc_p) - v(dcc_n)
+let half = mean(v(vdd)) / 2
+let ok = 1
+let vlo = -1
+let vhi45 = -1
+let tflaglo = -1
+meas tran vlo avg v(rng_lo) from=190n to=200n
+meas tran vhi45 max v(rng_hi) from=1n to=200n
+meas tran tflaglo when v(rng_lo)=$&half rise=1
+meas tran dflaglo find diff at=$&tflaglo
+if vlo lt -0.5
+  let ok = 0
+end
+if tflaglo lt 0
+  let ok = 0
+end
+if vhi45 lt -0.5
+  let ok = 0
+end
+
+if ok = 1
+  let threshold = mean(v(vdd)) / 2
+  let flag_lo = vlo gt threshold
+  let stray_hi = vhi45 gt threshold
+  let flag_lo_at = 1000 * dflaglo
+  echo "rng_lo_at_mv = $&flag_lo_at"
+  echo "rng_lo_end = $&flag_lo"
+  echo "rng_hi_at_45 = $&stray_hi"
+else
+  echo "error: a level was not found at 45 %, no figures printed"
+end
+
+* settled output at 50 % and 51 %, each extrapolated from three windows of one run
+* (for one exponential, v_end = (v1 v3 - v2^2) / (v1 + v3 - 2 v2), and v3 where it has settled)
+alterparam dutyin=0.50
+reset
+tran 8p 100n
+let diff = v(dcc_p) - v(dcc_n)
+meas tran a1 avg diff from=25n to=35n
+meas tran a2 avg diff from=55n to=65n
+meas tran a3 avg diff from=85n to=95n
+let v50 = a3
+if abs(a1 + a3 - 2 * a2) gt 1e-5
+  let v50 = (a1 * a3 - a2 * a2) / (a1 + a3 - 2 * a2)
+end
+set v50_text = "$&v50"
+
+alterparam dutyin=0.51
+reset
+tran 8p 100n
+let diff = v(dcc_p) - v(dcc_n)
+meas tran b1 avg diff from=25n to=35n
+meas tran b2 avg diff from=55n to=65n
+meas tran b3 avg diff from=85n to=95n
+let v51 = b3
+if abs(b1 + b3 - 2 * b2) gt 1e-5
+  let v51 = (b1 * b3 - b2 * b2) / (b1 + b3 - 2 * b2)
+end
+
+* report the duty the integrator reads at a 50 % input, less 50 %
+let gain = v51 - $v50_text
+if gain gt 0.005
+  let gain_mv_per_pct = 1000 * gain
+  let offset_pct = $v50_text / gain
+  echo "gain_mv_per_pct = $&gain_mv_per_pct"
+  echo "offset_pct = $&offset_pct"
+else
+  echo "error: no gain between 50 % and 51 %, no offset printed"
 end
 .endc
 

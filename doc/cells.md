@@ -33,7 +33,7 @@ Ports are listed in subcircuit order.
 |---|---|---|
 | bias | vbg ib0 ib1 ... ib13 vcc gnd | bandgap with start-up, fourteen 20 uA outputs |
 | clkamp | in_p in_n dcc_p dcc_n out_p out_n duty_hi duty_lo ib vcc vdd gnd | two-stage CML clock amplifier, offset port at the internal node, duty sensor on the first stage |
-| dcccp | ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd gnd | duty integrator with cross-coupled loads and a window comparator |
+| dcccp | ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd gnd | duty integrator with an npn13G2 sensing pair, diode loads with cross-coupled loads at 0.9 of them, and range flags from the load currents |
 | qdiv | ck_p ck_n i_p i_n q_p q_n ib vcc gnd | CML master-slave divide-by-2 |
 | mixer | x_p x_n y_p y_n nx nx_b ny ny_b vc_p vc_n out_p out_n ib vcc gnd | sign commutators on X and Y, Gilbert weighting core with vc on its lower pair |
 | xor | a_p a_n b_p b_n out_p out_n ib vcc gnd | CML Gilbert XOR, a on the upper level |
@@ -59,7 +59,7 @@ The senses below fix the loop's polarity, so every cell must keep them.
 |---|---|
 | clkamp, outbuf | out follows in; a positive dcc_p - dcc_n lowers the output duty (the share of the period with out_p above out_n) |
 | clkamp | duty_hi is asserted when the input duty is above 56.5%, duty_lo when it is below 43.5% |
-| dcccp | dcc_p - dcc_n rises while the duty of ck is above 50%; rng_hi or rng_lo is asserted when dcc_p - dcc_n is within 10% of its positive or negative end |
+| dcccp | dcc_p - dcc_n rises while the duty of ck is above 50%; rng_hi (rng_lo) is asserted when the diode load on the dcc_p (dcc_n) side carries less than a tenth of its balanced current, which is the end of the integrator's range |
 | qdiv | toggles on the rising edge of ck (ck_p - ck_n rising); q lags i by 90 degrees of the half-rate clock |
 | mixer | w, the weight of slot Y, is 1/(1 + exp(-(vc_p - vc_n)/VT)); slot X has 1 - w; nx = 1 negates slot X, ny = 1 negates slot Y |
 | xor | out_p is high when a and b differ |
