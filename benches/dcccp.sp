@@ -24,6 +24,10 @@ rsn sn ck_n 50
 
 xdut ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd 0 dcccp
 
+* Start both sides of the integrator equal. Without this the held inputs leave the
+* pair's Vbe mismatch, which the running clock never sees, in the starting point.
+.ic v(xdut.pp)={vdd-1.0} v(xdut.pn)={vdd-1.0} v(dcc_p)={vdd-1.0} v(dcc_n)={vdd-1.0}
+
 * load: the dcc port of a clock amplifier on the same clock
 xload ck_p ck_n dcc_p dcc_n lo_p lo_n lo_hi lo_lo ibl vld vldl 0 clkamp
 xlp lo_p 0 cparasitic c=25f
@@ -53,6 +57,9 @@ meas tran vlo55 max v(rng_lo) from=1n to=200n
 meas tran tflag when v(rng_hi)=$&half rise=1
 meas tran dflag find diff at=$&tflag
 meas tran icc avg i(vcc) from=5n to=200n
+let vbc1 = v(xdut.fp) - v(xdut.pn)
+let vbc55 = -10
+meas tran vbc55 max vbc1 from=1n to=200n
 meas tran idd avg i(vdl) from=5n to=200n
 if d10 lt -5
   let ok = 0
@@ -72,6 +79,9 @@ end
 if vlo55 lt -0.5
   let ok = 0
 end
+if vbc55 lt -5
+  let ok = 0
+end
 
 if ok = 1
   let slope = (d40 - d10) * 1000 / 30
@@ -88,6 +98,7 @@ if ok = 1
   echo "rng_hi_at_mv = $&flag_at"
   echo "rng_hi_end = $&flag_hi"
   echo "rng_lo_at_55 = $&stray_lo"
+  echo "vbc_55_v = $&vbc55"
   echo "icc_ma = $&icc_ma"
   echo "idd_ma = $&idd_ma"
 else
@@ -108,6 +119,9 @@ let tflaglo = -1
 meas tran vlo avg v(rng_lo) from=190n to=200n
 meas tran vhi45 max v(rng_hi) from=1n to=200n
 meas tran tflaglo when v(rng_lo)=$&half rise=1
+let vbc2 = v(xdut.fn) - v(xdut.pp)
+let vbc45 = -10
+meas tran vbc45 max vbc2 from=1n to=200n
 meas tran dflaglo find diff at=$&tflaglo
 if vlo lt -0.5
   let ok = 0
@@ -116,6 +130,9 @@ if tflaglo lt 0
   let ok = 0
 end
 if vhi45 lt -0.5
+  let ok = 0
+end
+if vbc45 lt -5
   let ok = 0
 end
 
@@ -127,6 +144,7 @@ if ok = 1
   echo "rng_lo_at_mv = $&flag_lo_at"
   echo "rng_lo_end = $&flag_lo"
   echo "rng_hi_at_45 = $&stray_hi"
+  echo "vbc_45_v = $&vbc45"
 else
   echo "error: a level was not found at 45 %, no figures printed"
 end

@@ -24,6 +24,10 @@ rsn sn ck_n 50
 
 xdut ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd 0 dcccp
 
+* Start both sides of the integrator equal. Without this the held inputs leave the
+* pair's Vbe mismatch, which the running clock never sees, in the starting point.
+.ic v(xdut.pp)={vdd-1.0} v(xdut.pn)={vdd-1.0} v(dcc_p)={vdd-1.0} v(dcc_n)={vdd-1.0}
+
 * load: the dcc port of a clock amplifier on the same clock
 xload ck_p ck_n dcc_p dcc_n lo_p lo_n lo_hi lo_lo ibl vld vldl 0 clkamp
 xlp lo_p 0 cparasitic c=25f

@@ -24,15 +24,15 @@ T {20 uA reference diode} 230 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 0 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l_QF1_c lab=vcc}
 C {lab_pin.sym} 440 0 0 1 {name=l_QF1_b lab=ck_p}
-C {lab_pin.sym} 480 30 0 0 {name=l_QF1_e lab=fp}
+C {lab_pin.sym} 480 30 0 0 {name=l_QF1_e lab=ep}
 C {lab_pin.sym} 480 0 0 0 {name=l_QF1_bn lab=gnd}
-T {follower, pair bases below vcc} 490 40 0 0 0.2 0.2 {}
+T {follower, pair bases a Vbe below the clock} 490 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 -30 0 0 {name=l_QF2_c lab=vcc}
 C {lab_pin.sym} 700 0 0 1 {name=l_QF2_b lab=ck_n}
-C {lab_pin.sym} 740 30 0 0 {name=l_QF2_e lab=fn}
+C {lab_pin.sym} 740 30 0 0 {name=l_QF2_e lab=en}
 C {lab_pin.sym} 740 0 0 0 {name=l_QF2_bn lab=gnd}
-T {follower, pair bases below vcc} 750 40 0 0 0.2 0.2 {}
+T {follower, pair bases a Vbe below the clock} 750 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MTF1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l_MTF1_d lab=fp}
 C {lab_pin.sym} 960 0 0 1 {name=l_MTF1_g lab=ib}
@@ -63,25 +63,25 @@ C {lab_pin.sym} 2000 0 0 1 {name=l_MTP_g lab=ib}
 C {lab_pin.sym} 2040 30 0 0 {name=l_MTP_s lab=gnd}
 C {lab_pin.sym} 2040 0 0 0 {name=l_MTP_b lab=gnd}
 T {80 uA pump current} 2050 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 240 0 0 {name=MLD1 l=1u w=1.2u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 240 0 0 {name=MLD1 l=2u w=2.4u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l_MLD1_s lab=vcc}
 C {lab_pin.sym} 180 240 0 1 {name=l_MLD1_g lab=pp}
 C {lab_pin.sym} 220 270 0 0 {name=l_MLD1_d lab=pp}
 C {lab_pin.sym} 220 240 0 0 {name=l_MLD1_b lab=vcc}
-T {diode load, 10 units} 230 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 240 0 0 {name=MLX1 l=1u w=1.2u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+T {diode load, 10 units of 2.4u/2u, large against mismatch} 230 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 240 0 0 {name=MLX1 l=2u w=2.4u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 210 0 0 {name=l_MLX1_s lab=vcc}
 C {lab_pin.sym} 440 240 0 1 {name=l_MLX1_g lab=pn}
 C {lab_pin.sym} 480 270 0 0 {name=l_MLX1_d lab=pp}
 C {lab_pin.sym} 480 240 0 0 {name=l_MLX1_b lab=vcc}
 T {cross load, 9 units, 0.9 of the diode} 490 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 240 0 0 {name=MLD2 l=1u w=1.2u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 240 0 0 {name=MLD2 l=2u w=2.4u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 210 0 0 {name=l_MLD2_s lab=vcc}
 C {lab_pin.sym} 700 240 0 1 {name=l_MLD2_g lab=pn}
 C {lab_pin.sym} 740 270 0 0 {name=l_MLD2_d lab=pn}
 C {lab_pin.sym} 740 240 0 0 {name=l_MLD2_b lab=vcc}
-T {diode load, 10 units} 750 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 240 0 0 {name=MLX2 l=1u w=1.2u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
+T {diode load, 10 units of 2.4u/2u, large against mismatch} 750 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 240 0 0 {name=MLX2 l=2u w=2.4u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 210 0 0 {name=l_MLX2_s lab=vcc}
 C {lab_pin.sym} 960 240 0 1 {name=l_MLX2_g lab=pp}
 C {lab_pin.sym} 1000 270 0 0 {name=l_MLX2_d lab=pn}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1480 480 0 1 {name=l_MRL_g lab=rr}
 C {lab_pin.sym} 1520 510 0 0 {name=l_MRL_d lab=cl}
 C {lab_pin.sym} 1520 480 0 0 {name=l_MRL_b lab=vdd}
 T {1 uA, a tenth of the mid diode share} 1530 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 480 0 0 {name=MFH l=1u w=1.2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 480 0 0 {name=MFH l=2u w=2.4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 450 0 0 {name=l_MFH_s lab=vcc}
 C {lab_pin.sym} 1740 480 0 1 {name=l_MFH_g lab=pp}
 C {lab_pin.sym} 1780 510 0 0 {name=l_MFH_d lab=fh}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1220 720 0 1 {name=l_MI4H_g lab=rh1}
 C {lab_pin.sym} 1260 750 0 0 {name=l_MI4H_d lab=rng_hi}
 C {lab_pin.sym} 1260 720 0 0 {name=l_MI4H_b lab=vdd}
 T {output inverter} 1270 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 720 0 0 {name=MFL l=1u w=1.2u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 720 0 0 {name=MFL l=2u w=2.4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 690 0 0 {name=l_MFL_s lab=vcc}
 C {lab_pin.sym} 1480 720 0 1 {name=l_MFL_g lab=pn}
 C {lab_pin.sym} 1520 750 0 0 {name=l_MFL_d lab=fl}
@@ -227,3 +227,11 @@ C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 930 0 1 {name=l_CW2_p lab=pn}
 C {lab_pin.sym} 1500 990 0 0 {name=l_CW2_m lab=gnd}
 T {wire, integrator node} 1530 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 1170 0 1 {name=l_RF1_p lab=ep}
+C {lab_pin.sym} 1760 1230 0 0 {name=l_RF1_m lab=fp}
+T {5 k, 0.1 V more base-collector margin} 1790 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 1170 0 1 {name=l_RF2_p lab=en}
+C {lab_pin.sym} 2020 1230 0 0 {name=l_RF2_m lab=fn}
+T {5 k, 0.1 V more base-collector margin} 2050 1240 0 0 0.2 0.2 {}
