@@ -6,7 +6,7 @@
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_logic}
 vbias bias_supply 0 {vdd}
-iib bias_supply ib 20u
+xbias vbg ib ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibn9 ibn10 ibn11 ibn12 ibn13 bias_supply 0 bias
 
 * 1.2 GHz CML clock, stopped low from 100 ns to 500 ns
 vclock clock 0 pulse(-1 1 0 40p 40p 376.67p 833.33p)

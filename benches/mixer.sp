@@ -8,9 +8,9 @@ vcc vcc 0 {vdd}
 vload vccl 0 {vdd}
 vlogic vlog 0 {vdd_logic}
 
-* draw the bias references from the supplies
-iib vcc ib 20u
-iibl vccl ibl 20u
+* bias references from a bias cell on its own supply
+vbsup vbsup 0 {vdd}
+xbias vbg ib ibl ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibn9 ibn10 ibn11 ibn12 ibn13 vbsup 0 bias
 
 * drive slot X and slot Y (lagging by 90 degrees) at CML levels through 50 ohm
 vxp xp_s 0 pulse({vdd} {vdd-0.3} {tin/2} {tedge} {tedge} {tin/2-tedge} {tin})

@@ -10,11 +10,9 @@
 vcc vcc 0 {vdd}
 vdiv vccd 0 {vdd}
 
-* draw the bias references from the supplies
-iiba vcc ib_a 20u
-iibb vcc ib_b 20u
-iibx vcc ib_x 20u
-iibd vccd ibd 20u
+* bias references from a bias cell on its own supply
+vbsup vbsup 0 {vdd}
+xbias vbg ib_a ib_b ib_x ibd ibn4 ibn5 ibn6 ibn7 ibn8 ibn9 ibn10 ibn11 ibn12 ibn13 vbsup 0 bias
 
 * drive the clock at CML levels through 50 ohm, rising crossing at tedge/2
 vckp ckp_s 0 pulse({vdd-0.3} {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})

@@ -3,10 +3,10 @@
 .param period=416.67p edge=40p dutyin=0.5 dccdiff=0 dcccm=1.45
 .option method=trap
 
-* supplies, bias on its own source
+* supplies, and a bias cell on its own source
 vcc vcc 0 {vdd}
 vbs vbs 0 {vdd}
-iib vbs ib 20u
+xbias vbg ib ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibn7 ibn8 ibn9 ibn10 ibn11 ibn12 ibn13 vbs 0 bias
 
 * CML clock through 50 ohm per side
 vsp sp 0 pulse({vdd-0.3} {vdd} 0 {edge} {edge} {dutyin*period-edge} {period})
