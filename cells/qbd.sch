@@ -18,24 +18,24 @@ C {lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l102 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 0 0 0 {name=l103 sig_type=std_logic lab=gnd}
 T {ib diode} 45 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M2 l=1u w=5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l104 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 240 0 0 0 {name=l105 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 280 30 0 0 {name=l106 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 0 0 0 {name=l107 sig_type=std_logic lab=gnd}
-T {replica tail 80 uA} 305 -60 0 0 0.2 0.2 {}
+T {replica tail 400 uA, the mixer core tail} 305 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 -30 0 0 {name=l108 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} 500 0 0 0 {name=l109 sig_type=std_logic lab=vc_p}
 C {lab_pin.sym} 540 30 0 0 {name=l110 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 0 {name=l111 sig_type=std_logic lab=gnd}
-T {replica of the mixer control pair} 565 -60 0 0 0.2 0.2 {}
+T {mixer control device at its own 400 uA, no degeneration} 565 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l112 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 760 0 0 0 {name=l113 sig_type=std_logic lab=vc_n}
 C {lab_pin.sym} 800 30 0 0 {name=l114 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 800 0 0 0 {name=l115 sig_type=std_logic lab=gnd}
-T {replica of the mixer control pair} 825 -60 0 0 0.2 0.2 {}
+T {mixer control device at its own 400 uA, no degeneration} 825 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M3 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l116 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1020 0 0 0 {name=l117 sig_type=std_logic lab=vcc}
@@ -48,45 +48,45 @@ C {lab_pin.sym} 1280 0 0 0 {name=l121 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 30 0 0 {name=l122 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 1320 0 0 0 {name=l123 sig_type=std_logic lab=gnd}
 T {cascode, limits the off-side Vce} 1345 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 0 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rhigh body=gnd spiceprefix=X b=0 m=40}
+C {sg13g2_pr/rhigh.sym} 1560 0 0 0 {name=R1 w=0.5e-6 l=2.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=50}
 C {lab_pin.sym} 1560 -30 0 0 {name=l124 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1560 30 0 0 {name=l125 sig_type=std_logic lab=top_p}
-T {40 units in parallel, 60 mV at full tail} 1605 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=88e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {50 units in parallel, 60 mV at full tail} 1605 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l126 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1820 30 0 0 {name=l127 sig_type=std_logic lab=sense_p}
-T {399 x R1, less the Q1 series drop at 80 uA} 1865 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5e-6 l=10e-6 model=rhigh body=gnd spiceprefix=X b=0 m=40}
+T {about 780 x R1, trimmed on the mixer curve to assert at 0.13%} 1865 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5e-6 l=2.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=50}
 C {lab_pin.sym} 0 170 0 0 {name=l128 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 230 0 0 {name=l129 sig_type=std_logic lab=top_n}
-T {40 units in parallel, 60 mV at full tail} 45 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=88e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {50 units in parallel, 60 mV at full tail} 45 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=38.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 170 0 0 {name=l130 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 260 230 0 0 {name=l131 sig_type=std_logic lab=sense_n}
-T {399 x R3, less the Q2 series drop at 80 uA} 305 140 0 0 0.2 0.2 {}
+T {about 780 x R3, trimmed on the mixer curve to assert at 0.13%} 305 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 170 0 0 {name=l132 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 500 200 0 0 {name=l133 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 540 230 0 0 {name=l134 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 540 200 0 0 {name=l135 sig_type=std_logic lab=gnd}
-T {clamp, off at the thresholds} 565 140 0 0 0.2 0.2 {}
+T {clamp, off at the thresholds, sets the on-side collector} 565 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 170 0 0 {name=l136 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 760 200 0 0 {name=l137 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 800 230 0 0 {name=l138 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 800 200 0 0 {name=l139 sig_type=std_logic lab=gnd}
-T {clamp, off at the thresholds} 825 140 0 0 0.2 0.2 {}
+T {clamp, off at the thresholds, sets the on-side collector} 825 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 200 0 0 {name=R5 w=0.5e-6 l=33.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l140 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 1040 230 0 0 {name=l141 sig_type=std_logic lab=slow_hi}
 T {100k, eases the step in over 2 ns} 1085 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=M5 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=M5 l=0.45u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l142 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1280 200 0 0 {name=l143 sig_type=std_logic lab=slow_hi}
 C {lab_pin.sym} 1320 230 0 0 {name=l144 sig_type=std_logic lab=step_p}
 C {lab_pin.sym} 1320 200 0 0 {name=l145 sig_type=std_logic lab=gnd}
-T {adds the step while hi} 1345 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {adds the step while hi, wide for 400 uA from a 1.2 V gate} 1345 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=M6 l=1u w=5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 0 {name=l146 sig_type=std_logic lab=step_p}
 C {lab_pin.sym} 1540 200 0 0 {name=l147 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1580 230 0 0 {name=l148 sig_type=std_logic lab=gnd}
@@ -96,13 +96,13 @@ C {sg13g2_pr/rhigh.sym} 1820 200 0 0 {name=R6 w=0.5e-6 l=33.7e-6 model=rhigh bod
 C {lab_pin.sym} 1820 170 0 0 {name=l150 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1820 230 0 0 {name=l151 sig_type=std_logic lab=slow_lo}
 T {100k, eases the step in over 2 ns} 1865 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M7 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M7 l=0.45u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l152 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} -20 400 0 0 {name=l153 sig_type=std_logic lab=slow_lo}
 C {lab_pin.sym} 20 430 0 0 {name=l154 sig_type=std_logic lab=step_n}
 C {lab_pin.sym} 20 400 0 0 {name=l155 sig_type=std_logic lab=gnd}
-T {adds the step while lo} 45 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 400 0 0 {name=M8 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {adds the step while lo, wide for 400 uA from a 1.2 V gate} 45 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 400 0 0 {name=M8 l=1u w=5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 0 {name=l156 sig_type=std_logic lab=step_n}
 C {lab_pin.sym} 240 400 0 0 {name=l157 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 280 430 0 0 {name=l158 sig_type=std_logic lab=gnd}
