@@ -1,0 +1,133 @@
+# Quadrant swap step measure
+
+import numpy
+import pytest
+
+from cowmix import quadrant
+from cowmix.measure import MeasureError
+
+PS = 1e-12
+CYCLE = 1 / 2.4e9
+EDGE = 40 * PS
+LOGIC_EDGE = 30 * PS
+SWING = 0.3
+VDD_LOGIC = 1.2
+THRESHOLD = VDD_LOGIC / 2
+DELAY = 150 * PS
+DRIFT = 0.02 * PS
+SAMPLES_PER_CYCLE = 50
+
+
+def trapezoid(time, rising):
+    # Draw a differential clock that is low while stopped and crosses zero on each edge
+    corners_t, corners_v = [time[0]], [-SWING]
+    for start in rising:
+        fall = start + CYCLE / 2
+        corners_t += [start - EDGE / 2, start + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [-SWING, SWING, SWING, -SWING]
+    corners_t.append(time[-1])
+    corners_v.append(-SWING)
+    return numpy.interp(time, corners_t, corners_v)
+
+
+def logic(time, toggles):
+    # Toggle a logic level at each time, with a straight edge
+    level = numpy.zeros_like(time)
+    state = 0.0
+    for when in toggles:
+        ramp = numpy.clip((time - when) / LOGIC_EDGE + 0.5, 0.0, 1.0)
+        level = numpy.where(time >= when - LOGIC_EDGE / 2, state + (1 - 2 * state) * ramp, level)
+        state = 1.0 - state
+    return level * VDD_LOGIC
+
+
+def bench(swaps, steps_ps, selects):
+    """A run with the clock on around each swap and a planted step at each."""
+    windows = [(swap - 20 * CYCLE, swap + 16 * CYCLE) for swap in swaps]
+    stop = swaps[-1] + 40 * CYCLE
+    time = numpy.linspace(0.0, stop, round(stop / CYCLE * SAMPLES_PER_CYCLE) + 1)
+
+    # Keep whole bus cycles inside the windows
+    clock = numpy.arange(1, round(stop / CYCLE)) * CYCLE
+    running = numpy.zeros(clock.size, dtype=bool)
+    for start, end in windows:
+        running |= (clock >= start) & (clock <= end)
+    clock = clock[running]
+
+    # Place each output edge by the drift and the steps so far
+    offset = numpy.zeros(clock.size)
+    for swap, step in zip(swaps, steps_ps):
+        offset += numpy.where(clock > swap, step * PS, 0.0)
+    output = clock + DELAY + DRIFT * numpy.arange(clock.size) + offset
+
+    sel_i = logic(time, [swap for swap, select in zip(swaps, selects) if select == "i"])
+    sel_q = logic(time, [swap for swap, select in zip(swaps, selects) if select == "q"])
+    out = trapezoid(time, output)
+    ck = trapezoid(time, clock)
+    return time, out / 2, -out / 2, ck / 2 + 2.35, -ck / 2 + 2.35, sel_i, sel_q
+
+
+def measure(table, expected):
+    return quadrant.steps(*table, THRESHOLD, expected=expected)
+
+
+def test_known_steps():
+    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(12)]
+    planted = [1.0, -0.5, 2.0, 0.8, -1.2, 3.0, 0.4, -2.6, 1.5, 0.9, -0.7, 2.2]
+    table = bench(swaps, planted, quadrant.EXPECTED)
+    print("measuring twelve planted steps", flush=True)
+    found = measure(table, quadrant.EXPECTED) / PS
+    assert found == pytest.approx(planted, abs=0.05)
+    assert quadrant.worst(found) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("planted", [[1.0, 3.0], [3.0, 1.0], [-3.0, 1.0], [1.0, -3.0]])
+def test_worst_in_both_orders(planted):
+    swaps = [200 * CYCLE + 0.3 * CYCLE, 300 * CYCLE + 0.3 * CYCLE]
+    table = bench(swaps, planted, ["i", "q"])
+    found = measure(table, ("i", "q")) / PS
+    assert found == pytest.approx(planted, abs=0.05)
+    assert quadrant.worst(found) == pytest.approx(3.0, abs=0.05)
+
+
+def test_missing_swap_fails():
+    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(11)]
+    table = bench(swaps, [1.0] * 11, quadrant.EXPECTED[:11])
+    with pytest.raises(MeasureError, match="do not match"):
+        measure(table, quadrant.EXPECTED)
+
+
+def test_swapped_select_fails():
+    swaps = [200 * CYCLE + 0.3 * CYCLE, 300 * CYCLE + 0.3 * CYCLE]
+    table = bench(swaps, [1.0, 1.0], ["q", "i"])
+    with pytest.raises(MeasureError, match="do not match"):
+        measure(table, ("i", "q"))
+
+
+def test_no_swap_fails():
+    swaps = [200 * CYCLE + 0.3 * CYCLE]
+    time, out_p, out_n, ck_p, ck_n, sel_i, sel_q = bench(swaps, [1.0], ["i"])
+    with pytest.raises(MeasureError, match="none"):
+        quadrant.steps(time, out_p, out_n, ck_p, ck_n, numpy.zeros_like(time), sel_q, THRESHOLD,
+                       expected=("i",))
+
+
+def test_short_window_fails():
+    # A swap with the clock stopped right after it has no edges to fit
+    swaps = [200 * CYCLE + 0.3 * CYCLE]
+    time, out_p, out_n, ck_p, ck_n, sel_i, sel_q = bench(swaps, [1.0], ["i"])
+    late = time > swaps[0] + 2 * CYCLE
+    out_p = numpy.where(late, -SWING / 2, out_p)
+    out_n = numpy.where(late, SWING / 2, out_n)
+    with pytest.raises(MeasureError, match="fewer than"):
+        quadrant.steps(time, out_p, out_n, ck_p, ck_n, sel_i, sel_q, THRESHOLD, expected=("i",))
+
+
+def test_garbled_input_fails():
+    swaps = [200 * CYCLE + 0.3 * CYCLE]
+    time, out_p, out_n, ck_p, ck_n, sel_i, sel_q = bench(swaps, [1.0], ["i"])
+    out_p[len(out_p) // 2] = numpy.nan
+    with pytest.raises(MeasureError):
+        quadrant.steps(time, out_p, out_n, ck_p, ck_n, sel_i, sel_q, THRESHOLD, expected=("i",))
+    with pytest.raises(MeasureError):
+        quadrant.worst([])
