@@ -28,11 +28,16 @@ build/cells/%.spice: cells/%.sch
 	@if grep -Eq '\bnet[0-9]+\b' $@; then echo "$@: unconnected pins"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; fi
 
 # Compile the logic for d_cosim (Icarus, model simulation="ivlng").
-rtl: build/rtl/cowmix_cosim.vvp
+rtl: build/rtl/cowmix_cosim.vvp build/rtl/quadrant.vvp
 
 build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s cowmix_cosim -o $@ $^
+
+# The quadrant bench runs the phase FSM alone, with its own stimulus logic.
+build/rtl/quadrant.vvp: benches/quadrant.sv rtl/phase_fsm.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s quadrant_cosim -o $@ $^
 
 loop: all
 	signoff sim signoff/cowmix.toml loop --corner $(CORNER)

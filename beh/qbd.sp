@@ -7,13 +7,13 @@ Rib ib gnd 40k
 * Set the thermal voltage
 Bthermal thermal gnd V=8.617333e-5*(temper+273.15)
 
-* Latch hi at ln(399) VT, release at ln(199) VT
-Bhi_state gnd hi_state I=1m*(0.5+0.5*tanh((v(vc_p,vc_n)-(ln(399)-(ln(399)-ln(199))*v(hi_state))*v(thermal))/0.1m))
+* Latch hi at ln(799) VT, release at ln(399) VT (slot X at 0.125% and 0.25%)
+Bhi_state gnd hi_state I=1m*(0.5+0.5*tanh((v(vc_p,vc_n)-(ln(799)-(ln(799)-ln(399))*v(hi_state))*v(thermal))/0.1m))
 Rhi_state hi_state gnd 1k
 Chi_state hi_state gnd 10f
 
 * Latch lo on the negative side
-Blo_state gnd lo_state I=1m*(0.5+0.5*tanh((v(vc_n,vc_p)-(ln(399)-(ln(399)-ln(199))*v(lo_state))*v(thermal))/0.1m))
+Blo_state gnd lo_state I=1m*(0.5+0.5*tanh((v(vc_n,vc_p)-(ln(799)-(ln(799)-ln(399))*v(lo_state))*v(thermal))/0.1m))
 Rlo_state lo_state gnd 1k
 Clo_state lo_state gnd 10f
 
@@ -26,6 +26,6 @@ Chi hi gnd 14f
 Clo lo gnd 14f
 
 * Draw the supply current
-Isupply vcc gnd 0.3m
+Isupply vcc gnd 0.43m
 
 .ends qbd

@@ -9,8 +9,8 @@ from cowmix import measure, spice
 
 TABLE = "quadrant.txt"
 
-# One boundary after another in the forward direction: a swap at the assert point,
-# a swap back from inside the hysteresis band and a swap forward again.
+# One boundary after another in the forward direction: a swap forward at the assert
+# point, a swap back there, and a swap forward from inside the hysteresis band.
 SWAPS_PER_BOUNDARY = 3
 BOUNDARY_SELECTS = ("i", "q", "i", "q")
 EXPECTED = tuple(select for select in BOUNDARY_SELECTS for _ in range(SWAPS_PER_BOUNDARY))
@@ -52,12 +52,15 @@ def step_at(swap, out_edges, phases, period):
             f"swap at {swap * 1e9:.3f} ns has {before.sum()} edges before and {after.sum()} after, "
             f"fewer than {MIN_EDGES}")
 
-    # Unwrap the phase inside the window and fit a + b t + c [after]
+    # Unwrap the phase inside the window and fit a + b t + c [after] + d (-1)^n
+    # The last term takes out the alternation between edges that come from the rise
+    # and from the fall of J, which the half-rate mixers leave on the output.
     times = out_edges[chosen] - swap
     unwrapped = numpy.unwrap(phases[chosen], period=period)
-    basis = numpy.column_stack((numpy.ones_like(times), times, (times > 0).astype(float)))
+    parity = 1.0 - 2.0 * (numpy.round(times / period) % 2)
+    basis = numpy.column_stack((numpy.ones_like(times), times, (times > 0).astype(float), parity))
     solution, _, rank, _ = numpy.linalg.lstsq(basis, unwrapped, rcond=None)
-    if rank < 3:
+    if rank < 4:
         raise measure.MeasureError(f"swap at {swap * 1e9:.3f} ns: the fit is singular")
     return float(solution[2])
 

@@ -21,7 +21,7 @@ SUPPLY_MA = {
     "outbuf": 2.4,
     "pdrx": 1.2,
     "cp": 0.2,
-    "qbd": 0.3,
+    "qbd": 0.43,
     "cml2cmos": 0.3,
     "tspc16": 0.8,
 }
@@ -183,8 +183,8 @@ def test_cp(capsys):
 
 def test_qbd(capsys):
     figures = simulate("qbd", capsys)
-    assert_on = math.log(399) * THERMAL_VOLTAGE_MV
-    release = math.log(199) * THERMAL_VOLTAGE_MV
+    assert_on = math.log(799) * THERMAL_VOLTAGE_MV
+    release = math.log(399) * THERMAL_VOLTAGE_MV
     assert figures["hi_on_mv"] == pytest.approx(assert_on, abs=1)
     assert figures["hi_off_mv"] == pytest.approx(release, abs=1)
     assert figures["lo_on_mv"] == pytest.approx(-assert_on, abs=1)

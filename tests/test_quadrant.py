@@ -1,5 +1,8 @@
 # Quadrant swap step measure
 
+import shutil
+import subprocess
+
 import numpy
 import pytest
 
@@ -41,7 +44,7 @@ def logic(time, toggles):
     return level * VDD_LOGIC
 
 
-def bench(swaps, steps_ps, selects):
+def bench(swaps, steps_ps, selects, alternation_ps=0.0):
     """A run with the clock on around each swap and a planted step at each."""
     windows = [(swap - 20 * CYCLE, swap + 16 * CYCLE) for swap in swaps]
     stop = swaps[-1] + 40 * CYCLE
@@ -58,7 +61,8 @@ def bench(swaps, steps_ps, selects):
     offset = numpy.zeros(clock.size)
     for swap, step in zip(swaps, steps_ps):
         offset += numpy.where(clock > swap, step * PS, 0.0)
-    output = clock + DELAY + DRIFT * numpy.arange(clock.size) + offset
+    parity = 1.0 - 2.0 * (numpy.round(clock / CYCLE) % 2)
+    output = clock + DELAY + DRIFT * numpy.arange(clock.size) + offset + alternation_ps * PS * parity
 
     sel_i = logic(time, [swap for swap, select in zip(swaps, selects) if select == "i"])
     sel_q = logic(time, [swap for swap, select in zip(swaps, selects) if select == "q"])
@@ -71,10 +75,11 @@ def measure(table, expected):
     return quadrant.steps(*table, THRESHOLD, expected=expected)
 
 
-def test_known_steps():
+@pytest.mark.parametrize("alternation_ps", [0.0, 1.0])
+def test_known_steps(alternation_ps):
     swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(12)]
     planted = [1.0, -0.5, 2.0, 0.8, -1.2, 3.0, 0.4, -2.6, 1.5, 0.9, -0.7, 2.2]
-    table = bench(swaps, planted, quadrant.EXPECTED)
+    table = bench(swaps, planted, quadrant.EXPECTED, alternation_ps)
     print("measuring twelve planted steps", flush=True)
     found = measure(table, quadrant.EXPECTED) / PS
     assert found == pytest.approx(planted, abs=0.05)
@@ -131,3 +136,16 @@ def test_garbled_input_fails():
         quadrant.steps(time, out_p, out_n, ck_p, ck_n, sel_i, sel_q, THRESHOLD, expected=("i",))
     with pytest.raises(MeasureError):
         quadrant.worst([])
+
+
+def test_wrapper_compiles(tmp_path):
+    # Build the bench logic against the FSM as it stands in rtl/
+    root = quadrant.pathlib.Path(__file__).resolve().parent.parent
+    compiler = shutil.which("iverilog")
+    if compiler is None:
+        pytest.fail("iverilog is not on PATH")
+    sources = [root / "benches" / "quadrant.sv", root / "rtl" / "phase_fsm.sv"]
+    print("compiling", *sources, flush=True)
+    result = subprocess.run([compiler, "-g2012", "-s", "quadrant_cosim", "-o", tmp_path / "quadrant.vvp", *sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
