@@ -43,15 +43,15 @@ rckp ckp_s ck_p 50
 rckn ckn_s ck_n 50
 
 * time-step limits, on nodes that load nothing
-* The steps are capped at a sixteenth of the bus period while the bus clock runs,
-* through events of a gated digital clock at eight times its rate. Between the
-* windows a cap of half the bus period is enough, because vc moves slowly and
-* nothing else switches.
+* The steps are capped at a 32nd of the bus period while the bus clock runs and
+* for four logic cycles after it stops, through events of a gated digital clock at
+* 16 times its rate. Between the windows a cap of half the bus period is enough,
+* because vc moves slowly and nothing else switches.
 afine osc_ctl fine_d fine_clock
 * Its edges sit a quarter of its own period away from every bus edge, because two
 * break points a rounding error apart stop the run with a time step too small.
-.model fine_clock d_osc(cntl_array=[-1 1] freq_array=[{8*fclk_ghz*1e9} {8*fclk_ghz*1e9}] duty_cycle=0.5 init_phase=90 rise_delay=1p fall_delay=1p)
-afine_gate [fine_d gate_d] fine_on_d gate_and
+.model fine_clock d_osc(cntl_array=[-1 1] freq_array=[{16*fclk_ghz*1e9} {16*fclk_ghz*1e9}] duty_cycle=0.5 init_phase=90 rise_delay=1p fall_delay=1p)
+afine_gate [fine_d fine_en_d] fine_on_d gate_and
 afine_out [fine_on_d] [fine] step_out
 .model step_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p)
 rfine fine 0 1meg
@@ -92,7 +92,7 @@ vrst rst_n 0 pwl(0 0 40n 0 40.05n {vdd_logic})
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quadrant.vvp"] delay=1p
 alogic_in [rst_n hi lo] [rst_n_d hi_d lo_d] logic_in
 * d_cosim takes the first node of a bracket as the most significant bit
-alogic [lo_d hi_d rst_n_d clk_d] [spare_d valid_d done_d clock_on_d turbo_b_d turbo_d pd_b_d pd_d
+alogic [lo_d hi_d rst_n_d clk_d] [fine_en_d valid_d done_d clock_on_d turbo_b_d turbo_d pd_b_d pd_d
 + hold_b_d hold_d pol_b_d pol_d sel_q_b_d sel_q_d sel_i_b_d sel_i_d] logic
 alogic_out [sel_i_d sel_i_b_d sel_q_d sel_q_b_d pol_d pol_b_d hold_d hold_b_d turbo_d turbo_b_d done_d valid_d]
 + [sel_i sel_i_b sel_q sel_q_b pol pol_b hold hold_b turbo turbo_b done valid] logic_out

@@ -40,6 +40,7 @@ module quadrant_cosim (
     logic learned;
     logic [1:0] selects;
     logic flag, swapped;
+    logic [2:0] linger;
 
     // Release reset on clk
     always_ff @(posedge clk or negedge rst_n)
@@ -221,6 +222,13 @@ module quadrant_cosim (
             endcase
         end
 
+    // Keep the fine time steps for a few cycles after the bus clock stops
+    // The last edges are still passing through qdiv and the mixers then.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)      linger <= '0;
+        else if (clock_on) linger <= 3'd4;
+        else if (linger != 0) linger <= linger - 1'b1;
+
     // Drive the pins
     assign out[0]  = sel_i;
     assign out[1]  = sel_i_b;
@@ -237,6 +245,6 @@ module quadrant_cosim (
     assign out[12] = clock_on;
     assign out[13] = (step == DONE);
     assign out[14] = !blank;
-    assign out[15] = 1'b0;
+    assign out[15] = clock_on || (linger != 0);
 
 endmodule
