@@ -102,15 +102,26 @@ def run() -> dict[str, float]:
         if name not in table:
             raise measure.MeasureError(f"quadrant table has no column {name}")
     threshold = spice.corner()["vdd"] / 2
+
+    # Drop time points that print equal to the one before
+    # Break points a fraction of a femtosecond apart print as one time.
+    time = table["time"]
+    kept = numpy.concatenate(([True], numpy.diff(time) > 0))
+    table = {name: values[kept] for name, values in table.items()}
     found = steps(table["time"], table["v(ck_out_p)"], table["v(ck_out_n)"], table["v(ckp_s)"],
                   table["v(ckn_s)"], table["v(sel_i)"], table["v(sel_q)"], threshold)
     figures = {f"swap{index}_ps": value * 1e12 for index, value in enumerate(found)}
 
-    # Weight of the slot that changes sign, just before each swap
+    # Weight of the slot that changes sign, over the four bus periods before each swap
+    # The control pair's collector current carries charging current at the clock
+    # rate, which averages out over whole periods.
     if "wx" in table:
-        swaps = swap_times(table["time"], table["v(sel_i)"], table["v(sel_q)"], threshold)
+        time = table["time"]
+        period = float(numpy.median(numpy.diff(measure.edges(time, table["v(ckp_s)"], table["v(ckn_s)"], +1))))
+        swaps = swap_times(time, table["v(sel_i)"], table["v(sel_q)"], threshold)
         for index, (swap, select) in enumerate(swaps):
-            weight_x = float(numpy.interp(swap, table["time"], table["wx"]))
+            span = (time >= swap - 4 * period) & (time <= swap)
+            weight_x = float(numpy.trapezoid(table["wx"][span], time[span]) / (time[span][-1] - time[span][0]))
             figures[f"swap{index}_w_pct"] = weight_x if select == "i" else 100.0 - weight_x
     figures["step_ps"] = worst(found) * 1e12
     return figures
