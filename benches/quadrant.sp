@@ -37,15 +37,15 @@ agate clock_on_d bus_fall_d NULL NULL gate_d gate_b_d gate_flop
 aand [bus_d gate_d] ck_d gate_and
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
 ack [ck_d] [ck_unit] unit_out
-bckp ckp_s 0 v = v(vcc) - swing + swing * v(ck_unit)
-bckn ckn_s 0 v = v(vcc) - swing * v(ck_unit)
+bckp ckp_s 0 v = (vdd - swing + swing * v(ck_unit)) * min(time / 2n, 1)
+bckn ckn_s 0 v = (vdd - swing * v(ck_unit)) * min(time / 2n, 1)
 rckp ckp_s ck_p 50
 rckn ckn_s ck_n 50
 
 * time-step limits, on nodes that load nothing
 * The steps are capped at a 32nd of the bus period while the bus clock runs and
 * for four logic cycles after it stops, through events of a gated digital clock at
-* 16 times its rate. Between the windows a cap of half the bus period is enough,
+* 16 times its rate. Between the windows a cap of a fifth of the bus period is enough,
 * because vc moves slowly and nothing else switches.
 afine osc_ctl fine_d fine_clock
 * Its edges sit a quarter of its own period away from every bus edge, because two
@@ -82,7 +82,7 @@ rupn up_n_s up_n 50
 * FSM's rules are counted in its own cycles.
 alogic_clock bus_fall_d clk_d logic_divider
 .model logic_divider d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
-vrst rst_n 0 pwl(0 0 40n 0 40.05n {vdd_logic})
+vrst rst_n 0 pwl(0 0 35n 0 35.05n {vdd_logic})
 
 * FSM and bench sequencer in d_cosim, every bridge delay set
 .model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p)
@@ -97,8 +97,8 @@ alogic [lo_d hi_d rst_n_d clk_d] [fine_en_d valid_d done_d clock_on_d turbo_b_d 
 alogic_out [sel_i_d sel_i_b_d sel_q_d sel_q_b_d pol_d pol_b_d hold_d hold_b_d turbo_d turbo_b_d done_d valid_d]
 + [sel_i sel_i_b sel_q sel_q_b pol pol_b hold hold_b turbo turbo_b done valid] logic_out
 aup [pd_d] [pd_unit] unit_out
-bupn up_n_s 0 v = v(vcc) - swing + swing * v(pd_unit)
-bupp up_p_s 0 v = v(vcc) - swing * v(pd_unit)
+bupn up_n_s 0 v = (vdd - swing + swing * v(pd_unit)) * min(time / 2n, 1)
+bupp up_p_s 0 v = (vdd - swing * v(pd_unit)) * min(time / 2n, 1)
 aclock_on [gate_d] [clock_on] gate_out
 
 * loads on the logic outputs
@@ -114,7 +114,7 @@ bvc vc 0 v = v(vc_p) - v(vc_n)
 .control
 set noaskquit
 let tbus = tbus_cs
-let tstep = tbus / 2
+let tstep = tbus / 5
 let tstop = 4e-6
 stop when v(done) > 0.9
 tran $&tstep $&tstop 0 $&tstep
@@ -127,7 +127,7 @@ let iy = @q.xmp.xa.xq13.qnpn13g2[ic]
 let wx = 100 * ix / (ix + iy)
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata quadrant.txt v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) wx
 rusage trantime totiter
 .endc
