@@ -2,7 +2,7 @@
 
 import sys
 
-from cowmix import headroom, logic, loop, measure, modelbench, reset, spice
+from cowmix import headroom, logic, loop, measure, modelbench, quadrant, reset, spice
 
 BENCHES = {
     "loop": loop.run,
@@ -10,6 +10,7 @@ BENCHES = {
     "model": modelbench.run,
     "logic": logic.run,
     "reset": reset.run,
+    "quadrant": quadrant.run,
 }
 
 
