@@ -1,23 +1,38 @@
-* clkamp bench: duty, dcc range, duty sensor and supply current at 2.4 GHz
+* clkamp bench: duty, dcc range, duty-sensor thresholds and flags
 
-.param period=416.67p edge=40p dutyin=0.5 dccdiff=0 dcccm=1.45
+.param period=416.67p edge=40p dccdiff=0 dcccm=1.45 sensing=0 ramp=0.002
 .option method=trap
 
-* supplies, bias on its own source
+* supplies
 vcc vcc 0 {vdd}
 vdl vdd 0 {vdd_logic}
-vbs vbs 0 {vdd}
-iib vbs ib 20u
 
-* CML clock through 50 ohm per side, duty set at the crossing
-vsp sp0 0 pulse({vdd-0.3} {vdd} 1n {edge} {edge} {dutyin*period-edge} {period})
-vsn sn0 0 pulse({vdd} {vdd-0.3} 1n {edge} {edge} {dutyin*period-edge} {period})
+* Feed ib as the bias cell makes it, vbg across an rppd resistor, because the cell's
+* level shifts rely on that current tracking their own rppd.
+vbgr bgr 0 1.2
+xrbg bgr bgs 0 rppd w=1e-6 l=232.9e-6 m=1 b=0
+vbgs bgs 0 0
+fib 0 ib vbgs 1
 
-* Hold both inputs at mid level until 1 ns, so the sensor filter starts from a 50% state and settles within the run.
-vhp sp sp0 pulse(0.15 0 1n {edge} {edge} 1 2)
-vhn sn sn0 pulse(-0.15 0 1n {edge} {edge} 1 2)
+* duty schedule, as a fraction: flag checks at 58, 55, 42 and 45%, then a ramp
+* up to 63%, down to 37% and back to 50% at {ramp} per ns
+vduty dsch 0 pwl(0 0.5 5n 0.5 5.5n 0.58 45n 0.58 45.5n 0.55 75n 0.55 75.5n 0.42
++ 115n 0.42 115.5n 0.45 145n 0.45 {145n+0.18/ramp*1n} 0.63
++ {145n+0.44/ramp*1n} 0.37 {145n+0.57/ramp*1n} 0.5)
+
+* CML clock through 50 ohm per side. The high time is centred in each period and
+* follows the schedule; tanh edges of 32 ps (10 to 90%). Both sides sit at mid level
+* until 1 ns, so the operating point leaves the sensor at its 50% state.
+bhigh high 0 v=0.5*(1+tanh((v(dsch)/2-abs(time/{period}-floor(time/{period})-0.5))*{period}/14.5p))
+benable enable 0 v=0.5*(1+tanh((time-1n)/50p))
+bsp sp 0 v={vdd}-0.15+{sensing}*0.3*(v(high)-0.5)*v(enable)+(1-{sensing})*(v(pulse_p)-{vdd}+0.15)
+bsn sn 0 v={vdd}-0.15-{sensing}*0.3*(v(high)-0.5)*v(enable)-(1-{sensing})*(v(pulse_p)-{vdd}+0.15)
 rsp sp in_p 50
 rsn sn in_n 50
+
+* 50% clock with linear edges for the dcc runs, held at mid level until 1 ns
+vpp pulse0 0 pulse({vdd-0.3} {vdd} 1n {edge} {edge} {0.5*period-edge} {period})
+vph pulse_p pulse0 pulse(0.15 0 1n {edge} {edge} 1 2)
 
 * dcc control, 20k like the integrator output
 vdp dp 0 {dcccm+dccdiff/2}
@@ -40,13 +55,6 @@ let dccs = vector(3)
 let dccs[0] = 0
 let dccs[1] = -0.25
 let dccs[2] = 0.25
-let duties = vector(4)
-let duties[0] = 0.42
-let duties[1] = 0.45
-let duties[2] = 0.55
-let duties[3] = 0.58
-let flags_hi = vector(4)
-let flags_lo = vector(4)
 let run = 0
 let value = 0
 let start = 0
@@ -54,8 +62,6 @@ let high = 0
 let per = 0
 let icc = 0
 let idd = 0
-let flag = 0
-let threshold = 0
 
 * measure the high time over four cycles at each dcc setting
 let run = 0
@@ -98,28 +104,84 @@ while run < 3
   let run = run + 1
 end
 
-* duty flags after the sensor filter settles
+* flags and thresholds at both ends of the clock range
 alterparam dccdiff = 0
+alterparam sensing = 1
+let periods_s = vector(2)
+let periods_s[0] = 416.67p
+let periods_s[1] = 625p
+let flags = vector(8)
+let thresholds = vector(4)
+let lags = vector(4)
+let checks = vector(4)
+let checks[0] = 45n
+let checks[1] = 75n
+let checks[2] = 115n
+let checks[3] = 145n
+let ramp_start = 145n
+let t_stop = 145n + 0.57 / 0.002 * 1n
 let run = 0
-while run < 4
-  let value = duties[run]
-  alterparam dutyin = $&value
+while run < 2
+  let value = periods_s[run]
+  alterparam period = $&value
   reset
-  echo "running input duty $&value"
-  tran 8p 50n
-  let vhi = -1
-  let vlo = -1
-  meas tran vhi avg v(duty_hi) from=46n to=50n
-  meas tran vlo avg v(duty_lo) from=46n to=50n
-  if vhi < -0.5
+  echo "running the duty schedule at period $&value"
+  tran 10p $&t_stop
+  let half = mean(v(vdd)) / 2
+
+  * flags: hi at 58 and 55%, lo at 42 and 45%, each read over its last 2 ns
+  let point = 0
+  while point < 4
+    let tend = checks[point]
+    let tbegin = tend - 2n
+    let level = -1
+    if point < 2
+      meas tran level avg v(duty_hi) from=$&tbegin to=$&tend
+    else
+      meas tran level avg v(duty_lo) from=$&tbegin to=$&tend
+    end
+    if level < -0.5
+      let ok = 0
+    end
+    let flags[4 * run + point] = level gt half
+    let point = point + 1
+  end
+
+  * thresholds: mean of the duty at the set and clear crossings of the ramp
+  let t_hi_set = -1
+  let t_hi_clear = -1
+  let t_lo_set = -1
+  let t_lo_clear = -1
+  meas tran t_hi_set when v(duty_hi)=$&half rise=1 td=$&ramp_start
+  meas tran t_hi_clear when v(duty_hi)=$&half fall=1 td=$&t_hi_set
+  meas tran t_lo_set when v(duty_lo)=$&half rise=1 td=$&t_hi_clear
+  meas tran t_lo_clear when v(duty_lo)=$&half fall=1 td=$&t_lo_set
+  if t_hi_set < ramp_start
     let ok = 0
   end
-  if vlo < -0.5
+  if t_hi_clear < t_hi_set
     let ok = 0
   end
-  let threshold = mean(v(vdd)) / 2
-  let flags_hi[run] = vhi gt threshold
-  let flags_lo[run] = vlo gt threshold
+  if t_lo_set < t_hi_clear
+    let ok = 0
+  end
+  if t_lo_clear < t_lo_set
+    let ok = 0
+  end
+  if ok = 1
+    let d_hi_set = -1
+    let d_hi_clear = -1
+    let d_lo_set = -1
+    let d_lo_clear = -1
+    meas tran d_hi_set find v(dsch) at=$&t_hi_set
+    meas tran d_hi_clear find v(dsch) at=$&t_hi_clear
+    meas tran d_lo_set find v(dsch) at=$&t_lo_set
+    meas tran d_lo_clear find v(dsch) at=$&t_lo_clear
+    let thresholds[2 * run] = 50 * (d_hi_set + d_hi_clear)
+    let thresholds[2 * run + 1] = 50 * (d_lo_set + d_lo_clear)
+    let lags[2 * run] = 50 * (d_hi_set - d_hi_clear)
+    let lags[2 * run + 1] = 50 * (d_lo_clear - d_lo_set)
+  end
   let run = run + 1
 end
 
@@ -130,22 +192,26 @@ if ok = 1
   echo "duty_out_pct = $&duty_out"
   echo "shift_neg_ps = $&shift_neg"
   echo "shift_pos_ps = $&shift_pos"
-  let flag = flags_hi[0]
-  echo "flag_hi_42 = $&flag"
-  let flag = flags_hi[1]
-  echo "flag_hi_45 = $&flag"
-  let flag = flags_hi[2]
-  echo "flag_hi_55 = $&flag"
-  let flag = flags_hi[3]
-  echo "flag_hi_58 = $&flag"
-  let flag = flags_lo[0]
-  echo "flag_lo_42 = $&flag"
-  let flag = flags_lo[1]
-  echo "flag_lo_45 = $&flag"
-  let flag = flags_lo[2]
-  echo "flag_lo_55 = $&flag"
-  let flag = flags_lo[3]
-  echo "flag_lo_58 = $&flag"
+  let run = 0
+  foreach band 2g4 1g6
+    let flag = flags[4 * run]
+    echo "flag_hi_58_$band = $&flag"
+    let flag = flags[4 * run + 1]
+    echo "flag_hi_55_$band = $&flag"
+    let flag = flags[4 * run + 2]
+    echo "flag_lo_42_$band = $&flag"
+    let flag = flags[4 * run + 3]
+    echo "flag_lo_45_$band = $&flag"
+    let value = thresholds[2 * run]
+    echo "threshold_hi_pct_$band = $&value"
+    let value = thresholds[2 * run + 1]
+    echo "threshold_lo_pct_$band = $&value"
+    let value = lags[2 * run]
+    echo "ramp_lag_hi_pct_$band = $&value"
+    let value = lags[2 * run + 1]
+    echo "ramp_lag_lo_pct_$band = $&value"
+    let run = run + 1
+  end
   let icc_ma = -1000 * icc
   let idd_ma = -1000 * idd
   echo "icc_ma = $&icc_ma"
