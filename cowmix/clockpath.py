@@ -8,22 +8,25 @@ import numpy as np
 from cowmix import measure, netlist, spice
 
 # Run length and windows in bus cycles
-POWER_UP_NS = 40.0
-SETTLE_CYCLES = 60
-WINDOW_CYCLES = 64
+# The bias cell and the path take 50 to 60 ns to start, and the loops about 60 ns more
+POWER_UP_NS = 60.0
+SETTLE_NS = 60.0
+WINDOW_CYCLES = 32
 
 # Vc held at mid-curve, quadrant 0
 VC_COMMON = 1.5
 VC_DIFFERENCE = 0.0
 
-# Integrator presets (dcc_p - dcc_n in V, first loop and second loop) from a first run of
-# 400 ns without presets at tt, read over its last 64 cycles. The loops settle the rest.
+# Integrator presets (dcc_p - dcc_n in V, first loop and second loop) where each case
+# settled at the end of a first run at tt. The loops settle the rest.
 PRESETS = {
-    (45, 1.6): (0.0, 0.0),
-    (45, 2.4): (0.0, 0.0),
-    (55, 1.6): (0.0, 0.0),
-    (55, 2.4): (0.0, 0.0),
+    (45, 1.6): (-0.200, 0.090),
+    (45, 2.4): (-0.140, 0.051),
+    (55, 1.6): (0.200, 0.090),
+    (55, 2.4): (0.138, 0.092),
 }
+INTEGRATOR_COMMON = 1.45
+
 
 FLAGS = ["duty_hi", "duty_lo", "rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo"]
 
@@ -65,6 +68,23 @@ def flag_raised(t, levels: dict, threshold: float, t_from: float, t_to: float) -
     return raised
 
 
+def preset_lines(presets: tuple[float, float]) -> list[str]:
+    """Initial voltages of both integrators, their ripple filters and ports.
+
+    cap_cmim puts its capacitor behind a series resistor, so an .ic on the outer node
+    alone leaves the charge at zero; the inner nodes (CP1, CP2, CO1, CO2 of dcccp) are
+    preset as well.
+    """
+    lines = []
+    for instance, port, difference in (("xdcc1", "dcc1", presets[0]), ("xdcc2", "dcc2", presets[1])):
+        high = INTEGRATOR_COMMON + difference / 2
+        low = INTEGRATOR_COMMON - difference / 2
+        for plus, minus in (("pp", "pn"), ("xcp1.1", "xcp2.1"), ("xco1.1", "xco2.1")):
+            lines += [f"v({instance}.{plus})={high:.4f}", f"v({instance}.{minus})={low:.4f}"]
+        lines += [f"v({port}_p)={high:.4f}", f"v({port}_n)={low:.4f}"]
+    return lines
+
+
 def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, stop: float) -> list[str]:
     period = 1e-9 / frequency
     vcc = spice.corner()["vcc"]
@@ -73,7 +93,11 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
     ck_p, ck_n = clock.pwl(rising, vcc, vcc - netlist.CML_SWING, stop)
     lines = [
         f".include {netlist.ROOT / 'spice' / 'mixpair.sp'}",
-        *netlist.supplies(),
+        # Start the supplies at their values: a preset integrator sits at its common mode,
+        # which would forward-bias the loads' drain junctions under a ramp from zero.
+        "vccip vcc_ip 0 {vdd}",
+        "vddip vdd_ip 0 {vdd_logic}",
+        "vccload vcc_load 0 {vdd}",
         *netlist.cml_source("ckin", "ckin_p", "ckin_n", ck_p, ck_n),
 
         # bias; unused outputs parked on vcc, where their mirrors carry no current
@@ -116,21 +140,28 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
         "xw_mxn mx_n 0 cparasitic C=10f",
     ]
     if presets is not None:
-        # Preset the integrators as a difference only, like the pump of the whole deck,
-        # because the supplies start at zero
-        first, second = presets
-        lines.append(f".ic v(xdcc1.pp)={first / 2} v(xdcc1.pn)={-first / 2} v(xdcc2.pp)={second / 2} v(xdcc2.pn)={-second / 2}")
-    lines += netlist.transient(period, stop)
+        lines.append(".ic " + " ".join(preset_lines(presets)))
+    # KLU saves a fifth of the run time. With a step cap of a twentieth or a thirtieth of the
+    # period, the run stopped with a time-step collapse between 53 and 67 ns.
+    lines += [*netlist.transient(period, stop), ".option klu"]
     return lines
+
+
+def deck(body: list[str], control: list[str]) -> str:
+    circuit_text = netlist.without_self_heating("\n".join([spice.cells_text(), *body]))
+    lines = ["cowmix clock path", spice.header_text(), circuit_text, ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
     duty, frequency = case()
     period = 1e-9 / frequency
-    total = cycles or (SETTLE_CYCLES + WINDOW_CYCLES)
-    stop = POWER_UP_NS * 1e-9 + total * period
+    if cycles:
+        stop = POWER_UP_NS * 1e-9 + cycles * period
+    else:
+        stop = (POWER_UP_NS + SETTLE_NS) * 1e-9 + WINDOW_CYCLES * period
     presets = preset(duty, frequency) if presets_on else None
-    print(f"clockpath: {duty:g}% input at {frequency:g} GHz, {total} cycles after power-up, "
+    print(f"clockpath: {duty:g}% input at {frequency:g} GHz, {stop * 1e9:.1f} ns, "
           f"presets {presets}", file=sys.stderr)
 
     vectors = ["v(ckout_p)", "v(ckout_n)", "v(ck_p)", "v(ck_n)", "v(dcc1_p)", "v(dcc1_n)", "v(dcc2_p)", "v(dcc2_n)"]
@@ -138,11 +169,14 @@ def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
     body = circuit(duty, frequency, presets, stop)
     control = [f"save {' '.join(vectors)}", *netlist.table_run("clockpath.txt", " ".join(vectors))]
     folder = spice.run_folder("clockpath")
-    spice.run(netlist.deck("cowmix clock path", body, control), folder, "clockpath")
+    log = spice.run(deck(body, control), folder, "clockpath")
+    if "ic on non-existent node" in log.lower():
+        raise spice.SpiceError("a preset names a node that the cells no longer have; see clockpath.log")
     table = spice.read_table(folder / "clockpath.txt")
     time = table["time"]
 
     # Judge the last window, after the loops have settled
+    stop = time[-1]
     window_start = stop - WINDOW_CYCLES * period
     half = window_start + (stop - window_start) / 2
     duty_out = measure.duty(time, table["v(ckout_p)"], table["v(ckout_n)"], window_start, stop)
@@ -170,6 +204,7 @@ def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
 
 if __name__ == "__main__":
     # A first run without presets, to find where the integrators settle
-    figures = run(presets_on=False, cycles=int(os.environ.get("CLOCKPATH_CYCLES", "0")) or None)
+    figures = run(presets_on=os.environ.get("CLOCKPATH_PRESETS", "1") == "1",
+                  cycles=int(os.environ.get("CLOCKPATH_CYCLES", "0")) or None)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

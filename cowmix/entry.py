@@ -2,9 +2,9 @@
 
 import sys
 
-from cowmix import headroom, loop, measure, spice
+from cowmix import clockpath, headroom, loop, measure, spice
 
-BENCHES = {"loop": loop.run, "headroom": headroom.run}
+BENCHES = {"loop": loop.run, "headroom": headroom.run, "clockpath": clockpath.run}
 
 
 def main(argv: list[str]) -> int:
