@@ -20,9 +20,9 @@ VC_DIFFERENCE = 0.0
 # Integrator presets (dcc_p - dcc_n in V, first loop and second loop) where each case
 # settled at the end of a first run at tt. The loops settle the rest.
 PRESETS = {
-    (45, 1.6): (-0.200, 0.090),
+    (45, 1.6): (-0.155, 0.009),
     (45, 2.4): (-0.140, 0.051),
-    (55, 1.6): (0.200, 0.090),
+    (55, 1.6): (0.155, 0.050),
     (55, 2.4): (0.138, 0.092),
 }
 INTEGRATOR_COMMON = 1.45
@@ -141,9 +141,9 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
     ]
     if presets is not None:
         lines.append(".ic " + " ".join(preset_lines(presets)))
-    # KLU saves a fifth of the run time. With a step cap of a twentieth or a thirtieth of the
-    # period, the run stopped with a time-step collapse between 53 and 67 ns.
-    lines += [*netlist.transient(period, stop), ".option klu"]
+    # Integrate with gear: with trap, every run at 1.6 GHz stopped with a time-step collapse
+    # near 97 ns, with or without KLU.
+    lines += [*netlist.transient(period, stop), ".option method=gear"]
     return lines
 
 

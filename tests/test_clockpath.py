@@ -102,3 +102,17 @@ def test_preset_for_every_row_case():
 def test_preset_unknown_case_fails():
     with pytest.raises(spice.SpiceError):
         clockpath.preset(50, 2.4)
+
+
+@pytest.mark.parametrize("first, second", [(-0.14, 0.05), (0.05, -0.14)])
+def test_preset_lines_sign_and_common_mode(first, second):
+    values = {}
+    for line in clockpath.preset_lines((first, second)):
+        node, volts = line.removeprefix("v(").split(")=")
+        values[node] = float(volts)
+    for instance, port, difference in (("xdcc1", "dcc1", first), ("xdcc2", "dcc2", second)):
+        for plus, minus in (("pp", "pn"), ("xcp1.1", "xcp2.1"), ("xco1.1", "xco2.1")):
+            high, low = values[f"{instance}.{plus}"], values[f"{instance}.{minus}"]
+            assert high - low == pytest.approx(difference, abs=1e-4)
+            assert (high + low) / 2 == pytest.approx(clockpath.INTEGRATOR_COMMON, abs=1e-4)
+        assert values[f"{port}_p"] - values[f"{port}_n"] == pytest.approx(difference, abs=1e-4)
