@@ -7,8 +7,7 @@ import numpy as np
 
 from cowmix import measure, netlist, spice
 
-# Run length and windows in bus cycles
-# The bias cell and the path take 50 to 60 ns to start, and the loops about 60 ns more
+# Run length. The bias cell and the path take 50 to 60 ns to start, the loops about 60 ns more.
 POWER_UP_NS = 60.0
 SETTLE_NS = 60.0
 WINDOW_CYCLES = 32
@@ -26,7 +25,6 @@ PRESETS = {
     (55, 2.4): (0.138, 0.092),
 }
 INTEGRATOR_COMMON = 1.45
-
 
 FLAGS = ["duty_hi", "duty_lo", "rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo"]
 
@@ -141,9 +139,10 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
     ]
     if presets is not None:
         lines.append(".ic " + " ".join(preset_lines(presets)))
-    # Integrate with gear: with trap, every run at 1.6 GHz stopped with a time-step collapse
-    # near 97 ns, with or without KLU.
-    lines += [*netlist.transient(period, stop), ".option method=gear"]
+    # Integrate with gear and cap the step at 8.3 ps at either clock rate. With trap, or with
+    # gear and a cap of a fiftieth of the period, runs at 1.6 GHz stopped with a time-step
+    # collapse between 86 and 97 ns.
+    lines += [*netlist.transient(1 / 2.4e9, stop), ".option method=gear"]
     return lines
 
 
@@ -203,7 +202,8 @@ def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
 
 
 if __name__ == "__main__":
-    # A first run without presets, to find where the integrators settle
+    # Run one case by hand; CLOCKPATH_PRESETS=0 with a long CLOCKPATH_CYCLES is the first
+    # run that finds where the integrators settle
     figures = run(presets_on=os.environ.get("CLOCKPATH_PRESETS", "1") == "1",
                   cycles=int(os.environ.get("CLOCKPATH_CYCLES", "0")) or None)
     for name, value in figures.items():
