@@ -129,10 +129,10 @@ while run < 2
   reset
   echo "running the duty schedule at period $&value"
 
-  * Run at 20 steps a cycle to halve the run time; against 8 ps steps, the thresholds
-  * at tt moved by 0.05% of duty.
-  let tstep = value / 20
-  tran $&tstep $&t_stop
+  * Cap the step at 20 ps to halve the run time; against 8 ps steps, the thresholds
+  * at tt moved by 0.05% of duty. At 31 ps (1.6 GHz) the run stopped with a time-step
+  * collapse at ss_hot.
+  tran 20p $&t_stop
   let half = mean(v(vdd)) / 2
 
   * flags: hi at 58 and 55%, lo at 42 and 45%, each read over its last 2 ns
