@@ -6,6 +6,7 @@ An operating point for this deck failed after 4 minutes ("Transient op failed, t
 
 - An .ic on an integrator node did nothing, because cap_cmim puts its capacitor behind a 55 mOhm resistor on an inner node that uic leaves at zero. The bench presets the inner nodes of CP1, CP2, CO1 and CO2 as well.
 - Under a 2 ns supply ramp from zero, a preset held as a difference around 0 V shrank from 139 mV to 50 mV while the loads brought the common mode up. The supplies therefore start at their values, with the integrators preset at their common mode.
+- At 1.6 GHz, runs with trap (with or without KLU), and with gear under a step cap of a fiftieth of the period, stopped with a time-step collapse between 86 and 97 ns, each time at another node. The bench integrates with gear and caps the step at 8.3 ps at both clock rates.
 - The bias cell and the path still take 50 to 60 ns to start, and the integrators drift during that time (dcc2 lost most of its preset). Presetting the bias cell's nodes as well stopped the run with a time-step collapse in its core npn within 10 ns. A step cap of a twentieth or a thirtieth of the period, to save time, stopped every run with a time-step collapse between 53 and 67 ns.
 
 The bench therefore runs 60 ns of start-up, 60 ns for the loops and a 32-cycle window, which costs about 4.5 core-minutes at 2.4 GHz against the 3 core-minutes asked of it.
