@@ -129,7 +129,7 @@ while run < 2
   reset
   echo "running the duty schedule at period $&value"
 
-  * Cap the step at 20 ps to halve the run time; against 8 ps steps, the thresholds
+  * Cap the step at 20 ps to halve the run time; against 10 ps steps, the thresholds
   * at tt moved by 0.05% of duty. At 31 ps (1.6 GHz) the run stopped with a time-step
   * collapse at ss_hot.
   tran 20p $&t_stop
