@@ -10,3 +10,17 @@ An operating point for this deck failed after 4 minutes ("Transient op failed, t
 - The bias cell and the path still take 50 to 60 ns to start, and the integrators drift during that time (dcc2 lost most of its preset). Presetting the bias cell's nodes as well stopped the run with a time-step collapse in its core npn within 10 ns. A step cap of a twentieth or a thirtieth of the period, to save time, stopped every run with a time-step collapse between 53 and 67 ns.
 
 The bench therefore runs 60 ns of start-up, 60 ns for the loops and a 32-cycle window, which costs about 4.5 core-minutes at 2.4 GHz against the 3 core-minutes asked of it.
+
+## Results
+
+Output duty over the last 32 cycles of each run, schematic, no mismatch. Runs marked "signoff" went through `signoff sim` on commit 317eef8 or later; the others were made by hand with the module on earlier commits of the same day (trap with KLU at 2.4 GHz, gear with a 12.5 ps cap at 1.6 GHz).
+
+| Corner | Input | Clock | duty_pct | range_flag | Drift over the window | Core time |
+|---|---|---|---|---|---|---|
+| tt | 45% | 2.4 GHz | 50.40 (by hand, 400 ns run without presets) | 0 | -0.05% | 7.3 min |
+| tt | 55% | 2.4 GHz | 50.39 (by hand) | 0 | -0.01% | 4.6 min |
+| tt | 45% | 1.6 GHz | 50.28 (by hand) | 0 | -0.01% | 3.4 min |
+| tt | 55% | 1.6 GHz | 50.64 (signoff) | 0 | -0.08% | 4.5 min |
+| ss_hot | 45% | 2.4 GHz | 50.91 (signoff) | 0 | -0.06% | 4.8 min |
+
+The first loop leaves ck at 48.2 to 51.5% for these inputs, because the dcccp integrator does not hold a zero error. The second loop takes up the rest.
