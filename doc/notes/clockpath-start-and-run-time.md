@@ -9,7 +9,7 @@ An operating point for this deck failed after 4 minutes ("Transient op failed, t
 - At 1.6 GHz, runs with trap (with or without KLU), and with gear under a step cap of a fiftieth of the period, stopped with a time-step collapse between 86 and 97 ns, each time at another node. The bench integrates with gear and caps the step at 8.3 ps at both clock rates.
 - The bias cell and the path still take 50 to 60 ns to start, and the integrators drift during that time (dcc2 lost most of its preset). Presetting the bias cell's nodes as well stopped the run with a time-step collapse in its core npn within 10 ns. A step cap of a twentieth or a thirtieth of the period, to save time, stopped every run with a time-step collapse between 53 and 67 ns.
 
-The bench therefore runs 60 ns of start-up, 60 ns for the loops and a 32-cycle window, which costs about 4.5 core-minutes at 2.4 GHz against the 3 core-minutes asked of it.
+The bench therefore runs 60 ns of start-up, 60 ns for the loops and a 32-cycle window, which costs 4.5 to 6 core-minutes a run against the 3 core-minutes asked of it.
 
 ## Results
 
@@ -22,5 +22,6 @@ Output duty over the last 32 cycles of each run, schematic, no mismatch. Runs ma
 | tt | 45% | 1.6 GHz | 50.28 (by hand) | 0 | -0.01% | 3.4 min |
 | tt | 55% | 1.6 GHz | 50.64 (signoff) | 0 | -0.08% | 4.5 min |
 | ss_hot | 45% | 2.4 GHz | 50.91 (signoff) | 0 | -0.06% | 4.8 min |
+| ff_cold | 55% | 1.6 GHz | 50.33 (signoff) | 0 | -0.02% | 6.1 min |
 
 The first loop leaves ck at 48.2 to 51.5% for these inputs, because the dcccp integrator does not hold a zero error. The second loop takes up the rest.
