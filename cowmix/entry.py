@@ -2,7 +2,7 @@
 
 import sys
 
-from cowmix import headroom, logic, loop, measure, modelbench, quadrant, reset, spice
+from cowmix import clockpath, headroom, logic, loop, measure, modelbench, quadrant, reset, spice
 
 BENCHES = {
     "loop": loop.run,
@@ -11,6 +11,7 @@ BENCHES = {
     "logic": logic.run,
     "reset": reset.run,
     "quadrant": quadrant.run,
+    "clockpath": clockpath.run,
 }
 
 
