@@ -1,49 +1,103 @@
-cp slew, common mode, hold droop and control limit
+cp steps, leak, common mode and control limit
 
 .param tb=416.667p tedge=40p tlogic=200p swing=0.3
-.param ncycles=856
-.param itail=0.5m
 
-* supplies
-vcc vcc 0 {vdd}
-vccl vccl 0 {vdd}
+* Supplies ramp up in 2 ns and the run starts with uic, because the
+* operating point of the bias cell with the pump's feedback loops does not
+* converge reliably. The pump and the bias cell are on vcc, the
+* control-pair loads on vccl.
+vcc vcc 0 pwl(0 0 2n {vdd})
+vccl vccl 0 pwl(0 0 2n {vdd})
 
-* ib as the bias cell makes it, 1.2 V over its 60 kohm rppd pair. The
-* control limit is an ib drop across rppd, so an ideal 20 uA would move it
-* with the resistor corner.
-vbg bg 0 1.2
-xrbg_a bg bg_m 0 rppd w=0.5e-6 l=15.25e-6 m=1 b=0
-xrbg_b bg_m bg_s 0 rppd w=0.5e-6 l=100e-6 m=1 b=0
-vbg_sense bg_s 0 0
-fib vccl ib vbg_sense 1
+* bias cell, spare outputs parked on vcc
+xbias vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 vcc vcc bias
+vib ib0 ib 0
 
-* up, a CML source through 50 ohm per side
-vupp upp_s 0 pwl(0 {vdd} {40*tb} {vdd} {40*tb+tedge} {vdd-swing}
-+ {70*tb} {vdd-swing} {70*tb+tedge} {vdd} {100*tb} {vdd} {100*tb+tedge} {vdd-swing}
-+ {130*tb} {vdd-swing} {130*tb+tedge} {vdd} {660*tb} {vdd} {660*tb+tedge} {vdd-swing}
-+ {840*tb} {vdd-swing} {840*tb+tedge} {vdd})
-vupn upn_s 0 pwl(0 {vdd-swing} {40*tb} {vdd-swing} {40*tb+tedge} {vdd}
-+ {70*tb} {vdd} {70*tb+tedge} {vdd-swing} {100*tb} {vdd-swing} {100*tb+tedge} {vdd}
-+ {130*tb} {vdd} {130*tb+tedge} {vdd-swing} {660*tb} {vdd-swing} {660*tb+tedge} {vdd}
-+ {840*tb} {vdd} {840*tb+tedge} {vdd-swing})
+* Control pair of a mixer with its mirrored 400 uA tail. The collectors go
+* to the emitters of the upper quad, whose conducting side sits one Vbe
+* below the supply.
+.subckt ctrlpair vc_p vc_n ib vcc gnd
+xm0 ib ib gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=1
+xm9 tc ib gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=20
+xq13 ey vc_p tc gnd npn13G2 Nx=1
+xq14 ex vc_n tc gnd npn13G2 Nx=1
+xq15 vcc vcc ex gnd npn13G2 Nx=2
+xq17 vcc vcc ey gnd npn13G2 Nx=2
+xcw tc gnd cparasitic C=10f
+.ends
+
+* loads on vc: both mixers, a third pair for the boundary detector, wire
+xmixa vc_p vc_n ib1 vccl 0 ctrlpair
+xmixb vc_p vc_n ib2 vccl 0 ctrlpair
+xqbd vc_p vc_n ib3 vccl 0 ctrlpair
+xwire_p vc_p 0 cparasitic C=40f
+xwire_n vc_n 0 cparasitic C=40f
+
+* Up is a CML source through 50 ohm per side, the logic pairs come through
+* 1 kohm. The run is in segments, numbered by the bus cycle they start at:
+* start in hold (0), settle (60), tracking up and down with pol 0 (110,
+* 140) and pol 1 (170, 200), turbo up and down (230, 260), hold in turbo
+* (290), then up, down and hold at -250, -200, -100, 0, 100, 200 and 250 mV
+* (320 to 1120, 40 cycles each), then the limits: turbo up (1160),
+* tracking up (1260), turbo down (1300), turbo down (1312), tracking down
+* (1412) and turbo up (1452).
+vupp upp_s 0 pwl(0 {vdd} {140*tb} {vdd} {140*tb+tedge} {vdd-swing} 
++ {170*tb} {vdd-swing} {170*tb+tedge} {vdd} {200*tb} {vdd} {200*tb+tedge} {vdd-swing} 
++ {230*tb} {vdd-swing} {230*tb+tedge} {vdd} {260*tb} {vdd} {260*tb+tedge} {vdd-swing} 
++ {290*tb} {vdd-swing} {290*tb+tedge} {vdd} {360*tb} {vdd} {360*tb+tedge} {vdd-swing} 
++ {400*tb} {vdd-swing} {400*tb+tedge} {vdd} {480*tb} {vdd} {480*tb+tedge} {vdd-swing} 
++ {520*tb} {vdd-swing} {520*tb+tedge} {vdd} {600*tb} {vdd} {600*tb+tedge} {vdd-swing} 
++ {640*tb} {vdd-swing} {640*tb+tedge} {vdd} {720*tb} {vdd} {720*tb+tedge} {vdd-swing} 
++ {760*tb} {vdd-swing} {760*tb+tedge} {vdd} {840*tb} {vdd} {840*tb+tedge} {vdd-swing} 
++ {880*tb} {vdd-swing} {880*tb+tedge} {vdd} {960*tb} {vdd} {960*tb+tedge} {vdd-swing} 
++ {1000*tb} {vdd-swing} {1000*tb+tedge} {vdd} {1080*tb} {vdd} {1080*tb+tedge} {vdd-swing} 
++ {1120*tb} {vdd-swing} {1120*tb+tedge} {vdd} {1300*tb} {vdd} {1300*tb+tedge} {vdd-swing} 
++ {1452*tb} {vdd-swing} {1452*tb+tedge} {vdd})
+vupn upn_s 0 pwl(0 {vdd-swing} {140*tb} {vdd-swing} {140*tb+tedge} {vdd} 
++ {170*tb} {vdd} {170*tb+tedge} {vdd-swing} {200*tb} {vdd-swing} {200*tb+tedge} {vdd} 
++ {230*tb} {vdd} {230*tb+tedge} {vdd-swing} {260*tb} {vdd-swing} {260*tb+tedge} {vdd} 
++ {290*tb} {vdd} {290*tb+tedge} {vdd-swing} {360*tb} {vdd-swing} {360*tb+tedge} {vdd} 
++ {400*tb} {vdd} {400*tb+tedge} {vdd-swing} {480*tb} {vdd-swing} {480*tb+tedge} {vdd} 
++ {520*tb} {vdd} {520*tb+tedge} {vdd-swing} {600*tb} {vdd-swing} {600*tb+tedge} {vdd} 
++ {640*tb} {vdd} {640*tb+tedge} {vdd-swing} {720*tb} {vdd-swing} {720*tb+tedge} {vdd} 
++ {760*tb} {vdd} {760*tb+tedge} {vdd-swing} {840*tb} {vdd-swing} {840*tb+tedge} {vdd} 
++ {880*tb} {vdd} {880*tb+tedge} {vdd-swing} {960*tb} {vdd-swing} {960*tb+tedge} {vdd} 
++ {1000*tb} {vdd} {1000*tb+tedge} {vdd-swing} {1080*tb} {vdd-swing} {1080*tb+tedge} {vdd} 
++ {1120*tb} {vdd} {1120*tb+tedge} {vdd-swing} {1300*tb} {vdd-swing} {1300*tb+tedge} {vdd} 
++ {1452*tb} {vdd} {1452*tb+tedge} {vdd-swing})
+vpol pol_s 0 pwl(0 0 {170*tb} 0 {170*tb+tlogic} {vdd_logic} {230*tb} {vdd_logic} {230*tb+tlogic} 0)
+vpolb polb_s 0 pwl(0 {vdd_logic} {170*tb} {vdd_logic} {170*tb+tlogic} 0 
++ {230*tb} 0 {230*tb+tlogic} {vdd_logic})
+vturbo turbo_s 0 pwl(0 0 {230*tb} 0 {230*tb+tlogic} {vdd_logic} {320*tb} {vdd_logic} {320*tb+tlogic} 0 
++ {1160*tb} 0 {1160*tb+tlogic} {vdd_logic} {1260*tb} {vdd_logic} {1260*tb+tlogic} 0 
++ {1300*tb} 0 {1300*tb+tlogic} {vdd_logic} {1412*tb} {vdd_logic} {1412*tb+tlogic} 0 
++ {1452*tb} 0 {1452*tb+tlogic} {vdd_logic})
+vturbob turbob_s 0 pwl(0 {vdd_logic} {230*tb} {vdd_logic} {230*tb+tlogic} 0 
++ {320*tb} 0 {320*tb+tlogic} {vdd_logic} {1160*tb} {vdd_logic} {1160*tb+tlogic} 0 
++ {1260*tb} 0 {1260*tb+tlogic} {vdd_logic} {1300*tb} {vdd_logic} {1300*tb+tlogic} 0 
++ {1412*tb} 0 {1412*tb+tlogic} {vdd_logic} {1452*tb} {vdd_logic} {1452*tb+tlogic} 0)
+vhold hold_s 0 pwl(0 {vdd_logic} {60*tb} {vdd_logic} {60*tb+tlogic} 0 
++ {290*tb} 0 {290*tb+tlogic} {vdd_logic} {320*tb} {vdd_logic} {320*tb+tlogic} 0 
++ {400*tb} 0 {400*tb+tlogic} {vdd_logic} {440*tb} {vdd_logic} {440*tb+tlogic} 0 
++ {520*tb} 0 {520*tb+tlogic} {vdd_logic} {560*tb} {vdd_logic} {560*tb+tlogic} 0 
++ {640*tb} 0 {640*tb+tlogic} {vdd_logic} {680*tb} {vdd_logic} {680*tb+tlogic} 0 
++ {760*tb} 0 {760*tb+tlogic} {vdd_logic} {800*tb} {vdd_logic} {800*tb+tlogic} 0 
++ {880*tb} 0 {880*tb+tlogic} {vdd_logic} {920*tb} {vdd_logic} {920*tb+tlogic} 0 
++ {1000*tb} 0 {1000*tb+tlogic} {vdd_logic} {1040*tb} {vdd_logic} {1040*tb+tlogic} 0 
++ {1120*tb} 0 {1120*tb+tlogic} {vdd_logic} {1160*tb} {vdd_logic} {1160*tb+tlogic} 0)
+vholdb holdb_s 0 pwl(0 0 {60*tb} 0 {60*tb+tlogic} {vdd_logic} {290*tb} {vdd_logic} {290*tb+tlogic} 0 
++ {320*tb} 0 {320*tb+tlogic} {vdd_logic} {400*tb} {vdd_logic} {400*tb+tlogic} 0 
++ {440*tb} 0 {440*tb+tlogic} {vdd_logic} {520*tb} {vdd_logic} {520*tb+tlogic} 0 
++ {560*tb} 0 {560*tb+tlogic} {vdd_logic} {640*tb} {vdd_logic} {640*tb+tlogic} 0 
++ {680*tb} 0 {680*tb+tlogic} {vdd_logic} {760*tb} {vdd_logic} {760*tb+tlogic} 0 
++ {800*tb} 0 {800*tb+tlogic} {vdd_logic} {880*tb} {vdd_logic} {880*tb+tlogic} 0 
++ {920*tb} 0 {920*tb+tlogic} {vdd_logic} {1000*tb} {vdd_logic} {1000*tb+tlogic} 0 
++ {1040*tb} 0 {1040*tb+tlogic} {vdd_logic} {1120*tb} {vdd_logic} {1120*tb+tlogic} 0 
++ {1160*tb} 0 {1160*tb+tlogic} {vdd_logic})
+vpreset preset 0 pwl(0 0 {0*tb+tedge} 1 {6*tb} 1 {6*tb+tedge} 0 {60*tb} 0 {60*tb+tedge} 1 {116*tb} 1 {116*tb+tedge} 0 {140*tb} 0 {140*tb+tedge} 1 {146*tb} 1 {146*tb+tedge} 0 {170*tb} 0 {170*tb+tedge} 1 {176*tb} 1 {176*tb+tedge} 0 {200*tb} 0 {200*tb+tedge} 1 {206*tb} 1 {206*tb+tedge} 0 {230*tb} 0 {230*tb+tedge} 1 {236*tb} 1 {236*tb+tedge} 0 {260*tb} 0 {260*tb+tedge} 1 {266*tb} 1 {266*tb+tedge} 0 {290*tb} 0 {290*tb+tedge} 1 {296*tb} 1 {296*tb+tedge} 0 {320*tb} 0 {320*tb+tedge} 1 {340*tb} 1 {340*tb+tedge} 0 {360*tb} 0 {360*tb+tedge} 1 {380*tb} 1 {380*tb+tedge} 0 {400*tb} 0 {400*tb+tedge} 1 {420*tb} 1 {420*tb+tedge} 0 {440*tb} 0 {440*tb+tedge} 1 {460*tb} 1 {460*tb+tedge} 0 {480*tb} 0 {480*tb+tedge} 1 {500*tb} 1 {500*tb+tedge} 0 {520*tb} 0 {520*tb+tedge} 1 {540*tb} 1 {540*tb+tedge} 0 {560*tb} 0 {560*tb+tedge} 1 {580*tb} 1 {580*tb+tedge} 0 {600*tb} 0 {600*tb+tedge} 1 {620*tb} 1 {620*tb+tedge} 0 {640*tb} 0 {640*tb+tedge} 1 {660*tb} 1 {660*tb+tedge} 0 {680*tb} 0 {680*tb+tedge} 1 {700*tb} 1 {700*tb+tedge} 0 {720*tb} 0 {720*tb+tedge} 1 {740*tb} 1 {740*tb+tedge} 0 {760*tb} 0 {760*tb+tedge} 1 {780*tb} 1 {780*tb+tedge} 0 {800*tb} 0 {800*tb+tedge} 1 {820*tb} 1 {820*tb+tedge} 0 {840*tb} 0 {840*tb+tedge} 1 {860*tb} 1 {860*tb+tedge} 0 {880*tb} 0 {880*tb+tedge} 1 {900*tb} 1 {900*tb+tedge} 0 {920*tb} 0 {920*tb+tedge} 1 {940*tb} 1 {940*tb+tedge} 0 {960*tb} 0 {960*tb+tedge} 1 {980*tb} 1 {980*tb+tedge} 0 {1000*tb} 0 {1000*tb+tedge} 1 {1020*tb} 1 {1020*tb+tedge} 0 {1040*tb} 0 {1040*tb+tedge} 1 {1060*tb} 1 {1060*tb+tedge} 0 {1080*tb} 0 {1080*tb+tedge} 1 {1100*tb} 1 {1100*tb+tedge} 0 {1120*tb} 0 {1120*tb+tedge} 1 {1140*tb} 1 {1140*tb+tedge} 0 {1160*tb} 0 {1160*tb+tedge} 1 {1166*tb} 1 {1166*tb+tedge} 0 {1312*tb} 0 {1312*tb+tedge} 1 {1318*tb} 1 {1318*tb+tedge} 0)
+vtarget target vc_n pwl(0 0 {229*tb} 0 {229*tb+tedge} -0.06 {259*tb} -0.06 {259*tb+tedge} 0.06 {289*tb} 0.06 {289*tb+tedge} 0.1 {319*tb} 0.1 {319*tb+tedge} -0.25 {439*tb} -0.25 {439*tb+tedge} -0.2 {559*tb} -0.2 {559*tb+tedge} -0.1 {679*tb} -0.1 {679*tb+tedge} 0 {799*tb} 0 {799*tb+tedge} 0.1 {919*tb} 0.1 {919*tb+tedge} 0.2 {1039*tb} 0.2 {1039*tb+tedge} 0.25 {1159*tb} 0.25 {1159*tb+tedge} 0.15 {1311*tb} 0.15 {1311*tb+tedge} -0.15)
 rupp upp_s up_p 50
 rupn upn_s up_n 50
-
-* logic pairs through 1 kohm
-vpol pol_s 0 pwl(0 0 {70*tb} 0 {70*tb+tlogic} {vdd_logic} {130*tb} {vdd_logic} {130*tb+tlogic} 0)
-vpolb polb_s 0 pwl(0 {vdd_logic} {70*tb} {vdd_logic} {70*tb+tlogic} 0 {130*tb} 0 {130*tb+tlogic} {vdd_logic})
-vturbo turbo_s 0 pwl(0 0 {130*tb} 0 {130*tb+tlogic} {vdd_logic}
-+ {340*tb} {vdd_logic} {340*tb+tlogic} 0 {500*tb} 0 {500*tb+tlogic} {vdd_logic}
-+ {600*tb} {vdd_logic} {600*tb+tlogic} 0 {660*tb} 0 {660*tb+tlogic} {vdd_logic}
-+ {780*tb} {vdd_logic} {780*tb+tlogic} 0 {840*tb} 0 {840*tb+tlogic} {vdd_logic})
-vturbob turbob_s 0 pwl(0 {vdd_logic} {130*tb} {vdd_logic} {130*tb+tlogic} 0
-+ {340*tb} 0 {340*tb+tlogic} {vdd_logic} {500*tb} {vdd_logic} {500*tb+tlogic} 0
-+ {600*tb} 0 {600*tb+tlogic} {vdd_logic} {660*tb} {vdd_logic} {660*tb+tlogic} 0
-+ {780*tb} 0 {780*tb+tlogic} {vdd_logic} {840*tb} {vdd_logic} {840*tb+tlogic} 0)
-vhold hold_s 0 pwl(0 {vdd_logic} {10*tb} {vdd_logic} {10*tb+tlogic} 0
-+ {170*tb} 0 {170*tb+tlogic} {vdd_logic} {500*tb} {vdd_logic} {500*tb+tlogic} 0)
-vholdb holdb_s 0 pwl(0 0 {10*tb} 0 {10*tb+tlogic} {vdd_logic}
-+ {170*tb} {vdd_logic} {170*tb+tlogic} 0 {500*tb} 0 {500*tb+tlogic} {vdd_logic})
 rpol pol_s pol 1k
 rpolb polb_s pol_b 1k
 rturbo turbo_s turbo 1k
@@ -53,65 +107,47 @@ rholdb holdb_s hold_b 1k
 
 xdut up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc 0 cp
 
-* loads on vc: three control pairs, undegenerated, with mixer-like tails.
-* They stand in for the mixer and qbd cells, whose operating point did not
-* converge in this deck.
-xqa1 vccl vc_p ea 0 npn13G2 Nx=1
-xqa2 vccl vc_n ea 0 npn13G2 Nx=1
-ita ea 0 {itail}
-xqb1 vccl vc_p eb 0 npn13G2 Nx=1
-xqb2 vccl vc_n eb 0 npn13G2 Nx=1
-itb eb 0 {itail}
-xqc1 vccl vc_p ec 0 npn13G2 Nx=1
-xqc2 vccl vc_n ec 0 npn13G2 Nx=1
-itc ec 0 {itail}
-
 * Preset vc_p - vc_n through a switch in series with a source from vc_n.
 * It sets the difference only, so the cell keeps its own common mode, and
 * it is open (1 Tohm, no voltage across it) during every measurement.
 .model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12
 spreset vc_p target preset 0 preset_switch
-vtarget target vc_n pwl(0 0 {178*tb} 0 {178*tb+tedge} 0.15
-+ {218*tb} 0.15 {218*tb+tedge} -0.15 {258*tb} -0.15 {258*tb+tedge} 0.2
-+ {298*tb} 0.2 {298*tb+tedge} -0.2 {338*tb} -0.2 {338*tb+tedge} 0.15
-+ {378*tb} 0.15 {378*tb+tedge} -0.15 {418*tb} -0.15 {418*tb+tedge} 0.2
-+ {458*tb} 0.2 {458*tb+tedge} -0.2 {498*tb} -0.2 {498*tb+tedge} 0.2
-+ {678*tb} 0.2 {678*tb+tedge} -0.2)
-vpreset preset 0 pwl(0 1 {6*tb} 1 {6*tb+tedge} 0
-+ {180*tb} 0 {180*tb+tedge} 1 {186*tb} 1 {186*tb+tedge} 0
-+ {220*tb} 0 {220*tb+tedge} 1 {226*tb} 1 {226*tb+tedge} 0
-+ {260*tb} 0 {260*tb+tedge} 1 {266*tb} 1 {266*tb+tedge} 0
-+ {300*tb} 0 {300*tb+tedge} 1 {306*tb} 1 {306*tb+tedge} 0
-+ {340*tb} 0 {340*tb+tedge} 1 {346*tb} 1 {346*tb+tedge} 0
-+ {380*tb} 0 {380*tb+tedge} 1 {386*tb} 1 {386*tb+tedge} 0
-+ {420*tb} 0 {420*tb+tedge} 1 {426*tb} 1 {426*tb+tedge} 0
-+ {460*tb} 0 {460*tb+tedge} 1 {466*tb} 1 {466*tb+tedge} 0
-+ {500*tb} 0 {500*tb+tedge} 1 {506*tb} 1 {506*tb+tedge} 0
-+ {680*tb} 0 {680*tb+tedge} 1 {686*tb} 1 {686*tb+tedge} 0)
+
 
 .option method=trap reltol=1e-4
-.tran 8p {ncycles*tb} 0 8p
 .csparam tbus={tb}
+.csparam vlogic={vdd_logic}
+.csparam vswing={swing}
 .control
-run
+save v(vc_p) v(vc_n) i(vib) i(vcc)
+tran 10p 610n 0 50p uic
 echo "cp: transient done, measuring"
 let vd = (v(vc_p)-v(vc_n))*1e3
 let cm = (v(vc_p)+v(vc_n))/2
 let bad = 0
 
-* slopes in mV a bus cycle, tracking with both polarities, then turbo
-compose first values 30 50 80 110 140
-compose last values 40 70 100 130 170
+* bias current from the bias cell
+let ib_raw = -1
+meas tran ib_raw avg i(vib) from=20n to=24n
+let ib_ua = ib_raw*1e6
+if ib_ua lt 15 | ib_ua gt 25
+  let bad = bad + 1
+  echo "cp: ib of $&ib_ua uA is outside 15 to 25 uA"
+end
+
+* slope in mV a bus cycle over cycles 8 to 29.5 of each segment; the
+* preset switch opens at cycle 6
+compose first values 110 140 170 200 230 260 290
 let k = 0
-foreach name track_up_pol0_mv_per_cycle track_down_pol0_mv_per_cycle track_up_pol1_mv_per_cycle track_down_pol1_mv_per_cycle turbo_mv_per_cycle
-  let ta = first[k]*tbus
-  let tz = last[k]*tbus
+foreach name track_up_pol0_mv track_down_pol0_mv track_up_pol1_mv track_down_pol1_mv turbo_up_mv turbo_down_mv turbo_hold_mv
+  let ta = (first[k] + 8)*tbus
+  let tz = (first[k] + 29.5)*tbus
   let va = -1e9
   let vz = -1e9
   meas tran va find vd at=$&ta
   meas tran vz find vd at=$&tz
   if va gt -1e8 & vz gt -1e8
-    let slope = (vz - va)/(last[k] - first[k])
+    let slope = (vz - va)/21.5
     echo "$name = $&slope"
   else
     let bad = bad + 1
@@ -119,9 +155,53 @@ foreach name track_up_pol0_mv_per_cycle track_down_pol0_mv_per_cycle track_up_po
   let k = k + 1
 end
 
-* lowest common mode in each gear and state
-compose first values 15 140 170 510
-compose last values 130 170 500 856
+* Leak at each level: drift in hold, and the mean of the up and down
+* slopes in tracking, as a share of the tracking step at 0 mV. Each
+* 40-cycle segment is preset for 20 cycles, so the returned base
+* current has settled, and measured over cycles 24 to 39.5.
+let slopes = vector(21)
+let k = 0
+while k lt 21
+  let ta = (320 + 40*k + 24)*tbus
+  let tz = (320 + 40*k + 39.5)*tbus
+  let va = -1e9
+  let vz = -1e9
+  meas tran va find vd at=$&ta
+  meas tran vz find vd at=$&tz
+  if va gt -1e8 & vz gt -1e8
+    let slopes[k] = (vz - va)/15.5
+  else
+    let bad = bad + 1
+  end
+  let k = k + 1
+end
+let step = (slopes[9] - slopes[10])/2
+echo "step_mv = $&step"
+if step le 0
+  let bad = bad + 1
+  let step = 1
+end
+compose levels values 0 50 150 250 350 450 500
+let worst_hold = 0
+let worst_track = 0
+let k = 0
+while k lt 7
+  let hold_pct = 100*slopes[3*k + 2]/step
+  let track_pct = 100*(slopes[3*k] + slopes[3*k + 1])/2/step
+  let level = levels[k] - 250
+  echo "level $&level mV: hold $&hold_pct %, tracking $&track_pct % of a step"
+  if abs(hold_pct) gt worst_hold
+    let worst_hold = abs(hold_pct)
+  end
+  if abs(track_pct) gt worst_track
+    let worst_track = abs(track_pct)
+  end
+  let k = k + 1
+end
+
+* common mode: lowest in each gear and in hold, and the shift with turbo
+compose first values 110 230 290 1160
+compose last values 230 290 320 1464
 let k = 0
 foreach name cm_track_v cm_turbo_v cm_hold_v cm_limit_v
   let ta = first[k]*tbus
@@ -135,67 +215,43 @@ foreach name cm_track_v cm_turbo_v cm_hold_v cm_limit_v
   end
   let k = k + 1
 end
-
-* Droop in hold after each preset, turbo gear first, then tracking gear.
-* It is counted positive toward zero, and the largest of the four windows
-* at each level is printed.
-compose first values 196 276 236 316 356 436 396 476
-let droop150 = 0
-let droop200 = 0
-let failed = 0
-let k = 0
-while k lt 8
-  let ta = first[k]*tbus
-  let tz = (first[k] + 24)*tbus
-  let va = -1e9
-  let vz = -1e9
-  meas tran va find vd at=$&ta
-  meas tran vz find vd at=$&tz
-  if va gt -1e8 & vz gt -1e8
-    let rate = (vz - va)/(tz - ta)*1e-6
-    if va gt 0
-      let rate = -rate
-    end
-    echo "hold from $&va mV: $&rate mV/us toward zero"
-    if abs(va) lt 175
-      if abs(rate) gt abs(droop150)
-        let droop150 = rate
-      end
-    else
-      if abs(rate) gt abs(droop200)
-        let droop200 = rate
-      end
-    end
-  else
-    let failed = failed + 1
-  end
-  let k = k + 1
-end
-if failed eq 0
-  echo "droop150_mv_per_us = $&droop150"
-  echo "droop200_mv_per_us = $&droop200"
+let ta = 120*tbus
+let tz = 229*tbus
+let cm_track = -1
+meas tran cm_track avg cm from=$&ta to=$&tz
+let ta = 240*tbus
+let tz = 289*tbus
+let cm_turbo = -1
+meas tran cm_turbo avg cm from=$&ta to=$&tz
+if cm_track gt 0 & cm_turbo gt 0
+  let cm_shift = (cm_turbo - cm_track)*1e3
+  echo "cm_shift_mv = $&cm_shift"
+else
+  let bad = bad + 1
 end
 
-* limit reached by turbo, then by tracking, held in one direction
-compose at values 600 660 780 840
+* limit reached in each gear, and the slope as turbo leaves it
+compose at values 1260 1412 1300 1452
+let range = 1e9
 let k = 0
-foreach name limit_pos_mv limit_track_pos_mv limit_neg_mv limit_track_neg_mv
+foreach name limit_pos_mv limit_neg_mv limit_track_pos_mv limit_track_neg_mv
   let ta = (at[k] - 10)*tbus
   let tz = at[k]*tbus
   let level = -1e9
   meas tran level avg vd from=$&ta to=$&tz
   if level gt -1e8
     echo "$name = $&level"
+    if abs(level) lt range
+      let range = abs(level)
+    end
   else
     let bad = bad + 1
   end
   let k = k + 1
 end
-
-* slope over the first 10 cycles after turbo turns back from each limit
-compose first values 662 842
+compose first values 1301 1453
 let k = 0
-foreach name release_pos_mv_per_cycle release_neg_mv_per_cycle
+foreach name release_pos_mv release_neg_mv
   let ta = first[k]*tbus
   let tz = (first[k] + 10)*tbus
   let va = -1e9
@@ -211,14 +267,25 @@ foreach name release_pos_mv_per_cycle release_neg_mv_per_cycle
   let k = k + 1
 end
 
-* supply current of the cell alone
+* supply current of the pump and the bias cell
 let icc = 1
-let tend = 855*tbus
+let tend = 1460*tbus
 meas tran icc avg i(vcc) from=0 to=$&tend
 let icc_ma = -icc*1e3
 echo "icc_ma = $&icc_ma"
-if bad gt 0
+
+if bad eq 0
+  let leak = worst_hold
+  if worst_track gt leak
+    let leak = worst_track
+  end
+  echo "leak_hold_pct = $&worst_hold"
+  echo "leak_track_pct = $&worst_track"
+  echo "leak_pct = $&leak"
+  echo "vc_range_mv = $&range"
+else
   echo "cp: $&bad measurements failed"
 end
+rusage trantime
 .endc
 .end
