@@ -1,0 +1,155 @@
+pdcp static sampling offset of the detector and pump
+
+.param tbit=416.667p tedge=40p swing=0.3
+.param creep=0.5p skew0=-40p cycles=120
+.param tstart=2n first=40
+
+* Supplies ramp up in 2 ns and the run starts with uic, as in the whole
+* deck. The first 40 cycles let the bias cell and the pump's common mode
+* settle, and the skew sweep is read from there on. The detector, pump and
+* bias cell are on vcc;
+* the data receiver, the converters and the control pairs are their
+* loads, on vccl.
+vcc vcc 0 pwl(0 0 2n {vdd})
+vccl vccl 0 pwl(0 0 2n {vdd})
+vddl vddl 0 pwl(0 0 2n {vdd_logic})
+
+* bias cell, spare outputs parked on vcc
+xbias vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 vcc vcc bias
+
+* ckout, 2.4 GHz CML through 50 ohm per side, to both receivers
+vckp ckp_s 0 pulse({vdd-swing} {vdd} {tstart} {tedge} {tedge} {tbit/2-tedge} {tbit})
+vckn ckn_s 0 pulse({vdd} {vdd-swing} {tstart} {tedge} {tedge} {tbit/2-tedge} {tbit})
+rckp ckp_s ck_p 50
+rckn ckn_s ck_n 50
+xwck_p ck_p 0 cparasitic C=30f
+xwck_n ck_n 0 cparasitic C=30f
+
+* ckref from a second source one creep longer per period, so its delay
+* against ckout grows by exactly one creep every cycle
+vdp dp_s 0 pulse({vdd-swing} {vdd} {tstart+skew0} {tedge} {tedge} {(tbit+creep)/2-tedge} {tbit+creep})
+vdn dn_s 0 pulse({vdd} {vdd-swing} {tstart+skew0} {tedge} {tedge} {(tbit+creep)/2-tedge} {tbit+creep})
+rdp dp_s d_p 50
+rdn dn_s d_n 50
+xwd_p d_p 0 cparasitic C=30f
+xwd_n d_n 0 cparasitic C=30f
+
+* detector copy and pump, wired as in the analog top (q enters crossed)
+xpd d_p d_n ck_p ck_n pq_p pq_n ib0 vcc 0 pdrx
+xcp pq_n pq_p 0 vddl 0 vddl 0 vddl vc_p vc_n ib1 vcc 0 cp
+xconv pq_p pq_n pd pd_ok ib2 vccl vddl 0 cml2cmos
+xwpq_p pq_p 0 cparasitic C=15f
+xwpq_n pq_n 0 cparasitic C=15f
+
+* data receiver on the same ckref and ckout, loaded by its converter
+xrx d_p d_n ck_p ck_n rq_p rq_n ib3 vccl 0 pdrx
+xrxconv rq_p rq_n rd rd_ok ib4 vccl vddl 0 cml2cmos
+
+* control pairs of both mixers and of the boundary detector on vc
+.subckt ctrlpair vc_p vc_n ib vcc gnd
+xm0 ib ib gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=1
+xm9 tc ib gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=20
+xq13 ey vc_p tc gnd npn13G2 Nx=1
+xq14 ex vc_n tc gnd npn13G2 Nx=1
+xq15 vcc vcc ex gnd npn13G2 Nx=2
+xq17 vcc vcc ey gnd npn13G2 Nx=2
+xcw tc gnd cparasitic C=10f
+.ends
+xmixa vc_p vc_n ib5 vccl 0 ctrlpair
+xmixb vc_p vc_n ib6 vccl 0 ctrlpair
+xqbd vc_p vc_n ib7 vccl 0 ctrlpair
+xwvc_p vc_p 0 cparasitic C=40f
+xwvc_n vc_n 0 cparasitic C=40f
+
+.option method=trap reltol=1e-4
+.tran 2p {tstart+cycles*tbit} 0 8p uic
+.csparam tb={tbit}
+.csparam ncycles={cycles}
+.csparam first={first}
+.control
+save v(ck_p) v(ck_n) v(d_p) v(d_n) v(pq_p) v(pq_n) v(rq_p) v(rq_n) v(vc_p) v(vc_n)
+run
+echo "pdcp: transient done, measuring"
+
+* Skew of ckref against ckout at the receivers' pins, cycle by cycle, and
+* the decisions of both receivers at the end of each cycle. A flip counts
+* only after a decision of 1, because the receivers may start at 0.
+let ckd = v(ck_p)-v(ck_n)
+let dd = v(d_p)-v(d_n)
+let qd = v(pq_p)-v(pq_n)
+let rd = v(rq_p)-v(rq_n)
+let vd = (v(vc_p)-v(vc_n))*1e3
+let skews = vector(ncycles)
+let edges = vector(ncycles)
+let bad = 0
+let det_flip = 0
+let rx_flip = 0
+let det_last = 0
+let rx_last = 0
+let k = first
+while k lt ncycles - 1
+  let tck = -1
+  let tdd = -1
+  meas tran tck when ckd=0 rise=$&k
+  meas tran tdd when dd=0 rise=$&k
+  if tck lt 0 | tdd lt 0
+    let bad = bad + 1
+    let k = k + 1
+    continue
+  end
+  let skews[k] = (tdd - tck)*1e12
+  let edges[k] = tck
+  let tend = tck + 0.95*tb
+  let qend = 0
+  let rend = 0
+  meas tran qend find qd at=$&tend
+  meas tran rend find rd at=$&tend
+  let det_bit = qend gt 0
+  let rx_bit = rend gt 0
+  if det_bit eq 0 & det_last eq 1 & det_flip eq 0
+    let det_flip = k
+  end
+  if rx_bit eq 0 & rx_last eq 1 & rx_flip eq 0
+    let rx_flip = k
+  end
+  let skew = skews[k]
+  echo "cycle $&k skew_ps $&skew detector $&det_bit receiver $&rx_bit"
+  let det_last = det_bit
+  let rx_last = rx_bit
+  let k = k + 1
+end
+
+* The pump's net charge changes sign where vc turns. vc is read at each
+* ckout edge, before that edge's decision reaches the pump, so the lowest
+* reading is at the first decision that pumps up.
+let pump_flip = 0
+let v_low = 1e9
+let k = first + 1
+while k lt ncycles - 1
+  if edges[k] gt 0
+    let ta = edges[k]
+    let v_edge = 1e9
+    meas tran v_edge find vd at=$&ta
+    if v_edge lt v_low
+      let v_low = v_edge
+      let pump_flip = k
+    end
+  end
+  let k = k + 1
+end
+echo "pdcp: detector flip at cycle $&det_flip, pump turn at cycle $&pump_flip, data receiver flip at cycle $&rx_flip"
+if bad eq 0 & det_flip gt first + 1 & rx_flip gt first + 1 & pump_flip gt first + 1
+  let pump_skew = (skews[pump_flip] + skews[pump_flip - 1])/2
+  let rx_skew = (skews[rx_flip] + skews[rx_flip - 1])/2
+  let det_skew = (skews[det_flip] + skews[det_flip - 1])/2
+  let offset = pump_skew - rx_skew
+  echo "balance_ps = $&pump_skew"
+  echo "receiver_ps = $&rx_skew"
+  echo "detector_ps = $&det_skew"
+  echo "offset_ps = $&offset"
+else
+  echo "pdcp: a flip was not found or a crossing failed"
+end
+rusage trantime
+.endc
+.end
