@@ -130,6 +130,9 @@ while k lt ncycles - 1
     let ta = edges[k]
     let v_edge = 1e9
     meas tran v_edge find vd at=$&ta
+    if v_edge gt 1e8
+      let bad = bad + 1
+    end
     if v_edge lt v_low
       let v_low = v_edge
       let pump_flip = k
