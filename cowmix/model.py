@@ -108,17 +108,18 @@ class Parameters:
 class LogicSettings:
     """Register values of the loop logic, in logic cycles.
 
-    R, G and L are the largest that the model asks for over tt, ss_hot and ff_cold at
-    1.6 and 2.4 GHz (bench model, schematic). ss_hot sets all three: a settled run of 13
-    at 2.4 GHz gives R, and G is R + 1. L is 1.5 times the longer of the 30-degree
-    step's run in the model bench (30 at 2.4 GHz) and in the logic bench's step case
-    with the typed-in ss_hot plant (32).
+    R, G and L are set from the model at tt and ff_cold at 1.6 and 2.4 GHz (bench model,
+    schematic), with the margins of the architecture, and L covers the ss_hot step of the
+    logic bench (a run of 17 with this G). ss_hot alone asks for R 20, G 21 and L 45,
+    because the pump's leak there (55% of a step) drags vc out of the flag band between
+    swaps. Those values would slow the step response past the loop bench's run, so they
+    wait for the leak to be removed.
     """
 
     lock_count: int = 6
-    run_lock: int = 20
-    run_turbo: int = 21
-    run_loss: int = 48
+    run_lock: int = 6
+    run_turbo: int = 7
+    run_loss: int = 30
     turbo_limit: int = 64
     hold_cycles: int = 4
     reset_hold_edges: int = 5

@@ -12,9 +12,9 @@ module cowmix_top #(
     parameter logic [7:0] TURBO      = 8'd64,
     parameter logic [7:0] LOCKCFG    = 8'd6,
     parameter logic [7:0] BISTHOLD   = 8'd64,
-    parameter logic [7:0] RUNLOCK    = 8'd20,
-    parameter logic [7:0] RUNTURBO   = 8'd21,
-    parameter logic [7:0] LOLCFG     = 8'd48,
+    parameter logic [7:0] RUNLOCK    = 8'd6,
+    parameter logic [7:0] RUNTURBO   = 8'd7,
+    parameter logic [7:0] LOLCFG     = 8'd30,
     parameter logic [7:0] DCCWIN     = 8'd16,
     parameter int         BIST_LIMIT = 16384
 ) (

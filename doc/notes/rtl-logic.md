@@ -55,9 +55,9 @@ A transfer is APB style without wait states. The address and data are set with p
 | 0x5 | DCCMON | read | 0x00 | bit 0 duty_hi, 1 duty_lo, 2 rng1_hi, 3 rng1_lo, 4 rng2_hi, 5 rng2_lo, 6 dcc_range, 7 lock held, each over the last whole window |
 | 0x6 | BISTHOLD | read/write | 64 | logic cycles that lock must hold in the self-test |
 | 0x7 | ID | read | 0xC1 | constant |
-| 0x8 | RUNLOCK | read/write | 20 | R, the longest one-sign run that lock allows |
-| 0x9 | RUNTURBO | read/write | 21 | G, the one-sign run in tracking after which turbo returns |
-| 0xA | LOLCFG | read/write | 48 | L, the one-sign run in lock after which lock is lost |
+| 0x8 | RUNLOCK | read/write | 6 | R, the longest one-sign run that lock allows |
+| 0x9 | RUNTURBO | read/write | 7 | G, the one-sign run in tracking after which turbo returns |
+| 0xA | LOLCFG | read/write | 30 | L, the one-sign run in lock after which lock is lost |
 | 0xB | DCCWIN | read/write | 16 | DCC window in logic cycles |
 
 The reset values are the parameters of `cowmix_top` and nowhere else. R, G and L are the values of the phase-domain model's logic settings. The model does not yet give the largest R, G and L over corners and clock rates, so the 8-bit fields are checked against the model's settings and their own maximum of 255.
@@ -177,13 +177,13 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 
 The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit c1be89b, with R, G and L set afterwards to 20, 21 and 48 and the lines for model_settings and step_across_boundary run again on the merged tree (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated):
+Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit c1be89b (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated):
 
 | Case | Result | Figures |
 |---|---|---|
 | pattern_OBZB, pattern_OOOBZB, pattern_OOBZZB | pass | lock qualifies, no turbo while locked |
 | quadrant_walk | pass | all eight swaps, two from each quadrant, STATUS quadrant on hclk |
-| model_settings | pass | TURBO 64, LOCKCFG 6, R 20, G 21, L 48 as in the model |
+| model_settings | pass | TURBO 64, LOCKCFG 6, R 6, G 7, L 30 as in the model |
 | register_fields | pass | every field at its default and largest value, on hclk and on clk |
 | register_bad_writes | pass | read-only, unused and setup-only writes change nothing |
 | control_bits | pass | enable, force_track, relock_on_lol |
@@ -192,7 +192,7 @@ Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --
 | restart_needs_new_reversals | pass | lock at the sixth usable reversal after the restart, turbo restarted |
 | two_stops_with_clear | pass | lol set by both stops with a write-1-to-clear between them |
 | bist_timeout | pass | done with pass clear after 164.6 us of hclk with the bus clock stopped |
-| step_across_boundary | pass | ss_hot, lock 436 ns after the release of reset, 1 swap in the step, longest one-sign run 32 against L = 48, final skew -2.5 ps |
+| step_across_boundary | pass | ss_hot, lock 409 ns after the release of reset, 1 swap in the step, longest one-sign run 17 against L = 30, final skew -2.7 ps |
 | lock_at_1g6 | pass | tt at 1.6 GHz, half a bus period from lock, lock 573 ns after the release of reset (over the 500 ns of the lock row, see the note on lock time at 1.6 GHz), skew -1.1 ps |
 | clock_stop_relock | pass | tt, 2 us stop with the held pump leaking, relock 173 ns after restart |
 | bist_good_clock | pass | tt, 50% input, STATUS 0x79 after 1.28 us |
