@@ -13,3 +13,9 @@ A pwl clock has four corners a cycle, and ngspice stops the step at each corner 
 Self-heating on costs 16% (measured on the first landing's deck). The 6 ps step cap that stops the latch collapse (see the note on the latch time step) costs 21% at 2.4 GHz: the mixer-curve deck took 481.9 s for 90 ns (15052 time points, 53032 iterations) against 381.0 s for 86 ns at the 8.3 ps cap before it collapsed (10406 time points, 40739 iterations). At 1.6 GHz the cap doubles the time points (9193 against 4059 over 55 and 50 ns) but the iterations a point fall from 3.9 to 3.2.
 
 The mixer curve now steps through 8 levels of vc a quadrant (was 11) and dwells 6 bus cycles on each (was 7), so it takes 96 bus cycles after its 80 ns power-up (was 154). Each run saves only the vectors it reads, and an ngspice process of the whole deck peaked at 45 to 51 MB of resident memory (was 2.4 to 3.4 GB).
+
+## Whole bench at tt
+
+The bench at tt and 2.4 GHz (commit f28481b, schematic, self-heating on, 6 ps cap, two loop decks side by side) took 418.3 s of CPU for the mixer curve (120 ns, 20121 time points, 47 MB) and 1737.6 s for the mid-curve run (920 bus cycles, 63944 time points, 252619 Newton iterations, 3.95 a point, 55 MB resident). The boundary run covers 2250 bus cycles and simulated about 16 ns a core-minute, so it needs close to 60 core-minutes, and the bench about 95 core-minutes a corner against the 25 of the budget and the 47 to 55 of the first landing. The step cap and self-heating together cost more than KLU and the breakpoint-free clocks saved, and the mid-curve run adds a third. Matrix load was 79% of the mid-curve run's time.
+
+The bench is not within budget. What is left to try: a start that does not wait 48 ns for the divider (see the note on the divider's start), which would save about 120 bus cycles in every run, and a shorter mid-curve run once that start is fixed.
