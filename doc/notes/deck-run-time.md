@@ -16,6 +16,6 @@ The mixer curve now steps through 8 levels of vc a quadrant (was 11) and dwells 
 
 ## Whole bench at tt
 
-The bench at tt and 2.4 GHz (commit f28481b, schematic, self-heating on, 6 ps cap, two loop decks side by side) took 418.3 s of CPU for the mixer curve (120 ns, 20121 time points, 47 MB) and 1737.6 s for the mid-curve run (920 bus cycles, 63944 time points, 252619 Newton iterations, 3.95 a point, 55 MB resident). The boundary run covers 2250 bus cycles and simulated about 16 ns a core-minute, so it needs close to 60 core-minutes, and the bench about 95 core-minutes a corner against the 25 of the budget and the 47 to 55 of the first landing. The step cap and self-heating together cost more than KLU and the breakpoint-free clocks saved, and the mid-curve run adds a third. Matrix load was 79% of the mid-curve run's time.
+The bench at tt and 2.4 GHz (commit f28481b, schematic, self-heating on, 6 ps cap, two loop decks side by side) took 418.3 s of CPU for the mixer curve (47 MB peak), 3954.2 s for the boundary run (2250 bus cycles, 97 MB) and 1479.5 s for the mid-curve run (920 bus cycles, 67 MB), 97.5 core-minutes in all and 81 minutes of wall time, against the 25 core-minutes of the budget and the 47 to 55 of the first landing. It printed locked 1, crossings 1 (one swap before the step and one after), dither_pp_ps 3.93 (boundary run 1.80, mid-curve run 3.93), power_mw 28.24 and lock_ns 407.5. The step cap and self-heating cost more than KLU and the breakpoint-free clocks saved, and the mid-curve run adds a quarter.
 
 The bench is not within budget. What is left to try: a start that does not wait 48 ns for the divider (see the note on the divider's start), which would save about 120 bus cycles in every run, and a shorter mid-curve run once that start is fixed.
