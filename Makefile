@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells rtl loop model signoff test clean
+.PHONY: all setup cells rtl loop model clockpath quadrant signoff test clean
 
 all: setup cells rtl
 
@@ -48,14 +48,22 @@ loop: all
 model: all
 	signoff sim -j 1 --out build/signoff/model.$(CORNER) signoff/cowmix.toml model --corner $(CORNER)
 
+# Run the clock-path or quadrant bench at one corner, with every sample when SAMPLES is set
+clockpath quadrant: all
+	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) benches/long.toml $@ --corner $(CORNER)
+
 signoff: all
 	signoff run signoff/cowmix.toml
 
-# Print the pending list whatever signoff says, then pass on its status
+# Run the unit tests beside signoff to save wall time; print the pending list whatever
+# signoff says, then fail on the tests or pass on signoff's status
 test: all
-	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run signoff/cowmix.toml || status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@$(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
+	status=0; signoff run signoff/cowmix.toml || status=$$?; \
+	tests=0; wait $$tests_pid || tests=$$?; \
+	echo "unit tests:"; cat build/pytest.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	[ $$tests -eq 0 ] || exit $$tests; exit $$status
 
 clean:
 	rm -rf build

@@ -46,7 +46,9 @@ def test_loop_locks_on_behavioural_views(behavioural_corner):
     print(figures)
 
     assert figures["locked"] == 1
-    assert figures["crossings"] == 2
+    assert figures["swaps_before_step"] == 1
+    assert figures["swaps_after_step"] == 1
+    assert figures["crossings"] == 1
     assert 0 < figures["dither_pp_ps"] < 15
     assert 20 < figures["power_mw"] < 40
     assert figures["lock_ns"] < loop.STEP_CYCLE / loop.FREQUENCY * 1e9

@@ -375,9 +375,9 @@ def test_figures_nan():
 
 def test_real_rc_run(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+        pytest.fail("ngspice is not on PATH")
     if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
+        pytest.fail("PDK_ROOT is not set")
 
     # Write a tt header as signoff does
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -426,9 +426,9 @@ def clock_deck(steps):
 
 def test_real_clock_source_edges_and_shift(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+        pytest.fail("ngspice is not on PATH")
     if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
+        pytest.fail("PDK_ROOT is not set")
     from cowmix import measure
 
     folder = tmp_path / "clock"
