@@ -19,42 +19,42 @@ First review
      - A DCC port shifts edges by a time, so its range in duty is 1.5 times larger at 2.4 GHz than at 1.6 GHz. A flag taken from the correction cannot keep a 45% input clear at 1.6 GHz and still flag a 42% input at 2.4 GHz.
      - high
      - The flag comes from a duty sensor on the first stage of clkamp, ahead of the correction, compared at +-6.5% of duty against a fraction of its own swing. The correction reaches 17.5 ps of edge shift. The monitor also flags a saturated integrator. The BIST rows run at 1.6 and 2.4 GHz.
-     - Not covered yet. The clkamp bench prints the sensor's flags at 42, 45, 55 and 58% (schematic, tt). The clockpath bench (rows duty, duty_mm, duty_flag_clear) and the bist bench (row bist_dcc_flag) are not built.
+     - The clkamp bench prints the sensor's flags at 42, 45, 55 and 58% at both clock rates. The clockpath bench (rows duty, duty_mm, duty_flag_clear) is built but left out of CI for its run time, and the bist bench (row bist_dcc_flag) is not built. The logic bench's case bist_duty_42 raises the flag and fails the self-test.
    * - 2
      - ckin fed both the clock amplifier and the detector, so a phase step on it reached the detector one path delay later and was never seen. Lock sat at a corner-dependent place, so a 60-degree start crossed a quadrant boundary only by chance.
      - high
      - The detector samples a separate reference input, ckref, from its own source. The loop bench places lock 15 degrees past the quadrant 0/1 boundary from the curve it measures at the corner, starts 60 degrees before lock on the other side, and steps ckref back 30 degrees across the same boundary.
-     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither). Two swaps are made at every corner, and lock is held through the step at tt and ff_cold but not at ss_hot, where the lock flag rises only after the step. Row model_step is not covered yet, because the model is not built.
+     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither), which counts the swaps before and after the step apart. Row model_step is not covered yet: the model's comparison is built, but the loop bench does not call it.
    * - 3
      - A 30-degree step takes 6 to 48 one-sign logic cycles near a quadrant end, so a loss-of-lock count of 4 fires on the loop's own step.
      - high
      - In tracking, two one-sign cycles return the gear to turbo and the lock flag is kept. Loss of lock needs 16 one-sign cycles by default.
-     - The loop bench (row lock: lock held through the step) and the RTL unit tests of gear and lock_detect. The logic-bench case with ss_hot model parameters is not built.
+     - The loop bench (row lock) and the logic bench's case that steps the model 30 degrees across a boundary with ss_hot parameters and expects no loss of lock. Loss of lock now needs L one-sign cycles (30 by default).
    * - 4
      - Both ends of a quadrant lie in the bend of the control pair, a swap takes 4 to 5 logic cycles, and a 45% input may need two swaps, so the lock time came to 560 to 720 ns against 500 ns.
      - high
      - Turbo slews at least 3 mV of vc per bus cycle at 1.6 GHz, a swap holds the pump for 4 logic cycles, two swaps are allowed, and the budget is 420 ns.
-     - Not covered yet. The model bench (row lock_time, swept over start phase, direction and 45, 50 and 55% inputs) is not built.
+     - The model bench (row lock_time), swept over 40 start phases, both directions and 45, 50 and 55% inputs. Not met: 720 to 2000 ns, which stands in the pending list.
    * - 5
      - A bus clock that stops leaves lock set, the pump runs vc to a rail, the registers on the logic clock cannot be read, and the BIST waits forever.
      - medium
      - cml2cmos on I gives clk_ok from an activity detector that needs no clock. Its fall holds the pump and clears lock at once and sets lol. The register port runs on the host clock, and the BIST has a time limit.
-     - Partly. The cml2cmos bench shows clk_ok falling and returning, and the RTL unit tests clear lock and hold the pump when clk_ok falls. The logic-bench case with a 2 us stop, the register read on hclk and the BIST time-out are not built.
+     - The cml2cmos bench shows clk_ok falling and returning, and the logic bench's cases clock_stop_relock (2 us stop, lock cleared, lol set and read on hclk, relock) and bist_timeout.
    * - 6
      - 250 core-minutes of benches exceed CI's time on a two-core machine, and a BIST from reset is longer than signoff's run limit.
      - high
      - A whole signoff run must stay within 200 core-minutes and a transistor run within 8 minutes. Whole-deck benches are capped in bus cycles, and the BIST bench starts from preset lock.
-     - The table of core-minutes per bench in the README, from the CI run. The budget is not met: a whole-deck loop run takes close to an hour of one core. The BIST bench is not built.
+     - The table of core-minutes per bench in the README, from the signoff run. The budget is not met: a whole-deck loop run takes about 98 core-minutes. The BIST bench is not built. Both stand in the pending list.
    * - 7
      - hv PMOS diode loads put vc near 1.2 V in turbo, which leaves no headroom for a follower to the control pairs or for their tail.
      - medium
      - vc drives the control pairs directly with a common mode of at least 1.25 V in both gears, and turbo must not move it. pol is applied ahead of the pump. No npn13G2 sees more than 1.3 V from collector to emitter or 0.3 V of forward base-collector voltage.
-     - The headroom bench (rows npn_vce, npn_vbc) on the whole deck at every corner, and the cp bench's common mode in both gears and in hold. npn_vce is met at every corner (1.245 V at most). npn_vbc is met at tt and ss_hot and missed by 1.5 mV at ff_cold.
+     - The headroom bench (rows npn_vce, npn_vbc) on the whole deck at every corner with self-heating on, and the cp bench's common mode in both gears (1.37 to 1.64 V).
    * - 8
      - Hysteresis of three times the dither lets a swap happen at 2.4 to 4.6% of weight after a step back, a 7 to 13 ps phase step against the 5 ps row.
      - medium
      - The boundary detector's hysteresis is set in control voltage and lies wholly beyond the 0.5% point (assert below 0.25%, release above 0.5%).
-     - The qbd bench prints its assert and release points as weights (schematic, tt). The quadrant bench (rows quad_step, quad_step_mm), which ramps vc over a boundary and reverses inside the band, is not built.
+     - The quadrant bench (rows quad_step, quad_step_mm), which swaps at each boundary from the assert point and again from inside the hysteresis band. It gives 0.62 and 1.12 ps at tt, but it is left out of CI for its run time, so both rows stand in the pending list.
 
 Second review
 -------------
@@ -72,14 +72,127 @@ Second review
      - The loop bench locks 10 to 20 degrees past a boundary, where the phase slope against vc is 17 to 34% of its mid-curve value. A tracking step that dithers 24 ps at mid-curve reads 4 to 8 ps there and passes the dither row.
      - high
      - The loop bench adds a short run that starts in lock at mid-curve (vc near zero), and dither_pp_ps is the worst of all lock positions.
-     - Not covered yet. A whole-deck run at tt takes close to an hour, so the mid-curve run was not added. It stands in the pending list.
+     - The loop bench, whose mid-curve run starts in tracking lock at the steepest point of the curve, beside the boundary run.
    * - 10
      - If the wanted phase lies inside the small step between two quadrants, each swap reverses the detector's sign, so the FSM swaps back and forth, the gear stays in turbo and lock is never flagged.
      - medium
      - gear and lock_detect count the first cycle after a swap as a cycle with both signs when its sign is the reverse of the one that started the swap.
-     - The RTL unit test of the swap reversal. The model sweep of the lock position across every boundary is not built.
+     - The RTL unit test of the swap reversal, and the model bench's sweep of the lock position every 0.25 degrees across both boundaries.
    * - 11
      - The loop and quadrant benches cross only the quadrant 0/1 boundary, so an open lo net or a lo comparator that trips at 3% weight passes every row.
      - medium
      - The quadrant bench must turn through all four boundaries in both directions through the analog top's connections, report the largest step and fail when a swap is missing.
-     - Not covered yet. The mixpair bench prints the step at all four boundaries with static selects (schematic, tt). The quadrant bench is not built.
+     - The quadrant bench, which turns through all four boundaries in both directions through the FSM and fails when a swap is missing. It is left out of CI for its run time.
+
+Review of the first landing
+---------------------------
+
+The first landing was read block by block, its logic and measurements were run against their own cases, and short single-cell decks were run at the corners, at the crossings and with the kit's mismatch models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With vcc ramped over 20 us or 100 us the bias cell settles in its start-up state (vbg 0.59 to 0.82 V, outputs 9 to 13 uA), and a plain operating point lands there too.
+     - high
+     - A start-up with no equilibrium while it is engaged, sized against a core current that the low state cannot reach.
+     - The bias bench at tt, ss_hot and ff_cold in every signoff run, with 2 ns, 1 us, 10 us, 100 us and 1 ms ramps, an operating point guessed at either state and a transient from either state (rows bias_vbg_* and bias_ib_* of the project's configuration). Every case ends at the designed vbg and current. At ff devices, 100 C and 2.375 V a plain operating point still finds the core latched in saturation, which stands in the pending list.
+   * - 13
+     - The pump in hold, loaded by the real control pairs, leaks 26 to 48% of a tracking step at ss_hot, and mismatch adds 8% of a step at one sigma, so lock at ss_hot comes only after the step.
+     - high
+     - The leak is removed at its cause until the leak over the control range plus its 3-sigma offset stays under 10% of a tracking step.
+     - The cp bench with two mixer control pairs and a third like them as load, at every corner and with 16 samples (rows cp_leak, cp_leak_mm), and the loop bench at ss_hot (row lock). Not fixed: the leak is 44, 78 and 32% of a step at tt, ss_hot and ff_cold. A redesign with current-source loads reached 3 to 7% in DC sweeps but did not start cleanly from the supply ramp, so it is not in the cell. Both rows stand in the pending list.
+   * - 14
+     - The dcccp sensing pair turns its threshold mismatch into 4.0% of duty at one sigma, and its cross-coupled loads cancel the diodes exactly, so about half of all parts latch.
+     - high
+     - A sensing pair that the clock switches fully, and cross-coupled loads below the diodes.
+     - The dcccp bench at every corner and the dcccp_offset bench with 8 samples (rows dcccp_offset and dcccp_offset_mm). The new integrator has an npn13G2 sensing pair and cross-coupled loads at 0.9 of the diodes, its own offset fell from 4.0% to 0.50% of duty at one sigma, and no sample latched. Mean plus 3 sigma is 1.66% against the 0.67% row, which stands in the pending list. The clockpath bench (rows duty, duty_mm) is built but left out of CI for its run time.
+   * - 15
+     - The duty comparators of clkamp spread 17 mV at one sigma against 4.1 mV per % of duty, so the 6.5% threshold lands anywhere from 0 to 16%.
+     - high
+     - Gain ahead of every offset, level shifts that track their own current, more sensor signal, and the residual offset budgeted at 3 sigma before the threshold is set.
+     - The clkamp bench with 8 samples at tt, and the clockpath bench (row duty_flag_clear), which is left out of CI for its run time. The new sensor has two gain stages ahead of every offset and 7.4 mV per % of duty. Its flags are right at 42, 45, 55 and 58% at every corner, at two crossings and in every sample, but mean plus or minus 3 sigma lies 1.0 to 1.2% from 6.5% against 1%, which stands in the pending list.
+   * - 16
+     - A vbg/rppd current through rhigh moves the 1.2 V comparator inputs of clkamp and dcccp out of range at the crossings (duty_hi stuck high with ss transistors, bcs passives and 100 C; no range flag with wcs passives at 0 C).
+     - high
+     - Level shifts whose drop tracks the current in them, and a dcccp window set as a fraction of the integrator's end.
+     - The clkamp and dcccp benches run once at the crossing corners (ss transistors with bcs passives at 100 C, ff transistors with wcs passives at 0 C) through the crossing configuration, with the figures in the design notes. clkamp's level shift now tracks its own current and its flags are right there. dcccp's range flags compare a mirrored load current with a fraction of its bias and now assert at every crossing.
+   * - 17
+     - The qbd replica runs at a fifth of the mixers' current density, so at the release point the mixers still carry 0.71 to 0.77% weight (1.33% with mismatch), a 4.2 to 7 ps step at 1.6 GHz.
+     - high
+     - The replica at the mixers' current density, with thresholds set against the measured mixer curve.
+     - The qbd bench at every corner, which converts the thresholds to weight on a real mixer's control pair, and the quadrant bench (rows quad_step, quad_step_mm), which swaps at the replica's real assert and release points. The replica runs at 400 uA on the mixers' own device and asserts at 0.123% and releases at 0.24 to 0.26% of weight. The quadrant bench gives 0.62 ps at 1.6 GHz and 1.12 ps at 2.4 GHz at tt, but it takes 13 to 19 core-minutes a run, so it is left out of CI and its corner and mismatch runs stand in the pending list.
+   * - 18
+     - The qdiv latches, the XOR upper quad and pdrx put the full swing across a base-collector junction (0.293 to 0.3015 V against 0.3 V), with self-heating off in every whole-deck run.
+     - high
+     - Latch feedback and the XOR upper quad fed from a tap of the load or through followers, and self-heating on in every whole-deck run.
+     - The headroom bench on the whole deck at every corner with self-heating on (row npn_vbc) and the table tests of its worst pick. qdiv, xor and pdrx now feed their latch and upper-quad bases from taps 65 to 100 mV below their loads, and their worst junctions fell to 0.19 to 0.25 V. Self-heating is on in every whole-deck run.
+   * - 19
+     - Lock needed six successive both-sign logic cycles and two one-sign cycles returned the gear to turbo, so a loop dithering slowly in the bend never flagged lock (patterns OBZB, OOOBZB) or kept returning to turbo (OOBZZB).
+     - high
+     - Lock on a count of sign reversals with no one-sign run longer than R, turbo only after a run longer than G, loss of lock after a run longer than L, with R, G and L from the model.
+     - The logic bench (row logic_bench), with the class patterns OBZB, OOOBZB and OOBZZB and the 30-degree step at ss_hot parameters, and the loop bench at every corner. R, G and L are 6, 7 and 30 from the model at tt and ff_cold. ss_hot asks for 20, 21 and 45 because of the pump's leak, which stands in the pending list with finding 13.
+   * - 20
+     - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
+     - high
+     - crossings is the smaller of the swaps before and after the step, and dither is the worst of a run locked past a boundary and a run locked at mid-curve, each over at least 512 settled bus cycles.
+     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders.
+   * - 21
+     - lol is unknown while reset is held and no clock has run.
+     - medium
+     - The loss is captured in a flop clocked by the fall of clk_ok and cleared by reset, the sticky bit lives on hclk, and the quadrant crosses as sel_i and sel_q.
+     - The reset bench (row logic_reset), which holds rst_n low with no clk or hclk edge and checks every output from the first sample.
+   * - 22
+     - One whole-deck loop run takes 47 to 55 core-minutes and 2.4 to 3.4 GB, and the deck stops with a time-step collapse at 1.6 GHz and with lock at mid-curve.
+     - high
+     - A transistor loop run within 25 core-minutes a corner, a deck that runs to its end at either clock rate and any lock position, and runs that keep only the vectors they read.
+     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes about 98 core-minutes at tt against 25, and the loop bench at 1.6 GHz has not run to its end. Both stand in the pending list.
+   * - 23
+     - Every cell schematic is a grid of devices joined by labels, and several sizing notes no longer match their devices.
+     - medium
+     - Each cell is drawn with wires as the circuit reads, with its sizing notes corrected, and each redrawn netlist is compared with the old one.
+     - Not covered yet. The cells are not redrawn. It stands in the pending list.
+
+Review of the changed logic
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With G above 2, a 30-degree step back across a boundary at ss_hot makes a one-sign run of about G + 9 logic cycles, past a loss-of-lock count of 16.
+     - high
+     - L is 1.5 times that run counted with G at its chosen value, and G exceeds the run that follows a turbo exit.
+     - The logic bench's step case with ss_hot parameters (longest one-sign run 17 against L = 30) and the model bench, which prints the R, G and L that each corner and rate need.
+   * - 25
+     - With lock within about 1 ps of a boundary at 1.6 GHz, the loop swaps every five logic cycles, so six reversals take 300 ns and lock comes near 600 ns.
+     - high
+     - Qualification is budgeted from the slowest reversal rate over lock position, and the lock-time sweep places lock at mid-curve, at 1, 10 and 20 degrees from a boundary and across every boundary.
+     - The model bench (row lock_time), whose sweep places lock at mid-curve, at 1, 10 and 20 degrees from either boundary and every 0.25 degrees across both. Not met: the model gives 720 to 2000 ns. It also found a lock position where the swaps count as reversals and the flag rises half a period from lock. Both stand in the pending list.
+   * - 26
+     - A capture flop set by the fall of clk_ok either sets the sticky bit again after every write-1-to-clear or records no second stop.
+     - medium
+     - The capture flop toggles on each fall of clk_ok, and the sticky bit is set on every change of its synchronised value.
+     - The logic bench's case with two clock stops and a write-1-to-clear between them.
+   * - 27
+     - After a clock stop the reversal count, run counters and gear are frozen, so lock reads 1 at the first clk edge after restart with the phase far off.
+     - medium
+     - A low clk_ok resets lock_detect and gear, asserted at once and released on clk.
+     - The logic bench's restart case, in which lock stays low until six new reversals after the clock returns.
+   * - 28
+     - One 8-bit BISTCFG cannot hold a 64-cycle hold and a 16-cycle window, 4-bit R and G fields cap G at 15, and a binary LOCKCNT read across a carry can be torn.
+     - medium
+     - One register each for the BIST hold, the DCC window, R, G and L, every field wide enough for its default and the model's largest value, LOCKCNT in Gray code, and configuration crossed through a handshake.
+     - The logic bench's cases that write and read every field at its default and largest value, read LOCKCNT while it counts, and make bad writes.
