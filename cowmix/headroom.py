@@ -135,6 +135,9 @@ def ranked(table: dict, devices, start: float) -> dict[str, list[tuple[float, st
     return {"vce": sorted(vce, key=lambda pair: -pair[0]), "vbc": sorted(vbc, key=lambda pair: -pair[0])}
 
 
+FIRST_EDGE = 100e-12
+
+
 def run() -> dict[str, float]:
     corner = spice.corner()
     vcc = corner["vcc"]
@@ -142,13 +145,14 @@ def run() -> dict[str, float]:
     stop = POWER_UP + CYCLES * period
 
     # Build the deck around the analog top
-    clock = netlist.Clock(period)
-    edges = list(100e-12 + period * numpy.arange(int(stop / period) + 1))
-    ck_p, ck_n = clock.pwl(edges, vcc, vcc - netlist.CML_SWING, stop)
+    high, low = vcc, vcc - netlist.CML_SWING
     turbo_at = POWER_UP + TURBO_CYCLE * period
     body = netlist.supplies()
-    body += netlist.cml_source("ckin", "ckin_p", "ckin_n", ck_p, ck_n)
-    body += netlist.cml_source("ckref", "ckref_p", "ckref_n", ck_p, ck_n)
+
+    # Draw the clocks without breakpoints, as the loop bench does, because pwl corners cut
+    # the step during the supply ramp and a cml2cmos level-shift diode then stops the run
+    body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
+    body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE, high, low)
     body += netlist.receiver_load("ckout_p", "ckout_n")
     body += [
         "vsel_i sel_i 0 0", "vsel_ib sel_i_b 0 {vdd_logic}",
@@ -160,9 +164,6 @@ def run() -> dict[str, float]:
         netlist.top_instance(),
         f".ic v(vc_p)={LOCK_VC / 2} v(vc_n)={-LOCK_VC / 2}",
         *netlist.transient(period, stop),
-        # Tighten reltol, because with the npn13G2 thermal node on the deck stops near 60 ns
-        # at ff_cold on a NaN temperature in a cml2cmos level-shift diode.
-        ".option reltol=1e-4",
     ]
 
     # Find every npn13G2 in the deck, the receiver loads too
