@@ -17,56 +17,80 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-The closed loop runs on transistors (schematic, with estimated wire loads) with the logic in d_cosim, from the signoff run of commit 195f6a7 (bench `loop`, 2.4 GHz, 50% input duty).
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, 8 cores). The loop figures come from `signoff sim signoff/cowmix.toml loop --corner CORNER` on commit 18f2c3d, because that signoff run's loop bench was stopped (it ended the boundary run too early, see [doc/notes/loop-relock-after-step.md](doc/notes/loop-relock-after-step.md)), and the headroom figures from `signoff sim ... headroom` on commit 98b7708. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step | 1 | 1 | 0 (lock 897 ns after reset, after the step) | 1 |
-| crossing_tt, crossing: quadrant swaps in the run | at least 1 | 2 | 2 | 2 |
-| dither: tracking dither, peak to peak | at most 15 ps | 1.67 ps | 2.05 ps | 1.57 ps |
-| power_analog: power of the IP's supplies | at most 40 mW (stretch 25) | 28.3 mW | 24.4 mW | 33.3 mW |
-| npn_vce: largest collector-emitter voltage (bench `headroom`) | at most 1.3 V | 1.211 V | 1.245 V | 1.239 V |
-| npn_vbc: largest forward base-collector voltage (bench `headroom`) | at most 0.3 V | 0.293 V | 0.297 V | 0.301 V |
-| lock time from the release of reset (not a row) | | 407 ns | 897 ns | 354 ns |
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | @lock_tt@ | @lock_ss@ | @lock_ff@ | loop |
+| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | @cross_tt@ | @cross_ss@ | @cross_ff@ | loop |
+| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | @dith_tt@ | @dith_ss@ | @dith_ff@ | loop |
+| model_step: model against transistors on the step | at most 20% | not printed | not printed | not printed | the loop bench does not call the comparison yet |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | @pow_tt@ | | | loop |
+| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
+| offset: static sampling offset, detector and pump | +-15 ps | 22.3 ps | 18.7 ps | 0.5 ps | CI |
+| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | 2 of 16 samples gave no figure | | | CI |
+| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand, not in CI |
+| duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
+| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (one case) | 0 (one case) | clockpath by hand, not in CI |
+| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 0.62 / 1.12 ps | @quad_ss@ | @quad_ff@ | quadrant by hand, not in CI |
+| quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
+| supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
+| npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | headroom |
+| npn_vbc: largest forward base-collector voltage | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | headroom |
+| bist_good, bist_dcc_flag | 1 | bist bench not built | | | |
+| logic_bench: failures of the logic bench (18 cases) | 0 | 0 | | | CI, RTL |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | CI, RTL |
+| slack_setup, slack_hold, route_violations, logic power and area | | flow not built | | | |
+| cp_leak: pump leak over +-250 mV, share of a tracking step | at most 10% | 44.2% | no figure | 32.4% | CI |
+| cp_leak_mm: the same with 16 samples, mean + 3 sigma | at most 10% | 73.9% | | | CI |
+| dcccp_offset: the DCC integrator's own duty offset | +-0.67% | -0.055% | +0.056% | -0.004% | CI |
+| dcccp_offset_mm: the same with 8 samples, mean +- 3 sigma | +-0.67% | 1.66% | | | CI |
+| bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
+| dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
 
-Power is a row at tt alone. The dither is measured 15 degrees from a quadrant boundary, where the mixer curve is flatter than at mid-curve. The lock at ss_hot and the base-collector voltage at ff_cold are not met and stand in `signoff/pending`. The lock transient at tt is in [doc/lock_tt.png](doc/lock_tt.png), made by `python3 -m cowmix.plots` from the run's table.
+Power is a row at tt alone. Lock at ss_hot and lock_time are held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The offset at tt and ss_hot came out far from the 0.5 ps measured on the pdcp bench's own branch before the merge, and the cause has not been found. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
-![Lock transient at tt](doc/lock_tt.png)
+Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
-Block figures at tt, from the schematic, each from its own bench (`signoff sim signoff/cowmix.toml BENCH --corner tt` on commit 195f6a7). The benches feed each cell through 50 ohm with 40 ps edges and load it with its next stage or an estimate of it.
-
-| Cell | Figure | Value |
-|---|---|---|
-| bias | vbg, output current into a diode load, start from a 2 ns supply ramp | 1.203 V, 20.6 uA, 26 ns |
-| clkamp | output duty at a 50% input, high-time change over dcc +-250 mV | 50.01%, +-44.9 ps |
-| clkamp | duty sensor flags at 42 / 45 / 55 / 58% input (lo, lo, hi, hi) | 1, 0, 0, 1 |
-| dcccp | slew of dcc at a 55% input, common mode | 4.0 mV/ns, 1.45 V |
-| qdiv | quadrature error at 2.4 GHz, swing | -0.21 degrees, 239 mV |
-| mixer | phase span over vc +-250 mV (half rate) | 90.3 degrees |
-| mixpair | phase step at each of the four quadrant boundaries (static selects) | 0.51 to 0.54 ps |
-| xor | output duty at quadrature inputs | 53.7% |
-| outbuf | rise and fall time into the receiver load, swing | 54.6 ps, 265 mV |
-| pdrx | static sampling offset (single copy, no mismatch) | 1.68 ps |
-| cp | tracking step, turbo step (vc per bus cycle at 2.4 GHz), vc limit | 0.20 to 0.23 mV, 2.31 mV, +-300 mV |
-| cp | common mode in tracking, turbo and hold | 1.50, 1.50, 1.47 V |
-| qbd | hi assert and release (as weight of slot X) | 158.7 mV (0.216%), 138.5 mV (0.470%) |
-| qbd | assert lag at turbo slew | 25 ns |
-| cml2cmos | duty at 1.2 GHz, clk_ok fall after the clock stops, rise after it returns | 48.8%, 46 ns, 9 ns |
-| tspc16 | division ratio, duty, supply current | 16, 49.6%, 0.033 mA |
-
+| Cell | Figure | Value | Run |
+|---|---|---|---|
+| bias | vbg and output current at tt, ss_hot, ff_cold, the same after 2 ns to 1 ms ramps and from both forced states | 1.2048 / 1.2145 / 1.1996 V, 20.58 / 18.71 / 22.82 uA | CI |
+| bias | supply current | 0.079 mA | CI |
+| clkamp | duty-sensor thresholds at 2.4 GHz, tt (8 samples: mean, sigma) | 56.49 / 43.52% (56.49 +- 0.33, 43.45 +- 0.38%) | bench clkamp, commit 46411a6 |
+| dcccp | slew, common mode, range flags at tt | 3.99 mV/ns, 1.50 V, +-424 mV | CI |
+| dcccp | own duty offset, tt (8 samples: mean + 3 sigma) | -0.055% (1.66%) | CI |
+| qdiv | quadrature error at 2.4 GHz, swing | -0.19 degrees, 237 mV | bench qdiv, commit 35b37e5 |
+| mixpair | phase step at each quadrant boundary (static selects) | 0.59 to 0.61 ps | bench mixpair, commit 35b37e5 |
+| xor | output duty at quadrature inputs, loaded by outbuf | 53.4% | bench xor, commit 7819e6b |
+| outbuf | rise and fall time, swing, edge shift over the dcc port | 54.3 ps, 272 mV, +49 / -47 ps | bench outbuf, commit 1bedd61 |
+| pdrx | static sampling offset (single copy, no mismatch) | -0.33 ps | bench pdrx, commit 35b37e5 |
+| cp | leak over +-250 mV as a share of a tracking step, tt / ff_cold | 44.2 / 32.4% | CI |
+| cp | turbo step (vc per bus cycle at 2.4 GHz), common mode in tracking and turbo | 2.29 mV, 1.495 / 1.485 V | CI |
+| qbd | hi assert and release (as weight of slot X on a mixer's control pair) | 189.1 mV (0.123%), 170.1 mV (0.251%) | bench qbd, commit a55fc75 |
+| qbd | assert lag at 5 mV/ns | 10.4 ns | bench qbd, commit a55fc75 |
+| clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 50.28 to 50.66% | bench clockpath, commit abb3609 |
+| quadrant | largest phase step over 12 swaps at the replica's own points, tt, 1.6 / 2.4 GHz | 0.62 / 1.12 ps | bench quadrant, commits 0a49be6 and 61e45ee |
 
 ## Getting started
 
-You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`. signoff is a tool the project needs and does not contain: it runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`. signoff is a tool the project needs and does not contain: it runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are installed by the build from `requirements.txt`.
 
 On a fresh machine, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | installs the Python packages, netlists the cells, compiles the logic, and runs the closed loop on transistors at 2.4 GHz through `signoff sim` |
-| `make test` | the same build, then the unit tests (pytest), `signoff run signoff/cowmix.toml` on every corner, and the pending list |
+| `make loop CORNER=tt` | installs the Python packages, netlists the cells, compiles the logic, and runs the closed loop on transistors at 2.4 GHz through `signoff sim` (add `FCLK=1.6` for the low end of the clock range) |
+| `make test` | the same build, then the unit tests (pytest) beside `signoff run signoff/cowmix.toml` on every corner, the test log and the pending list; it fails when a test fails and otherwise exits with signoff's status |
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=tt` | measures the blocks, fits the phase-domain model and sweeps lock time at 1.6 and 2.4 GHz (see [doc/model.md](doc/model.md)) |
+| `make clockpath CORNER=tt` | the clock path with both duty loops at 45 and 55% input and both clock rates (`SAMPLES=8` adds the mismatch samples) |
+| `make quadrant CORNER=tt` | the quadrant bench at both clock rates (see [doc/quadrant.md](doc/quadrant.md)) |
+
+The clock-path and quadrant benches take 4.5 to 19 core-minutes a case, so they are left out of the signoff configuration and live in `benches/long.toml`. Their rows stand in `signoff/pending` with the figures of the runs made by hand.
 
 ## Repository
 
@@ -74,43 +98,52 @@ On a fresh machine, two commands do all the set-up and the work:
 |---|---|
 | `cells/` | xschem leaf cells, netlisted by `make cells` into `build/cells/` |
 | `spice/` | hand-written levels above the leaves: `mixpair.sp` (two mixers and the XOR) and `cowmix.sp` (the analog top) |
-| `benches/` | one ngspice bench for each cell, run by signoff at every corner |
-| `rtl/` | the loop logic in SystemVerilog, run inside ngspice through d_cosim on Icarus |
-| `cowmix/` | the Python package: ngspice runner and waveform measures, the mixer-curve and whole-deck benches, and the entry points that signoff calls |
+| `benches/` | one ngspice bench for each cell, the pdcp, dcccp_offset and quadrant benches, and the configurations of the long benches and the crossing corners |
+| `rtl/` | the loop logic in SystemVerilog (lock and gear, phase FSM, register block, DCC monitor, self-test), run inside ngspice through d_cosim on Icarus |
+| `cowmix/` | the Python package: ngspice runner and waveform measures, block measurements, the fit and the phase-domain model, the loop, headroom, clock-path, logic and reset benches, and the entry points that signoff calls |
 | `beh/` | behavioural views of every cell, used by the behavioural loop test |
 | `tests/` | unit tests; inputs the project writes are in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | cell interfaces, the design review and the design notes |
+| `doc/` | cell interfaces, the model, the quadrant bench, the design review and the design notes |
 
-The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the faults found in the plan and what covers them in [doc/design_review.rst](doc/design_review.rst), and every design failure met so far, with its cause and fix, in `doc/notes/`.
+The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the logic and its registers in [doc/notes/rtl-logic.md](doc/notes/rtl-logic.md), the faults found in the plan and what covers them in [doc/design_review.rst](doc/design_review.rst), and every design failure met so far, with its cause and fix, in `doc/notes/`.
 
 ## The loop bench
 
-The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. The loop then locks, crossing the boundary in turbo. At bus cycle 1250 (521 ns) ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2300 (958 ns).
+The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. It then runs two decks side by side. The boundary run locks, crossing the boundary in turbo, and at bus cycle 1400 ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2500. The mid-curve run starts in lock at the steepest point of the curve and lasts 1000 bus cycles.
 
 | Figure | Meaning |
 |---|---|
 | locked | 1 when the lock flag rose before the step, stayed set to the end, and the output edge ended in tracking within 15 ps peak to peak and within 15 ps of ckref |
-| crossings | quadrant swaps seen (sel_i and sel_q toggles) |
-| dither_pp_ps | peak-to-peak skew of the output edge against ckref over the last 128 bus cycles, printed only when the gear is in tracking there |
+| crossings | the smaller of the quadrant swaps (sel_i and sel_q toggles) made before and after the step |
+| dither_pp_ps | the worse of the boundary run's 512 bus cycles before the step and the mid-curve run's last 512, each printed only when the gear is in tracking throughout |
 | power_mw | power of the IP's own supplies over the last 128 bus cycles (the receiver loads have their own supply) |
 | lock_ns | from the release of reset to the rise of the lock flag |
 
-Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice finds no DC operating point for the whole deck. The npn13G2 self-heating node is turned off in whole-deck runs. It was turned off while time-step collapses were chased that turned out to come from the bias cell's start-up, and no whole-deck run with self-heating on has been made since. The eight data receivers on ckout are represented by their clock input stages at the receiver's own currents, with 150 fF of wire per side.
+Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice finds no DC operating point for the whole deck. npn13G2 self-heating is on. The time step is capped at a fiftieth of the bus period and at 6 ps, because a CML latch deciding from balance makes the trapezoidal rule's Jacobian singular at a step of about 9 ps. The KLU solver is used, the clocks come from sources that set no breakpoints, and each run keeps only the vectors it reads (under 100 MB). The eight data receivers on ckout are represented by their clock input stages at the receiver's own currents, with 150 fF of wire per side.
+
+## The phase-domain model
+
+`make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response, which the loop bench does not call yet.
+
+R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for at most 2, 3 and 15 at tt and ff_cold. At ss_hot it asks for up to 14, 74 and 113, with the pump's leak as the first suspect, and such values would slow the step response past the loop bench's run, so they wait for the leak to be removed.
 
 ## Run time
 
-Core-minutes per bench in the signoff run of commit 195f6a7 on an 8-core machine (58 minutes of wall time for `.ci/run`, from a clean clone):
+Core-minutes per bench in the signoff run of commit d7072c5 on an 8-core machine, with the loop and headroom benches from their own runs named above. Deck benches are timed by the wall time of each run, summed, while every core was busy. The loop bench ran beside other simulations on the same machine.
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then 2300 bus cycles) | 47.4 | 46.2 | 54.6 | 148 |
-| headroom | 4.2 | 4.0 | 4.8 | 13 |
-| unit tests (pytest, with the behavioural loop) | | | | 3.4 |
-| build, faults | | | | about 1 |
-| whole run | | | | about 166 |
+| loop (mixer curve, then the boundary run and the mid-curve run side by side) | @rt_tt@ | @rt_ss@ | @rt_ff@ | @rt_sum@ |
+| headroom | 7.6 | 6.9 | 8.7 | 23 |
+| model (both clock rates) | 7.1 | 6.4 | 7.2 | 21 |
+| pdcp (with 16 samples at tt) | | | | 44 |
+| cp (with 16 samples at tt) | | | | 27 |
+| bias, dcccp, dcccp_offset (with 8 samples at tt) | | | | 71 (16, 29 and 26) |
+| logic, reset | | | | under 1 |
+| unit tests (pytest, with the behavioural loop) | | | | 11.4 |
 
-The whole run stays within the 200 core-minutes of the budget, but one whole-deck loop run takes 46 to 55 minutes of one core against the budget of 8 minutes, because the deck has about 310 MOS devices and 110 npn13G2 evaluated at some 75 time points a bus cycle. On a machine with two cores the three loop runs alone take close to two hours. The block benches are not run by `signoff run`, because no row uses them.
+The whole run exceeds the 75 minutes that CI allows on 8 cores, because one loop run takes more than an hour of one core. The transistor loop run is budgeted at 25 core-minutes a corner and is not within it, and it stands in the pending list.
 
 ## Open items
 

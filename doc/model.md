@@ -89,3 +89,16 @@ Bench `model` on commit 4ea8b8a, block benches on the schematic, with R = 20, G 
 | curve scale q0, q1 (mV) | 27.3, 25.3 | 23.9, 22.9 | 28.0, 26.5 | 29.1, 29.4 | 23.8, 25.4 | 24.0, 21.6 |
 
 The lock-time row is not met. The causes and the attempts are in doc/notes/model-lock-time.md, model-boundary-lock-qualify.md and model-false-lock-at-boundary.md. Each corner's bench run took 6 to 7 minutes of one core for both clock rates, about 4 of them in ngspice.
+
+The signoff run of commit d7072c5 ran the bench on the merged cells (the qbd replica at the mixers' current density, the taps in qdiv, xor and pdrx, the new bias start-up) with R = 6, G = 7 and L = 30:
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 1380 | 2000 (false lock) | 1440 | 773 | 680 | 2000 (false lock) |
+| R, G, L needed | 2, 3, 15 | 1, 2, 15 | 14, 15, 33 | 1, 74, 113 | 1, 2, 11 | 1, 2, 14 |
+| dither_pp_ps | 6.01 | 2.44 | 3.98 | 1.37 | 8.90 | 3.57 |
+| track_step_mv, turbo_step_mv | 0.331, 3.47 | 0.220, 2.29 | 0.269, 2.62 | 0.178, 1.71 | 0.419, 4.45 | 0.279, 2.95 |
+| leak_200mv_pct | 18.1 | 18.5 | 54.5 | 55.1 | 10.0 | 10.4 |
+| detector_offset_ps | -1.60 | -0.85 | -1.29 | -0.69 | -1.31 | -0.42 |
+
+The detector offset changed sign against the earlier run because pdrx's latches now take their bases from taps of the loads. At ss_hot and 2.4 GHz the model now asks for G = 74 and L = 113. The cause has not been traced, and the pump's leak there (55% of a step at 200 mV) is the first suspect.
