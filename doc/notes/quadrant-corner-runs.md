@@ -1,15 +1,44 @@
 # Quadrant bench at ss_hot and ff_cold
 
-The quadrant bench was run from benches/long.toml at commit d7072c5, on the schematics (no extracted view), without mismatch (`--samples 0`) and on one core (`-j 1`). Each case was run alone, for example:
+The quadrant bench was run from benches/long.toml on the schematics (no extracted view), without mismatch (`--samples 0`) and on one core (`-j 1`). Each case was run alone, for example:
 
 ```
 signoff sim -j 1 --samples 0 --out build/signoff/quadrant.ss_hot.2g4 benches/long.toml quadrant --corner ss_hot --at fclk_ghz=2.4
 ```
 
-The run at ss_hot and 2.4 GHz completed the whole swap sequence (the deck stopped on `done` at 3.110 us), but the control block then failed to compute the swap weight, with `Error: argument out of range for divide` in the term `100 * ix / (ix + iy)`. The table (`quadrant.txt`) is written after that line, so it was never written and the run gave no step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at this corner.
+The commits after d7072c5 change only these notes, so every run below simulated the same circuit and bench. Core-minutes are the "Transient analysis time" that ngspice prints at the end of run.log.
 
-| Corner | fclk | Result | step_ps | Core-minutes | Error line in run.log |
-|---|---|---|---|---|---|
-| ss_hot | 2.4 GHz | failed after the transient | none | 19.1 (1143.06 s, 255920 iterations) | `Error: argument out of range for divide` |
+| Corner | fclk | Commit | Result | step_ps (limit 5) | Run end | Core-minutes |
+|---|---|---|---|---|---|---|
+| ss_hot | 2.4 GHz | d7072c5 | failed after the transient, no figures | none | 3.110 us | 19.1 (1143.06 s, 255920 iterations) |
+| ff_cold | 2.4 GHz | 59b4734 | quad_step met | 0.710 | 1.274 us | 13.9 (831.75 s, 226894 iterations) |
 
-Core-minutes are the "Transient analysis time" that ngspice prints at the end of run.log.
+## ss_hot at 2.4 GHz
+
+The run completed the whole swap sequence (the deck stopped on `done`), but the control block then failed to compute the swap weight:
+
+```
+Error: argument out of range for divide
+  in term: 100 * ix / (ix + iy)
+```
+
+The table (`quadrant.txt`) is written after that line, so it was never written and the run gave no step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at ss_hot and 2.4 GHz.
+
+## ff_cold at 2.4 GHz
+
+Every one of the twelve swaps came in the expected order. The largest step is swap 4, at 0.710 ps.
+
+| Swap | swapN_ps | swapN_w_pct |
+|---|---|---|
+| 0 | 0.030 | 0.083 |
+| 1 | 0.535 | 0.083 |
+| 2 | 0.160 | 0.083 |
+| 3 | -0.190 | 0.083 |
+| 4 | 0.710 | 0.083 |
+| 5 | 0.113 | 0.217 |
+| 6 | -0.219 | 0.082 |
+| 7 | 0.393 | 0.082 |
+| 8 | 0.213 | 0.215 |
+| 9 | -0.302 | 0.081 |
+| 10 | 0.692 | 0.082 |
+| 11 | -0.278 | 0.214 |
