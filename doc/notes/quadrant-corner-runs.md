@@ -11,7 +11,7 @@ The commits after d7072c5 change only these notes, so every run below simulated 
 | Corner | fclk | Commit | Result | step_ps (limit 5) | Run end | Core-minutes |
 |---|---|---|---|---|---|---|
 | ss_hot | 2.4 GHz | d7072c5 | failed after the transient, no figures | none | 3.110 us | 19.1 (1143.06 s, 255920 iterations) |
-| ff_cold | 2.4 GHz | 59b4734 | quad_step met | 0.710 | 1.274 us | 13.9 (831.75 s, 226894 iterations) |
+| ff_cold | 2.4 GHz | d7072c5 | quad_step met | 0.710 | 1.274 us | 13.9 (831.75 s, 226894 iterations) |
 
 ## ss_hot at 2.4 GHz
 
