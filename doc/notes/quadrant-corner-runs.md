@@ -12,17 +12,18 @@ The commits after d7072c5 change only these notes, so every run below simulated 
 |---|---|---|---|---|---|---|
 | ss_hot | 2.4 GHz | d7072c5 | failed after the transient, no figures | none | 3.110 us | 19.1 (1143.06 s, 255920 iterations) |
 | ff_cold | 2.4 GHz | d7072c5 | quad_step met | 0.710 | 1.274 us | 13.9 (831.75 s, 226894 iterations) |
+| ss_hot | 1.6 GHz | 59b4734 | failed after the transient, no figures | none | 3.212 us | 16.7 (999.14 s, 234581 iterations) |
 
-## ss_hot at 2.4 GHz
+## ss_hot at both clock rates
 
-The run completed the whole swap sequence (the deck stopped on `done`), but the control block then failed to compute the swap weight:
+Both runs completed the whole swap sequence (the deck stopped on `done`), but the control block then failed to compute the swap weight:
 
 ```
 Error: argument out of range for divide
   in term: 100 * ix / (ix + iy)
 ```
 
-The table (`quadrant.txt`) is written after that line, so it was never written and the run gave no step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at ss_hot and 2.4 GHz.
+The table (`quadrant.txt`) is written after that line, so it was never written and neither run gave step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at ss_hot. The same deck wrote its table at ff_cold, so the sum of the two collector currents must reach exactly zero at some saved time point at ss_hot only.
 
 ## ff_cold at 2.4 GHz
 
