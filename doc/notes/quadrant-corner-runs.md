@@ -23,7 +23,7 @@ Error: argument out of range for divide
   in term: 100 * ix / (ix + iy)
 ```
 
-The table (`quadrant.txt`) is written after that line, so it was never written and neither run gave step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at ss_hot. The same deck wrote its table at ff_cold, so the sum of the two collector currents must reach exactly zero at some saved time point at ss_hot only.
+The table (`quadrant.txt`) is written after that line, so it was never written and neither run gave step_ps, swapN_ps or swapN_w_pct. Row quad_step is not measured at ss_hot. ngspice gives this error only for a division by exactly zero, so at ss_hot the two saved collector currents of mixer A sum to zero at one time point at least. The same deck wrote its table at ff_cold.
 
 ## ff_cold at 2.4 GHz
 
