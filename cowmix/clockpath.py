@@ -147,7 +147,7 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
 
 
 def deck(body: list[str], control: list[str]) -> str:
-    circuit_text = netlist.without_self_heating("\n".join([spice.cells_text(), *body]))
+    circuit_text = "\n".join([spice.cells_text(), *body])
     lines = ["cowmix clock path", spice.header_text(), circuit_text, ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -24,3 +24,5 @@ The commits after d7072c5 change only the notes, so the bench and the circuit ar
 | ff_cold | 55% | 2.4 GHz | 182986a | failed before the simulation | none | none | none, no ngspice run |
 
 The figures at tt, at ss_hot with a 45% input at 2.4 GHz and at ff_cold with a 55% input at 1.6 GHz are in the note on the clock-path start and run time. They were made on earlier commits whose netlist module still had the function.
+
+The clock-path deck called a helper that turned the npn13G2 thermal node off, which was removed when self-heating was turned back on in every whole-deck run. The call is now dropped, so the clock-path deck runs with self-heating on like the other decks. The figures in the README and the clock-path notes were made with it off, and the bench has not been run since the change.
