@@ -29,10 +29,10 @@ Every row of the specification at every corner, from the schematic with estimate
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 22.3 ps | 18.7 ps | 0.5 ps | CI |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | 2 of 16 samples gave no figure | | | CI |
-| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand, not in CI |
+| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand on commits abb3609 and earlier, self-heating off, not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
 | duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (one case) | 0 (one case) | clockpath by hand, not in CI |
-| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 0.62 / 1.12 ps | @quad_ss@ | @quad_ff@ | quadrant by hand, not in CI |
+| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 0.62 / 1.12 ps | no figure (the deck's weight measure divides by zero after the transient) | 0.66 / 0.71 ps | quadrant by hand, not in CI |
 | quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
 | npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | headroom |
