@@ -44,7 +44,7 @@ First review
      - 250 core-minutes of benches exceed CI's time on a two-core machine, and a BIST from reset is longer than signoff's run limit.
      - high
      - A whole signoff run must stay within 200 core-minutes and a transistor run within 8 minutes. Whole-deck benches are capped in bus cycles, and the BIST bench starts from preset lock.
-     - The table of core-minutes per bench in the README, from the signoff run. The budget is not met: a whole-deck loop run takes about 98 core-minutes. The BIST bench is not built. Both stand in the pending list.
+     - The table of core-minutes per bench in the README, from the signoff run. The budget is not met: a whole-deck loop run takes 106 to 114 core-minutes. The BIST bench is not built. Both stand in the pending list.
    * - 7
      - hv PMOS diode loads put vc near 1.2 V in turbo, which leaves no headroom for a follower to the control pairs or for their tail.
      - medium
@@ -142,7 +142,7 @@ The first landing was read block by block, its logic and measurements were run a
      - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
      - high
      - crossings is the smaller of the swaps before and after the step, and dither is the worst of a run locked past a boundary and a run locked at mid-curve, each over at least 512 settled bus cycles.
-     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders.
+     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. At ss_hot neither run stays in tracking for 512 bus cycles, so row dither has no figure there and stands in the pending list.
    * - 21
      - lol is unknown while reset is held and no clock has run.
      - medium
@@ -152,7 +152,7 @@ The first landing was read block by block, its logic and measurements were run a
      - One whole-deck loop run takes 47 to 55 core-minutes and 2.4 to 3.4 GB, and the deck stops with a time-step collapse at 1.6 GHz and with lock at mid-curve.
      - high
      - A transistor loop run within 25 core-minutes a corner, a deck that runs to its end at either clock rate and any lock position, and runs that keep only the vectors they read.
-     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes about 98 core-minutes at tt against 25, and the loop bench at 1.6 GHz has not run to its end. Both stand in the pending list.
+     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 114 core-minutes at tt against 25 (commit 18f2c3d), and the loop bench at 1.6 GHz has not run to its end. Both stand in the pending list.
    * - 23
      - Every cell schematic is a grid of devices joined by labels, and several sizing notes no longer match their devices.
      - medium

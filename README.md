@@ -21,11 +21,11 @@ Every row of the specification at every corner, from the schematic with estimate
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | @lock_tt@ | @lock_ss@ | @lock_ff@ | loop |
-| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | @cross_tt@ | @cross_ss@ | @cross_ff@ | loop |
-| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | @dith_tt@ | @dith_ss@ | @dith_ff@ | loop |
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 466 ns after reset) | @lock_ff@ | loop |
+| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | @cross_ff@ | loop |
+| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.64 ps (boundary 10.94, mid-curve 12.64) | no figure: neither window is all in tracking | @dith_ff@ | loop |
 | model_step: model against transistors on the step | at most 20% | not printed | not printed | not printed | the loop bench does not call the comparison yet |
-| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | @pow_tt@ | | | loop |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | | | loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 22.3 ps | 18.7 ps | 0.5 ps | CI |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | 2 of 16 samples gave no figure | | | CI |
@@ -48,7 +48,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
 | dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
 
-Power is a row at tt alone. Lock at ss_hot and lock_time are held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The offset at tt and ss_hot came out far from the 0.5 ps measured on the pdcp bench's own branch before the merge, and the cause has not been found. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. Lock now holds at ss_hot, but dither there has no figure, because neither run stays in tracking for 512 bus cycles: the boundary run leaves turbo at bus cycle 983, inside the window that ends at the step (1400), and the mid-curve run swaps once at ss_hot and leaves turbo at 983 of its 1000 cycles ([doc/notes/loop-merged-runs.md](doc/notes/loop-merged-runs.md)). lock_time is held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The offset at tt and ss_hot came out far from the 0.5 ps measured on the pdcp bench's own branch before the merge, and the cause has not been found. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
@@ -134,7 +134,7 @@ Core-minutes per bench in the signoff run of commit d7072c5 on an 8-core machine
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then the boundary run and the mid-curve run side by side) | @rt_tt@ | @rt_ss@ | @rt_ff@ | @rt_sum@ |
+| loop (mixer curve, then the boundary run and the mid-curve run side by side) | 113.9 | 106.1 | @rt_ff@ | @rt_sum@ |
 | headroom | 7.6 | 6.9 | 8.7 | 23 |
 | model (both clock rates) | 7.1 | 6.4 | 7.2 | 21 |
 | pdcp (with 16 samples at tt) | | | | 44 |
