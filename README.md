@@ -21,11 +21,11 @@ Every row of the specification at every corner, from the schematic with estimate
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 466 ns after reset) | @lock_ff@ | loop |
-| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | @cross_ff@ | loop |
-| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.64 ps (boundary 10.94, mid-curve 12.64) | no figure: neither window is all in tracking | @dith_ff@ | loop |
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 466 ns after reset) | 1 (lock 348 ns after reset) | loop |
+| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | loop |
+| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.64 ps (boundary 10.94, mid-curve 12.64) | no figure: neither window is all in tracking | 12.87 ps (boundary 9.51, mid-curve 12.87) | loop |
 | model_step: model against transistors on the step | at most 20% | not printed | not printed | not printed | the loop bench does not call the comparison yet |
-| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | | | loop |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 22.3 ps | 18.7 ps | 0.5 ps | CI |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | 2 of 16 samples gave no figure | | | CI |
@@ -134,7 +134,7 @@ Core-minutes per bench in the signoff run of commit d7072c5 on an 8-core machine
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then the boundary run and the mid-curve run side by side) | 113.9 | 106.1 | @rt_ff@ | @rt_sum@ |
+| loop (mixer curve, then the boundary run and the mid-curve run side by side) | 113.9 | 106.1 | 130.1 | 350 |
 | headroom | 7.6 | 6.9 | 8.7 | 23 |
 | model (both clock rates) | 7.1 | 6.4 | 7.2 | 21 |
 | pdcp (with 16 samples at tt) | | | | 44 |
