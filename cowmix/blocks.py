@@ -102,7 +102,8 @@ def _deck(title, body, control, levels=False):
 
 
 def _run(name, deck, vectors):
-    folder = spice.run_folder(name)
+    # Prefix the folder, because the loop bench fits the model beside its own curve deck
+    folder = spice.run_folder(f"block_{name}")
     print(f"blocks: running {name}", flush=True)
     spice.run(deck, folder, name)
     table = spice.read_table(folder / f"{name}.txt")

@@ -1,11 +1,13 @@
 """Closed loop on transistors."""
 
 import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from cowmix import curve, measure, netlist, spice
+from cowmix import curve, measure, model, modelbench, netlist, spice
 
 FREQUENCY = 2.4e9
 LOCK_PAST_BOUNDARY_DEG = 15.0
@@ -162,15 +164,30 @@ def run(frequency: float | None = None) -> dict[str, float]:
     period = setting.period
     release = RESET_CYCLES * period
 
-    # Run both placements side by side
+    # Run both placements side by side, and fit the model on its block benches meanwhile
     boundary, middle = runs(setting)
     folder = spice.run_folder("loop")
-    spice.run_together([(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (boundary, middle)])
+    jobs = [(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (boundary, middle)]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(modelbench.fitted, frequency)
+        spice.run_together(jobs)
+        try:
+            parameters = fitting.result()
+        except (spice.SpiceError, measure.MeasureError) as error:
+            print(f"loop: model not fitted, so model_error_pct is not printed: {error}", file=sys.stderr)
+            parameters = None
     table = spice.read_table(folder / f"{boundary.name}.txt")
     middle_table = spice.read_table(folder / f"{middle.name}.txt")
 
     t_step = FIRST_EDGE + boundary.step_cycle * period
     figures, step_response = evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold)
+
+    # Leave model_error_pct out, and so failed, when the comparison cannot be made
+    if parameters is not None:
+        try:
+            figures["model_error_pct"] = model_error(parameters, frequency, table, t_step, period, threshold)
+        except measure.MeasureError as error:
+            print(f"loop: model_error_pct is not printed: {error}", file=sys.stderr)
 
     # Keep the step response (bus cycle, edge time, skew of ckout against ckref) for the model comparison
     np.savetxt(
@@ -291,3 +308,62 @@ def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold):
     cycles = np.floor((out[after_step] - t_step) / period).astype(int)
     response = (cycles, out[after_step], skews[after_step])
     return figures, response
+
+
+# Model against the transistors
+
+def quadrant_at(table, times, threshold) -> np.ndarray:
+    """Quadrant index from sel_i and sel_q at the given times, numbered as the model numbers it."""
+    sel_i = np.interp(times, table["time"], table["v(sel_i)"]) > threshold
+    sel_q = np.interp(times, table["time"], table["v(sel_q)"]) > threshold
+    return np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
+
+
+def step_state(table, t_step, period, threshold):
+    """vc, quadrant, skew, gear and lock flag over the logic cycle before the step."""
+    check_columns(table)
+    time = table["time"]
+    since = t_step - model.LOGIC_DIVIDE * period
+    if since < time[0] or t_step > time[-1]:
+        raise measure.MeasureError(f"the run does not cover the logic cycle before {t_step * 1e9:.1f} ns")
+    span = (time >= since) & (time < t_step)
+    vc = float(np.mean(table["v(vc_p)"][span] - table["v(vc_n)"][span]))
+
+    out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
+    ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)
+    window = (out >= since) & (out < t_step)
+    if np.count_nonzero(window) < model.LOGIC_DIVIDE - 2:
+        raise measure.MeasureError(f"only {np.count_nonzero(window)} output edges in the logic cycle before the step")
+    skew = float(np.mean(measure.skew(out[window], ref, period)))
+
+    quadrants = quadrant_at(table, time[span], threshold)
+    if np.any(quadrants != quadrants[-1]):
+        raise measure.MeasureError("the quadrant changes in the logic cycle before the step")
+    turbo = bool(np.interp(t_step, time, table["v(turbo)"]) > threshold)
+    locked = bool(np.interp(t_step, time, table["v(lock)"]) > threshold)
+    return vc, int(quadrants[-1]), skew, turbo, locked
+
+
+def step_traces(table, t_step, period, threshold):
+    """Skew and quadrant at every output edge after the step, one value a bus cycle."""
+    time = table["time"]
+    out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
+    ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)
+    after = out[out >= t_step]
+    if len(after) < 2:
+        raise measure.MeasureError("no output edges after the step")
+    gaps = np.diff(after)
+    if np.any(gaps < 0.5 * period) or np.any(gaps > 1.5 * period):
+        raise measure.MeasureError("the output misses or doubles an edge after the step")
+    return measure.skew(after, ref, period), quadrant_at(table, after, threshold)
+
+
+def model_error(parameters, frequency, table, t_step, period, threshold) -> float:
+    """The model's error on the boundary run's step response, by modelbench.step_error_pct."""
+    vc, quadrant, skew_before, turbo, locked = step_state(table, t_step, period, threshold)
+    skew_after, quadrant_after = step_traces(table, t_step, period, threshold)
+    step = -STEP_DEG / 360.0 * period
+    print(f"loop: model from vc {vc * 1e3:.1f} mV, quadrant {quadrant}, skew {skew_before * 1e12:.2f} ps,"
+          f" turbo {int(turbo)}, lock {int(locked)}, over {skew_after.size} bus cycles", file=sys.stderr, flush=True)
+    return modelbench.model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before,
+                                      step, turbo=turbo, locked=locked)

@@ -609,3 +609,82 @@ def test_npn_terminals_top_port_mismatch_raises():
 def test_parse_subcircuits_stray_ends_raises():
     with pytest.raises(spice.SpiceError, match=".ends"):
         headroom.parse_subcircuits("* stray end\nXQ1 c b e gnd npn13G2\n.ends pair\n")
+
+
+# State at the step and the response after it, for the model comparison
+
+def test_step_state_reads_the_logic_cycle_before_the_step():
+    table = loop_table()
+    t_step = STEP_CYCLE * CYCLE
+    vc, quadrant, skew, turbo, locked = loop.step_state(table, t_step, CYCLE, THRESHOLD)
+
+    # vc is 0.1 sin(t / stop) differential, averaged over the 32 bus cycles before the step
+    span = numpy.linspace(t_step - 32 * CYCLE, t_step, 2001)
+    expected = numpy.mean(0.1 * numpy.sin(span / (RUN_CYCLES * CYCLE)))
+    print(f"step state: vc {vc * 1e3:.3f} mV against {expected * 1e3:.3f} mV, skew {skew / PS:.2f} ps")
+    assert vc == pytest.approx(expected, abs=0.2e-3)
+
+    # The triangle averages to zero over whole periods, which leaves the static offset
+    assert skew == pytest.approx(OFFSET, abs=0.2 * PS)
+    assert quadrant == 1
+    assert turbo is False
+    assert locked is True
+
+
+def test_step_state_reads_gear_and_flag_at_the_step():
+    table = loop_table(lock=(), turbo=((RELEASE_CYCLE * CYCLE, VDD_LOGIC),))
+    _, _, _, turbo, locked = loop.step_state(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)
+    assert turbo is True
+    assert locked is False
+
+
+def test_step_state_fails_when_the_quadrant_moves_before_the_step():
+    table = loop_table(swaps=((90, "v(sel_i)"), (STEP_CYCLE - 5, "v(sel_q)")))
+    with pytest.raises(MeasureError):
+        loop.step_state(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)
+
+
+@pytest.mark.parametrize("column", ["v(vc_p)", "v(ckout_p)", "v(sel_q)"])
+def test_step_state_fails_on_nan(column):
+    table = loop_table()
+    table[column] = table[column].copy()
+    table[column][len(table["time"]) // 2] = numpy.nan
+    with pytest.raises(MeasureError):
+        loop.step_state(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)
+
+
+def test_step_traces_follow_the_step_and_the_swap():
+    table = loop_table()
+    t_step = STEP_CYCLE * CYCLE
+    skews, quadrants = loop.step_traces(table, t_step, CYCLE, THRESHOLD)
+    assert len(skews) == RUN_CYCLES - STEP_CYCLE
+    assert skews[0] == pytest.approx(30 * DEGREE + OFFSET + triangle(STEP_CYCLE, DITHER), abs=0.2 * PS)
+
+    # sel_q rises at bus cycle 760 with sel_i high, so quadrant 1 turns into quadrant 2
+    swap = 760 - STEP_CYCLE
+    assert (quadrants[: swap - 1] == 1).all()
+    assert (quadrants[swap + 1 :] == 2).all()
+
+
+@pytest.mark.parametrize("sel_i, sel_q, quadrant", [(0, 0, 0), (1, 0, 1), (1, 1, 2), (0, 1, 3)])
+def test_quadrant_numbering_matches_the_model(sel_i, sel_q, quadrant):
+    time = numpy.array([0.0, 1e-9])
+    table = {
+        "time": time,
+        "v(sel_i)": numpy.full(2, sel_i * VDD_LOGIC),
+        "v(sel_q)": numpy.full(2, sel_q * VDD_LOGIC),
+    }
+    assert (loop.quadrant_at(table, time, THRESHOLD) == quadrant).all()
+
+
+def test_step_traces_fail_on_a_missing_output_edge():
+    table = loop_table()
+    time = table["time"]
+
+    # Hold the output high over one bus cycle after the step, so one rising edge is lost
+    gap = (time > (STEP_CYCLE + 40.2) * CYCLE) & (time < (STEP_CYCLE + 41.6) * CYCLE)
+    for name, level in (("v(ckout_p)", COMMON + SWING / 2), ("v(ckout_n)", COMMON - SWING / 2)):
+        table[name] = table[name].copy()
+        table[name][gap] = level
+    with pytest.raises(MeasureError):
+        loop.step_traces(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)

@@ -119,12 +119,13 @@ The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuratio
 | dither_pp_ps | the worse of the boundary run's 512 bus cycles before the step and the mid-curve run's last 512, each printed only when the gear is in tracking throughout |
 | power_mw | power of the IP's own supplies over the last 128 bus cycles (the receiver loads have their own supply) |
 | lock_ns | from the release of reset to the rise of the lock flag |
+| model_error_pct | the largest gap between the boundary run's output skew and the model's, one value a bus cycle from the step to the end, in percent of the step; the model is fitted on the block benches at the same corner while the decks run, and started from the run's state over the logic cycle before the step |
 
 Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice finds no DC operating point for the whole deck. npn13G2 self-heating is on. The time step is capped at a fiftieth of the bus period and at 6 ps, because a CML latch deciding from balance makes the trapezoidal rule's Jacobian singular at a step of about 9 ps. The KLU solver is used, the clocks come from sources that set no breakpoints, and each run keeps only the vectors it reads (under 100 MB). The eight data receivers on ckout are represented by their clock input stages at the receiver's own currents, with 150 fF of wire per side.
 
 ## The phase-domain model
 
-`make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response, which the loop bench does not call yet.
+`make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
 
 R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for at most 2, 3 and 15 at tt and ff_cold. At ss_hot it asks for up to 14, 74 and 113, with the pump's leak as the first suspect, and such values would slow the step response past the loop bench's run, so they wait for the leak to be removed.
 
