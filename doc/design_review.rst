@@ -24,7 +24,7 @@ First review
      - ckin fed both the clock amplifier and the detector, so a phase step on it reached the detector one path delay later and was never seen. Lock sat at a corner-dependent place, so a 60-degree start crossed a quadrant boundary only by chance.
      - high
      - The detector samples a separate reference input, ckref, from its own source. The loop bench places lock 15 degrees past the quadrant 0/1 boundary from the curve it measures at the corner, starts 60 degrees before lock on the other side, and steps ckref back 30 degrees across the same boundary.
-     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither), which counts the swaps before and after the step apart. Row model_step is not covered yet: the model's comparison is built, but the loop bench does not call it.
+     - The loop bench (rows lock_tt, lock, crossing_tt, crossing, dither), which counts the swaps before and after the step apart. Row model_step is printed by the loop bench, which fits the model at its own corner, and is unmet (doc/notes/model-step-error.md).
    * - 3
      - A 30-degree step takes 6 to 48 one-sign logic cycles near a quadrant end, so a loss-of-lock count of 4 fires on the loop's own step.
      - high
