@@ -67,3 +67,19 @@ For qdiv, xor and pdrx, the same crossing decks were run once more by hand with 
 | qdiv (clock pair) | 0.220 V | 0.198 V | 0.207 V | 0.217 V |
 | xor (upper quad or lower pair) | 0.270 V | 0.246 V | 0.244 V | 0.299 V |
 | pdrx (master input pair, from d) | 0.261 V | 0.234 V | 0.226 V | 0.274 V |
+
+## Boundary detector and pump
+
+qbd and cp were run at the four crossings on commit f007a94 (schematic, no mismatch) with `signoff sim -j 1 --samples 0 benches/crossings.toml qbd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, and the same for cp. The tt column is the README's block table.
+
+| Block | Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| qbd | hi assert (mV, slot X weight %) | 189.1, 0.123 | 145.4, 0.417 | 197.5, 0.360 | 199.2, 0.419 | 143.6, 0.336 |
+| qbd | hi release (mV, slot X weight %) | 170.1, 0.251 | 126.2, 0.918 | 174.3, 0.716 | 177.2, 0.803 | 124.2, 0.749 |
+| qbd | assert lag at 5 mV/ns (ns) | 10.4 | 34.7 | 15.7 | 15.6 | 32.1 |
+| cp | tracking step (mV a bus cycle) | | 0.177 | 0.266 | 0.264 | 0.186 |
+| cp | turbo step up, down (mV) | | 1.85, -1.93 | 2.57, -2.67 | 2.52, -2.62 | 1.95, -2.03 |
+| cp | control limit, positive and negative (mV) | | 289, -300 | 316, -318 | 309, -314 | 302, -316 |
+| cp | leak in tracking (% of a step) | 44 | 51.5 | 35.9 | 74.0 | 31.7 |
+
+Both blocks work at every crossing. The detector asserts and releases in the same order as at tt, with hysteresis of 19 to 23 mV, and the swap still falls below 1% of slot X's weight. With wcs resistors the replica asserts about 45 mV earlier on the control and takes three times as long at the slow ramp, which the model's flag lag will need at those corners. The pump's steps and limits follow the bias current. Its leak misses the 10% of row cp_leak at every crossing as at the three corners, worst at ss_bcs (74%), so the crossings add no new failure to that row.
