@@ -132,6 +132,17 @@ def logic_lines(vdd_logic: float) -> list[str]:
     ]
 
 
+def preset_lines(vc: float) -> list[str]:
+    """Initial voltages of vc and of the pump capacitor's inner plate.
+
+    cap_cmim puts its capacitor behind a series resistor, so an .ic on vc_p alone leaves the
+    inner node at zero and the capacitor at half the preset.
+    """
+    high = f"{PRESET_COMMON + vc / 2:.5f}"
+    low = f"{PRESET_COMMON - vc / 2:.5f}"
+    return [f"v(vc_p)={high}", f"v(xtop.xcp.xc1.1)={high}", f"v(vc_n)={low}"]
+
+
 def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
     """The whole deck with the logic, ckin and a stepped ckref, started from a preset vc."""
     period = job.period
@@ -147,7 +158,7 @@ def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
     body += [
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
         netlist.top_instance(),
-        f".ic v(vc_p)={PRESET_COMMON + job.vc_preset / 2:.5f} v(vc_n)={PRESET_COMMON - job.vc_preset / 2:.5f}",
+        ".ic " + " ".join(preset_lines(job.vc_preset)),
         *netlist.transient(period, stop),
     ]
     control = netlist.table_run(f"{job.name}.txt", " ".join(COLUMNS[1:]))

@@ -688,3 +688,10 @@ def test_step_traces_fail_on_a_missing_output_edge():
         table[name][gap] = level
     with pytest.raises(MeasureError):
         loop.step_traces(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)
+
+
+def test_preset_charges_the_pump_capacitor_with_its_sign():
+    lines = loop.preset_lines(0.05)
+    print(lines)
+    assert lines == ["v(vc_p)=0.02500", "v(xtop.xcp.xc1.1)=0.02500", "v(vc_n)=-0.02500"]
+    assert loop.preset_lines(-0.05)[1] == "v(xtop.xcp.xc1.1)=-0.02500"
