@@ -9,8 +9,16 @@ from cowmix import measure, netlist, spice
 VC_LEVELS_MV = (-100, -50, 0, 50, 100, 150, 200, 300)
 CYCLES_PER_LEVEL = 6
 SETTLE_CYCLES = 4
-POWER_UP = 80e-9
 FIRST_EDGE = 100e-12
+
+# The clock path starts 46 ns (ff_cold) to 86 ns (ss_hot) after the supply ramp, and its
+# delay then creeps by about 15 ps over 40 ns while the duty loops settle. The first level
+# is taken only after both, and the delay over the last DRIFT_SPAN of the power-up must
+# agree with it to DRIFT_LIMIT.
+POWER_UP = 140e-9
+DRIFT_SPAN = 10e-9
+DRIFT_LIMIT = 3e-12
+SWING_MIN = netlist.CML_SWING / 2
 
 
 @dataclass
@@ -105,19 +113,43 @@ def _pwl(points) -> str:
     return "pwl(" + " ".join(f"{t:.9e} {v:.5f}" for t, v in points) + ")"
 
 
+def _window_delay(time, difference, ckin, ckout, start, stop, period, name) -> float:
+    """Mean delay of ckout after ckin between start and stop, from a full output swing only."""
+    span = (time > start) & (time < stop)
+    if not np.any(span) or min(difference[span].max(), -difference[span].min()) < SWING_MIN:
+        raise measure.MeasureError(f"no full output swing at {name}")
+    window = ckout[(ckout > start) & (ckout < stop)]
+    if len(window) < 2:
+        raise measure.MeasureError(f"no output edges at {name}")
+
+    # Average around the first edge, because a delay near half a period wraps from edge to edge
+    skews = measure.skew(window, ckin, period)
+    return float(wrap(skews[0] + np.mean(wrap(skews - skews[0], period)), period))
+
+
 def _reduce(table, schedule, dwell, period) -> Curve:
     time = table["time"]
+    difference = np.asarray(table["v(ckout_p)"]) - np.asarray(table["v(ckout_n)"])
     ckin = measure.edges(time, table["v(ckin_p)"], table["v(ckin_n)"], +1)
     ckout = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
+
+    # Take each level once it has settled
     delays = []
     for index, _ in enumerate(schedule):
         start = POWER_UP + index * dwell + SETTLE_CYCLES * period
         stop = POWER_UP + (index + 1) * dwell
-        window = ckout[(ckout > start) & (ckout < stop)]
-        if len(window) < 2:
-            raise measure.MeasureError(f"no output edges at curve level {index}")
-        skews = measure.skew(window, ckin, period)
-        delays.append(float(np.mean(skews)))
+        delays.append(_window_delay(time, difference, ckin, ckout, start, stop, period, f"curve level {index}"))
+
+    # Check that the clock path had settled before the first level
+    start = POWER_UP - DRIFT_SPAN
+    early = _window_delay(time, difference, ckin, ckout, start, start + dwell, period, "the end of the power-up")
+    drift = float(wrap(delays[0] - early, period))
+    if abs(drift) > DRIFT_LIMIT:
+        raise measure.MeasureError(
+            f"output delay still moved {drift * 1e12:.1f} ps in the last {DRIFT_SPAN * 1e9:.0f} ns of the power-up"
+        )
+
+    # Unwrap quadrant 0 and place quadrant 1 against its boundary
     half = len(schedule) // 2
     vc = np.array([vc for _, vc in schedule[:half]])
     q0 = np.unwrap(np.array(delays[:half]) * 2 * np.pi / period) * period / (2 * np.pi)

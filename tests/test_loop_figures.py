@@ -480,7 +480,7 @@ def test_wrap_array():
 SETTLING_GARBAGE = 25 * PS
 
 
-def curve_table(boundary, flat_from_level=None):
+def curve_table(boundary, flat_from_level=None, faint_until_level=None, power_up_shift=0.0, alternate=0.0):
     schedule = [(0, vc) for vc in LEVELS] + [(1, vc) for vc in LEVELS]
     dwell = curve.CYCLES_PER_LEVEL * CYCLE
     stop = curve.POWER_UP + len(schedule) * dwell
@@ -496,8 +496,20 @@ def curve_table(boundary, flat_from_level=None):
     midway = (planted[level - 1] + planted[level]) / 2 + SETTLING_GARBAGE
     delay = numpy.where(settling, midway, delay)
 
+    # Move the output during the power-up, off its first level
+    delay = numpy.where(ckin < curve.POWER_UP - 5 * CYCLE, delay + power_up_shift, delay)
+
+    # Move every other output edge early and the rest late
+    delay = delay + numpy.where(numpy.arange(len(ckin)) % 2 == 0, alternate, -alternate)
+
     ckin_p, ckin_n = clock_pair(time, ckin, 0.5)
     ckout_p, ckout_n = clock_pair(time, ckin + delay, 0.5)
+
+    # Shrink the output to a few millivolts until a chosen level, as before the clock path starts
+    if faint_until_level is not None:
+        faint = time < curve.POWER_UP + faint_until_level * dwell
+        ckout_p[faint] = COMMON + (ckout_p[faint] - COMMON) / 100
+        ckout_n[faint] = COMMON + (ckout_n[faint] - COMMON) / 100
 
     # Hold the output still from a chosen level on
     if flat_from_level is not None:
@@ -527,10 +539,39 @@ def test_reduce_known_curve(boundary):
     assert shape.delay_q1 - shape.boundary == pytest.approx(planted[half:] - planted[half - 1], abs=0.05 * PS)
 
 
+def test_reduce_level_across_half_period():
+    # Level 4 lies 1.2 ps before half a period, so its edges wrap to both ends of the skew range
+    table, schedule, dwell, planted = curve_table(265 * PS, alternate=2 * PS)
+    shape = curve._reduce(table, schedule, dwell, CYCLE)
+    assert float(curve.wrap(planted[4], CYCLE)) == pytest.approx(CYCLE / 2 - 1.2 * PS, abs=0.05 * PS)
+    assert shape.delay_q0[4] - shape.delay_q0[3] == pytest.approx(planted[4] - planted[3], abs=0.05 * PS)
+    assert shape.past_boundary(shape.delay_q0) == pytest.approx(RELATIVE_Q0_DEG * DEGREE, abs=0.05 * PS)
+
+
 def test_reduce_fails_without_output_edges():
     table, schedule, dwell, _ = curve_table(265 * PS, flat_from_level=5)
     with pytest.raises(MeasureError, match="curve level 5"):
         curve._reduce(table, schedule, dwell, CYCLE)
+
+
+def test_reduce_fails_on_faint_output():
+    table, schedule, dwell, _ = curve_table(265 * PS, faint_until_level=2)
+    with pytest.raises(MeasureError, match="no full output swing at curve level 0"):
+        curve._reduce(table, schedule, dwell, CYCLE)
+
+
+@pytest.mark.parametrize("shift_ps", [5.0, -5.0])
+def test_reduce_fails_when_power_up_still_drifting(shift_ps):
+    table, schedule, dwell, _ = curve_table(265 * PS, power_up_shift=shift_ps * PS)
+    with pytest.raises(MeasureError, match=f"moved {-shift_ps:.1f} ps in the last 10 ns of the power-up"):
+        curve._reduce(table, schedule, dwell, CYCLE)
+
+
+@pytest.mark.parametrize("shift_ps", [1.0, -1.0])
+def test_reduce_takes_small_power_up_drift(shift_ps):
+    table, schedule, dwell, planted = curve_table(265 * PS, power_up_shift=shift_ps * PS)
+    shape = curve._reduce(table, schedule, dwell, CYCLE)
+    assert float(curve.wrap(shape.delay_q0[0] - planted[0], CYCLE)) == pytest.approx(0.0, abs=0.05 * PS)
 
 
 def test_reduce_empty_table_fails():
