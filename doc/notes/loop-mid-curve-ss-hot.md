@@ -18,7 +18,7 @@ With the change the ss_hot curve places the mid-curve ckref 116.6 ps before the 
 
 ## Preset of vc
 
-The loop decks preset vc with `.ic` on vc_p and vc_n under `uic`. The pump's 7.7 pF capacitor is the kit's cap_cmim, whose capacitor sits behind a 55 mohm resistor on an internal node that starts at 0 V, so it holds half the preset. Every loop run so far started at half its planned vc (-12.4 mV for -25 mV, 6.4 mV for 12.9 mV at ss_hot, the same at tt and ff_cold). The mid-curve runs at tt and ff_cold still locked, because -12 mV puts ckout only about 35 ps from ckref there. With the internal node added to the `.ic` line (`v(xtop.xcp.xc1.1)` at the value of vc_p), a 0.3 ns run of the ss_hot mid-curve deck started at -24.95 mV, against -12.54 mV without it. The deck builder has not been changed.
+The loop decks preset vc with `.ic` on vc_p and vc_n under `uic`. The pump's 7.7 pF capacitor is the kit's cap_cmim, whose capacitor sits behind a 55 mohm resistor on an internal node that starts at 0 V, so it holds half the preset. Every loop run so far started at half its planned vc (-12.4 mV for -25 mV, 6.4 mV for 12.9 mV at ss_hot, the same at tt and ff_cold). The mid-curve runs at tt and ff_cold still locked, because -12 mV puts ckout only about 35 ps from ckref there. With the internal node added to the `.ic` line (`v(xtop.xcp.xc1.1)` at the value of vc_p), a 0.3 ns run of the ss_hot mid-curve deck started at -24.95 mV, against -12.54 mV without it. The loop decks now preset that node too.
 
 ## Turbo after the swap at ss_hot
 
