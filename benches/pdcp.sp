@@ -1,15 +1,18 @@
 pdcp static sampling offset of the detector and pump
 
 .param tbit=416.667p tedge=40p swing=0.3
-.param creep=0.5p skew0=-40p cycles=120
-.param tstart=2n first=40
+.param creep=0.5p skew0=-85p cycles=200
+.param tstart=2n first=140
 
 * Supplies ramp up in 2 ns and the run starts with uic, as in the whole
-* deck. The first 40 cycles let the bias cell and the pump's common mode
-* settle, and the skew sweep is read from there on. The detector, pump and
-* bias cell are on vcc;
-* the data receiver, the converters and the control pairs are their
-* loads, on vccl.
+* deck. The detector, pump and bias cell are on vcc; the data receiver,
+* the converters and the control pairs are their loads, on vccl.
+
+* The sweep is read from cycle 140 (60 ns) on, with ckref 15 ps early.
+* The bias cell needs 45 to 60 ns after the ramp, and the receivers only
+* regenerate near full tail current, so an earlier window reads start-up
+* decisions as flips. The measure below also refuses a window that opens
+* before both receivers give full-size decisions.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vccl vccl 0 pwl(0 0 2n {vdd})
 vddl vddl 0 pwl(0 0 2n {vdd_logic})
@@ -71,21 +74,21 @@ save v(ck_p) v(ck_n) v(d_p) v(d_n) v(pq_p) v(pq_n) v(rq_p) v(rq_n) v(vc_p) v(vc_
 run
 echo "pdcp: transient done, measuring"
 
-* Skew of ckref against ckout at the receivers' pins, cycle by cycle, and
-* the decisions of both receivers at the end of each cycle. A flip counts
-* only after a decision of 1, because the receivers may start at 0.
+* Skew of ckref against ckout at the receivers' pins, and the decisions
+* of both receivers at the end of each cycle
 let ckd = v(ck_p)-v(ck_n)
 let dd = v(d_p)-v(d_n)
 let qd = v(pq_p)-v(pq_n)
 let rd = v(rq_p)-v(rq_n)
 let vd = (v(vc_p)-v(vc_n))*1e3
+let vm = (v(vc_p)+v(vc_n))*500
 let skews = vector(ncycles)
 let edges = vector(ncycles)
+let det_bits = vector(ncycles)
+let rx_bits = vector(ncycles)
 let bad = 0
-let det_flip = 0
-let rx_flip = 0
-let det_last = 0
-let rx_last = 0
+let det_swing = 0
+let rx_swing = 0
 let k = first
 while k lt ncycles - 1
   let tck = -1
@@ -100,30 +103,62 @@ while k lt ncycles - 1
   let skews[k] = (tdd - tck)*1e12
   let edges[k] = tck
   let tend = tck + 0.95*tb
-  let qend = 0
-  let rend = 0
+  let qend = 1e9
+  let rend = 1e9
   meas tran qend find qd at=$&tend
   meas tran rend find rd at=$&tend
-  let det_bit = qend gt 0
-  let rx_bit = rend gt 0
-  if det_bit eq 0 & det_last eq 1 & det_flip eq 0
-    let det_flip = k
+  if abs(qend) gt 1e8 | abs(rend) gt 1e8
+    let bad = bad + 1
   end
-  if rx_bit eq 0 & rx_last eq 1 & rx_flip eq 0
-    let rx_flip = k
+  if k eq first
+    let det_swing = abs(qend)
+    let rx_swing = abs(rend)
   end
+  let det_bits[k] = qend gt 0
+  let rx_bits[k] = rend gt 0
   let skew = skews[k]
+  let det_bit = det_bits[k]
+  let rx_bit = rx_bits[k]
   echo "cycle $&k skew_ps $&skew detector $&det_bit receiver $&rx_bit"
-  let det_last = det_bit
-  let rx_last = rx_bit
   let k = k + 1
 end
+
+* Find the one change of each receiver's decision, from 1 at -15 ps to 0.
+* A sweep that opens on a 0 or changes more than once gives no flip.
+let det_flip = 0
+let rx_flip = 0
+let det_changes = 0
+let rx_changes = 0
+let k = first + 1
+while k lt ncycles - 1
+  if det_bits[k] ne det_bits[k - 1]
+    let det_changes = det_changes + 1
+    let det_flip = k
+  end
+  if rx_bits[k] ne rx_bits[k - 1]
+    let rx_changes = rx_changes + 1
+    let rx_flip = k
+  end
+  let k = k + 1
+end
+let det_start = det_bits[first]
+let rx_start = rx_bits[first]
+echo "pdcp: at cycle $&first the decisions are $&det_swing V (detector) and $&rx_swing V (receiver)"
+echo "pdcp: decision changes $&det_changes (detector), $&rx_changes (receiver)"
 
 * The pump's net charge changes sign where vc turns. vc is read at each
 * ckout edge, before that edge's decision reaches the pump, so the lowest
 * reading is at the first decision that pumps up.
 let pump_flip = 0
 let v_low = 1e9
+let cm_first = 1e9
+let cm_last = 1e9
+let ta = edges[first]
+meas tran cm_first find vm at=$&ta
+let ta = edges[ncycles - 2]
+meas tran cm_last find vm at=$&ta
+let cm_drift = cm_last - cm_first
+echo "pdcp: pump common mode moves $&cm_drift mV over the sweep"
 let k = first + 1
 while k lt ncycles - 1
   if edges[k] gt 0
@@ -141,7 +176,13 @@ while k lt ncycles - 1
   let k = k + 1
 end
 echo "pdcp: detector flip at cycle $&det_flip, pump turn at cycle $&pump_flip, data receiver flip at cycle $&rx_flip"
-if bad eq 0 & det_flip gt first + 1 & rx_flip gt first + 1 & pump_flip gt first + 1
+
+* Report only a clean sweep: every crossing found, full-size decisions
+* when the window opens, one flip each, and the pump turning inside it.
+let ready = det_swing gt 0.1 & rx_swing gt 0.1 & abs(cm_first) lt 1e8 & abs(cm_last) lt 1e8
+let clean = det_start eq 1 & rx_start eq 1 & det_changes eq 1 & rx_changes eq 1
+let inside = pump_flip gt first + 1 & pump_flip lt ncycles - 2
+if bad eq 0 & ready & clean & inside
   let pump_skew = (skews[pump_flip] + skews[pump_flip - 1])/2
   let rx_skew = (skews[rx_flip] + skews[rx_flip - 1])/2
   let det_skew = (skews[det_flip] + skews[det_flip - 1])/2
@@ -151,7 +192,7 @@ if bad eq 0 & det_flip gt first + 1 & rx_flip gt first + 1 & pump_flip gt first 
   echo "detector_ps = $&det_skew"
   echo "offset_ps = $&offset"
 else
-  echo "pdcp: a flip was not found or a crossing failed"
+  echo "pdcp: no offset, failed crossings $&bad, receivers ready $&ready, one flip each $&clean, pump turn inside $&inside"
 end
 rusage trantime
 .endc
