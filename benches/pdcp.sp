@@ -143,7 +143,9 @@ while k lt ncycles - 1
 end
 let det_start = det_bits[first]
 let rx_start = rx_bits[first]
-echo "pdcp: at cycle $&first the decisions are $&det_swing V (detector) and $&rx_swing V (receiver)"
+if det_swing lt 1e8 & rx_swing lt 1e8
+  echo "pdcp: at cycle $&first the decisions are $&det_swing V (detector) and $&rx_swing V (receiver)"
+end
 echo "pdcp: decision changes $&det_changes (detector), $&rx_changes (receiver)"
 
 * The pump's net charge changes sign where vc turns. vc is read at each
@@ -157,8 +159,10 @@ let ta = edges[first]
 meas tran cm_first find vm at=$&ta
 let ta = edges[ncycles - 2]
 meas tran cm_last find vm at=$&ta
-let cm_drift = cm_last - cm_first
-echo "pdcp: pump common mode moves $&cm_drift mV over the sweep"
+if abs(cm_first) lt 1e8 & abs(cm_last) lt 1e8
+  let cm_drift = cm_last - cm_first
+  echo "pdcp: pump common mode moves $&cm_drift mV over the sweep"
+end
 let k = first + 1
 while k lt ncycles - 1
   if edges[k] gt 0
@@ -179,7 +183,7 @@ echo "pdcp: detector flip at cycle $&det_flip, pump turn at cycle $&pump_flip, d
 
 * Report only a clean sweep: every crossing found, full-size decisions
 * when the window opens, one flip each, and the pump turning inside it.
-let ready = det_swing gt 0.1 & rx_swing gt 0.1 & abs(cm_first) lt 1e8 & abs(cm_last) lt 1e8
+let ready = det_swing gt 0.1 & det_swing lt 1e8 & rx_swing gt 0.1 & rx_swing lt 1e8 & abs(cm_first) lt 1e8 & abs(cm_last) lt 1e8
 let clean = det_start eq 1 & rx_start eq 1 & det_changes eq 1 & rx_changes eq 1
 let inside = pump_flip gt first + 1 & pump_flip lt ncycles - 2
 if bad eq 0 & ready & clean & inside
