@@ -43,6 +43,8 @@ Runs of `signoff sim signoff/cowmix.toml pdcp` on commit be694a4, schematic. The
 | ss_hot | 0.00 | 2.07 | 2.07 | 151 |
 | ff_cold | -0.50 | -0.92 | -1.42 | 161 |
 
+The deck of commit b31f7e4, which only guards two progress lines, gave the same figures at tt (0.00 ps, 150 s of CPU).
+
 At tt with mismatch (16 samples, seeds 1 to 16, -j 2) every sample printed an offset. The mean is 0.00 ps and sigma 3.41 ps, so mean +- 3 sigma spans -10.22 to +10.22 ps against the +-15 ps limit. The 17 runs of that command used 44 min 25 s of CPU, 2.6 min a run.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
