@@ -27,8 +27,8 @@ Every row of the specification at every corner, from the schematic with estimate
 | model_step: model against transistors on the step | at most 20% | not printed | not printed | not printed | the loop bench does not call the comparison yet |
 | power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
-| offset: static sampling offset, detector and pump | +-15 ps | 22.3 ps | 18.7 ps | 0.5 ps | CI |
-| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | 2 of 16 samples gave no figure | | | CI |
+| offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | pdcp, commit be694a4 |
+| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | pdcp, commit be694a4 |
 | duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand on commits abb3609 and earlier, self-heating off, not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
 | duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (one case) | 0 (one case) | clockpath by hand, not in CI |
@@ -48,7 +48,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
 | dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
 
-Power is a row at tt alone. Lock now holds at ss_hot, but dither there has no figure, because neither run stays in tracking for 512 bus cycles: the boundary run leaves turbo at bus cycle 983, inside the window that ends at the step (1400), and the mid-curve run swaps once at ss_hot and leaves turbo at 983 of its 1000 cycles ([doc/notes/loop-merged-runs.md](doc/notes/loop-merged-runs.md)). lock_time is held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The offset at tt and ss_hot came out far from the 0.5 ps measured on the pdcp bench's own branch before the merge, and the cause has not been found. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. Lock now holds at ss_hot, but dither there has no figure, because neither run stays in tracking for 512 bus cycles: the boundary run leaves turbo at bus cycle 983, inside the window that ends at the step (1400), and the mid-curve run swaps once at ss_hot and leaves turbo at 983 of its 1000 cycles ([doc/notes/loop-merged-runs.md](doc/notes/loop-merged-runs.md)). lock_time is held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The pdcp bench had read its sweep while the bias cell was still starting, which gave 22.3 ps at tt after the merge; it now opens the sweep at 60 ns ([doc/notes/pdcp-offset-after-merge.md](doc/notes/pdcp-offset-after-merge.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
