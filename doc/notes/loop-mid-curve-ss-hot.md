@@ -14,7 +14,7 @@ The curve deck now powers up for 140 ns. The reduction fails on a level whose ou
 | ss_hot, 140 ns power-up | -194.3 | -157.6 | -75.6 | -31.2 | -9.6 | -2.4 |
 | tt, 80 ns power-up (old) | -196.9 | -173.6 | -70.1 | -20.8 | -3.2 | 0.0 |
 
-With the change the ss_hot curve places the mid-curve ckref 116.6 ps before the 0/1 boundary, at the step from -50 to 0 mV, and the mid-curve run locks there without a swap, 2.7 mV from the planned vc (commit cabd2f9, schematic, self-heating on, the curve and mid-curve decks run alone through the bench's own functions with the ss_hot header and cell netlist that signoff writes for the loop bench). Turbo ended at bus cycle 470.5 and the lock flag rose at cycle 630.5, 252.8 ns after reset. Over the last 512 bus cycles vc stayed between -30.7 and -24.7 mV and ckout between -6.7 and +4.7 ps of ckref, a dither of 11.47 ps peak to peak. The curve deck took 775 s of CPU at ss_hot, against 450 s with the 80 ns power-up, and the mid-curve deck 1857 s.
+With the change the ss_hot curve places the mid-curve ckref 116.6 ps before the 0/1 boundary, at the step from -50 to 0 mV, and the mid-curve run locks there without a swap, 2.7 mV from the planned vc (commit cabd2f9, schematic, self-heating on, the curve and mid-curve decks run alone through the bench's own functions with the ss_hot header and cell netlist that signoff writes for the loop bench). Turbo ended at bus cycle 470.5 and the lock flag rose at cycle 630.5, 252.8 ns after reset. Over the last 512 bus cycles vc stayed between -30.7 and -24.7 mV and ckout between -6.7 and +4.7 ps of ckref, a dither of 11.47 ps peak to peak. The curve deck took 775 s of CPU at ss_hot, against 450 s with the 80 ns power-up, and the mid-curve deck 1857 s. The new curve deck also passes its checks at tt and ff_cold (792 and 911 s of CPU), where the delay moved 0.2 and under 0.1 ps over the last 10 ns of the power-up (0.8 ps at ss_hot) and the mid-curve ckref moved 6.0 and 2.2 ps earlier than with the old curve. The boundary runs and the tt and ff_cold mid-curve runs have not been made again with it.
 
 ## Preset of vc
 
