@@ -184,8 +184,9 @@ def run(frequency: float | None = None) -> dict[str, float]:
         spice.run_together(jobs)
         try:
             parameters = fitting.result()
-        except (spice.SpiceError, measure.MeasureError) as error:
-            print(f"loop: model not fitted, so model_error_pct is not printed: {error}", file=sys.stderr)
+        except (spice.SpiceError, ValueError, ArithmeticError) as error:
+            print(f"loop: model not fitted, so model_error_pct is not printed: {type(error).__name__}: {error}",
+                  file=sys.stderr)
             parameters = None
     table = spice.read_table(folder / f"{boundary.name}.txt")
     middle_table = spice.read_table(folder / f"{middle.name}.txt")
@@ -197,8 +198,8 @@ def run(frequency: float | None = None) -> dict[str, float]:
     if parameters is not None:
         try:
             figures["model_error_pct"] = model_error(parameters, frequency, table, t_step, period, threshold)
-        except measure.MeasureError as error:
-            print(f"loop: model_error_pct is not printed: {error}", file=sys.stderr)
+        except (ValueError, IndexError, ArithmeticError) as error:
+            print(f"loop: model_error_pct is not printed: {type(error).__name__}: {error}", file=sys.stderr)
 
     # Keep the step response (bus cycle, edge time, skew of ckout against ckref) for the model comparison
     np.savetxt(
