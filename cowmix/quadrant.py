@@ -23,7 +23,11 @@ GUARD_AFTER = 3.0
 RESTART_EDGES = 4
 MIN_EDGES = 4
 
-COLUMNS = ("time", "v(ck_out_p)", "v(ck_out_n)", "v(ckp_s)", "v(ckn_s)", "v(sel_i)", "v(sel_q)")
+COLUMNS = ("time", "v(ck_out_p)", "v(ck_out_n)", "v(ckp_s)", "v(ckn_s)", "v(sel_i)", "v(sel_q)", "ix", "iy")
+
+# Weight window before each swap, in bus periods, and the least slot current it accepts
+WEIGHT_PERIODS = 4
+MIN_CURRENT = 1e-6
 
 
 def swap_times(time, sel_i, sel_q, threshold):
@@ -89,6 +93,31 @@ def steps(time, out_p, out_n, clock_p, clock_n, sel_i, sel_q, threshold, expecte
     return numpy.array([step_at(swap, out_edges, phases, period) for swap, _ in swaps])
 
 
+def weights(time, ix, iy, swaps, period):
+    """Share of slot X (i swaps) or slot Y (q swaps) in mixer A, in percent, before each swap."""
+    found = []
+    for swap, select in swaps:
+        span = (time >= swap - WEIGHT_PERIODS * period) & (time <= swap)
+        if span.sum() < 2:
+            raise measure.MeasureError(f"swap at {swap * 1e9:.3f} ns has no time points for its weight")
+
+        # Average each current over whole periods before taking the share
+        # The control pair's collector current carries charging current at the
+        # clock rate, which averages out over whole periods.
+        times = time[span]
+        duration = times[-1] - times[0]
+        mean_x = float(numpy.trapezoid(ix[span], times) / duration)
+        mean_y = float(numpy.trapezoid(iy[span], times) / duration)
+        total = mean_x + mean_y
+        if not (numpy.isfinite(total) and total >= MIN_CURRENT):
+            raise measure.MeasureError(
+                f"swap at {swap * 1e9:.3f} ns: mixer A's slot currents average {total:.3g} A, "
+                f"below {MIN_CURRENT:g} A, so the weight is undefined")
+        share_x = 100.0 * mean_x / total
+        found.append(share_x if select == "i" else 100.0 - share_x)
+    return found
+
+
 def worst(values) -> float:
     """The largest step in magnitude."""
     numbers = measure._values(values, "steps")
@@ -112,16 +141,12 @@ def run() -> dict[str, float]:
                   table["v(ckn_s)"], table["v(sel_i)"], table["v(sel_q)"], threshold)
     figures = {f"swap{index}_ps": value * 1e12 for index, value in enumerate(found)}
 
-    # Weight of the slot that changes sign, over the four bus periods before each swap
-    # The control pair's collector current carries charging current at the clock
-    # rate, which averages out over whole periods.
-    if "wx" in table:
-        time = table["time"]
-        period = float(numpy.median(numpy.diff(measure.edges(time, table["v(ckp_s)"], table["v(ckn_s)"], +1))))
-        swaps = swap_times(time, table["v(sel_i)"], table["v(sel_q)"], threshold)
-        for index, (swap, select) in enumerate(swaps):
-            span = (time >= swap - 4 * period) & (time <= swap)
-            weight_x = float(numpy.trapezoid(table["wx"][span], time[span]) / (time[span][-1] - time[span][0]))
-            figures[f"swap{index}_w_pct"] = weight_x if select == "i" else 100.0 - weight_x
+    # Weight of the slot that changes sign before each swap
+    time = table["time"]
+    period = float(numpy.median(numpy.diff(measure.edges(time, table["v(ckp_s)"], table["v(ckn_s)"], +1))))
+    swaps = swap_times(time, table["v(sel_i)"], table["v(sel_q)"], threshold)
+    found_weights = weights(time, table["ix"], table["iy"], swaps, period)
+    for index, weight in enumerate(found_weights):
+        figures[f"swap{index}_w_pct"] = weight
     figures["step_ps"] = worst(found) * 1e12
     return figures

@@ -149,3 +149,49 @@ def test_wrapper_compiles(tmp_path):
     result = subprocess.run([compiler, "-g2012", "-s", "quadrant_cosim", "-o", tmp_path / "quadrant.vvp", *sources],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def weight_bench(shares_pct):
+    """Slot currents with a given share of X before each swap and a ripple at the clock rate."""
+    swaps = [(40 + 20 * k) * CYCLE for k in range(len(shares_pct))]
+    time = numpy.linspace(0.0, swaps[-1] + 20 * CYCLE, 200 * (len(shares_pct) + 3) * 20 + 1)
+    share = numpy.full_like(time, 50.0)
+    for swap, value in zip(swaps, shares_pct):
+        share = numpy.where(time > swap - 10 * CYCLE, value, share)
+    tail = 400e-6
+    ripple = 150e-6 * numpy.sin(2 * numpy.pi * time / CYCLE)
+    ix = tail * share / 100 + ripple
+    iy = tail * (1 - share / 100) - ripple
+    return time, ix, iy, swaps
+
+
+@pytest.mark.parametrize("shares", [[0.1, 30.0], [30.0, 0.1]])
+def test_weight_in_both_orders(shares):
+    time, ix, iy, swaps = weight_bench(shares)
+    print("measuring weights", shares, flush=True)
+    found = quadrant.weights(time, ix, iy, [(swaps[0], "i"), (swaps[1], "i")], CYCLE)
+    assert found == pytest.approx(shares, abs=0.01)
+
+
+def test_weight_of_q_slot():
+    time, ix, iy, swaps = weight_bench([97.0, 2.0])
+    found = quadrant.weights(time, ix, iy, [(swaps[0], "q"), (swaps[1], "i")], CYCLE)
+    assert found == pytest.approx([3.0, 2.0], abs=0.01)
+
+
+def test_weight_without_current_fails():
+    time, ix, iy, swaps = weight_bench([0.1, 30.0])
+    dead = time > swaps[1] - 10 * CYCLE
+    ix = numpy.where(dead, 0.0, ix)
+    iy = numpy.where(dead, 0.0, iy)
+    with pytest.raises(MeasureError, match="undefined"):
+        quadrant.weights(time, ix, iy, [(swaps[0], "i"), (swaps[1], "i")], CYCLE)
+
+
+def test_weight_garbled_fails():
+    time, ix, iy, swaps = weight_bench([0.1])
+    iy[numpy.searchsorted(time, swaps[0] - CYCLE)] = numpy.nan
+    with pytest.raises(MeasureError):
+        quadrant.weights(time, ix, iy, [(swaps[0], "i")], CYCLE)
+    with pytest.raises(MeasureError, match="no time points"):
+        quadrant.weights(time[:1], ix[:1], iy[:1], [(swaps[0], "i")], CYCLE)
