@@ -121,14 +121,13 @@ tran $&tstep $&tstop 0 $&tstep
 let tend = time[length(time) - 1]
 echo "quadrant: run ended at $&tend s"
 
-* weight of slot X in mixer A, in percent
+* slot currents of mixer A for the weight measure
 let ix = @q.xmp.xa.xq14.qnpn13g2[ic]
 let iy = @q.xmp.xa.xq13.qnpn13g2[ic]
-let wx = 100 * ix / (ix + iy)
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata quadrant.txt v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) wx
+wrdata quadrant.txt v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) ix iy
 rusage trantime totiter
 .endc
 

@@ -9,12 +9,13 @@ module quadrant_cosim (
 
     localparam int BOUNDARIES = 4;
     localparam int WARM = 4;
-    localparam int POST = 6;
+    localparam int POST = 4;
+    localparam int LINGER = 4;
 
     // Bench steps
     typedef enum logic [3:0] {
-        TRAVEL, BACK, FORWARD, WARM_ASSERT, SWAP_ASSERT, SWAP_BACK, RETREAT,
-        CLIMB, WARM_BAND, SWAP_BAND, SETTLE, DONE
+        TRAVEL, BACK, AHEAD, CREEP_BACK, FORWARD, WARM_ASSERT, SWAP_ASSERT, SWAP_BACK,
+        RETREAT, CLIMB, WARM_BAND, SWAP_BAND, SETTLE, DONE
     } step_t;
 
     logic clk, rst_n, hi, lo;
@@ -36,8 +37,8 @@ module quadrant_cosim (
     logic pd, blank, turbo, clock_on;
     logic use_lo;
     logic [2:0] boundary;
-    logic [9:0] count, inward;
-    logic learned;
+    logic [9:0] count, inward, span;
+    logic learned, armed;
     logic [1:0] selects;
     logic flag, swapped;
     logic [2:0] linger;
@@ -109,10 +110,17 @@ module quadrant_cosim (
     assign swapped = {sel_q, sel_i} != selects;
 
     // Step through each boundary
+    // The flag ahead counts only once it has been seen released, because at ss_hot
+    // qbd holds both flags asserted for about 20 ns after the reset.
     // Each visit swaps forward at the assert point, reached in tracking, and back at
     // once. It then retreats inside the hysteresis band and swaps forward from there.
     // The first visit learns how long the retreat to the release point takes, and
     // the later ones retreat for three quarters of that.
+    // Between swaps vc moves in turbo. After the flag asserts it goes back in turbo
+    // until the flag releases, and forward again for half that time, which leaves it
+    // near the middle of the band, so only the last part before the assert point
+    // is covered in tracking. Should the flag assert in turbo, vc creeps back to the
+    // release point in tracking instead.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             step     <= TRAVEL;
@@ -124,7 +132,9 @@ module quadrant_cosim (
             boundary <= '0;
             count    <= '0;
             inward   <= '0;
+            span     <= '0;
             learned  <= 1'b0;
+            armed    <= 1'b0;
             selects  <= '0;
         end else begin
             selects <= {sel_q, sel_i};
@@ -137,13 +147,31 @@ module quadrant_cosim (
                     turbo    <= 1'b1;
                     use_lo   <= pol;
                     if (hold) count <= '0;
-                    else if ((pol ? lo_sync : hi_sync) && count > 2) begin
+                    else if (!(pol ? lo_sync : hi_sync) && count > 2) armed <= 1'b1;
+                    else if (armed && count > 2) begin
                         step  <= BACK;
                         pd    <= 1'b1;
-                        turbo <= 1'b0;
+                        count <= '0;
+                        armed <= 1'b0;
                     end
                 end
                 BACK:
+                    if (!flag) begin
+                        step  <= AHEAD;
+                        pd    <= 1'b0;
+                        span  <= count;
+                        count <= '0;
+                    end
+                AHEAD:
+                    if (flag) begin
+                        step  <= CREEP_BACK;
+                        pd    <= 1'b1;
+                        turbo <= 1'b0;
+                    end else if (count >= (span >> 1)) begin
+                        step  <= FORWARD;
+                        turbo <= 1'b0;
+                    end
+                CREEP_BACK:
                     if (!flag) begin
                         step <= FORWARD;
                         pd   <= 1'b0;
@@ -226,7 +254,7 @@ module quadrant_cosim (
     // The last edges are still passing through qdiv and the mixers then.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)      linger <= '0;
-        else if (clock_on) linger <= 3'd4;
+        else if (clock_on) linger <= 3'(LINGER);
         else if (linger != 0) linger <= linger - 1'b1;
 
     // Drive the pins
