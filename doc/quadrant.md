@@ -1,6 +1,6 @@
 # Quadrant bench
 
-The quadrant bench measures the phase step of the output clock at every quadrant swap, with the swaps made where the real boundary detector asserts and releases. It runs mixpair (two mixers and the XOR, included from `spice/mixpair.sp`) fed with I and Q from qdiv, loaded by the output buffer and the receivers' estimated load, with qbd and cp on one vc and the bias cell feeding every block. The phase FSM (`rtl/phase_fsm.sv`) runs in d_cosim on Icarus inside a bench wrapper (`benches/quadrant.sv`), which also holds the detector-class capture, the flag synchronisers and the stimulus sequencer. It takes 13 to 19 core-minutes a run, so it is left out of the signoff configuration and lives in `benches/long.toml`. Run it with `make quadrant CORNER=tt`, which runs both clock rates one after the other, or one rate with
+The quadrant bench measures the phase step of the output clock at every quadrant swap, with the swaps made where the real boundary detector asserts and releases. It runs mixpair (two mixers and the XOR, included from `spice/mixpair.sp`) fed with I and Q from qdiv, loaded by the output buffer and the receivers' estimated load, with qbd and cp on one vc and the bias cell feeding every block. The phase FSM (`rtl/phase_fsm.sv`) runs in d_cosim on Icarus inside a bench wrapper (`benches/quadrant.sv`), which also holds the detector-class capture, the flag synchronisers and the stimulus sequencer. It takes 10 to 17 core-minutes a run, so it is left out of the signoff configuration and lives in `benches/long.toml`. Run it with `make quadrant CORNER=tt`, which runs both clock rates one after the other, or one rate with
 
 ```
 signoff sim -j 1 --samples 0 benches/long.toml quadrant --corner tt --at fclk_ghz=1.6

@@ -16,7 +16,7 @@ These changes brought a run at 2.4 GHz and tt from close to an hour to about 7 m
 
 ## Levers tried on the swap sequence and the time step
 
-The reference runs are ss_hot and ff_cold at 2.4 GHz on commit d7072c5 (1143.06 s for 3.110 us simulated, and 831.75 s for 1.274 us). The runs q1 to q3 were made on working trees between commits bd01766 and 2cd1b86, and q2 and q3 ran while the machine's load average was 8 to 9 on its 8 cores, so their CPU seconds a point are high against q1.
+The reference runs are ss_hot and ff_cold at 2.4 GHz on commit d7072c5 (1143.06 s for 3.110 us simulated, and 831.75 s for 1.274 us). The runs q1 to q3 were made on uncommitted changes on top of commit b183fc6 (same circuit as d7072c5), and q2 and q3 ran while the machine's load average was 8 to 9 on its 8 cores, so their CPU seconds a point are high against q1.
 
 | Run | Corner, fclk | What changed against the reference | Result | Kept |
 |---|---|---|---|---|
@@ -35,6 +35,6 @@ The changes that were kept act on the simulated time and the length of the windo
 | the flag ahead arms only once it has been seen released | at ss_hot the first boundary is no longer approached in tracking from vc near zero, which cost 1.2 us of simulated time (see the note on the start flags) |
 | the clock stops 4 logic cycles after the last swap of a window instead of 6 | 4 of about 45 bus periods a window; the fit still has 10 periods after the swap |
 
-Run q4 (ss_hot, 2.4 GHz, commit 2cd1b86) measured these three together: 980.51 s (16.3 core-minutes, 200953 iterations, 67424 time points) for 1.476 us, against 1143.06 s for 3.110 us on commit d7072c5. The windows took 43.3k of the time points (about 150 a bus period), and the 1.2 us of travel between them at a fifth of the bus period took the other 24k. At 14.5 ms a point (load average 9), 3 core-minutes allows about 12k time points, less than a third of what the windows alone take with the cap kept, so the budget is not met.
+Run q4 (ss_hot, 2.4 GHz, commit 2cd1b86) measured these three together: 980.51 s (16.3 core-minutes, 200953 iterations, 67424 time points) for 1.476 us, against 1143.06 s for 3.110 us on commit d7072c5. The windows took 43.3k of the time points (about 150 a bus period), and the 1.2 us of travel between them at a fifth of the bus period took the other 24k. At 14.5 ms a point (load average 9), 3 core-minutes allows about 12k time points, less than a third of what the windows alone take with the cap kept, so the budget is not met. The six corner cases on the same commit took 10.7 to 16.3 core-minutes (see the corner-runs note).
 
 What is left to try is a step cap that avoids the tenfold cut and is still as fine as the 16-times clock, for example the triangle at twice its rate, checked against the qdiv restart that stopped q3. It would at best halve the window points at 1.6 GHz, which still leaves a run above 3 core-minutes.
