@@ -25,7 +25,7 @@ The reference runs are ss_hot and ff_cold at 2.4 GHz on commit d7072c5 (1143.06 
 | q2 | ss_hot, 2.4 GHz | KLU, a behavioural bus clock gated while low, the triangle cap and the turbo approach to each boundary | time step too small at 1326.58 ns in qbd as hi released; 506.60 s for 20716 points | no (KLU) |
 | q3 | ss_hot, 2.4 GHz | as q2 without KLU, triangle cap 6 ps | time step too small at 810.25 ns in qdiv, at the first clock edges of the third window; 735.85 s for 19667 points | no |
 
-The triangle model skips its peak whenever the truncation error allows a longer step, so its cap is a whole period, not half of one. q1 thus ran with steps up to 16.7 ps, and its fit residuals were 0.2 to 0.5 ps rms an edge against 0.1 to 0.2 ps with the 16-times clock. The swap figures therefore depend on the step at the level of 1 ps, which is well inside the 5 ps limit but is why the finer cap is kept.
+The triangle model skips its peak whenever the truncation error allows a longer step, so its cap is a whole period, not half of one. q1 thus ran with steps up to 16.7 ps, and its fit residuals were 0.2 to 0.5 ps rms an edge against 0.1 to 0.2 ps with the 16-times clock on an earlier tt run at 1.6 GHz. The swap figures therefore depend on the step at the level of 1 ps, which is well inside the 5 ps limit but is why the finer cap is kept.
 
 The changes that were kept act on the simulated time and the length of the windows, and leave the time step alone:
 
