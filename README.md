@@ -32,7 +32,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand on commits abb3609 and earlier, self-heating off, not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
 | duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (one case) | 0 (one case) | clockpath by hand, not in CI |
-| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 0.62 / 1.12 ps | no figure (the deck's weight measure divides by zero after the transient) | 0.66 / 0.71 ps | quadrant by hand, not in CI |
+| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.39 / 1.09 ps | 0.68 / 1.32 ps | 0.66 / 0.67 ps | quadrant by hand on commit 2cd1b86, not in CI |
 | quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
 | npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | headroom |
@@ -69,7 +69,7 @@ Block figures, from the schematic. Figures marked CI come from the signoff run o
 | qbd | hi assert and release (as weight of slot X on a mixer's control pair) | 189.1 mV (0.123%), 170.1 mV (0.251%) | bench qbd, commit a55fc75 |
 | qbd | assert lag at 5 mV/ns | 10.4 ns | bench qbd, commit a55fc75 |
 | clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 50.28 to 50.66% | bench clockpath, commit abb3609 |
-| quadrant | largest phase step over 12 swaps at the replica's own points, tt, 1.6 / 2.4 GHz | 0.62 / 1.12 ps | bench quadrant, commits 0a49be6 and 61e45ee |
+| quadrant | largest phase step over 12 swaps at the replica's own points, tt, 1.6 / 2.4 GHz | 1.39 / 1.09 ps | bench quadrant, commit 2cd1b86 |
 
 ## Getting started
 
@@ -90,7 +90,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make clockpath CORNER=tt` | the clock path with both duty loops at 45 and 55% input and both clock rates (`SAMPLES=8` adds the mismatch samples) |
 | `make quadrant CORNER=tt` | the quadrant bench at both clock rates (see [doc/quadrant.md](doc/quadrant.md)) |
 
-The clock-path and quadrant benches take 4.5 to 19 core-minutes a case, so they are left out of the signoff configuration and live in `benches/long.toml`. Their rows stand in `signoff/pending` with the figures of the runs made by hand.
+The clock-path and quadrant benches take 4.5 to 16 core-minutes a case, so they are left out of the signoff configuration and live in `benches/long.toml`. Their rows stand in `signoff/pending` with the figures of the runs made by hand.
 
 ## Repository
 
