@@ -54,7 +54,7 @@ First review
      - Hysteresis of three times the dither lets a swap happen at 2.4 to 4.6% of weight after a step back, a 7 to 13 ps phase step against the 5 ps row.
      - medium
      - The boundary detector's hysteresis is set in control voltage and lies wholly beyond the 0.5% point (assert below 0.25%, release above 0.5%).
-     - The quadrant bench (rows quad_step, quad_step_mm), which swaps at each boundary from the assert point and again from inside the hysteresis band. It gives 0.62 and 1.12 ps at tt, but it is left out of CI for its run time, so both rows stand in the pending list.
+     - The quadrant bench (rows quad_step, quad_step_mm), which swaps at each boundary from the assert point and again from inside the hysteresis band. It gives 1.39 / 1.09 ps at tt, 0.68 / 1.32 ps at ss_hot and 0.66 / 0.67 ps at ff_cold (1.6 / 2.4 GHz, commit 2cd1b86), but it is left out of CI for its run time, so both rows stand in the pending list.
 
 Second review
 -------------
@@ -127,7 +127,7 @@ The first landing was read block by block, its logic and measurements were run a
      - The qbd replica runs at a fifth of the mixers' current density, so at the release point the mixers still carry 0.71 to 0.77% weight (1.33% with mismatch), a 4.2 to 7 ps step at 1.6 GHz.
      - high
      - The replica at the mixers' current density, with thresholds set against the measured mixer curve.
-     - The qbd bench at every corner, which converts the thresholds to weight on a real mixer's control pair, and the quadrant bench (rows quad_step, quad_step_mm), which swaps at the replica's real assert and release points. The replica runs at 400 uA on the mixers' own device and asserts at 0.123% and releases at 0.24 to 0.26% of weight. The quadrant bench gives 0.62 ps at 1.6 GHz and 1.12 ps at 2.4 GHz at tt, but it takes 13 to 19 core-minutes a run, so it is left out of CI and its corner and mismatch runs stand in the pending list.
+     - The qbd bench at every corner, which converts the thresholds to weight on a real mixer's control pair, and the quadrant bench (rows quad_step, quad_step_mm), which swaps at the replica's real assert and release points. The replica runs at 400 uA on the mixers' own device and asserts at 0.123% and releases at 0.24 to 0.26% of weight. The quadrant bench meets quad_step at every corner by hand (at most 1.39 ps, commit 2cd1b86), but it takes 10.7 to 16.3 core-minutes a run, so it is left out of CI and its rows and mismatch runs stand in the pending list.
    * - 18
      - The qdiv latches, the XOR upper quad and pdrx put the full swing across a base-collector junction (0.293 to 0.3015 V against 0.3 V), with self-heating off in every whole-deck run.
      - high
