@@ -24,7 +24,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 466 ns after reset) | 1 (lock 348 ns after reset) | loop |
 | crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | loop |
 | dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.64 ps (boundary 10.94, mid-curve 12.64) | no figure: neither window is all in tracking | 12.87 ps (boundary 9.51, mid-curve 12.87) | loop |
-| model_step: model against transistors on the step | at most 20% | not printed | not printed | not printed | the loop bench does not call the comparison yet |
+| model_step: model against transistors on the step | at most 20% | 45.9% | 35.1% | 56.0% | the loop bench's comparison applied offline to the loop tables of commit 18f2c3d with the model of commit d7072c5 |
 | power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | pdcp, commit be694a4 |
@@ -48,7 +48,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
 | dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
 
-Power is a row at tt alone. Lock now holds at ss_hot, but dither there has no figure, because neither run stays in tracking for 512 bus cycles: the boundary run leaves turbo at bus cycle 983, inside the window that ends at the step (1400), and the mid-curve run swaps once at ss_hot and leaves turbo at 983 of its 1000 cycles ([doc/notes/loop-merged-runs.md](doc/notes/loop-merged-runs.md)). lock_time is held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The pdcp bench had read its sweep while the bias cell was still starting, which gave 22.3 ps at tt after the merge; it now opens the sweep at 60 ns ([doc/notes/pdcp-offset-after-merge.md](doc/notes/pdcp-offset-after-merge.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. Lock now holds at ss_hot, but dither there has no figure, because the boundary run leaves turbo at bus cycle 983, inside the window that ends at the step (1400) ([doc/notes/loop-merged-runs.md](doc/notes/loop-merged-runs.md)). The mid-curve run at ss_hot had been placed inside quadrant 1 by a curve deck that read its first levels before the clock path had started. With the curve deck fixed it locks there with 11.47 ps of dither ([doc/notes/loop-mid-curve-ss-hot.md](doc/notes/loop-mid-curve-ss-hot.md)). The model misses model_step because the transistors creep back more slowly in tracking, reach the new lock 30 to 50 bus cycles later and dither more ([doc/notes/model-step-error.md](doc/notes/model-step-error.md)). lock_time is held back mainly by the pump's leak (finding 13 of the design review), which is not removed yet. The pdcp bench had read its sweep while the bias cell was still starting, which gave 22.3 ps at tt after the merge; it now opens the sweep at 60 ns ([doc/notes/pdcp-offset-after-merge.md](doc/notes/pdcp-offset-after-merge.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
