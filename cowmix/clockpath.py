@@ -7,24 +7,52 @@ import numpy as np
 
 from cowmix import measure, netlist, spice
 
-# Run length. The bias cell and the path take 50 to 60 ns to start, the loops about 60 ns more.
-POWER_UP_NS = 60.0
-SETTLE_NS = 60.0
-WINDOW_CYCLES = 32
+# Run length. The supplies ramp in 2 ns and the bias core starts within about 32 ns at
+# every corner, so the presets are held to HOLD_NS; the loops then run free.
+HOLD_NS = 35.0
+SETTLE_NS = 20.0
+WINDOW_CYCLES = 16
+
+# Settling check. The slower loop (outbuf and dcc2) settles with a time constant of about
+# 17 ns at tt; the duty change between the halves of the window, scaled by it, is the part
+# of the step still to come, which must stay below SETTLED_PCT.
+LOOP_TAU_NS = 20.0
+SETTLED_PCT = 0.1
 
 # Vc held at mid-curve, quadrant 0
 VC_COMMON = 1.5
 VC_DIFFERENCE = 0.0
 
-# Integrator presets (dcc_p - dcc_n in V, first loop and second loop) where each case
-# settled at the end of a first run at tt. The loops settle the rest.
+# Integrator presets (dcc_p - dcc_n in V, first loop and second loop) by corner and case,
+# near where each case settles with self-heating on. The loops settle the rest.
 PRESETS = {
-    (45, 1.6): (-0.155, 0.009),
-    (45, 2.4): (-0.140, 0.051),
-    (55, 1.6): (0.153, 0.084),
-    (55, 2.4): (0.138, 0.092),
+    ("tt", 45, 1.6): (-0.151, -0.026),
+    ("tt", 45, 2.4): (-0.136, 0.016),
+    ("tt", 55, 1.6): (0.157, 0.049),
+    ("tt", 55, 2.4): (0.142, 0.057),
+    ("ss_hot", 45, 1.6): (-0.151, -0.026),
+    ("ss_hot", 45, 2.4): (-0.136, 0.016),
+    ("ss_hot", 55, 1.6): (0.157, 0.049),
+    ("ss_hot", 55, 2.4): (0.142, 0.057),
+    ("ff_cold", 45, 1.6): (-0.151, -0.026),
+    ("ff_cold", 45, 2.4): (-0.136, 0.016),
+    ("ff_cold", 55, 1.6): (0.157, 0.049),
+    ("ff_cold", 55, 2.4): (0.142, 0.057),
 }
-INTEGRATOR_COMMON = 1.45
+# Common mode of the integrator ports where they settle at tt
+INTEGRATOR_COMMON = (1.512, 1.505)
+
+# Mirror gate lines where they settle at tt. The qdiv and mixer lines carry about 2 pF each,
+# which one 20 uA bias output charges in 60 ns, so the bench charges them up to these
+# levels during the hold and never pulls them down.
+GATE_LINES = {
+    "ib0": 1.042, "ib1": 1.038, "ib2": 0.809, "ib3": 0.813, "ib4": 0.813,
+    "ib5": 0.811, "ib6": 1.044, "ib7": 1.040, "ib8": 0.930,
+}
+HOLD_SIEMENS = 5e-3
+RELEASE_NS = 0.5
+
+CLOCK_DELAY = 100e-12
 
 FLAGS = ["duty_hi", "duty_lo", "rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo"]
 
@@ -40,10 +68,10 @@ def case() -> tuple[float, float]:
     return duty, frequency
 
 
-def preset(duty: float, frequency: float) -> tuple[float, float]:
-    key = (round(duty), round(frequency, 1))
+def preset(corner: str, duty: float, frequency: float) -> tuple[float, float]:
+    key = (corner, round(duty), round(frequency, 1))
     if key not in PRESETS:
-        raise spice.SpiceError(f"no integrator preset for {duty}% at {frequency} GHz")
+        raise spice.SpiceError(f"no integrator preset for {duty}% at {frequency} GHz at {corner}")
     return PRESETS[key]
 
 
@@ -66,37 +94,59 @@ def flag_raised(t, levels: dict, threshold: float, t_from: float, t_to: float) -
     return raised
 
 
-def preset_lines(presets: tuple[float, float]) -> list[str]:
-    """Initial voltages of both integrators, their ripple filters and ports.
+def window_change(t, values, t_from: float, t_to: float) -> float:
+    """Mean of the second half of the window less the mean of the first half."""
+    time, (samples,) = measure._waveform(t, values)
+    if t_to <= t_from or t_from < time[0] or t_to > time[-1]:
+        raise measure.MeasureError(f"window {t_from!r} to {t_to!r} lies outside the run")
+    half = (t_from + t_to) / 2
+    means = []
+    for start, stop in ((t_from, half), (half, t_to)):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise measure.MeasureError("a half window holds fewer than two samples")
+        means.append(np.trapezoid(samples[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return float(means[1] - means[0])
 
-    cap_cmim puts its capacitor behind a series resistor, so an .ic on the outer node
-    alone leaves the charge at zero; the inner nodes (CP1, CP2, CO1, CO2 of dcccp) are
-    preset as well.
+
+def remaining_pct(drift_pct: float, half_spacing: float, tau: float) -> float:
+    """Duty change still to come, from the change between two points half_spacing apart."""
+    spacing = measure._positive(half_spacing, "half_spacing")
+    return measure._finite(drift_pct, "drift_pct") * measure._positive(tau, "tau") / spacing
+
+
+def hold_lines(presets: tuple[float, float]) -> list[str]:
+    """Hold both integrators at their presets and charge the gate lines, until HOLD_NS.
+
+    Each hold is a current that pulls its node pair toward the preset and fades to exactly
+    zero over RELEASE_NS, so after the release the cells run on their own.
     """
+    fade = f"max(0,min(1,({(HOLD_NS + RELEASE_NS) * 1e-9:.4e}-time)/{RELEASE_NS * 1e-9:.4e}))"
     lines = []
-    for instance, port, difference in (("xdcc1", "dcc1", presets[0]), ("xdcc2", "dcc2", presets[1])):
-        high = INTEGRATOR_COMMON + difference / 2
-        low = INTEGRATOR_COMMON - difference / 2
-        for plus, minus in (("pp", "pn"), ("xcp1.1", "xcp2.1"), ("xco1.1", "xco2.1")):
-            lines += [f"v({instance}.{plus})={high:.4f}", f"v({instance}.{minus})={low:.4f}"]
-        lines += [f"v({port}_p)={high:.4f}", f"v({port}_n)={low:.4f}"]
+
+    # difference and common mode of each integrator and its port
+    for index, (instance, port) in enumerate((("xdcc1", "dcc1"), ("xdcc2", "dcc2"))):
+        difference, common = presets[index], INTEGRATOR_COMMON[index]
+        for name, plus, minus in (("int", f"{instance}.pp", f"{instance}.pn"), ("port", f"{port}_p", f"{port}_n")):
+            lines.append(f"bdiff_{port}_{name} {minus} {plus} i={HOLD_SIEMENS}*({difference}-v({plus},{minus}))*{fade}")
+            for node in (plus, minus):
+                label = node.replace(".", "_")
+                lines.append(f"bcm_{label} 0 {node} i={HOLD_SIEMENS}*({common}-(v({plus})+v({minus}))/2)*{fade}")
+
+    # gate lines, charged up only
+    for node, volts in GATE_LINES.items():
+        lines.append(f"bgate_{node} 0 {node} i={HOLD_SIEMENS}*max(0,{volts}-v({node}))*{fade}")
     return lines
 
 
 def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, stop: float) -> list[str]:
     period = 1e-9 / frequency
     vcc = spice.corner()["vcc"]
-    clock = netlist.Clock(period, duty / 100)
-    rising = list(100e-12 + period * np.arange(int(stop / period) + 1))
-    ck_p, ck_n = clock.pwl(rising, vcc, vcc - netlist.CML_SWING, stop)
     lines = [
         f".include {netlist.ROOT / 'spice' / 'mixpair.sp'}",
-        # Start the supplies at their values: a preset integrator sits at its common mode,
-        # which would forward-bias the loads' drain junctions under a ramp from zero.
-        "vccip vcc_ip 0 {vdd}",
-        "vddip vdd_ip 0 {vdd_logic}",
-        "vccload vcc_load 0 {vdd}",
-        *netlist.cml_source("ckin", "ckin_p", "ckin_n", ck_p, ck_n),
+        *netlist.supplies(),
+        *netlist.clock_source("ckin", "ckin_p", "ckin_n", period, CLOCK_DELAY, vcc, vcc - netlist.CML_SWING,
+                              duty=duty / 100),
 
         # bias; unused outputs parked on vcc, where their mirrors carry no current
         "xbias vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcc_ip vcc_ip vcc_ip vcc_ip vcc_ip vcc_ip 0 bias",
@@ -138,11 +188,8 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
         "xw_mxn mx_n 0 cparasitic C=10f",
     ]
     if presets is not None:
-        lines.append(".ic " + " ".join(preset_lines(presets)))
-    # Integrate with gear and cap the step at 8.3 ps at either clock rate. With trap, or with
-    # gear and a cap of a fiftieth of the period, runs at 1.6 GHz stopped with a time-step
-    # collapse between 86 and 97 ns.
-    lines += [*netlist.transient(1 / 2.4e9, stop), ".option method=gear"]
+        lines += hold_lines(presets)
+    lines += netlist.transient(1 / 2.4e9, stop)
     return lines
 
 
@@ -152,21 +199,20 @@ def deck(body: list[str], control: list[str]) -> str:
     return "\n".join(lines)
 
 
-def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
+def run() -> dict[str, float]:
     duty, frequency = case()
+    corner = spice.corner()
     period = 1e-9 / frequency
-    if cycles:
-        stop = POWER_UP_NS * 1e-9 + cycles * period
-    else:
-        stop = (POWER_UP_NS + SETTLE_NS) * 1e-9 + WINDOW_CYCLES * period
-    presets = preset(duty, frequency) if presets_on else None
+    stop = (HOLD_NS + RELEASE_NS + SETTLE_NS) * 1e-9 + WINDOW_CYCLES * period
+    presets = preset(corner["name"], duty, frequency)
     print(f"clockpath: {duty:g}% input at {frequency:g} GHz, {stop * 1e9:.1f} ns, "
-          f"presets {presets}", file=sys.stderr)
+          f"presets {presets} held to {HOLD_NS:g} ns", file=sys.stderr)
 
+    # Run the deck, keeping the vectors read
     vectors = ["v(ckout_p)", "v(ckout_n)", "v(ck_p)", "v(ck_n)", "v(dcc1_p)", "v(dcc1_n)", "v(dcc2_p)", "v(dcc2_n)"]
     vectors += [f"v({name})" for name in FLAGS]
     body = circuit(duty, frequency, presets, stop)
-    control = [f"save {' '.join(vectors)}", *netlist.table_run("clockpath.txt", " ".join(vectors))]
+    control = netlist.table_run("clockpath.txt", " ".join(vectors))
     folder = spice.run_folder("clockpath")
     log = spice.run(deck(body, control), folder, "clockpath")
     if "ic on non-existent node" in log.lower():
@@ -174,37 +220,44 @@ def run(presets_on: bool = True, cycles: int | None = None) -> dict[str, float]:
     table = spice.read_table(folder / "clockpath.txt")
     time = table["time"]
 
-    # Judge the last window, after the loops have settled
-    stop = time[-1]
-    window_start = stop - WINDOW_CYCLES * period
-    half = window_start + (stop - window_start) / 2
-    duty_out = measure.duty(time, table["v(ckout_p)"], table["v(ckout_n)"], window_start, stop)
-    first_half = measure.duty(time, table["v(ckout_p)"], table["v(ckout_n)"], window_start, half)
-    second_half = measure.duty(time, table["v(ckout_p)"], table["v(ckout_n)"], half, stop)
-    duty_ck = measure.duty(time, table["v(ck_p)"], table["v(ck_n)"], window_start, stop)
-    vdd_logic = spice.corner()["vdd"]
+    # Judge the last window
+    end = time[-1]
+    window_start = end - WINDOW_CYCLES * period
+    half = window_start + (end - window_start) / 2
+    ckout = (table["v(ckout_p)"], table["v(ckout_n)"])
+    duty_out = measure.duty(time, *ckout, window_start, end)
+    drift = measure.duty(time, *ckout, half, end) - measure.duty(time, *ckout, window_start, half)
+    duty_ck = measure.duty(time, table["v(ck_p)"], table["v(ck_n)"], window_start, end)
     flags = {name: table[f"v({name})"] for name in FLAGS}
-    raised = flag_raised(time, flags, vdd_logic / 2, window_start, stop)
+    raised = flag_raised(time, flags, corner["vdd"] / 2, window_start, end)
 
-    settled = time >= window_start
-    dcc1 = table["v(dcc1_p)"][settled] - table["v(dcc1_n)"][settled]
-    dcc2 = table["v(dcc2_p)"][settled] - table["v(dcc2_n)"][settled]
-    for name, values in flags.items():
-        print(f"  {name}: max {values[settled].max():.3f} V", file=sys.stderr)
+    # Check that both loops have settled
+    changes, levels = [], []
+    inside = time >= window_start
+    for port in ("dcc1", "dcc2"):
+        difference = table[f"v({port}_p)"] - table[f"v({port}_n)"]
+        changes.append(1e3 * window_change(time, difference, window_start, end))
+        levels.append(1e3 * float(difference[inside].mean()))
+    remaining = remaining_pct(100 * drift, (end - window_start) / 2, LOOP_TAU_NS * 1e-9)
+    print(f"clockpath: duty {100 * duty_out:.3f}%, drift {100 * drift:+.4f}% over half the window, "
+          f"{remaining:+.3f}% still to come; dcc1 {levels[0]:.1f} mV moved {changes[0]:+.2f} mV, "
+          f"dcc2 {levels[1]:.1f} mV moved {changes[1]:+.2f} mV over the window", file=sys.stderr)
+    if abs(remaining) > SETTLED_PCT:
+        raise measure.MeasureError(
+            f"the loops have not settled: {remaining:+.3f}% of duty still to come, against {SETTLED_PCT}%")
+
     return {
         "duty_pct": 100 * duty_out,
         "range_flag": float(raised),
-        "duty_drift_pct": 100 * (second_half - first_half),
         "duty_ck_pct": 100 * duty_ck,
-        "dcc1_v": float(dcc1.mean()),
-        "dcc2_v": float(dcc2.mean()),
+        "settle_pct": remaining,
+        "dcc1_mv": levels[0],
+        "dcc2_mv": levels[1],
+        "dcc1_change_mv": changes[0],
+        "dcc2_change_mv": changes[1],
     }
 
 
 if __name__ == "__main__":
-    # Run one case by hand; CLOCKPATH_PRESETS=0 with a long CLOCKPATH_CYCLES is the first
-    # run that finds where the integrators settle
-    figures = run(presets_on=os.environ.get("CLOCKPATH_PRESETS", "1") == "1",
-                  cycles=int(os.environ.get("CLOCKPATH_CYCLES", "0")) or None)
-    for name, value in figures.items():
+    for name, value in run().items():
         print(f"{name} = {value:.6g}")

@@ -93,26 +93,102 @@ def test_case_missing_or_garbled_fails(monkeypatch, duty, frequency):
         clockpath.case()
 
 
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
 def test_preset_for_every_row_case():
-    for duty in (45, 55):
-        for frequency in (1.6, 2.4):
-            assert len(clockpath.preset(duty, frequency)) == 2
+    for corner in CORNERS:
+        for duty in (45, 55):
+            for frequency in (1.6, 2.4):
+                first, second = clockpath.preset(corner, duty, frequency)
+                # The first loop pulls a 45 % input up with a negative difference
+                assert (first < 0) == (duty < 50)
 
 
-def test_preset_unknown_case_fails():
+@pytest.mark.parametrize("corner, duty, frequency", [("tt", 50, 2.4), ("tt", 45, 2.0), ("nokit", 45, 2.4)])
+def test_preset_unknown_case_fails(corner, duty, frequency):
     with pytest.raises(spice.SpiceError):
-        clockpath.preset(50, 2.4)
+        clockpath.preset(corner, duty, frequency)
 
 
-@pytest.mark.parametrize("first, second", [(-0.14, 0.05), (0.05, -0.14)])
-def test_preset_lines_sign_and_common_mode(first, second):
-    values = {}
-    for line in clockpath.preset_lines((first, second)):
-        node, volts = line.removeprefix("v(").split(")=")
-        values[node] = float(volts)
-    for instance, port, difference in (("xdcc1", "dcc1", first), ("xdcc2", "dcc2", second)):
-        for plus, minus in (("pp", "pn"), ("xcp1.1", "xcp2.1"), ("xco1.1", "xco2.1")):
-            high, low = values[f"{instance}.{plus}"], values[f"{instance}.{minus}"]
-            assert high - low == pytest.approx(difference, abs=1e-4)
-            assert (high + low) / 2 == pytest.approx(clockpath.INTEGRATOR_COMMON, abs=1e-4)
-        assert values[f"{port}_p"] - values[f"{port}_n"] == pytest.approx(difference, abs=1e-4)
+def ramp(slope, start=0.0):
+    # A line through start at time 0 with slope in V per ns, sampled every 10 ps over 100 ns
+    time = numpy.linspace(0, 100 * NS, 10001)
+    return time, start + slope * time / NS
+
+
+@pytest.mark.parametrize("slope", [0.002, -0.0005])
+def test_window_change_of_a_ramp(slope):
+    # Half-window means lie half the window apart, 20 ns here
+    time, values = ramp(slope, start=1.3)
+    assert clockpath.window_change(time, values, 60 * NS, 100 * NS) == pytest.approx(20 * slope, rel=1e-3)
+
+
+def test_window_change_of_a_flat_ripple_is_zero():
+    time = numpy.linspace(0, 100 * NS, 10001)
+    values = 0.05 + 0.01 * numpy.sin(2 * numpy.pi * time / (2.5 * NS))
+    assert clockpath.window_change(time, values, 60 * NS, 100 * NS) == pytest.approx(0, abs=1e-6)
+
+
+def test_window_change_sees_a_late_step():
+    time = numpy.linspace(0, 100 * NS, 10001)
+    # A step in the middle of the second half lifts its mean by half the step
+    values = numpy.where(time > 90 * NS, 0.004, 0.0)
+    assert clockpath.window_change(time, values, 60 * NS, 100 * NS) == pytest.approx(0.002, rel=1e-2)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda time, values: (time, values[:-3]),
+        lambda time, values: (time, numpy.full_like(values, numpy.nan)),
+        lambda time, values: (time[::-1], values),
+        lambda time, values: (time, []),
+    ],
+)
+def test_window_change_garbled_input_fails(change):
+    with pytest.raises(MeasureError):
+        clockpath.window_change(*change(*ramp(0.001)), 60 * NS, 100 * NS)
+
+
+@pytest.mark.parametrize("window", [(100 * NS, 60 * NS), (60 * NS, 120 * NS), (-5 * NS, 50 * NS)])
+def test_window_change_outside_run_fails(window):
+    with pytest.raises(MeasureError):
+        clockpath.window_change(*ramp(0.001), *window)
+
+
+def test_remaining_of_an_exponential():
+    # An exponential toward 50 % with tau 20 ns: the change between two points 5 ns apart,
+    # scaled by tau over the spacing, is close to what is left after the later point
+    tau, spacing = 20 * NS, 5 * NS
+    left = lambda t: 1.0 * numpy.exp(-t / tau)
+    drift = left(30 * NS) - left(35 * NS)
+    estimate = clockpath.remaining_pct(drift, spacing, tau)
+    assert estimate == pytest.approx(left(32.5 * NS), rel=0.01)
+    assert clockpath.remaining_pct(-drift, spacing, tau) == pytest.approx(-estimate)
+
+
+@pytest.mark.parametrize("drift, spacing, tau", [(0.01, 0, 20 * NS), (0.01, 5 * NS, -1), (float("nan"), 5 * NS, 20 * NS), ("x", 5 * NS, 20 * NS)])
+def test_remaining_garbled_input_fails(drift, spacing, tau):
+    with pytest.raises(MeasureError):
+        clockpath.remaining_pct(drift, spacing, tau)
+
+
+def test_hold_lines_fade_to_zero_after_the_hold():
+    lines = clockpath.hold_lines((-0.136, 0.016))
+    assert lines
+    release = (clockpath.HOLD_NS + clockpath.RELEASE_NS) * 1e-9
+    for line in lines:
+        # Every hold ends in the same fade, which is zero from the release on
+        assert f"max(0,min(1,({release:.4e}-time)/" in line
+
+
+def test_hold_lines_signs():
+    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016))}
+    # The difference current flows from dcc_n into dcc_p when dcc_p - dcc_n is below the preset
+    assert lines["bdiff_dcc1_port"].split()[1:3] == ["dcc1_n", "dcc1_p"]
+    assert "(-0.136-v(dcc1_p,dcc1_n))" in lines["bdiff_dcc1_port"]
+    assert "(0.016-v(xdcc2.pp,xdcc2.pn))" in lines["bdiff_dcc2_int"]
+    # Gate lines are only charged, never pulled down
+    assert lines["bgate_ib2"].split()[1:3] == ["0", "ib2"]
+    assert "max(0,0.809-v(ib2))" in lines["bgate_ib2"]
