@@ -13,10 +13,10 @@ HOLD_NS = 35.0
 SETTLE_NS = 20.0
 WINDOW_CYCLES = 16
 
-# Settling check. The slower loop (outbuf and dcc2) settles with a time constant of about
-# 17 ns at tt; the duty change between the halves of the window, scaled by it, is the part
-# of the step still to come, which must stay below SETTLED_PCT.
-LOOP_TAU_NS = 20.0
+# Settling check. The slow mode of the two loops decays with a time constant of 45 to 55 ns
+# at tt; the duty change between the halves of the window, scaled by it, is the part of the
+# step still to come, which must stay below SETTLED_PCT.
+LOOP_TAU_NS = 50.0
 SETTLED_PCT = 0.1
 
 # Vc held at mid-curve, quadrant 0
@@ -29,7 +29,7 @@ PRESETS = {
     ("tt", 45, 1.6): (-0.151, -0.026),
     ("tt", 45, 2.4): (-0.136, 0.016),
     ("tt", 55, 1.6): (0.157, 0.049),
-    ("tt", 55, 2.4): (0.142, 0.057),
+    ("tt", 55, 2.4): (0.1325, 0.0521),
     ("ss_hot", 45, 1.6): (-0.151, -0.026),
     ("ss_hot", 45, 2.4): (-0.136, 0.016),
     ("ss_hot", 55, 1.6): (0.157, 0.049),
