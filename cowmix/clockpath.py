@@ -28,19 +28,19 @@ VC_DIFFERENCE = 0.0
 PRESETS = {
     ("tt", 45, 1.6): (-0.151, -0.026),
     ("tt", 45, 2.4): (-0.136, 0.016),
-    ("tt", 55, 1.6): (0.157, 0.049),
+    ("tt", 55, 1.6): (0.1599, 0.0433),
     ("tt", 55, 2.4): (0.1325, 0.0521),
-    ("ss_hot", 45, 1.6): (-0.151, -0.026),
-    ("ss_hot", 45, 2.4): (-0.136, 0.016),
-    ("ss_hot", 55, 1.6): (0.157, 0.049),
-    ("ss_hot", 55, 2.4): (0.142, 0.057),
+    ("ss_hot", 45, 1.6): (-0.1544, 0.0178),
+    ("ss_hot", 45, 2.4): (-0.1336, 0.0651),
+    ("ss_hot", 55, 1.6): (0.1575, 0.0843),
+    ("ss_hot", 55, 2.4): (0.1301, 0.0851),
     ("ff_cold", 45, 1.6): (-0.151, -0.026),
     ("ff_cold", 45, 2.4): (-0.136, 0.016),
-    ("ff_cold", 55, 1.6): (0.157, 0.049),
-    ("ff_cold", 55, 2.4): (0.142, 0.057),
+    ("ff_cold", 55, 1.6): (0.1599, 0.0433),
+    ("ff_cold", 55, 2.4): (0.1325, 0.0521),
 }
-# Common mode of the integrator ports where they settle at tt
-INTEGRATOR_COMMON = (1.512, 1.505)
+# Common mode of the integrator ports below vcc, where they settle at tt
+COMMON_BELOW_VCC = (0.988, 0.995)
 
 # Mirror gate lines where they settle at tt. The qdiv and mixer lines carry about 2 pF each,
 # which one 20 uA bias output charges in 60 ns, so the bench charges them up to these
@@ -115,7 +115,7 @@ def remaining_pct(drift_pct: float, half_spacing: float, tau: float) -> float:
     return measure._finite(drift_pct, "drift_pct") * measure._positive(tau, "tau") / spacing
 
 
-def hold_lines(presets: tuple[float, float]) -> list[str]:
+def hold_lines(presets: tuple[float, float], vcc: float) -> list[str]:
     """Hold both integrators at their presets and charge the gate lines, until HOLD_NS.
 
     Each hold is a current that pulls its node pair toward the preset and fades to exactly
@@ -126,7 +126,7 @@ def hold_lines(presets: tuple[float, float]) -> list[str]:
 
     # difference and common mode of each integrator and its port
     for index, (instance, port) in enumerate((("xdcc1", "dcc1"), ("xdcc2", "dcc2"))):
-        difference, common = presets[index], INTEGRATOR_COMMON[index]
+        difference, common = presets[index], round(vcc - COMMON_BELOW_VCC[index], 4)
         for name, plus, minus in (("int", f"{instance}.pp", f"{instance}.pn"), ("port", f"{port}_p", f"{port}_n")):
             lines.append(f"bdiff_{port}_{name} {minus} {plus} i={HOLD_SIEMENS}*({difference}-v({plus},{minus}))*{fade}")
             for node in (plus, minus):
@@ -188,7 +188,7 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
         "xw_mxn mx_n 0 cparasitic C=10f",
     ]
     if presets is not None:
-        lines += hold_lines(presets)
+        lines += hold_lines(presets, vcc)
     lines += netlist.transient(1 / 2.4e9, stop)
     return lines
 
@@ -203,7 +203,9 @@ def run() -> dict[str, float]:
     duty, frequency = case()
     corner = spice.corner()
     period = 1e-9 / frequency
-    stop = (HOLD_NS + RELEASE_NS + SETTLE_NS) * 1e-9 + WINDOW_CYCLES * period
+    # Runs that look for a case's presets settle longer
+    settle_ns = float(os.environ.get("CLOCKPATH_SETTLE_NS", SETTLE_NS))
+    stop = (HOLD_NS + RELEASE_NS + settle_ns) * 1e-9 + WINDOW_CYCLES * period
     presets = preset(corner["name"], duty, frequency)
     print(f"clockpath: {duty:g}% input at {frequency:g} GHz, {stop * 1e9:.1f} ns, "
           f"presets {presets} held to {HOLD_NS:g} ns", file=sys.stderr)
@@ -211,6 +213,7 @@ def run() -> dict[str, float]:
     # Run the deck, keeping the vectors read
     vectors = ["v(ckout_p)", "v(ckout_n)", "v(ck_p)", "v(ck_n)", "v(dcc1_p)", "v(dcc1_n)", "v(dcc2_p)", "v(dcc2_n)"]
     vectors += [f"v({name})" for name in FLAGS]
+    vectors += [f"v({node})" for node in GATE_LINES]
     body = circuit(duty, frequency, presets, stop)
     control = netlist.table_run("clockpath.txt", " ".join(vectors))
     folder = spice.run_folder("clockpath")

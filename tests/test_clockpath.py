@@ -175,7 +175,7 @@ def test_remaining_garbled_input_fails(drift, spacing, tau):
 
 
 def test_hold_lines_fade_to_zero_after_the_hold():
-    lines = clockpath.hold_lines((-0.136, 0.016))
+    lines = clockpath.hold_lines((-0.136, 0.016), 2.5)
     assert lines
     release = (clockpath.HOLD_NS + clockpath.RELEASE_NS) * 1e-9
     for line in lines:
@@ -184,11 +184,14 @@ def test_hold_lines_fade_to_zero_after_the_hold():
 
 
 def test_hold_lines_signs():
-    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016))}
+    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016), 2.5)}
     # The difference current flows from dcc_n into dcc_p when dcc_p - dcc_n is below the preset
     assert lines["bdiff_dcc1_port"].split()[1:3] == ["dcc1_n", "dcc1_p"]
     assert "(-0.136-v(dcc1_p,dcc1_n))" in lines["bdiff_dcc1_port"]
     assert "(0.016-v(xdcc2.pp,xdcc2.pn))" in lines["bdiff_dcc2_int"]
+    # The common mode is held below vcc
+    assert "(1.512-(v(xdcc1.pp)+v(xdcc1.pn))/2)" in lines["bcm_xdcc1_pp"]
+    assert "(1.505-(v(dcc2_p)+v(dcc2_n))/2)" in lines["bcm_dcc2_n"]
     # Gate lines are only charged, never pulled down
     assert lines["bgate_ib2"].split()[1:3] == ["0", "ib2"]
     assert "max(0,0.809-v(ib2))" in lines["bgate_ib2"]
