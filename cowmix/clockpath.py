@@ -13,10 +13,10 @@ HOLD_NS = 35.0
 SETTLE_NS = 20.0
 WINDOW_CYCLES = 16
 
-# Settling check. The slow mode of the two loops decays with a time constant of 45 to 55 ns
-# at tt; the duty change between the halves of the window, scaled by it, is the part of the
-# step still to come, which must stay below SETTLED_PCT.
-LOOP_TAU_NS = 50.0
+# Settling check. The slowest mode of the two loops decays with a time constant of 25 to
+# 28 ns (dcc1 at ss_hot); the duty change between the halves of the window, scaled by it,
+# is the part of the step still to come, which must stay below SETTLED_PCT.
+LOOP_TAU_NS = 30.0
 SETTLED_PCT = 0.1
 
 # Vc held at mid-curve, quadrant 0
@@ -31,9 +31,9 @@ PRESETS = {
     ("tt", 55, 1.6): (0.1599, 0.0433),
     ("tt", 55, 2.4): (0.1325, 0.0521),
     ("ss_hot", 45, 1.6): (-0.1544, 0.0178),
-    ("ss_hot", 45, 2.4): (-0.1336, 0.0651),
-    ("ss_hot", 55, 1.6): (0.1575, 0.0843),
-    ("ss_hot", 55, 2.4): (0.1301, 0.0851),
+    ("ss_hot", 45, 2.4): (-0.1444, 0.0630),
+    ("ss_hot", 55, 1.6): (0.1675, 0.0830),
+    ("ss_hot", 55, 2.4): (0.1440, 0.0912),
     ("ff_cold", 45, 1.6): (-0.151, -0.026),
     ("ff_cold", 45, 2.4): (-0.136, 0.016),
     ("ff_cold", 55, 1.6): (0.1599, 0.0433),
