@@ -28,19 +28,20 @@ VC_DIFFERENCE = 0.0
 PRESETS = {
     ("tt", 45, 1.6): (-0.151, -0.026),
     ("tt", 45, 2.4): (-0.136, 0.016),
-    ("tt", 55, 1.6): (0.1599, 0.0433),
-    ("tt", 55, 2.4): (0.1325, 0.0521),
-    ("ss_hot", 45, 1.6): (-0.1544, 0.0178),
+    ("tt", 55, 1.6): (0.1593, 0.0411),
+    ("tt", 55, 2.4): (0.1360, 0.0544),
+    ("ss_hot", 45, 1.6): (-0.1600, 0.0124),
     ("ss_hot", 45, 2.4): (-0.1444, 0.0630),
-    ("ss_hot", 55, 1.6): (0.1675, 0.0830),
+    ("ss_hot", 55, 1.6): (0.1596, 0.0632),
     ("ss_hot", 55, 2.4): (0.1440, 0.0912),
-    ("ff_cold", 45, 1.6): (-0.151, -0.026),
-    ("ff_cold", 45, 2.4): (-0.136, 0.016),
-    ("ff_cold", 55, 1.6): (0.1599, 0.0433),
-    ("ff_cold", 55, 2.4): (0.1325, 0.0521),
+    ("ff_cold", 45, 1.6): (-0.1628, -0.0477),
+    ("ff_cold", 45, 2.4): (-0.1421, -0.0085),
+    ("ff_cold", 55, 1.6): (0.1653, 0.0166),
+    ("ff_cold", 55, 2.4): (0.1420, 0.0299),
 }
-# Common mode of the integrator ports below vcc, where they settle at tt
-COMMON_BELOW_VCC = (0.988, 0.995)
+# Common mode of the integrator ports below vcc, first loop and second loop, where they
+# settle at each corner
+COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968)}
 
 # Mirror gate lines where they settle at tt. The qdiv and mixer lines carry about 2 pF each,
 # which one 20 uA bias output charges in 60 ns, so the bench charges them up to these
@@ -51,6 +52,7 @@ GATE_LINES = {
 }
 HOLD_SIEMENS = 5e-3
 RELEASE_NS = 0.5
+INNER_NODES = ("pp", "pn")
 
 CLOCK_DELAY = 100e-12
 
@@ -115,7 +117,29 @@ def remaining_pct(drift_pct: float, half_spacing: float, tau: float) -> float:
     return measure._finite(drift_pct, "drift_pct") * measure._positive(tau, "tau") / spacing
 
 
-def hold_lines(presets: tuple[float, float], vcc: float) -> list[str]:
+def check_integrator_nodes(cells: str) -> None:
+    """Fail unless the dcccp subcircuit still has the inner nodes that the hold drives.
+
+    A hold on a node that the cell no longer has would only make a new, floating node.
+    """
+    inside, nodes = False, set()
+    for line in cells.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "dcccp"
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and not words[0].startswith("*"):
+            nodes.update(word for word in words[1:] if "=" not in word)
+    missing = sorted(set(INNER_NODES) - nodes)
+    if missing:
+        raise spice.SpiceError(f"the dcccp cell has no node {', '.join(missing)} for the integrator hold")
+
+
+def hold_lines(presets: tuple[float, float], vcc: float, below_vcc: tuple[float, float]) -> list[str]:
     """Hold both integrators at their presets and charge the gate lines, until HOLD_NS.
 
     Each hold is a current that pulls its node pair toward the preset and fades to exactly
@@ -126,8 +150,9 @@ def hold_lines(presets: tuple[float, float], vcc: float) -> list[str]:
 
     # difference and common mode of each integrator and its port
     for index, (instance, port) in enumerate((("xdcc1", "dcc1"), ("xdcc2", "dcc2"))):
-        difference, common = presets[index], round(vcc - COMMON_BELOW_VCC[index], 4)
-        for name, plus, minus in (("int", f"{instance}.pp", f"{instance}.pn"), ("port", f"{port}_p", f"{port}_n")):
+        difference, common = presets[index], round(vcc - below_vcc[index], 4)
+        inner = [f"{instance}.{node}" for node in INNER_NODES]
+        for name, plus, minus in (("int", *inner), ("port", f"{port}_p", f"{port}_n")):
             lines.append(f"bdiff_{port}_{name} {minus} {plus} i={HOLD_SIEMENS}*({difference}-v({plus},{minus}))*{fade}")
             for node in (plus, minus):
                 label = node.replace(".", "_")
@@ -139,9 +164,12 @@ def hold_lines(presets: tuple[float, float], vcc: float) -> list[str]:
     return lines
 
 
-def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, stop: float) -> list[str]:
+def circuit(duty: float, frequency: float, presets: tuple[float, float], stop: float) -> list[str]:
     period = 1e-9 / frequency
-    vcc = spice.corner()["vcc"]
+    corner = spice.corner()
+    vcc = corner["vcc"]
+    if corner["name"] not in COMMON_BELOW_VCC:
+        raise spice.SpiceError(f"no integrator common mode for corner {corner['name']}")
     lines = [
         f".include {netlist.ROOT / 'spice' / 'mixpair.sp'}",
         *netlist.supplies(),
@@ -187,14 +215,15 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float] | None, 
         "xw_mxp mx_p 0 cparasitic C=10f",
         "xw_mxn mx_n 0 cparasitic C=10f",
     ]
-    if presets is not None:
-        lines += hold_lines(presets, vcc)
+    lines += hold_lines(presets, vcc, COMMON_BELOW_VCC[corner["name"]])
     lines += netlist.transient(1 / 2.4e9, stop)
     return lines
 
 
 def deck(body: list[str], control: list[str]) -> str:
-    circuit_text = "\n".join([spice.cells_text(), *body])
+    cells = spice.cells_text()
+    check_integrator_nodes(cells)
+    circuit_text = "\n".join([cells, *body])
     lines = ["cowmix clock path", spice.header_text(), circuit_text, ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -217,9 +246,7 @@ def run() -> dict[str, float]:
     body = circuit(duty, frequency, presets, stop)
     control = netlist.table_run("clockpath.txt", " ".join(vectors))
     folder = spice.run_folder("clockpath")
-    log = spice.run(deck(body, control), folder, "clockpath")
-    if "ic on non-existent node" in log.lower():
-        raise spice.SpiceError("a preset names a node that the cells no longer have; see clockpath.log")
+    spice.run(deck(body, control), folder, "clockpath")
     table = spice.read_table(folder / "clockpath.txt")
     time = table["time"]
 

@@ -175,7 +175,7 @@ def test_remaining_garbled_input_fails(drift, spacing, tau):
 
 
 def test_hold_lines_fade_to_zero_after_the_hold():
-    lines = clockpath.hold_lines((-0.136, 0.016), 2.5)
+    lines = clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995))
     assert lines
     release = (clockpath.HOLD_NS + clockpath.RELEASE_NS) * 1e-9
     for line in lines:
@@ -184,7 +184,7 @@ def test_hold_lines_fade_to_zero_after_the_hold():
 
 
 def test_hold_lines_signs():
-    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016), 2.5)}
+    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995))}
     # The difference current flows from dcc_n into dcc_p when dcc_p - dcc_n is below the preset
     assert lines["bdiff_dcc1_port"].split()[1:3] == ["dcc1_n", "dcc1_p"]
     assert "(-0.136-v(dcc1_p,dcc1_n))" in lines["bdiff_dcc1_port"]
@@ -195,3 +195,28 @@ def test_hold_lines_signs():
     # Gate lines are only charged, never pulled down
     assert lines["bgate_ib2"].split()[1:3] == ["0", "ib2"]
     assert "max(0,0.809-v(ib2))" in lines["bgate_ib2"]
+
+
+DCCCP = """.subckt dcccp ck_p ck_n dcc_p dcc_n rng_hi rng_lo ib vcc vdd gnd
+XMLD1 pp pp vcc vcc sg13_hv_pmos w=2.4u l=2u ng=1 m=10
+XMLD2 pn pn vcc vcc sg13_hv_pmos w=2.4u l=2u ng=1 m=10
+.ends
+"""
+
+
+def test_integrator_nodes_found():
+    clockpath.check_integrator_nodes(".subckt other a b\nR1 a x 1k\n.ends\n" + DCCCP)
+
+
+@pytest.mark.parametrize(
+    "cells",
+    [
+        DCCCP.replace("pn pn", "pm pm"),
+        DCCCP.replace(".subckt dcccp", ".subckt dcccp2"),
+        "* pp pn\n",
+        "",
+    ],
+)
+def test_integrator_nodes_missing_fails(cells):
+    with pytest.raises(spice.SpiceError):
+        clockpath.check_integrator_nodes(cells)

@@ -8,12 +8,14 @@ The supplies ramp in 2 ns as in the whole-deck benches, and the run starts from 
 
 Until 35 ns (`HOLD_NS`) the bench holds both integrators near their settled state and charges the bias gate lines:
 
-- A current of 5 mS times the error holds dcc_p - dcc_n, and the same on the inner pair (pp, pn), at the case's preset, and holds their common mode at 1.512 V (first loop) and 1.505 V (second loop).
+- A current of 5 mS times the error holds dcc_p - dcc_n, and the same on the inner pair (pp, pn), at the preset of the corner and case, and holds their common mode 0.988 V (first loop) and 0.995 V (second loop) below vcc, where it settles at tt.
 - Each mirror gate line ib0 to ib8 is charged up to the level where it settles at tt, and never pulled down.
 
 Every hold fades to exactly zero over 0.5 ns, so after 35.5 ns the cells run on their own. The loops then run for 20 ns (`SETTLE_NS`), and the duty is read over the last 16 cycles (`WINDOW_CYCLES`).
 
-The bench fails unless both loops have settled. It takes the change of output duty between the two halves of the window, scales it by the second loop's time constant over the spacing of the halves, and refuses the case if the duty still to come exceeds 0.1%. The time constant is set at 20 ns, above the 17 ns measured at tt (run L7 below). It also prints the change of each integrator over the window (dcc1_change_mv, dcc2_change_mv) and its level (dcc1_mv, dcc2_mv).
+The bench fails unless both loops have settled. It takes the change of output duty between the two halves of the window, scales it by the slowest time constant of the loops over the spacing of the halves, and refuses the case if the duty still to come exceeds 0.1%. The time constant is set at 30 ns. The slowest mode seen is dcc1's at ss_hot, which decayed by 0.88 to 0.90 every 3 ns (25 to 28 ns) in the long runs, and the output duty settled faster than that in every run (24 ns at its slowest in run L7 below). The bench also prints each integrator's level over the window (dcc1_mv, dcc2_mv) and its change from the first half to the second (dcc1_change_mv, dcc2_change_mv).
+
+A drift of dcc1 reaches the output only through the second loop, which takes up most of it. In the long run at ss_hot with a 45% input, dcc1 moved 4.7 mV from 80 ns to the end while the output duty stayed between 50.39 and 50.43%, so the check is made on the output duty and the integrator changes are printed for the record.
 
 ## Why the start needs help
 
@@ -43,7 +45,7 @@ Hand runs through `signoff sim` at tt with a 45% input at 2.4 GHz, schematic, se
 
 Each lever was kept only where it helped. The behavioural clock and trap came from the whole-deck benches, where they had already been measured. The supply ramp made the start possible at all, and it cost nothing, because the deck ran at 2.3 s per ns (L2) against 2.6 s per ns with the supplies at their values (L3). Charging the gate lines moved the divider's start from about 60 ns to 5 ns (L6 against L5). The common-mode hold took out the drift of the integrator common mode, which had still moved 140 mV after the release in L7. A window of 16 cycles in place of 32 saved 6.7 ns at 2.4 GHz and 10 ns at 1.6 GHz. Its two halves of 8 cycles each still gave the same duty to 0.005% in L7 and L8.
 
-In L7 the second loop settled with a time constant of about 17 ns (dcc2 came 17.6, 9.8, 4.9 and 2.0 mV from its end value at 60, 70, 80 and 90 ns), and the first loop within a few nanoseconds. A preset that is more than a few millivolts from where a case settles therefore costs the 20 ns of settling, and the bench then refuses the case.
+In L7 the second loop settled with a time constant of about 17 ns (dcc2 came 17.6, 9.8, 4.9 and 2.0 mV from its end value at 60, 70, 80 and 90 ns), while the first loop hardly moved, because its preset was right. The first loop's slow mode shows in the long runs at ss_hot (25 to 28 ns). A preset that is more than a few millivolts from where a case settles therefore needs more than the 20 ns of settling, and the bench then refuses the case.
 
 ## Mismatch samples
 
