@@ -19,6 +19,11 @@ WINDOW_CYCLES = 16
 LOOP_TAU_NS = 30.0
 SETTLED_PCT = 0.1
 
+# The same check on each integrator, because the duty can pass through a turning point
+# inside the window while the integrators still move. 2.5 mV of dcc2 and 10 mV of dcc1 each
+# move the output duty by about 0.1% (ff_cold and ss_hot, 2.4 GHz).
+SETTLED_MV = (10.0, 2.5)
+
 # Vc held at mid-curve, quadrant 0
 VC_COMMON = 1.5
 VC_DIFFERENCE = 0.0
@@ -268,13 +273,19 @@ def run() -> dict[str, float]:
         difference = table[f"v({port}_p)"] - table[f"v({port}_n)"]
         changes.append(1e3 * window_change(time, difference, window_start, end))
         levels.append(1e3 * float(difference[inside].mean()))
-    remaining = remaining_pct(100 * drift, (end - window_start) / 2, LOOP_TAU_NS * 1e-9)
+    spacing = (end - window_start) / 2
+    remaining = remaining_pct(100 * drift, spacing, LOOP_TAU_NS * 1e-9)
+    coming = [remaining_pct(change, spacing, LOOP_TAU_NS * 1e-9) for change in changes]
     print(f"clockpath: duty {100 * duty_out:.3f}%, drift {100 * drift:+.4f}% over half the window, "
           f"{remaining:+.3f}% still to come; dcc1 {levels[0]:.1f} mV moved {changes[0]:+.2f} mV, "
           f"dcc2 {levels[1]:.1f} mV moved {changes[1]:+.2f} mV over the window", file=sys.stderr)
     if abs(remaining) > SETTLED_PCT:
         raise measure.MeasureError(
             f"the loops have not settled: {remaining:+.3f}% of duty still to come, against {SETTLED_PCT}%")
+    for port, volts, limit in zip(("dcc1", "dcc2"), coming, SETTLED_MV):
+        if abs(volts) > limit:
+            raise measure.MeasureError(
+                f"the loops have not settled: {volts:+.2f} mV of {port} still to come, against {limit} mV")
 
     return {
         "duty_pct": 100 * duty_out,
