@@ -39,10 +39,10 @@ PRESETS = {
     ("ss_hot", 45, 2.4): (-0.1444, 0.0630),
     ("ss_hot", 55, 1.6): (0.1596, 0.0632),
     ("ss_hot", 55, 2.4): (0.1440, 0.0912),
-    ("ff_cold", 45, 1.6): (-0.1628, -0.0477),
+    ("ff_cold", 45, 1.6): (-0.1720, -0.0460),
     ("ff_cold", 45, 2.4): (-0.1421, -0.0085),
-    ("ff_cold", 55, 1.6): (0.1653, 0.0166),
-    ("ff_cold", 55, 2.4): (0.1420, 0.0299),
+    ("ff_cold", 55, 1.6): (0.1730, 0.0343),
+    ("ff_cold", 55, 2.4): (0.1436, 0.0385),
 }
 # Common mode of the integrator ports below vcc, first loop and second loop, where they
 # settle at each corner
