@@ -48,12 +48,16 @@ PRESETS = {
 # settle at each corner
 COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968)}
 
-# Mirror gate lines where they settle at tt. The qdiv and mixer lines carry about 2 pF each,
-# which one 20 uA bias output charges in 60 ns, so the bench charges them up to these
-# levels during the hold and never pulls them down.
+# Mirror gate lines where they settle at each corner. The qdiv and mixer lines carry about
+# 2 pF each, which one 20 uA bias output charges in 60 ns, so the bench charges them up to
+# these levels during the hold and never pulls them down.
 GATE_LINES = {
-    "ib0": 1.042, "ib1": 1.038, "ib2": 0.809, "ib3": 0.813, "ib4": 0.813,
-    "ib5": 0.811, "ib6": 1.044, "ib7": 1.040, "ib8": 0.930,
+    "tt": {"ib0": 1.042, "ib1": 1.038, "ib2": 0.809, "ib3": 0.813, "ib4": 0.813,
+           "ib5": 0.811, "ib6": 1.044, "ib7": 1.040, "ib8": 0.930},
+    "ss_hot": {"ib0": 1.087, "ib1": 1.086, "ib2": 0.811, "ib3": 0.812, "ib4": 0.812,
+               "ib5": 0.811, "ib6": 1.089, "ib7": 1.085, "ib8": 0.949},
+    "ff_cold": {"ib0": 1.000, "ib1": 1.000, "ib2": 0.786, "ib3": 0.785, "ib4": 0.785,
+                "ib5": 0.783, "ib6": 0.996, "ib7": 1.000, "ib8": 0.896},
 }
 HOLD_SIEMENS = 5e-3
 RELEASE_NS = 0.5
@@ -144,7 +148,8 @@ def check_integrator_nodes(cells: str) -> None:
         raise spice.SpiceError(f"the dcccp cell has no node {', '.join(missing)} for the integrator hold")
 
 
-def hold_lines(presets: tuple[float, float], vcc: float, below_vcc: tuple[float, float]) -> list[str]:
+def hold_lines(presets: tuple[float, float], vcc: float, below_vcc: tuple[float, float],
+               gate_lines: dict[str, float]) -> list[str]:
     """Hold both integrators at their presets and charge the gate lines, until HOLD_NS.
 
     Each hold is a current that pulls its node pair toward the preset and fades to exactly
@@ -164,7 +169,7 @@ def hold_lines(presets: tuple[float, float], vcc: float, below_vcc: tuple[float,
                 lines.append(f"bcm_{label} 0 {node} i={HOLD_SIEMENS}*({common}-(v({plus})+v({minus}))/2)*{fade}")
 
     # gate lines, charged up only
-    for node, volts in GATE_LINES.items():
+    for node, volts in gate_lines.items():
         lines.append(f"bgate_{node} 0 {node} i={HOLD_SIEMENS}*max(0,{volts}-v({node}))*{fade}")
     return lines
 
@@ -173,8 +178,8 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float], stop: f
     period = 1e-9 / frequency
     corner = spice.corner()
     vcc = corner["vcc"]
-    if corner["name"] not in COMMON_BELOW_VCC:
-        raise spice.SpiceError(f"no integrator common mode for corner {corner['name']}")
+    if corner["name"] not in COMMON_BELOW_VCC or corner["name"] not in GATE_LINES:
+        raise spice.SpiceError(f"no hold levels for corner {corner['name']}")
     lines = [
         f".include {netlist.ROOT / 'spice' / 'mixpair.sp'}",
         *netlist.supplies(),
@@ -220,7 +225,7 @@ def circuit(duty: float, frequency: float, presets: tuple[float, float], stop: f
         "xw_mxp mx_p 0 cparasitic C=10f",
         "xw_mxn mx_n 0 cparasitic C=10f",
     ]
-    lines += hold_lines(presets, vcc, COMMON_BELOW_VCC[corner["name"]])
+    lines += hold_lines(presets, vcc, COMMON_BELOW_VCC[corner["name"]], GATE_LINES[corner["name"]])
     lines += netlist.transient(1 / 2.4e9, stop)
     return lines
 
@@ -247,7 +252,7 @@ def run() -> dict[str, float]:
     # Run the deck, keeping the vectors read
     vectors = ["v(ckout_p)", "v(ckout_n)", "v(ck_p)", "v(ck_n)", "v(dcc1_p)", "v(dcc1_n)", "v(dcc2_p)", "v(dcc2_n)"]
     vectors += [f"v({name})" for name in FLAGS]
-    vectors += [f"v({node})" for node in GATE_LINES]
+    vectors += [f"v({node})" for node in GATE_LINES["tt"]]
     body = circuit(duty, frequency, presets, stop)
     control = netlist.table_run("clockpath.txt", " ".join(vectors))
     folder = spice.run_folder("clockpath")

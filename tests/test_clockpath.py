@@ -175,7 +175,7 @@ def test_remaining_garbled_input_fails(drift, spacing, tau):
 
 
 def test_hold_lines_fade_to_zero_after_the_hold():
-    lines = clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995))
+    lines = clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995), clockpath.GATE_LINES["tt"])
     assert lines
     release = (clockpath.HOLD_NS + clockpath.RELEASE_NS) * 1e-9
     for line in lines:
@@ -184,7 +184,7 @@ def test_hold_lines_fade_to_zero_after_the_hold():
 
 
 def test_hold_lines_signs():
-    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995))}
+    lines = {line.split()[0]: line for line in clockpath.hold_lines((-0.136, 0.016), 2.5, (0.988, 0.995), clockpath.GATE_LINES["tt"])}
     # The difference current flows from dcc_n into dcc_p when dcc_p - dcc_n is below the preset
     assert lines["bdiff_dcc1_port"].split()[1:3] == ["dcc1_n", "dcc1_p"]
     assert "(-0.136-v(dcc1_p,dcc1_n))" in lines["bdiff_dcc1_port"]
