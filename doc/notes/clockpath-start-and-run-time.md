@@ -57,4 +57,4 @@ The bench works in about 3 core-minutes only where the preset is within a few mi
 
 When a cell changes, the presets and levels must be found again with long runs. A case whose preset is off is refused by the check, so a stale preset shows up as a failed run and never as a wrong figure.
 
-A mismatch sample settles where its own offsets put it, up to tens of millivolts from the nominal preset, so it needs a longer settle than the bench gives, and the check would refuse it. No mismatch sample was run.
+A mismatch sample settles where its own offsets put it, which may be tens of millivolts from the nominal preset, so it is likely to need a longer settle than the bench gives. No mismatch sample was run, so this is not shown either way.
