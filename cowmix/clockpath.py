@@ -120,10 +120,11 @@ def window_change(t, values, t_from: float, t_to: float) -> float:
     return float(means[1] - means[0])
 
 
-def remaining_pct(drift_pct: float, half_spacing: float, tau: float) -> float:
-    """Duty change still to come, from the change between two points half_spacing apart."""
+def still_to_come(change: float, half_spacing: float, tau: float) -> float:
+    """Change still to come in a decay of time constant tau, from the change between two
+    points half_spacing apart."""
     spacing = measure._positive(half_spacing, "half_spacing")
-    return measure._finite(drift_pct, "drift_pct") * measure._positive(tau, "tau") / spacing
+    return measure._finite(change, "change") * measure._positive(tau, "tau") / spacing
 
 
 def check_integrator_nodes(cells: str) -> None:
@@ -279,8 +280,8 @@ def run() -> dict[str, float]:
         changes.append(1e3 * window_change(time, difference, window_start, end))
         levels.append(1e3 * float(difference[inside].mean()))
     spacing = (end - window_start) / 2
-    remaining = remaining_pct(100 * drift, spacing, LOOP_TAU_NS * 1e-9)
-    coming = [remaining_pct(change, spacing, LOOP_TAU_NS * 1e-9) for change in changes]
+    remaining = still_to_come(100 * drift, spacing, LOOP_TAU_NS * 1e-9)
+    coming = [still_to_come(change, spacing, LOOP_TAU_NS * 1e-9) for change in changes]
     print(f"clockpath: duty {100 * duty_out:.3f}%, drift {100 * drift:+.4f}% over half the window, "
           f"{remaining:+.3f}% still to come; dcc1 {levels[0]:.1f} mV moved {changes[0]:+.2f} mV, "
           f"dcc2 {levels[1]:.1f} mV moved {changes[1]:+.2f} mV over the window", file=sys.stderr)

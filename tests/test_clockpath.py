@@ -163,15 +163,15 @@ def test_remaining_of_an_exponential():
     tau, spacing = 20 * NS, 5 * NS
     left = lambda t: 1.0 * numpy.exp(-t / tau)
     drift = left(30 * NS) - left(35 * NS)
-    estimate = clockpath.remaining_pct(drift, spacing, tau)
+    estimate = clockpath.still_to_come(drift, spacing, tau)
     assert estimate == pytest.approx(left(32.5 * NS), rel=0.01)
-    assert clockpath.remaining_pct(-drift, spacing, tau) == pytest.approx(-estimate)
+    assert clockpath.still_to_come(-drift, spacing, tau) == pytest.approx(-estimate)
 
 
 @pytest.mark.parametrize("drift, spacing, tau", [(0.01, 0, 20 * NS), (0.01, 5 * NS, -1), (float("nan"), 5 * NS, 20 * NS), ("x", 5 * NS, 20 * NS)])
 def test_remaining_garbled_input_fails(drift, spacing, tau):
     with pytest.raises(MeasureError):
-        clockpath.remaining_pct(drift, spacing, tau)
+        clockpath.still_to_come(drift, spacing, tau)
 
 
 def test_hold_lines_fade_to_zero_after_the_hold():
