@@ -34,13 +34,14 @@ Every run is listed, the refused ones too. "Drift" is the change of output duty 
 | ff_cold | 45% | 2.4 GHz | c5a7e6f | -142.1 / -8.5 | 62.2 | 49.933 | 0 | +0.0053 | +0.048 | -142.2 (+0.04) / -8.7 (-0.02) | 3.31 | settled (+0.4 / -0.2 mV to come) |
 | ff_cold | 55% | 2.4 GHz | 7c4232d | 142.0 / 29.9 | 92.2 | 50.281 | 0 | +0.0060 | +0.054 | 143.6 (-0.31) / 38.5 (+0.07) | 4.66 | settled (-2.8 / +0.6 mV to come) |
 | ff_cold | 45% | 1.6 GHz | 7c4232d | -162.8 / -47.7 | 95.5 | 49.757 | 0 | -0.0060 | -0.036 | -172.0 (+0.05) / -46.9 (+0.58) | 4.77 | not settled (+0.3 / +3.5 mV to come) |
+| ff_cold | 45% | 1.6 GHz | c5a7e6f | -172.0 / -46.0 | 95.5 | 49.684 | 0 | +0.0130 | +0.078 | -171.2 (-0.04) / -44.4 (+0.03) | 3.87 | settled (-0.2 / +0.2 mV to come) |
 | ff_cold | 55% | 1.6 GHz | 7c4232d | 165.3 / 16.6 | 95.5 | 50.249 | 0 | +0.0127 | +0.076 | 173.3 (-0.32) / 34.2 (+0.06) | 4.47 | settled (-1.9 / +0.4 mV to come) |
 
-Runs of 62.2 and 65.5 ns are the bench itself, with 20 ns of settling, and cost 2.4 to 3.3 core-minutes. Runs of 122 to 126 ns (80 ns of settling) and 92 to 96 ns (50 ns) found where the ss_hot and ff_cold cases settle. Their integrator levels are the presets of commit c5a7e6f, together with the gate-line and common-mode levels of each corner.
+Runs of 62.2 and 65.5 ns are the bench itself, with 20 ns of settling, and cost 2.4 to 3.3 core-minutes. Runs of 122 to 126 ns (80 ns of settling) and 92 to 96 ns (50 ns) found where the ss_hot and ff_cold cases settle. Their integrator levels are the presets of commit 7857879, together with the gate-line and common-mode levels of each corner.
 
 ## What the runs show
 
-Every case settles between 49.9 and 50.5% of output duty against 48 to 52%, and no settled run raised a range or duty flag in its window (range_flag 0). The first loop alone leaves ck 1.2 to 1.5% from 50% (48.5 to 48.8% for a 45% input, 51.2 to 51.4% for 55%), and the second loop takes up the rest.
+Every case settles between 49.7 and 50.5% of output duty against 48 to 52%, and no settled run raised a range or duty flag in its window (range_flag 0). The first loop alone leaves ck 1.2 to 1.5% from 50% (48.5 to 48.8% for a 45% input, 51.2 to 51.4% for 55%), and the second loop takes up the rest.
 
 The integrators settle at levels that move with the corner. dcc2 settles 21 to 46 mV higher at ss_hot than at tt and 8 to 25 mV lower at ff_cold. dcc1 sits within 8 mV of its tt level at ss_hot and 6 to 19 mV further from zero at ff_cold. The first runs at ss_hot, which used the tt presets, were therefore still 17 to 18 mV of dcc2 short of where the long runs settled 20 ns after the release, and read 51.2 to 51.3%.
 
