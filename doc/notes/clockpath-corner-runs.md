@@ -28,6 +28,7 @@ Every run is listed, the refused ones too. "Drift" is the change of output duty 
 | ss_hot | 55% | 2.4 GHz | 7c4232d | 144.0 / 91.2 | 62.2 | 50.723 | none | +0.0478 | +0.430 | 137.8 (-0.31) / 85.2 (-0.06) | 2.39 | not settled (-2.8 / -0.5 mV to come) |
 | ss_hot | 55% | 2.4 GHz | c5a7e6f | 144.0 / 91.2 | 62.2 | 50.490 | 0 | -0.0034 | -0.031 | 144.1 (-0.03) / 90.8 (-0.06) | 2.67 | settled (-0.3 / -0.5 mV to come) |
 | ss_hot | 45% | 1.6 GHz | 5472f75 | -154.4 / 17.8 | 125.5 | 50.097 | 0 | +0.0047 | +0.028 | -158.6 (-0.35) / 12.4 (+0.05) | 5.45 | settled (-2.1 / +0.3 mV to come) |
+| ss_hot | 45% | 1.6 GHz | fc51410 | -160.0 / 12.4 | 65.5 | 50.146 | 0 | +0.0040 | +0.024 | -159.3 (-0.11) / 12.3 (+0.13) | 2.61 | settled (-0.7 / +0.8 mV to come) |
 | ss_hot | 55% | 1.6 GHz | 403696c | 167.5 / 83.0 | 125.5 | 50.401 | 0 | -0.0078 | -0.047 | 159.1 (+0.21) / 63.1 (+0.09) | 5.41 | settled (+1.3 / +0.5 mV to come) |
 | ff_cold | 45% | 2.4 GHz | 403696c | -136.0 / 16.0 | 122.2 | 49.928 | 0 | +0.0023 | +0.021 | -142.1 (+0.05) / -8.5 (-0.05) | 6.89 | settled (+0.4 / -0.4 mV to come) |
 | ff_cold | 45% | 2.4 GHz | 7c4232d | -142.1 / -8.5 | 62.2 | 50.093 | 0 | +0.0049 | +0.044 | -147.1 (+0.15) / -12.7 (+0.41) | 2.91 | not settled (+1.3 / +3.7 mV to come) |
@@ -36,8 +37,9 @@ Every run is listed, the refused ones too. "Drift" is the change of output duty 
 | ff_cold | 45% | 1.6 GHz | 7c4232d | -162.8 / -47.7 | 95.5 | 49.757 | 0 | -0.0060 | -0.036 | -172.0 (+0.05) / -46.9 (+0.58) | 4.77 | not settled (+0.3 / +3.5 mV to come) |
 | ff_cold | 45% | 1.6 GHz | c5a7e6f | -172.0 / -46.0 | 95.5 | 49.684 | 0 | +0.0130 | +0.078 | -171.2 (-0.04) / -44.4 (+0.03) | 3.87 | settled (-0.2 / +0.2 mV to come) |
 | ff_cold | 55% | 1.6 GHz | 7c4232d | 165.3 / 16.6 | 95.5 | 50.249 | 0 | +0.0127 | +0.076 | 173.3 (-0.32) / 34.2 (+0.06) | 4.47 | settled (-1.9 / +0.4 mV to come) |
+| ff_cold | 55% | 1.6 GHz | cc041a2 | 173.0 / 34.3 | 65.5 | 50.210 | 0 | +0.0058 | +0.035 | 173.7 (-0.41) / 35.0 (-0.19) | 3.10 | settled (-2.5 / -1.1 mV to come) |
 
-Runs of 62.2 and 65.5 ns are the bench itself, with 20 ns of settling, and cost 2.4 to 3.3 core-minutes. Runs of 122 to 126 ns (80 ns of settling) and 92 to 96 ns (50 ns) found where the ss_hot and ff_cold cases settle. Their integrator levels are the presets of commit 7857879, together with the gate-line and common-mode levels of each corner.
+Runs of 62.2 and 65.5 ns are the bench itself, with 20 ns of settling, and cost 2.4 to 3.3 core-minutes. The bench settled on its own presets at all four tt cases, at ss_hot with a 55% input at 2.4 GHz and a 45% input at 1.6 GHz, and at ff_cold with a 45% input at 2.4 GHz and a 55% input at 1.6 GHz, within 0.05% of the long runs at the same case. The other four cases have been run only long. Runs of 122 to 126 ns (80 ns of settling) and 92 to 96 ns (50 ns) found where the ss_hot and ff_cold cases settle. Their integrator levels are the presets of commit 7857879, together with the gate-line and common-mode levels of each corner.
 
 ## What the runs show
 

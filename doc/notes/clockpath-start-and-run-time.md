@@ -1,6 +1,6 @@
 # Clock-path bench start and run time
 
-The clock-path bench runs the bias cell, clkamp, both dcccp, qdiv, mixpair, outbuf and the ckout load on transistors, with npn13G2 self-heating on. A case costs 2.4 to 3.3 core-minutes on the shared machine (62.2 ns at 2.4 GHz, 65.5 ns at 1.6 GHz), and its duty is read only after a settling check. Two of the short runs in the note on the clock-path corner runs went over 3 core-minutes, at tt with a 55% input at 1.6 GHz (3.15) and at ff_cold with a 45% input at 2.4 GHz (3.31).
+The clock-path bench runs the bias cell, clkamp, both dcccp, qdiv, mixpair, outbuf and the ckout load on transistors, with npn13G2 self-heating on. A case costs 2.4 to 3.3 core-minutes on the shared machine (62.2 ns at 2.4 GHz, 65.5 ns at 1.6 GHz), and its duty is read only after a settling check. Three of the fifteen short runs in the note on the clock-path corner runs went over 3 core-minutes: at tt with a 55% input at 1.6 GHz (3.15), and at ff_cold with a 45% input at 2.4 GHz (3.31) and a 55% input at 1.6 GHz (3.10).
 
 ## How a case runs
 
