@@ -10,7 +10,7 @@ Each case holds its integrators at the preset of its corner and case until 35 ns
 
 ## Results
 
-Every run is listed, the refused ones too. "Drift" is the change of output duty between the two halves of the window. "Still to come" scales it, and each integrator's change, by 30 ns over the spacing of the halves, as the bench of commit c5a7e6f does. That bench refuses a case where more than 0.1% of duty, 10 mV of dcc1 or 2.5 mV of dcc2 is still to come, and then prints no duty_pct and no range_flag. The duty given for a run that is not settled is the window's duty from the log, and it is not a settled figure. Runs on earlier commits printed the same drift and changes but judged them differently (the duty alone, scaled by 20 ns on 89c8ddf, by 50 ns on 788722c and 5472f75, and by 30 ns on 403696c and 7c4232d), so the result column is worked out again from their logs. The run at tt with a 55% input at 1.6 GHz on 5472f75 was refused then and counts as settled now, so it has a duty but printed no range_flag. The dcc columns give each integrator's mean over the window and, in brackets, its change from the first half to the second.
+Every run is listed, the refused ones too. "Drift" is the change of output duty between the two halves of the window. "Still to come" scales it, and each integrator's change, by 30 ns over the spacing of the halves, as the bench does from commit be98993 on. It refuses a case where more than 0.1% of duty, 10 mV of dcc1 or 2.5 mV of dcc2 is still to come, and then prints no duty_pct and no range_flag. The duty given for a run that is not settled is the window's duty from the log, and it is not a settled figure. Runs on earlier commits printed the same drift and changes but judged them differently (the duty alone, scaled by 20 ns on 89c8ddf, by 50 ns on 788722c and 5472f75, and by 30 ns on 403696c and 7c4232d), so the result column is worked out again from their logs. The run at tt with a 55% input at 1.6 GHz on 5472f75 was refused then and counts as settled now, so it has a duty but printed no range_flag. The dcc columns give each integrator's mean over the window and, in brackets, its change from the first half to the second.
 
 | Corner | Input | Clock | Commit | Preset dcc1 / dcc2 (mV) | Run (ns) | duty_pct (48 to 52%) | range_flag (0) | Drift (%) | Still to come (%) | dcc1 / dcc2 (mV) | Core-minutes | Result (dcc1 / dcc2 still to come) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
