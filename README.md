@@ -29,9 +29,9 @@ Every row of the specification at every corner, from the schematic with estimate
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | pdcp, commit be694a4 |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | pdcp, commit be694a4 |
-| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 50.28 to 50.66% (four cases) | 50.91% (45%, 2.4 GHz) | 50.33% (55%, 1.6 GHz) | clockpath by hand on commits abb3609 and earlier, self-heating off, not in CI |
+| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.34% | 50.10 to 50.48% | 49.68 to 50.28% | clockpath by hand on commits 89c8ddf to cc041a2, self-heating on, not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
-| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (one case) | 0 (one case) | clockpath by hand, not in CI |
+| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | clockpath by hand, not in CI |
 | quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.39 / 1.09 ps | 0.68 / 1.32 ps | 0.66 / 0.67 ps | quadrant by hand on commit 2cd1b86, not in CI |
 | quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
@@ -68,7 +68,7 @@ Block figures, from the schematic. Figures marked CI come from the signoff run o
 | cp | turbo step (vc per bus cycle at 2.4 GHz), common mode in tracking and turbo | 2.29 mV, 1.495 / 1.485 V | CI |
 | qbd | hi assert and release (as weight of slot X on a mixer's control pair) | 189.1 mV (0.123%), 170.1 mV (0.251%) | bench qbd, commit a55fc75 |
 | qbd | assert lag at 5 mV/ns | 10.4 ns | bench qbd, commit a55fc75 |
-| clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 50.28 to 50.66% | bench clockpath, commit abb3609 |
+| clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 49.91 to 50.34% | bench clockpath, commits 89c8ddf to cc041a2 |
 | quadrant | largest phase step over 12 swaps at the replica's own points, tt, 1.6 / 2.4 GHz | 1.39 / 1.09 ps | bench quadrant, commit 2cd1b86 |
 
 ## Getting started
@@ -90,7 +90,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make clockpath CORNER=tt` | the clock path with both duty loops at 45 and 55% input and both clock rates (`SAMPLES=8` adds the mismatch samples) |
 | `make quadrant CORNER=tt` | the quadrant bench at both clock rates (see [doc/quadrant.md](doc/quadrant.md)) |
 
-The clock-path and quadrant benches take 4.5 to 16 core-minutes a case, so they are left out of the signoff configuration and live in `benches/long.toml`. Their rows stand in `signoff/pending` with the figures of the runs made by hand.
+The clock-path and quadrant benches take 2.4 to 3.3 and 10.7 to 16.3 core-minutes a case, so they are left out of the signoff configuration and live in `benches/long.toml`. Their rows stand in `signoff/pending` with the figures of the runs made by hand.
 
 ## Repository
 
