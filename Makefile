@@ -53,13 +53,17 @@ clockpath quadrant: all
 	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) benches/long.toml $@ --corner $(CORNER)
 
 signoff: all
-	signoff run signoff/cowmix.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml
 
 # Run the unit tests beside signoff to save wall time; print the pending list whatever
-# signoff says, then fail on the tests or pass on signoff's status
+# signoff says, then fail on the tests or pass on signoff's status.
+# Five jobs fill eight cores, because each loop job runs two decks side by side and the
+# loop at ff_cold is the longest path of the run.
+SIGNOFF_JOBS ?= 5
+
 test: all
 	@$(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
-	status=0; signoff run signoff/cowmix.toml || status=$$?; \
+	status=0; signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml || status=$$?; \
 	tests=0; wait $$tests_pid || tests=$$?; \
 	echo "unit tests:"; cat build/pytest.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
