@@ -17,26 +17,26 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, 8 cores). The loop figures come from `signoff sim signoff/cowmix.toml loop --corner CORNER` on commit 18f2c3d, because that signoff run's loop bench was stopped (it ended the boundary run too early, see [doc/notes/loop-relock-after-step.md](doc/notes/loop-relock-after-step.md)), and the headroom figures from `signoff sim ... headroom` on commit 98b7708. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit ee4b0e3 with an empty HOME (8 cores, 98 minutes, SIGNOFF OPEN), which includes the loop and headroom benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 466 ns after reset) | 1 (lock 348 ns after reset) | loop |
-| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | loop |
-| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.64 ps (boundary 10.94, mid-curve 12.64) | no figure: neither window is all in tracking | 12.87 ps (boundary 9.51, mid-curve 12.87) | loop |
-| model_step: model against transistors on the step | at most 20% | 45.9% | 35.1% | 56.0% | the loop bench's comparison applied offline to the loop tables of commit 18f2c3d with the model of commit d7072c5 |
-| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | loop |
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 453 ns after reset) | 1 (lock 348 ns after reset) | CI, loop |
+| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | CI, loop |
+| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | no figure: the boundary run's window is not all in tracking (mid-curve 11.38) | 12.68 ps (boundary 9.33, mid-curve 12.68) | CI, loop |
+| model_step: model against transistors on the step | at most 20% | 50.6% | 68.0% | 59.9% | CI, loop |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | CI, loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
-| offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | pdcp, commit be694a4 |
-| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | pdcp, commit be694a4 |
+| offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | CI, pdcp |
+| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | CI, pdcp |
 | duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.34% | 50.10 to 50.48% | 49.68 to 50.28% | clockpath by hand on commits 89c8ddf to cc041a2, self-heating on, not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | not run | | | |
 | duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | clockpath by hand, not in CI |
 | quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.39 / 1.09 ps | 0.68 / 1.32 ps | 0.66 / 0.67 ps | quadrant by hand on commit 2cd1b86, not in CI |
 | quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
-| npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | headroom |
-| npn_vbc: largest forward base-collector voltage | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | headroom |
+| npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | CI, headroom |
+| npn_vbc: largest forward base-collector voltage | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | CI, headroom |
 | bist_good, bist_dcc_flag | 1 | bist bench not built | | | |
 | logic_bench: failures of the logic bench (18 cases) | 0 | 0 | | | CI, RTL |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | CI, RTL |
@@ -131,20 +131,20 @@ R, G and L, the one-sign runs that set lock, the return to turbo and loss of loc
 
 ## Run time
 
-Core-minutes per bench in the signoff run of commit d7072c5 on an 8-core machine, with the loop and headroom benches from their own runs named above. Deck benches are timed by the wall time of each run, summed, while every core was busy. The loop bench ran beside other simulations on the same machine.
+Core-minutes per bench from `.ci/run` on a clean clone of commit ee4b0e3 (8 cores, 98 minutes in all, signoff with five jobs beside the unit tests). The loop bench gives the CPU time that each of its ngspice runs reports, and the other benches the wall time of each run, summed, while each job had a core.
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then the boundary run and the mid-curve run side by side) | 113.9 | 106.1 | 130.1 | 350 |
-| headroom | 7.6 | 6.9 | 8.7 | 23 |
-| model (both clock rates) | 7.1 | 6.4 | 7.2 | 21 |
-| pdcp (with 16 samples at tt) | | | | 44 |
-| cp (with 16 samples at tt) | | | | 27 |
-| bias, dcccp, dcccp_offset (with 8 samples at tt) | | | | 71 (16, 29 and 26) |
+| loop (mixer curve, then the boundary run and the mid-curve run side by side, with the model's block benches) | 115.9 | 109.7 | 132.3 | 358 |
+| headroom | 7.2 | 6.9 | 8.5 | 23 |
+| model (both clock rates) | 7.6 | 7.0 | 7.7 | 22 |
+| pdcp (with 16 samples at tt) | | | | 42 |
+| cp (with 16 samples at tt) | | | | 13 |
+| bias, dcccp, dcccp_offset (with 8 samples at tt) | | | | 33 (8, 14 and 11) |
 | logic, reset | | | | under 1 |
-| unit tests (pytest, with the behavioural loop) | | | | 11.4 |
+| unit tests (pytest, with the behavioural loop) | | | | 6.7 |
 
-The whole run exceeds the 75 minutes that CI allows on 8 cores, because one loop run takes more than an hour of one core. The transistor loop run is budgeted at 25 core-minutes a corner and is not within it, and it stands in the pending list.
+The loop at ff_cold is the longest path (98 minutes of wall time for 132 core-minutes on two cores), so the whole run exceeds the 75 minutes that CI allows on 8 cores. The transistor loop run is budgeted at 25 core-minutes a corner and is not within it, and it stands in the pending list.
 
 ## Open items
 
