@@ -18,3 +18,5 @@ Both make one swap at nearly the same bus cycle and return to turbo within 10 bu
 - In tracking the transistors dither by 10 to 13 ps peak to peak and the model by about 1 ps, so the settled tail alone differs by up to 6 ps.
 
 The pump's leak and the tracking step in the model come from the cp block bench with control-pair loads, which does not see the pump's common mode in the closed loop. The next step is to fit the tracking creep from the loop's own curve deck, where vc and its common mode are those of the closed loop.
+
+In the clean-clone CI run of commit ee4b0e3 (schematic, 2.4 GHz, the curve deck that waits for the clock path and the full vc preset), the loop bench printed 50.6% at tt, 68.0% at ss_hot and 59.9% at ff_cold. The model was fitted on the block benches of that run at each corner.
