@@ -328,7 +328,7 @@ def quadrant_at(table, times, threshold) -> np.ndarray:
     """Quadrant index from sel_i and sel_q at the given times, numbered as the model numbers it."""
     sel_i = np.interp(times, table["time"], table["v(sel_i)"]) > threshold
     sel_q = np.interp(times, table["time"], table["v(sel_q)"]) > threshold
-    return np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
+    return model.quadrant_of(sel_i, sel_q)
 
 
 def step_state(table, t_step, period, threshold):

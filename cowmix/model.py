@@ -202,6 +202,13 @@ TYPED = {
 }
 
 
+def quadrant_of(sel_i, sel_q) -> np.ndarray:
+    """Quadrant index from the select lines: (0, 0) is 0, (1, 0) is 1, (1, 1) is 2 and (0, 1) is 3."""
+    sel_i = np.asarray(sel_i, dtype=bool)
+    sel_q = np.asarray(sel_q, dtype=bool)
+    return np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
+
+
 class Analog:
     """The analog loop for a batch of runs, one bus cycle a step.
 
@@ -253,7 +260,7 @@ class Analog:
         sel_q = _batch(sel_q, self.vc.size, bool)
         turbo = _batch(turbo, self.vc.size, bool)
         hold = _batch(hold, self.vc.size, bool)
-        self.quadrant = np.where(sel_i, np.where(sel_q, 2, 1), np.where(sel_q, 3, 0))
+        self.quadrant = quadrant_of(sel_i, sel_q)
         pol = sel_i ^ sel_q
 
         # Delay hold by its engage and release times, from a history that starts at the first value
