@@ -40,7 +40,9 @@ xwire_n vc_n 0 cparasitic C=40f
 * (290), then up, down and hold at -250, -200, -100, 0, 100, 200 and 250 mV
 * (320 to 1120, 40 cycles each), then the limits: turbo up (1160),
 * tracking up (1260), turbo down (1300), turbo down (1312), tracking down
-* (1412) and turbo up (1452).
+* (1412) and turbo up (1452). Every segment comes after a settling time
+* of 700 cycles in hold, because the pump's base-current sampler needs
+* about 300 ns after the supply ramp before the leak is steady.
 vupp upp_s 0 pwl(0 {vdd} {(140+settle)*tb} {vdd} {(140+settle)*tb+tedge} {vdd-swing} 
 + {(170+settle)*tb} {vdd-swing} {(170+settle)*tb+tedge} {vdd} {(200+settle)*tb} {vdd} {(200+settle)*tb+tedge} {vdd-swing} 
 + {(230+settle)*tb} {vdd-swing} {(230+settle)*tb+tedge} {vdd} {(260+settle)*tb} {vdd} {(260+settle)*tb+tedge} {vdd-swing} 
@@ -127,7 +129,7 @@ let vd = (v(vc_p)-v(vc_n))*1e3
 let cm = (v(vc_p)+v(vc_n))/2
 let bad = 0
 
-* bias current from the bias cell
+* bias current from the bias cell, at the end of the settling time
 let ib_raw = -1
 let ta = tstart - 4n
 meas tran ib_raw avg i(vib) from=$&ta to=$&tstart

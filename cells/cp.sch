@@ -378,10 +378,10 @@ C {lab_pin.sym} 1840 1540 0 0 {name=l230 lab=gnd}
 T {standing sink, 6 uA, drawn through R14, long for matching} 1790 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=M58 l=1u w=2u ng=1 m=36 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l231 lab=ff_g}
-C {lab_pin.sym} -20 1760 0 0 {name=l232 lab=ib}
+C {lab_pin.sym} -20 1760 0 0 {name=l232 lab=gl}
 C {lab_pin.sym} 20 1790 0 0 {name=l233 lab=gnd}
 C {lab_pin.sym} 20 1760 0 0 {name=l234 lab=gnd}
-T {feed-forward reference} -30 1805 0 0 0.2 0.2 {}
+T {feed-forward reference, on the turbo line so both start together} -30 1805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1760 0 0 {name=M59 l=1u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 0 {name=l235 lab=vcc}
 C {lab_pin.sym} 240 1760 0 0 {name=l236 lab=ff_g}
