@@ -24,23 +24,26 @@ Figures are from the cp bench (`signoff sim signoff/cowmix.toml cp --corner CORN
 | 3 | return mirrors 4u/4u with keep-alive sinks | 83% tt; a static hold run showed 0.14 uA at +100 mV after 550 ns (3% of the step), so the bench figure was the start-up, not the leak |
 | 4 | 0.3 pF from the sampler base node to gnd, bench settles 700 bus cycles before it measures | 5.4% tt, 9.9% ss_hot (no figure: the ib check still read at 20 ns), 4.1% ff_cold |
 | 5 | turbo tails on their own mirror line, return mirrors 8u/2u so the return pair does not saturate at ss, ib checked at the end of the settling time | 4.7% tt, 6.9% ss_hot, 3.5% ff_cold, turbo 8% faster than before |
-| 6 | turbo tails and feed-forward at 36 uA, commit 275bab4 | 4.68% tt, 6.93% ss_hot, 3.46% ff_cold |
+| 6 | turbo tails and feed-forward at 36 uA, commit 275bab4 | 4.68% tt, 6.93% ss_hot, 3.46% ff_cold, 8.98% mean + 3 sigma over 16 samples at tt |
+| 7 | feed-forward fed from the turbo line, commit c303e81 (see cp-start-state.md) | 4.70% tt, 6.95% ss_hot, 3.46% ff_cold, 8.99% mean + 3 sigma over 16 samples at tt (samples 3.29 to 7.36%) |
 
 In attempt 4 the step after each hold segment started about 10% slow at ss_hot and recovered over 16 bus cycles. The turbo tails' drains jump by 0.45 V when hold toggles, and their gates shared the ib line with the tracking tails, so the kick reached the tracking current. Moving the turbo tails to their own line removed it.
 
 ## Results
 
-| cp bench, schematic, commit 275bab4 | tt | ss_hot | ff_cold |
+| cp bench, schematic, commit c303e81 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| leak_pct (hold, tracking) | 4.68 (4.68, 3.24) | 6.93 (6.93, 5.66) | 3.46 (3.46, 2.33) |
-| tracking step at 0 mV, mV a bus cycle | 0.223 | 0.178 | 0.283 |
-| turbo up, down, mV a bus cycle at 2.4 GHz | 2.34, -2.39 | 1.66, -1.81 | 3.14, -3.13 |
-| common mode in tracking, turbo, hold, V (lowest) | 1.478, 1.483, 1.487 | 1.401, 1.390, 1.425 | 1.527, 1.617, 1.556 |
-| lowest common mode at the limit, V | 1.367 | 1.338 | 1.420 |
-| limit in turbo, mV | 319, -319 | 291, -300 | 314, -314 |
-| limit in tracking, mV | 311, -311 | 304, -309 | 293, -302 |
-| supply current of pump and bias cell, mA | 1.04 | 0.92 | 1.21 |
+| leak_pct (hold, tracking) | 4.70 (4.70, 3.10) | 6.95 (6.95, 5.53) | 3.46 (3.46, 2.82) |
+| leak_pct with 16 samples, mean + 3 sigma | 8.99 | | |
+| tracking step at 0 mV, mV a bus cycle | 0.223 | 0.178 | 0.284 |
+| turbo up, down, mV a bus cycle at 2.4 GHz | 2.33, -2.40 | 1.65, -1.81 | 3.14, -3.15 |
+| drift in hold just after turbo, mV a bus cycle | 0.050 | 0.065 | 0.044 |
+| lowest common mode in tracking, turbo, hold after turbo, V | 1.474, 1.481, 1.571 | 1.398, 1.386, 1.476 | 1.525, 1.620, 1.682 |
+| lowest common mode at the limit, V | 1.416 | 1.348 | 1.503 |
+| limit in turbo, mV | 323, -319 | 291, -301 | 325, -312 |
+| limit in tracking, mV | 316, -310 | 305, -310 | 306, -301 |
+| supply current of pump and bias cell, mA | 1.05 | 0.92 | 1.22 |
 
-Against the cell of commit b183fc6 (same bench before the settling time was added), the tracking step is 2% larger at tt and ff_cold and 1% larger at ss_hot, the turbo step is 2% larger at tt, 2% smaller at ss_hot and 6% larger at ff_cold, and the limits move by less than 15 mV. The supply current grows by 0.68 mA at tt, mostly the sampler's 400 uA tail.
+Against the cell of commit b183fc6 on the cp bench as it was before the settling time was added, the tracking step is 2.1% larger at tt, 0.9% at ss_hot and 2.5% at ff_cold. The turbo step is 2% larger at tt, 2% smaller at ss_hot and 6% larger at ff_cold, and the limits move by 15 mV at most. The supply current grows by 0.69 mA at tt, mostly the sampler's 400 uA tail. The drift in hold just after turbo was 0.005 mV a bus cycle before and is now ten times larger, because the common mode settles for about 40 bus cycles after the feed-forward turns off.
 
 The hold leak has a sign. At tt it is +2.3% of a step at 0 mV and rises to +4.7% at +100 mV, so the return slightly exceeds the base current there, while at ss_hot it falls short by a similar amount. A static run with the pump held and vd forced (scratch deck) settles only after several hundred ns, because the control pairs' self-heating changes their base current as vd moves.
