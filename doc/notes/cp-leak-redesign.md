@@ -14,20 +14,23 @@ The range limit, the level shifters and the direction quad are those of the earl
 
 ## Attempts
 
-Figures are from the cp bench (`signoff sim signoff/cowmix.toml cp --corner CORNER`), schematic, unless a scratch deck is named. Leak is the worst of hold and tracking over the seven levels, as a share of the tracking step.
+Figures are from the cp bench (`signoff sim signoff/cowmix.toml cp --corner CORNER`), schematic. Leak is the worst of hold and tracking over the seven levels, as a share of the tracking step.
 
 | Attempt | What was tried | Figure |
 |---|---|---|
 | 0 | cell of commit b183fc6 (diode and cross-coupled loads, idle turbo current on vc) | 44.2% tt, no figure ss_hot (bias current 9.05 uA at 20 ns), 32.4% ff_cold |
-| 1 | scratch deck: current-source loads, turbo sinks dumped to vcc, sampler with a 400 uA tail on the shared ib line | 126% tt. The ib line carried 2 pF and took 150 ns to charge, and the sampler base node settled over about 1 us |
-| 2 | sampler tail on its own mirror, 0.6 pF common-mode capacitors, cross-coupled turbo shifter | 82% tt. The return mirrors (8u/8u) dropped to zero current on the far side of the tanh and took 100 bus cycles to recover |
-| 3 | return mirrors 4u/4u with keep-alive sinks | 83% tt; a static hold run showed 0.14 uA at +100 mV after 550 ns (3% of the step), so the bench figure was the start-up, not the leak |
-| 4 | 0.3 pF from the sampler base node to gnd, bench settles 700 bus cycles before it measures | 5.4% tt, 9.9% ss_hot (no figure: the ib check still read at 20 ns), 4.1% ff_cold |
-| 5 | turbo tails on their own mirror line, return mirrors 8u/2u so the return pair does not saturate at ss, ib checked at the end of the settling time | 4.7% tt, 6.9% ss_hot, 3.5% ff_cold, turbo 8% faster than before |
-| 6 | turbo tails and feed-forward at 36 uA, commit 275bab4 | 4.68% tt, 6.93% ss_hot, 3.46% ff_cold, 8.98% mean + 3 sigma over 16 samples at tt |
-| 7 | feed-forward fed from the turbo line, commit c303e81 (see cp-start-state.md) | 4.70% tt, 6.95% ss_hot, 3.46% ff_cold, 8.99% mean + 3 sigma over 16 samples at tt (samples 3.29 to 7.36%) |
+| 1 | current-source loads, turbo sinks dumped to vcc, feed-forward with resistor shifters, sampler with a 400 uA tail on the shared ib line | 126% tt. The ib line carried 2 pF and took 150 ns to charge, and the sampler base node settled over about 1 us |
+| 2 | sampler tail on its own mirror, 0.6 pF common-mode capacitors, cross-coupled feed-forward shifter | 82% tt. The sampler base node (8u/8u mirror) still took about 1 us |
+| 3 | sampler mirror 2u/4u, return mirrors 4u/4u | 84% tt. The return mirrors dropped to zero current on the far side of the tanh and took 100 bus cycles to recover |
+| 4 | return mirrors 8u/8u with keep-alive sinks, feed-forward at 34 uA | 126% tt, the return mirrors now took 250 ns to start |
+| 5 | steering gates pulled down in hold, against a path from vc_p to vc_n through the floating pump node | 130% tt, no change, so it was removed |
+| 6 | return mirrors 4u/4u, 0.3 pF from the sampler base node to gnd | 95% tt. A static run with the pump held and vd forced showed 0.14 uA at +100 mV after 550 ns (3% of the step), so the bench figure was the start, not the leak |
+| 7 | bench settles 700 bus cycles before it measures | 5.4% tt, 9.9% ss_hot (no figure: the ib check still read at 20 ns), 4.1% ff_cold |
+| 8 | turbo tails on their own mirror line, return mirrors 8u/2u so the return pair does not saturate at ss, ib checked at the end of the settling time | 4.7% tt, 6.9% ss_hot, 3.5% ff_cold, turbo 9 to 15% faster than before |
+| 9 | turbo tails and feed-forward at 36 uA, commit 275bab4 | 4.68% tt, 6.93% ss_hot, 3.46% ff_cold, 8.98% mean + 3 sigma over 16 samples at tt |
+| 10 | feed-forward fed from the turbo line, commit c303e81 (see cp-start-state.md) | 4.70% tt, 6.95% ss_hot, 3.46% ff_cold, 8.99% mean + 3 sigma over 16 samples at tt (samples 3.29 to 7.36%) |
 
-In attempt 4 the step after each hold segment started about 10% slow at ss_hot and recovered over 16 bus cycles. The turbo tails' drains jump by 0.45 V when hold toggles, and their gates shared the ib line with the tracking tails, so the kick reached the tracking current. Moving the turbo tails to their own line removed it.
+Attempts 1 to 8 ran in scratch decks that put the SPICE netlist of the cell into the cp bench. In attempt 7 the step after each hold segment started about 10% slow at ss_hot and recovered over 16 bus cycles. The turbo tails' drains jump by 0.45 V when hold toggles, and their gates shared the ib line with the tracking tails, so the kick reached the tracking current. Moving the turbo tails to their own line removed it.
 
 ## Results
 
