@@ -25,20 +25,26 @@ DELAY_STEP_MV = 40.0
 DELAY_PLACES = (0.1, 0.35, 0.6, 0.85)
 DELAY_CYCLES = 6
 
-# Pump schedule in bus cycles
+# Pump schedule in bus cycles. The pump's common mode and its base-current sampler settle over
+# tens of cycles after every change of gear, so each gear first runs with vc held by the preset
+# switch, and each hold level is held until the returned base current has followed vc.
 PUMP_PRESET = 6
 PUMP_SLOPE = 20
 PUMP_SKIP = 4
-# The hold line takes about 13 bus cycles to release the pump at 2.4 GHz
-PUMP_START = 28
-PUMP_HOLD_LEVELS_MV = (-240, -160, -80, 0, 80, 160, 240)
-PUMP_HOLD = 30
-PUMP_HOLD_SKIP = 6
+TRACK_SETTLE = 100
+TURBO_SETTLE = 48
+TURBO_START_MV = 28.0
+HOLD_SETTLE = 40
 HOLD_LEAD = 6
 HOLD_LENGTH = 16
 HOLD_TAIL = 24
+PUMP_HOLD_LEVELS_MV = (-240, -160, -80, 0, 80, 160, 240)
+HOLD_FIRST_SETTLE = 60
+HOLD_LEVEL_SETTLE = 24
+PUMP_HOLD = 20
+PUMP_HOLD_SKIP = 2
 PUMP_LIMIT_START_MV = 260.0
-PUMP_LIMIT = 45
+PUMP_LIMIT = 60
 
 # Detector schedule: a creep of d across ck, then clean toggles for clock-to-q
 DETECTOR_CREEP = 0.15e-12
@@ -90,6 +96,20 @@ def _logic_pair(name, node, points_high, vdd_logic):
         f"r{name} {name}_s {node} {LOGIC_OHMS:g}",
         f"r{name}b {name}b_s {node}_b {LOGIC_OHMS:g}",
     ]
+
+
+def _control_pairs():
+    """Three control pairs on vc with 400 uA tails, collectors on diodes from vccl."""
+    lines = []
+    for name in ("a", "b", "c"):
+        lines += [
+            f"xq{name}1 c{name}1 vc_p e{name} 0 npn13G2 Nx=1",
+            f"xq{name}2 c{name}2 vc_n e{name} 0 npn13G2 Nx=1",
+            f"xq{name}3 vccl vccl c{name}1 0 npn13G2 Nx=2",
+            f"xq{name}4 vccl vccl c{name}2 0 npn13G2 Nx=2",
+            f"it{name} e{name} 0 400u",
+        ]
+    return lines
 
 
 def _deck(title, body, control, levels=False):
@@ -273,7 +293,18 @@ def mixer_delay(out_edges, schedule: CurveSchedule, period: float) -> float:
 # Pump
 
 @dataclass
+class PumpSegment:
+    name: str
+    gear: str
+    up: bool
+    cycles: int
+    level: float | None = None
+    preset: int = 0
+
+
+@dataclass
 class PumpSchedule:
+    segments: list
     slopes: dict
     hold_timing: tuple
     holds: list
@@ -281,57 +312,76 @@ class PumpSchedule:
     stop: float
 
 
+def pump_segments() -> list:
+    """Gear, direction, preset level and length of every part of the pump deck, in order."""
+    segments = [
+        PumpSegment("track_settle", "track", True, TRACK_SETTLE, 0.0, TRACK_SETTLE),
+        PumpSegment("track_up", "track", True, PUMP_SLOPE),
+        PumpSegment("track_down", "track", False, PUMP_SLOPE),
+        PumpSegment("turbo_settle", "turbo", True, TURBO_SETTLE, -TURBO_START_MV * 1e-3, TURBO_SETTLE),
+        PumpSegment("turbo_up", "turbo", True, PUMP_SLOPE),
+        PumpSegment("turbo_down", "turbo", False, PUMP_SLOPE),
+        PumpSegment("engage_settle", "track", True, HOLD_SETTLE, 0.0, HOLD_SETTLE),
+        PumpSegment("engage", "track", True, HOLD_LEAD),
+        PumpSegment("held", "hold", True, HOLD_LENGTH),
+        PumpSegment("released", "track", True, HOLD_TAIL),
+    ]
+    for index, mv in enumerate(PUMP_HOLD_LEVELS_MV):
+        settle = HOLD_FIRST_SETTLE if index == 0 else HOLD_LEVEL_SETTLE
+        segments.append(PumpSegment(f"hold_{mv}", "hold", True, settle + PUMP_HOLD, mv * 1e-3, settle))
+    for name, sign in (("limit_pos", 1), ("limit_neg", -1)):
+        level = sign * PUMP_LIMIT_START_MV * 1e-3
+        segments.append(PumpSegment(name, "turbo", sign > 0, PUMP_PRESET + PUMP_LIMIT, level, PUMP_PRESET))
+    return segments
+
+
 def pump_schedule(period: float) -> PumpSchedule:
-    cycle = PUMP_START
+    """Segments with their start cycles, and the cycles that each figure is read over."""
+    segments, starts, cycle = pump_segments(), {}, 0
+    for segment in segments:
+        starts[segment.name] = cycle
+        cycle += segment.cycles
+    by_name = {segment.name: segment for segment in segments}
+
     slopes = {}
     for name in ("track_up", "track_down", "turbo_up", "turbo_down"):
-        slopes[name] = (cycle, cycle + PUMP_SKIP, cycle + PUMP_SLOPE - 1)
-        cycle += PUMP_SLOPE
-    hold_timing = (cycle, cycle + HOLD_LEAD, cycle + HOLD_LEAD + HOLD_LENGTH, cycle + HOLD_LEAD + HOLD_LENGTH + HOLD_TAIL)
-    cycle = hold_timing[3]
+        first = starts[name]
+        slopes[name] = (first, first + PUMP_SKIP, first + by_name[name].cycles - 1)
+    hold_timing = (starts["engage"], starts["held"], starts["released"], starts["released"] + HOLD_TAIL)
     holds = []
     for mv in PUMP_HOLD_LEVELS_MV:
-        holds.append((mv * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_HOLD))
-        cycle += PUMP_PRESET + PUMP_HOLD
+        segment = by_name[f"hold_{mv}"]
+        first = starts[segment.name]
+        holds.append((segment.level, first + segment.preset, first + segment.cycles))
     limits = {}
-    for name, sign in (("limit_pos", 1), ("limit_neg", -1)):
-        limits[name] = (sign * PUMP_LIMIT_START_MV * 1e-3, cycle, cycle + PUMP_PRESET + PUMP_LIMIT)
-        cycle += PUMP_PRESET + PUMP_LIMIT
-    return PumpSchedule(slopes, hold_timing, holds, limits, cycle * period)
+    for name in ("limit_pos", "limit_neg"):
+        segment = by_name[name]
+        limits[name] = (segment.level, starts[name], starts[name] + segment.cycles)
+    return PumpSchedule(list(zip((starts[s.name] for s in segments), segments)), slopes, hold_timing, holds,
+                        limits, cycle * period)
 
 
 def pump_deck(frequency: float) -> str:
     corner = spice.corner()
     period = 1.0 / frequency
     schedule = pump_schedule(period)
-    stop = schedule.stop
     t = lambda cycle: cycle * period
 
-    # up: high for rising moves; gear, hold and preset per window
+    # Turn each segment into levels of up, turbo, hold, the preset switch and its target
     up, turbo, hold, preset, target = [], [], [], [], []
-    up += [(0.0, 1.0)]
-    hold += [(0.0, 1.0), (t(1), 0.0)]
-    turbo += [(0.0, 0.0)]
-    preset += [(0.0, 1.0), (t(PUMP_PRESET), 0.0)]
-    target += [(0.0, 0.0)]
-    for name, (change, _, _) in schedule.slopes.items():
-        up.append((t(change), 1.0 if name.endswith("up") else 0.0))
-        turbo.append((t(change), 1.0 if name.startswith("turbo") else 0.0))
-    start, rise, fall, _ = schedule.hold_timing
-    up.append((t(start), 1.0))
-    turbo.append((t(start), 0.0))
-    hold += [(t(rise), 1.0), (t(fall), 0.0)]
-    for level, first, _ in schedule.holds:
-        hold.append((t(first), 1.0))
-        turbo.append((t(first), 0.0))
-        preset += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
-        target.append((t(first) - 4 * EDGE, level))
-    for name, (level, first, _) in schedule.limits.items():
-        hold += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
-        turbo.append((t(first), 1.0))
-        up.append((t(first), 1.0 if level > 0 else 0.0))
-        preset += [(t(first), 1.0), (t(first + PUMP_PRESET), 0.0)]
-        target.append((t(first) - 4 * EDGE, level))
+    for start, segment in schedule.segments:
+        up.append((t(start), 1.0 if segment.up else 0.0))
+        turbo.append((t(start), 1.0 if segment.gear == "turbo" else 0.0))
+        hold.append((t(start), 1.0 if segment.gear == "hold" else 0.0))
+        if segment.preset:
+            preset += [(t(start), 1.0), (t(start + segment.preset), 0.0)]
+            target.append((max(t(start) - 4 * EDGE, 0.0), segment.level))
+    # Start from the operating point in hold, with vc preset to zero
+    hold[0] = (0.0, 1.0)
+    hold.insert(1, (t(1), 1.0 if schedule.segments[0][1].gear == "hold" else 0.0))
+    if preset[0][0] > 0:
+        preset.insert(0, (0.0, 1.0))
+    target.insert(0, (0.0, 0.0))
 
     vcc = corner["vcc"]
     up_points = _steps([v for _, v in up], [time for time, _ in up], rise=EDGE)
@@ -359,25 +409,19 @@ def pump_deck(frequency: float) -> str:
         "xdut up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc 0 cp",
         "xwvcp vc_p 0 cparasitic C=20f",
         "xwvcn vc_n 0 cparasitic C=20f",
-        # The control pairs of both mixers at 400 uA and of the qbd replica, with their tails
-        "xqa1 vccl vc_p ea 0 npn13G2 Nx=1",
-        "xqa2 vccl vc_n ea 0 npn13G2 Nx=1",
-        "ita ea 0 400u",
-        "xqb1 vccl vc_p eb 0 npn13G2 Nx=1",
-        "xqb2 vccl vc_n eb 0 npn13G2 Nx=1",
-        "itb eb 0 400u",
-        "xqc1 vccl vc_p ec 0 npn13G2 Nx=1",
-        "xqc2 vccl vc_n ec 0 npn13G2 Nx=1",
-        "itc ec 0 400u",
+        # The control pairs of both mixers at 400 uA and of the qbd replica, with their tails.
+        # Their collectors sit one Vbe under the supply as on the mixers' upper quads, because
+        # the base current that the pump returns depends on their Vce.
+        *_control_pairs(),
         # Preset the difference through a switch that is open in every measured window
         ".model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
         "spreset vc_p target preset 0 preset_switch",
         f"vtarget target vc_n {_pwl(_steps([v for _, v in target], [x for x, _ in target], EDGE))}",
         f"vpreset preset 0 {_pwl(_steps([v for _, v in preset], [x for x, _ in preset], EDGE))}",
-        f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        f".tran {period / 50:.4e} {schedule.stop:.6e} 0 {period / 50:.4e}",
         ".option method=trap reltol=1e-4",
     ]
-    control = ["run", "let vd = v(vc_p) - v(vc_n)", "wrdata pump.txt vd"]
+    control = ["run", "let vd = v(vc_p) - v(vc_n)", "let cm = (v(vc_p) + v(vc_n)) / 2", "wrdata pump.txt vd cm"]
     return _deck("cowmix model: pump steps and leak", body, control)
 
 
@@ -423,9 +467,9 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     release = (moving[0] - fall) * period
 
     levels, slews = [], []
-    for level, first, _ in schedule.holds:
-        start = first + PUMP_PRESET + PUMP_HOLD_SKIP
-        stop = first + PUMP_PRESET + PUMP_HOLD - 1
+    for level, first, last in schedule.holds:
+        start = first + PUMP_HOLD_SKIP
+        stop = last - 1
         mask = (time >= start * period) & (time <= stop * period)
         if mask.sum() < 10:
             raise measure.MeasureError(f"pump: too few samples in hold at {level * 1e3:.0f} mV")
@@ -482,21 +526,19 @@ def detector_deck(frequency: float) -> str:
         *_cml("ck", "ck_p", "ck_n", ck_rising, period, 0.5, corner["vcc"], stop),
         *_cml("d", "d_p", "d_n", d_rising, period, DETECTOR_DUTY, corner["vcc"], stop),
         "xdut d_p d_n ck_p ck_n q_p q_n ib vcc 0 pdrx",
+        # Wire loads on both inputs. Without them the followers' bases see only 50 ohm and
+        # their junctions, and the step collapses at a ck edge.
+        "xwckp ck_p 0 cparasitic C=20f",
+        "xwckn ck_n 0 cparasitic C=20f",
+        "xwdp d_p 0 cparasitic C=20f",
+        "xwdn d_n 0 cparasitic C=20f",
         "xwqp q_p 0 cparasitic C=15f",
         "xwqn q_n 0 cparasitic C=15f",
         # The pump in tracking as in the top (pd late lowers vc with pol = 0) and the converter
         "xcp q_n q_p 0 vddl 0 vddl 0 vddl vc_p vc_n ibcp vccl 0 cp",
         "xconv q_p q_n pd_out pd_ok ibconv vccl vddl 0 cml2cmos",
         # vc loaded by three control pairs with their tails, and preset to zero for the first cycles
-        "xqa1 vccl vc_p ea 0 npn13G2 Nx=1",
-        "xqa2 vccl vc_n ea 0 npn13G2 Nx=1",
-        "ita ea 0 400u",
-        "xqb1 vccl vc_p eb 0 npn13G2 Nx=1",
-        "xqb2 vccl vc_n eb 0 npn13G2 Nx=1",
-        "itb eb 0 400u",
-        "xqc1 vccl vc_p ec 0 npn13G2 Nx=1",
-        "xqc2 vccl vc_n ec 0 npn13G2 Nx=1",
-        "itc ec 0 400u",
+        *_control_pairs(),
         ".model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
         "spreset vc_p vc_n preset 0 preset_switch",
         f"vpreset preset 0 {_pwl([(0.0, 1.0), (2 * period, 1.0), (2 * period + EDGE, 0.0)])}",
