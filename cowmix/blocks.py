@@ -121,6 +121,12 @@ def _deck(title, body, control, levels=False):
     return "\n".join(parts)
 
 
+def _require(table, name, vectors):
+    missing = [vector for vector in vectors if vector not in table]
+    if missing:
+        raise measure.MeasureError(f"{name}: no column {', '.join(missing)}")
+
+
 def _run(name, deck, vectors):
     # Prefix the folder, because the loop bench fits the model beside its own curve deck
     folder = spice.run_folder(f"block_{name}")
@@ -441,6 +447,7 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     """Steps in V a bus cycle, the offset in tracking, and the drift in hold (V/s)."""
     period = 1.0 / frequency
     schedule = pump_schedule(period)
+    _require(table, "pump", ["time", "vd"])
     time, vd = table["time"], table["vd"]
     at = lambda cycle: float(np.interp(cycle * period, time, vd))
     if time[-1] < schedule.stop * 0.999:
@@ -563,6 +570,7 @@ def detector_figures(table, frequency: float) -> DetectorFigures:
     a new decision to the corner of vc, where lines fitted before and after a toggle meet.
     """
     period = 1.0 / frequency
+    _require(table, "detector", ["time", "v(ck_p)", "v(ck_n)", "v(d_p)", "v(d_n)", "v(q_p)", "v(q_n)", "vd"])
     time = table["time"]
     ck = measure.edges(time, table["v(ck_p)"], table["v(ck_n)"], +1)
     d = measure.edges(time, table["v(d_p)"], table["v(d_n)"], +1)

@@ -92,37 +92,45 @@ def test_curve_missing_edges_fail():
 # Pump
 
 def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6, limit=0.29, up_sign=1,
-               engage=2, release=12):
+               engage=2, release=12, settle_share=0.0, settle_cycles=8):
+    """A planted pump run through the deck's schedule.
+
+    settle_share starts each gear's step that much away from its settled value, and the
+    error decays over settle_cycles, as the pump's common mode does after a change of gear.
+    """
     schedule = blocks.pump_schedule(PERIOD)
     time = grid(schedule.stop)
     vd = numpy.zeros_like(time)
-    level, last = 0.0, 0.0
-    slopes = {"track_up": up_sign * track, "track_down": -track, "turbo_up": turbo, "turbo_down": -turbo}
-    moves = []
-    for name, (change, _, _) in schedule.slopes.items():
-        moves.append((change, change + blocks.PUMP_SLOPE, slopes[name] / PERIOD, None))
-    start, rise, fall, stop = schedule.hold_timing
-    moves.append((start, rise + engage, track / PERIOD, None))
-    moves.append((rise + engage, fall + release, 0.0, None))
-    moves.append((fall + release, stop, track / PERIOD, None))
-    for target, first, stop in schedule.holds:
-        moves.append((first, stop, None, target))
-    for name, (target, first, stop) in schedule.limits.items():
-        moves.append((first, stop, numpy.sign(target) * turbo / PERIOD, target))
+    drift = lambda level: offset - linear * level - cubic * level**3
+    value, gear_start, gear = 0.0, 0.0, None
 
-    # Integrate each window, presetting where a level is given
-    for start, stop, slew, target in moves:
-        window = (time >= start * PERIOD) & (time < stop * PERIOD)
-        relative = time[window] - start * PERIOD
-        if slew is None:
-            drift = offset - linear * target - cubic * target**3
-            vd[window] = target + drift * numpy.clip(relative - blocks.PUMP_PRESET * PERIOD, 0, None)
-        elif target is None:
-            base = vd[time < start * PERIOD][-1] if start > 0 else 0.0
-            vd[window] = base + slew * relative
-        else:
-            moved = target + slew * numpy.clip(relative - blocks.PUMP_PRESET * PERIOD, 0, None)
-            vd[window] = numpy.clip(moved, -limit, limit)
+    # Integrate segment by segment, holding vc at the preset level while the switch is closed
+    for start, segment in schedule.segments:
+        begin = start * PERIOD
+        if segment.gear != gear:
+            gear, gear_start = segment.gear, begin
+        window = (time >= begin) & (time < begin + segment.cycles * PERIOD)
+        local = time[window]
+        free = begin + segment.preset * PERIOD
+        if segment.gear == "hold" and segment.level is not None:
+            vd[window] = segment.level + drift(segment.level) * numpy.clip(local - free, 0, None)
+            value = vd[window][-1]
+            continue
+        step = turbo if segment.gear == "turbo" else track
+        step *= (up_sign if segment.up else -1) if segment.gear == "track" else (1 if segment.up else -1)
+        if segment.name == "held":
+            step = numpy.where(local < begin + engage * PERIOD, step, 0.0)
+        elif segment.name == "released":
+            step = numpy.where(local < begin + release * PERIOD, 0.0, step)
+        elif segment.gear == "hold":
+            step = 0.0
+        step = step * (1 + settle_share * numpy.exp(-(local - gear_start) / (settle_cycles * PERIOD)))
+        if segment.preset:
+            value = segment.level
+        moved = numpy.concatenate([[0.0], numpy.cumsum(step[1:] / PERIOD * numpy.diff(local))])
+        moved = numpy.where(local < free, 0.0, moved - numpy.interp(free, local, moved))
+        vd[window] = numpy.clip(value + moved, -limit, limit)
+        value = vd[window][-1]
     vd[time >= schedule.stop] = vd[time < schedule.stop][-1]
     return {"time": time, "vd": vd}
 
@@ -163,6 +171,43 @@ def test_pump_short_run_fails():
     keep = table["time"] < 0.5 * table["time"][-1]
     with pytest.raises(MeasureError):
         blocks.pump_figures({name: values[keep] for name, values in table.items()}, FREQUENCY)
+
+
+def test_pump_turbo_step_scales():
+    figures = blocks.pump_figures(pump_table(turbo=4.6e-3), FREQUENCY)
+    assert figures.turbo_step == pytest.approx(4.6e-3, rel=0.01)
+    assert figures.track_step == pytest.approx(0.22e-3, rel=0.01)
+
+
+def test_pump_leak_sign():
+    figures = blocks.pump_figures(pump_table(offset=6e3, linear=-2.6e5), FREQUENCY)
+    expected = 6e3 + 2.6e5 * figures.hold_vc - 4e6 * figures.hold_vc**3
+    assert figures.hold_slew == pytest.approx(expected, rel=0.02, abs=200)
+    assert figures.hold_slew[-1] > 0 > figures.hold_slew[0]
+
+
+def test_pump_reads_after_settling():
+    print("reading a pump whose step starts 30% off after every change of gear")
+    figures = blocks.pump_figures(pump_table(settle_share=0.3, settle_cycles=8), FREQUENCY)
+    assert figures.track_step == pytest.approx(0.22e-3, rel=0.005)
+    assert figures.turbo_step == pytest.approx(2.3e-3, rel=0.005)
+    assert figures.track_offset == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pump_windows_follow_their_settling():
+    schedule = blocks.pump_schedule(PERIOD)
+    starts = {segment.name: start for start, segment in schedule.segments}
+    assert schedule.slopes["track_up"][1] - starts["track_settle"] >= blocks.TRACK_SETTLE
+    assert schedule.slopes["turbo_up"][1] - starts["turbo_settle"] >= blocks.TURBO_SETTLE
+    for level, first, _ in schedule.holds:
+        assert first - starts[f"hold_{round(level * 1e3)}"] >= blocks.HOLD_LEVEL_SETTLE
+
+
+def test_pump_missing_column_fails():
+    table = pump_table()
+    del table["vd"]
+    with pytest.raises(MeasureError):
+        blocks.pump_figures(table, FREQUENCY)
 
 
 # Detector
@@ -208,6 +253,13 @@ def test_detector_sign_of_offset():
 def test_detector_without_flip_fails():
     with pytest.raises(MeasureError):
         blocks.detector_figures(detector_table(flip=False), FREQUENCY)
+
+
+def test_detector_missing_column_fails():
+    table = detector_table()
+    del table["v(q_p)"]
+    with pytest.raises(MeasureError):
+        blocks.detector_figures(table, FREQUENCY)
 
 
 # Boundary flags

@@ -27,9 +27,25 @@ Each bench is a short ngspice deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF
 | Deck | Cells | What is measured |
 |---|---|---|
 | curve | qdiv, mixpair, outbuf | output phase against ckin at 16 vc levels from -300 to +300 mV in quadrants 0 and 1, then four +-40 mV steps of vc placed across the period for the mixer delay; outbuf is loaded with 285 fF a side as in the outbuf bench |
-| pump | cp | tracking and turbo slopes in both directions, the drift in hold after presets from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, and ib comes from the bandgap voltage over the bias cell's rppd pair |
-| detector | pdrx, cp, cml2cmos | the skew of ckref against the clock at which the decision flips, from a 0.15 ps creep, and the delay from a deciding edge to the turn of vc |
+| pump | cp | tracking and turbo slopes in both directions, the cycles that hold takes to stop and restart the pump, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
+| detector | pdrx, cp, cml2cmos | the skew of ckref against the clock at which the decision flips, from a 0.15 ps creep, and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
 | flags | qbd | hi and lo assert and release points on a 4 us triangle, and the hi lag on a 5 mV/ns ramp |
+
+### Pump deck schedule
+
+The pump's common mode and its base-current sampler settle over tens of bus cycles after every change of gear, and the step and the drift are wrong until they have. The deck therefore runs each gear first with vc held by the preset switch, which fixes the difference only, and reads a figure only from the settled pump. It starts from the operating point in hold with vc preset to zero and releases hold after one cycle. Cycles are bus cycles, and the windows are counted from the start of their part.
+
+| Part | Gear | vc | Cycles | Read |
+|---|---|---|---|---|
+| tracking settle | tracking, up | held at 0 mV | 100 | nothing |
+| tracking up, down | tracking | free | 20 each | slope from cycle 4 to 19 |
+| turbo settle | turbo, up | held at -28 mV | 48 | nothing |
+| turbo up, down | turbo | free | 20 each | slope from cycle 4 to 19, across 0 mV |
+| hold timing | tracking, up, hold for 16 cycles | held at 0 mV for 40 cycles, then free | 40 + 6 + 16 + 24 | cycles from each hold edge to the first cycle that moves less (more) than half a step |
+| hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
+| limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean over the last 6 cycles |
+
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 790 bus cycles, 329 ns at 2.4 GHz, and it takes about 100 s of one core at tt.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
