@@ -29,11 +29,11 @@ DELAY_CYCLES = 6
 # tens of cycles after every change of gear, so each gear first runs with vc held by the preset
 # switch, and each hold level is held until the returned base current has followed vc.
 PUMP_PRESET = 6
-PUMP_SLOPE = 20
-PUMP_SKIP = 4
+PUMP_SLOPE = 24
+PUMP_SKIP = 8
 TRACK_SETTLE = 100
 TURBO_SETTLE = 48
-TURBO_START_MV = 28.0
+TURBO_START_MV = 38.0
 HOLD_SETTLE = 40
 HOLD_LEAD = 6
 HOLD_LENGTH = 16

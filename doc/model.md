@@ -45,7 +45,7 @@ The pump's common mode and its base-current sampler settle over tens of bus cycl
 | hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
 | limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean over the last 6 cycles |
 
-The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 790 bus cycles, 329 ns at 2.4 GHz, and it takes about 100 s of one core at tt.
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 790 bus cycles, 329 ns at 2.4 GHz, and it took 151 s of one core at tt and 2.4 GHz in the bench run below, on a busy machine.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
