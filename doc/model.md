@@ -38,14 +38,14 @@ The pump's common mode and its base-current sampler settle over tens of bus cycl
 | Part | Gear | vc | Cycles | Read |
 |---|---|---|---|---|
 | tracking settle | tracking, up | held at 0 mV | 100 | nothing |
-| tracking up, down | tracking | free | 20 each | slope from cycle 4 to 19 |
-| turbo settle | turbo, up | held at -28 mV | 48 | nothing |
-| turbo up, down | turbo | free | 20 each | slope from cycle 4 to 19, across 0 mV |
-| hold timing | tracking, up, hold for 16 cycles | held at 0 mV for 40 cycles, then free | 40 + 6 + 16 + 24 | cycles from each hold edge to the first cycle that moves less (more) than half a step |
+| tracking up, down | tracking | free | 24 each | slope from cycle 8 to 23 |
+| turbo settle | turbo, up | held at -38 mV | 48 | nothing |
+| turbo up, down | turbo | free | 24 each | slope from cycle 8 to 23, across 0 mV |
+| hold timing | tracking, up, hold for 16 cycles | held at 0 mV for 40 cycles, then free | 40 + 6 + 16 + 24 | cycles from hold rising to the first cycle that moves less than half a step, and from hold falling to the first that moves more |
 | hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
-| limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean over the last 6 cycles |
+| limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean from cycle 60 to 65 |
 
-The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 790 bus cycles, 329 ns at 2.4 GHz, and it took 151 s of one core at tt and 2.4 GHz in the bench run below, on a busy machine.
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 806 bus cycles, 336 ns at 2.4 GHz, and it took 122 to 148 s of one core in the bench runs below, on a machine shared with other runs.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
@@ -118,3 +118,18 @@ The signoff run of commit d7072c5 ran the bench on the merged cells (the qbd rep
 | detector_offset_ps | -1.60 | -0.85 | -1.29 | -0.69 | -1.31 | -0.42 |
 
 The detector offset changed sign against the earlier run because pdrx's latches now take their bases from taps of the loads. At ss_hot and 2.4 GHz the model now asks for G = 74 and L = 113. The cause has not been traced, and the pump's leak there (55% of a step at 200 mV) is the first suspect.
+
+Bench `model` on commit 54401a1, with the pump redrawn with current-source loads and a base-current return, the settled pump deck and the detector deck with wire loads on its inputs (block benches on the schematic, R = 6, G = 7, L = 30):
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 1400 | 2000 (false lock) | 1460 | 2000 (false lock) | 680 | 2000 (false lock) |
+| R, G, L needed | 2, 3, 15 | 1, 2, 17 | 2, 3, 17 | 1, 2, 20 | 1, 2, 11 | 1, 2, 14 |
+| track_step_mv, turbo_step_mv | 0.334, 3.54 | 0.223, 2.37 | 0.267, 2.61 | 0.177, 1.75 | 0.426, 4.68 | 0.285, 3.13 |
+| leak_200mv_pct | -3.0 | -2.8 | 2.8 | 3.0 | -3.0 | -2.7 |
+| pump_offset_pct | 0.25 | 0.35 | 0.38 | 0.14 | 0.18 | 0.31 |
+| vc_limit_mv | 295 | 318 | 309 | 312 | 295 | 314 |
+| detector_offset_ps | -1.61 | -1.00 | -1.29 | -0.54 | -1.32 | -0.42 |
+| dither_pp_ps | 6.07 | 2.47 | 3.99 | 1.37 | 9.06 | 3.64 |
+
+A negative leak_200mv_pct is a drift away from zero. The pump now leaks about 3% of a step at 200 mV at every corner, against 10 to 55% before, and at ss_hot and 2.4 GHz the model asks for G = 2 and L = 20 where it asked for 74 and 113. The defaults cover every corner and rate. The runs at 2.4 GHz still raise the lock flag away from the lock point at a boundary, as in the earlier runs. The limit is read while vc still creeps towards it by up to 0.3 mV a cycle, so vc_limit_mv may be a few mV low.
