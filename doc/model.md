@@ -132,4 +132,4 @@ Bench `model` on commit 54401a1, with the pump redrawn with current-source loads
 | detector_offset_ps | -1.61 | -1.00 | -1.29 | -0.54 | -1.32 | -0.42 |
 | dither_pp_ps | 6.07 | 2.47 | 3.99 | 1.37 | 9.06 | 3.64 |
 
-A negative leak_200mv_pct is a drift away from zero. The pump now leaks about 3% of a step at 200 mV at every corner, against 10 to 55% before, and at ss_hot and 2.4 GHz the model asks for G = 2 and L = 20 where it asked for 74 and 113. The defaults cover every corner and rate. The runs at 2.4 GHz still raise the lock flag away from the lock point at a boundary, as in the earlier runs. The limit is read while vc still moves by up to 0.3 mV a cycle near it (at tt it overshoots and comes back), so vc_limit_mv is good to a few mV.
+A negative leak_200mv_pct is a drift away from zero. The pump now leaks about 3% of a step at 200 mV at every corner, against 10 to 55% before, and at ss_hot and 2.4 GHz the model asks for G = 2 and L = 20 where it asked for 74 and 113. The defaults cover every corner and rate. At 2.4 GHz one or two runs at every corner raise the lock flag away from the lock point at a boundary, as tt and ff_cold did in the earlier runs. The limit is read while vc still moves by up to 0.3 mV a cycle near it (at tt it overshoots and comes back), so vc_limit_mv is good to a few mV.
