@@ -44,11 +44,11 @@ PRESETS = {
     ("ff_cold", 55, 1.6): (0.1730, 0.0343),
     ("ff_cold", 55, 2.4): (0.1436, 0.0385),
 
-    # crossing corners, first guesses from the nearest corner above
-    ("ss_cold", 45, 1.6): (-0.1600, 0.0124),
-    ("ss_cold", 45, 2.4): (-0.1444, 0.0630),
-    ("ss_cold", 55, 1.6): (0.1596, 0.0632),
-    ("ss_cold", 55, 2.4): (0.1440, 0.0912),
+    # crossing corners
+    ("ss_cold", 45, 1.6): (-0.1450, -0.0230),
+    ("ss_cold", 45, 2.4): (-0.1250, 0.0190),
+    ("ss_cold", 55, 1.6): (0.1450, 0.0420),
+    ("ss_cold", 55, 2.4): (0.1250, 0.0572),
     ("ss_bcs", 45, 1.6): (-0.1600, 0.0124),
     ("ss_bcs", 45, 2.4): (-0.1444, 0.0630),
     ("ss_bcs", 55, 1.6): (0.1596, 0.0632),
@@ -65,7 +65,7 @@ PRESETS = {
 # Common mode of the integrator ports below vcc, first loop and second loop, where they
 # settle at each corner
 COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968),
-                    "ss_cold": (0.984, 0.990), "ss_bcs": (0.984, 0.990),
+                    "ss_cold": (1.040, 1.046), "ss_bcs": (0.984, 0.990),
                     "ff_hot_low": (0.960, 0.968), "ff_wcs": (0.960, 0.968)}
 
 # Mirror gate lines where they settle at each corner. The qdiv and mixer lines carry about
@@ -78,8 +78,8 @@ GATE_LINES = {
                "ib5": 0.811, "ib6": 1.089, "ib7": 1.085, "ib8": 0.949},
     "ff_cold": {"ib0": 1.000, "ib1": 1.000, "ib2": 0.786, "ib3": 0.785, "ib4": 0.785,
                 "ib5": 0.783, "ib6": 0.996, "ib7": 1.000, "ib8": 0.896},
-    "ss_cold": {"ib0": 1.110, "ib1": 1.110, "ib2": 0.825, "ib3": 0.825, "ib4": 0.825,
-                "ib5": 0.825, "ib6": 1.110, "ib7": 1.110, "ib8": 0.960},
+    "ss_cold": {"ib0": 1.074, "ib1": 1.075, "ib2": 0.865, "ib3": 0.865, "ib4": 0.865,
+                "ib5": 0.865, "ib6": 1.072, "ib7": 1.073, "ib8": 0.970},
     "ss_bcs": {"ib0": 1.090, "ib1": 1.090, "ib2": 0.815, "ib3": 0.815, "ib4": 0.815,
                "ib5": 0.815, "ib6": 1.090, "ib7": 1.090, "ib8": 0.955},
     "ff_hot_low": {"ib0": 0.970, "ib1": 0.970, "ib2": 0.775, "ib3": 0.775, "ib4": 0.775,
