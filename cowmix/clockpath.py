@@ -57,16 +57,16 @@ PRESETS = {
     ("ff_hot_low", 45, 2.4): (-0.1421, -0.0085),
     ("ff_hot_low", 55, 1.6): (0.1730, 0.0343),
     ("ff_hot_low", 55, 2.4): (0.1436, 0.0385),
-    ("ff_wcs", 45, 1.6): (-0.1712, -0.0444),
-    ("ff_wcs", 45, 2.4): (-0.1421, -0.0085),
-    ("ff_wcs", 55, 1.6): (0.1730, 0.0343),
-    ("ff_wcs", 55, 2.4): (0.1436, 0.0385),
+    ("ff_wcs", 45, 1.6): (-0.1450, -0.0370),
+    ("ff_wcs", 45, 2.4): (-0.1200, -0.0010),
+    ("ff_wcs", 55, 1.6): (0.1450, 0.0420),
+    ("ff_wcs", 55, 2.4): (0.1196, 0.0460),
 }
 # Common mode of the integrator ports below vcc, first loop and second loop, where they
 # settle at each corner
 COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968),
                     "ss_cold": (1.040, 1.046), "ss_bcs": (0.984, 0.990),
-                    "ff_hot_low": (0.960, 0.968), "ff_wcs": (0.960, 0.968)}
+                    "ff_hot_low": (0.960, 0.968), "ff_wcs": (0.928, 0.933)}
 
 # Mirror gate lines where they settle at each corner. The qdiv and mixer lines carry about
 # 2 pF each, which one 20 uA bias output charges in 60 ns, so the bench charges them up to
@@ -84,8 +84,8 @@ GATE_LINES = {
                "ib5": 0.815, "ib6": 1.090, "ib7": 1.090, "ib8": 0.955},
     "ff_hot_low": {"ib0": 0.970, "ib1": 0.970, "ib2": 0.775, "ib3": 0.775, "ib4": 0.775,
                    "ib5": 0.775, "ib6": 0.970, "ib7": 0.970, "ib8": 0.880},
-    "ff_wcs": {"ib0": 0.995, "ib1": 0.995, "ib2": 0.785, "ib3": 0.785, "ib4": 0.785,
-               "ib5": 0.785, "ib6": 0.995, "ib7": 0.995, "ib8": 0.895},
+    "ff_wcs": {"ib0": 0.960, "ib1": 0.959, "ib2": 0.763, "ib3": 0.764, "ib4": 0.764,
+               "ib5": 0.763, "ib6": 0.961, "ib7": 0.955, "ib8": 0.865},
 }
 HOLD_SIEMENS = 5e-3
 RELEASE_NS = 0.5
