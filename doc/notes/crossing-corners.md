@@ -68,18 +68,38 @@ For qdiv, xor and pdrx, the same crossing decks were run once more by hand with 
 | xor (upper quad or lower pair) | 0.270 V | 0.246 V | 0.244 V | 0.299 V |
 | pdrx (master input pair, from d) | 0.261 V | 0.234 V | 0.226 V | 0.274 V |
 
-## Boundary detector and pump
+## Boundary detector
 
-qbd and cp were run at the four crossings on commit f007a94 (schematic, no mismatch) with `signoff sim -j 1 --samples 0 benches/crossings.toml qbd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, and the same for cp. The tt column is the README's block table.
+qbd was run at the four crossings on commit f007a94 (schematic, no mismatch) with `signoff sim -j 1 --samples 0 benches/crossings.toml qbd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`. The tt column is the README's block table.
 
-| Block | Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| qbd | hi assert (mV, slot X weight %) | 189.1, 0.123 | 145.4, 0.417 | 197.5, 0.360 | 199.2, 0.419 | 143.6, 0.336 |
-| qbd | hi release (mV, slot X weight %) | 170.1, 0.251 | 126.2, 0.918 | 174.3, 0.716 | 177.2, 0.803 | 124.2, 0.749 |
-| qbd | assert lag at 5 mV/ns (ns) | 10.4 | 34.7 | 15.7 | 15.6 | 32.1 |
-| cp | tracking step (mV a bus cycle) | | 0.177 | 0.266 | 0.264 | 0.186 |
-| cp | turbo step up, down (mV) | | 1.85, -1.93 | 2.57, -2.67 | 2.52, -2.62 | 1.95, -2.03 |
-| cp | control limit, positive and negative (mV) | | 289, -300 | 316, -318 | 309, -314 | 302, -316 |
-| cp | leak in tracking (% of a step) | 44 | 51.5 | 35.9 | 74.0 | 31.7 |
+| Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| hi assert (mV, slot X weight %) | 189.1, 0.123 | 145.4, 0.417 | 197.5, 0.360 | 199.2, 0.419 | 143.6, 0.336 |
+| hi release (mV, slot X weight %) | 170.1, 0.251 | 126.2, 0.918 | 174.3, 0.716 | 177.2, 0.803 | 124.2, 0.749 |
+| assert lag at 5 mV/ns (ns) | 10.4 | 34.7 | 15.7 | 15.6 | 32.1 |
 
-Both blocks work at every crossing. The detector asserts and releases in the same order as at tt, with hysteresis of 19 to 23 mV, and the swap still falls below 1% of slot X's weight. With wcs resistors the replica asserts about 45 mV earlier on the control and takes three times as long at the slow ramp, which the model's flag lag will need at those corners. The pump's steps and limits follow the bias current. Its leak misses the 10% of row cp_leak at every crossing as at the three corners, worst at ss_bcs (74%), so the crossings add no new failure to that row.
+The detector works at every crossing. It asserts and releases in the same order as at tt, with hysteresis of 19 to 23 mV, and the swap still falls below 1% of slot X's weight. With wcs resistors the replica asserts about 45 mV earlier on the control and takes three times as long at the slow ramp, which the model's flag lag will need at those corners.
+
+## Pump
+
+The pump cell with current-source loads and the base-current return (cells/cp.sch as of commit c303e81) was run on its own bench at each crossing, one corner at a time, with `signoff sim -j 1 --samples 0 benches/crossings.toml cp --corner CORNER` (schematic, no mismatch). The ss_cold run was made on commit 095b9d4 and the other three on commit a3487df, which hold the same cell and bench. The tt column is the cell's own tt run on commit c303e81, from the note on the pump's leak redesign.
+
+| Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| leak_pct (hold, tracking), % of a step | 4.70 (4.70, 3.10) | 4.17 (4.17, 2.52) | 4.27 (4.27, 3.24) | 5.48 (5.48, 4.23) | 4.17 (4.17, 4.14) |
+| tracking step at 0 mV (mV a bus cycle) | 0.223 | 0.180 | 0.270 | 0.268 | 0.190 |
+| turbo step up, down at 2.4 GHz (mV a bus cycle) | 2.33, -2.40 | 1.84, -1.92 | 2.60, -2.72 | 2.47, -2.58 | 2.08, -2.16 |
+| drift in hold just after turbo (mV a bus cycle) | 0.050 | 0.046 | 0.064 | 0.051 | 0.056 |
+| lowest common mode in tracking, turbo, hold after turbo (V) | 1.474, 1.481, 1.571 | 1.359, 1.364, 1.463 | 1.381, 1.381, 1.491 | 1.320, 1.377, 1.572 | 1.488, 1.665, 1.660 |
+| lowest common mode at the limit (V) | 1.416 | 1.317 | 1.329 | 1.329 | 1.484 |
+| mean common mode in turbo less tracking, cm_shift_mv | | 48.5 | 68.6 | 149.0 | 175.6 |
+| limit in turbo (mV) | 323, -319 | 301, -306 | 326, -320 | 325, -321 | 319, -324 |
+| limit in tracking (mV) | 316, -310 | 306, -305 | 317, -311 | 319, -316 | 321, -316 |
+| bias current at the pump (uA) | | 18.9 | 22.5 | 23.1 | 18.6 |
+| supply current of pump and bias cell (mA) | 1.05 | 0.91 | 1.15 | 1.11 | 1.01 |
+
+The redrawn pump meets the 10% of row cp_leak at every crossing, with 5.48% at ss_bcs as the worst. The leak is largest in hold at +100 mV at every crossing (4.2 to 5.5%), where the return slightly exceeds the control pairs' base current, as at tt. The steps and limits follow the bias current, and the tracking step runs from 0.180 mV at ss_cold to 0.270 mV at ff_hot_low. The common mode stays above the 1.25 V that the control pairs need in both gears, with 1.317 V at the limit at ss_cold as the lowest point.
+
+Turbo lifts the mean common mode by 149 mV at ss_bcs and 176 mV at ff_wcs, against 49 and 69 mV at the other two crossings. These are the crossings where the MOS and resistor corners go opposite ways. No row bounds the rise. By estimate, the control bases at ff_wcs reach about 1.91 V at the turbo limit, about 0.13 V above their collectors one Vbe under vcc, which is inside the 0.3 V rule for base-collector junctions. It has not been traced to a device. The first suspect is the turbo feed-forward, a PMOS mirror of the gl line, whose current against that of the turbo tails changes with the corner. The old pump's crossing figures (32 to 74% of a step, commit f007a94) no longer apply.
+
+The mismatch row cp_leak_mm was not run at the crossings.
