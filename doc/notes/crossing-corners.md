@@ -9,7 +9,7 @@ Each block's own bench was run once at the four crossing corners of the specific
 | ss_bcs | ss | bcs | wcs | 2.375 V | 1.14 V | 100 C |
 | ff_wcs | ff | wcs | bcs | 2.625 V | 1.26 V | 0 C |
 
-signoff refuses the tspc16 deck in that configuration ("the deck of bench tspc16 never uses {vdd}"), because the divider has no 2.5 V supply and the file has no row to carry the reason. tspc16 was therefore run by hand with ngspice, with the header that signoff wrote for the qdiv runs at the same corner and the bench deck unchanged. The clkamp, dcccp, cp and qbd benches were not run here.
+signoff refuses the tspc16 deck in that configuration ("the deck of bench tspc16 never uses {vdd}"), because the divider has no 2.5 V supply and the file has no row to carry the reason. tspc16 was therefore run by hand with ngspice, with the header that signoff wrote for the qdiv runs at the same corner and the bench deck unchanged. The clkamp and dcccp benches were not run in this configuration. qbd, cp and the clock path have their own runs below.
 
 ## Figures
 
