@@ -93,7 +93,7 @@ def test_case_missing_or_garbled_fails(monkeypatch, duty, frequency):
         clockpath.case()
 
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
 
 
 def test_preset_for_every_row_case():
@@ -103,6 +103,13 @@ def test_preset_for_every_row_case():
                 first, second = clockpath.preset(corner, duty, frequency)
                 # The first loop pulls a 45 % input up with a negative difference
                 assert (first < 0) == (duty < 50)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hold_levels_for_every_corner(corner):
+    first, second = clockpath.COMMON_BELOW_VCC[corner]
+    assert 0.8 < first < 1.2 and 0.8 < second < 1.2
+    assert set(clockpath.GATE_LINES[corner]) == set(clockpath.GATE_LINES["tt"])
 
 
 @pytest.mark.parametrize("corner, duty, frequency", [("tt", 50, 2.4), ("tt", 45, 2.0), ("nokit", 45, 2.4)])
