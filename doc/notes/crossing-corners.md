@@ -80,6 +80,30 @@ qbd was run at the four crossings on commit f007a94 (schematic, no mismatch) wit
 
 The detector works at every crossing. It asserts and releases in the same order as at tt, with hysteresis of 19 to 23 mV, and the swap still falls below 1% of slot X's weight. With wcs resistors the replica asserts about 45 mV earlier on the control and takes three times as long at the slow ramp, which the model's flag lag will need at those corners.
 
+## Clock path
+
+The clock-path bench (`clockpath`, clkamp to outbuf with both duty loops closed and the ckout load, npn13G2 self-heating on) is listed in benches/crossings.toml. That file now includes the locked limits, so the rows duty and duty_flag_clear judge the bench's figures and set its cases (45 and 55% input, 1.6 and 2.4 GHz). signoff refused the include while the file set its own no_liberty reason ("models.no_liberty is already set, to another value, by an included file"), so the file now takes kind, kit and that reason from the limits. The limits also hold duty_mm with 8 samples, so you must pass `--samples 0` for a run without mismatch. Each case was run alone, on one core, on the schematic, for example:
+
+```
+CLOCKPATH_SETTLE_NS=50 signoff sim -j 1 --samples 0 benches/crossings.toml clockpath --corner ss_cold --at duty_in_pct=45 --at fclk_ghz=2.4
+```
+
+The bench holds both integrators and charges the bias gate lines to the levels of its corner and case until 35 ns (see the note on the clock-path start and run time), and it had such levels only for tt, ss_hot and ff_cold. At each crossing, a first run with a 55% input at 2.4 GHz started from the levels of the nearest corner and settled for 80 ns. The levels it reached became that crossing's gate-line and common-mode levels and that case's preset. The presets of the other cases were estimated from the case-to-case differences at the three corners and from the crossing runs already finished, and those cases settled for 35 to 65 ns. Where a run was refused, the preset was moved toward where the run ended, so the presets in cowmix/clockpath.py are the latest estimates, and each run's own preset is in the table.
+
+The columns are those of the note on the clock-path corner runs. A refused run prints no duty_pct and no range_flag, and the duty given for it is the window's duty from the log, which is not a settled figure.
+
+CLOCKPATH_TABLE
+
+| Corner | ib0, ib1, ib6, ib7 (V) | ib2 to ib5 (V) | ib8 (V) | Integrator common mode below vcc, dcc1 / dcc2 (V) |
+|---|---|---|---|---|
+| tt | 1.038 to 1.044 | 0.809 to 0.813 | 0.930 | 0.988 / 0.995 |
+| ss_cold | 1.072 to 1.075 | 0.865 | 0.970 | 1.040 / 1.046 |
+| ff_hot_low | 1.016 to 1.021 | 0.733 to 0.736 | 0.876 | 0.907 / 0.914 |
+| ss_bcs | 1.140 to 1.143 | 0.838 to 0.839 | 0.988 | 1.026 / 1.033 |
+| ff_wcs | 0.955 to 0.961 | 0.763 to 0.764 | 0.865 | 0.928 / 0.933 |
+
+CLOCKPATH_FINDINGS
+
 ## Pump
 
 The pump cell with current-source loads and the base-current return (cells/cp.sch as of commit c303e81) was run on its own bench at each crossing, one corner at a time, with `signoff sim -j 1 --samples 0 benches/crossings.toml cp --corner CORNER` (schematic, no mismatch). The ss_cold run was made on commit 095b9d4 and the other three on commit a3487df, which hold the same cell and bench. The tt column is the cell's own tt run on commit c303e81, from the note on the pump's leak redesign.
