@@ -49,4 +49,4 @@ The integrators settle at levels that move with the corner. dcc2 settles 21 to 4
 
 Gate lines charged to their tt levels moved after the release at ss_hot and ff_cold, because the 2u/1u diode lines settle 45 mV above their tt level at ss_hot and 42 mV below it at ff_cold, and pushed the loops away from a preset that was right. The run at ss_hot with a 55% input at 2.4 GHz on 7c4232d moved 6 mV of dcc1 away from the level where its long run had settled, and was refused. On c5a7e6f, with each corner's own gate-line levels, the same case read 50.490% against 50.484% for its long run, and settled in 2.67 core-minutes.
 
-The bench was not run with mismatch (row duty_mm), and the crossing corners were not run.
+The bench was not run with mismatch (row duty_mm). Its runs at the crossing corners are in the note on the block benches at the crossing corners.
