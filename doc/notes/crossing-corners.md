@@ -123,7 +123,7 @@ The bench now holds each crossing at the levels where its first long run settled
 | ss_bcs | 1.140 to 1.143 | 0.838 to 0.839 | 0.988 | 1.026 / 1.033 |
 | ff_wcs | 0.955 to 0.961 | 0.763 to 0.764 | 0.865 | 0.928 / 0.933 |
 
-Every settled case reads between 49.77 and 50.40% of output duty against 48 to 52%, and every settled run printed range_flag 0. The refused runs read 50.03 to 50.46% over their windows, and no flag rose in any of their windows. They started from presets off by up to 33 mV of dcc2 and 24 mV of dcc1, or settled for only 35 ns. The first loop alone leaves ck at 48.7 to 48.8% for a 45% input and 51.2 to 51.4% for a 55% input in the settled runs at 2.4 GHz, as at the three corners, and the second loop takes up the rest. No block stopped working at a crossing, and no row was missed in a settled case.
+Every settled case reads between 49.77 and 50.40% of output duty against 48 to 52%, and every settled run printed range_flag 0. The refused runs read 50.03 to 50.46% over their windows, and no flag rose in any of their windows. They started from presets off by up to 33 mV of dcc2 and 24 mV of dcc1, or settled for only 35 ns. These cases have no settled figure yet: ss_cold with a 55% input at 1.6 GHz, ff_hot_low with a 45% input at 1.6 GHz (not run), ss_bcs with a 45% input at 2.4 GHz and ff_wcs with a 55% input at 2.4 GHz. The first loop alone leaves ck at 48.7 to 48.8% for a 45% input and 51.2 to 51.4% for a 55% input in the settled runs at 2.4 GHz, as at the three corners, and the second loop takes up the rest. No block stopped working at a crossing, and no row was missed in a settled case.
 
 The first integrator settles further from zero where the resistors are bcs. With a 55% input at 2.4 GHz, dcc1 settles at 160 mV at ff_hot_low and 171 mV at ss_bcs, against 120 to 125 mV at ff_wcs and ss_cold and 136 to 144 mV at the three corners. A 1.6 GHz clock needs 14 to 35 mV more. At ss_bcs at 1.6 GHz, dcc1 reached 204 mV for either input and was still moving away from zero by about 2 mV in 10 ns, so about 40 mV is left before rng1 asserts beyond 250 mV. Mismatch adds to that in some parts, but no mismatch sample was run at the crossings, so the rows duty_mm and duty_flag_clear with mismatch are not known there.
 
