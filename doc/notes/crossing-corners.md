@@ -101,6 +101,7 @@ The columns are those of the note on the clock-path corner runs. A refused run p
 | ss_cold | 55% | 2.4 GHz | 05d2b86 | 125.0 / 57.2 | 92.2 | 50.395 | 0 | +0.0014 | +0.012 | 125.2 (-0.04) / 58.1 (+0.02) | 5.29 | settled (-0.4 / +0.2 mV to come) |
 | ss_cold | 55% | 1.6 GHz | 522941a | 145.0 / 30.0 | 95.5 | 50.408 | none | -0.0132 | -0.079 | 140.7 (-0.32) / 38.3 (+0.62) | 4.10 | refused (+3.74 mV of dcc2 still to come against 2.5 mV) |
 | ff_hot_low | 45% | 2.4 GHz | 65bb709 | -160.5 / 23.0 | 107.2 | 50.057 | 0 | +0.0022 | +0.020 | -161.0 (-0.01) / 12.8 (-0.06) | 4.66 | settled (-0.1 / -0.5 mV to come) |
+| ff_hot_low | 45% | 1.6 GHz | 8f129a7 | -182.5 / -30.0 | 110.5 | 49.756 | 0 | +0.0036 | +0.022 | -193.6 (-0.27) / -40.7 (+0.01) | 4.90 | settled (-1.6 / +0.1 mV to come) |
 | ff_hot_low | 55% | 2.4 GHz | 4654418 | 143.6 / 38.5 | 122.2 | 50.353 | 0 | -0.0017 | -0.015 | 160.4 (+0.11) / 63.3 (-0.04) | 5.19 | settled (+1.0 / -0.4 mV to come) |
 | ff_hot_low | 55% | 1.6 GHz | 8f129a7 | 182.5 / 53.0 | 110.5 | 50.201 | 0 | +0.0074 | +0.044 | 194.2 (+0.17) / 44.1 (-0.40) | 4.67 | settled (+1.0 / -2.4 mV to come) |
 | ss_bcs | 45% | 2.4 GHz | 522941a | -174.5 / 51.5 | 92.2 | 50.030 | none | +0.0245 | +0.221 | -169.8 (-0.46) / 30.1 (-0.70) | 4.41 | refused (+0.221% of duty still to come against 0.1%) |
@@ -111,6 +112,7 @@ The columns are those of the note on the clock-path corner runs. A refused run p
 | ff_wcs | 45% | 1.6 GHz | 8f129a7 | -142.0 / -24.0 | 110.5 | 49.898 | 0 | -0.0068 | -0.041 | -135.5 (+0.08) / -11.8 (+0.09) | 5.58 | settled (+0.5 / +0.5 mV to come) |
 | ff_wcs | 55% | 2.4 GHz | dc9c0a1 | 143.6 / 38.5 | 122.2 | 50.368 | none | -0.0207 | -0.186 | 119.9 (+0.02) / 43.1 (+0.35) | 5.89 | refused (-0.186% of duty still to come against 0.1%) |
 | ff_wcs | 55% | 2.4 GHz | 4654418 | 119.6 / 46.0 | 77.2 | 50.263 | none | +0.0119 | +0.107 | 120.7 (-0.04) / 44.5 (-0.16) | 4.15 | refused (+0.107% of duty still to come against 0.1%) |
+| ff_wcs | 55% | 2.4 GHz | ef5bee6 | 120.5 / 44.3 | 92.2 | 50.307 | 0 | +0.0056 | +0.050 | 120.5 (-0.05) / 43.8 (-0.02) | 5.03 | settled (-0.4 / -0.2 mV to come) |
 | ff_wcs | 55% | 1.6 GHz | 8f129a7 | 142.0 / 34.0 | 110.5 | 50.306 | 0 | -0.0032 | -0.019 | 135.7 (-0.17) / 32.5 (+0.23) | 4.81 | settled (-1.0 / +1.4 mV to come) |
 
 The bench now holds each crossing at the levels where its first long run settled:
@@ -123,7 +125,7 @@ The bench now holds each crossing at the levels where its first long run settled
 | ss_bcs | 1.140 to 1.143 | 0.838 to 0.839 | 0.988 | 1.026 / 1.033 |
 | ff_wcs | 0.955 to 0.961 | 0.763 to 0.764 | 0.865 | 0.928 / 0.933 |
 
-Every settled case reads between 49.77 and 50.40% of output duty against 48 to 52%, and every settled run printed range_flag 0. The refused runs read 50.03 to 50.46% over their windows, and no flag rose in any of their windows. They started from presets off by up to 33 mV of dcc2 and 24 mV of dcc1, or settled for only 35 ns. These cases have no settled figure yet: ss_cold with a 55% input at 1.6 GHz, ff_hot_low with a 45% input at 1.6 GHz (not run), ss_bcs with a 45% input at 2.4 GHz and ff_wcs with a 55% input at 2.4 GHz. The first loop alone leaves ck at 48.7 to 48.8% for a 45% input and 51.2 to 51.4% for a 55% input in the settled runs at 2.4 GHz, as at the three corners, and the second loop takes up the rest. No block stopped working at a crossing, and no row was missed in a settled case.
+Every settled case reads between 49.76 and 50.40% of output duty against 48 to 52%, and every settled run printed range_flag 0. The refused runs read 50.03 to 50.46% over their windows, and no flag rose in any of their windows. They started from presets off by up to 33 mV of dcc2 and 24 mV of dcc1, or settled for only 35 ns. These cases have no settled figure yet: ss_cold with a 55% input at 1.6 GHz and ss_bcs with a 45% input at 2.4 GHz. The first loop alone leaves ck at 48.7 to 48.8% for a 45% input and 51.2 to 51.4% for a 55% input in the settled runs at 2.4 GHz, as at the three corners, and the second loop takes up the rest. No block stopped working at a crossing, and no row was missed in a settled case.
 
 The first integrator settles further from zero where the resistors are bcs. With a 55% input at 2.4 GHz, dcc1 settles at 160 mV at ff_hot_low and 171 mV at ss_bcs, against 120 to 125 mV at ff_wcs and ss_cold and 136 to 144 mV at the three corners. A 1.6 GHz clock needs 14 to 35 mV more. At ss_bcs at 1.6 GHz, dcc1 reached 204 mV for either input and was still moving away from zero by about 2 mV in 10 ns, so about 40 mV is left before rng1 asserts beyond 250 mV. Mismatch adds to that in some parts, but no mismatch sample was run at the crossings, so the rows duty_mm and duty_flag_clear with mismatch are not known there.
 
