@@ -43,10 +43,30 @@ PRESETS = {
     ("ff_cold", 45, 2.4): (-0.1421, -0.0085),
     ("ff_cold", 55, 1.6): (0.1730, 0.0343),
     ("ff_cold", 55, 2.4): (0.1436, 0.0385),
+
+    # crossing corners
+    ("ss_cold", 45, 1.6): (-0.1395, -0.0065),
+    ("ss_cold", 45, 2.4): (-0.1255, 0.0287),
+    ("ss_cold", 55, 1.6): (0.1395, 0.0415),
+    ("ss_cold", 55, 2.4): (0.1250, 0.0572),
+    ("ss_bcs", 45, 1.6): (-0.2040, -0.0333),
+    ("ss_bcs", 45, 2.4): (-0.1710, 0.0250),
+    ("ss_bcs", 55, 1.6): (0.2050, 0.0546),
+    ("ss_bcs", 55, 2.4): (0.1740, 0.0790),
+    ("ff_hot_low", 45, 1.6): (-0.1936, -0.0407),
+    ("ff_hot_low", 45, 2.4): (-0.1610, 0.0128),
+    ("ff_hot_low", 55, 1.6): (0.1942, 0.0441),
+    ("ff_hot_low", 55, 2.4): (0.1604, 0.0633),
+    ("ff_wcs", 45, 1.6): (-0.1355, -0.0118),
+    ("ff_wcs", 45, 2.4): (-0.1203, 0.0160),
+    ("ff_wcs", 55, 1.6): (0.1357, 0.0325),
+    ("ff_wcs", 55, 2.4): (0.1205, 0.0443),
 }
 # Common mode of the integrator ports below vcc, first loop and second loop, where they
 # settle at each corner
-COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968)}
+COMMON_BELOW_VCC = {"tt": (0.988, 0.995), "ss_hot": (0.984, 0.990), "ff_cold": (0.960, 0.968),
+                    "ss_cold": (1.040, 1.046), "ss_bcs": (1.026, 1.033),
+                    "ff_hot_low": (0.907, 0.914), "ff_wcs": (0.928, 0.933)}
 
 # Mirror gate lines where they settle at each corner. The qdiv and mixer lines carry about
 # 2 pF each, which one 20 uA bias output charges in 60 ns, so the bench charges them up to
@@ -58,6 +78,14 @@ GATE_LINES = {
                "ib5": 0.811, "ib6": 1.089, "ib7": 1.085, "ib8": 0.949},
     "ff_cold": {"ib0": 1.000, "ib1": 1.000, "ib2": 0.786, "ib3": 0.785, "ib4": 0.785,
                 "ib5": 0.783, "ib6": 0.996, "ib7": 1.000, "ib8": 0.896},
+    "ss_cold": {"ib0": 1.074, "ib1": 1.075, "ib2": 0.865, "ib3": 0.865, "ib4": 0.865,
+                "ib5": 0.865, "ib6": 1.072, "ib7": 1.073, "ib8": 0.970},
+    "ss_bcs": {"ib0": 1.142, "ib1": 1.141, "ib2": 0.838, "ib3": 0.839, "ib4": 0.839,
+               "ib5": 0.838, "ib6": 1.143, "ib7": 1.140, "ib8": 0.988},
+    "ff_hot_low": {"ib0": 1.018, "ib1": 1.016, "ib2": 0.733, "ib3": 0.736, "ib4": 0.736,
+                   "ib5": 0.733, "ib6": 1.021, "ib7": 1.019, "ib8": 0.876},
+    "ff_wcs": {"ib0": 0.960, "ib1": 0.959, "ib2": 0.763, "ib3": 0.764, "ib4": 0.764,
+               "ib5": 0.763, "ib6": 0.961, "ib7": 0.955, "ib8": 0.865},
 }
 HOLD_SIEMENS = 5e-3
 RELEASE_NS = 0.5
