@@ -110,7 +110,7 @@ The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the logic
 
 ## The loop bench
 
-The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. It then runs two decks side by side. The boundary run locks, crossing the boundary in turbo, and at bus cycle 1400 ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2500. The mid-curve run starts in lock at the steepest point of the curve and lasts 1000 bus cycles.
+The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. It then runs two decks side by side. The boundary run locks, crossing the boundary in turbo, and at bus cycle 1550 ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2650. The step comes 512 bus cycles after the latest turbo exit seen at ss_hot (bus cycle 983), so the dither window before it lies in tracking at every corner. The mid-curve run starts in lock at the steepest point of the curve and lasts 1000 bus cycles.
 
 | Figure | Meaning |
 |---|---|
