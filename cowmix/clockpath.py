@@ -10,7 +10,7 @@ from cowmix import measure, netlist, spice
 # Run length. The supplies ramp in 2 ns and the bias core starts within about 32 ns at
 # every corner, so the presets are held to HOLD_NS; the loops then run free.
 HOLD_NS = 35.0
-SETTLE_NS = 35.0
+SETTLE_NS = 50.0
 WINDOW_CYCLES = 16
 
 # Settling check. The slowest mode of the two loops decays with a time constant of 25 to
