@@ -11,7 +11,7 @@ Until 35 ns (`HOLD_NS`) the bench holds both integrators near their settled stat
 - A current of 5 mS times the error holds dcc_p - dcc_n, and the same on the inner pair (pp, pn), at the preset of the corner and case. Another holds their common mode below vcc where it settles at that corner (0.988 and 0.995 V at tt for the first and second loop).
 - Each mirror gate line ib0 to ib8 is charged up to the level where it settles at that corner, and never pulled down.
 
-Every hold fades to exactly zero over 0.5 ns, so after 35.5 ns the cells run on their own. The loops then run for 20 ns (`SETTLE_NS`), and the duty is read over the last 16 cycles (`WINDOW_CYCLES`). The bench fails if the dcccp cell no longer has the inner nodes that the hold drives.
+Every hold fades to exactly zero over 0.5 ns, so after 35.5 ns the cells run on their own. The loops then run for 50 ns (`SETTLE_NS`, 20 ns before the bench entered the signoff configuration), and the duty is read over the last 16 cycles (`WINDOW_CYCLES`). The bench fails if the dcccp cell no longer has the inner nodes that the hold drives.
 
 ## Settling check
 

@@ -19,3 +19,15 @@ The mixer curve now steps through 8 levels of vc a quadrant (was 11) and dwells 
 The bench at tt and 2.4 GHz (commit f28481b, schematic, self-heating on, 6 ps cap, two loop decks side by side) took 418.3 s of CPU for the mixer curve (47 MB peak), 3954.2 s for the boundary run (2250 bus cycles, 97 MB) and 1479.5 s for the mid-curve run (920 bus cycles, 67 MB), 97.5 core-minutes in all and 81 minutes of wall time, against the 25 core-minutes of the budget and the 47 to 55 of the first landing. It printed locked 1, crossings 1 (one swap before the step and one after), dither_pp_ps 3.93 (boundary run 1.80, mid-curve run 3.93), power_mw 28.24 and lock_ns 407.5. The step cap and self-heating cost more than KLU and the breakpoint-free clocks saved, and the mid-curve run adds a quarter.
 
 The bench is not within budget. What is left to try: a start that does not wait 48 ns for the divider (see the note on the divider's start), which would save about 120 bus cycles in every run, and a shorter mid-curve run once that start is fixed.
+
+## Attempts on the budget
+
+| Attempt | Change | Loop core-minutes (tt, ss_hot, ff_cold) | Run |
+|---|---|---|---|
+| 1 | breakpoint-free clock sources, KLU, only the vectors read, a shorter curve deck | 97.5 at tt | commit f28481b, by hand |
+| 2 | signoff with five jobs, so each loop deck keeps a core (shortens the wall time, not the core-minutes) | 116, 110, 132 | `.ci/run` of commit ee4b0e3 |
+| 3 | redrawn pump, step at bus cycle 1550 so the ss_hot dither window lies in tracking | 142, 130, 156 | `.ci/run` of commit 0aa962a |
+
+The whole deck runs at 1.7 to 2.3 s of CPU a bus cycle at 2.4 GHz (boundary runs of the third attempt), with 50 steps a bus cycle as the floor and the 6 ps cap of the latch note above it. The dither row needs 512 bus cycles of settled tracking in each of two runs, and each run first spends 340 to 470 bus cycles reaching tracking after the supply ramp, so each run needs about 950 bus cycles before its window ends, 1900 in all, which at 1.8 s a bus cycle is about 57 core-minutes before the step response and the curve are counted. With the step response, which the logic's gear timing sets at 790 to 905 bus cycles from the step to the end of turbo, and the mixer curve, no run length fits 25 core-minutes at this simulation speed. A shorter bench needs fewer points a bus cycle (a latch that does not make the trapezoidal Jacobian singular near 9 ps) or a faster gear, and neither is done.
+
+The critical path of `.ci/run` is the ff_cold loop: its mixer curve, then its boundary run of 2650 bus cycles, about 118 minutes of one core. Splitting the boundary run at the step into two decks would shorten that path, but the second deck must start in quadrant 1, which the logic leaves only by crossing the boundary after reset, so it would repeat most of the first deck's acquisition. It was not built.

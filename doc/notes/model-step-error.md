@@ -20,3 +20,23 @@ Both make one swap at nearly the same bus cycle and return to turbo within 10 bu
 The pump's leak and the tracking step in the model come from the cp block bench with control-pair loads, which does not see the pump's common mode in the closed loop. The next step is to fit the tracking creep from the loop's own curve deck, where vc and its common mode are those of the closed loop.
 
 In the clean-clone CI run of commit ee4b0e3 (schematic, 2.4 GHz, the curve deck that waits for the clock path and the full vc preset), the loop bench printed 50.6% at tt, 68.0% at ss_hot and 59.9% at ff_cold. The model was fitted on the block benches of that run at each corner.
+
+## With the redrawn pump
+
+The pump that returns its base current leaks about 3% of a step at 200 mV instead of 10 to 55%, and the model's pump deck now reads it after it settles. On the tables of the clean-clone run of commit 0aa962a (schematic, 2.4 GHz), with the model fitted on commit b31c632 at each corner, the error is 47.6% at tt, 35.4% at ss_hot and 55.7% at ff_cold. The run itself printed 49.5, 41.5 and 57.0% with the earlier pump deck.
+
+The model now has the form of the transistor response at every corner. At ss_hot it returns to turbo 351 bus cycles after the step against 361, swaps at 511 against 519 and leaves turbo at 895 against 905. Three gaps remain.
+
+- While the loop waits at the boundary and during the swap hold, the transistor skew sits 3.2 ps (ss_hot) to 3.8 ps (tt) above the model's. The model places ckref from its own curve at the vc before the step, so the two curves agree there and differ by that much at the quadrant's end. The mixer curve of the block bench is not the curve of the whole path, which adds qdiv, the XOR and the output buffer.
+- After the swap hold the transistor vc starts to move 12 to 15 bus cycles later than the model's, which at the turbo slew is 5 to 8 ps at the moment the loop crosses the curve's steep part.
+- In tracking the transistors dither by 10 to 13 ps peak to peak and the model by about 1 ps.
+
+The largest gaps (12.3 ps at ss_hot, 16.5 ps at tt) fall in the last turbo approach, where the first two add. A fit of the curve to the loop's own curve deck and a hold release measured with the logic's own drive on the pump would address the first two; neither has been tried.
+
+## Attempts on the row
+
+| Attempt | What changed | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 1 | model fitted by bench model on commit d7072c5, offline on the tables of commit 18f2c3d | 45.9% | 35.1% | 56.0% |
+| 2 | loop bench's own fit, curve deck after the clock path's start, full vc preset (CI run of commit ee4b0e3) | 50.6% | 68.0% | 59.9% |
+| 3 | redrawn pump, pump deck read after it settles (tables of commit 0aa962a, fit of commit b31c632) | 47.6% | 35.4% | 55.7% |

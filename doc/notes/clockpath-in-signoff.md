@@ -1,0 +1,15 @@
+# Clock-path bench in the signoff configuration
+
+The clock-path bench now runs in every signoff run (`signoff/cowmix.toml`), so rows duty, duty_flag_clear and duty_mm are judged there. Its first signoff run, the clean-clone `.ci/run` of commit 0aa962a, refused two of its twelve nominal cases with the 20 ns of free settling the bench had then: ff_cold with a 45% input at 1.6 GHz (+0.139% of duty still to come) and ss_hot with a 45% input at 2.4 GHz (+0.135%). The presets of those two cases lie within 1 mV of where they settle, so the remaining drift is a slow mode of the loops, not a wrong start.
+
+With 35 ns of settling the ff_cold case still had 0.0996% to come, against the 0.1% of the settling check, so the bench now settles for 50 ns (runs of 92 to 96 ns). All twelve cases then settle (`signoff sim --samples 0 signoff/cowmix.toml clockpath --corner CORNER` on commit e3a99d7 with SETTLE_NS at 50, schematic):
+
+| Corner | 45%, 1.6 GHz | 45%, 2.4 GHz | 55%, 1.6 GHz | 55%, 2.4 GHz | Largest still to come |
+|---|---|---|---|---|---|
+| tt | 49.911 | 50.099 | 50.302 | 50.345 | 0.026% |
+| ss_hot | 50.097 | 50.346 | 50.394 | 50.518 | 0.022% |
+| ff_cold | 49.684 | 49.933 | 50.245 | 50.276 | 0.080% |
+
+range_flag is 0 in every case. The ff_cold case at 45% and 1.6 GHz keeps 0.080% to come after 50 ns, so its slow mode decays with about 70 ns, and it has the least margin of the twelve.
+
+Every one of the 32 mismatch samples of row duty_mm was refused in the same run, with 0.28 to 4.30% of duty still to come after 20 ns. A mismatch sample settles tens of millivolts of dcc1 and dcc2 away from the nominal presets, and the loops' 25 to 28 ns modes cannot cover that in the bench's run. The samples therefore give no figure, and the row stands in the pending list. Starting each sample from presets found for that sample, or a run long enough for the slowest mode, would give a figure; neither has been built.
