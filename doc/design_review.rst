@@ -107,17 +107,17 @@ The first landing was read block by block, its logic and measurements were run a
      - The pump in hold, loaded by the real control pairs, leaks 26 to 48% of a tracking step at ss_hot, and mismatch adds 8% of a step at one sigma, so lock at ss_hot comes only after the step.
      - high
      - The leak is removed at its cause until the leak over the control range plus its 3-sigma offset stays under 10% of a tracking step.
-     - The cp bench with two mixer control pairs and a third like them as load, at every corner and with 16 samples (rows cp_leak, cp_leak_mm), and the loop bench at ss_hot (row lock). Not fixed: the leak is 44, 78 and 32% of a step at tt, ss_hot and ff_cold. A redesign with current-source loads reached 3 to 7% in DC sweeps but did not start cleanly from the supply ramp, so it is not in the cell. Both rows stand in the pending list.
+     - The cp bench with two mixer control pairs and a third like them as load, at every corner and with 16 samples (rows cp_leak, cp_leak_mm), and the loop bench at every corner (row lock). The pump now has PMOS current-source loads under common-mode feedback and returns the control pairs' base current, so nothing restores vc in hold. On the cp bench it leaks 4.70, 6.95 and 3.46% of a step at tt, ss_hot and ff_cold and 8.99% at mean plus 3 sigma over 16 samples, and 4.17 to 5.48% at the crossings. The loop locks on it at every corner.
    * - 14
      - The dcccp sensing pair turns its threshold mismatch into 4.0% of duty at one sigma, and its cross-coupled loads cancel the diodes exactly, so about half of all parts latch.
      - high
      - A sensing pair that the clock switches fully, and cross-coupled loads below the diodes.
-     - The dcccp bench at every corner and the dcccp_offset bench with 8 samples (rows dcccp_offset and dcccp_offset_mm). The new integrator has an npn13G2 sensing pair and cross-coupled loads at 0.9 of the diodes, its own offset fell from 4.0% to 0.50% of duty at one sigma, and no sample latched. Mean plus 3 sigma is 1.66% against the 0.67% row, which stands in the pending list. The clockpath bench (rows duty, duty_mm) is built but left out of CI for its run time.
+     - The dcccp bench at every corner and the dcccp_offset bench with 8 samples (rows dcccp_offset and dcccp_offset_mm). The new integrator has an npn13G2 sensing pair and cross-coupled loads at 0.9 of the diodes, its own offset fell from 4.0% to 0.50% of duty at one sigma, and no sample latched. Mean plus 3 sigma is 1.66% against the 0.67% row, which stands in the pending list. The clockpath bench (rows duty, duty_mm) runs in every signoff run. Its mismatch samples are refused by its settling check, so duty_mm stands in the pending list.
    * - 15
      - The duty comparators of clkamp spread 17 mV at one sigma against 4.1 mV per % of duty, so the 6.5% threshold lands anywhere from 0 to 16%.
      - high
      - Gain ahead of every offset, level shifts that track their own current, more sensor signal, and the residual offset budgeted at 3 sigma before the threshold is set.
-     - The clkamp bench with 8 samples at tt, and the clockpath bench (row duty_flag_clear), which is left out of CI for its run time. The new sensor has two gain stages ahead of every offset and 7.4 mV per % of duty. Its flags are right at 42, 45, 55 and 58% at every corner, at two crossings and in every sample, but mean plus or minus 3 sigma lies 1.0 to 1.2% from 6.5% against 1%, which stands in the pending list.
+     - The clkamp bench with 8 samples at tt, and the clockpath bench (row duty_flag_clear), which runs in every signoff run and finds no flag in any nominal case. The new sensor has two gain stages ahead of every offset and 7.4 mV per % of duty. Its flags are right at 42, 45, 55 and 58% at every corner, at two crossings and in every sample, but mean plus or minus 3 sigma lies 1.0 to 1.2% from 6.5% against 1%, which stands in the pending list.
    * - 16
      - A vbg/rppd current through rhigh moves the 1.2 V comparator inputs of clkamp and dcccp out of range at the crossings (duty_hi stuck high with ss transistors, bcs passives and 100 C; no range flag with wcs passives at 0 C).
      - high
@@ -142,7 +142,7 @@ The first landing was read block by block, its logic and measurements were run a
      - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
      - high
      - crossings is the smaller of the swaps before and after the step, and dither is the worst of a run locked past a boundary and a run locked at mid-curve, each over at least 512 settled bus cycles.
-     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. At ss_hot neither run stays in tracking for 512 bus cycles, so row dither has no figure there and stands in the pending list.
+     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. The boundary run now steps at bus cycle 1550, 512 bus cycles after the latest turbo exit seen at ss_hot, and dither is met at every corner (at most 13.07 ps, clean-clone run of commit 0aa962a).
    * - 21
      - lol is unknown while reset is held and no clock has run.
      - medium
@@ -152,7 +152,7 @@ The first landing was read block by block, its logic and measurements were run a
      - One whole-deck loop run takes 47 to 55 core-minutes and 2.4 to 3.4 GB, and the deck stops with a time-step collapse at 1.6 GHz and with lock at mid-curve.
      - high
      - A transistor loop run within 25 core-minutes a corner, a deck that runs to its end at either clock rate and any lock position, and runs that keep only the vectors they read.
-     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 114 core-minutes at tt against 25 (commit 18f2c3d), and the loop bench at 1.6 GHz has not run to its end. Both stand in the pending list.
+     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 130 to 156 core-minutes a corner against 25 (clean-clone run of commit 0aa962a), which stands in the pending list with the attempts and the reason in the note on the deck's run time.
    * - 23
      - Every cell schematic is a grid of devices joined by labels, and several sizing notes no longer match their devices.
      - medium
