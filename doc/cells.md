@@ -39,7 +39,7 @@ Ports are listed in subcircuit order.
 | xor | a_p a_n b_p b_n out_p out_n ib vcc gnd | CML Gilbert XOR, a on the upper level through an 85 mV shift that draws 40 uA from each a input |
 | outbuf | in_p in_n dcc_p dcc_n out_p out_n ib vcc gnd | CML output buffer with an offset port |
 | pdrx | d_p d_n ck_p ck_n q_p q_n ib vcc gnd | sampling CML master-slave receiver, the data receiver's copy; the regeneration and slave input bases are fed from taps 65 mV below the collector loads |
-| cp | up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc gnd | differential charge pump with polarity, gear and hold; current-source loads under common-mode feedback, and a return of the control pairs' base current sampled at one 400 uA device, so vc is not restored in hold; the leak is steady about 300 ns after the supply ramp |
+| cp | up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc gnd | differential charge pump with polarity, gear and hold |
 | qbd | vc_p vc_n hi lo ib vcc vdd gnd | replica of the mixer control pair, comparators with hysteresis |
 | cml2cmos | in_p in_n out clk_ok ib vcc vdd gnd | level shift and 1.2 V comparator, with a clock activity detector |
 | tspc16 | in out vdd gnd | four TSPC divide-by-2 stages |

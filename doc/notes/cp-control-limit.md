@@ -14,5 +14,3 @@ The shift is ib times an rppd resistor, so it holds only when ib comes from the 
 | limit_track_neg_mv | -294 | -297 | -297 |
 
 Hold droop at +-150 and +-200 mV matches the cell without the limit to within 2 mV/us at every corner. It comes from the loads' restoring conductance and the base currents of the stand-in control pairs. At ss_hot it reaches 278 mV/us at 200 mV, which is more than half of the tracking step there. This has not been fixed.
-
-The cell that replaced the diode loads (cp-leak-redesign.md) keeps this limit unchanged. Its 6 uA standing sinks now come from long devices on their own gate line, and its limits are 291 to 325 mV in turbo and 301 to 316 mV in tracking over the three corners. The hold droop at ss_hot is 6.9% of a step at most.

@@ -4,7 +4,7 @@ The cp bench now loads vc with three control pairs like the mixers' (Nx=1 pair, 
 
 The causes are the control pairs' base current and the pump's standing currents. The three pairs draw a differential base current of 0.4 uA (ff_cold), 0.8 uA (tt) and 2.0 uA (ss_hot) at full steering, against 3.7 to 4.4 uA of differential pump current in tracking. The diode and cross-coupled PMOS loads (ratio 0.96) restore vc at large excursions, and in tracking they carry the idle turbo current (2 x 39 uA), so a 1% mismatch of those currents alone is 10% of a step. The same run shows the turbo slew at ss_hot is 1.69 to 1.85 mV a bus cycle at 2.4 GHz, which scales to 2.5 to 2.8 mV at 1.6 GHz, under the 3 mV budget.
 
-The pump that replaced this cell, with its figures, is described in cp-leak-redesign.md.
+The leak row (cp_leak, cp_leak_mm) stays open. The redesign that was tried is in cp-leak-redesign.md.
 
 | cp bench, schematic, commit 62ff3ab | tt | ss_hot | ff_cold |
 |---|---|---|---|
