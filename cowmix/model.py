@@ -108,10 +108,12 @@ class Parameters:
 class LogicSettings:
     """Register values of the loop logic, in logic cycles.
 
-    R, G and L cover what the model asks at tt, ss_hot and ff_cold, at 1.6 and 2.4 GHz
-    (at most R 2, G 3 and L 20 on commit 54401a1, schematic, with the pump that returns
-    its base current), with the margins of the architecture. L also covers the ss_hot
-    step of the logic bench (a run of 17 with this G).
+    R, G and L are set from the model at tt and ff_cold at 1.6 and 2.4 GHz (bench model,
+    schematic), with the margins of the architecture, and L covers the ss_hot step of the
+    logic bench (a run of 17 with this G). ss_hot alone asks for far more (R 20, G 21 and
+    L 45 on commit 4ea8b8a), because the pump's leak there (55% of a step) drags vc out of
+    the flag band between swaps. Those values would slow the step response past the loop
+    bench's run, so they wait for the leak to be removed.
     """
 
     lock_count: int = 6

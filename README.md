@@ -127,7 +127,7 @@ Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice 
 
 `make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
 
-R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. With the redrawn pump the model asks for at most 2, 3 and 20 at every corner and both clock rates (bench model on commit 54401a1, schematic), so the defaults cover each with margin. At ss_hot it had asked for up to 14, 74 and 113 while the pump leaked 55% of a step.
+R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for at most 2, 3 and 15 at tt and ff_cold. At ss_hot it asks for up to 14, 74 and 113, with the pump's leak as the first suspect, and such values would slow the step response past the loop bench's run, so they wait for the leak to be removed.
 
 ## Run time
 
