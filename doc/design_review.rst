@@ -19,7 +19,7 @@ First review
      - A DCC port shifts edges by a time, so its range in duty is 1.5 times larger at 2.4 GHz than at 1.6 GHz. A flag taken from the correction cannot keep a 45% input clear at 1.6 GHz and still flag a 42% input at 2.4 GHz.
      - high
      - The flag comes from a duty sensor on the first stage of clkamp, ahead of the correction, compared at +-6.5% of duty against a fraction of its own swing. The correction reaches 17.5 ps of edge shift. The monitor also flags a saturated integrator. The BIST rows run at 1.6 and 2.4 GHz.
-     - The clkamp bench prints the sensor's flags at 42, 45, 55 and 58% at both clock rates. The clockpath bench (rows duty, duty_mm, duty_flag_clear) is built but left out of CI for its run time, and the bist bench (row bist_dcc_flag) is not built. The logic bench's case bist_duty_42 raises the flag and fails the self-test.
+     - The clkamp bench prints the sensor's flags at 42, 45, 55 and 58% at both clock rates. The clockpath bench (rows duty, duty_mm, duty_flag_clear) runs in every signoff run, and the bist bench (row bist_dcc_flag) is not built. The logic bench's case bist_duty_42 raises the flag and fails the self-test.
    * - 2
      - ckin fed both the clock amplifier and the detector, so a phase step on it reached the detector one path delay later and was never seen. Lock sat at a corner-dependent place, so a 60-degree start crossed a quadrant boundary only by chance.
      - high
@@ -107,7 +107,7 @@ The first landing was read block by block, its logic and measurements were run a
      - The pump in hold, loaded by the real control pairs, leaks 26 to 48% of a tracking step at ss_hot, and mismatch adds 8% of a step at one sigma, so lock at ss_hot comes only after the step.
      - high
      - The leak is removed at its cause until the leak over the control range plus its 3-sigma offset stays under 10% of a tracking step.
-     - The cp bench with two mixer control pairs and a third like them as load, at every corner and with 16 samples (rows cp_leak, cp_leak_mm), and the loop bench at every corner (row lock). The pump now has PMOS current-source loads under common-mode feedback and returns the control pairs' base current, so nothing restores vc in hold. On the cp bench it leaks 4.70, 6.95 and 3.46% of a step at tt, ss_hot and ff_cold and 8.99% at mean plus 3 sigma over 16 samples, and 4.17 to 5.48% at the crossings. The loop locks on it at every corner.
+     - The cp bench with two mixer control pairs and a third like them as load, at every corner and with 16 samples (rows cp_leak, cp_leak_mm), and the loop bench at every corner (row lock). Not fixed in the tree: the pump leaks 44, 78 and 32% of a step at tt, ss_hot and ff_cold. A redesign with PMOS current-source loads under common-mode feedback and a return of the control pairs' base current (commit c303e81) leaked 4.70, 6.95 and 3.46% (8.99% at mean plus 3 sigma) and locked the loop at every corner, but in the headroom deck's long hold its common mode stayed at 1.8 to 2.2 V and forward-biased the control pairs by up to 0.77 V (row npn_vbc), so it was taken out again. Both rows stand in the pending list.
    * - 14
      - The dcccp sensing pair turns its threshold mismatch into 4.0% of duty at one sigma, and its cross-coupled loads cancel the diodes exactly, so about half of all parts latch.
      - high
@@ -142,7 +142,7 @@ The first landing was read block by block, its logic and measurements were run a
      - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
      - high
      - crossings is the smaller of the swaps before and after the step, and dither is the worst of a run locked past a boundary and a run locked at mid-curve, each over at least 512 settled bus cycles.
-     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. The boundary run now steps at bus cycle 1550, 512 bus cycles after the latest turbo exit seen at ss_hot, and dither is met at every corner (at most 13.07 ps, clean-clone run of commit 0aa962a).
+     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. The boundary run now steps at bus cycle 1550, 512 bus cycles after the latest turbo exit seen at ss_hot, and dither is met at every corner (12.69, 11.38 and 12.68 ps in the clean-clone run of commit ee4b0e3, where the ss_hot boundary run was in tracking from bus cycle 1038 to its step at 1400 with 10.12 ps; 13.07 ps at most with the redesigned pump in the run of commit 0aa962a).
    * - 21
      - lol is unknown while reset is held and no clock has run.
      - medium
@@ -152,7 +152,7 @@ The first landing was read block by block, its logic and measurements were run a
      - One whole-deck loop run takes 47 to 55 core-minutes and 2.4 to 3.4 GB, and the deck stops with a time-step collapse at 1.6 GHz and with lock at mid-curve.
      - high
      - A transistor loop run within 25 core-minutes a corner, a deck that runs to its end at either clock rate and any lock position, and runs that keep only the vectors they read.
-     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 130 to 156 core-minutes a corner against 25 (clean-clone run of commit 0aa962a), which stands in the pending list with the attempts and the reason in the note on the deck's run time.
+     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 110 to 132 core-minutes a corner against 25 (clean-clone run of commit ee4b0e3), and 130 to 156 with the later step and the redesigned pump (commit 0aa962a). It stands in the pending list with the attempts and the reason in the note on the deck's run time.
    * - 23
      - Every cell schematic is a grid of devices joined by labels, and several sizing notes no longer match their devices.
      - medium

@@ -133,7 +133,16 @@ At every crossing the gate lines of the two dcccp cells (ib1, ib7) drop by up to
 
 ## Pump
 
-The pump cell with current-source loads and the base-current return (cells/cp.sch as of commit c303e81) was run on its own bench at each crossing, one corner at a time, with `signoff sim -j 1 --samples 0 benches/crossings.toml cp --corner CORNER` (schematic, no mismatch). The ss_cold run was made on commit 095b9d4 and the other three on commit a3487df, which hold the same cell and bench. The tt column is the cell's own tt run on commit c303e81, from the note on the pump's leak redesign.
+The pump in the tree was run at the four crossings on commit f007a94 (schematic, no mismatch) with `signoff sim -j 1 --samples 0 benches/crossings.toml cp --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`. It works at every crossing, and it leaks there as at the three corners.
+
+| Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| tracking step (mV a bus cycle) | | 0.177 | 0.266 | 0.264 | 0.186 |
+| turbo step up, down (mV) | | 1.85, -1.93 | 2.57, -2.67 | 2.52, -2.62 | 1.95, -2.03 |
+| control limit, positive and negative (mV) | | 289, -300 | 316, -318 | 309, -314 | 302, -316 |
+| leak in tracking (% of a step) | 44 | 51.5 | 35.9 | 74.0 | 31.7 |
+
+The redesigned pump with current-source loads and the base-current return (cells/cp.sch as of commit c303e81, not the cell in the tree, see the note on the redesign against the leak) was run on its own bench at each crossing, one corner at a time, with `signoff sim -j 1 --samples 0 benches/crossings.toml cp --corner CORNER` (schematic, no mismatch). The ss_cold run was made on commit 095b9d4 and the other three on commit a3487df, which hold the same cell and bench. The tt column is the cell's own tt run on commit c303e81, from the note on the pump's leak redesign.
 
 | Figure | tt | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|

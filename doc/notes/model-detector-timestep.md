@@ -18,3 +18,5 @@ The pump does not cause the failure, because it still occurs with the pump cut o
 The deck now puts 20 fF of wire on each side of ck and d. The 1 ps time constant with the 50 ohm source rounds the corners and leaves the 40 ps edges as they were, and because both pairs are loaded alike, the skew at which the decision flips is unchanged. The tolerances are those of the deck before (trap, reltol=1e-4). The control pairs on vc now work into diodes one Vbe under the supply, as in the pump deck.
 
 Deck runs at tt with the wire loads (schematic) gave an offset of -1.61 ps and a pump delay of 251 ps at 1.6 GHz, and -1.00 ps and 286 ps at 2.4 GHz. The signoff run of commit d7072c5 gave -1.60 and -0.85 ps. Bench `model` on commit 54401a1 ran the deck through at tt, ss_hot and ff_cold at both rates.
+
+The wire loads stay with the earlier pump back in the tree, because the cause was in the deck.

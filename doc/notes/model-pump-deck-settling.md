@@ -13,3 +13,5 @@ Runs at tt and 2.4 GHz on the same cell, schematic. The first two rows are deck 
 | settled schedule, collectors on diodes | 0.2228 | 2.369 | +0.2 | -2.6, +0.3, +3.2 |
 
 Over each window of the last run the tracking and turbo steps varied by less than 0.5%, and the drift at +80 mV by 10% of its value, which is 3% of a step. The cp bench gives 0.223 mV and a turbo step of 2.33 and -2.40 mV (mean 2.365 mV) at tt, so the tracking step agrees within 0.1% and the turbo mean within 0.2%. The split between up and down was not traced. The cp bench reads its turbo slopes within 30 cycles of a gear change with a preset 2 cycles before the window. At the other corners the bench gave 0.1774 and 1.748 mV at ss_hot and 0.2849 and 3.128 mV at ff_cold, against 0.178 and 0.284 mV and turbo means of 1.73 and 3.145 mV on the cp bench. The cp bench's drift in hold at tt is +2.3% of a step at 0 mV and +4.7% at +100 mV, against +0.3% and +3.2% (at +80 mV) here. Both have the same sign, and the cp bench enters each hold level from tracking at that level, where the deck steps from the level before.
+
+The redesigned pump is not the cell in the tree any more (see the note on the redesign against the leak). The settled schedule and the diode loads stay, because they measure any pump as the loop loads it. On the earlier cell, the deck's figures at tt, ss_hot and ff_cold are in the note on the model.

@@ -23,7 +23,7 @@ In the clean-clone CI run of commit ee4b0e3 (schematic, 2.4 GHz, the curve deck 
 
 ## With the redrawn pump
 
-The pump that returns its base current leaks about 3% of a step at 200 mV instead of 10 to 55%, and the model's pump deck now reads it after it settles. On the tables of the clean-clone run of commit 0aa962a (schematic, 2.4 GHz), with the model fitted on commit b31c632 at each corner, the error is 47.6% at tt, 35.4% at ss_hot and 55.7% at ff_cold. The run itself printed 49.5, 41.5 and 57.0% with the earlier pump deck.
+The runs in this section use the redesigned pump of commit c303e81, which was later taken out of the tree because it failed the headroom row in a long hold (see the note on the redrawn pump in the loop). The pump that returns its base current leaks about 3% of a step at 200 mV instead of 10 to 55%, and the model's pump deck now reads it after it settles. On the tables of the clean-clone run of commit 0aa962a (schematic, 2.4 GHz), with the model fitted on commit b31c632 at each corner, the error is 47.6% at tt, 35.4% at ss_hot and 55.7% at ff_cold. The run itself printed 49.5, 41.5 and 57.0% with the earlier pump deck.
 
 The model now has the form of the transistor response at every corner. At ss_hot it returns to turbo 351 bus cycles after the step against 361, swaps at 511 against 519 and leaves turbo at 895 against 905. Three gaps remain.
 
@@ -39,4 +39,4 @@ The largest gaps (12.3 ps at ss_hot, 16.5 ps at tt) fall in the last turbo appro
 |---|---|---|---|---|
 | 1 | model fitted by bench model on commit d7072c5, offline on the tables of commit 18f2c3d | 45.9% | 35.1% | 56.0% |
 | 2 | loop bench's own fit, curve deck after the clock path's start, full vc preset (CI run of commit ee4b0e3) | 50.6% | 68.0% | 59.9% |
-| 3 | redrawn pump, pump deck read after it settles (tables of commit 0aa962a, fit of commit b31c632) | 47.6% | 35.4% | 55.7% |
+| 3 | redesigned pump (not in the tree now), pump deck read after it settles (tables of commit 0aa962a, fit of commit b31c632) | 47.6% | 35.4% | 55.7% |
