@@ -17,7 +17,7 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit ee4b0e3 with an empty HOME (8 cores, 98 minutes, SIGNOFF OPEN), which includes the loop and headroom benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit ee4b0e3 with an empty HOME (8 cores, 98 minutes, SIGNOFF OPEN), which includes the loop and headroom benches. A later clean-clone run of commit 0aa962a carried a redesigned pump that is no longer in the tree ([doc/notes/loop-redrawn-pump.md](doc/notes/loop-redrawn-pump.md)). Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -131,20 +131,20 @@ R, G and L, the one-sign runs that set lock, the return to turbo and loss of loc
 
 ## Run time
 
-Core-minutes per bench from `.ci/run` on a clean clone of commit ee4b0e3 (8 cores, 98 minutes in all, signoff with five jobs beside the unit tests). The loop bench gives the CPU time that each of its ngspice runs reports, and the other benches the wall time of each run, summed, while each job had a core.
+Core-minutes per bench from `.ci/run` on a clean clone of commit 0aa962a (8 cores, empty HOME), the last whole CI run. It took 175 minutes and ended SIGNOFF FAIL on row npn_vbc, which the redesigned pump in that commit broke; that pump has since been taken out of the tree. The machine was shared with other simulations, and the benches other than the loop ran at a lower priority than the loop decks, so their figures are wall time summed over their runs and overstate their core-minutes. The loop bench gives the CPU time that each of its ngspice runs reports.
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then the boundary run and the mid-curve run side by side, with the model's block benches) | 115.9 | 109.7 | 132.3 | 358 |
-| headroom | 7.2 | 6.9 | 8.5 | 23 |
-| model (both clock rates) | 7.6 | 7.0 | 7.7 | 22 |
-| pdcp (with 16 samples at tt) | | | | 42 |
-| cp (with 16 samples at tt) | | | | 13 |
-| bias, dcccp, dcccp_offset (with 8 samples at tt) | | | | 33 (8, 14 and 11) |
+| loop (mixer curve, then the boundary run to bus cycle 2650 and the mid-curve run side by side, with the model's block benches) | 142 + 5 | 130 + 5 | 156 + 10 | 448 |
+| headroom (wall) | | | | 72 |
+| model, both clock rates (wall) | | | | 58 |
+| pdcp with 16 samples at tt (wall) | | | | 126 |
+| clockpath, 12 cases and 32 samples, 20 ns of settling (wall) | | | | 158 |
+| cp with 16 samples at tt (wall) | | | | 33 |
+| bias, dcccp, dcccp_offset with 8 samples at tt (wall) | | | | 46 |
 | logic, reset | | | | under 1 |
-| unit tests (pytest, with the behavioural loop) | | | | 6.7 |
 
-The loop at ff_cold is the longest path (98 minutes of wall time for 132 core-minutes on two cores), so the whole run exceeds the 75 minutes that CI allows on 8 cores. The transistor loop run is budgeted at 25 core-minutes a corner and is not within it, and it stands in the pending list.
+The loop at ff_cold is the longest path (141 minutes of wall time), so the run is far beyond the 75 minutes that CI allows on 8 cores, and the transistor loop run is far beyond its 25 core-minutes. The earlier clean-clone run of commit ee4b0e3, with the step at bus cycle 1400 and without the clock-path bench, took 98 minutes, with 116, 110 and 132 core-minutes for the loop. The clock-path bench now settles for 50 ns, which makes each of its runs about 40% longer than in the table. Both limits stand in the pending list, with the attempts in [doc/notes/deck-run-time.md](doc/notes/deck-run-time.md).
 
 ## Open items
 

@@ -119,7 +119,7 @@ The signoff run of commit d7072c5 ran the bench on the merged cells (the qbd rep
 
 The detector offset changed sign against the earlier run because pdrx's latches now take their bases from taps of the loads. At ss_hot and 2.4 GHz the model now asks for G = 74 and L = 113. The cause has not been traced, and the pump's leak there (55% of a step at 200 mV) is the first suspect.
 
-Bench `model` on commit 54401a1, with the pump redrawn with current-source loads and a base-current return, the settled pump deck and the detector deck with wire loads on its inputs (block benches on the schematic, R = 6, G = 7, L = 30):
+Bench `model` on commit 54401a1, with a pump redrawn with current-source loads and a base-current return (a redesign that is not in the tree, see the note on the redesign against the leak), the settled pump deck and the detector deck with wire loads on its inputs (block benches on the schematic, R = 6, G = 7, L = 30):
 
 | Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
 |---|---|---|---|---|---|---|
@@ -133,3 +133,5 @@ Bench `model` on commit 54401a1, with the pump redrawn with current-source loads
 | dither_pp_ps | 6.07 | 2.47 | 3.99 | 1.37 | 9.06 | 3.64 |
 
 A negative leak_200mv_pct is a drift away from zero. The pump now leaks about 3% of a step at 200 mV at every corner, against 10 to 55% before, and at ss_hot and 2.4 GHz the model asks for G = 2 and L = 20 where it asked for 74 and 113. The defaults cover every corner and rate. At 2.4 GHz one or two runs at every corner raise the lock flag away from the lock point at a boundary, as tt and ff_cold did in the earlier runs. The limit is read while vc still moves by up to 0.3 mV a cycle near it (at tt it overshoots and comes back), so vc_limit_mv is good to a few mV.
+
+With the earlier pump back in the tree, the settled pump deck, whose control pairs now work into diodes as the mixers' pairs do, gives a tracking step of 0.220, 0.179 and 0.279 mV, a turbo step of 2.30, 1.75 and 2.95 mV and a leak at 200 mV of 38.3, 79.0 and 25.3% of a step at tt, ss_hot and ff_cold and 2.4 GHz (`modelbench.fitted` on commit 1c310c2, schematic). The earlier deck read 18.5, 55.1 and 10.4% with the control pairs' collectors on the supply. The new figures agree with the cp bench, which loads the pump with the mixers' control pairs (44, 78 and 32% of a step). The lock sweep has not been run with them, so the table of the signoff run of commit d7072c5 above is still the last for this pump.
