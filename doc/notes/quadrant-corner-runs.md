@@ -58,3 +58,7 @@ The weight is now taken from the slot currents averaged over 4 bus periods (see 
 ## Earlier runs
 
 On commits d7072c5, 59b4734 and d583772 (the same circuit and bench), before the weight measure was mended, ss_hot at 2.4 and 1.6 GHz ran the whole swap sequence (3.110 and 3.212 us simulated, 19.1 and 16.7 core-minutes) and then failed with "argument out of range for divide", so they gave no figure. ff_cold gave 0.710 ps at 2.4 GHz and 0.655 ps at 1.6 GHz (13.9 and 13.4 core-minutes). That bench approached each boundary in tracking from the far side of the band, and at ss_hot it approached the first one from vc near zero.
+
+## With the redesigned pump
+
+The bench was run once more on commit 7aa5390, which carried the redesigned pump with current-source loads and a base-current return (`signoff sim -j 2 --samples 0 benches/long.toml quadrant --corner CORNER`, schematic). That pump is no longer in the tree (see the note on the redesign against the leak), so these figures do not stand for the cell. Every swap came in order at every corner, and the largest step was 0.63 / 0.91 ps at tt, 0.56 / 0.91 ps at ss_hot and 0.35 / 0.54 ps at ff_cold at 1.6 / 2.4 GHz.
