@@ -6,7 +6,7 @@ The clock-path bench was run from benches/long.toml on the schematics, with npn1
 signoff sim -j 1 --samples 0 --out build/signoff/clockpath.ss_hot.45.2g4 benches/long.toml clockpath --corner ss_hot --at duty_in_pct=45 --at fclk_ghz=2.4
 ```
 
-Each case holds its integrators at the preset of its corner and case until 35 ns, lets the loops run, and reads the output duty over the last 16 cycles (see the note on the clock-path start and run time). The bench settles for 20 ns after the release. Where a case had no preset near its settled state yet, it was run with `CLOCKPATH_SETTLE_NS` set to 50 or 80, which lengthens the free run and changes nothing else, and the integrator levels of that run became the case's preset.
+Each case holds its integrators at the preset of its corner and case until 35 ns, lets the loops run, and reads the output duty over the last 16 cycles (see the note on the clock-path start and run time). The bench settled for 20 ns after the release in these runs, and settles for 50 ns from commit e3a99d7 on (see the note on the clock-path bench in signoff). Where a case had no preset near its settled state yet, it was run with `CLOCKPATH_SETTLE_NS` set to 50 or 80, which lengthens the free run and changes nothing else, and the integrator levels of that run became the case's preset.
 
 ## Results
 
