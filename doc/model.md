@@ -134,4 +134,12 @@ Bench `model` on commit 54401a1, with a pump redrawn with current-source loads a
 
 A negative leak_200mv_pct is a drift away from zero. The pump now leaks about 3% of a step at 200 mV at every corner, against 10 to 55% before, and at ss_hot and 2.4 GHz the model asks for G = 2 and L = 20 where it asked for 74 and 113. The defaults cover every corner and rate. At 2.4 GHz one or two runs at every corner raise the lock flag away from the lock point at a boundary, as tt and ff_cold did in the earlier runs. The limit is read while vc still moves by up to 0.3 mV a cycle near it (at tt it overshoots and comes back), so vc_limit_mv is good to a few mV.
 
-With the earlier pump back in the tree, the settled pump deck, whose control pairs now work into diodes as the mixers' pairs do, gives a tracking step of 0.220, 0.179 and 0.279 mV, a turbo step of 2.30, 1.75 and 2.95 mV and a leak at 200 mV of 38.3, 79.0 and 25.3% of a step at tt, ss_hot and ff_cold and 2.4 GHz (`modelbench.fitted` on commit 1c310c2, schematic). The earlier deck read 18.5, 55.1 and 10.4% with the control pairs' collectors on the supply. The new figures agree with the cp bench, which loads the pump with the mixers' control pairs (44, 78 and 32% of a step). The lock sweep has not been run with them, so the table of the signoff run of commit d7072c5 above is still the last for this pump.
+With the earlier pump back in the tree, the settled pump deck, whose control pairs now work into diodes as the mixers' pairs do, gives a tracking step of 0.220, 0.179 and 0.279 mV, a turbo step of 2.30, 1.75 and 2.95 mV and a leak at 200 mV of 38.3, 79.0 and 25.3% of a step at tt, ss_hot and ff_cold and 2.4 GHz (`modelbench.fitted` on commit 1c310c2, schematic). The earlier deck read 18.5, 55.1 and 10.4% with the control pairs' collectors on the supply. The new figures agree with the cp bench, which loads the pump with the mixers' control pairs (44, 78 and 32% of a step). Bench `model` by hand on commit 28cdc1f (`signoff sim signoff/cowmix.toml model --corner CORNER`, schematic, R = 6, G = 7, L = 30) gave:
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 1400 | 2000 (false lock) | 1460 | 773 | 680 | 2000 (false lock) |
+| R, G, L needed | 2, 3, 15 | 1, 19, 39 | 35, 36, 65 | 1, 119, 165 | 1, 2, 11 | 1, 2, 14 |
+| leak_200mv_pct | 38.3 | 38.3 | 79.1 | 79.0 | 25.3 | 25.3 |
+
+With the leak as the cp bench sees it, the model now asks for more at tt at 2.4 GHz and at ss_hot than with the earlier deck, and the defaults do not cover those cases (logic-run-limits in the pending list).
