@@ -26,7 +26,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (mid-curve; boundary 10.12 over bus cycles 1038 to 1400) | 12.68 ps (boundary 9.33, mid-curve 12.68) | CI, loop; the ss_hot boundary figure is read from the same run's table, because its step at 1400 cut the window that now ends at 1550 |
 | model_step: model against transistors on the step | at most 20% | 50.6% | 68.0% | 59.9% | CI, loop |
 | power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | CI, loop |
-| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1380 / 2000 (false lock) | 1440 / 773 | 680 / 2000 (false lock) | CI, model |
+| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1400 / 2000 (false lock) | 1460 / 773 | 680 / 2000 (false lock) | bench model by hand on commit 28cdc1f |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | CI, pdcp |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | CI, pdcp |
 | duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | clockpath by hand on commit e3a99d7 (50 ns of settling), in the signoff configuration |
@@ -127,7 +127,7 @@ Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice 
 
 `make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
 
-R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for at most 2, 3 and 15 at tt and ff_cold. At ss_hot it asks for up to 14, 74 and 113, with the pump's leak as the first suspect, and such values would slow the step response past the loop bench's run, so they wait for the leak to be removed.
+R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. With the pump deck that reads the pump after it settles, the model asks for at most 2, 3 and 15 at ff_cold and at tt at 1.6 GHz, but for G = 19 and L = 39 at tt at 2.4 GHz and up to 35, 119 and 165 at ss_hot (bench model by hand on commit 28cdc1f), because the pump in the tree leaks 25 to 79% of a step at 200 mV. Such values would slow the step response past the loop bench's run, so the defaults wait for the leak to be removed. A redesigned pump, which is not in the tree, brought the asks to at most 2, 3 and 20 at every corner.
 
 ## Run time
 
