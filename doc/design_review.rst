@@ -137,7 +137,7 @@ The first landing was read block by block, its logic and measurements were run a
      - Lock needed six successive both-sign logic cycles and two one-sign cycles returned the gear to turbo, so a loop dithering slowly in the bend never flagged lock (patterns OBZB, OOOBZB) or kept returning to turbo (OOBZZB).
      - high
      - Lock on a count of sign reversals with no one-sign run longer than R, turbo only after a run longer than G, loss of lock after a run longer than L, with R, G and L from the model.
-     - The logic bench (row logic_bench), with the class patterns OBZB, OOOBZB and OOBZZB and the 30-degree step at ss_hot parameters, and the loop bench at every corner. R, G and L are 6, 7 and 30 from the model at tt and ff_cold at 1.6 GHz. With the pump deck that reads the pump after it settles, tt at 2.4 GHz asks for G = 19 and ss_hot for up to 35, 119 and 165 because of the pump's leak, which stands in the pending list with finding 13.
+     - The logic bench (row logic_bench), with the class patterns OBZB, OOOBZB and OOBZZB and the 30-degree step at ss_hot parameters, and the loop bench at every corner. R, G and L are 6, 7 and 30, which cover the model's asks at ff_cold and at tt at 1.6 GHz. With the pump deck that reads the pump after it settles, tt at 2.4 GHz asks for G = 19 and ss_hot for up to 35, 119 and 165 because of the pump's leak, which stands in the pending list with finding 13.
    * - 20
      - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
      - high
