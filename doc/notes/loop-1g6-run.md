@@ -16,4 +16,4 @@ The boundary run was stopped by signoff's 120-minute limit on the bench at 1182 
 
 ## Run on commit 7aa5390
 
-The bench was run again at 1.6 GHz and tt (`signoff sim --out build/signoff/loop1g6.tt signoff/cowmix.toml loop --corner tt --at fclk_ghz=1.6`, schematic, self-heating on) on commit 7aa5390, which carried the redesigned pump that was later taken out of the tree. Its boundary run is 2650 bus cycles (1656 ns) since the step moved to bus cycle 1550. The run shared the machine with a clean-clone CI for its first hour. The mixer curve, the model's block benches at 1.6 GHz (the detector deck now runs through) and the mid-curve run finished, and the boundary run was stopped by the bench's 150-minute limit at 1457 ns, after 95 minutes of CPU for its first 1211 ns. The deck did not collapse anywhere, so the 6 ps cap holds at 1.6 GHz over the whole step response, but no boundary figures exist at 1.6 GHz yet. The boundary run alone needs about 125 minutes of one core at this rate, which leaves the bench no margin under its limit.
+The bench was run again at 1.6 GHz and tt (`signoff sim --out build/signoff/loop1g6.tt signoff/cowmix.toml loop --corner tt --at fclk_ghz=1.6`, schematic, self-heating on) on commit 7aa5390, which carried the redesigned pump that was later taken out of the tree. Its boundary run is 2650 bus cycles (1656 ns) since the step moved to bus cycle 1550. The run shared the machine with a clean-clone CI for its first hour. The mixer curve, the model's block benches at 1.6 GHz (the detector deck now runs through) and the mid-curve run finished, and the boundary run was stopped by the bench's 150-minute limit at 1457 ns, after 95 minutes of CPU for its first 1211 ns. The deck did not collapse anywhere, so the 6 ps cap holds at 1.6 GHz over the whole step response, but no boundary figures exist at 1.6 GHz yet. The boundary run alone needs about 130 minutes of one core at this rate, which leaves the bench no margin under its limit.
