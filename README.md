@@ -23,7 +23,7 @@ Every row of the specification at every corner, from the schematic with estimate
 |---|---|---|---|---|---|
 | lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 453 ns after reset) | 1 (lock 348 ns after reset) | CI, loop |
 | crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | CI, loop |
-| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (mid-curve; boundary 10.12 over bus cycles 1038 to 1400) | 12.68 ps (boundary 9.33, mid-curve 12.68) | CI, loop; the ss_hot boundary figure is read from the same run's table, because its step at 1400 cut the window that now ends at 1550 |
+| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (boundary 10.25, mid-curve 11.38) | 12.68 ps (boundary 9.33, mid-curve 12.68) | CI, loop; ss_hot by hand on commit 1c310c2 with the step at 1550 (locked 1, crossings 1, lock 453 ns, model_error 44.3%) |
 | model_step: model against transistors on the step | at most 20% | 50.6% | 68.0% | 59.9% | CI, loop |
 | power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | CI, loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1400 / 2000 (false lock) | 1460 / 773 | 680 / 2000 (false lock) | bench model by hand on commit 28cdc1f |

@@ -26,3 +26,5 @@ The run took 141 minutes of wall time for the ff_cold loop on a machine shared w
 The same run's headroom bench failed row npn_vbc at every corner with the redesigned pump: 0.709 V at tt, 0.618 V at ss_hot and 0.766 V at ff_cold against 0.3 V, at the control pair of the qbd replica (xtop.xqbd.xq1) and, at 0.45 V, at a mixer's control pair. The headroom deck holds the pump from the supply ramp on and judges the deck from 100 ns, and there vc's common mode was still 2.02, 1.77 and 2.23 V, against qbd collectors at 1.17 to 1.53 V. In the loop decks the common mode rises to 2.0 to 2.3 V over the first 100 to 150 ns and comes down to 1.4 to 1.6 V by 300 ns, so in lock it sits where the control pairs keep their base-collector junctions under the rule, but in a long hold it settles slowly and high (1.55 to 1.66 V at 400 ns in the pump's own start runs). Row npn_vbc had been met with the earlier pump, so the earlier cell was put back in the tree, and the redesign needs a lower common-mode reference, or a common mode that does not rise in hold, before it can return.
 
 The run's other figures for the three corners, above, are therefore of a pump that is not in the tree. Row dither is met with the earlier pump too: the boundary runs of the clean-clone run of commit ee4b0e3 were in tracking from bus cycle 1038 to their step at 1400 at every corner, with 10.96, 10.12 and 9.33 ps peak to peak there, and the run up to the step does not depend on where the step falls.
+
+The loop bench was then run at ss_hot on the tree with the earlier pump back and the step at 1550 (`signoff sim signoff/cowmix.toml loop --corner ss_hot`, commit 1c310c2, schematic). It gave locked 1, crossings 1 (one swap before and one after the step), lock_ns 452.8, dither 11.38 ps (boundary 10.25, mid-curve 11.38), power 26.17 mW and model_error_pct 44.3% with the settled pump deck.
