@@ -15,3 +15,5 @@ range_flag is 0 in every case. The ff_cold case at 45% and 1.6 GHz keeps 0.080% 
 Every one of the 32 mismatch samples of row duty_mm was refused in the same run, with 0.28 to 4.30% of duty still to come after 20 ns. A mismatch sample settles tens of millivolts of dcc1 and dcc2 away from the nominal presets, and the loops' 25 to 28 ns modes cannot cover that in the bench's run. The samples therefore give no figure, and the row stands in the pending list. Starting each sample from presets found for that sample, or a run long enough for the slowest mode, would give a figure; neither has been built.
 
 With 50 ns of settling the first two samples at tt with a 45% input at 2.4 GHz were still refused (`signoff sim --samples 2 signoff/cowmix.toml clockpath --corner tt --at duty_in_pct=45 --at fclk_ghz=2.4`, commit 28cdc1f): 0.18 and 0.61% of duty still to come, with the window at 50.46 and 48.85%. The second sample's dcc1 was heading for about -88 mV against its preset of -136 mV.
+
+Each run of 92 to 96 ns takes about 4.5 minutes of one core, so the bench's time limit in the configuration is 20 minutes, which leaves room for a loaded CI machine; the earlier 10 minutes was set for the 20 ns runs.
