@@ -29,11 +29,16 @@ build/cells/%.spice: cells/%.sch
 	@if grep -Eq '\bnet[0-9]+\b' $@; then echo "$@: unconnected pins"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; fi
 
 # Compile the logic for d_cosim (Icarus, model simulation="ivlng").
-rtl: build/rtl/cowmix_cosim.vvp build/rtl/quadrant.vvp
+rtl: build/rtl/cowmix_cosim.vvp build/rtl/cowmix_cosim_q1.vvp build/rtl/quadrant.vvp
 
 build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s cowmix_cosim -o $@ $^
+
+# The loop's step run starts in lock in quadrant 1, which this wrapper loads at the reset release.
+build/rtl/cowmix_cosim_q1.vvp: $(wildcard rtl/*.sv) benches/cosim_q1.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s cowmix_cosim_q1 -o $@ $^
 
 # The quadrant bench runs the phase FSM alone, with its own stimulus logic.
 build/rtl/quadrant.vvp: benches/quadrant.sv rtl/phase_fsm.sv
@@ -49,22 +54,20 @@ model: all
 	signoff sim -j 1 --out build/signoff/model.$(CORNER) signoff/cowmix.toml model --corner $(CORNER)
 
 # Run the clock-path or quadrant bench at one corner, with every sample when SAMPLES is set
-clockpath: BENCH_CONFIG = signoff/cowmix.toml
-quadrant: BENCH_CONFIG = benches/long.toml
 clockpath quadrant: all
-	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) $(BENCH_CONFIG) $@ --corner $(CORNER)
+	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) benches/long.toml $@ --corner $(CORNER)
 
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml
 
 # Run the unit tests beside signoff to save wall time; print the pending list whatever
 # signoff says, then fail on the tests or pass on signoff's status.
-# Five jobs fill eight cores, because each loop job runs two decks side by side and the
-# loop at ff_cold is the longest path of the run.
+# Each loop job runs three decks side by side, and the step run at ff_cold is the longest
+# path of the run, so the tests and the other benches run at a lower priority.
 SIGNOFF_JOBS ?= 5
 
 test: all
-	@$(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
+	@nice -n 10 $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
 	status=0; signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml || status=$$?; \
 	tests=0; wait $$tests_pid || tests=$$?; \
 	echo "unit tests:"; cat build/pytest.log; \

@@ -14,11 +14,14 @@ LOCK_PAST_BOUNDARY_DEG = 15.0
 START_BEFORE_LOCK_DEG = 60.0
 STEP_DEG = 30.0
 
-# Run lengths in bus cycles
+# Run lengths in bus cycles. The acquisition runs from 60 degrees off lock through its
+# dither window; the step run starts in lock in quadrant 1 and takes the 30-degree step.
 RESET_CYCLES = 24
-STEP_CYCLE = 1550
-END_CYCLE = 2650
+ACQUIRE_END_CYCLE = 1550
+STEP_CYCLE = 800
+END_CYCLE = 1900
 MIDDLE_END_CYCLE = 1000
+STEP_RUN_QUADRANT = 1
 SETTLED_CYCLES = 512
 WINDOW_CYCLES = 128
 
@@ -36,6 +39,10 @@ LOGIC_OUTPUTS = [
     "pol_b", "pol", "sel_q_b", "sel_q", "sel_i_b", "sel_i",
 ]
 LOGIC_MODEL = netlist.ROOT / "build" / "rtl" / "cowmix_cosim.vvp"
+
+# The same logic loaded with quadrant 1 at its reset release, for the run started in lock there
+LOGIC_MODEL_Q1 = netlist.ROOT / "build" / "rtl" / "cowmix_cosim_q1.vvp"
+LOGIC_MODELS = {0: LOGIC_MODEL, 1: LOGIC_MODEL_Q1}
 
 COLUMNS = (
     "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
@@ -64,6 +71,7 @@ class Run:
     vc_preset: float
     end_cycle: int
     step_cycle: int | None = None
+    quadrant: int = 0
 
     @property
     def steps(self) -> tuple[tuple[int, float], ...]:
@@ -105,17 +113,22 @@ def plan(shape: curve.Curve) -> Plan:
     )
 
 
-def runs(setting: Plan) -> tuple[Run, Run]:
-    """The run across the boundary with its step, and the run started in lock at mid-curve."""
-    boundary = Run("loop", setting.period, setting.reference_delay, setting.vc_start, END_CYCLE, STEP_CYCLE)
+def runs(setting: Plan) -> tuple[Run, Run, Run]:
+    """The acquisition across the boundary, the step back across it, and the run in lock at mid-curve."""
+    acquire = Run("acquire", setting.period, setting.reference_delay, setting.vc_start, ACQUIRE_END_CYCLE)
+    step = Run("step", setting.period, setting.reference_delay, setting.vc_lock, END_CYCLE, STEP_CYCLE,
+               quadrant=STEP_RUN_QUADRANT)
     middle = Run("middle", setting.period, setting.middle_delay, setting.vc_middle, MIDDLE_END_CYCLE)
-    return boundary, middle
+    return acquire, step, middle
 
 
-def logic_lines(vdd_logic: float) -> list[str]:
+def logic_lines(vdd_logic: float, quadrant: int = 0) -> list[str]:
     """The RTL in d_cosim between bridges with explicit delays."""
-    if not LOGIC_MODEL.is_file():
-        raise spice.SpiceError(f"missing compiled logic {LOGIC_MODEL}")
+    if quadrant not in LOGIC_MODELS:
+        raise spice.SpiceError(f"no compiled logic starts in quadrant {quadrant}")
+    model_file = LOGIC_MODELS[quadrant]
+    if not model_file.is_file():
+        raise spice.SpiceError(f"missing compiled logic {model_file}")
     digital_in = " ".join(f"{name}_d" for name in LOGIC_INPUTS)
     digital_out = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
     analog_out = " ".join(LOGIC_OUTPUTS)
@@ -125,7 +138,7 @@ def logic_lines(vdd_logic: float) -> list[str]:
     return [
         f".model logic_in adc_bridge(in_low={threshold:.3f} in_high={threshold:.3f} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd_logic:.3f} out_undef={threshold:.3f} t_rise=30p t_fall=30p)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC_MODEL}"] delay=1p',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{model_file}"] delay=1p',
         f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_in",
         f"alogic [{digital_in}] [{digital_out}] logic",
         f"alogic_out [{digital_out}] [{analog_out}] logic_out",
@@ -153,7 +166,7 @@ def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
     body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
     body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE + job.reference_delay, high, low, job.steps)
     body += netlist.receiver_load("ckout_p", "ckout_n")
-    body += logic_lines(vdd_logic)
+    body += logic_lines(vdd_logic, job.quadrant)
     release = RESET_CYCLES * period
     body += [
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
@@ -175,10 +188,10 @@ def run(frequency: float | None = None) -> dict[str, float]:
     period = setting.period
     release = RESET_CYCLES * period
 
-    # Run both placements side by side, and fit the model on its block benches meanwhile
-    boundary, middle = runs(setting)
+    # Run the three decks side by side, and fit the model on its block benches meanwhile
+    acquire, step, middle = runs(setting)
     folder = spice.run_folder("loop")
-    jobs = [(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (boundary, middle)]
+    jobs = [(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (acquire, step, middle)]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(modelbench.fitted, frequency)
         spice.run_together(jobs)
@@ -188,16 +201,15 @@ def run(frequency: float | None = None) -> dict[str, float]:
             print(f"loop: model not fitted, so model_error_pct is not printed: {type(error).__name__}: {error}",
                   file=sys.stderr)
             parameters = None
-    table = spice.read_table(folder / f"{boundary.name}.txt")
-    middle_table = spice.read_table(folder / f"{middle.name}.txt")
+    tables = [spice.read_table(folder / f"{job.name}.txt") for job in (acquire, step, middle)]
 
-    t_step = FIRST_EDGE + boundary.step_cycle * period
-    figures, step_response = evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold)
+    t_step = FIRST_EDGE + step.step_cycle * period
+    figures, step_response = evaluate_runs(*tables, period, t_step, release, vcc, vdd_logic, threshold)
 
     # Leave model_error_pct out, and so failed, when the comparison cannot be made
     if parameters is not None:
         try:
-            figures["model_error_pct"] = model_error(parameters, frequency, table, t_step, period, threshold)
+            figures["model_error_pct"] = model_error(parameters, frequency, tables[1], t_step, period, threshold)
         except (ValueError, IndexError, ArithmeticError) as error:
             print(f"loop: model_error_pct is not printed: {type(error).__name__}: {error}", file=sys.stderr)
 
@@ -210,6 +222,7 @@ def run(frequency: float | None = None) -> dict[str, float]:
     figures["fclk_ghz"] = frequency / 1e9
     figures["lock_past_boundary_deg"] = LOCK_PAST_BOUNDARY_DEG
     figures["vc_start_mv"] = setting.vc_start * 1e3
+    figures["vc_lock_mv"] = setting.vc_lock * 1e3
     figures["vc_middle_mv"] = setting.vc_middle * 1e3
     return figures
 
@@ -241,9 +254,21 @@ def settled_dither(table, period, until, threshold) -> float | None:
     return measure.peak_to_peak(measure.skew(out[window], ref, period))
 
 
-def evaluate_runs(table, middle_table, period, t_step, release, vcc, vdd_logic, threshold):
-    """Figures of both runs, with the dither the worse of the two, and the step response."""
-    figures, response = evaluate(table, period, t_step, release, vcc, vdd_logic, threshold)
+def evaluate_runs(acquire_table, step_table, middle_table, period, t_step, release, vcc, vdd_logic, threshold):
+    """Figures of the three runs, and the step response.
+
+    Lock must be reached in the acquisition and held to its end, and reached again in the
+    step run before the step and held through it to a settled end. crossings is the smaller
+    of the acquisition's swaps and the step run's swaps after the step, and dither the worse
+    of the acquisition's last window and the mid-curve run's.
+    """
+    figures, acquired = evaluate_acquisition(acquire_table, period, release, threshold)
+    stepped, response = evaluate(step_table, period, t_step, release, vcc, vdd_logic, threshold)
+    figures["step_run_locked"] = stepped.pop("locked")
+    figures.update(stepped)
+    figures["locked"] = 1.0 if (acquired and figures["step_run_locked"] == 1.0) else 0.0
+    figures["crossings"] = float(min(figures["swaps_before_step"], figures["swaps_after_step"]))
+
     middle = settled_dither(middle_table, period, middle_table["time"][-1], threshold)
     if middle is not None:
         figures["dither_middle_ps"] = middle * 1e12
@@ -263,29 +288,57 @@ def worst_dither(*values) -> float | None:
     return float(max(values))
 
 
-def swaps(time, table, threshold, t_step) -> tuple[int, int]:
-    """Quadrant swaps (toggles of sel_i and sel_q) before and after the step."""
+def swaps(time, table, threshold, t_step, since=-np.inf) -> tuple[int, int]:
+    """Quadrant swaps (toggles of sel_i and sel_q) after `since`, before and after the step."""
     before = after = 0
     for name in ("v(sel_i)", "v(sel_q)"):
         toggles = measure.crossings(time, table[name], threshold, 0)
+        toggles = toggles[toggles > since]
         before += int(np.count_nonzero(toggles < t_step))
         after += int(np.count_nonzero(toggles >= t_step))
     return before, after
 
 
+def first_lock(table, release, threshold) -> float:
+    """Time of the first rise of the lock flag after the reset release, or infinity."""
+    rises = measure.crossings(table["time"], table["v(lock)"], threshold, +1)
+    rises = rises[rises > release]
+    return float(rises[0]) if len(rises) else np.inf
+
+
+def held_from(table, since, period, threshold) -> bool:
+    """True when the lock flag stays high from one bus cycle after `since` to the end."""
+    time = table["time"]
+    return bool(np.all(table["v(lock)"][time >= since + period] > threshold))
+
+
+def evaluate_acquisition(table, period, release, threshold) -> tuple[dict[str, float], bool]:
+    """Lock time, swaps and boundary dither of the run from 60 degrees off lock, and whether lock held."""
+    check_columns(table)
+    time = table["time"]
+    locked_at = first_lock(table, release, threshold)
+    held = np.isfinite(locked_at) and held_from(table, locked_at, period, threshold)
+    before, _ = swaps(time, table, threshold, np.inf)
+
+    figures = {"swaps_before_step": float(before), "acquire_held": 1.0 if held else 0.0}
+    if np.isfinite(locked_at):
+        figures["lock_ns"] = (locked_at - release) * 1e9
+    dither = settled_dither(table, period, time[-1], threshold)
+    if dither is not None:
+        figures["dither_boundary_ps"] = dither * 1e12
+    return figures, held
+
+
 def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold):
-    """Figures of the run across the boundary, and its step response per bus cycle."""
+    """Figures of the step run, and its step response per bus cycle."""
     check_columns(table)
     time = table["time"]
     out = measure.edges(time, table["v(ckout_p)"], table["v(ckout_n)"], +1)
     ref = measure.edges(time, table["v(ckref_p)"], table["v(ckref_n)"], +1)
     skews = measure.skew(out, ref, period)
 
-    lock = table["v(lock)"] > threshold
-    rises = measure.crossings(time, table["v(lock)"], threshold, +1)
-    rises = rises[rises > release]
-    first_lock = float(rises[0]) if len(rises) else np.inf
-    held = first_lock < t_step and bool(np.all(lock[time >= first_lock + period]))
+    locked_at = first_lock(table, release, threshold)
+    held = locked_at < t_step and held_from(table, locked_at, period, threshold)
 
     # Judge the end of the run for settled tracking
     end = time[-1]
@@ -295,7 +348,11 @@ def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold):
     centred = abs(float(np.median(skews[window]))) < DITHER_BAND
     settled = tracking and dither_end <= DITHER_BAND and centred
 
-    before, after = swaps(time, table, threshold, t_step)
+    # Count swaps from the quadrant load on, which the logic makes at its reset release
+    loaded = time[quadrant_at(table, time, threshold) == STEP_RUN_QUADRANT]
+    if not len(loaded) or loaded[0] >= t_step:
+        raise measure.MeasureError(f"the step run is not in quadrant {STEP_RUN_QUADRANT} before the step")
+    before, after = swaps(time, table, threshold, t_step, since=loaded[0])
 
     current = -table["i(vccip)"] * vcc - table["i(vddip)"] * vdd_logic
     span = time > end - WINDOW_CYCLES * period
@@ -303,17 +360,13 @@ def evaluate(table, period, t_step, release, vcc, vdd_logic, threshold):
 
     figures = {
         "locked": 1.0 if (held and settled) else 0.0,
-        "crossings": float(min(before, after)),
-        "swaps_before_step": float(before),
         "swaps_after_step": float(after),
+        "step_run_swaps_before_step": float(before),
         "power_mw": power * 1e3,
         "tracking_end": 1.0 if tracking else 0.0,
     }
-    if np.isfinite(first_lock):
-        figures["lock_ns"] = (first_lock - release) * 1e9
-    dither = settled_dither(table, period, t_step, threshold)
-    if dither is not None:
-        figures["dither_boundary_ps"] = dither * 1e12
+    if np.isfinite(locked_at):
+        figures["step_run_lock_ns"] = (locked_at - release) * 1e9
 
     # Step response: output skew against ckref for each bus cycle from the step to the end
     after_step = out >= t_step

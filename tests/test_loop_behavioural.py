@@ -36,8 +36,9 @@ def behavioural_corner(tmp_path, monkeypatch):
     }
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    if not loop.LOGIC_MODEL.is_file():
-        pytest.fail(f"build the logic first (make rtl): {loop.LOGIC_MODEL} is missing")
+    for model in loop.LOGIC_MODELS.values():
+        if not model.is_file():
+            pytest.fail(f"build the logic first (make rtl): {model} is missing")
     return tmp_path
 
 
@@ -51,7 +52,9 @@ def test_loop_locks_on_behavioural_views(behavioural_corner):
     assert figures["crossings"] == 1
     assert 0 < figures["dither_pp_ps"] < 15
     assert 20 < figures["power_mw"] < 40
-    assert figures["lock_ns"] < loop.STEP_CYCLE / loop.FREQUENCY * 1e9
+    assert figures["step_run_locked"] == 1
+    assert figures["step_run_swaps_before_step"] == 0
+    assert figures["lock_ns"] < loop.ACQUIRE_END_CYCLE / loop.FREQUENCY * 1e9
 
 
 def test_receiver_load_keeps_its_supply_apart():

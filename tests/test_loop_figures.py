@@ -69,12 +69,18 @@ DITHER = 8 * PS
 OFFSET = 3 * PS
 LOCK_AT = 180.3 * CYCLE
 TURBO_OFF = 170 * CYCLE
-SWAPS = ((90, "v(sel_i)"), (760, "v(sel_q)"))
+# The step run's logic loads quadrant 1 at its reset release and swaps back after the step
+LOAD_CYCLE = 40
+SWAPS = ((LOAD_CYCLE, "v(sel_i)"), (760, "v(sel_i)"))
 VCC_MA = 10.4
 VDD_MA = 1.5
 TURBO_EXTRA_MA = 3.0
 RIPPLE_MA = 2.0
 POWER_MW = VCC_MA * VCC + VDD_MA * VDD_LOGIC
+
+# Acquisition run, without the step
+ACQUIRE_CYCLES = 700
+ACQUIRE_SWAPS = ((90, "v(sel_i)"),)
 
 # Mid-curve run, started in lock
 MIDDLE_CYCLES = 600
@@ -86,8 +92,8 @@ def triangle(cycle, dither):
     return dither * (numpy.abs(cycle % TRIANGLE_CYCLES - TRIANGLE_CYCLES / 2) / (TRIANGLE_CYCLES / 2) - 0.5)
 
 
-def output_error(dither=DITHER, late_offset=OFFSET):
-    cycle = numpy.arange(RUN_CYCLES + 1)
+def output_error(dither=DITHER, late_offset=OFFSET, cycles=RUN_CYCLES):
+    cycle = numpy.arange(cycles + 1)
 
     # Slew in from 60 degrees early after release
     share = numpy.clip((cycle - RELEASE_CYCLE) / (ACQUIRED_CYCLE - RELEASE_CYCLE), 0.0, 1.0)
@@ -126,15 +132,16 @@ def loop_table(
     dither=DITHER,
     late_offset=OFFSET,
     swaps=SWAPS,
+    cycles=RUN_CYCLES,
 ):
-    stop = RUN_CYCLES * CYCLE
+    stop = cycles * CYCLE
     time = grid(stop)
     t_step = STEP_CYCLE * CYCLE
 
     # Place the reference, stepped 30 degrees early, and the output on it
-    ckin = 100 * PS + CYCLE * numpy.arange(RUN_CYCLES + 1)
+    ckin = 100 * PS + CYCLE * numpy.arange(cycles + 1)
     reference = ckin + REFERENCE_DELAY - numpy.where(ckin >= t_step, 30 * DEGREE, 0.0)
-    output = reference + output_error(dither, late_offset)
+    output = reference + output_error(dither, late_offset, cycles)
     ckref_p, ckref_n = clock_pair(time, reference, 0.5)
 
     # Give the output a 42% duty, so that a falling edge taken for a rising one moves the skew by 33 ps
@@ -158,6 +165,12 @@ def loop_table(
     }
     supply_currents(table, turbo_wave)
     return table
+
+
+def acquire_table(lock=((LOCK_AT, VDD_LOGIC),), turbo=((RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0)),
+                  dither=DITHER, swaps=ACQUIRE_SWAPS, cycles=ACQUIRE_CYCLES):
+    # The same run cut before the step, so the reference never moves
+    return loop_table(lock=lock, turbo=turbo, dither=dither, swaps=swaps, cycles=cycles)
 
 
 def middle_table(dither=MIDDLE_DITHER, turbo_off=MIDDLE_TURBO_OFF, cycles=MIDDLE_CYCLES):
@@ -196,16 +209,21 @@ def evaluate(table):
     return evaluate_with_response(table)[0]
 
 
-def evaluate_runs(table, middle):
+def evaluate_runs(acquire=None, table=None, middle=None):
     figures, _ = loop.evaluate_runs(
-        table, middle, CYCLE, STEP_CYCLE * CYCLE, RELEASE_CYCLE * CYCLE, VCC, VDD_LOGIC, THRESHOLD
+        acquire_table() if acquire is None else acquire,
+        loop_table() if table is None else table,
+        middle_table() if middle is None else middle,
+        CYCLE, STEP_CYCLE * CYCLE, RELEASE_CYCLE * CYCLE, VCC, VDD_LOGIC, THRESHOLD,
     )
     return figures
 
 
 def test_loop_locked_figures():
-    figures = evaluate(loop_table())
+    figures = evaluate_runs()
     assert figures["locked"] == 1.0
+    assert figures["acquire_held"] == 1.0
+    assert figures["step_run_locked"] == 1.0
     assert figures["tracking_end"] == 1.0
     assert figures["crossings"] == 1.0
     assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
@@ -214,51 +232,86 @@ def test_loop_locked_figures():
     assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
 
 
-@pytest.mark.parametrize("swaps, before, after", [
-    (((90, "v(sel_i)"),), 1, 0),
-    (((760, "v(sel_q)"),), 0, 1),
-    (((90, "v(sel_i)"), (130, "v(sel_q)"), (760, "v(sel_i)")), 2, 1),
-    (((90, "v(sel_i)"), (760, "v(sel_i)"), (790, "v(sel_q)"), (830, "v(sel_i)")), 1, 3),
-    ((), 0, 0),
-], ids=["before_only", "after_only", "two_before", "three_after", "none"])
-def test_loop_crossings_are_the_fewer_side_of_the_step(swaps, before, after):
-    figures = evaluate(loop_table(swaps=swaps))
+def test_loop_lock_time_comes_from_the_acquisition():
+    late = 300 * CYCLE
+    figures = evaluate_runs(acquire=acquire_table(lock=[(late, VDD_LOGIC)]))
+    expected_lock = (late + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
+    assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+    assert figures["step_run_lock_ns"] == pytest.approx((LOCK_AT + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9,
+                                                        abs=1e-3)
+
+
+LOAD = (LOAD_CYCLE, "v(sel_i)")
+
+
+@pytest.mark.parametrize("acquire_swaps, step_swaps, before, after", [
+    (((90, "v(sel_i)"),), (LOAD, (760, "v(sel_i)")), 1, 1),
+    (((90, "v(sel_i)"),), (LOAD,), 1, 0),
+    ((), (LOAD, (760, "v(sel_i)")), 0, 1),
+    (((90, "v(sel_i)"), (130, "v(sel_q)")), (LOAD, (760, "v(sel_i)")), 2, 1),
+    (((90, "v(sel_i)"),), (LOAD, (760, "v(sel_i)"), (790, "v(sel_q)"), (830, "v(sel_i)")), 1, 3),
+    ((), (LOAD,), 0, 0),
+], ids=["one_each", "acquisition_only", "step_only", "two_before", "three_after", "none"])
+def test_loop_crossings_are_the_fewer_side_of_the_step(acquire_swaps, step_swaps, before, after):
+    figures = evaluate_runs(acquire=acquire_table(swaps=acquire_swaps), table=loop_table(swaps=step_swaps))
     assert figures["swaps_before_step"] == before
     assert figures["swaps_after_step"] == after
     assert figures["crossings"] == min(before, after)
+    assert figures["step_run_swaps_before_step"] == 0
+
+
+def test_loop_step_run_swaps_before_its_step_do_not_count_as_crossings():
+    step_swaps = (LOAD, (300, "v(sel_q)"), (760, "v(sel_q)"))
+    figures = evaluate_runs(acquire=acquire_table(swaps=()), table=loop_table(swaps=step_swaps))
+    assert figures["step_run_swaps_before_step"] == 1
+    assert figures["swaps_after_step"] == 1
+    assert figures["swaps_before_step"] == 0
+    assert figures["crossings"] == 0
+
+
+@pytest.mark.parametrize("step_swaps", [(), ((760, "v(sel_i)"),)], ids=["never", "after_the_step"])
+def test_loop_step_run_outside_quadrant_1_fails(step_swaps):
+    with pytest.raises(MeasureError, match="quadrant 1"):
+        evaluate_runs(table=loop_table(swaps=step_swaps))
 
 
 @pytest.mark.parametrize("boundary_ps, middle_ps", [(8, 3), (3, 8)], ids=["boundary_worse", "middle_worse"])
 def test_loop_dither_is_the_worse_run(boundary_ps, middle_ps):
-    figures = evaluate_runs(loop_table(dither=boundary_ps * PS), middle_table(dither=middle_ps * PS))
+    figures = evaluate_runs(acquire=acquire_table(dither=boundary_ps * PS), middle=middle_table(dither=middle_ps * PS))
     assert figures["dither_boundary_ps"] == pytest.approx(boundary_ps, abs=0.2)
     assert figures["dither_middle_ps"] == pytest.approx(middle_ps, abs=0.2)
     assert figures["dither_pp_ps"] == pytest.approx(max(boundary_ps, middle_ps), abs=0.2)
 
 
-def test_loop_boundary_dither_is_taken_before_the_step():
-    # A wide dither after the step must not reach the figure
-    table = loop_table()
-    cycle_after = table["time"] > (STEP_CYCLE + 200) * CYCLE
-    spoiled = loop_table(dither=40 * PS)
+def test_loop_boundary_dither_is_taken_from_the_acquisition():
+    # A wide dither in the step run must not reach the figure
+    figures = evaluate_runs(table=loop_table(dither=40 * PS))
+    assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
+
+
+def test_loop_boundary_dither_is_the_last_window_of_the_acquisition():
+    # A wide dither before the window must not reach the figure
+    table = acquire_table()
+    early = table["time"] < (ACQUIRE_CYCLES - loop.SETTLED_CYCLES - 20) * CYCLE
+    spoiled = acquire_table(dither=40 * PS)
     for name in ("v(ckout_p)", "v(ckout_n)"):
-        table[name] = numpy.where(cycle_after, spoiled[name], table[name])
-    figures = evaluate(table)
+        table[name] = numpy.where(early, spoiled[name], table[name])
+    figures = evaluate_runs(acquire=table)
     assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
 def test_loop_no_dither_when_middle_run_not_tracking():
     middle = middle_table(turbo_off=200 * CYCLE)
-    figures = evaluate_runs(loop_table(), middle)
+    figures = evaluate_runs(middle=middle)
     assert "dither_middle_ps" not in figures
     assert "dither_pp_ps" not in figures
     assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
-def test_loop_no_dither_when_boundary_run_not_tracking_before_step():
-    # Turbo ends 400 cycles before the step, fewer than the 512 that settled tracking needs
-    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), ((STEP_CYCLE - 400) * CYCLE, 0.0)]
-    figures = evaluate_runs(loop_table(turbo=turbo), middle_table())
+def test_loop_no_dither_when_acquisition_not_tracking_in_its_window():
+    # Turbo ends 400 cycles before the end, fewer than the 512 that settled tracking needs
+    turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), ((ACQUIRE_CYCLES - 400) * CYCLE, 0.0)]
+    figures = evaluate_runs(acquire=acquire_table(turbo=turbo))
     assert "dither_boundary_ps" not in figures
     assert "dither_pp_ps" not in figures
     assert figures["dither_middle_ps"] == pytest.approx(MIDDLE_DITHER / PS, abs=0.2)
@@ -266,7 +319,12 @@ def test_loop_no_dither_when_boundary_run_not_tracking_before_step():
 
 def test_loop_short_middle_run_fails():
     with pytest.raises(MeasureError, match="512"):
-        evaluate_runs(loop_table(), middle_table(cycles=500))
+        evaluate_runs(middle=middle_table(cycles=500))
+
+
+def test_loop_short_acquisition_fails():
+    with pytest.raises(MeasureError, match="512"):
+        evaluate_runs(acquire=acquire_table(cycles=500))
 
 
 def test_loop_step_response_follows_the_step():
@@ -288,10 +346,10 @@ def test_loop_worst_dither_rejects_garbled_value(value):
 
 def test_loop_lock_time_ignores_unknown_flag_before_reset():
     # Start the flag at the threshold, where the bridge puts an unknown output
-    table = loop_table()
+    table = acquire_table()
     time = table["time"]
     table["v(lock)"] = logic(time, [(5 * CYCLE, 0.0), (LOCK_AT, VDD_LOGIC)], start=THRESHOLD)
-    figures = evaluate(table)
+    figures = evaluate_runs(acquire=table)
     assert figures["locked"] == 1.0
     expected_lock = (LOCK_AT + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
     assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
@@ -301,46 +359,66 @@ def test_loop_power_counts_delivered_current():
     table = loop_table()
     table["i(vccip)"] = numpy.full_like(table["time"], -12e-3)
     table["i(vddip)"] = numpy.full_like(table["time"], -2e-3)
-    assert evaluate(table)["power_mw"] == pytest.approx(12 * VCC + 2 * VDD_LOGIC, rel=1e-6)
+    assert evaluate_runs(table=table)["power_mw"] == pytest.approx(12 * VCC + 2 * VDD_LOGIC, rel=1e-6)
+
+
+def test_loop_power_comes_from_the_step_run():
+    acquire = acquire_table()
+    acquire["i(vccip)"] = numpy.full_like(acquire["time"], -30e-3)
+    assert evaluate_runs(acquire=acquire)["power_mw"] == pytest.approx(POWER_MW, rel=0.01)
 
 
 def test_loop_unlocked_when_flag_drops_after_step():
     lock = [(LOCK_AT, VDD_LOGIC), (740 * CYCLE, 0.0), (780 * CYCLE, VDD_LOGIC)]
-    figures = evaluate(loop_table(lock=lock))
+    figures = evaluate_runs(table=loop_table(lock=lock))
     assert figures["locked"] == 0.0
+    assert figures["acquire_held"] == 1.0
     assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
+def test_loop_unlocked_when_flag_drops_in_the_acquisition():
+    lock = [(LOCK_AT, VDD_LOGIC), (500 * CYCLE, 0.0), (540 * CYCLE, VDD_LOGIC)]
+    figures = evaluate_runs(acquire=acquire_table(lock=lock))
+    assert figures["locked"] == 0.0
+    assert figures["acquire_held"] == 0.0
+    assert figures["step_run_locked"] == 1.0
+
+
 def test_loop_unlocked_when_flag_never_rises():
-    figures = evaluate(loop_table(lock=()))
+    figures = evaluate_runs(acquire=acquire_table(lock=()))
     assert figures["locked"] == 0.0
     assert "lock_ns" not in figures
 
 
+def test_loop_unlocked_when_step_run_flag_never_rises():
+    figures = evaluate_runs(table=loop_table(lock=()))
+    assert figures["locked"] == 0.0
+    assert "step_run_lock_ns" not in figures
+
+
 def test_loop_unlocked_when_flag_rises_after_step():
     late = 750 * CYCLE
-    figures = evaluate(loop_table(lock=[(late, VDD_LOGIC)]))
+    figures = evaluate_runs(table=loop_table(lock=[(late, VDD_LOGIC)]))
     assert figures["locked"] == 0.0
     expected_lock = (late + LOGIC_EDGE / 2 - RELEASE_CYCLE * CYCLE) * 1e9
-    assert figures["lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
+    assert figures["step_run_lock_ns"] == pytest.approx(expected_lock, abs=1e-3)
 
 
 @pytest.mark.parametrize("late_offset", [40 * PS, -40 * PS], ids=["late", "early"])
 def test_loop_unlocked_when_output_ends_off_reference(late_offset):
-    figures = evaluate(loop_table(late_offset=late_offset))
+    figures = evaluate_runs(table=loop_table(late_offset=late_offset))
     assert figures["locked"] == 0.0
     assert figures["dither_boundary_ps"] == pytest.approx(DITHER / PS, abs=0.2)
 
 
 def test_loop_unlocked_when_dither_exceeds_band():
-    figures = evaluate(loop_table(dither=20 * PS))
+    figures = evaluate_runs(table=loop_table(dither=20 * PS))
     assert figures["locked"] == 0.0
-    assert figures["dither_boundary_ps"] == pytest.approx(20, abs=0.2)
 
 
 def test_loop_unlocked_when_turbo_high_at_end():
     turbo = [(RELEASE_CYCLE * CYCLE, VDD_LOGIC), (TURBO_OFF, 0.0), (950 * CYCLE, VDD_LOGIC)]
-    figures = evaluate(loop_table(turbo=turbo))
+    figures = evaluate_runs(table=loop_table(turbo=turbo))
     assert figures["locked"] == 0.0
     assert figures["tracking_end"] == 0.0
 
@@ -356,6 +434,12 @@ def test_loop_empty_table_fails():
         evaluate(table)
 
 
+def test_loop_empty_acquisition_fails():
+    table = {name: numpy.array([]) for name in acquire_table()}
+    with pytest.raises(MeasureError):
+        evaluate_runs(acquire=table)
+
+
 @pytest.mark.parametrize("column", LOOP_COLUMNS)
 def test_loop_missing_column_fails(column):
     table = loop_table()
@@ -364,12 +448,13 @@ def test_loop_missing_column_fails(column):
         evaluate(table)
 
 
+@pytest.mark.parametrize("run, draw", [("acquire", acquire_table), ("middle", middle_table)])
 @pytest.mark.parametrize("column", LOOP_COLUMNS)
-def test_loop_middle_missing_column_fails(column):
-    middle = middle_table()
-    del middle[column]
+def test_loop_side_run_missing_column_fails(column, run, draw):
+    table = draw()
+    del table[column]
     with pytest.raises((KeyError, MeasureError), match=re.escape(column)):
-        evaluate_runs(loop_table(), middle)
+        evaluate_runs(**{run: table})
 
 
 @pytest.mark.parametrize("column", LOOP_COLUMNS)
@@ -383,13 +468,16 @@ def test_loop_nan_fails(column):
         evaluate(table)
 
 
-@pytest.mark.parametrize("column", ["v(ckout_p)", "v(ckref_n)", "v(turbo)", "time"])
-def test_loop_middle_nan_fails(column):
-    middle = middle_table()
-    middle[column] = middle[column].copy()
-    middle[column][-SAMPLES_PER_CYCLE * 10] = numpy.nan
+@pytest.mark.parametrize("run, draw, column", [
+    *[("acquire", acquire_table, column) for column in ("v(ckout_p)", "v(ckref_n)", "v(lock)", "v(sel_q)", "time")],
+    *[("middle", middle_table, column) for column in ("v(ckout_p)", "v(ckref_n)", "v(turbo)", "time")],
+])
+def test_loop_side_run_nan_fails(run, draw, column):
+    table = draw()
+    table[column] = table[column].copy()
+    table[column][-SAMPLES_PER_CYCLE * 10] = numpy.nan
     with pytest.raises(MeasureError):
-        evaluate_runs(loop_table(), middle)
+        evaluate_runs(**{run: table})
 
 
 # Curve lookup and plan
@@ -451,11 +539,20 @@ def test_plan_places_middle_at_steepest_point():
     setting = loop.plan(known_curve())
     assert setting.vc_middle == pytest.approx(37.5e-3, abs=1e-9)
     assert setting.middle_delay == pytest.approx(BOUNDARY - 68.5 * DEGREE, abs=1e-3 * PS)
-    boundary, middle = loop.runs(setting)
-    assert boundary.steps == ((loop.STEP_CYCLE, pytest.approx(-30 * DEGREE)),)
+    acquire, step, middle = loop.runs(setting)
+    assert acquire.steps == ()
+    assert step.steps == ((loop.STEP_CYCLE, pytest.approx(-30 * DEGREE)),)
     assert middle.steps == ()
     assert middle.vc_preset == setting.vc_middle
-    assert boundary.vc_preset == setting.vc_start
+    assert acquire.vc_preset == setting.vc_start
+    assert (acquire.quadrant, middle.quadrant) == (0, 0)
+
+    # The step run starts in lock past the boundary, in quadrant 1
+    assert step.vc_preset == setting.vc_lock
+    assert step.quadrant == 1
+    assert step.reference_delay == acquire.reference_delay
+    assert acquire.end_cycle - loop.SETTLED_CYCLES > 0
+    assert step.end_cycle > step.step_cycle
 
 
 @pytest.mark.parametrize("value, expected", [
@@ -701,8 +798,14 @@ def test_step_traces_follow_the_step_and_the_swap():
     assert len(skews) == RUN_CYCLES - STEP_CYCLE
     assert skews[0] == pytest.approx(30 * DEGREE + OFFSET + triangle(STEP_CYCLE, DITHER), abs=0.2 * PS)
 
-    # sel_q rises at bus cycle 760 with sel_i high, so quadrant 1 turns into quadrant 2
+    # sel_i falls at bus cycle 760, so quadrant 1 turns back into quadrant 0
     swap = 760 - STEP_CYCLE
+    assert (quadrants[: swap - 1] == 1).all()
+    assert (quadrants[swap + 1 :] == 0).all()
+
+    # sel_q rising there instead turns it into quadrant 2
+    table = loop_table(swaps=(LOAD, (760, "v(sel_q)")))
+    _, quadrants = loop.step_traces(table, t_step, CYCLE, THRESHOLD)
     assert (quadrants[: swap - 1] == 1).all()
     assert (quadrants[swap + 1 :] == 2).all()
 
