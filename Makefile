@@ -29,16 +29,16 @@ build/cells/%.spice: cells/%.sch
 	@if grep -Eq '\bnet[0-9]+\b' $@; then echo "$@: unconnected pins"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; fi
 
 # Compile the logic for d_cosim (Icarus, model simulation="ivlng").
-rtl: build/rtl/cowmix_cosim.vvp build/rtl/cowmix_cosim_q1.vvp build/rtl/quadrant.vvp
+rtl: build/rtl/cowmix_cosim.vvp build/rtl/cowmix_cosim_locked.vvp build/rtl/quadrant.vvp
 
 build/rtl/cowmix_cosim.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s cowmix_cosim -o $@ $^
 
-# The loop's step run starts in lock in quadrant 1, which this wrapper loads at the reset release.
-build/rtl/cowmix_cosim_q1.vvp: $(wildcard rtl/*.sv) benches/cosim_q1.sv
+# The loop's step run starts in lock in quadrant 1, which this wrapper loads into the logic.
+build/rtl/cowmix_cosim_locked.vvp: $(wildcard rtl/*.sv) benches/cosim_locked.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -s cowmix_cosim_q1 -o $@ $^
+	iverilog -g2012 -s cowmix_cosim_locked -o $@ $^
 
 # The quadrant bench runs the phase FSM alone, with its own stimulus logic.
 build/rtl/quadrant.vvp: benches/quadrant.sv rtl/phase_fsm.sv

@@ -18,8 +18,8 @@ STEP_DEG = 30.0
 # dither window; the step run starts in lock in quadrant 1 and takes the 30-degree step.
 RESET_CYCLES = 24
 ACQUIRE_END_CYCLE = 1550
-STEP_CYCLE = 800
-END_CYCLE = 1900
+STEP_CYCLE = 700
+END_CYCLE = 1850
 MIDDLE_END_CYCLE = 1000
 STEP_RUN_QUADRANT = 1
 SETTLED_CYCLES = 512
@@ -40,9 +40,9 @@ LOGIC_OUTPUTS = [
 ]
 LOGIC_MODEL = netlist.ROOT / "build" / "rtl" / "cowmix_cosim.vvp"
 
-# The same logic loaded with quadrant 1 at its reset release, for the run started in lock there
-LOGIC_MODEL_Q1 = netlist.ROOT / "build" / "rtl" / "cowmix_cosim_q1.vvp"
-LOGIC_MODELS = {0: LOGIC_MODEL, 1: LOGIC_MODEL_Q1}
+# The same logic loaded with quadrant 1, lock and the tracking gear, for the step run
+LOGIC_MODEL_LOCKED = netlist.ROOT / "build" / "rtl" / "cowmix_cosim_locked.vvp"
+LOGIC_MODELS = {False: LOGIC_MODEL, True: LOGIC_MODEL_LOCKED}
 
 COLUMNS = (
     "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
@@ -71,7 +71,7 @@ class Run:
     vc_preset: float
     end_cycle: int
     step_cycle: int | None = None
-    quadrant: int = 0
+    in_lock: bool = False
 
     @property
     def steps(self) -> tuple[tuple[int, float], ...]:
@@ -117,16 +117,14 @@ def runs(setting: Plan) -> tuple[Run, Run, Run]:
     """The acquisition across the boundary, the step back across it, and the run in lock at mid-curve."""
     acquire = Run("acquire", setting.period, setting.reference_delay, setting.vc_start, ACQUIRE_END_CYCLE)
     step = Run("step", setting.period, setting.reference_delay, setting.vc_lock, END_CYCLE, STEP_CYCLE,
-               quadrant=STEP_RUN_QUADRANT)
+               in_lock=True)
     middle = Run("middle", setting.period, setting.middle_delay, setting.vc_middle, MIDDLE_END_CYCLE)
     return acquire, step, middle
 
 
-def logic_lines(vdd_logic: float, quadrant: int = 0) -> list[str]:
+def logic_lines(vdd_logic: float, in_lock: bool = False) -> list[str]:
     """The RTL in d_cosim between bridges with explicit delays."""
-    if quadrant not in LOGIC_MODELS:
-        raise spice.SpiceError(f"no compiled logic starts in quadrant {quadrant}")
-    model_file = LOGIC_MODELS[quadrant]
+    model_file = LOGIC_MODELS[bool(in_lock)]
     if not model_file.is_file():
         raise spice.SpiceError(f"missing compiled logic {model_file}")
     digital_in = " ".join(f"{name}_d" for name in LOGIC_INPUTS)
@@ -166,7 +164,7 @@ def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
     body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
     body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE + job.reference_delay, high, low, job.steps)
     body += netlist.receiver_load("ckout_p", "ckout_n")
-    body += logic_lines(vdd_logic, job.quadrant)
+    body += logic_lines(vdd_logic, job.in_lock)
     release = RESET_CYCLES * period
     body += [
         f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",

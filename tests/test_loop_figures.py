@@ -545,11 +545,11 @@ def test_plan_places_middle_at_steepest_point():
     assert middle.steps == ()
     assert middle.vc_preset == setting.vc_middle
     assert acquire.vc_preset == setting.vc_start
-    assert (acquire.quadrant, middle.quadrant) == (0, 0)
+    assert not acquire.in_lock and not middle.in_lock
 
     # The step run starts in lock past the boundary, in quadrant 1
     assert step.vc_preset == setting.vc_lock
-    assert step.quadrant == 1
+    assert step.in_lock
     assert step.reference_delay == acquire.reference_delay
     assert acquire.end_cycle - loop.SETTLED_CYCLES > 0
     assert step.end_cycle > step.step_cycle

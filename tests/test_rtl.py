@@ -89,16 +89,16 @@ def test_flops_map_to_kit_cells(tmp_path):
     assert result.returncode == 0, "a flop or gate is left without a kit cell"
 
 
-def test_step_run_logic_starts_in_quadrant_1(tmp_path):
-    compiled = tmp_path / "start_q1.vvp"
-    wrapper = ROOT / "benches" / "cosim_q1.sv"
-    bench = CASES / "cosim" / "start_q1.sv"
+def test_step_run_logic_starts_in_lock_in_quadrant_1(tmp_path):
+    compiled = tmp_path / "start_locked.vvp"
+    wrapper = ROOT / "benches" / "cosim_locked.sv"
+    bench = CASES / "cosim" / "start_locked.sv"
     result = run([tool("iverilog"), "-g2012", "-s", "tb", "-o", compiled, *RTL, wrapper, bench], ROOT)
-    assert result.returncode == 0, "iverilog failed on the quadrant-1 wrapper"
+    assert result.returncode == 0, "iverilog failed on the locked-start wrapper"
 
     result = run([tool("vvp"), "-n", compiled], tmp_path)
     assert result.returncode == 0, f"vvp returned {result.returncode}"
     lines = result.stdout.splitlines()
     failures = [line for line in lines if line.startswith(("ERROR", "FAIL"))]
     assert not failures, "\n".join(failures)
-    assert "PASS start_q1" in lines, "no pass line"
+    assert "PASS start_locked" in lines, "no pass line"
