@@ -422,7 +422,7 @@ def step_traces(table, t_step, period, threshold):
 
 
 def model_error(parameters, frequency, table, t_step, period, threshold) -> float:
-    """The model's error on the boundary run's step response, by modelbench.step_error_pct."""
+    """The model's error on the step run's step response, by modelbench.step_error_pct."""
     vc, quadrant, skew_before, turbo, locked = step_state(table, t_step, period, threshold)
     skew_after, quadrant_after = step_traces(table, t_step, period, threshold)
     step = -STEP_DEG / 360.0 * period

@@ -72,7 +72,7 @@ Second review
      - The loop bench locks 10 to 20 degrees past a boundary, where the phase slope against vc is 17 to 34% of its mid-curve value. A tracking step that dithers 24 ps at mid-curve reads 4 to 8 ps there and passes the dither row.
      - high
      - The loop bench adds a short run that starts in lock at mid-curve (vc near zero), and dither_pp_ps is the worst of all lock positions.
-     - The loop bench, whose mid-curve run starts in tracking lock at the steepest point of the curve, beside the boundary run.
+     - The loop bench, whose mid-curve run starts in lock at the steepest point of the curve, beside the acquisition and step runs past the boundary.
    * - 10
      - If the wanted phase lies inside the small step between two quadrants, each swap reverses the detector's sign, so the FSM swaps back and forth, the gear stays in turbo and lock is never flagged.
      - medium
@@ -142,7 +142,7 @@ The first landing was read block by block, its logic and measurements were run a
      - crossings counted every toggle, so a run whose only swap came at start-up passed, and dither was taken where the curve is flat over 128 bus cycles.
      - high
      - crossings is the smaller of the swaps before and after the step, and dither is the worst of a run locked past a boundary and a run locked at mid-curve, each over at least 512 settled bus cycles.
-     - The loop bench, where crossings is the smaller of the swaps before and after the step and dither_pp_ps is the worst of a boundary run and a mid-curve run, each over 512 settled bus cycles, and the table tests of both figures in both orders. The boundary run now steps at bus cycle 1550, 512 bus cycles after the latest turbo exit seen at ss_hot, and dither is met at every corner (12.69, 11.38 and 12.68 ps in the clean-clone run of commit ee4b0e3, where the ss_hot boundary run was in tracking from bus cycle 1038 to its step at 1400 with 10.12 ps; 13.07 ps at most with the redesigned pump in the run of commit 0aa962a).
+     - The loop bench, where crossings is the smaller of the swaps made in the acquisition and those made after the step in the step run, and dither_pp_ps is the worst of the acquisition's last 512 bus cycles past the boundary and the mid-curve run's last 512, each in settled tracking, with table tests of both figures in both orders and of a step run that swaps before its step. The acquisition lasts 1550 bus cycles, 512 after the latest turbo exit seen at ss_hot, and dither is met at every corner (12.69, 11.38 and 12.68 ps in the clean-clone run of commit ee4b0e3 on a single boundary run; 10.25 ps past the boundary and 11.38 ps at mid-curve at ss_hot in the split runs of commit 0370733).
    * - 21
      - lol is unknown while reset is held and no clock has run.
      - medium

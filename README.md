@@ -110,16 +110,24 @@ The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the logic
 
 ## The loop bench
 
-The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary, and it presets vc 60 degrees before lock on the other side of that boundary. It then runs two decks side by side. The boundary run locks, crossing the boundary in turbo, and at bus cycle 1550 ckref steps back 30 degrees, so the loop turns back across the same boundary, and the run ends at bus cycle 2650. The step comes 512 bus cycles after the latest turbo exit seen at ss_hot (bus cycle 983), so the dither window before it lies in tracking at every corner. The mid-curve run starts in lock at the steepest point of the curve and lasts 1000 bus cycles.
+The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary. It then runs three decks side by side.
+
+| Run | Start | Length |
+|---|---|---|
+| acquisition | vc 60 degrees before lock, on the quadrant 0 side of the boundary, from reset | 1550 bus cycles |
+| step | vc at lock in quadrant 1, with lock set and the tracking gear; ckref steps back 30 degrees at bus cycle 700, so the loop turns back across the same boundary | 1850 bus cycles |
+| mid-curve | vc at lock at the steepest point of quadrant 0, from reset | 1000 bus cycles |
+
+The acquisition's last 512 bus cycles lie in tracking at every corner, because the latest turbo exit seen there is bus cycle 983 (ss_hot). The step run's logic is the same RTL in a wrapper (`benches/cosim_locked.sv`) that loads quadrant 1 at the reset release, and lock and the tracking gear at the run release after clk_ok ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)).
 
 | Figure | Meaning |
 |---|---|
-| locked | 1 when the lock flag rose before the step, stayed set to the end, and the output edge ended in tracking within 15 ps peak to peak and within 15 ps of ckref |
-| crossings | the smaller of the quadrant swaps (sel_i and sel_q toggles) made before and after the step |
-| dither_pp_ps | the worse of the boundary run's 512 bus cycles before the step and the mid-curve run's last 512, each printed only when the gear is in tracking throughout |
-| power_mw | power of the IP's own supplies over the last 128 bus cycles (the receiver loads have their own supply) |
-| lock_ns | from the release of reset to the rise of the lock flag |
-| model_error_pct | the largest gap between the boundary run's output skew and the model's, one value a bus cycle from the step to the end, in percent of the step; the model is fitted on the block benches at the same corner while the decks run, and started from the run's state over the logic cycle before the step |
+| locked | 1 when the acquisition's lock flag rose and stayed set to its end, and the step run's flag stayed set through the step to its end, where the output edge was in tracking within 15 ps peak to peak and within 15 ps of ckref |
+| crossings | the smaller of the quadrant swaps (sel_i and sel_q toggles) made in the acquisition and made in the step run after its step |
+| dither_pp_ps | the worse of the acquisition's last 512 bus cycles and the mid-curve run's last 512, each printed only when the gear is in tracking throughout |
+| power_mw | power of the IP's own supplies over the step run's last 128 bus cycles (the receiver loads have their own supply) |
+| lock_ns | from the release of reset to the rise of the lock flag, in the acquisition |
+| model_error_pct | the largest gap between the step run's output skew and the model's, one value a bus cycle from the step to the end, in percent of the step; the model is fitted on the block benches at the same corner while the decks run, and started from the run's state over the logic cycle before the step |
 
 Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice finds no DC operating point for the whole deck. npn13G2 self-heating is on. The time step is capped at a fiftieth of the bus period and at 6 ps, because a CML latch deciding from balance makes the trapezoidal rule's Jacobian singular at a step of about 9 ps. The KLU solver is used, the clocks come from sources that set no breakpoints, and each run keeps only the vectors it reads (under 100 MB). The eight data receivers on ckout are represented by their clock input stages at the receiver's own currents, with 150 fF of wire per side.
 

@@ -82,7 +82,7 @@ plant.step_reference(-30.0)
 
 ## Comparison with the transistors
 
-`modelbench.step_error_pct(transistor_skew, model_skew, step, transistor_quadrant, model_quadrant)` gives the model's error on a step response. Both skews are the output edge against ckref in seconds, one value a bus cycle, from the first output edge after ckref steps to the end of the run. The error is 100 max |transistor - model| / |step| over that span. When the two runs make a different number of quadrant swaps, the error is at least 100%. `modelbench.model_step_response` runs the model from the transistor run's vc, quadrant and skew at the step, and `modelbench.model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before, step)` does both in one call. The loop bench fits the model on the block benches at its own corner and clock rate while its two decks run, takes the boundary run's state over the logic cycle before the step (mean vc and skew, quadrant, gear and lock flag), and prints the result as model_error_pct.
+`modelbench.step_error_pct(transistor_skew, model_skew, step, transistor_quadrant, model_quadrant)` gives the model's error on a step response. Both skews are the output edge against ckref in seconds, one value a bus cycle, from the first output edge after ckref steps to the end of the run. The error is 100 max |transistor - model| / |step| over that span. When the two runs make a different number of quadrant swaps, the error is at least 100%. `modelbench.model_step_response` runs the model from the transistor run's vc, quadrant and skew at the step, and `modelbench.model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadrant, skew_before, step)` does both in one call. The loop bench fits the model on the block benches at its own corner and clock rate while its three decks run, takes the step run's state over the logic cycle before the step (mean vc and skew, quadrant, gear and lock flag), and prints the result as model_error_pct.
 
 ## Results
 

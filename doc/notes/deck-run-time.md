@@ -30,4 +30,4 @@ The bench is not within budget. What is left to try: a start that does not wait 
 
 The whole deck runs at 1.7 to 2.3 s of CPU a bus cycle at 2.4 GHz (boundary runs of the third attempt), with 50 steps a bus cycle as the floor and the 6 ps cap of the latch note above it. The dither row needs 512 bus cycles of settled tracking in each of two runs, and each run first spends 340 to 470 bus cycles reaching tracking after the supply ramp, so each run needs about 950 bus cycles before its window ends, 1900 in all, which at 1.8 s a bus cycle is about 57 core-minutes before the step response and the curve are counted. With the step response, which the logic's gear timing sets at 790 to 905 bus cycles from the step to the end of turbo, and the mixer curve, no run length fits 25 core-minutes at this simulation speed. A shorter bench needs fewer points a bus cycle (a latch that does not make the trapezoidal Jacobian singular near 9 ps) or a faster gear, and neither is done.
 
-The critical path of `.ci/run` is the ff_cold loop: its mixer curve, then its boundary run of 2650 bus cycles, about 118 minutes of one core. Splitting the boundary run at the step into two decks would shorten that path, but the second deck must start in quadrant 1, which the logic leaves only by crossing the boundary after reset, so it would repeat most of the first deck's acquisition. It was not built.
+The critical path of `.ci/run` was the ff_cold loop: its mixer curve, then its boundary run of 2650 bus cycles, about 118 minutes of one core. The boundary run is now split at the step into an acquisition of 1550 bus cycles and a step run of 1850 that starts in lock in quadrant 1, from a logic wrapper that loads the quadrant, lock and the tracking gear ([loop-split-runs.md](loop-split-runs.md)). That adds about 750 bus cycles a corner, the step run's approach to the step, but takes 800 off the longest deck.
