@@ -29,9 +29,9 @@ Every row of the specification at every corner, from the schematic with estimate
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1400 / 2000 (false lock) | 1460 / 773 | 680 / 2000 (false lock) | bench model by hand on commit 28cdc1f |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | CI, pdcp |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | CI, pdcp |
-| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | clockpath by hand on commit e3a99d7 (50 ns of settling), in the signoff configuration |
+| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | clockpath by hand on commit e3a99d7 (50 ns of settling), not in CI |
 | duty_mm: the same with 8 samples | 48 to 52% | no figure: all 32 samples refused by the settling check | | | clean-clone run of commit 0aa962a (20 ns of settling) |
-| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | clockpath by hand on commit e3a99d7 |
+| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | clockpath by hand on commit e3a99d7, not in CI |
 | quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.39 / 1.09 ps | 0.68 / 1.32 ps | 0.66 / 0.67 ps | quadrant by hand on commit 2cd1b86, not in CI |
 | quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
@@ -48,7 +48,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
 | dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
 
-Power is a row at tt alone. The boundary run now steps at bus cycle 1550, 512 bus cycles after the latest turbo exit seen at ss_hot (983), so its dither window lies in tracking at every corner. The run up to the step does not depend on where the step falls, and over bus cycles 1038 to 1400 of the ss_hot run of commit ee4b0e3 the loop was in tracking with 10.12 ps of dither, so dither is met at every corner ([doc/notes/loop-redrawn-pump.md](doc/notes/loop-redrawn-pump.md)). A redesigned pump with current-source loads and a base-current return met cp_leak on its own bench and locked the loop at every corner, but in the headroom deck's long hold its common mode stayed high and forward-biased the control pairs by up to 0.77 V, so the earlier pump is back in the tree and cp_leak stands in the pending list ([doc/notes/cp-leak-redesign.md](doc/notes/cp-leak-redesign.md)). The model misses model_step because its block-bench mixer curve differs from the whole path's at the quadrant's end, the transistor pump restarts later after a swap, and the transistors dither more ([doc/notes/model-step-error.md](doc/notes/model-step-error.md)). lock_time is missed at lock positions on a quadrant boundary and with 45 and 55% inputs ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). The clock-path bench runs in every signoff run with 50 ns of settling. Its nominal cases meet duty and duty_flag_clear, and its mismatch samples are refused by its settling check ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. The loop's boundary run is now two decks, an acquisition that ends 512 bus cycles into tracking at every corner and a step run that starts in lock ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)). A redesigned pump with current-source loads and a base-current return met cp_leak on its own bench and locked the loop at every corner, but in the headroom deck's long hold its common mode stayed high and forward-biased the control pairs by up to 0.77 V, so the earlier pump is back in the tree and cp_leak stands in the pending list ([doc/notes/cp-leak-redesign.md](doc/notes/cp-leak-redesign.md)). The model misses model_step because its block-bench mixer curve differs from the whole path's at the quadrant's end, the transistor pump restarts later after a swap, and the transistors dither more ([doc/notes/model-step-error.md](doc/notes/model-step-error.md)). lock_time is missed at lock positions on a quadrant boundary and with 45 and 55% inputs ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). The clock-path bench's nominal cases meet duty and duty_flag_clear by hand, and its mismatch samples are refused by its settling check ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). It is out of CI for its run time, so all three rows stand in the pending list. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
@@ -90,7 +90,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make clockpath CORNER=tt` | the clock path with both duty loops at 45 and 55% input and both clock rates (`SAMPLES=8` adds the mismatch samples) |
 | `make quadrant CORNER=tt` | the quadrant bench at both clock rates (see [doc/quadrant.md](doc/quadrant.md)) |
 
-The quadrant bench takes 10.7 to 16.3 core-minutes a case, so it is left out of the signoff configuration and lives in `benches/long.toml`. Its rows stand in `signoff/pending` with the figures of the runs made by hand. The clock-path bench, at 3 to 4.5 core-minutes a case, is in the signoff configuration.
+The quadrant bench takes 10.7 to 16.3 core-minutes a case, so it is left out of the signoff configuration and lives in `benches/long.toml`. Its rows stand in `signoff/pending` with the figures of the runs made by hand. The clock-path bench, at 7.5 to 8.7 minutes a case with 50 ns of settling and 44 cases with its mismatch samples, lives there too (`make clockpath`), because in the signoff configuration it pushed `.ci/run` past two hours.
 
 ## Repository
 

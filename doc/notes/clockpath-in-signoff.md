@@ -17,3 +17,7 @@ Every one of the 32 mismatch samples of row duty_mm was refused in the same run,
 With 50 ns of settling the first two samples at tt with a 45% input at 2.4 GHz were still refused (`signoff sim --samples 2 signoff/cowmix.toml clockpath --corner tt --at duty_in_pct=45 --at fclk_ghz=2.4`, commit 28cdc1f): 0.18 and 0.61% of duty still to come, with the window at 50.46 and 48.85%. The second sample's dcc1 was heading for about -88 mV against its preset of -136 mV.
 
 Each run of 92 to 96 ns takes about 4.5 minutes of one core, so the bench's time limit in the configuration is 20 minutes, which leaves room for a loaded CI machine; the earlier 10 minutes was set for the 20 ns runs.
+
+## Out of CI again
+
+The clean-clone CI of commit a052ca3, the first with this bench in the signoff configuration at 50 ns of settling, did not finish within CI's two hours. Its 44 runs (12 corner cases and 32 mismatch samples) took 7.5 to 8.7 minutes of wall time each on the shared machine, about 330 core-minutes, and they shared two of signoff's five job slots with every other bench while the loop held the other three. The bench is back in `benches/long.toml` (`make clockpath`, with SAMPLES for the mismatch samples), and rows duty, duty_flag_clear and duty_mm stand in the pending list with the figures above (doc/notes/loop-split-runs.md).
