@@ -152,7 +152,7 @@ The first landing was read block by block, its logic and measurements were run a
      - One whole-deck loop run takes 47 to 55 core-minutes and 2.4 to 3.4 GB, and the deck stops with a time-step collapse at 1.6 GHz and with lock at mid-curve.
      - high
      - A transistor loop run within 25 core-minutes a corner, a deck that runs to its end at either clock rate and any lock position, and runs that keep only the vectors they read.
-     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 110 to 132 core-minutes a corner against 25 (clean-clone run of commit ee4b0e3), and 130 to 156 with the later step and the redesigned pump (commit 0aa962a). It stands in the pending list with the attempts and the reason in the note on the deck's run time.
+     - The README's core-minutes table from the signoff run. The deck now runs through at both clock rates with self-heating on, because the step is capped at 6 ps, below the trapezoidal rule's singular step for a latch deciding from balance, and each run keeps only the vectors it reads (under 100 MB). Not met: a loop run takes 147 to 175 core-minutes a corner against 25, and `.ci/run` 92 minutes against 75 (clean-clone run of commit a17546f, with the boundary run split into an acquisition and a step run started in lock, which shortened the longest deck from 2650 to 1850 bus cycles). It stands in the pending list with four attempts and the reason in the note on the deck's run time.
    * - 23
      - Every cell schematic is a grid of devices joined by labels, and several sizing notes no longer match their devices.
      - medium

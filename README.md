@@ -17,14 +17,14 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit ee4b0e3 with an empty HOME (8 cores, 98 minutes, SIGNOFF OPEN), which includes the loop and headroom benches. A later clean-clone run of commit 0aa962a carried a redesigned pump that is no longer in the tree ([doc/notes/loop-redrawn-pump.md](doc/notes/loop-redrawn-pump.md)). Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit a17546f with an empty HOME (8 cores, 92 minutes, pytest 522 passed, SIGNOFF OPEN, spec 37 of 54), which includes the loop, model, headroom and block benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 403 ns after reset) | 1 (lock 453 ns after reset) | 1 (lock 348 ns after reset) | CI, loop |
-| crossing_tt, crossing: swaps before and after the step, the smaller | at least 1 | 1 (1 before, 1 after) | 1 (1 before, 1 after) | 1 (1 before, 1 after) | CI, loop |
-| dither: tracking dither, worst of the boundary and mid-curve runs | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (boundary 10.25, mid-curve 11.38) | 12.68 ps (boundary 9.33, mid-curve 12.68) | CI, loop; ss_hot by hand on commit 1c310c2 with the step at 1550 (locked 1, crossings 1, lock 453 ns, model_error 44.3%) |
-| model_step: model against transistors on the step | at most 20% | 50.6% | 68.0% | 59.9% | CI, loop |
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 402.5 ns after reset) | 1 (lock 452.8 ns after reset) | 1 (lock 347.7 ns after reset) | CI, loop |
+| crossing_tt, crossing: swaps in the acquisition and after the step, the smaller | at least 1 | 1 (1 and 1) | 1 (1 and 1) | 1 (1 and 1) | CI, loop |
+| dither: tracking dither, worst of the acquisition past the boundary and the mid-curve run | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (boundary 10.25, mid-curve 11.38) | 12.68 ps (boundary 9.40, mid-curve 12.68) | CI, loop |
+| model_step: model against transistors on the step | at most 20% | 60.8% | 78.7% | 61.9% | CI, loop |
 | power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | CI, loop |
 | lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1400 / 2000 (false lock) | 1460 / 773 | 680 / 2000 (false lock) | bench model by hand on commit 28cdc1f |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | CI, pdcp |
@@ -139,20 +139,19 @@ R, G and L, the one-sign runs that set lock, the return to turbo and loss of loc
 
 ## Run time
 
-Core-minutes per bench from `.ci/run` on a clean clone of commit 0aa962a (8 cores, empty HOME), the last whole CI run. It took 175 minutes and ended SIGNOFF FAIL on row npn_vbc, which the redesigned pump in that commit broke; that pump has since been taken out of the tree. The machine was shared with other simulations, and the benches other than the loop ran at a lower priority than the loop decks, so their figures are wall time summed over their runs and overstate their core-minutes. The loop bench gives the CPU time that each of its ngspice runs reports.
+Core-minutes per bench from `.ci/run` on a clean clone of commit a17546f (8 cores, empty HOME), the last whole CI run. It took 92 minutes and ended SIGNOFF OPEN. The loop bench gives the CPU time that each of its ngspice runs reports. The other benches ran at nice 10 beside the loop decks (command benches) or at the same priority (deck benches), so their figures are wall time summed over their runs and overstate their core-minutes.
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes |
 |---|---|---|---|---|
-| loop (mixer curve, then the boundary run to bus cycle 2650 and the mid-curve run side by side, with the model's block benches) | 142 + 5 | 130 + 5 | 156 + 10 | 448 |
-| headroom (wall) | | | | 72 |
-| model, both clock rates (wall) | | | | 58 |
-| pdcp with 16 samples at tt (wall) | | | | 126 |
-| clockpath, 12 cases and 32 samples, 20 ns of settling (wall) | | | | 158 |
-| cp with 16 samples at tt (wall) | | | | 33 |
-| bias, dcccp, dcccp_offset with 8 samples at tt (wall) | | | | 46 |
+| loop (mixer curve and block benches, then the acquisition of 1550 bus cycles, the step run of 1850 and the mid-curve run of 1000 side by side) | 17 + 49 + 58 + 32 | 15 + 47 + 55 + 30 | 18 + 55 + 66 + 37 | 478 |
+| model, both clock rates (wall) | | | | 74 |
+| pdcp with 16 samples at tt (wall) | | | | 62 |
+| headroom (wall) | | | | 23 |
+| dcccp, dcccp_offset with 8 samples at tt (wall) | | | | 32 |
+| cp with 16 samples at tt, bias (wall) | | | | 23 |
 | logic, reset | | | | under 1 |
 
-The loop at ff_cold is the longest path (141 minutes of wall time), so the run is far beyond the 75 minutes that CI allows on 8 cores, and the transistor loop run is far beyond its 25 core-minutes. The earlier clean-clone run of commit ee4b0e3, with the step at bus cycle 1400 and without the clock-path bench, took 98 minutes, with 116, 110 and 132 core-minutes for the loop. The clock-path bench now settles for 50 ns, which makes each of its runs about 40% longer than in the table. Both limits stand in the pending list, with the attempts in [doc/notes/deck-run-time.md](doc/notes/deck-run-time.md).
+The step run at ff_cold is the longest path: it ended 89 minutes after signoff began, after its mixer curve and 66 core-minutes of its own, because it shared the eight cores with eight other loop decks and the deck benches for its first 45 minutes. The other benches ended 3 minutes after it. The run is over the 75 minutes that CI allows on 8 cores, and a transistor loop run takes 147 to 175 core-minutes a corner against 25. Both limits stand in the pending list, with the attempts in [doc/notes/deck-run-time.md](doc/notes/deck-run-time.md). The clock-path and quadrant benches are out of CI for their run time.
 
 ## Open items
 

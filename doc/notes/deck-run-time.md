@@ -27,7 +27,10 @@ The bench is not within budget. What is left to try: a start that does not wait 
 | 1 | breakpoint-free clock sources, KLU, only the vectors read, a shorter curve deck | 97.5 at tt | commit f28481b, by hand |
 | 2 | signoff with five jobs, so each loop deck keeps a core (shortens the wall time, not the core-minutes) | 116, 110, 132 | `.ci/run` of commit ee4b0e3 |
 | 3 | redrawn pump, step at bus cycle 1550 so the ss_hot dither window lies in tracking | 142, 130, 156 | `.ci/run` of commit 0aa962a |
+| 4 | boundary run split into an acquisition (1550 bus cycles) and a step run started in lock (1850), clock-path bench out of CI, command benches and tests at nice 10 | 156, 147, 175; `.ci/run` 92 minutes | `.ci/run` of commit a17546f |
 
 The whole deck runs at 1.7 to 2.3 s of CPU a bus cycle at 2.4 GHz (boundary runs of the third attempt), with 50 steps a bus cycle as the floor and the 6 ps cap of the latch note above it. The dither row needs 512 bus cycles of settled tracking in each of two runs, and each run first spends 340 to 470 bus cycles reaching tracking after the supply ramp, so each run needs about 950 bus cycles before its window ends, 1900 in all, which at 1.8 s a bus cycle is about 57 core-minutes before the step response and the curve are counted. With the step response, which the logic's gear timing sets at 790 to 905 bus cycles from the step to the end of turbo, and the mixer curve, no run length fits 25 core-minutes at this simulation speed. A shorter bench needs fewer points a bus cycle (a latch that does not make the trapezoidal Jacobian singular near 9 ps) or a faster gear, and neither is done.
 
 The critical path of `.ci/run` was the ff_cold loop: its mixer curve, then its boundary run of 2650 bus cycles, about 118 minutes of one core. The boundary run is now split at the step into an acquisition of 1550 bus cycles and a step run of 1850 that starts in lock in quadrant 1, from a logic wrapper that loads the quadrant, lock and the tracking gear ([loop-split-runs.md](loop-split-runs.md)). That adds about 750 bus cycles a corner, the step run's approach to the step, but takes 800 off the longest deck.
+
+Attempt 4 shortened the wall time and not the core-minutes. The longest deck fell from 2650 to 1850 bus cycles, and the whole run from more than 120 minutes (commit a052ca3, with the clock-path bench in CI) to 92, but a corner now simulates about 4400 bus cycles of whole deck against 3650, and the nine loop decks that run side by side for the first 45 minutes leave each about 0.9 of a core and raise the CPU time a bus cycle from about 1.7 s, with the bench run alone, to 1.9 to 2.2 s. A further lever, not taken: run signoff itself at nice 10 and let the loop take its priority back, so that the deck benches, which signoff starts at the normal priority, no longer share the first 45 minutes with the loop decks.

@@ -31,3 +31,7 @@ The first version of the step run loaded only the quadrant and left lock to qual
 ## Step run started in lock
 
 At ss_hot on commit c8d9984 (schematic, 2.4 GHz, `signoff sim signoff/cowmix.toml loop --corner ss_hot`): locked 1, crossings 1 (one swap in the acquisition, one after the step), lock 452.8 ns in the acquisition, dither 11.38 ps (10.25 ps past the boundary, 11.38 ps at mid-curve), power 26.2 mW, model_error 78.7%. The step run's logic took lock and the tracking gear at bus cycle 311, returned to turbo at 695 on a one-sign run longer than G while it slewed from its preset to the detector's lock point, and was back in tracking at 759, after the step. So the step came in turbo, which the model is started with, and model_error rose from 53.4% (step in tracking at bus cycle 800, first attempt) to 78.7%. After the step the gear turned to turbo at bus cycle 1079, swapped at 1207 and left turbo at 1591, 259 bus cycles before the end. The bench took 59 minutes of wall time and 128 core-minutes: mixer curve and block benches about 14, acquisition 38.8, step run 46.7 and mid-curve run 27.7.
+
+## Clean-clone CI
+
+`.ci/run` on a clean clone of commit a17546f (empty HOME, 8 cores): 92 minutes, pytest 522 passed, SIGNOFF OPEN (spec 37 of 54). The loop bench printed locked 1 and crossings 1 at every corner, lock 402.5 / 452.8 / 347.7 ns, dither 12.69 / 11.38 / 12.68 ps (past the boundary 10.96 / 10.25 / 9.40 ps), power 30.3 / 26.2 / 35.6 mW and model_error 60.8 / 78.7 / 61.9% at tt / ss_hot / ff_cold. The step runs left turbo after the step at bus cycles 1470, 1591 and 1530, 380, 259 and 320 bus cycles before their end. The loop took 156, 147 and 175 core-minutes, and the ff_cold step run ended 89 minutes after signoff began.

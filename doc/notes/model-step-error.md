@@ -40,3 +40,5 @@ The largest gaps (12.3 ps at ss_hot, 16.5 ps at tt) fall in the last turbo appro
 | 1 | model fitted by bench model on commit d7072c5, offline on the tables of commit 18f2c3d | 45.9% | 35.1% | 56.0% |
 | 2 | loop bench's own fit, curve deck after the clock path's start, full vc preset (CI run of commit ee4b0e3) | 50.6% | 68.0% | 59.9% |
 | 3 | redesigned pump (not in the tree now), pump deck read after it settles (tables of commit 0aa962a, fit of commit b31c632) | 47.6% | 35.4% | 55.7% |
+
+With the step now taken in a run started in lock (doc/notes/loop-split-runs.md), the clean-clone CI of commit a17546f printed 60.8% (tt), 78.7% (ss_hot) and 61.9% (ff_cold). At ss_hot the step run's gear had returned to turbo 5 bus cycles before the step while it slewed from its preset, so the model starts from a turbo state there; with the step in tracking (first version of the step run, commit 0370733) it was 53.4%. The best figures remain those of the single boundary run: 50.6% at tt (commit ee4b0e3), 44.3% at ss_hot (commit 1c310c2) and 59.9% at ff_cold (commit ee4b0e3).
