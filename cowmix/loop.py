@@ -42,7 +42,6 @@ LOGIC_MODEL = netlist.ROOT / "build" / "rtl" / "cowmix_cosim.vvp"
 
 # The same logic loaded with quadrant 1, lock and the tracking gear, for the step run
 LOGIC_MODEL_LOCKED = netlist.ROOT / "build" / "rtl" / "cowmix_cosim_locked.vvp"
-LOGIC_MODELS = {False: LOGIC_MODEL, True: LOGIC_MODEL_LOCKED}
 
 COLUMNS = (
     "time", "v(ckout_p)", "v(ckout_n)", "v(ckref_p)", "v(ckref_n)", "v(vc_p)", "v(vc_n)",
@@ -124,7 +123,7 @@ def runs(setting: Plan) -> tuple[Run, Run, Run]:
 
 def logic_lines(vdd_logic: float, in_lock: bool = False) -> list[str]:
     """The RTL in d_cosim between bridges with explicit delays."""
-    model_file = LOGIC_MODELS[bool(in_lock)]
+    model_file = LOGIC_MODEL_LOCKED if in_lock else LOGIC_MODEL
     if not model_file.is_file():
         raise spice.SpiceError(f"missing compiled logic {model_file}")
     digital_in = " ".join(f"{name}_d" for name in LOGIC_INPUTS)
@@ -255,8 +254,8 @@ def settled_dither(table, period, until, threshold) -> float | None:
 def evaluate_runs(acquire_table, step_table, middle_table, period, t_step, release, vcc, vdd_logic, threshold):
     """Figures of the three runs, and the step response.
 
-    Lock must be reached in the acquisition and held to its end, and reached again in the
-    step run before the step and held through it to a settled end. crossings is the smaller
+    Lock must be reached in the acquisition and held to its end, and in the step run, which
+    starts with it set, held through the step to a settled end. crossings is the smaller
     of the acquisition's swaps and the step run's swaps after the step, and dither the worse
     of the acquisition's last window and the mid-curve run's.
     """

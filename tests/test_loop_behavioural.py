@@ -36,7 +36,7 @@ def behavioural_corner(tmp_path, monkeypatch):
     }
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    for model in loop.LOGIC_MODELS.values():
+    for model in (loop.LOGIC_MODEL, loop.LOGIC_MODEL_LOCKED):
         if not model.is_file():
             pytest.fail(f"build the logic first (make rtl): {model} is missing")
     return tmp_path

@@ -22,6 +22,13 @@ module tb;
         end
     endtask
 
+    task automatic check_quadrant_1(input string when);
+        check(out[0] === 1'b1 && out[1] === 1'b0, {"sel_i not loaded ", when});
+        check(out[2] === 1'b0 && out[3] === 1'b1, {"sel_q moved ", when});
+        check(out[4] === 1'b1 && out[5] === 1'b0, {"pol not loaded ", when});
+        check(out[13:12] === 2'b01, {"quadrant output not 1 ", when});
+    endtask
+
     initial begin
         $display("start_locked: reset with the pump inputs idle");
         in[5:1] = 5'b0;
@@ -33,10 +40,7 @@ module tb;
         $display("start_locked: reset release");
         in[1] = 1'b1;
         #40;
-        check(out[0] === 1'b1 && out[1] === 1'b0, "sel_i not loaded");
-        check(out[2] === 1'b0 && out[3] === 1'b1, "sel_q moved");
-        check(out[4] === 1'b1 && out[5] === 1'b0, "pol not loaded");
-        check(out[13:12] === 2'b01, "quadrant output not 1");
+        check_quadrant_1("after the reset release");
         check(out[10] === 1'b0 && out[6] === 1'b1, "lock or tracking before clk_ok");
 
         // Raise clk_ok: lock and tracking two edges later, kept over the next edges
@@ -45,7 +49,7 @@ module tb;
         #14;
         check(out[10] === 1'b1, "lock not loaded");
         check(out[6] === 1'b0 && out[7] === 1'b1, "tracking gear not loaded");
-        check(out[13:12] === 2'b01, "quadrant 1 not kept");
+        check_quadrant_1("after clk_ok");
         if (errors == 0) $display("PASS start_locked");
         $finish;
     end
