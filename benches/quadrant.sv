@@ -31,7 +31,7 @@ module quadrant_cosim (
     logic [2:0] ones_pipe, zeros_pipe, valid_pipe;
     logic class_valid, class_ones, class_zeros;
     logic sel_i, sel_i_b, sel_q, sel_q_b, pol, pol_b, hold, hold_b, flush;
-    logic class_both, class_one_sign;
+    logic swap_i, swap_q;
 
     step_t step;
     logic pd, blank, turbo, clock_on;
@@ -84,7 +84,8 @@ module quadrant_cosim (
     phase_fsm fsm (
         .clk            (clk),
         .rst_n          (reset_n),
-        .run_n          (reset_n),
+        .run_clear_n    (reset_n),
+        .run_early      (1'b1),
         .hi_sync        (hi_sync),
         .lo_sync        (lo_sync),
         .class_valid    (class_valid),
@@ -99,8 +100,8 @@ module quadrant_cosim (
         .hold           (hold),
         .hold_b         (hold_b),
         .flush          (flush),
-        .class_both     (class_both),
-        .class_one_sign (class_one_sign)
+        .swap_i         (swap_i),
+        .swap_q         (swap_q)
     );
 
     // Pick the flag of the boundary ahead

@@ -5,6 +5,7 @@
 module cowmix_logic (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       rst_async_n,
     input  logic       pd,
     input  logic       hi,
     input  logic       lo,
@@ -42,14 +43,20 @@ module cowmix_logic (
     logic class_zeros;
     logic class_both;
     logic class_one_sign;
+    logic run_start;
     logic reversal;
+    logic round_trip;
+    logic swap_i;
+    logic swap_q;
     logic hi_sync;
     logic lo_sync;
 
     // Stop the loop while the clock is lost or the loop is disabled
-    // run_n drops with clk_ok at once and returns two clk edges after it, in the
-    // same way as a reset, so every flop it clears is released on clk.
-    assign run_clear_n = rst_n && clk_ok;
+    // run_n drops with clk_ok or rst_n at once and returns two clk edges after
+    // both are high, together with the reset synchroniser, so the pump starts in
+    // turbo on the second edge. rst_async_n is the reset pin before its
+    // synchroniser.
+    assign run_clear_n = rst_async_n && clk_ok;
 
     always_ff @(posedge clk or negedge run_clear_n)
         if (!run_clear_n) run_pipe <= '0;
@@ -76,7 +83,8 @@ module cowmix_logic (
     phase_fsm fsm (
         .clk            (clk),
         .rst_n          (rst_n),
-        .run_n          (run_n),
+        .run_clear_n    (run_clear_n),
+        .run_early      (run_pipe[0]),
         .hi_sync        (hi_sync),
         .lo_sync        (lo_sync),
         .class_valid    (class_valid),
@@ -91,8 +99,8 @@ module cowmix_logic (
         .hold           (hold),
         .hold_b         (hold_b),
         .flush          (flush),
-        .class_both     (class_both),
-        .class_one_sign (class_one_sign)
+        .swap_i         (swap_i),
+        .swap_q         (swap_q)
     );
 
     lock_detect detector (
@@ -103,10 +111,16 @@ module cowmix_logic (
         .lock_reversals (lock_reversals),
         .run_lock       (run_lock),
         .run_lol        (run_lol),
+        .class_valid    (class_valid),
+        .class_ones     (class_ones),
+        .class_zeros    (class_zeros),
+        .swap_i         (swap_i),
+        .swap_q         (swap_q),
         .class_both     (class_both),
         .class_one_sign (class_one_sign),
-        .class_ones     (class_ones),
+        .run_start      (run_start),
         .reversal       (reversal),
+        .round_trip     (round_trip),
         .lock           (lock),
         .lock_count     (lock_count),
         .loss_toggle    (loss_toggle)
@@ -120,7 +134,10 @@ module cowmix_logic (
         .turbo_limit    (turbo_limit),
         .run_turbo      (run_turbo),
         .reversal       (reversal),
+        .round_trip     (round_trip),
+        .class_both     (class_both),
         .class_one_sign (class_one_sign),
+        .run_start      (run_start),
         .turbo          (turbo),
         .turbo_b        (turbo_b)
     );

@@ -91,6 +91,7 @@ module cowmix_top #(
     cowmix_logic loop (
         .clk            (clk),
         .rst_n          (reset_n),
+        .rst_async_n    (rst_n),
         .pd             (pd),
         .hi             (hi),
         .lo             (lo),

@@ -5,7 +5,8 @@
 module phase_fsm (
     input  logic clk,
     input  logic rst_n,
-    input  logic run_n,
+    input  logic run_clear_n,
+    input  logic run_early,
     input  logic hi_sync,
     input  logic lo_sync,
     input  logic class_valid,
@@ -20,22 +21,15 @@ module phase_fsm (
     output logic hold,
     output logic hold_b,
     output logic flush,
-    output logic class_both,
-    output logic class_one_sign
+    output logic swap_i,
+    output logic swap_q
 );
-
-    localparam int HOLD_CYCLES = 4;
 
     logic one_sign;
     logic push_up;
     logic push_down;
-    logic swap_i;
-    logic swap_q;
     logic swap;
-    logic reversed;
-    logic after_swap;
-    logic swap_sign;
-    logic [2:0] hold_left;
+    logic hold_left;
     logic sel_i_next;
     logic sel_q_next;
     logic hold_next;
@@ -54,7 +48,7 @@ module phase_fsm (
 
     assign sel_i_next = sel_i ^ swap_i;
     assign sel_q_next = sel_q ^ swap_q;
-    assign hold_next  = swap || (hold_left != 0);
+    assign hold_next  = swap || hold_left;
 
     // Register the quadrant
     always_ff @(posedge clk or negedge rst_n)
@@ -74,44 +68,22 @@ module phase_fsm (
             pol_b   <= !(sel_i_next ^ sel_q_next);
         end
 
-    // Count the swap hold
+    // Keep the hold one cycle past the swap
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            hold_left <= '0;
-        else if (swap)
-            hold_left <= 3'(HOLD_CYCLES - 1);
-        else if (hold_left != 0)
-            hold_left <= hold_left - 1'b1;
+        if (!rst_n) hold_left <= 1'b0;
+        else        hold_left <= swap;
 
     // Register the hold
-    // run_n forces hold at once when the clock is lost, without waiting for clk.
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
+    // The hold flop is the second stage of the run synchroniser, so the pump is
+    // released on the second clk edge after reset or clk_ok returns. run_clear_n
+    // sets it at once when the clock is lost, without waiting for clk.
+    always_ff @(posedge clk or negedge run_clear_n)
+        if (!run_clear_n) begin
             hold   <= 1'b1;
             hold_b <= 1'b0;
         end else begin
-            hold   <= hold_next;
-            hold_b <= !hold_next;
+            hold   <= hold_next || !run_early;
+            hold_b <= !(hold_next || !run_early);
         end
-
-    // Track the class that started the last swap
-    // A clock loss forgets the swap, as it restarts gear and lock.
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
-            after_swap <= 1'b0;
-            swap_sign  <= 1'b0;
-        end else if (swap) begin
-            after_swap <= 1'b1;
-            swap_sign  <= class_ones;
-        end else if (class_valid) begin
-            after_swap <= 1'b0;
-        end
-
-    // Report the class to gear and lock
-    // A first class after a swap whose sign is reversed means the wanted phase lies
-    // inside the quadrant step, so it counts as both signs.
-    assign reversed       = after_swap && one_sign && (class_ones != swap_sign);
-    assign class_both     = class_valid && ((class_ones && class_zeros) || reversed);
-    assign class_one_sign = class_valid && one_sign && !reversed;
 
 endmodule

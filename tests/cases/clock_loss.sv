@@ -41,8 +41,8 @@ module tb;
         @(posedge clk);
         play({10{"B"}}, first);
         wait_edges(LATENCY);
-        check(at(first + 1, HOLD_BIT) === 1'b1 && at(first + 2, HOLD_BIT) === 1'b0, "hold not released on the third edge");
-        check(at(first + 10, LOCK_BIT) === 1'b0 && at(first + 11, LOCK_BIT) === 1'b1, "no relock after six both windows");
+        check(at(first, HOLD_BIT) === 1'b1 && at(first + 1, HOLD_BIT) === 1'b0, "hold not released on the second edge");
+        check(at(first + 9, LOCK_BIT) === 1'b0 && at(first + 10, LOCK_BIT) === 1'b1, "no relock after six both windows");
         check(lol === 1'b1, "lol not sticky");
 
         // Stop the clock, then drop clk_ok
