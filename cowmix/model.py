@@ -121,8 +121,13 @@ class LogicSettings:
     run_turbo: int = 7
     run_loss: int = 30
     turbo_limit: int = 64
-    hold_cycles: int = 4
-    reset_hold_edges: int = 5
+    hold_cycles: int = 2
+    reset_hold_edges: int = 2
+
+
+# Saturation of the logic's run and reversal counters
+RUN_FULL = 511
+COUNT_FULL = 255
 
 
 # Typed-in corners, so a logic bench can run without ngspice. Each set is the fit of bench
@@ -343,13 +348,15 @@ class Plant:
 
 @dataclass
 class Logic:
-    """The loop logic for a batch of runs, one logic cycle a step.
+    """The loop logic for a batch of runs, one logic cycle a step, flop for flop as rtl/.
 
-    Pipeline and swap rules follow rtl/: sticky early and late bits per logic cycle, a
-    class that reaches the state machine three edges after its cycle closes, hi and lo
-    through two flops, a swap only on a whole one-sign cycle toward the boundary, and
-    the pump held for the swap. Gear and lock follow the run rules: a reversal is a
-    both-signs class or a one-sign class of the other sign than the last one-sign class.
+    Each call of edge() is one clk edge, counted from the release of rst_n. Sticky
+    early and late bits are sampled into a three-flop class pipe, hi and lo pass two
+    flops, and the pump is released on edge reset_hold_edges. A swap needs a whole
+    one-sign class toward the boundary and holds the pump hold_cycles edges. A
+    reversal is a both class, or a one-sign class of the other sign than the last that
+    starts no swap. Lock comes after lock_count reversals, or on the swap back across
+    the boundary last crossed, with no run longer than run_lock in either case.
     """
 
     size: int
@@ -377,15 +384,19 @@ class Logic:
         self.hi_pipe = np.zeros((2, n), dtype=bool)
         self.lo_pipe = np.zeros((2, n), dtype=bool)
         self.hold_left = zeros(int)
-        self.turbo_count = zeros(int)
-        self.reversals = np.full(n, self.settings.lock_count if self.lock_start else 0)
+        self.turbo_count = np.ones(n, dtype=int)
+        self.gear_run = zeros(int)
+        self.reversals = zeros(int)
         self.run = zeros(int)
         self.last_sign = zeros()
         self.has_last = zeros()
+        self.crossed = zeros()
+        self.crossed_i = zeros()
         self.swaps = zeros(int)
         self.class_one_sign = zeros()
         self.class_both = zeros()
         self.reversal = zeros()
+        self.round_trip = zeros()
 
     def sample(self, pd):
         """Set the sticky bits for one bus cycle."""
@@ -395,6 +406,7 @@ class Logic:
     def edge(self, pd, hi, lo):
         s = self.settings
         running = self.edges >= s.reset_hold_edges
+        starting = self.edges >= s.reset_hold_edges - 1
 
         # Decode the class against the pump sense
         valid, ones, zeros = self.valid[2] & running, self.ones[2], self.zeros[2]
@@ -409,49 +421,58 @@ class Logic:
         swap_q = self.lo_pipe[1] & push_down
         swap = swap_i | swap_q
 
-        # Count runs and reversals
-        same = one_sign & self.has_last & (ones == self.last_sign)
-        other = one_sign & self.has_last & (ones != self.last_sign)
-        reversal = both | other
-        self.run = np.where(both, 0, np.where(same, self.run + 1, np.where(one_sign, 1, self.run)))
-        self.last_sign = np.where(one_sign, ones, self.last_sign)
-        self.has_last |= one_sign
+        # Find reversals; a class that starts a swap is never one
+        run_start = one_sign & ~(self.has_last & (ones == self.last_sign))
+        reversal = both | (run_start & self.has_last & ~swap)
+        run = np.where(both, 0, np.where(run_start, 1, np.where(one_sign, np.minimum(self.run + 1, RUN_FULL), self.run)))
+        long_run = run > s.run_lock
 
-        # Choose the gear
-        leave = reversal | (self.turbo_count >= s.turbo_limit)
-        enter = one_sign & (self.run > s.run_turbo)
-        turbo_next = np.where(self.turbo, ~leave, enter)
-        self.turbo_count = np.where(turbo_next, self.turbo_count + 1, 0)
+        # Count reversals and find a round trip
+        count = np.where(long_run, 0, np.where(reversal, np.minimum(self.reversals + 1, COUNT_FULL), self.reversals))
+        round_trip = swap & self.crossed & (swap_i == self.crossed_i) & ~long_run
 
         # Qualify and lose lock
-        count = np.where(reversal, self.reversals + 1, self.reversals)
-        count = np.where(one_sign & (self.run > s.run_lock), 0, count)
-        lost = self.lock & one_sign & (self.run > s.run_loss)
-        self.reversals = np.where(lost, 0, np.minimum(count, s.lock_count))
-        self.lock = np.where(lost, False, self.lock | (self.reversals >= s.lock_count))
-        self.lol |= lost
+        qualified = ~self.lock & ~long_run & ((reversal & (count >= s.lock_count)) | round_trip)
+        lost = self.lock & (run > s.run_loss)
+        lock = np.where(qualified, True, np.where(lost, False, self.lock))
+
+        # Choose the gear
+        gear_run = np.where(both, 0, np.where(run_start, 1,
+                                              np.where(one_sign, np.minimum(self.gear_run + 1, RUN_FULL), self.gear_run)))
+        leave = reversal | round_trip | (self.turbo_count >= s.turbo_limit)
+        enter = one_sign & (gear_run > s.run_turbo)
+        turbo = np.where(self.turbo, ~leave, enter)
+        turbo_count = np.where(~turbo, 0, np.where(self.turbo, np.minimum(self.turbo_count + 1, COUNT_FULL), 1))
+        gear_run = np.where(turbo, 0, np.where(self.turbo, one_sign.astype(int), gear_run))
+
+        # Register the run-domain flops, held in reset until the run synchroniser releases
+        if running:
+            self.run, self.reversals, self.lock = run, count, lock
+            self.last_sign = np.where(one_sign, ones, self.last_sign)
+            self.has_last |= one_sign
+            self.crossed = swap | (self.crossed & ~long_run)
+            self.crossed_i = np.where(swap, swap_i, self.crossed_i)
+            self.turbo, self.turbo_count, self.gear_run = turbo, turbo_count, gear_run
+            self.lol |= lost
 
         # Register quadrant and hold
-        hold_next = swap | (self.hold_left != 0)
-        if not running:
-            hold_next = np.ones_like(hold_next)
-            turbo_next = np.full_like(turbo_next, self.turbo_start)
-        self.hold_left = np.where(swap, s.hold_cycles - 1, np.maximum(self.hold_left - 1, 0))
         blank = self.hold
+        hold = swap | (self.hold_left != 0) | (not starting)
+        self.hold_left = np.where(swap, s.hold_cycles - 1, np.maximum(self.hold_left - 1, 0))
         self.sel_i = self.sel_i ^ swap_i
         self.sel_q = self.sel_q ^ swap_q
         self.swaps += swap
-        self.turbo = turbo_next
-        self.hold = hold_next
-        self.class_one_sign, self.class_both, self.reversal = one_sign, both, reversal
+        self.hold = hold
+        self.class_one_sign, self.class_both, self.reversal, self.round_trip = one_sign, both, reversal, round_trip
 
         # Shift the class and flag pipelines
-        self.ones = np.stack([self.seen_one, self.ones[0], self.ones[1]])
-        self.zeros = np.stack([self.seen_zero, self.zeros[0], self.zeros[1]])
-        valid_in = np.stack([~blank, self.valid[0], self.valid[1]])
-        self.valid = np.where(swap[None, :], False, valid_in)
-        self.hi_pipe = np.stack([hi, self.hi_pipe[0]])
-        self.lo_pipe = np.stack([lo, self.lo_pipe[0]])
+        if running:
+            self.ones = np.stack([self.seen_one, self.ones[0], self.ones[1]])
+            self.zeros = np.stack([self.seen_zero, self.zeros[0], self.zeros[1]])
+            valid_in = np.stack([~blank, self.valid[0], self.valid[1]])
+            self.valid = np.where(swap[None, :], False, valid_in)
+            self.hi_pipe = np.stack([hi, self.hi_pipe[0]])
+            self.lo_pipe = np.stack([lo, self.lo_pipe[0]])
         self.seen_one, self.seen_zero = pd.copy(), ~pd
         self.edges += 1
 
