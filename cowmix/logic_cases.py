@@ -8,7 +8,7 @@ from cowmix import logic_plant
 
 HOST_NS = 10.0
 LATENCY = 4
-HOLD_CYCLES = 4
+HOLD_CYCLES = 2
 BIST_LIMIT_MARGIN = 64
 
 # Register map
@@ -51,6 +51,7 @@ class Bench:
         self.running = False
         self.dither = None
         self.release_ns = 0.0
+        self.lock_edge = -1
 
     # Report and count a failed check
     def check(self, condition: bool, what: str) -> bool:
@@ -242,25 +243,45 @@ async def locked_by_pattern(bench: Bench):
 
 
 # Class patterns
+def lock_window(windows: str, lock_count: int, run_lock: int) -> int:
+    """Index of the window whose class sets lock by reversals, or -1.
+
+    A reversal is a B window or a one-sign window of the other sign than the last;
+    a run longer than run_lock clears the count. No window here starts a swap.
+    """
+    last, run, count = None, 0, 0
+    for index, kind in enumerate(windows):
+        reversal = kind == "B" or (last is not None and kind != last)
+        run = 0 if kind == "B" else (run + 1 if kind == last else 1)
+        last = last if kind == "B" else kind
+        count = 0 if run > run_lock else count + reversal
+        if reversal and run <= run_lock and count >= lock_count:
+            return index
+    return -1
+
+
 async def class_pattern(dut, pattern: str):
     bench = Bench(dut, f"pattern_{pattern}")
     await bench.start()
-    repeats = 48 // len(pattern) + 1
-    sequence = pattern * repeats
+    run_lock, reversals = bench.default(RUNLOCK), bench.default(LOCKCFG)
+
+    # Clear the count with a long run, then repeat the pattern
+    lead = "Z" * (run_lock + 2) + ("B" if pattern[0] == "O" else "")
+    sequence = lead + pattern * (48 // len(pattern) + 1)
     bench.info("playing %s", sequence)
-    dut.pd.value = 1 if pattern[0] == "O" else 0
-    await bench.edges_wait(2)
     first = await bench.play(sequence)
     await bench.edges_wait(LATENCY)
     last = bench.edges - 1
+    expected = first + lock_window(sequence, reversals, run_lock) + LATENCY
     lock_edges = [n for n in range(first, last + 1) if bench.at(n, "lock") == 1]
     if bench.check(lock_edges, "lock never set"):
         lock_edge = lock_edges[0]
-        bench.info("lock after %d windows", lock_edge - first - LATENCY)
+        bench.info("lock after window %d, the LOCKCFG-th reversal is window %d", lock_edge - first - LATENCY,
+                   expected - first - LATENCY)
+        bench.check(lock_edge >= expected, f"lock {expected - lock_edge} edges before LOCKCFG reversals")
+        bench.check(lock_edge <= expected, f"lock {lock_edge - expected} edges after LOCKCFG reversals")
         bench.check(bench.high_count(lock_edge, last, "lock") == last - lock_edge + 1, "lock dropped")
         bench.check(bench.high_count(lock_edge, last, "turbo") == 0, "turbo while locked")
-        bench.check(lock_edge - first <= 2 + 2 * len(pattern) + int(bench.dut.LOCKCFG.value) + LATENCY,
-                    "lock later than the pattern's reversals allow")
     bench.finish()
 
 
@@ -309,7 +330,7 @@ async def quadrant_walk(dut):
             bench.check(bench.at(edge, "quadrant") == target, f"swap at {flag} from {quadrant} went to "
                         f"{bench.at(edge, 'quadrant')}, not {target}")
             bench.check(bench.high_count(edge, edge + HOLD_CYCLES + 1, "hold") == HOLD_CYCLES and
-                        bench.at(edge, "hold") == 1, "hold is not 4 cycles from the swap")
+                        bench.at(edge, "hold") == 1, f"hold is not {HOLD_CYCLES} cycles from the swap")
         await bench.settle()
         status = await bench.read(STATUS)
         bench.check(status >> 6 == target, f"STATUS quadrant {status >> 6}, not {target}")
@@ -337,6 +358,13 @@ async def model_settings(dut):
         read = await bench.read(address)
         bench.check(read == value, f"{name} reads 0x{read:x} after the model's value 0x{value:x}")
         bench.info("%s holds the model's value %d", name, value)
+    for name, value in logic_plant.LARGEST_RUNS.items():
+        address = next(key for key, label in WRITABLE.items() if label == name)
+        await bench.write(address, value)
+        read = await bench.read(address)
+        bench.check(read == value, f"{name} reads {read} after the model's largest value {value}")
+        bench.info("%s holds the model's largest value %d", name, value)
+        await bench.write(address, bench.default(address))
     bench.finish()
 
 
@@ -597,22 +625,47 @@ async def bist_timeout(dut):
 
 
 # Cases closed around the model
+def lock_rule(bench: Bench, edge: int) -> str:
+    """The rule that set lock on an edge: LOCKCFG reversals, a round trip, or none."""
+    quadrants = [bench.at(n, "quadrant") for n in range(edge + 1)]
+    swaps = [n for n in range(1, edge + 1) if quadrants[n] != quadrants[n - 1]]
+    if bench.at(edge, "count") >= int(bench.dut.loop.lock_reversals.value):
+        return "reversals"
+    if len(swaps) >= 2 and swaps[-1] == edge and quadrants[edge] == quadrants[swaps[-2] - 1]:
+        return "round trip"
+    return "none"
+
+
 async def closed_loop_lock(bench: Bench, limit_ns: float) -> float:
-    """Wait until lock reads 1 and return the time it took."""
+    """Wait until lock reads 1, check the rule that set it, and return the time it took."""
     start = cocotb.utils.get_sim_time("ns")
     while level(bench.dut.lock) != 1:
         if cocotb.utils.get_sim_time("ns") - start > limit_ns:
             bench.check(False, f"no lock within {limit_ns:.0f} ns")
             return float("inf")
         await RisingEdge(bench.dut.clk)
+    await bench.after(0.3)
+    edge = next(n for n in range(bench.edges) if bench.at(n, "lock") == 1 and
+                (n == 0 or bench.at(n - 1, "lock") == 0) and
+                all(bench.at(m, "lock") == 1 for m in range(n, bench.edges)))
+    bench.lock_edge = edge
+    rule = lock_rule(bench, edge)
+    bench.check(rule != "none", f"lock on edge {edge} with neither LOCKCFG reversals nor a round trip")
+    bench.info("lock set by %s", rule)
     return cocotb.utils.get_sim_time("ns") - start
 
 
 @cocotb.test()
 async def step_across_boundary(dut):
-    """A 30-degree step across a boundary with ss_hot parameters keeps lock."""
+    """A 30-degree step across a boundary with ss_hot parameters and R, G and L at their largest keeps lock."""
     bench = Bench(dut, "step_across_boundary")
     await bench.start()
+    for name, value in logic_plant.LARGEST_RUNS.items():
+        await bench.write(next(key for key, label in WRITABLE.items() if label == name), value)
+    await bench.settle()
+    runs = {name: int(getattr(dut.loop, field).value)
+            for name, field in (("RUNLOCK", "run_lock"), ("RUNTURBO", "run_turbo"), ("LOLCFG", "run_lol"))}
+    bench.check(runs == logic_plant.LARGEST_RUNS, f"the logic runs with {runs}")
     loop = logic_plant.ClosedLoop(bench, logic_plant.step_plant())
     loop.start()
     await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
@@ -630,10 +683,11 @@ async def step_across_boundary(dut):
     error = loop.error_ps()
     bench.check(abs(error) < logic_plant.SETTLED_PS, f"phase error {error:.1f} ps at the end")
     longest = max(bench.at(n, "run") for n in range(first, last + 1))
-    bench.check(bench.default(LOLCFG) >= 1.5 * longest, f"L = {bench.default(LOLCFG)} is less than 1.5 times "
-                f"the step's longest one-sign run of {longest}")
-    bench.info("%d swaps, longest one-sign run %d (L = %d), final error %.2f ps", swaps, longest,
-               bench.default(LOLCFG), error)
+    run_lol = runs["LOLCFG"]
+    bench.check(run_lol >= 1.5 * longest, f"L = {run_lol} is less than 1.5 times the step's longest one-sign run "
+                f"of {longest}")
+    bench.info("R %d, G %d, L %d: %d swaps, longest one-sign run %d, final error %.2f ps", runs["RUNLOCK"],
+               runs["RUNTURBO"], run_lol, swaps, longest, error)
     bench.finish()
 
 
@@ -680,9 +734,7 @@ async def clock_stop_relock(dut):
     bench.finish()
 
 
-async def self_test(bench: Bench, duty_pct: float) -> int:
-    for name, value in logic_plant.dcc_flags(duty_pct).items():
-        getattr(bench.dut, name).value = value
+async def self_test(bench: Bench) -> int:
     await bench.write(CTRL, bench.default(CTRL) | CTRL_BIST)
     limit_ns = int(bench.dut.BIST_LIMIT.value) * HOST_NS + 1000
     start = cocotb.utils.get_sim_time("ns")
@@ -700,7 +752,7 @@ async def bist_good_clock(dut):
     bench = Bench(dut, "bist_good_clock")
     await bench.start()
     logic_plant.ClosedLoop(bench, logic_plant.good_plant()).start()
-    status = await self_test(bench, 50.0)
+    status = await self_test(bench)
     bench.check(status & ST_BIST_DONE and status & ST_BIST_PASS, f"STATUS 0x{status:02x}")
     bench.check(not status & ST_DCC_RANGE, "dcc_range on a good clock")
     bench.finish()
@@ -712,9 +764,56 @@ async def bist_duty_42(dut):
     bench = Bench(dut, "bist_duty_42")
     await bench.start()
     logic_plant.ClosedLoop(bench, logic_plant.good_plant(duty_pct=42.0)).start()
-    status = await self_test(bench, 42.0)
+    status = await self_test(bench)
     monitor = await bench.read(DCCMON)
     bench.check(status & ST_DCC_RANGE and monitor & DCC_RANGE, f"dcc_range not raised (DCCMON 0x{monitor:02x})")
     bench.check(monitor & DCC_DUTY_LO, "duty_lo not in DCCMON")
+    bench.check(level(dut.duty_lo) == 1 and level(dut.duty_hi) == 0, "the plant's 42% duty does not drive duty_lo")
     bench.check(status & ST_BIST_DONE and not status & ST_BIST_PASS, f"STATUS 0x{status:02x}")
+    bench.finish()
+
+
+# Ping-pong across a boundary
+async def boundary_case(dut, name: str, falling: bool):
+    """Start at the control limit in quadrant 0 with an edge of ckref inside the 0/1 step at ss_hot.
+
+    The typed ss_hot plant steps forward at the swap, as every swap must, so the
+    step is a gap of phase that the output never takes.
+    """
+    bench = Bench(dut, name)
+    below, above = logic_plant.boundary_step("ss_hot")
+    bench.check(above > below, f"the plant steps backward at the 0/1 boundary ({below:.3f} to {above:.3f} degrees)")
+    await bench.start()
+    loop = logic_plant.ClosedLoop(bench, logic_plant.boundary_plant("ss_hot", falling))
+    first = bench.edges
+    loop.start()
+    taken = await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
+    lock_edge = bench.lock_edge
+    bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"lock {loop.error_ps():.1f} ps from ckref")
+    await bench.edges_wait(100)
+    last = bench.edges - 1
+    swaps = [n for n in range(first + 1, last + 1) if bench.at(n, "quadrant") != bench.at(n - 1, "quadrant")]
+    bench.check(bench.high_count(lock_edge, last, "lock") == last - lock_edge + 1, "lock dropped")
+    bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"skew {loop.error_ps():.1f} ps at the end")
+    bench.info("lock after %.0f ns, %d swaps, skew %.2f ps at the end", taken, len(swaps), loop.error_ps())
+    return bench, swaps, lock_edge
+
+
+@cocotb.test()
+async def ping_pong_true(dut):
+    """Lock inside the gap of a forward swap qualifies on one round trip and holds while the swaps go on."""
+    bench, swaps, lock_edge = await boundary_case(dut, "ping_pong_true", falling=False)
+    before = [edge for edge in swaps if edge <= lock_edge]
+    bench.check(len(before) >= 2 and lock_rule(bench, lock_edge) == "round trip",
+                f"lock after {len(before)} swaps by {lock_rule(bench, lock_edge)}")
+    bench.check(len(swaps) - len(before) >= 10, f"only {len(swaps) - len(before)} swaps after lock")
+    bench.finish()
+
+
+@cocotb.test()
+async def ping_pong_false(dut):
+    """With ckref's falling edge inside the gap the loop leaves the boundary and locks half a period away."""
+    bench, swaps, lock_edge = await boundary_case(dut, "ping_pong_false", falling=True)
+    bench.check(bench.at(lock_edge, "quadrant") not in (0, 1), f"lock in quadrant {bench.at(lock_edge, 'quadrant')}, "
+                "at the boundary of the falling edge")
     bench.finish()

@@ -17,6 +17,13 @@ STEP_DEG = 30.0
 STEP_CYCLES = 400
 SETTLED_PS = 15.0
 
+# Largest R, G and L the model has asked for, at ss_hot on the pump in the tree
+# (bench model by hand on commit 28cdc1f, doc/notes/model-run-limits.md)
+LARGEST_RUNS = {"RUNLOCK": 35, "RUNTURBO": 119, "LOLCFG": 165}
+
+# Start of the boundary cases, as a fraction of the control limit
+BOUNDARY_START = 0.98
+
 # Duty sensor thresholds of clkamp and the DCC's reach in duty at 1.6 GHz
 SENSOR_LOW_PCT = 43.5
 SENSOR_HIGH_PCT = 56.5
@@ -58,17 +65,42 @@ def bus_deg(quadrant: int, within_deg: float) -> float:
     return 180.0 * quadrant + within_deg
 
 
-def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0, frequency: float = FREQUENCY):
-    """A plant at 2.4 GHz whose ckref puts lock at lock_deg, started at start_deg.
+class BusPlant:
+    """The model's plant and the duty of the bus clock that drives it.
+
+    The duty sensor and DCC flags follow duty_pct, so a case sets only the clock.
+    """
+
+    def __init__(self, plant, duty_pct: float):
+        self.plant = plant
+        self.duty_pct = duty_pct
+
+    def step(self, sel_i: int, sel_q: int, turbo: int, hold: int) -> tuple[int, int, int]:
+        return self.plant.step(sel_i, sel_q, turbo, hold)
+
+    def step_reference(self, degrees: float):
+        self.plant.step_reference(degrees)
+
+    @property
+    def skew(self) -> float:
+        return self.plant.skew
+
+    def flags(self) -> dict[str, int]:
+        return dcc_flags(self.duty_pct)
+
+
+def plant(corner: str, lock_deg: float, start_deg: float, duty_pct: float = 50.0, frequency: float = FREQUENCY,
+          start_vc: float | None = None) -> BusPlant:
+    """A plant whose ckref puts lock at lock_deg, started at start_deg or at start_vc there.
 
     The mixer's half-rate phase is half the output delay in bus degrees.
     """
     loop = model()
     parameters = loop.TYPED[corner]
     start_quadrant = int(start_deg // 180) % 4
-    vc = parameters.curve.vc_for(start_quadrant, start_deg / 2, parameters.vc_limit)
-    return loop.Plant(parameters, frequency=frequency, reference_deg=lock_deg, vc=vc, quadrant=start_quadrant,
-                      duty=duty_pct / 100)
+    vc = parameters.curve.vc_for(start_quadrant, start_deg / 2, parameters.vc_limit) if start_vc is None else start_vc
+    return BusPlant(loop.Plant(parameters, frequency=frequency, reference_deg=lock_deg, vc=vc,
+                               quadrant=start_quadrant, duty=duty_pct / 100), duty_pct)
 
 
 def step_plant():
@@ -80,6 +112,27 @@ def step_plant():
 def good_plant(duty_pct: float = 50.0, frequency: float = FREQUENCY):
     """tt, lock at mid-curve in quadrant 1, start at mid-curve in quadrant 0."""
     return plant("tt", bus_deg(1, 90.0), bus_deg(0, 90.0), duty_pct, frequency)
+
+
+def boundary_step(corner: str) -> tuple[float, float]:
+    """Output delays in bus degrees of quadrants 0 and 1 at the control limit, at their boundary."""
+    parameters = model().TYPED[corner]
+    curve, limit = parameters.curve, parameters.vc_limit
+    return 2 * float(curve.phase_deg(0, limit)), 2 * float(curve.phase_deg(1, limit))
+
+
+def boundary_plant(corner: str, falling: bool) -> BusPlant:
+    """Started at the control limit in quadrant 0, with an edge of ckref inside the quadrant step.
+
+    With falling clear the rising edge of ckref, where the loop locks, lies in the
+    step; with falling set it is the falling edge, where the detector pushes away.
+    The detector offset moves both edges, so ckref is moved by it as well.
+    """
+    parameters = model().TYPED[corner]
+    inside = sum(boundary_step(corner)) / 2
+    offset_deg = parameters.detector_offset * FREQUENCY * 360.0
+    reference = inside + offset_deg - (180.0 if falling else 0.0)
+    return plant(corner, reference, bus_deg(0, 89.0), start_vc=BOUNDARY_START * parameters.vc_limit)
 
 
 class ClosedLoop:
@@ -113,5 +166,7 @@ class ClosedLoop:
                 decisions.append(pd)
             dut.hi.value = hi
             dut.lo.value = lo
+            for name, value in self.plant.flags().items():
+                getattr(dut, name).value = value
             await self.bench.window(set(decisions), decisions[-1])
             self.cycles += 1

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cowmix import logic, logic_plant, reset, rtl
+from cowmix import logic, logic_cases, logic_plant, reset, rtl
 from cowmix.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -35,7 +35,7 @@ def test_expected_cases_cover_the_plan():
     for name in ("pattern_OBZB", "pattern_OOOBZB", "pattern_OOBZZB", "step_across_boundary", "clock_stop_relock",
                  "bist_good_clock", "bist_timeout", "bist_duty_42", "two_stops_with_clear",
                  "restart_needs_new_reversals", "quadrant_walk", "register_fields", "lockcnt_while_counting",
-                 "register_bad_writes"):
+                 "register_bad_writes", "model_settings", "ping_pong_true", "ping_pong_false"):
         assert name in names
 
 
@@ -60,6 +60,29 @@ def test_reset_count_refuses_bad_logs(log):
 def test_figure_reads_the_named_line():
     assert rtl.figure("a = 3\nb = 12\n", "b") == 12
     assert rtl.figure("a = 3\nb = 12\n", "a") == 3
+
+
+def test_lock_window_counts_reversals():
+    # Z run of 8 clears the count; then B, O, B, Z, B, O are reversals 1 to 6
+    assert logic_cases.lock_window("ZZZZZZZZBOBZBO", 6, 6) == 13
+    assert logic_cases.lock_window("ZZZZZZZZBOBZBO", 6, 7) == 13
+    assert logic_cases.lock_window("BOBZBZZZZZZZZO", 6, 6) == -1
+    assert logic_cases.lock_window("OOBZ", 2, 6) == 3
+    assert logic_cases.lock_window("OOBZ", 3, 6) == -1
+    # A run of R + 1 between reversals starts the count again
+    assert logic_cases.lock_window("OBZZZBO", 4, 2) == -1
+    assert logic_cases.lock_window("OBZZBO", 4, 2) == 5
+
+
+def test_boundary_plants_put_an_edge_inside_the_step():
+    below, above = logic_plant.boundary_step("ss_hot")
+    assert 180.0 < below < above < 181.0
+    rising = logic_plant.boundary_plant("ss_hot", falling=False)
+    falling = logic_plant.boundary_plant("ss_hot", falling=True)
+    assert rising.plant.skew - falling.plant.skew == pytest.approx(0.5 / logic_plant.FREQUENCY, rel=1e-6) or \
+        falling.plant.skew - rising.plant.skew == pytest.approx(0.5 / logic_plant.FREQUENCY, rel=1e-6)
+    assert rising.flags() == logic_plant.dcc_flags(50.0)
+    assert logic_plant.plant("tt", 0.0, 0.0, duty_pct=42.0).flags()["duty_lo"] == 1
 
 
 @pytest.mark.parametrize("duty, raised", [
