@@ -110,7 +110,8 @@ class Bench:
                    "turbo or hold pair")
         self.check(sample["pol"] == sample["sel_i"] ^ sample["sel_q"], "pol is not sel_i xor sel_q")
 
-    async def start(self):
+    async def start(self, loop=None):
+        """Reset the logic; a closed loop given here runs from before the reset release."""
         dut = self.dut
         for name in ("pd", "hi", "lo", "duty_hi", "duty_lo", "rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo",
                      "psel", "penable", "pwrite", "paddr", "pwdata"):
@@ -120,6 +121,8 @@ class Bench:
         Clock(dut.hclk, HOST_NS, unit="ns").start(start_high=False)
         self.start_clk()
         cocotb.start_soon(self.monitor())
+        if loop is not None:
+            loop.start()
         await self.reset()
 
     async def reset(self):
@@ -695,9 +698,8 @@ async def step_across_boundary(dut):
 async def lock_at_1g6(dut):
     """At 1.6 GHz the loop locks across a boundary and stays in tracking."""
     bench = Bench(dut, "lock_at_1g6", frequency=1.6e9)
-    await bench.start()
     loop = logic_plant.ClosedLoop(bench, logic_plant.good_plant(frequency=1.6e9), 1.6e9)
-    loop.start()
+    await bench.start(loop)
     await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
     lock_ns = cocotb.utils.get_sim_time("ns") - bench.release_ns
     first = bench.edges
@@ -714,9 +716,8 @@ async def lock_at_1g6(dut):
 async def clock_stop_relock(dut):
     """A 2 us clock stop clears lock and sets lol, read on hclk, then the loop relocks."""
     bench = Bench(dut, "clock_stop_relock")
-    await bench.start()
     loop = logic_plant.ClosedLoop(bench, logic_plant.good_plant())
-    loop.start()
+    await bench.start(loop)
     await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
     await bench.edges_wait(32)
     await bench.stop_bus_clock(2000)
@@ -750,8 +751,7 @@ async def self_test(bench: Bench) -> int:
 @cocotb.test()
 async def bist_good_clock(dut):
     bench = Bench(dut, "bist_good_clock")
-    await bench.start()
-    logic_plant.ClosedLoop(bench, logic_plant.good_plant()).start()
+    await bench.start(logic_plant.ClosedLoop(bench, logic_plant.good_plant()))
     status = await self_test(bench)
     bench.check(status & ST_BIST_DONE and status & ST_BIST_PASS, f"STATUS 0x{status:02x}")
     bench.check(not status & ST_DCC_RANGE, "dcc_range on a good clock")
@@ -762,8 +762,7 @@ async def bist_good_clock(dut):
 async def bist_duty_42(dut):
     """A 42 % input the DCC cannot correct raises dcc_range and fails the self-test."""
     bench = Bench(dut, "bist_duty_42")
-    await bench.start()
-    logic_plant.ClosedLoop(bench, logic_plant.good_plant(duty_pct=42.0)).start()
+    await bench.start(logic_plant.ClosedLoop(bench, logic_plant.good_plant(duty_pct=42.0)))
     status = await self_test(bench)
     monitor = await bench.read(DCCMON)
     bench.check(status & ST_DCC_RANGE and monitor & DCC_RANGE, f"dcc_range not raised (DCCMON 0x{monitor:02x})")
@@ -783,19 +782,19 @@ async def boundary_case(dut, name: str, falling: bool):
     bench = Bench(dut, name)
     below, above = logic_plant.boundary_step("ss_hot")
     bench.check(above > below, f"the plant steps backward at the 0/1 boundary ({below:.3f} to {above:.3f} degrees)")
-    await bench.start()
     loop = logic_plant.ClosedLoop(bench, logic_plant.boundary_plant("ss_hot", falling))
-    first = bench.edges
-    loop.start()
-    taken = await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
+    await bench.start(loop)
+    await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
+    taken = cocotb.utils.get_sim_time("ns") - bench.release_ns
     lock_edge = bench.lock_edge
     bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"lock {loop.error_ps():.1f} ps from ckref")
     await bench.edges_wait(100)
     last = bench.edges - 1
-    swaps = [n for n in range(first + 1, last + 1) if bench.at(n, "quadrant") != bench.at(n - 1, "quadrant")]
+    swaps = [n for n in range(1, last + 1) if bench.at(n, "quadrant") != bench.at(n - 1, "quadrant")]
     bench.check(bench.high_count(lock_edge, last, "lock") == last - lock_edge + 1, "lock dropped")
     bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"skew {loop.error_ps():.1f} ps at the end")
-    bench.info("lock after %.0f ns, %d swaps, skew %.2f ps at the end", taken, len(swaps), loop.error_ps())
+    bench.info("lock %.0f ns after the release of reset, %d swaps, skew %.2f ps at the end", taken, len(swaps),
+               loop.error_ps())
     return bench, swaps, lock_edge
 
 

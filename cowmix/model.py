@@ -108,12 +108,11 @@ class Parameters:
 class LogicSettings:
     """Register values of the loop logic, in logic cycles.
 
-    R, G and L are set from the model at tt and ff_cold at 1.6 and 2.4 GHz (bench model,
-    schematic), with the margins of the architecture, and L covers the ss_hot step of the
-    logic bench (a run of 17 with this G). ss_hot alone asks for far more (R 20, G 21 and
-    L 45 on commit 4ea8b8a), because the pump's leak there (55% of a step) drags vc out of
-    the flag band between swaps. Those values would slow the step response past the loop
-    bench's run, so they wait for the leak to be removed.
+    On the typed corners with this logic (modelbench.run_limits at 1.6 and 2.4 GHz) the
+    model asks for R 2 and, with G at 7, L 26. It asks for G 23 at tt and 1.6 GHz alone,
+    because one start crosses ckref's falling edge in turbo and leaves turbo about 160 ps from
+    lock. G stays 7, since 23 slows the worst ss_hot lock at 2.4 GHz from 493 to 667 ns.
+    hold_cycles and reset_hold_edges are fixed in rtl/ and change only with it.
     """
 
     lock_count: int = 6
