@@ -60,7 +60,7 @@ A transfer is APB style without wait states. The address and data are set with p
 | 0xA | LOLCFG | read/write | 30 | L, the one-sign run in lock after which lock is lost |
 | 0xB | DCCWIN | read/write | 16 | DCC window in logic cycles |
 
-The reset values are the parameters of `cowmix_top` and nowhere else. R, G and L are the values of the phase-domain model's logic settings. The model does not yet give the largest R, G and L over corners and clock rates, so the 8-bit fields are checked against the model's settings and their own maximum of 255.
+The reset values are the parameters of `cowmix_top` and nowhere else. R, G and L are the values of the phase-domain model's logic settings. Each field has 8 bits, which holds the largest values the model has asked for (R 35, G 119 and L 165 at ss_hot on the pump in the tree), and the logic bench writes and reads those values as well as the defaults and 255.
 
 enable clear holds the pump and clears lock, the gear and the class pipeline, as a clock loss does, but leaves lol alone. force_track keeps the gear in tracking. relock_on_lol clear keeps lock low after a loss of lock until the bit is set again.
 
@@ -81,23 +81,24 @@ The quadrant starts at 0 (sel_i = sel_q = 0). A swap is made on one usable one-s
 | hi asserted, class moves vc up (ONES with pol = 1, ZEROS with pol = 0) | toggle sel_i |
 | lo asserted, class moves vc down (ONES with pol = 0, ZEROS with pol = 1) | toggle sel_q |
 
-The sel bit and pol change on the same edge on which hold rises, and hold stays high for exactly 4 logic cycles. Every class sampled while hold is high is discarded, and so is every class still in the pipeline at the swap, so they count as neither sign in the swap logic, the gear and the lock detector. The first usable class is the cycle that opens on the edge where hold falls, and it reaches the state machine eight edges after the swap. A loop that dithers at a boundary cannot chatter, because a swap needs the detector to push vc toward the boundary for a whole logic cycle.
+The sel bit and pol change on the same edge on which hold rises, and hold stays high for exactly 2 logic cycles. When the class at the state machine already pushes toward the boundary, the swap is made on the edge after hi_sync or lo_sync rises and the pump is released on the third. Every class sampled while hold is high is discarded, and so is every class still in the pipeline at the swap, so they count as neither sign in the swap logic, the gear and the lock detector. The first usable class is the cycle that opens on the edge where hold falls, and it reaches the state machine six edges after the swap. A loop that dithers at a boundary cannot chatter, because a swap needs the detector to push vc toward the boundary for a whole logic cycle.
 
-When the wanted phase lies inside the small step between two quadrants, every swap reverses the detector sign. The first usable class after a swap is therefore passed to gear and lock_detect as BOTH when its sign is the opposite of the class that started the swap. A first class with the same sign as the starting one is an ordinary crossing and counts as one-sign.
+A class that starts a swap is never a reversal, because a change of sign at a boundary says nothing about the phase. It still sets the last sign. When the wanted phase lies inside the gap that a forward swap opens, the first usable class after each swap pushes back across the boundary and starts the next swap, so the loop goes back and forth with no reversal counted. Such a lock qualifies on one round trip instead (see below).
 
 ## Gear and lock
 
-A loop locked where the mixer curve is flat dithers slowly, so a locked loop can show several one-sign cycles in a row. Lock and gear therefore work on reversals and one-sign runs. A reversal is a BOTH class, or a one-sign class of the other sign than the last one-sign class. A one-sign run is the number of successive one-sign classes of one sign. Discarded classes neither count nor break a run.
+A loop locked where the mixer curve is flat dithers slowly, so a locked loop can show several one-sign cycles in a row. Lock and gear therefore work on reversals and one-sign runs. A reversal is a BOTH class, or a one-sign class of the other sign than the last one-sign class that starts no swap. Every one-sign class sets the last sign. A one-sign run is the number of successive one-sign classes of one sign, and a one-sign class of the other sign starts a new run of one whether or not it is a reversal. Discarded classes neither count nor break a run. A round trip is a swap that toggles the same select line as the swap before it, with no run longer than R since that swap.
 
 | Rule | Action |
 |---|---|
 | LOCKCFG reversals with no run longer than R | lock set |
-| a run longer than R | reversal count cleared |
+| a round trip | lock set |
+| a run longer than R | reversal count cleared, round trip forgotten |
 | a run longer than L while locked | lock cleared, loss toggle flips |
-| reset, or the first reversal or TURBO cycles in turbo | tracking |
+| reset, or the first reversal, a round trip or TURBO cycles in turbo | tracking |
 | a run longer than G in tracking | turbo, lock kept |
 
-G must be at least R + 1 and L more than G.
+G must be at least R + 1 and L more than G. A round trip qualifies lock only because every swap steps forward, which the quadrant bench proves. Where a swap steps backward, a loop that meets the falling edge of ckref inside the overlap of two quadrants gives the same classes as a lock in the gap and locks half a period from ckref.
 
 ## Reset and clock loss
 
@@ -109,9 +110,9 @@ G must be at least R + 1 and L more than G.
 | turbo_b, hold_b | 0 |
 | lock, lol, prdata of every register but CTRL and ID | 0 |
 
-Reset is asserted asynchronously and released by a two-flop synchroniser in each clock domain. The pump is held during reset and until the fifth clk edge after rst_n rises, so the preset vc is kept until the logic runs.
+Reset is asserted asynchronously and released by a two-flop synchroniser in each clock domain. The pump is held during reset and until the second clk edge after rst_n rises, so the preset vc is kept until the logic runs, and it then starts in turbo.
 
-clk stops before clk_ok falls, so the loss of the clock must act without clk. A second synchroniser on clk, cleared by reset or by clk_ok low, gives run_n. run_n clears lock, the reversal count and the runs, forces hold and turbo, forgets the last swap and empties the class pipeline at once. It returns two clk edges after clk_ok rises, so every flop it drives is released on clk as after a reset, lock needs LOCKCFG new reversals and acquisition restarts in turbo. hold falls on the third edge after clk_ok returns. The quadrant is kept through a clock loss.
+clk stops before clk_ok falls, so the loss of the clock must act without clk. A second synchroniser on clk, cleared by the reset pin itself or by clk_ok low, gives run_n, and the hold flop is its second stage. run_n clears lock, the reversal count and the runs, forces hold and turbo, forgets the last swap and empties the class pipeline at once. It returns two clk edges after clk_ok rises, so every flop it drives is released on clk as after a reset, lock needs LOCKCFG new reversals and acquisition restarts in turbo. hold falls on the second edge after clk_ok returns. The quadrant is kept through a clock loss.
 
 lol is captured by a flop clocked by the fall of clk_ok, which toggles at every fall and is cleared by reset, so it is known while reset is held and no clock has run. lock_detect has a second toggle that flips at each loss of lock by a long run. Both toggles are synchronised to hclk, and STATUS.lol is set on every change of either one, so a second stop after a write-1-to-clear is recorded. A change wins over a clear in the same cycle.
 
@@ -165,25 +166,28 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 | Test | What it checks |
 |---|---|
 | reset_known | no X or Z on any output during and after reset, asynchronous assertion, reset with clk_ok low |
-| swap_i, swap_q | sel_i toggles at hi on the first up-moving class, sel_q at lo on the first down-moving class, hold for exactly 4 cycles |
+| swap_i, swap_q | sel_i toggles at hi on the first up-moving class, sel_q at lo on the first down-moving class, hold for exactly 2 cycles, the pump released on the third edge after hi_sync rises |
+| reset_turbo | hold falls in turbo on the second edge after rst_n rises, and after clk_ok returns |
 | no_swap | no swap at hi or lo while the class moves vc away |
 | gear_cycle | turbo until the first reversal, no turbo after a run of G, turbo after G + 1 with lock kept, the TURBO limit |
 | lock_count | a run longer than R clears the reversal count, lock at the sixth reversal after it |
 | lock_loss | lock kept through a run of L, lost after L + 1 with lol set, relock with lol kept |
 | clock_loss | clk_ok falling clears lock and forces hold without a clk edge, lol on hclk, relock |
-| swap_reversal | lock and tracking while each swap reverses the detector, ordinary crossing still one-sign |
+| round_trip | a swap every 6 edges while each swap reverses the detector, lock and tracking on the first swap back with no reversal counted, ordinary crossing still one-sign |
 | cosim_ports, cosim_host_ports | bit order of both wrappers against the named ports |
 | synthesis | Yosys with read_slang and with read_verilog -sv, no latch and no logic loop, every flop mapped to a kit cell |
 
 The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --corner tt` at commit c1be89b (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated):
+`python3 -m pytest tests/test_logic_table.py` plays the same detector streams through the model's `Logic` and through `cowmix_logic` in Icarus (`tests/table/logic_table.sv`, vectors written into a temporary folder) and compares the quadrant, hold, gear, lock, reversal count, one-sign run, reversal and round trip after every edge. Its streams are a ping-pong in the gap, the same classes with runs longer than R between swaps, the zeros after a swap of finding 30 of the design review (one count), plain reversals with a loss of lock, and two random streams of 800 cycles, at the defaults and at small R, G and L.
+
+Results of `signoff sim -j 1 signoff/cowmix.toml logic reset` at commit b997f84 (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated). The closed-loop cases run the plant from before the reset release.
 
 | Case | Result | Figures |
 |---|---|---|
-| pattern_OBZB, pattern_OOOBZB, pattern_OOBZZB | pass | lock qualifies, no turbo while locked |
-| quadrant_walk | pass | all eight swaps, two from each quadrant, STATUS quadrant on hclk |
-| model_settings | pass | TURBO 64, LOCKCFG 6, R 6, G 7, L 30 as in the model |
+| pattern_OBZB, pattern_OOOBZB, pattern_OOBZZB | pass | after a long run clears the count, lock exactly on the window of the sixth reversal (13, 15 and 15), no turbo while locked |
+| quadrant_walk | pass | all eight swaps, two from each quadrant, hold 2 cycles, STATUS quadrant on hclk |
+| model_settings | pass | TURBO 64, LOCKCFG 6, R 6, G 7, L 30 as in the model, and R 35, G 119, L 165 written and read |
 | register_fields | pass | every field at its default and largest value, on hclk and on clk |
 | register_bad_writes | pass | read-only, unused and setup-only writes change nothing |
 | control_bits | pass | enable, force_track, relock_on_lol |
@@ -192,12 +196,14 @@ Results of `signoff sim signoff/cowmix.toml logic --corner tt` and `... reset --
 | restart_needs_new_reversals | pass | lock at the sixth usable reversal after the restart, turbo restarted |
 | two_stops_with_clear | pass | lol set by both stops with a write-1-to-clear between them |
 | bist_timeout | pass | done with pass clear after 164.6 us of hclk with the bus clock stopped |
-| step_across_boundary | pass | ss_hot, lock 409 ns after the release of reset, 1 swap in the step, longest one-sign run 17 against L = 30, final skew -2.7 ps |
-| lock_at_1g6 | pass | tt at 1.6 GHz, half a bus period from lock, lock 573 ns after the release of reset (over the 500 ns of the lock row, see the note on lock time at 1.6 GHz), skew -1.1 ps |
-| clock_stop_relock | pass | tt, 2 us stop with the held pump leaking, relock 173 ns after restart |
+| step_across_boundary | pass | ss_hot, R 35, G 119 and L 165, 1 swap in the step, longest one-sign run 54 against L, final skew -2.7 ps |
+| lock_at_1g6 | pass | tt at 1.6 GHz, half a bus period from lock, lock by reversals 459 ns after the release of reset, skew -2.6 ps |
+| clock_stop_relock | pass | tt, 2 us stop with the held pump leaking, relock 164 ns after restart |
 | bist_good_clock | pass | tt, 50% input, STATUS 0x79 after 1.28 us |
-| bist_duty_42 | pass | 42% input, dcc_range and duty_lo set, done with pass clear |
+| bist_duty_42 | pass | 42% input, duty_lo from the plant's duty, dcc_range set, done with pass clear |
+| ping_pong_true | pass | ss_hot, rising edge of ckref in the 0/1 gap, lock by a round trip 173 ns after the release, 18 swaps, skew -2.7 ps |
+| ping_pong_false | pass | ss_hot, falling edge of ckref in the 0/1 gap, the loop leaves the boundary and locks 386 ns after the release half a period away, skew -2.7 ps |
 | failures | 0 | |
 | unknown_outputs (bench `reset`) | 0 | |
 
-The duty and integrator flags of the self-test cases are set by the bench from the clkamp sensor thresholds (43.5 and 56.5%) and the DCC's reach of 5.6% of duty, because the model has no duty path. A torn LOCKCNT read cannot appear in an RTL simulation, which has no metastability, so the case checks the values read but only the Gray code itself guards the crossing. No timing run of the logic through the OpenROAD flow has been made.
+Every closed-loop lock is checked against the rule that set it (LOCKCFG reversals in the count, or a swap back to the quadrant before the last swap). The duty sensor and DCC flags follow the plant's input duty every logic cycle, from the clkamp sensor thresholds (43.5 and 56.5%) and the DCC's reach of 5.6% of duty, because the model has no duty path. The boundary cases run at ss_hot because the typed tt and ff_cold plants step backward at their swaps (see the note on backward swaps in the typed tt and ff_cold plants). A torn LOCKCNT read cannot appear in an RTL simulation, which has no metastability, so the case checks the values read but only the Gray code itself guards the crossing. No timing run of the logic through the OpenROAD flow has been made.
