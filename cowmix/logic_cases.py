@@ -813,6 +813,6 @@ async def ping_pong_true(dut):
 async def ping_pong_false(dut):
     """With ckref's falling edge inside the gap the loop leaves the boundary and locks half a period away."""
     bench, swaps, lock_edge = await boundary_case(dut, "ping_pong_false", falling=True)
-    bench.check(bench.at(lock_edge, "quadrant") not in (0, 1), f"lock in quadrant {bench.at(lock_edge, 'quadrant')}, "
-                "at the boundary of the falling edge")
+    toggles = sum(bench.at(n, "sel_i") != bench.at(n - 1, "sel_i") for n in range(1, lock_edge + 1))
+    bench.check(toggles == 0, f"{toggles} swaps at the 0/1 boundary, where the falling edge lies, before lock")
     bench.finish()

@@ -449,7 +449,7 @@ class Logic:
             self.run, self.reversals, self.lock = run, count, lock
             self.last_sign = np.where(one_sign, ones, self.last_sign)
             self.has_last |= one_sign
-            self.crossed = swap | (self.crossed & ~long_run)
+            self.crossed = swap | (self.crossed & ~(one_sign & long_run))
             self.crossed_i = np.where(swap, swap_i, self.crossed_i)
             self.turbo, self.turbo_count, self.gear_run = turbo, turbo_count, gear_run
             self.lol |= lost

@@ -72,6 +72,8 @@ module lock_detect (
     // Find a round trip across one boundary
     // The swap back toggles the same select line as the swap out, with no long
     // run since. It qualifies a lock inside the gap that a forward swap opens.
+    // Only a one-sign class forgets the crossing, because the run of the turbo
+    // travel before the swap stays above R while the swap's classes are dropped.
     assign round_trip = swap && crossed && (swap_i == crossed_i) && !long_run;
 
     assign qualified = !lock && !lost_hold && !long_run &&
@@ -97,7 +99,7 @@ module lock_detect (
             if (swap) begin
                 crossed   <= 1'b1;
                 crossed_i <= swap_i;
-            end else if (long_run) begin
+            end else if (class_one_sign && long_run) begin
                 crossed <= 1'b0;
             end
         end

@@ -123,18 +123,17 @@ def test_pump_released_in_turbo_on_the_second_edge(tmp_path):
 def ping_pong(play, cycles, run_before_flag=0):
     """Push vc toward lo in quadrants 0 and 3: ones in quadrant 0 and zeros in quadrant 3.
 
-    run_before_flag keeps lo released after each swap until the one-sign run has
-    reached that length, so the push back is a run of at least that many classes.
+    run_before_flag keeps lo released after each swap until that many one-sign
+    classes have reached the logic, so the push back is a run at least that long.
     """
-    waiting = False
+    pushes = run_before_flag
     for _ in range(cycles):
         before = play.quadrant
         level = 1 if play.quadrant == 0 else 0
-        play.cycle([level] * SLOTS, lo=0 if waiting else 1)
-        if waiting and play.logic.run[0] >= run_before_flag:
-            waiting = False
-        if play.quadrant != before and run_before_flag:
-            waiting = True
+        play.cycle([level] * SLOTS, lo=int(pushes >= run_before_flag))
+        pushes += int(play.logic.class_one_sign[0])
+        if play.quadrant != before:
+            pushes = 0
 
 
 def test_gap_ping_pong_locks_on_one_round_trip(tmp_path):
@@ -148,6 +147,19 @@ def test_gap_ping_pong_locks_on_one_round_trip(tmp_path):
     assert play.column("round_trip")[swaps[1]] == 1
     assert max(play.column("count")) == 0, "a swap must never count as a reversal"
     assert play.column("turbo")[swaps[1] - 1] == 1 and not any(play.column("turbo")[swaps[1]:])
+    compare(play, tmp_path)
+
+
+def test_gap_ping_pong_after_turbo_travel_locks_on_the_swap_back(tmp_path):
+    # The run of the travel stays above R while the swap's classes are dropped
+    play = Play()
+    play.letters("O" * (play.settings.run_lock + 6))
+    assert max(play.column("run")) > play.settings.run_lock
+    ping_pong(play, 30)
+    swaps = swap_edges(play)
+    lock = play.column("lock")
+    print(f"swaps after edges {[edge + 1 for edge in swaps]}, lock after edge {lock.index(1) + 1}", flush=True)
+    assert lock.index(1) == swaps[1], "lock must rise on the first swap back"
     compare(play, tmp_path)
 
 
