@@ -179,9 +179,9 @@ The path in sim_args is relative to the directory in which ngspice runs. Use one
 
 The logic bench (bench `logic`, `python3 -m cowmix.entry logic`) runs `cowmix_top` in Icarus under cocotb. The closed-loop cases step the phase-domain model's plant (`cowmix.model.Plant`, typed-in corner parameters) through 32 bus cycles a logic cycle and play its decisions to pd as one class a cycle. The bench prints each case's result and `failures`, and exits non-zero when cocotb, Icarus or the model is missing or the simulator stops. The reset bench (bench `reset`, `benches/reset.sv`) holds rst_n low with no clk or hclk edge and clk_ok low, releases it, moves clk_ok without a clock, and then runs both clocks, checking all 22 output bits from the first sample.
 
-`python3 -m pytest tests/test_logic_table.py` plays the same detector streams through the model's `Logic` and through `cowmix_logic` in Icarus (`tests/table/logic_table.sv`, vectors written into a temporary folder) and compares the quadrant, hold, gear, lock, reversal count, one-sign run, reversal and round trip after every edge. Its streams are a ping-pong in the gap, the same classes with runs longer than R between swaps, the zeros after a swap of finding 30 of the design review (one count), plain reversals with a loss of lock, and two random streams of 800 cycles, at the defaults and at small R, G and L.
+`python3 -m pytest tests/test_logic_table.py` plays the same detector streams through the model's `Logic` and through `cowmix_logic` in Icarus (`tests/table/logic_table.sv`, vectors written into a temporary folder) and compares the quadrant, hold, gear, lock, reversal count, one-sign run, reversal and round trip after every edge. Its streams are a ping-pong in the gap, from reset and after a long run in turbo, the same classes with runs longer than R between swaps, the zeros after a swap of finding 30 of the design review (one count), plain reversals with a loss of lock, and two random streams of 800 cycles, at the defaults and at small R, G and L.
 
-Results of `signoff sim -j 1 signoff/cowmix.toml logic reset` at commit b997f84 (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated). The closed-loop cases run the plant from before the reset release.
+Results of `signoff sim -j 1 signoff/cowmix.toml logic reset` at commit 7be2f3a (RTL, Icarus 13.0, cocotb 2.1.0, model plant with typed-in corners, at 2.4 GHz unless stated). The closed-loop cases run the plant from before the reset release.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -202,7 +202,7 @@ Results of `signoff sim -j 1 signoff/cowmix.toml logic reset` at commit b997f84 
 | bist_good_clock | pass | tt, 50% input, STATUS 0x79 after 1.28 us |
 | bist_duty_42 | pass | 42% input, duty_lo from the plant's duty, dcc_range set, done with pass clear |
 | ping_pong_true | pass | ss_hot, rising edge of ckref in the 0/1 gap, lock by a round trip 173 ns after the release, 18 swaps, skew -2.7 ps |
-| ping_pong_false | pass | ss_hot, falling edge of ckref in the 0/1 gap, the loop leaves the boundary and locks 386 ns after the release half a period away, skew -2.7 ps |
+| ping_pong_false | pass | ss_hot, falling edge of ckref in the 0/1 gap, the loop leaves that boundary with no swap there and locks on a round trip at the 3/0 boundary 306 ns after the release, skew -2.6 ps |
 | failures | 0 | |
 | unknown_outputs (bench `reset`) | 0 | |
 
