@@ -2,7 +2,7 @@
 
 The logic now releases the pump in turbo on the second clk edge after reset (five before), holds a swap for two cycles and releases the pump on the third edge after hi_sync or lo_sync rises (four cycles of hold before), and qualifies a lock in the gap on one round trip instead of six reversals. The model's lock sweep (`modelbench.lock_time` by hand on the typed parameters, default R 6, G 7 and L 30, schematic fits) gives the worst true lock below. The earlier figures are the same sweep with the model's logic of commit 6b28465.
 
-| Corner | 1.6 GHz, 6b28465 | 1.6 GHz, b997f84 | 2.4 GHz, 6b28465 | 2.4 GHz, b997f84 |
+| Corner | 1.6 GHz, 6b28465 | 1.6 GHz, 7be2f3a | 2.4 GHz, 6b28465 | 2.4 GHz, 7be2f3a |
 |---|---|---|---|---|
 | tt | 740 ns | 580 ns | 547 ns | 440 ns |
 | ss_hot | 1460 ns | 600 ns | 1040 ns | 493 ns |

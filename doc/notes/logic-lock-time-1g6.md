@@ -13,4 +13,4 @@ The lock_at_1g6 case of the logic bench (typed-in tt plant of the phase-domain m
 
 The reset hold and the class latency at the gear change take 165 ns at 1.6 GHz where the plan allowed 60 ns. Shortening them (releasing the clock-loss synchroniser together with the reset synchroniser saves two edges, 40 ns) changes the logic that the model mirrors, so it is left for the lock-time budget of the model bench to decide. Nothing in the logic was changed for this case.
 
-With the logic of commit b997f84 (the pump released on the second edge after reset, two cycles of swap hold), the same case runs the plant from before the reset release and raises lock 459 ns after it, and the model alone gives 400 ns for this start. The worst start of the model's sweep at 1.6 GHz is still over the limit, as the note on lock time with the shorter logic cycle counts records.
+With the logic of commit 7be2f3a (the pump released on the second edge after reset, two cycles of swap hold), the same case runs the plant from before the reset release and raises lock 459 ns after it, and the model alone gives 400 ns for this start. The worst start of the model's sweep at 1.6 GHz is still over the limit, as the note on lock time with the shorter logic cycle counts records.
