@@ -62,3 +62,5 @@ On commits d7072c5, 59b4734 and d583772 (the same circuit and bench), before the
 ## With the redesigned pump
 
 The bench was run once more on commit 7aa5390, which carried the redesigned pump with current-source loads and a base-current return (`signoff sim -j 2 --samples 0 benches/long.toml quadrant --corner CORNER`, schematic). That pump is no longer in the tree (see the note on the redesign against the leak), so these figures do not stand for the cell. Every swap came in order at every corner, and the largest step was 0.63 / 0.91 ps at tt, 0.56 / 0.91 ps at ss_hot and 0.35 / 0.54 ps at ff_cold at 1.6 / 2.4 GHz.
+
+With the phase FSM of commit db4cd07, which holds the pump for two logic cycles at a swap instead of four, the case at tt and 2.4 GHz was run again in the same way on commit e8369e2 (schematic, `--samples 0`, `-j 1`). It found all twelve swaps in order, and step_ps is 1.060 ps (swap 4, against 1.054 ps there before and 1.095 ps worst), so row quad_step is met. ngspice reported 238.3 s of transient analysis time on a machine shared with other runs. The other corners and clock rates have not been run with the shorter hold.
