@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cowmix import measure, netlist, spice
+from cowmix import measure, model, netlist, spice
 
 SWING = 0.3
 EDGE = 40e-12
@@ -15,10 +15,13 @@ LOGIC_OHMS = 1e3
 
 # Mixer curve schedule, levels in mV, both ways from the middle so the bends are dense
 CURVE_LEVELS_MV = (-300, -220, -180, -155, -130, -100, -60, -20, 20, 60, 100, 130, 155, 180, 220, 300)
-CURVE_QUADRANTS = (0, 1)
+CURVE_QUADRANTS = (0, 1, 2, 3)
 CURVE_SETTLE = 4
+CURVE_FIRST_SETTLE = 4
+CURVE_SWAP_SETTLE = 2
 CURVE_AVERAGE = 2
 CURVE_START = 12
+SELECTS = {0: (0, 0), 1: (1, 0), 2: (1, 1), 3: (0, 1)}
 
 # Mixer delay: vc steps of +-40 mV placed at four points of the bus period
 DELAY_STEP_MV = 40.0
@@ -34,10 +37,13 @@ PUMP_SKIP = 8
 TRACK_SETTLE = 100
 TURBO_SETTLE = 48
 TURBO_START_MV = 38.0
-HOLD_SETTLE = 40
-HOLD_LEAD = 6
-HOLD_LENGTH = 16
-HOLD_TAIL = 24
+# A swap as the logic makes it: turbo on, the pump held for the logic's swap hold, and pol
+# toggled at the edge that raises hold, so the pump restarts the other way
+SWAP_LEAD = 12
+SWAP_PRESET = 6
+SWAP_START_MV = -60.0
+SWAP_HOLD = model.LogicSettings().hold_cycles * model.LOGIC_DIVIDE
+SWAP_TAIL = 48
 PUMP_HOLD_LEVELS_MV = (-240, -160, -80, 0, 80, 160, 240)
 HOLD_FIRST_SETTLE = 60
 HOLD_LEVEL_SETTLE = 24
@@ -46,10 +52,13 @@ PUMP_HOLD_SKIP = 2
 PUMP_LIMIT_START_MV = 260.0
 PUMP_LIMIT = 60
 
-# Detector schedule: a creep of d across ck, then clean toggles for clock-to-q
-DETECTOR_CREEP = 0.15e-12
-DETECTOR_FIRST = -2e-12
-DETECTOR_CREEP_CYCLES = 40
+# Detector schedule: a slow ramp of d against ck up and back down, then clean toggles for
+# clock-to-q. The ramp spans the flip points with the 12 ps of memory that pdrx has had.
+DETECTOR_CREEP = 0.3e-12
+DETECTOR_FIRST = -18e-12
+DETECTOR_LAST = 6e-12
+DETECTOR_RAMP_CYCLES = int(round((DETECTOR_LAST - DETECTOR_FIRST) / DETECTOR_CREEP))
+DETECTOR_CREEP_CYCLES = 2 * DETECTOR_RAMP_CYCLES
 DETECTOR_LEAD = 4
 DETECTOR_TOGGLES = 4
 DETECTOR_TOGGLE_CYCLES = 8
@@ -58,10 +67,13 @@ DETECTOR_TOGGLE_CYCLES = 8
 DETECTOR_DUTY = 0.4
 DETECTOR_SHIFT = 0.2
 
-# Boundary detector ramps
+# Boundary detector ramps: a slow triangle for the thresholds, then a ramp up and back
+# down at the pump's turbo slew for the lags
 FLAG_SPAN = 0.3
 FLAG_SWEEP = 4e-6
 FLAG_FAST_SLEW = 5e6
+FLAG_START = 0.2e-6
+FLAG_PAUSE = 0.2e-6
 
 
 def _cml(name, node_p, node_n, rising, period, duty, vcc, stop):
@@ -150,16 +162,33 @@ class CurveSchedule:
     stop: float
 
 
+def curve_levels():
+    """Quadrant and vc of every level in the order of the sweep.
+
+    vc rises through the even quadrants and falls through the odd ones, so the phase
+    rises all the way and each swap happens with vc at the end where both curves meet.
+    """
+    levels = []
+    for quadrant in CURVE_QUADRANTS:
+        order = CURVE_LEVELS_MV if quadrant % 2 == 0 else CURVE_LEVELS_MV[::-1]
+        levels += [(quadrant, mv * 1e-3) for mv in order]
+    return levels
+
+
 def curve_schedule(period: float) -> CurveSchedule:
     """Levels with their start, settled and stop times, then the delay steps."""
     time = CURVE_START * period
     levels, windows = [], []
-    for quadrant in CURVE_QUADRANTS:
-        for index, mv in enumerate(CURVE_LEVELS_MV):
-            settle = CURVE_SETTLE + (4 if index == 0 else 0)
-            levels.append((quadrant, mv * 1e-3))
-            windows.append((time, time + settle * period, time + (settle + CURVE_AVERAGE) * period))
-            time = windows[-1][2]
+    for index, (quadrant, vc) in enumerate(curve_levels()):
+        if index == 0:
+            settle = CURVE_SETTLE + CURVE_FIRST_SETTLE
+        elif quadrant != levels[-1][0]:
+            settle = CURVE_SETTLE + CURVE_SWAP_SETTLE
+        else:
+            settle = CURVE_SETTLE
+        levels.append((quadrant, vc))
+        windows.append((time, time + settle * period, time + (settle + CURVE_AVERAGE) * period))
+        time = windows[-1][2]
     delay_start = time
     delay_steps = []
     for index, place in enumerate(DELAY_PLACES):
@@ -178,14 +207,15 @@ def curve_deck(frequency: float, duty: float = 0.5) -> str:
 
     # Hold each level from its start, then step around zero in quadrant 0
     vc_levels = [vc for _, vc in schedule.levels] + [-DELAY_STEP_MV * 1e-3 / 2]
-    sel = [float(quadrant) for quadrant, _ in schedule.levels] + [0.0]
+    selects = [SELECTS[quadrant] for quadrant, _ in schedule.levels] + [SELECTS[0]]
     times = [start for start, _, _ in schedule.windows]
     for time, step in schedule.delay_steps:
         vc_levels.append(step / 2)
-        sel.append(0.0)
+        selects.append(SELECTS[0])
         times.append(time)
     vc_points = _steps(vc_levels, times)
-    sel_points = _steps(sel, times, rise=200e-12)
+    sel_i_points = _steps([float(i) for i, _ in selects], times, rise=200e-12)
+    sel_q_points = _steps([float(q) for _, q in selects], times, rise=200e-12)
 
     body = [
         "vcc vcc 0 {vdd}",
@@ -199,11 +229,8 @@ def curve_deck(frequency: float, duty: float = 0.5) -> str:
         "xwin i_n 0 cparasitic C=15f",
         "xwqp q_p 0 cparasitic C=15f",
         "xwqn q_n 0 cparasitic C=15f",
-        *_logic_pair("si", "sel_i", sel_points, corner["vdd"]),
-        "vsq sq_s 0 0",
-        "vsqb sqb_s 0 {vdd_logic}",
-        f"rsq sq_s sel_q {LOGIC_OHMS:g}",
-        f"rsqb sqb_s sel_q_b {LOGIC_OHMS:g}",
+        *_logic_pair("si", "sel_i", sel_i_points, corner["vdd"]),
+        *_logic_pair("sq", "sel_q", sel_q_points, corner["vdd"]),
         f"vvc vcd 0 {_pwl(vc_points)}",
         f"bvcp vc_p 0 v={VC_COMMON}+0.5*v(vcd)",
         f"bvcn vc_n 0 v={VC_COMMON}-0.5*v(vcd)",
@@ -213,10 +240,11 @@ def curve_deck(frequency: float, duty: float = 0.5) -> str:
         f"vdccp dcc_p 0 {DCC_COMMON}",
         f"vdccn dcc_n 0 {DCC_COMMON}",
         "xbuf mx_p mx_n dcc_p dcc_n ckout_p ckout_n ibo vcc 0 outbuf",
-        # Nine receiver clock inputs at 15 fF and 150 fF of wire, as in the outbuf bench, because
-        # the operating point fails with a pdrx instance on ckout
-        "xrxp ckout_p 0 cparasitic C=285f",
-        "xrxn ckout_n 0 cparasitic C=285f",
+        # The data receivers and pdrx load ckout with their clock input stages and wire.
+        # A whole pdrx instance there leaves the deck without an operating point.
+        "vccload vcc_load 0 {vdd}",
+        *netlist.receiver_load("ckout_p", "ckout_n"),
+        "xrxpd ckout_p ckout_n vcc_load 0 rxclock",
         f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
         ".option method=trap",
     ]
@@ -251,14 +279,12 @@ def curve_points(table, frequency: float) -> CurvePoints:
         delays.append(_circular_mean(skews, period))
     delays = np.array(delays)
 
-    # Unwrap along the sweep, so the phase rises through quadrant 0 and on into quadrant 1
+    # Unwrap along the sweep, so the phase rises through all four quadrants
     quadrant = np.array([q for q, _ in schedule.levels])
     vc = np.array([v for _, v in schedule.levels])
-    order = np.concatenate([np.nonzero(quadrant == 0)[0], np.nonzero(quadrant == 1)[0][::-1]])
-    unwrapped = np.unwrap(delays[order] / period * 2 * np.pi) / (2 * np.pi) * period
-    phase = np.empty_like(delays)
-    phase[order] = unwrapped / period * 180.0
-    phase -= phase[order[0]]
+    unwrapped = np.unwrap(delays / period * 2 * np.pi) / (2 * np.pi) * period
+    phase = unwrapped / period * 180.0
+    phase -= phase[0]
     return CurvePoints(period, vc, quadrant, phase, mixer_delay(out, schedule, period))
 
 
@@ -306,6 +332,15 @@ class PumpSegment:
     cycles: int
     level: float | None = None
     preset: int = 0
+    pol: bool = False
+
+    @property
+    def turbo(self) -> bool:
+        return self.gear in ("turbo", "swap")
+
+    @property
+    def held(self) -> bool:
+        return self.gear in ("hold", "swap")
 
 
 @dataclass
@@ -327,10 +362,9 @@ def pump_segments() -> list:
         PumpSegment("turbo_settle", "turbo", True, TURBO_SETTLE, -TURBO_START_MV * 1e-3, TURBO_SETTLE),
         PumpSegment("turbo_up", "turbo", True, PUMP_SLOPE),
         PumpSegment("turbo_down", "turbo", False, PUMP_SLOPE),
-        PumpSegment("engage_settle", "track", True, HOLD_SETTLE, 0.0, HOLD_SETTLE),
-        PumpSegment("engage", "track", True, HOLD_LEAD),
-        PumpSegment("held", "hold", True, HOLD_LENGTH),
-        PumpSegment("released", "track", True, HOLD_TAIL),
+        PumpSegment("engage", "turbo", True, SWAP_LEAD, SWAP_START_MV * 1e-3, SWAP_PRESET),
+        PumpSegment("held", "swap", True, SWAP_HOLD, pol=True),
+        PumpSegment("released", "turbo", True, SWAP_TAIL, pol=True),
     ]
     for index, mv in enumerate(PUMP_HOLD_LEVELS_MV):
         settle = HOLD_FIRST_SETTLE if index == 0 else HOLD_LEVEL_SETTLE
@@ -353,7 +387,7 @@ def pump_schedule(period: float) -> PumpSchedule:
     for name in ("track_up", "track_down", "turbo_up", "turbo_down"):
         first = starts[name]
         slopes[name] = (first, first + PUMP_SKIP, first + by_name[name].cycles - 1)
-    hold_timing = (starts["engage"], starts["held"], starts["released"], starts["released"] + HOLD_TAIL)
+    hold_timing = (starts["engage"] + SWAP_PRESET, starts["held"], starts["released"], starts["released"] + SWAP_TAIL)
     holds = []
     for mv in PUMP_HOLD_LEVELS_MV:
         segment = by_name[f"hold_{mv}"]
@@ -374,17 +408,18 @@ def pump_deck(frequency: float) -> str:
     t = lambda cycle: cycle * period
 
     # Turn each segment into levels of up, turbo, hold, the preset switch and its target
-    up, turbo, hold, preset, target = [], [], [], [], []
+    up, turbo, hold, pol, preset, target = [], [], [], [], [], []
     for start, segment in schedule.segments:
         up.append((t(start), 1.0 if segment.up else 0.0))
-        turbo.append((t(start), 1.0 if segment.gear == "turbo" else 0.0))
-        hold.append((t(start), 1.0 if segment.gear == "hold" else 0.0))
+        turbo.append((t(start), 1.0 if segment.turbo else 0.0))
+        hold.append((t(start), 1.0 if segment.held else 0.0))
+        pol.append((t(start), 1.0 if segment.pol else 0.0))
         if segment.preset:
             preset += [(t(start), 1.0), (t(start + segment.preset), 0.0)]
             target.append((max(t(start) - 4 * EDGE, 0.0), segment.level))
     # Start from the operating point in hold, with vc preset to zero
     hold[0] = (0.0, 1.0)
-    hold.insert(1, (t(1), 1.0 if schedule.segments[0][1].gear == "hold" else 0.0))
+    hold.insert(1, (t(1), 1.0 if schedule.segments[0][1].held else 0.0))
     if preset[0][0] > 0:
         preset.insert(0, (0.0, 1.0))
     target.insert(0, (0.0, 0.0))
@@ -406,10 +441,7 @@ def pump_deck(frequency: float) -> str:
         f"vupn upn_s 0 {_pwl(up_n)}",
         f"rupp upp_s up_p {SOURCE_OHMS:g}",
         f"rupn upn_s up_n {SOURCE_OHMS:g}",
-        "vpol pol_s 0 0",
-        "vpolb polb_s 0 {vdd_logic}",
-        f"rpol pol_s pol {LOGIC_OHMS:g}",
-        f"rpolb polb_s pol_b {LOGIC_OHMS:g}",
+        *_logic_pair("pol", "pol", _steps([v for _, v in pol], [x for x, _ in pol], 200e-12), corner["vdd"]),
         *_logic_pair("turbo", "turbo", _steps([v for _, v in turbo], [x for x, _ in turbo], 200e-12), corner["vdd"]),
         *_logic_pair("hold", "hold", _steps([v for _, v in hold], [x for x, _ in hold], 200e-12), corner["vdd"]),
         "xdut up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc 0 cp",
@@ -462,16 +494,19 @@ def pump_figures(table, frequency: float) -> PumpFigures:
     turbo = (slope["turbo_up"] - slope["turbo_down"]) / 2
     offset = (slope["track_up"] + slope["track_down"]) / 2
 
-    # Find the first cycle that moves less, then more, than half a step after hold rises and falls
+    # Find the first cycle that moves less than half a turbo step after hold rises. The pump
+    # comes back over tens of cycles after the hold, so its restart is the delay after which
+    # a full turbo step the new way would have moved vc as far by the end of the run.
     start, rise, fall, stop = schedule.hold_timing
     cycles = np.arange(start + 2, stop - 1)
     moves = np.array([at(cycle + 1) - at(cycle) for cycle in cycles])
-    stopped = cycles[(cycles >= rise) & (moves < track / 2)]
-    moving = cycles[(cycles >= fall) & (moves > track / 2)]
+    stopped = cycles[(cycles >= rise) & (np.abs(moves) < turbo / 2)]
+    moving = cycles[(cycles >= fall) & (-moves > turbo / 2)]
     if stopped.size == 0 or moving.size == 0 or stopped[0] >= fall:
-        raise measure.MeasureError("pump: hold did not stop and restart the pump")
+        raise measure.MeasureError("pump: the swap hold did not stop the pump and restart it the other way")
     engage = (stopped[0] - rise) * period
-    release = (moving[0] - fall) * period
+    last = cycles[-1] + 1
+    release = (last - fall - (at(fall) - at(last)) / turbo) * period
 
     levels, slews = [], []
     for level, first, last in schedule.holds:
@@ -495,15 +530,20 @@ def pump_figures(table, frequency: float) -> PumpFigures:
 
 # Detector
 
+def detector_skews():
+    """d against ck over the ramp, one value a cycle, up and then back down."""
+    up = DETECTOR_FIRST + DETECTOR_CREEP * np.arange(DETECTOR_RAMP_CYCLES)
+    down = DETECTOR_LAST - DETECTOR_CREEP * np.arange(DETECTOR_RAMP_CYCLES)
+    return np.concatenate([up, down])
+
+
 def detector_d_edges(period):
-    """Rising edges of d against ck edge k at k periods: a creep across ck, then toggles."""
+    """Rising edges of d against ck edge k at k periods: the ramp across ck, then toggles."""
     edges = []
     for cycle in range(DETECTOR_LEAD):
         edges.append(cycle * period - DETECTOR_SHIFT * period)
-    skew = DETECTOR_FIRST
-    for cycle in range(DETECTOR_LEAD, DETECTOR_LEAD + DETECTOR_CREEP_CYCLES):
+    for cycle, skew in enumerate(detector_skews(), start=DETECTOR_LEAD):
         edges.append(cycle * period + skew)
-        skew += DETECTOR_CREEP
     cycle = DETECTOR_LEAD + DETECTOR_CREEP_CYCLES
     for toggle in range(DETECTOR_TOGGLES):
         shift = (-DETECTOR_SHIFT if toggle % 2 else DETECTOR_SHIFT) * period
@@ -560,14 +600,29 @@ def detector_deck(frequency: float) -> str:
 class DetectorFigures:
     offset: float
     pump_delay: float
+    hysteresis: float = 0.0
+
+
+def flip_point(skews, bits, falling: bool, name: str) -> float:
+    """Skew half way between the two cycles where the decision flips, exactly once."""
+    skews, bits = np.asarray(skews, dtype=float), np.asarray(bits, dtype=bool)
+    start = True if falling else False
+    flips = np.nonzero(bits[:-1] != bits[1:])[0]
+    if flips.size != 1 or bits[0] != start or bits[-1] == start:
+        pattern = "".join(str(int(bit)) for bit in bits)
+        raise measure.MeasureError(f"detector: the ramp {name} did not flip once from {int(start)} to {int(not start)}"
+                                   f" ({pattern})")
+    return float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
 
 
 def detector_figures(table, frequency: float) -> DetectorFigures:
-    """Offset of the detector and the delay from a decision to the pump's turn.
+    """Offset and hysteresis of the detector and the delay from a decision to the pump's turn.
 
-    The offset is the d-minus-ck skew half way between the last 1 and the first 0 of q
-    over the creep, read late in each cycle. The delay runs from the ck edge that takes
-    a new decision to the corner of vc, where lines fitted before and after a toggle meet.
+    q is read late in each cycle. The flip going up is the d-minus-ck skew half way between
+    the last 1 and the first 0 as d moves later, the flip going down that between the last 0
+    and the first 1 as it moves back. The offset is their mean and the hysteresis is the up
+    flip less the down flip. The delay runs from the ck edge that takes a new decision to
+    the corner of vc, where lines fitted before and after a toggle meet.
     """
     period = 1.0 / frequency
     _require(table, "detector", ["time", "v(ck_p)", "v(ck_n)", "v(d_p)", "v(d_n)", "v(q_p)", "v(q_n)", "vd"])
@@ -580,7 +635,7 @@ def detector_figures(table, frequency: float) -> DetectorFigures:
         raise measure.MeasureError("detector: too few clock edges")
     vd_at = lambda when: np.interp(when, time, vd)
 
-    # Find the flip over the creep
+    # Find the flips over the ramp up and back down
     creep = ck[DETECTOR_LEAD:DETECTOR_LEAD + DETECTOR_CREEP_CYCLES]
     skews, bits = [], []
     for edge in creep:
@@ -588,10 +643,10 @@ def detector_figures(table, frequency: float) -> DetectorFigures:
         skews.append(nearest - edge)
         bits.append(np.interp(edge + 0.9 * period, time, q) > 0)
     skews, bits = np.array(skews), np.array(bits)
-    flips = np.nonzero(bits[:-1] & ~bits[1:])[0]
-    if flips.size != 1 or not bits[0] or bits[-1]:
-        raise measure.MeasureError(f"detector: the creep did not flip once from 1 to 0 ({bits.astype(int)})")
-    offset = float((skews[flips[0]] + skews[flips[0] + 1]) / 2)
+    half = DETECTOR_RAMP_CYCLES
+    rising = flip_point(skews[:half], bits[:half], True, "up")
+    falling = flip_point(skews[half:], bits[half:], False, "down")
+    offset = (rising + falling) / 2
 
     # Time the corner of vc after each toggle
     delays = []
@@ -611,17 +666,23 @@ def detector_figures(table, frequency: float) -> DetectorFigures:
     delay = float(np.median(delays))
     if not 0 < delay < 4 * period:
         raise measure.MeasureError(f"detector: pump delay {delay * 1e12:.0f} ps out of range")
-    return DetectorFigures(offset, delay)
+    return DetectorFigures(offset, delay, rising - falling)
 
 
 # Boundary detector
 
-def flag_deck() -> str:
-    sweep = FLAG_SWEEP
-    fast = 2 * FLAG_SPAN / FLAG_FAST_SLEW
-    start = 0.2e-6
-    points = [(0, -FLAG_SPAN), (start, -FLAG_SPAN), (start + sweep, FLAG_SPAN), (start + 2 * sweep, -FLAG_SPAN),
-              (start + 2 * sweep + 0.2e-6, -FLAG_SPAN), (start + 2 * sweep + 0.2e-6 + fast, FLAG_SPAN)]
+def flag_points(slew: float = FLAG_FAST_SLEW):
+    """Corners of the vc difference: the slow triangle, then the fast ramp up and down."""
+    fast = 2 * FLAG_SPAN / slew
+    start, sweep, pause = FLAG_START, FLAG_SWEEP, FLAG_PAUSE
+    slow_end = start + 2 * sweep
+    return [(0, -FLAG_SPAN), (start, -FLAG_SPAN), (start + sweep, FLAG_SPAN), (slow_end, -FLAG_SPAN),
+            (slow_end + pause, -FLAG_SPAN), (slow_end + pause + fast, FLAG_SPAN),
+            (slow_end + 2 * pause + fast, FLAG_SPAN), (slow_end + 2 * pause + 2 * fast, -FLAG_SPAN)]
+
+
+def flag_deck(slew: float = FLAG_FAST_SLEW) -> str:
+    points = flag_points(slew)
     stop = points[-1][0] + 0.1e-6
     body = [
         "vcc vcc 0 {vdd}",
@@ -636,7 +697,7 @@ def flag_deck() -> str:
         "xdut vc_p vc_n hi lo ib vcc vdd 0 qbd",
         "xload_hi hi 0 cparasitic c=10f",
         "xload_lo lo 0 cparasitic c=10f",
-        f".tran 0.5n {stop:.6e} 0 2n",
+        f".tran 0.5n {stop:.6e} 0 0.5n",
         ".option method=trap",
     ]
     control = ["run", "let vd = v(vc_p) - v(vc_n)", "wrdata flags.txt vd v(hi) v(lo) v(vdd)"]
@@ -650,18 +711,27 @@ class FlagFigures:
     lo_assert: float
     lo_release: float
     lag: float
+    release_lag: float | None = None
 
 
-def flag_figures(table) -> FlagFigures:
-    """vc at each flag edge on the slow triangle, and the hi lag on the fast ramp."""
+def flag_figures(table, slew: float = FLAG_FAST_SLEW) -> FlagFigures:
+    """vc at each flag edge on the slow triangle, and the lags on the fast ramps.
+
+    lag is the later of hi and lo from vc crossing the assert point to the flag, and
+    release_lag the later of the two from vc crossing back over the release point.
+    """
+    _require(table, "flags", ["time", "vd", "v(hi)", "v(lo)", "v(vdd)"])
     time, vc = table["time"], table["vd"]
+    points = flag_points(slew)
+    slow_end, fast_start = points[3][0], points[4][0]
+    if time[-1] < points[-1][0]:
+        raise measure.MeasureError("flags: the run stopped before the fast ramps ended")
     half = float(np.median(table["v(vdd)"])) / 2
-    slow_end = 0.2e-6 + 2 * FLAG_SWEEP
     hi_rise = measure.crossings(time, table["v(hi)"], half, +1)
     hi_fall = measure.crossings(time, table["v(hi)"], half, -1)
     lo_rise = measure.crossings(time, table["v(lo)"], half, +1)
     lo_fall = measure.crossings(time, table["v(lo)"], half, -1)
-    slow = lambda edges: edges[(edges > 0.2e-6) & (edges < slow_end)]
+    slow = lambda edges: edges[(edges > FLAG_START) & (edges < slow_end)]
     found = [slow(hi_rise), slow(hi_fall), slow(lo_rise), slow(lo_fall)]
     if any(edges.size != 1 for edges in found):
         raise measure.MeasureError(f"flags: expected one edge of each kind on the triangle, got {[e.size for e in found]}")
@@ -669,12 +739,20 @@ def flag_figures(table) -> FlagFigures:
     if not (hi_on > hi_off > 0 > lo_off > lo_on):
         raise measure.MeasureError(f"flags: thresholds out of order ({hi_on:.4f}, {hi_off:.4f}, {lo_off:.4f}, {lo_on:.4f})")
 
-    fast = hi_rise[hi_rise > slow_end]
-    crossing = measure.crossings(time, vc, hi_on, +1)
-    crossing = crossing[crossing > slow_end]
-    if fast.size != 1 or crossing.size != 1:
-        raise measure.MeasureError("flags: hi missed the fast ramp")
-    return FlagFigures(hi_on, hi_off, lo_on, lo_off, float(fast[0] - crossing[0]))
+    # Time each flag edge on the fast ramps from vc crossing its point
+    def lag(flag_edges, level, sense, name):
+        edges = flag_edges[flag_edges > fast_start]
+        crossing = measure.crossings(time, vc, level, sense)
+        crossing = crossing[crossing > fast_start]
+        if edges.size != 1 or crossing.size != 1:
+            raise measure.MeasureError(f"flags: {name} missed the fast ramp")
+        if edges[0] < crossing[0]:
+            raise measure.MeasureError(f"flags: {name} switched before vc crossed its point")
+        return float(edges[0] - crossing[0])
+
+    assert_lag = max(lag(hi_rise, hi_on, +1, "hi asserting"), lag(lo_rise, lo_on, -1, "lo asserting"))
+    release_lag = max(lag(hi_fall, hi_off, -1, "hi releasing"), lag(lo_fall, lo_off, +1, "lo releasing"))
+    return FlagFigures(hi_on, hi_off, lo_on, lo_off, assert_lag, release_lag)
 
 
 # All blocks at one corner and clock rate
@@ -692,5 +770,6 @@ def measure_blocks(frequency: float) -> BlockFigures:
     curve = curve_points(_run("curve", curve_deck(frequency), ["v(ckout_p)", "v(ck_p)"]), frequency)
     pump = pump_figures(_run("pump", pump_deck(frequency), ["vd"]), frequency)
     detector = detector_figures(_run("detector", detector_deck(frequency), ["v(q_p)"]), frequency)
-    flags = flag_figures(_run("flags", flag_deck(), ["vd", "v(hi)", "v(lo)"]))
+    slew = pump.turbo_step * frequency
+    flags = flag_figures(_run("flags", flag_deck(slew), ["vd", "v(hi)", "v(lo)"]), slew)
     return BlockFigures(frequency, curve, pump, detector, flags)

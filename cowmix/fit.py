@@ -42,22 +42,19 @@ def fit_quadrant(vc, phase_deg, rising: bool, temperature_c: float):
 
 
 def fit_curve(points: blocks.CurvePoints, temperature_c: float):
-    """Fit quadrants 0 and 1 and copy them to 2 and 3.
-
-    With both signs negated the mixers give J and K inverted, so the XOR's output is the
-    same as in the quadrant two away: quadrant 2 repeats quadrant 0 one bus period later.
-    """
+    """Fit each of the four quadrants on its own levels, and give the worst residual."""
     coefficients, residuals = {}, {}
-    for quadrant, rising in ((0, True), (1, False)):
+    for quadrant in range(4):
         mask = points.quadrant == quadrant
         if not mask.any():
             raise measure.MeasureError(f"curve fit: no levels in quadrant {quadrant}")
         phase = points.phase_deg[mask] - model.QUADRANT_DEG * quadrant
+        rising = quadrant % 2 == 0
         coefficients[quadrant], residuals[quadrant] = fit_quadrant(points.vc[mask], phase, rising, temperature_c)
     worst = max(residuals.values())
     if worst > CURVE_RMS_LIMIT_DEG:
         raise measure.MeasureError(f"curve fit: residual {worst:.2f} degrees rms over {CURVE_RMS_LIMIT_DEG}")
-    pick = lambda index: tuple(coefficients[q % 2][index] for q in range(4))
+    pick = lambda index: tuple(coefficients[quadrant][index] for quadrant in range(4))
     curve = model.MixerCurve(*(pick(index) for index in range(6)))
     return curve, worst
 
@@ -111,4 +108,6 @@ def parameters(figures: blocks.BlockFigures, corner: str, temperature_c: float, 
         vc_limit=figures.pump.limit,
         hold_engage=figures.pump.hold_engage,
         hold_release=figures.pump.hold_release,
+        detector_hysteresis=figures.detector.hysteresis,
+        flag_release_lag=flags.release_lag,
     )

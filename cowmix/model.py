@@ -76,8 +76,11 @@ class Parameters:
     Pump slews are in V/s, so a step per bus cycle is the slew over the clock rate.
     The leak restores vc toward zero at leak_linear * vc + leak_cubic * vc**3 (V/s) in
     every gear and in hold. The detector reads late (pd = 1) once the output edge is
-    later than ckref less detector_offset. hold reaches the pump hold_engage after it
-    rises and hold_release after it falls.
+    later than ckref less detector_offset, and the flip point moves by half of
+    detector_hysteresis toward the side of the last decision. hold reaches the pump
+    hold_engage after it rises and hold_release after it falls. A boundary flag asserts
+    flag_lag after vc crosses its assert point and releases flag_release_lag after vc
+    crosses back (flag_lag when that is not given).
     """
 
     corner: str
@@ -99,6 +102,8 @@ class Parameters:
     vc_limit: float
     hold_engage: float = 0.0
     hold_release: float = 0.0
+    detector_hysteresis: float = 0.0
+    flag_release_lag: float | None = None
 
     def leak_slew(self, vc):
         return self.leak_linear * vc + self.leak_cubic * vc**3
@@ -229,15 +234,20 @@ class Analog:
         self.turbo_step = parameters.turbo_slew / frequency
 
         # Decision and flag delay lines
-        self.pd = self._decide()
+        self.pd = np.zeros(size, dtype=bool)
+        self.pd = self._decide(memory=False)
         self.decisions = np.repeat(self.pd[None, :], max(parameters.latency_cycles, 1), axis=0)
         self.hi = self.vc > parameters.hi_assert
         self.lo = self.vc < parameters.lo_assert
-        lag = max(int(round(parameters.flag_lag * frequency)), 0)
-        self.flags = np.repeat(np.stack([self.hi, self.lo])[None], lag + 1, axis=0)
+        release_lag = parameters.flag_lag if parameters.flag_release_lag is None else parameters.flag_release_lag
+        self.assert_lag = max(int(round(parameters.flag_lag * frequency)), 0)
+        self.release_lag = max(int(round(release_lag * frequency)), 0)
+        depth = max(self.assert_lag, self.release_lag) + 1
+        self.flags = np.repeat(np.stack([self.hi, self.lo])[None], depth, axis=0)
         self.engage = max(int(round(parameters.hold_engage * frequency)), 0)
         self.release = max(int(round(parameters.hold_release * frequency)), 0)
         self.holds = np.zeros((max(self.engage, self.release) + 1, size), dtype=bool)
+        self.pols = np.zeros_like(self.holds)
         self.cycle = 0
 
     def delay(self):
@@ -250,9 +260,14 @@ class Analog:
         error = self.delay() - self.reference
         return (error + self.period / 2) % self.period - self.period / 2
 
-    def _decide(self):
-        sampled = (self.delay() - self.reference + self.parameters.detector_offset) % self.period
-        return sampled < self.duty * self.period
+    def _decide(self, memory=True):
+        # The latch keeps part of its last decision, so the window of late decisions widens
+        # on both of ckref's edges after a late one and narrows after an early one
+        shift = 0.0
+        if memory:
+            shift = np.where(self.pd, 0.5, -0.5) * self.parameters.detector_hysteresis
+        sampled = (self.delay() - self.reference + self.parameters.detector_offset + shift) % self.period
+        return sampled < self.duty * self.period + 2 * shift
 
     def step(self, sel_i, sel_q, turbo, hold):
         p = self.parameters
@@ -263,15 +278,19 @@ class Analog:
         self.quadrant = quadrant_of(sel_i, sel_q)
         pol = sel_i ^ sel_q
 
-        # Delay hold by its engage and release times, from a history that starts at the first value
+        # Delay hold by its engage and release times, and pol by the engage time, because the
+        # pump takes a swap's new sense no sooner than it stops
         if self.cycle == 0:
             self.holds[:] = hold
+            self.pols[:] = pol
         self.holds = np.concatenate([self.holds[1:], hold[None]])
+        self.pols = np.concatenate([self.pols[1:], pol[None]])
         newest = self.holds.shape[0] - 1
         if self.release >= self.engage:
             hold = self.holds[newest - self.release:newest - self.engage + 1].any(axis=0)
         else:
             hold = self.holds[newest - self.engage:newest - self.release + 1].all(axis=0)
+        pol = self.pols[newest - self.engage]
 
         # Pump the decision of latency cycles ago
         decision = self.decisions[0]
@@ -285,12 +304,21 @@ class Analog:
         self.hi = np.where(self.hi, self.vc > p.hi_release, self.vc > p.hi_assert)
         self.lo = np.where(self.lo, self.vc < p.lo_release, self.vc < p.lo_assert)
         self.flags = np.concatenate([self.flags[1:], np.stack([self.hi, self.lo])[None]])
+        hi, lo = self._delayed_flags()
 
         # Decide at the new output edge
         self.pd = self._decide()
         self.decisions = np.concatenate([self.decisions[1:], self.pd[None]])
         self.cycle += 1
-        return self.pd, self.flags[0][0], self.flags[0][1]
+        return self.pd, hi, lo
+
+    def _delayed_flags(self):
+        """Flags that rise assert_lag and fall release_lag cycles after vc crosses."""
+        newest = self.flags.shape[0] - 1
+        on = self.flags[newest - self.assert_lag]
+        off = self.flags[newest - self.release_lag]
+        flags = on & off if self.assert_lag >= self.release_lag else on | off
+        return flags[0], flags[1]
 
 
 def _batch(value, size, kind):
@@ -473,6 +501,7 @@ class Trace:
     skew_low: np.ndarray
     skew_high: np.ndarray
     period: float
+    lock_error: np.ndarray | None = None
 
 
 def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant, reference,
@@ -483,7 +512,9 @@ def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant
     The logic starts from reset with the pump held, unless it starts locked or in
     tracking, when it starts running. wander is a move of ckref in seconds for every
     bus cycle, one row a cycle (a column a run, or one column for all). From the bus
-    cycle window_from on, the lowest and highest skew of each run are kept.
+    cycle window_from on, the lowest and highest skew of each run are kept. lock_error is
+    the largest distance of the output from lock (a skew of minus the detector offset)
+    over the logic cycle that raised the lock flag, NaN where the flag never rose.
     """
     analog = Analog(parameters, frequency, vc, quadrant, reference, duty)
     size = analog.vc.size
@@ -504,31 +535,37 @@ def simulate(parameters: Parameters, frequency: float, cycles: int, vc, quadrant
     gear = np.zeros((edges, size), dtype=bool)
     reversal = np.zeros((edges, size), dtype=bool)
     skew_low, skew_high = np.full(size, np.inf), np.full(size, -np.inf)
+    lock_error = np.full(size, np.nan)
     record = (edges * LOGIC_DIVIDE, size) if keep_trace else (0, size)
     skew, vcs = np.zeros(record), np.zeros(record)
     quadrants, turbos = np.zeros(record, dtype=np.int8), np.zeros(record, dtype=bool)
 
     for edge in range(edges):
+        cycle_error = np.zeros(size)
         for offset in range(LOGIC_DIVIDE):
             cycle = edge * LOGIC_DIVIDE + offset
             if wander is not None:
                 analog.reference = base + wander[cycle]
             pd, hi, lo = analog.step(logic.sel_i, logic.sel_q, logic.turbo, logic.hold)
             logic.sample(pd)
+            now = analog.skew()
+            error = np.abs((now + parameters.detector_offset + analog.period / 2) % analog.period - analog.period / 2)
+            cycle_error = np.maximum(cycle_error, error)
             if window_from is not None and cycle >= window_from:
-                now = analog.skew()
                 skew_low, skew_high = np.minimum(skew_low, now), np.maximum(skew_high, now)
             if keep_trace:
-                skew[cycle], vcs[cycle] = analog.skew(), analog.vc
+                skew[cycle], vcs[cycle] = now, analog.vc
                 quadrants[cycle], turbos[cycle] = analog.quadrant, logic.turbo
         was_locked = logic.lock.copy()
         logic.edge(analog.pd, hi, lo)
-        lock_edge = np.where((lock_edge < 0) & logic.lock, edge + 1, lock_edge)
+        rose = (lock_edge < 0) & logic.lock
+        lock_error = np.where(rose, cycle_error, lock_error)
+        lock_edge = np.where(rose, edge + 1, lock_edge)
         lost |= was_locked & ~logic.lock
         runs[edge] = np.where(logic.class_one_sign, logic.run, 0)
         gear[edge] = logic.turbo
         reversal[edge] = logic.reversal
 
     return Trace(skew, vcs, quadrants, turbos, lock_edge, lost, runs, gear, reversal, logic.swaps.copy(),
-                 skew_low, skew_high, analog.period)
+                 skew_low, skew_high, analog.period, lock_error)
 

@@ -34,33 +34,54 @@ def bus_to_halfrate(degrees):
     return np.asarray(degrees, dtype=float) / 2.0
 
 
+# Each boundary with the quadrants on either side and the end of vc where they meet
+BOUNDARIES = {"0/1": (0, 1, 1), "1/2": (1, 2, -1), "2/3": (2, 3, 1), "3/0": (3, 0, -1)}
+
+
 def boundaries(parameters: model.Parameters):
-    """Half-rate phase of the two boundaries in a bus period: lo (sel_q swaps) and hi (sel_i swaps)."""
+    """Half-rate phase of the four boundaries over two bus periods, from 0 to 360 degrees.
+
+    0/1 and 2/3 are hi boundaries (sel_i swaps) and 1/2 and 3/0 lo boundaries (sel_q swaps).
+    Each lies half way between the two quadrants' ends at the control limit.
+    """
     curve, limit = parameters.curve, parameters.vc_limit
-    hi = (curve.phase_deg(0, limit) + curve.phase_deg(1, limit)) / 2
-    lo = (curve.phase_deg(3, -limit) + curve.phase_deg(0, -limit) + 360.0) / 2 - 360.0
-    return {"lo": float(lo % 180.0), "hi": float(hi % 180.0)}
+    edges = {}
+    for name, (before, after, end) in BOUNDARIES.items():
+        last = float(curve.phase_deg(before, end * limit))
+        first = float(curve.phase_deg(after, end * limit)) + (360.0 if after < before else 0.0)
+        edges[name] = ((last + first) / 2) % 360.0
+    return edges
 
 
 def lock_positions(parameters: model.Parameters):
     """Lock positions in half-rate degrees: mid-curve, near each boundary and across it."""
-    edges = boundaries(parameters)
     positions = []
-    for name, at in edges.items():
+    for name, at in boundaries(parameters).items():
         positions.append((f"mid after {name}", at + 45.0))
         for distance in NEAR_BOUNDARY_DEG:
             for side in (-1, 1):
                 positions.append((f"{side * distance:+g} deg from {name}", at + side * bus_to_halfrate(distance)))
         for offset in np.arange(-FINE_SPAN_DEG, FINE_SPAN_DEG + 1e-9, FINE_STEP_DEG):
             positions.append((f"{offset:+.2f} deg across {name}", at + bus_to_halfrate(offset)))
-    return [(label, float(phase % 180.0)) for label, phase in positions]
+    return [(label, float(phase % 360.0)) for label, phase in positions]
 
 
 def state_at(parameters: model.Parameters, phase_deg: float):
-    """Quadrant and vc that put J at a half-rate phase, taken in quadrant 0 or 1."""
-    phase = phase_deg % 180.0
-    boundary = boundaries(parameters)["hi"]
-    quadrant = 0 if phase < boundary else 1
+    """Quadrant and vc that put J at a half-rate phase from 0 to 360 degrees."""
+    phase = phase_deg % 360.0
+    edges = boundaries(parameters)
+    starts = [edges["3/0"], edges["0/1"], edges["1/2"], edges["2/3"]]
+    quadrant = 3
+    for index in range(4):
+        low, high = starts[index], starts[(index + 1) % 4]
+        if (low <= phase < high) if low < high else (phase >= low or phase < high):
+            quadrant = index
+            break
+    # Quadrant 3 reaches past 360 degrees and quadrant 0 starts below 0
+    if quadrant == 3 and phase < 180.0:
+        phase += 360.0
+    elif quadrant == 0 and phase > 180.0:
+        phase -= 360.0
     return quadrant, parameters.curve.vc_for(quadrant, phase, parameters.vc_limit)
 
 
@@ -80,15 +101,16 @@ class Batch:
 
 def acquisition_batch(parameters, frequency, positions, starts=START_POINTS, duties=DUTIES) -> Batch:
     vc, quadrant, reference, duty, labels = [], [], [], [], []
-    start_states = [state_at(parameters, phase) for phase in np.arange(starts) * 180.0 / starts]
+    phases = np.arange(starts) * 360.0 / starts
+    start_states = [state_at(parameters, phase) for phase in phases]
     for label, lock in positions:
-        for index, (start_quadrant, start_vc) in enumerate(start_states):
+        for phase, (start_quadrant, start_vc) in zip(phases, start_states):
             for ratio in duties:
                 vc.append(start_vc)
                 quadrant.append(start_quadrant)
                 reference.append(reference_for(parameters, frequency, lock))
                 duty.append(ratio)
-                labels.append((label, index * 360.0 / starts, ratio))
+                labels.append((label, f"quadrant {start_quadrant} at {2 * phase % 360:.1f}", ratio))
     return Batch(np.array(vc), np.array(quadrant), np.array(reference), np.array(duty), labels)
 
 
@@ -138,11 +160,23 @@ def lock_time(parameters, frequency, settings: model.LogicSettings, positions=No
 
 
 def lock_summary(trace: model.Trace, detector_offset, frequency, cycles, labels) -> LockResult:
+    """Worst lock time and the false locks of a sweep.
+
+    A false lock is a run whose flag rose while the output was more than LOCK_BAND from
+    lock. A run counts as locked only when its flag rose within the band and its output
+    ends within it.
+    """
+    if trace.lock_error is None or len(trace.lock_error) != len(labels):
+        raise measure.MeasureError("lock sweep: no distance from lock where the flag rose")
     edge_ns = model.LOGIC_DIVIDE / frequency * 1e9
-    error = np.maximum(np.abs(trace.skew_low + detector_offset), np.abs(trace.skew_high + detector_offset))
+    period = 1.0 / frequency
+    wrapped = lambda skew: np.abs((np.asarray(skew) + detector_offset + period / 2) % period - period / 2)
+    error = np.maximum(wrapped(trace.skew_low), wrapped(trace.skew_high))
+    if not np.isfinite(error).all():
+        raise measure.MeasureError("lock sweep: no end window was kept")
     flagged = trace.lock_edge > 0
-    true = flagged & (error < LOCK_BAND)
-    false = flagged & ~true
+    false = flagged & ~(trace.lock_error <= LOCK_BAND)
+    true = flagged & ~false & (error < LOCK_BAND)
     times = np.where(true, trace.lock_edge * edge_ns, np.inf)
     worst = int(np.argmax(times))
     all_locked = bool(np.isfinite(times).all())
@@ -159,7 +193,7 @@ def lock_summary(trace: model.Trace, detector_offset, frequency, cycles, labels)
 
 def settled_positions(parameters, step_deg=1.0):
     """Lock positions over a whole bus period, with a finer grid across both boundaries."""
-    grid = [(f"{phase:.2f}", phase) for phase in bus_to_halfrate(np.arange(0.0, 360.0, step_deg))]
+    grid = [(f"{phase:.2f}", phase) for phase in bus_to_halfrate(np.arange(0.0, 720.0, step_deg))]
     fine = [entry for entry in lock_positions(parameters) if "across" in entry[0]]
     return grid + fine
 
@@ -220,7 +254,7 @@ def step_batch(parameters, frequency):
     for name, at in boundaries(parameters).items():
         for distance in STEP_LOCK_DEG:
             for side in (-1, 1):
-                lock = (at + side * bus_to_halfrate(distance)) % 180.0
+                lock = (at + side * bus_to_halfrate(distance)) % 360.0
                 lock_quadrant, lock_vc = state_at(parameters, lock)
                 for ratio in DUTIES:
                     vc.append(lock_vc)
@@ -385,7 +419,7 @@ def fitted(frequency: float) -> model.Parameters:
 def describe(parameters: model.Parameters, rms=None):
     curve = parameters.curve
     print(f"model: parameters from {parameters.source}", file=sys.stderr)
-    for quadrant in (0, 1):
+    for quadrant in range(4):
         print(f"model: quadrant {quadrant} curve offset {curve.offset_deg[quadrant]:.2f} span {curve.span_deg[quadrant]:.2f} deg,"
               f" centre {curve.centre_v[quadrant] * 1e3:.1f} mV, scale {curve.scale_v[quadrant] * 1e3:.2f} mV,"
               f" sine {curve.sine[quadrant]:.3f}, cosine {curve.cosine[quadrant]:.3f}", file=sys.stderr)
@@ -408,8 +442,13 @@ def parameter_figures(parameters: model.Parameters, frequency: float) -> dict[st
         "lo_release_mv": parameters.lo_release * 1e3,
         "flag_lag_ns": parameters.flag_lag * 1e9,
         "vc_limit_mv": parameters.vc_limit * 1e3,
+        "detector_hysteresis_ps": parameters.detector_hysteresis * 1e12,
+        "hold_engage_cycles": parameters.hold_engage * frequency,
+        "hold_release_cycles": parameters.hold_release * frequency,
     }
-    for quadrant in (0, 1):
+    if parameters.flag_release_lag is not None:
+        figures["flag_release_lag_ns"] = parameters.flag_release_lag * 1e9
+    for quadrant in range(4):
         figures[f"curve_q{quadrant}_centre_mv"] = curve.centre_v[quadrant] * 1e3
         figures[f"curve_q{quadrant}_scale_mv"] = curve.scale_v[quadrant] * 1e3
     return figures
@@ -460,7 +499,7 @@ def evaluate(parameters: model.Parameters, frequency: float, settings=None) -> d
         print(f"model: {result.false_locks} runs raised the lock flag away from the lock point, first at"
               f" {result.false_label}", file=sys.stderr)
     figures["lock_ns"] = result.worst_ns
-    figures["false_lock_runs"] = float(result.false_locks)
+    figures["false_locks"] = float(result.false_locks)
     figures["lock_lost_runs"] = float(result.lost)
     return figures
 
@@ -502,7 +541,7 @@ def jitter_transfer(parameters, frequency, lock_phase_deg=None, amplitude=JITTER
     the gain depends on the amplitude as well as the frequency.
     """
     if lock_phase_deg is None:
-        lock_phase_deg = boundaries(parameters)["hi"] + 45.0
+        lock_phase_deg = boundaries(parameters)["0/1"] + 45.0
     quadrant, vc = state_at(parameters, lock_phase_deg)
     reference = reference_for(parameters, frequency, lock_phase_deg)
     frequencies = np.asarray(frequencies, dtype=float)

@@ -31,8 +31,8 @@ def grid(stop):
 
 # Mixer curve
 
-PLANTED = model.MixerCurve((0.2, 90.3, 0.2, 90.3), (90.1, -90.0, 90.1, -90.0), (0.001, 0.003, 0.001, 0.003),
-                           (0.024, 0.023, 0.024, 0.023), (-0.1, -0.2, -0.1, -0.2), (0.4, -0.5, 0.4, -0.5))
+PLANTED = model.MixerCurve((0.2, 90.3, 0.9, 89.6), (90.1, -90.0, 89.4, -90.6), (0.001, 0.003, -0.004, 0.006),
+                           (0.024, 0.023, 0.026, 0.022), (-0.1, -0.2, 0.1, -0.3), (0.4, -0.5, 0.3, -0.4))
 BASE_DELAY = 120 * PS
 MIXER_DELAY = 260 * PS
 
@@ -75,8 +75,18 @@ def test_curve_points_known_answer():
     expected = PLANTED.phase_deg(points.quadrant, points.vc)
     expected -= expected[0]
     assert points.phase_deg == pytest.approx(expected, abs=0.05)
+    assert sorted(set(points.quadrant)) == [0, 1, 2, 3]
     assert points.phase_deg[points.quadrant == 1].max() > 179.0
+    assert points.phase_deg[points.quadrant == 3].max() > 359.0
     assert points.delay == pytest.approx(MIXER_DELAY, abs=40 * PS)
+
+
+def test_curve_levels_meet_at_each_swap():
+    levels = blocks.curve_levels()
+    for before, after in zip(levels, levels[1:]):
+        if before[0] != after[0]:
+            assert after[0] == (before[0] + 1) % 4
+            assert after[1] == before[1], "a swap must come with vc at the end where both curves meet"
 
 
 def test_curve_delay_scales():
@@ -116,8 +126,10 @@ def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6
             vd[window] = segment.level + drift(segment.level) * numpy.clip(local - free, 0, None)
             value = vd[window][-1]
             continue
-        step = turbo if segment.gear == "turbo" else track
+        step = turbo if segment.turbo else track
         step *= (up_sign if segment.up else -1) if segment.gear == "track" else (1 if segment.up else -1)
+        if segment.pol:
+            step = -step
         if segment.name == "held":
             step = numpy.where(local < begin + engage * PERIOD, step, 0.0)
         elif segment.name == "released":
@@ -145,13 +157,29 @@ def test_pump_known_answer():
     assert figures.hold_slew == pytest.approx(expected, rel=0.02, abs=200)
     assert figures.limit == pytest.approx(0.29, abs=1e-3)
     assert figures.hold_engage == pytest.approx(2 * PERIOD)
-    assert figures.hold_release == pytest.approx(12 * PERIOD)
+    assert figures.hold_release == pytest.approx(12 * PERIOD, abs=0.1 * PERIOD)
 
 
 def test_pump_hold_delays_in_both_orders():
     figures = blocks.pump_figures(pump_table(engage=12, release=2), FREQUENCY)
     assert figures.hold_engage == pytest.approx(12 * PERIOD)
-    assert figures.hold_release == pytest.approx(2 * PERIOD)
+    assert figures.hold_release == pytest.approx(2 * PERIOD, abs=0.1 * PERIOD)
+
+
+def test_pump_swap_restarts_the_other_way():
+    schedule = blocks.pump_schedule(PERIOD)
+    names = {segment.name: segment for _, segment in schedule.segments}
+    assert names["held"].turbo and names["held"].held and names["held"].pol
+    assert names["held"].cycles == model.LogicSettings().hold_cycles * model.LOGIC_DIVIDE
+    assert names["released"].turbo and not names["released"].held and names["released"].pol
+
+    # A pump that restarts the old way never counts as restarted
+    table = pump_table()
+    _, rise, fall, stop = schedule.hold_timing
+    after = table["time"] >= fall * PERIOD
+    table["vd"][after] = table["vd"][after][0] + 2.3e-3 * (table["time"][after] - fall * PERIOD) / PERIOD
+    with pytest.raises(MeasureError, match="restart"):
+        blocks.pump_figures(table, FREQUENCY)
 
 
 def test_pump_unequal_directions_give_offset():
@@ -212,7 +240,7 @@ def test_pump_missing_column_fails():
 
 # Detector
 
-def detector_table(offset=1.85 * PS, delay=300 * PS, step=0.22e-3, flip=True):
+def detector_table(offset=1.85 * PS, delay=300 * PS, step=0.22e-3, flip=True, hysteresis=0.0):
     cycles = blocks.detector_cycles()
     stop = cycles * PERIOD
     time = grid(stop)
@@ -222,10 +250,12 @@ def detector_table(offset=1.85 * PS, delay=300 * PS, step=0.22e-3, flip=True):
     # Decide at each ck edge, q follows 30 ps later, the pump turns delay after the edge
     q = numpy.full(time.shape, 0.24)
     slew = numpy.zeros(time.shape)
+    high = True
     for edge in ck[:-1]:
         nearest = d[numpy.argmin(numpy.abs(d - edge))]
         skew = nearest - edge
-        high = (nearest <= edge + offset) if abs(skew) < 0.3 * PERIOD else (edge - nearest) % PERIOD < 0.4 * PERIOD
+        flip_at = offset + (hysteresis / 2 if high else -hysteresis / 2)
+        high = (skew <= flip_at) if abs(skew) < 0.3 * PERIOD else (edge - nearest) % PERIOD < 0.4 * PERIOD
         if not flip:
             high = True
         q[time >= edge + 30 * PS] = 0.24 if high else -0.24
@@ -241,7 +271,32 @@ def test_detector_known_answer():
     print("reading a planted detector")
     figures = blocks.detector_figures(detector_table(), FREQUENCY)
     assert figures.offset == pytest.approx(1.85 * PS, abs=blocks.DETECTOR_CREEP)
+    assert figures.hysteresis == pytest.approx(0.0, abs=blocks.DETECTOR_CREEP * 1.01)
     assert figures.pump_delay == pytest.approx(300 * PS, abs=10 * PS)
+
+
+def test_detector_hysteresis_known_answer():
+    print("reading a planted detector that keeps 12 ps of its last decision")
+    figures = blocks.detector_figures(detector_table(offset=-1.6 * PS, hysteresis=12 * PS), FREQUENCY)
+    assert figures.hysteresis == pytest.approx(12 * PS, abs=blocks.DETECTOR_CREEP * 1.01)
+    assert figures.offset == pytest.approx(-1.6 * PS, abs=blocks.DETECTOR_CREEP)
+    figures = blocks.detector_figures(detector_table(offset=2 * PS, hysteresis=0.6 * PS), FREQUENCY)
+    assert figures.hysteresis == pytest.approx(0.6 * PS, abs=blocks.DETECTOR_CREEP * 1.01)
+
+
+def test_detector_flip_points_in_both_orders():
+    skews = numpy.arange(10) * PS
+    assert blocks.flip_point(skews, [1, 1, 1, 0, 0, 0, 0, 0, 0, 0], True, "up") == pytest.approx(2.5 * PS)
+    assert blocks.flip_point(skews[::-1], [0, 0, 0, 0, 1, 1, 1, 1, 1, 1], False, "down") == pytest.approx(5.5 * PS)
+    with pytest.raises(MeasureError):
+        blocks.flip_point(skews, [1, 1, 0, 1, 0, 0, 0, 0, 0, 0], True, "up")
+    with pytest.raises(MeasureError):
+        blocks.flip_point(skews, [0, 0, 0, 1, 1, 1, 1, 1, 1, 1], True, "up")
+
+
+def test_detector_that_never_flips_back_fails():
+    with pytest.raises(MeasureError, match="down"):
+        blocks.detector_figures(detector_table(offset=-10 * PS, hysteresis=30 * PS), FREQUENCY)
 
 
 def test_detector_sign_of_offset():
@@ -264,24 +319,29 @@ def test_detector_missing_column_fails():
 
 # Boundary flags
 
-def flag_table(on=0.16, off=0.137, lag=24e-9, drop_lo=False):
-    start, sweep = 0.2e-6, blocks.FLAG_SWEEP
-    fast = 2 * blocks.FLAG_SPAN / blocks.FLAG_FAST_SLEW
-    points = [(0, -0.3), (start, -0.3), (start + sweep, 0.3), (start + 2 * sweep, -0.3),
-              (start + 2 * sweep + 0.2e-6, -0.3), (start + 2 * sweep + 0.2e-6 + fast, 0.3)]
-    time = numpy.arange(0.0, points[-1][0] + 0.1e-6, 0.5e-9)
+def delayed(raw, rise, fall):
+    """A flag that follows raw rise steps after it rises and fall steps after it falls."""
+    late = lambda shift: numpy.concatenate([numpy.full(shift, raw[0]), raw[:raw.size - shift]]) if shift else raw
+    return (late(rise) & late(fall)) if rise >= fall else (late(rise) | late(fall))
+
+
+def flag_table(on=0.16, off=0.137, lag=24e-9, release=None, lo_extra=0.0, drop_lo=False, slew=blocks.FLAG_FAST_SLEW):
+    release = lag if release is None else release
+    points = blocks.flag_points(slew)
+    step = 0.5e-9
+    time = numpy.arange(0.0, points[-1][0] + 0.1e-6, step)
     vc = numpy.interp(time, *zip(*points))
 
-    # Switch each flag with hysteresis, then delay it by lag
-    hi, lo = numpy.zeros(time.size), numpy.zeros(time.size)
+    # Switch each flag with hysteresis, then delay its edges
+    hi, lo = numpy.zeros(time.size, dtype=bool), numpy.zeros(time.size, dtype=bool)
     state_hi, state_lo = False, True
     for index, value in enumerate(vc):
         state_hi = value > off if state_hi else value > on
         state_lo = value < -off if state_lo else value < -on
         hi[index], lo[index] = state_hi, state_lo
-    shift = int(round(lag / 0.5e-9))
-    hi = numpy.concatenate([numpy.zeros(shift), hi[:-shift]]) * 1.2
-    lo = numpy.concatenate([numpy.ones(shift), lo[:-shift]]) * 1.2
+    steps = lambda seconds: int(round(seconds / step))
+    hi = delayed(hi, steps(lag), steps(release)) * 1.2
+    lo = delayed(lo, steps(lag + lo_extra), steps(release + lo_extra)) * 1.2
     if drop_lo:
         lo[:] = 0.0
     return {"time": time, "vd": vc, "v(hi)": hi, "v(lo)": lo, "v(vdd)": numpy.full(time.size, 1.2)}
@@ -296,6 +356,25 @@ def test_flags_known_answer():
     assert figures.lo_assert == pytest.approx(-0.16 - 24e-9 * slow_slew, abs=1e-4)
     assert figures.lo_release == pytest.approx(-0.137 + 24e-9 * slow_slew, abs=1e-4)
     assert figures.lag == pytest.approx(24e-9 - 24e-9 * slow_slew / blocks.FLAG_FAST_SLEW, abs=1e-9)
+    assert figures.release_lag == pytest.approx(figures.lag, abs=1e-9)
+
+
+def test_flags_release_lag_and_slew():
+    slew = 1e7
+    figures = blocks.flag_figures(flag_table(lag=8e-9, release=30e-9, slew=slew), slew)
+    slow_slew = 2 * blocks.FLAG_SPAN / blocks.FLAG_SWEEP
+    assert figures.lag == pytest.approx(8e-9 * (1 - slow_slew / slew), abs=1e-9)
+    assert figures.release_lag == pytest.approx(30e-9 * (1 - slow_slew / slew), abs=1e-9)
+
+
+def test_flags_pick_the_later_flag_in_both_orders():
+    slow_slew = 2 * blocks.FLAG_SPAN / blocks.FLAG_SWEEP
+    scale = 1 - slow_slew / blocks.FLAG_FAST_SLEW
+    later_lo = blocks.flag_figures(flag_table(lag=10e-9, lo_extra=6e-9))
+    assert later_lo.lag == pytest.approx(16e-9 * scale, abs=1e-9)
+    assert later_lo.release_lag == pytest.approx(16e-9 * scale, abs=1e-9)
+    later_hi = blocks.flag_figures(flag_table(lag=16e-9, lo_extra=-6e-9))
+    assert later_hi.lag == pytest.approx(16e-9 * scale, abs=1e-9)
 
 
 def test_flags_missing_edge_fails():
@@ -306,3 +385,14 @@ def test_flags_missing_edge_fails():
 def test_flags_out_of_order_fail():
     with pytest.raises(MeasureError):
         blocks.flag_figures(flag_table(on=0.12, off=0.137, lag=1e-9))
+
+
+def test_flags_short_or_garbled_run_fails():
+    table = flag_table()
+    keep = table["time"] < blocks.flag_points()[-2][0]
+    with pytest.raises(MeasureError, match="stopped"):
+        blocks.flag_figures({name: values[keep] for name, values in table.items()})
+    table = flag_table()
+    del table["v(lo)"]
+    with pytest.raises(MeasureError):
+        blocks.flag_figures(table)

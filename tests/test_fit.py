@@ -6,14 +6,14 @@ import pytest
 from cowmix import blocks, fit, model
 from cowmix.measure import MeasureError
 
-PLANTED = model.MixerCurve((0.2, 90.3, 0.2, 90.3), (90.1, -90.0, 90.1, -90.0), (-0.01, 0.02, -0.01, 0.02),
-                           (0.024, 0.023, 0.024, 0.023), (-0.1, -0.25, -0.1, -0.25), (0.45, -0.6, 0.45, -0.6))
+PLANTED = model.MixerCurve((0.2, 90.3, 1.1, 89.5), (90.1, -90.0, 89.2, -90.8), (-0.01, 0.02, 0.005, -0.015),
+                           (0.024, 0.023, 0.027, 0.021), (-0.1, -0.25, 0.05, -0.3), (0.45, -0.6, 0.3, -0.5))
 LEVELS = numpy.array(blocks.CURVE_LEVELS_MV) * 1e-3
 
 
 def points(curve=PLANTED):
-    quadrant = numpy.repeat([0, 1], LEVELS.size)
-    vc = numpy.tile(LEVELS, 2)
+    quadrant = numpy.array([q for q, _ in blocks.curve_levels()])
+    vc = numpy.array([v for _, v in blocks.curve_levels()])
     return blocks.CurvePoints(1 / 2.4e9, vc, quadrant, curve.phase_deg(quadrant, vc), 260e-12)
 
 
@@ -24,8 +24,26 @@ def test_fit_curve_known_answer():
     grid = numpy.linspace(-0.3, 0.3, 61)
     for quadrant in range(4):
         assert curve.phase_deg(quadrant, grid) == pytest.approx(PLANTED.phase_deg(quadrant, grid), abs=0.1)
-    assert curve.centre_v[0] == pytest.approx(-0.01, abs=1e-3)
-    assert curve.centre_v[1] == pytest.approx(0.02, abs=1e-3)
+    for quadrant, centre in enumerate(PLANTED.centre_v):
+        assert curve.centre_v[quadrant] == pytest.approx(centre, abs=1e-3)
+    assert curve.scale_v[2] == pytest.approx(0.027, rel=0.02)
+    assert curve.offset_deg[3] == pytest.approx(89.5, abs=0.2)
+
+
+def test_fit_curve_keeps_quadrants_apart():
+    # Quadrants 2 and 3 are fitted on their own levels, not copied from 0 and 1
+    curve, _ = fit.fit_curve(points(), 27.0)
+    assert abs(curve.phase_deg(2, 0.1) - 180 - curve.phase_deg(0, 0.1)) > 0.5
+    assert abs(curve.phase_deg(3, -0.1) - 180 - curve.phase_deg(1, -0.1)) > 0.5
+
+
+def test_fit_curve_missing_quadrant_fails():
+    partial = points()
+    keep = partial.quadrant != 2
+    partial = blocks.CurvePoints(partial.period, partial.vc[keep], partial.quadrant[keep], partial.phase_deg[keep],
+                                 partial.delay)
+    with pytest.raises(MeasureError, match="quadrant 2"):
+        fit.fit_curve(partial, 27.0)
 
 
 def test_fit_curve_scale_is_not_halved():
@@ -84,8 +102,8 @@ def test_parameters_from_figures():
     frequency = 2.4e9
     pump = blocks.PumpFigures(0.22e-3, 2.3e-3, 0.0, 1e-9, 5e-9, numpy.array([-0.2, 0.0, 0.2]),
                               numpy.array([5.2e4, 0.0, -5.2e4]), 0.29)
-    detector = blocks.DetectorFigures(1.85e-12, 283e-12)
-    flags = blocks.FlagFigures(0.16, 0.137, -0.16, -0.137, 24e-9)
+    detector = blocks.DetectorFigures(1.85e-12, 283e-12, 11.5e-12)
+    flags = blocks.FlagFigures(0.16, 0.137, -0.16, -0.137, 24e-9, 9e-9)
     figures = blocks.BlockFigures(frequency, points(), pump, detector, flags)
     parameters = fit.parameters(figures, "tt", 27.0, "planted")
     assert parameters.track_slew / frequency == pytest.approx(0.22e-3)
@@ -94,3 +112,5 @@ def test_parameters_from_figures():
     assert parameters.latency_cycles == 2
     assert parameters.hi_assert == 0.16 and parameters.lo_release == -0.137
     assert parameters.hold_engage == 1e-9 and parameters.hold_release == 5e-9
+    assert parameters.detector_hysteresis == 11.5e-12 and parameters.detector_offset == 1.85e-12
+    assert parameters.flag_lag == 24e-9 and parameters.flag_release_lag == 9e-9

@@ -106,3 +106,83 @@ def test_hold_reaches_the_pump_late():
     print("moves in steps:", moves)
     # hold rises at cycle 3 and stops the pump from cycle 5, falls at 9 and restarts it at 14
     assert list(moves) == [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+
+
+def test_detector_keeps_its_last_decision():
+    # With 12 ps of memory a late decision holds until the output is 6 ps early, and back
+    parameters = model.replace(IDEAL, detector_offset=-1.6e-12, detector_hysteresis=12e-12)
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0)
+    delay = analog.delay()[0]
+    lock = delay + parameters.detector_offset
+    cases = [(True, -5e-12, True), (True, -7e-12, False), (False, 5e-12, False), (False, 7e-12, True),
+             (True, 0.5 * PERIOD + 5e-12, True), (False, 0.5 * PERIOD - 5e-12, False)]
+    for last, skew, late in cases:
+        analog.pd = numpy.array([last])
+        analog.reference = numpy.array([lock - skew])
+        assert bool(analog._decide()[0]) is late, f"last {last}, skew {skew * 1e12:.1f} ps"
+
+
+def test_detector_without_memory_is_unchanged():
+    parameters = model.replace(IDEAL, detector_offset=2e-12)
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0)
+    delay = analog.delay()[0]
+    for last in (False, True):
+        analog.pd = numpy.array([last])
+        analog.reference = numpy.array([delay + 2e-12 + 0.1e-12])
+        assert not analog._decide()[0]
+        analog.reference = numpy.array([delay + 2e-12 - 0.1e-12])
+        assert analog._decide()[0]
+
+
+def test_flags_assert_and_release_with_their_own_lags():
+    lag = 4 * PERIOD
+    parameters = model.replace(IDEAL, flag_lag=lag, flag_release_lag=10 * PERIOD, hi_assert=0.1, hi_release=0.09,
+                               vc_limit=0.3)
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0)
+    states = []
+    for vc in [0.0] * 3 + [0.2] * 20 + [0.0] * 20:
+        analog.vc = numpy.array([vc])
+        analog.parameters = model.replace(parameters, track_slew=0.0, turbo_slew=0.0)
+        _, hi, _ = analog.step(False, False, False, True)
+        states.append(int(hi[0]))
+    rise = states.index(1)
+    fall = rise + states[rise:].index(0)
+    assert rise - 3 == 4 and fall - 23 == 10, states
+    parameters = model.replace(parameters, flag_lag=10 * PERIOD, flag_release_lag=2 * PERIOD)
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0)
+    analog.parameters = model.replace(parameters, track_slew=0.0, turbo_slew=0.0)
+    states = []
+    for vc in [0.0] * 3 + [0.2] * 20 + [0.0] * 20:
+        analog.vc = numpy.array([vc])
+        _, hi, _ = analog.step(False, False, False, True)
+        states.append(int(hi[0]))
+    rise = states.index(1)
+    fall = rise + states[rise:].index(0)
+    assert rise - 3 == 10 and fall - 23 == 2, states
+
+
+def test_simulate_keeps_the_distance_from_lock_where_the_flag_rose():
+    parameters = model.TYPED["tt"]
+    reference = parameters.curve.phase_deg(1, 0.0) / 180 * PERIOD + parameters.detector_offset
+    trace = model.simulate(parameters, FREQUENCY, 4000, [0.0, -0.2], [1, 0], reference, keep_trace=False)
+    assert (trace.lock_edge > 0).all()
+    assert trace.lock_error.shape == (2,)
+    assert (trace.lock_error < 15e-12).all()
+    short = model.simulate(parameters, FREQUENCY, 64, [0.0], [1], reference, keep_trace=False)
+    assert short.lock_edge[0] < 0 and numpy.isnan(short.lock_error[0])
+
+
+def test_swap_sense_reaches_the_pump_with_hold():
+    # pol toggles with hold at cycle 2, and the pump keeps its old sense until hold stops it
+    # at cycle 5. The swap puts the output late from cycle 3 on, so the old sense lowers vc.
+    parameters = model.replace(IDEAL, hold_engage=3 * PERIOD, hold_release=5 * PERIOD)
+    reference = parameters.curve.phase_deg(0, 0.1) / 180 * PERIOD
+    analog = model.Analog(parameters, FREQUENCY, 0.0, 0, reference)
+    step = parameters.track_slew / FREQUENCY
+    levels = []
+    for sel_i, hold in [(0, 0)] * 2 + [(1, 1)] * 6 + [(1, 0)] * 8:
+        analog.step(bool(sel_i), False, False, bool(hold))
+        levels.append(analog.vc[0] / step)
+    moves = list(numpy.round(numpy.diff([0.0] + levels), 6))
+    print("moves in steps:", moves)
+    assert moves == [1, 1, 1, -1, -1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]

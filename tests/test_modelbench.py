@@ -93,15 +93,19 @@ def test_model_error_against_its_own_response():
 
 # Run lengths and lock summary
 
-def planted_trace(gear, runs, reversal, lock_edge=None, low=None, high=None):
-    gear = numpy.array(gear, dtype=bool).reshape(-1, 1)
+def planted_trace(gear, runs, reversal, lock_edge=None, low=None, high=None, error=None):
+    gear = numpy.array(gear, dtype=bool)
+    gear = gear.reshape(-1, 1) if gear.ndim == 1 else gear
     size = gear.shape[1]
-    return model.Trace(None, None, None, None,
-                       numpy.array(lock_edge if lock_edge is not None else [-1] * size),
-                       numpy.zeros(size, dtype=bool), numpy.array(runs).reshape(-1, 1), gear,
-                       numpy.array(reversal, dtype=bool).reshape(-1, 1), numpy.zeros(size),
+    lock_edge = numpy.array(lock_edge if lock_edge is not None else [-1] * size)
+    if error is None:
+        error = numpy.where(lock_edge > 0, 1 * PS, numpy.nan)
+    return model.Trace(None, None, None, None, lock_edge,
+                       numpy.zeros(size, dtype=bool), numpy.array(runs).reshape(-1, size), gear,
+                       numpy.array(reversal, dtype=bool).reshape(-1, size), numpy.zeros(size),
                        numpy.array(low if low is not None else [0.0] * size),
-                       numpy.array(high if high is not None else [0.0] * size), 1 / FREQUENCY)
+                       numpy.array(high if high is not None else [0.0] * size), 1 / FREQUENCY,
+                       numpy.array(error, dtype=float))
 
 
 def test_run_after_turbo_exit():
@@ -125,28 +129,78 @@ def test_lock_summary_picks_the_worst_and_checks_the_lock_point():
     result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
     assert result.worst_label == "a" and result.all_locked
 
-    # A flag raised half a period away is a false lock, and a run without a flag never locked
+    # A flag raised while the output was 20 ps from lock is a false lock, wherever the run ends
+    trace.lock_error = numpy.array([1 * PS, 20 * PS, 2 * PS])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert result.false_locks == 1 and result.false_label == "b" and not result.all_locked
+    assert result.worst_ns == pytest.approx(4800 / FREQUENCY * 1e9)
+    trace.lock_error = numpy.array([20 * PS, 1 * PS, 2 * PS])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert result.false_locks == 1 and result.false_label == "a"
+    trace.lock_error = numpy.array([14 * PS, 1 * PS, 2 * PS])
+    result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
+    assert result.false_locks == 0 and result.all_locked
+
+    # A flag raised at lock on a run that ends half a period away is no lock, but not a false one
+    trace.lock_error = numpy.array([1 * PS] * 3)
     trace.skew_high = numpy.array([-1 * PS, 200 * PS, -1 * PS])
     result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
-    assert result.false_locks == 1 and not result.all_locked
-    assert result.worst_ns == pytest.approx(4800 / FREQUENCY * 1e9)
+    assert result.false_locks == 0 and not result.all_locked
+
+    # A run without a flag never locked
     trace.lock_edge = numpy.array([30, 10, -1])
+    trace.lock_error = numpy.array([1 * PS, 1 * PS, numpy.nan])
     trace.skew_high = numpy.array([-1 * PS] * 3)
     result = modelbench.lock_summary(trace, offset, FREQUENCY, 4800, labels)
     assert not result.all_locked and result.false_locks == 0
 
 
-def test_lock_positions_cover_both_boundaries():
+def test_lock_summary_without_lock_distances_fails():
+    trace = planted_trace([[1, 1]], [[0, 0]], [[0, 0]], lock_edge=[10, 20])
+    trace.lock_error = None
+    with pytest.raises(MeasureError):
+        modelbench.lock_summary(trace, 0.0, FREQUENCY, 4800, ["a", "b"])
+    trace = planted_trace([[1, 1]], [[0, 0]], [[0, 0]], lock_edge=[10, 20])
+    with pytest.raises(MeasureError):
+        modelbench.lock_summary(trace, 0.0, FREQUENCY, 4800, ["a", "b", "c"])
+
+
+def test_lock_positions_cover_all_four_boundaries():
     parameters = model.replace(model.TYPED["tt"], curve=model.MixerCurve.ideal(scale_v=0.024))
     edges = modelbench.boundaries(parameters)
-    assert edges["lo"] == pytest.approx(0.0, abs=0.01) or edges["lo"] == pytest.approx(180.0, abs=0.01)
-    assert edges["hi"] == pytest.approx(90.0, abs=0.01)
+    assert set(edges) == {"0/1", "1/2", "2/3", "3/0"}
+    assert edges["0/1"] == pytest.approx(90.0, abs=0.01)
+    assert edges["1/2"] == pytest.approx(180.0, abs=0.01)
+    assert edges["2/3"] == pytest.approx(270.0, abs=0.01)
+    assert min(edges["3/0"], 360.0 - edges["3/0"]) == pytest.approx(0.0, abs=0.01)
     positions = dict(modelbench.lock_positions(parameters))
-    assert positions["+10 deg from hi"] == pytest.approx(95.0, abs=0.01)
-    assert positions["-1 deg from hi"] == pytest.approx(89.5, abs=0.01)
-    assert positions["mid after hi"] == pytest.approx(135.0, abs=0.01)
+    assert positions["+10 deg from 0/1"] == pytest.approx(95.0, abs=0.01)
+    assert positions["-1 deg from 2/3"] == pytest.approx(269.5, abs=0.01)
+    assert positions["mid after 1/2"] == pytest.approx(225.0, abs=0.01)
     across = [label for label in positions if "across" in label]
-    assert len(across) == 2 * 25
+    assert len(across) == 4 * 25
+
+
+def test_boundaries_follow_each_quadrant_fit():
+    # Shift quadrant 2 alone; only the boundaries on either side of it move
+    ideal = model.MixerCurve.ideal(scale_v=0.024)
+    shifted = model.MixerCurve((0.0, 90.0, 2.0, 90.0), ideal.span_deg, ideal.centre_v, ideal.scale_v, ideal.sine,
+                               ideal.cosine)
+    parameters = model.replace(model.TYPED["tt"], curve=shifted)
+    edges = modelbench.boundaries(parameters)
+    assert edges["0/1"] == pytest.approx(90.0, abs=0.01)
+    assert edges["1/2"] == pytest.approx(181.0, abs=0.01)
+    assert edges["2/3"] == pytest.approx(271.0, abs=0.01)
+
+
+def test_starts_fall_in_every_quadrant():
+    parameters = model.replace(model.TYPED["tt"], curve=model.MixerCurve.ideal(scale_v=0.024))
+    batch = modelbench.acquisition_batch(parameters, FREQUENCY, [("mid", 45.0)], starts=16, duties=(0.5,))
+    assert sorted(set(batch.quadrant)) == [0, 1, 2, 3]
+    for quadrant, phase in ((0, 30.0), (1, 120.0), (2, 200.0), (3, 300.0), (3, 359.99), (0, 0.01)):
+        found, vc = modelbench.state_at(parameters, phase)
+        assert found == quadrant, phase
+        assert parameters.curve.phase_deg(found, vc) % 360.0 == pytest.approx(phase, abs=0.05)
 
 
 # Logic rules, class by class

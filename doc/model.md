@@ -15,10 +15,10 @@ In each bus cycle n the model applies the pump for the decision taken latency cy
 | weight | w = 1 / (1 + exp(-(vc - centre) / scale)) |
 | phase of J | theta = 90 q + offset_q + span_q g(w), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees |
 | output edge | t_out = theta / 180 T, so a quadrant is half a bus period |
-| decision | pd = 1 (output late) when (t_out - t_ref + t_offset) mod T < duty T |
-| flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero, both delayed by the measured lag |
+| decision | pd = 1 (output late) when (t_out - t_ref + t_offset + s) mod T < duty T + 2 s, with s = +h/2 after a late decision and -h/2 after an early one |
+| flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero; each flag asserts one assert lag and releases one release lag after vc crosses |
 
-pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Quadrants 2 and 3 reuse the fits of quadrants 0 and 1. With both signs negated the mixers give J and K inverted, and the XOR's output is then the same as in the quadrant two away.
+pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Each of the four quadrants has its own offset, span, centre, scale and shape, fitted on its own levels. h is the detector's hysteresis, the skew between its flip going up and its flip going down, so a late decision holds until the output is h/2 past the offset.
 
 ## Block benches
 
@@ -26,10 +26,10 @@ Each bench is a short ngspice deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF
 
 | Deck | Cells | What is measured |
 |---|---|---|
-| curve | qdiv, mixpair, outbuf | output phase against ckin at 16 vc levels from -300 to +300 mV in quadrants 0 and 1, then four +-40 mV steps of vc placed across the period for the mixer delay; outbuf is loaded with 285 fF a side as in the outbuf bench |
-| pump | cp | tracking and turbo slopes in both directions, the cycles that hold takes to stop and restart the pump, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
-| detector | pdrx, cp, cml2cmos | the skew of ckref against the clock at which the decision flips, from a 0.15 ps creep, and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
-| flags | qbd | hi and lo assert and release points on a 4 us triangle, and the hi lag on a 5 mV/ns ramp |
+| curve | qdiv, mixpair (both mixers and the XOR), outbuf | output phase against ck at 16 vc levels from -300 to +300 mV in each of the four quadrants, swept so that the phase rises all the way round (vc up in quadrants 0 and 2, down in 1 and 3), then four +-40 mV steps of vc placed across the period for the mixer delay; ckout carries the eight receivers' clock input stages and 150 fF of wire a side, as in the loop deck, and one more input stage for pdrx |
+| pump | cp | tracking and turbo slopes in both directions, a swap as the logic makes it (turbo on, hold for the logic's swap hold, pol toggled with hold) and the cycles that hold takes to stop the pump and to restart it the other way, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
+| detector | pdrx, cp, cml2cmos | the skews of ckref against the clock at which the decision flips on a ramp of 0.3 ps a cycle from -18 to +6 ps and back, giving the offset (their mean) and the hysteresis (their difference), and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
+| flags | qbd | hi and lo assert and release points on a 4 us triangle, then the assert and release lags of both flags on a ramp up and back down at the pump's measured turbo slew |
 
 ### Pump deck schedule
 
@@ -41,11 +41,11 @@ The pump's common mode and its base-current sampler settle over tens of bus cycl
 | tracking up, down | tracking | free | 24 each | slope from cycle 8 to 23 |
 | turbo settle | turbo, up | held at -38 mV | 48 | nothing |
 | turbo up, down | turbo | free | 24 each | slope from cycle 8 to 23, across 0 mV |
-| hold timing | tracking, up, hold for 16 cycles | held at 0 mV for 40 cycles, then free | 40 + 6 + 16 + 24 | cycles from hold rising to the first cycle that moves less than half a step, and from hold falling to the first that moves more |
+| swap | turbo, up; hold and pol rise together and hold lasts the logic's swap hold (4 logic cycles today) | held at -60 mV for 6 cycles, then free | 12 + 128 + 24 | cycles from hold rising to the first cycle that moves less than half a turbo step, and from hold falling to the first that moves more than half a turbo step the other way |
 | hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
 | limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean from cycle 60 to 65 |
 
-The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 806 bus cycles, 336 ns at 2.4 GHz, and it took 122 to 148 s of one core in the bench runs below, on a machine shared with other runs.
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The swap's hold length follows `model.LogicSettings().hold_cycles`, so the deck holds the pump as long as the logic does. The whole deck is 884 bus cycles, 368 ns at 2.4 GHz.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
@@ -53,16 +53,17 @@ The loop latency is the number of bus cycles from a decision to the first output
 
 | Figure | Meaning |
 |---|---|
-| lock_ns | worst time from the release of reset to the lock flag, over the sweep below; a run that never locks, or raises the flag away from the lock point, counts as the whole run (2000 ns) |
-| false_lock_runs, lock_lost_runs | runs whose flag rose more than 15 ps from the lock point, and runs that lost lock |
+| lock_ns | worst time from the release of reset to the lock flag, over the sweep below; a run that never locks, raises the flag away from the lock point or ends away from it counts as the whole run (2000 ns) |
+| false_locks | runs whose lock flag rose while the output was more than 15 ps from lock, at any point of the logic cycle that raised it |
+| lock_lost_runs | runs that lost lock |
 | settled_run, exit_run, step_run | longest one-sign run in settled tracking, after a turbo exit, and after a 30-degree step across a boundary |
 | run_lock_need, run_turbo_need, run_loss_need | R, G and L that this corner and rate need |
 | defaults_cover | 1 when the logic's defaults are at least those needs |
 | dither_pp_ps | peak-to-peak output skew in settled tracking, worst lock position and duty |
 | jitter_bw_mhz, jitter_peak_db | -3 dB frequency and peaking of the jitter transfer at mid-curve for a 2 ps sine |
-| track_step_mv, turbo_step_mv, leak_200mv_pct, pump_offset_pct, detector_offset_ps, latency_cycles, hi_assert_mv, hi_release_mv, lo_assert_mv, lo_release_mv, flag_lag_ns, vc_limit_mv, curve_q0_centre_mv, curve_q0_scale_mv, curve_q1_centre_mv, curve_q1_scale_mv | the fitted parameters |
+| track_step_mv, turbo_step_mv, leak_200mv_pct, pump_offset_pct, detector_offset_ps, detector_hysteresis_ps, latency_cycles, hold_engage_cycles, hold_release_cycles, hi_assert_mv, hi_release_mv, lo_assert_mv, lo_release_mv, flag_lag_ns, flag_release_lag_ns, vc_limit_mv, curve_qN_centre_mv, curve_qN_scale_mv (N from 0 to 3) | the fitted parameters |
 
-The lock sweep starts from reset at 40 start phases a bus period (each set by a quadrant and vc preset), with inputs of 45, 50 and 55% duty, at lock positions on mid-curve, 1, 10 and 20 degrees to either side of both boundaries, and every 0.25 degrees from 3 degrees before to 3 degrees past each boundary. Because the start phases cover a whole period, the loop travels in both directions. Degrees are bus-clock degrees.
+The lock sweep starts from reset at 40 start phases spread over the four quadrants (two bus periods of J's phase, each start set by a quadrant and a vc preset), with inputs of 45, 50 and 55% duty, at lock positions on mid-curve, 1, 10 and 20 degrees to either side of each of the four boundaries, and every 0.25 degrees from 3 degrees before to 3 degrees past each of them. Because the start phases cover every quadrant, the loop travels in both directions and meets every boundary. Degrees are bus-clock degrees. The boundaries 0/1 and 2/3 are hi boundaries, where sel_i swaps, and 1/2 and 3/0 are lo boundaries.
 
 ## R, G and L
 
