@@ -102,7 +102,7 @@ def test_curve_missing_edges_fail():
 # Pump
 
 def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6, limit=0.29, up_sign=1,
-               engage=2, release=12, settle_share=0.0, settle_cycles=8):
+               engage=2, release=12, settle_share=0.0, settle_cycles=8, restart_ramp=0):
     """A planted pump run through the deck's schedule.
 
     settle_share starts each gear's step that much away from its settled value, and the
@@ -133,7 +133,8 @@ def pump_table(track=0.22e-3, turbo=2.3e-3, offset=-6e3, linear=2.6e5, cubic=4e6
         if segment.name == "held":
             step = numpy.where(local < begin + engage * PERIOD, step, 0.0)
         elif segment.name == "released":
-            step = numpy.where(local < begin + release * PERIOD, 0.0, step)
+            share = numpy.clip((local - begin - release * PERIOD) / max(restart_ramp * PERIOD, 1e-15), 0, 1)
+            step = numpy.where(local < begin + release * PERIOD, 0.0, step * share)
         elif segment.gear == "hold":
             step = 0.0
         step = step * (1 + settle_share * numpy.exp(-(local - gear_start) / (settle_cycles * PERIOD)))
@@ -164,6 +165,13 @@ def test_pump_hold_delays_in_both_orders():
     figures = blocks.pump_figures(pump_table(engage=12, release=2), FREQUENCY)
     assert figures.hold_engage == pytest.approx(12 * PERIOD)
     assert figures.hold_release == pytest.approx(2 * PERIOD, abs=0.1 * PERIOD)
+
+
+def test_pump_slow_restart_counts_as_its_equivalent_delay():
+    # A restart that ramps to a full step over 20 cycles loses 10 cycles of travel
+    figures = blocks.pump_figures(pump_table(release=6, restart_ramp=20), FREQUENCY)
+    assert figures.hold_release == pytest.approx(16 * PERIOD, abs=0.2 * PERIOD)
+    assert figures.hold_engage == pytest.approx(2 * PERIOD)
 
 
 def test_pump_swap_restarts_the_other_way():

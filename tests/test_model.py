@@ -186,3 +186,14 @@ def test_swap_sense_reaches_the_pump_with_hold():
     moves = list(numpy.round(numpy.diff([0.0] + levels), 6))
     print("moves in steps:", moves)
     assert moves == [1, 1, 1, -1, -1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+
+
+def test_simulate_sees_a_flag_raised_away_from_lock():
+    # A run that starts with the flag up 100 ps from lock reads about 100 ps where it rose
+    parameters = model.TYPED["tt"]
+    lock = parameters.curve.phase_deg(1, 0.0) / 180 * PERIOD + parameters.detector_offset
+    trace = model.simulate(parameters, FREQUENCY, 64, [0.0, 0.0], [1, 1], [lock, lock + 100e-12],
+                           turbo_start=False, lock_start=True, keep_trace=False)
+    assert (trace.lock_edge == 1).all()
+    assert trace.lock_error[0] < 3e-12
+    assert trace.lock_error[1] == pytest.approx(100e-12, abs=5e-12)
