@@ -41,21 +41,43 @@ def fit_quadrant(vc, phase_deg, rising: bool, temperature_c: float):
     return tuple(float(v) for v in result.x), rms
 
 
+def residuals(vc, phase_deg, coefficients):
+    """Measured less fitted phase at each level of one quadrant, in order of vc."""
+    vc = np.asarray(vc, dtype=float)
+    order = np.argsort(vc)
+    curve = model.MixerCurve(*((value,) * 4 for value in coefficients))
+    fitted = curve.phase_deg(np.zeros(vc.size, dtype=int), vc[order])
+    return vc[order], np.asarray(phase_deg, dtype=float)[order] - fitted
+
+
 def fit_curve(points: blocks.CurvePoints, temperature_c: float):
-    """Fit each of the four quadrants on its own levels, and give the worst residual."""
-    coefficients, residuals = {}, {}
+    """Fit each of the four quadrants on its own levels, and give the worst rms residual.
+
+    The residual at every level is kept in the curve, so the model passes through the
+    measured points. Every quadrant must be measured at the same levels.
+    """
+    coefficients, rms, levels, corrections = {}, {}, None, []
     for quadrant in range(4):
         mask = points.quadrant == quadrant
         if not mask.any():
             raise measure.MeasureError(f"curve fit: no levels in quadrant {quadrant}")
         phase = points.phase_deg[mask] - model.QUADRANT_DEG * quadrant
         rising = quadrant % 2 == 0
-        coefficients[quadrant], residuals[quadrant] = fit_quadrant(points.vc[mask], phase, rising, temperature_c)
-    worst = max(residuals.values())
+        coefficients[quadrant], rms[quadrant] = fit_quadrant(points.vc[mask], phase, rising, temperature_c)
+        vc, residual = residuals(points.vc[mask], phase, coefficients[quadrant])
+        if levels is None:
+            levels = vc
+        elif vc.shape != levels.shape or not np.allclose(vc, levels):
+            raise measure.MeasureError(f"curve fit: quadrant {quadrant} was measured at other levels")
+        if np.any(np.diff(vc) <= 0):
+            raise measure.MeasureError(f"curve fit: a level of quadrant {quadrant} was measured twice")
+        corrections.append(tuple(float(value) for value in residual))
+    worst = max(rms.values())
     if worst > CURVE_RMS_LIMIT_DEG:
         raise measure.MeasureError(f"curve fit: residual {worst:.2f} degrees rms over {CURVE_RMS_LIMIT_DEG}")
     pick = lambda index: tuple(coefficients[quadrant][index] for quadrant in range(4))
-    curve = model.MixerCurve(*(pick(index) for index in range(6)))
+    curve = model.MixerCurve(*(pick(index) for index in range(6)), levels_v=tuple(float(v) for v in levels),
+                             residual_deg=tuple(corrections))
     return curve, worst
 
 

@@ -24,6 +24,11 @@ class MixerCurve:
     close to the interpolation of two sinusoids, and cosine tilts the middle toward one
     slot. Even quadrants have a positive span and odd ones a negative span, so the
     phase rises through all four quadrants. One bus period is 180 degrees of this phase.
+
+    Where levels_v is given, each quadrant adds its own residual_deg, interpolated in vc,
+    so the curve passes through every measured level. The ends of a quadrant need it,
+    because there the idle slot's feedthrough turns the phase back, which g cannot follow,
+    and the step at a swap is the difference of two such ends.
     """
 
     offset_deg: tuple[float, float, float, float]
@@ -32,6 +37,8 @@ class MixerCurve:
     scale_v: tuple[float, float, float, float]
     sine: tuple[float, float, float, float]
     cosine: tuple[float, float, float, float]
+    levels_v: tuple = ()
+    residual_deg: tuple = ()
 
     @classmethod
     def ideal(cls, scale_v: float, sine: float = 0.36) -> "MixerCurve":
@@ -54,7 +61,12 @@ class MixerCurve:
         sine = np.take(self.sine, quadrant)
         cosine = np.take(self.cosine, quadrant)
         weight = 1.0 / (1.0 + np.exp(-np.clip((vc - centre) / scale, -60, 60)))
-        return QUADRANT_DEG * quadrant + offset + span * shape(weight, sine, cosine)
+        phase = QUADRANT_DEG * quadrant + offset + span * shape(weight, sine, cosine)
+        if len(self.levels_v):
+            vc, quadrant = np.broadcast_arrays(vc, quadrant)
+            correction = [np.interp(vc, self.levels_v, self.residual_deg[index]) for index in range(4)]
+            phase = phase + np.choose(quadrant, correction)
+        return phase
 
     def vc_for(self, quadrant: int, phase_deg: float, limit: float) -> float:
         """vc that puts J at phase_deg in the quadrant, clipped to the control range."""

@@ -515,7 +515,9 @@ def save(parameters: model.Parameters, frequency: float):
 def load(path) -> tuple[model.Parameters, float]:
     record = json.loads(pathlib.Path(path).read_text())
     frequency = record.pop("frequency")
-    record["curve"] = model.MixerCurve(**{key: tuple(value) for key, value in record["curve"].items()})
+    curve = {key: tuple(value) for key, value in record["curve"].items()}
+    curve["residual_deg"] = tuple(tuple(values) for values in curve.get("residual_deg", ()))
+    record["curve"] = model.MixerCurve(**curve)
     return model.Parameters(**record), frequency
 
 

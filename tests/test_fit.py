@@ -114,3 +114,29 @@ def test_parameters_from_figures():
     assert parameters.hold_engage == 1e-9 and parameters.hold_release == 5e-9
     assert parameters.detector_hysteresis == 11.5e-12 and parameters.detector_offset == 1.85e-12
     assert parameters.flag_lag == 24e-9 and parameters.flag_release_lag == 9e-9
+
+
+def test_fit_curve_keeps_the_turned_back_ends():
+    # Feedthrough pulls the first 100 mV of each quadrant back by up to 0.8 degrees, so every
+    # swap at +-300 mV steps back; the curve must give that step, not the smooth fit's
+    planted = points()
+    turn = 0.8 * numpy.clip((numpy.abs(planted.vc) - 0.2) / 0.1, 0, 1)
+    start = numpy.where(planted.quadrant % 2 == 0, -1.0, 1.0) * numpy.sign(planted.vc) > 0
+    planted.phase_deg = planted.phase_deg - turn * start
+    curve, _ = fit.fit_curve(planted, 27.0)
+    expected = lambda quadrant, vc: float(planted.phase_deg[(planted.quadrant == quadrant) & (planted.vc == vc)][0])
+    for quadrant in range(4):
+        for vc in (-0.3, -0.22, 0.02, 0.22, 0.3):
+            assert curve.phase_deg(quadrant, vc) == pytest.approx(expected(quadrant, vc), abs=1e-6)
+    step = curve.phase_deg(1, 0.3) - curve.phase_deg(0, 0.3)
+    assert step == pytest.approx(expected(1, 0.3) - expected(0, 0.3), abs=1e-6)
+    assert step < PLANTED.phase_deg(1, 0.3) - PLANTED.phase_deg(0, 0.3) - 0.5
+
+
+def test_fit_curve_levels_must_match_across_quadrants():
+    shifted = points()
+    vc = shifted.vc.copy()
+    vc[shifted.quadrant == 3] += 0.005
+    shifted = blocks.CurvePoints(shifted.period, vc, shifted.quadrant, shifted.phase_deg, shifted.delay)
+    with pytest.raises(MeasureError, match="other levels"):
+        fit.fit_curve(shifted, 27.0)
