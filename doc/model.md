@@ -13,12 +13,12 @@ In each bus cycle n the model applies the pump for the decision taken latency cy
 | pump | vc[n+1] = vc[n] + s step(gear) + (offset - leak(vc[n])) / f, clipped to the control range; s = +1 when the delayed decision equals pol and -1 otherwise; s = 0 in hold |
 | leak | leak(vc) = g1 vc + g3 vc^3, in V/s, in both gears and in hold |
 | weight | w = 1 / (1 + exp(-(vc - centre) / scale)) |
-| phase of J | theta = 90 q + offset_q + span_q g(w), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees |
+| phase of J | theta = 90 q + offset_q + span_q g(w) + r_q(vc), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees; r_q is the fit's residual at each measured level of quadrant q, interpolated in vc |
 | output edge | t_out = theta / 180 T, so a quadrant is half a bus period |
 | decision | pd = 1 (output late) when (t_out - t_ref + t_offset + s) mod T < duty T + 2 s, with s = +h/2 after a late decision and -h/2 after an early one |
 | flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero; each flag asserts one assert lag and releases one release lag after vc crosses |
 
-pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Each of the four quadrants has its own offset, span, centre, scale and shape, fitted on its own levels. h is the detector's hysteresis, the skew between its flip going up and its flip going down, so a late decision holds until the output is h/2 past the offset.
+pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Each of the four quadrants has its own offset, span, centre, scale and shape, fitted on its own levels. h is the detector's hysteresis, the skew between its flip going up and its flip going down, so a late decision holds until the output is h/2 past the offset. The residual r_q matters at the ends of each quadrant, where the idle slot's feedthrough pulls the phase back and the smooth shape cannot follow, because the step at a swap is the difference of two such ends. pol reaches the pump with hold's engage delay, because at a swap the pump keeps its old sense until hold stops it.
 
 ## Block benches
 
@@ -26,7 +26,7 @@ Each bench is a short ngspice deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF
 
 | Deck | Cells | What is measured |
 |---|---|---|
-| curve | qdiv, mixpair (both mixers and the XOR), outbuf | output phase against ck at 16 vc levels from -300 to +300 mV in each of the four quadrants, swept so that the phase rises all the way round (vc up in quadrants 0 and 2, down in 1 and 3), then four +-40 mV steps of vc placed across the period for the mixer delay; ckout carries the eight receivers' clock input stages and 150 fF of wire a side, as in the loop deck, and one more input stage for pdrx |
+| curve | qdiv, mixpair (both mixers and the XOR), outbuf | output phase against ck at 16 vc levels from -300 to +300 mV in each of the four quadrants, swept so that the phase rises all the way round (vc up in quadrants 0 and 2, down in 1 and 3), then four +-40 mV steps of vc placed across the period for the mixer delay; ckout carries 285 fF a side, the outbuf bench's estimate of nine receiver clock inputs and their wire |
 | pump | cp | tracking and turbo slopes in both directions, a swap as the logic makes it (turbo on, hold for the logic's swap hold, pol toggled with hold) and the cycles that hold takes to stop the pump and to restart it the other way, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
 | detector | pdrx, cp, cml2cmos | the skews of ckref against the clock at which the decision flips on a ramp of 0.3 ps a cycle from -18 to +6 ps and back, giving the offset (their mean) and the hysteresis (their difference), and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
 | flags | qbd | hi and lo assert and release points on a 4 us triangle, then the assert and release lags of both flags on a ramp up and back down at the pump's measured turbo slew |
