@@ -67,7 +67,7 @@ The lock sweep starts from reset at 40 start phases spread over the four quadran
 
 ## R, G and L
 
-R, G and L follow the architecture's Quadrants section. R is 1.5 times the longest one-sign run in settled tracking over lock positions every bus degree and finely across both boundaries. G is at least R + 1 and above the longest one-sign run that follows the first turbo exit in the acquisition sweep. L is at least 1.5 times the longest one-sign run after a 30-degree step back across a boundary from lock 10, 15 and 20 degrees past it, with G at its value, and above G. The defaults in `model.LogicSettings` are the largest values over the three corners and both clock rates.
+R, G and L follow the architecture's Quadrants section. R is 1.5 times the longest one-sign run in settled tracking over lock positions every bus degree through all four quadrants and finely across each boundary. G is at least R + 1 and above the longest one-sign run that follows the first turbo exit in the acquisition sweep. L is at least 1.5 times the longest one-sign run after a 30-degree step back across each of the four boundaries from lock 10, 15 and 20 degrees past it, with G at its value, and above G. The defaults in `model.LogicSettings` are the largest values over the three corners and both clock rates.
 
 ## Plant for the logic bench
 
@@ -144,3 +144,21 @@ With the earlier pump back in the tree, the settled pump deck, whose control pai
 | leak_200mv_pct | 38.3 | 38.3 | 79.1 | 79.0 | 25.3 | 25.3 |
 
 With the leak as the cp bench sees it, the model now asks for more at tt at 2.4 GHz and at ss_hot than with the earlier deck, and the defaults do not cover those cases (logic-run-limits in the pending list).
+
+Bench `model` on commit 1bdcb7d fits all four quadrants from the phase path's deck, starts in every quadrant, places lock across all four boundaries, and takes pdrx's hysteresis, the pump's restart after a swap and both lags of both flags from their decks (block benches on the schematic, R = 6, G = 7, L = 30). Each corner's run took 5.7 to 5.8 minutes for both clock rates, about 4 of them in ngspice, on a machine shared with other runs. All figures are from the model.
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) |
+| slowest run that locked (ns) | 760 | 600 | 820 | 2000 | 1800 | 533 |
+| false_locks (limit 0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| settled_run, exit_run, step_run | 21, 21, 31 | 33, 22, 44 | 66, 12, 84 | 103, 0, 115 | 14, 14, 22 | 23, 20, 30 |
+| R, G, L needed | 32, 33, 47 | 50, 51, 66 | 99, 100, 126 | 155, 156, 173 | 21, 22, 33 | 35, 36, 45 |
+| dither_pp_ps | 16.7 | 13.4 | 15.2 | 11.9 | 19.4 | 14.0 |
+| detector_offset_ps, detector_hysteresis_ps | -7.33, 11.09 | -6.12, 11.09 | -6.87, 11.40 | -5.52, 10.50 | -6.44, 10.50 | -5.69, 10.78 |
+| hold_engage_cycles, hold_release_cycles | 4, 11.1 | 6, 16.0 | 4, 13.4 | 6, 18.8 | 3, 9.8 | 5, 14.3 |
+| flag_lag_ns, flag_release_lag_ns | 11.30, 6.24 | 11.38, 6.18 | 11.48, 7.57 | 11.49, 7.51 | 9.75, 5.09 | 9.75, 5.00 |
+| hi_assert_mv, vc_limit_mv | 190.2, 293.5 | 190.2, 295.5 | 240.1, 294.7 | 240.1, 288.0 | 169.2, 294.6 | 169.2, 304.5 |
+| leak_200mv_pct | 38.3 | 38.4 | 79.1 | 79.1 | 25.3 | 25.3 |
+
+pdrx's hysteresis of 10.5 to 11.4 ps makes one-sign runs of up to 103 logic cycles in settled tracking, so some runs never qualify lock with R = 6, and it brings the model's dither to the 10 to 13 ps of the transistor loop (doc/notes/model-detector-hysteresis.md). The phase path steps back by 0.2 to 0.9 ps at every swap made at the control limit (doc/notes/model-backward-swap.md), and the model now follows that step, yet no run raised its flag more than 15 ps from lock. The attempts at the lock-time row with the hysteresis removed and the new logic's cycle counts are in doc/notes/model-lock-time.md.
