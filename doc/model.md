@@ -41,11 +41,11 @@ The pump's common mode and its base-current sampler settle over tens of bus cycl
 | tracking up, down | tracking | free | 24 each | slope from cycle 8 to 23 |
 | turbo settle | turbo, up | held at -38 mV | 48 | nothing |
 | turbo up, down | turbo | free | 24 each | slope from cycle 8 to 23, across 0 mV |
-| swap | turbo, up; hold and pol rise together and hold lasts the logic's swap hold (4 logic cycles today) | held at -60 mV for 6 cycles, then free | 12 + 128 + 24 | cycles from hold rising to the first cycle that moves less than half a turbo step, and from hold falling to the first that moves more than half a turbo step the other way |
+| swap | turbo, up; hold and pol rise together and hold lasts the logic's swap hold (4 logic cycles today) | held at -60 mV for 6 cycles, then free | 12 + 128 + 48 | cycles from hold rising to the first cycle that moves less than half a turbo step; from hold falling, the delay after which a full turbo step the other way would have moved vc as far by the end of the part |
 | hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
 | limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean from cycle 60 to 65 |
 
-The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The swap's hold length follows `model.LogicSettings().hold_cycles`, so the deck holds the pump as long as the logic does. The whole deck is 884 bus cycles, 368 ns at 2.4 GHz.
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The swap's hold length follows `model.LogicSettings().hold_cycles`, so the deck holds the pump as long as the logic does. The pump restarts over some 20 cycles after a swap rather than at once, so its restart is read as that equivalent delay (doc/notes/model-swap-restart.md). The whole deck is 908 bus cycles, 378 ns at 2.4 GHz.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
@@ -71,7 +71,7 @@ R, G and L follow the architecture's Quadrants section. R is 1.5 times the longe
 
 ## Plant for the logic bench
 
-`model.Plant` is the analog loop alone, for a testbench that runs the RTL. Each call to `step(sel_i, sel_q, turbo, hold)` advances one bus cycle and returns `(pd, hi, lo)`. pd is the decision of pdrx, 1 when ckref is already high at the rising output edge, so the output is late. `Plant.typed(corner)` builds it from typed-in parameters, so it needs no ngspice, and `step_reference(degrees)` moves ckref.
+`model.Plant` is the analog loop alone, for a testbench that runs the RTL. Each call to `step(sel_i, sel_q, turbo, hold)` advances one bus cycle and returns `(pd, hi, lo)`. pd is the decision of pdrx, 1 when ckref is already high at the rising output edge, so the output is late. `Plant.typed(corner)` builds it from typed-in parameters, so it needs no ngspice, and `step_reference(degrees)` moves ckref. The typed-in sets are the fits of commit 5889022, from before the four-quadrant deck, so they copy quadrants 0 and 1 to 2 and 3 and carry no detector hysteresis.
 
 ```python
 from cowmix import model
