@@ -13,12 +13,12 @@ In each bus cycle n the model applies the pump for the decision taken latency cy
 | pump | vc[n+1] = vc[n] + s step(gear) + (offset - leak(vc[n])) / f, clipped to the control range; s = +1 when the delayed decision equals pol and -1 otherwise; s = 0 in hold |
 | leak | leak(vc) = g1 vc + g3 vc^3, in V/s, in both gears and in hold |
 | weight | w = 1 / (1 + exp(-(vc - centre) / scale)) |
-| phase of J | theta = 90 q + offset_q + span_q g(w), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees |
+| phase of J | theta = 90 q + offset_q + span_q g(w) + r_q(vc), with g(w) = w - a sin(2 pi w) / (2 pi) + b (1 - cos(2 pi w)) / (2 pi), in half-rate degrees; r_q is the fit's residual at each measured level of quadrant q, interpolated in vc |
 | output edge | t_out = theta / 180 T, so a quadrant is half a bus period |
-| decision | pd = 1 (output late) when (t_out - t_ref + t_offset) mod T < duty T |
-| flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero, both delayed by the measured lag |
+| decision | pd = 1 (output late) when (t_out - t_ref + t_offset + s) mod T < duty T + 2 s, with s = +h/2 after a late decision and -h/2 after an early one |
+| flags | hi asserts above hi_assert and releases below hi_release, lo likewise below zero; each flag asserts one assert lag and releases one release lag after vc crosses |
 
-pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Quadrants 2 and 3 reuse the fits of quadrants 0 and 1. With both signs negated the mixers give J and K inverted, and the XOR's output is then the same as in the quadrant two away.
+pol is sel_i XOR sel_q, so the pump raises vc while pd equals pol, as the logic assumes. Each of the four quadrants has its own offset, span, centre, scale and shape, fitted on its own levels. h is the detector's hysteresis, the skew between its flip going up and its flip going down, so a late decision holds until the output is h/2 past the offset. The residual r_q matters at the ends of each quadrant, where the idle slot's feedthrough pulls the phase back and the smooth shape cannot follow, because the step at a swap is the difference of two such ends. pol reaches the pump with hold's engage delay, because at a swap the pump keeps its old sense until hold stops it.
 
 ## Block benches
 
@@ -26,10 +26,10 @@ Each bench is a short ngspice deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF
 
 | Deck | Cells | What is measured |
 |---|---|---|
-| curve | qdiv, mixpair, outbuf | output phase against ckin at 16 vc levels from -300 to +300 mV in quadrants 0 and 1, then four +-40 mV steps of vc placed across the period for the mixer delay; outbuf is loaded with 285 fF a side as in the outbuf bench |
-| pump | cp | tracking and turbo slopes in both directions, the cycles that hold takes to stop and restart the pump, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
-| detector | pdrx, cp, cml2cmos | the skew of ckref against the clock at which the decision flips, from a 0.15 ps creep, and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
-| flags | qbd | hi and lo assert and release points on a 4 us triangle, and the hi lag on a 5 mV/ns ramp |
+| curve | qdiv, mixpair (both mixers and the XOR), outbuf | output phase against ck at 16 vc levels from -300 to +300 mV in each of the four quadrants, swept so that the phase rises all the way round (vc up in quadrants 0 and 2, down in 1 and 3), then four +-40 mV steps of vc placed across the period for the mixer delay; ckout carries 285 fF a side, the outbuf bench's estimate of nine receiver clock inputs and their wire |
+| pump | cp | tracking and turbo slopes in both directions, a swap as the logic makes it (turbo on, hold for the logic's swap hold, pol toggled with hold) and the cycles that hold takes to stop the pump and to restart it the other way, the drift in hold at seven levels from -240 to +240 mV, the control limit in turbo; vc is loaded by three control pairs at 400 uA with their tails, whose collectors sit on diodes one Vbe under the supply as on the mixers' upper quads, and ib comes from the bandgap voltage over the bias cell's rppd pair |
+| detector | pdrx, cp, cml2cmos | the skews of ckref against the clock at which the decision flips on a ramp of 0.3 ps a cycle from -18 to +6 ps and back, giving the offset (their mean) and the hysteresis (their difference), and the delay from a deciding edge to the turn of vc; ck and d carry 20 fF of wire a side, and vc the same control pairs as in the pump deck |
+| flags | qbd | hi and lo assert and release points on a 4 us triangle, then the assert and release lags of both flags on a ramp up and back down at the pump's measured turbo slew |
 
 ### Pump deck schedule
 
@@ -41,11 +41,11 @@ The pump's common mode and its base-current sampler settle over tens of bus cycl
 | tracking up, down | tracking | free | 24 each | slope from cycle 8 to 23 |
 | turbo settle | turbo, up | held at -38 mV | 48 | nothing |
 | turbo up, down | turbo | free | 24 each | slope from cycle 8 to 23, across 0 mV |
-| hold timing | tracking, up, hold for 16 cycles | held at 0 mV for 40 cycles, then free | 40 + 6 + 16 + 24 | cycles from hold rising to the first cycle that moves less than half a step, and from hold falling to the first that moves more |
+| swap | turbo, up; hold and pol rise together and hold lasts the logic's swap hold (4 logic cycles today) | held at -60 mV for 6 cycles, then free | 12 + 128 + 48 | cycles from hold rising to the first cycle that moves less than half a turbo step; from hold falling, the delay after which a full turbo step the other way would have moved vc as far by the end of the part |
 | hold levels, -240 to +240 mV in steps of 80 mV | hold | held for 60 cycles at the first level and 24 at the others | + 20 each | drift fitted from cycle 2 to 19 after the switch opens |
 | limits | turbo, towards each rail | held at +-260 mV for 6 cycles | 66 each | mean from cycle 60 to 65 |
 
-The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The whole deck is 806 bus cycles, 336 ns at 2.4 GHz, and it took 122 to 148 s of one core in the bench runs below, on a machine shared with other runs.
+The tracking step is half the difference of the two tracking slopes, and the offset is half their sum. The swap's hold length follows `model.LogicSettings().hold_cycles`, so the deck holds the pump as long as the logic does. The pump restarts over some 20 cycles after a swap rather than at once, so its restart is read as that equivalent delay (doc/notes/model-swap-restart.md). The whole deck is 908 bus cycles, 378 ns at 2.4 GHz.
 
 The loop latency is the number of bus cycles from a decision to the first output edge that has moved half a step: latency = ceil((t_pump + T/2 + t_mixer) / T).
 
@@ -53,24 +53,25 @@ The loop latency is the number of bus cycles from a decision to the first output
 
 | Figure | Meaning |
 |---|---|
-| lock_ns | worst time from the release of reset to the lock flag, over the sweep below; a run that never locks, or raises the flag away from the lock point, counts as the whole run (2000 ns) |
-| false_lock_runs, lock_lost_runs | runs whose flag rose more than 15 ps from the lock point, and runs that lost lock |
+| lock_ns | worst time from the release of reset to the lock flag, over the sweep below; a run that never locks, raises the flag away from the lock point or ends away from it counts as the whole run (2000 ns) |
+| false_locks | runs whose lock flag rose while the output was more than 15 ps from lock, at any point of the logic cycle that raised it |
+| lock_lost_runs | runs that lost lock |
 | settled_run, exit_run, step_run | longest one-sign run in settled tracking, after a turbo exit, and after a 30-degree step across a boundary |
 | run_lock_need, run_turbo_need, run_loss_need | R, G and L that this corner and rate need |
 | defaults_cover | 1 when the logic's defaults are at least those needs |
 | dither_pp_ps | peak-to-peak output skew in settled tracking, worst lock position and duty |
 | jitter_bw_mhz, jitter_peak_db | -3 dB frequency and peaking of the jitter transfer at mid-curve for a 2 ps sine |
-| track_step_mv, turbo_step_mv, leak_200mv_pct, pump_offset_pct, detector_offset_ps, latency_cycles, hi_assert_mv, hi_release_mv, lo_assert_mv, lo_release_mv, flag_lag_ns, vc_limit_mv, curve_q0_centre_mv, curve_q0_scale_mv, curve_q1_centre_mv, curve_q1_scale_mv | the fitted parameters |
+| track_step_mv, turbo_step_mv, leak_200mv_pct, pump_offset_pct, detector_offset_ps, detector_hysteresis_ps, latency_cycles, hold_engage_cycles, hold_release_cycles, hi_assert_mv, hi_release_mv, lo_assert_mv, lo_release_mv, flag_lag_ns, flag_release_lag_ns, vc_limit_mv, curve_qN_centre_mv, curve_qN_scale_mv (N from 0 to 3) | the fitted parameters |
 
-The lock sweep starts from reset at 40 start phases a bus period (each set by a quadrant and vc preset), with inputs of 45, 50 and 55% duty, at lock positions on mid-curve, 1, 10 and 20 degrees to either side of both boundaries, and every 0.25 degrees from 3 degrees before to 3 degrees past each boundary. Because the start phases cover a whole period, the loop travels in both directions. Degrees are bus-clock degrees.
+The lock sweep starts from reset at 40 start phases spread over the four quadrants (two bus periods of J's phase, each start set by a quadrant and a vc preset), with inputs of 45, 50 and 55% duty, at lock positions on mid-curve, 1, 10 and 20 degrees to either side of each of the four boundaries, and every 0.25 degrees from 3 degrees before to 3 degrees past each of them. Because the start phases cover every quadrant, the loop travels in both directions and meets every boundary. Degrees are bus-clock degrees. The boundaries 0/1 and 2/3 are hi boundaries, where sel_i swaps, and 1/2 and 3/0 are lo boundaries.
 
 ## R, G and L
 
-R, G and L follow the architecture's Quadrants section. R is 1.5 times the longest one-sign run in settled tracking over lock positions every bus degree and finely across both boundaries. G is at least R + 1 and above the longest one-sign run that follows the first turbo exit in the acquisition sweep. L is at least 1.5 times the longest one-sign run after a 30-degree step back across a boundary from lock 10, 15 and 20 degrees past it, with G at its value, and above G. The defaults in `model.LogicSettings` are the largest values over the three corners and both clock rates.
+R, G and L follow the architecture's Quadrants section. R is 1.5 times the longest one-sign run in settled tracking over lock positions every bus degree through all four quadrants and finely across each boundary. G is at least R + 1 and above the longest one-sign run that follows the first turbo exit in the acquisition sweep. L is at least 1.5 times the longest one-sign run after a 30-degree step back across each of the four boundaries from lock 10, 15 and 20 degrees past it, with G at its value, and above G. The defaults in `model.LogicSettings` are the largest values over the three corners and both clock rates.
 
 ## Plant for the logic bench
 
-`model.Plant` is the analog loop alone, for a testbench that runs the RTL. Each call to `step(sel_i, sel_q, turbo, hold)` advances one bus cycle and returns `(pd, hi, lo)`. pd is the decision of pdrx, 1 when ckref is already high at the rising output edge, so the output is late. `Plant.typed(corner)` builds it from typed-in parameters, so it needs no ngspice, and `step_reference(degrees)` moves ckref.
+`model.Plant` is the analog loop alone, for a testbench that runs the RTL. Each call to `step(sel_i, sel_q, turbo, hold)` advances one bus cycle and returns `(pd, hi, lo)`. pd is the decision of pdrx, 1 when ckref is already high at the rising output edge, so the output is late. `Plant.typed(corner)` builds it from typed-in parameters, so it needs no ngspice, and `step_reference(degrees)` moves ckref. The typed-in sets are the fits of commit 5889022, from before the four-quadrant deck, so they copy quadrants 0 and 1 to 2 and 3 and carry no detector hysteresis.
 
 ```python
 from cowmix import model
@@ -143,3 +144,21 @@ With the earlier pump back in the tree, the settled pump deck, whose control pai
 | leak_200mv_pct | 38.3 | 38.3 | 79.1 | 79.0 | 25.3 | 25.3 |
 
 With the leak as the cp bench sees it, the model now asks for more at tt at 2.4 GHz and at ss_hot than with the earlier deck, and the defaults do not cover those cases (logic-run-limits in the pending list).
+
+Bench `model` on commit 1bdcb7d fits all four quadrants from the phase path's deck, starts in every quadrant, places lock across all four boundaries, and takes pdrx's hysteresis, the pump's restart after a swap and both lags of both flags from their decks (block benches on the schematic, R = 6, G = 7, L = 30). Each corner's run took 5.7 to 5.8 minutes for both clock rates, about 4 of them in ngspice, on a machine shared with other runs. All figures are from the model.
+
+| Figure | tt 1.6 GHz | tt 2.4 GHz | ss_hot 1.6 GHz | ss_hot 2.4 GHz | ff_cold 1.6 GHz | ff_cold 2.4 GHz |
+|---|---|---|---|---|---|---|
+| lock_ns (limit 500) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) | 2000 (runs never lock) |
+| slowest run that locked (ns) | 760 | 600 | 820 | 2000 | 1800 | 533 |
+| false_locks (limit 0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| settled_run, exit_run, step_run | 21, 21, 31 | 33, 22, 44 | 66, 12, 84 | 103, 0, 115 | 14, 14, 22 | 23, 20, 30 |
+| R, G, L needed | 32, 33, 47 | 50, 51, 66 | 99, 100, 126 | 155, 156, 173 | 21, 22, 33 | 35, 36, 45 |
+| dither_pp_ps | 16.7 | 13.4 | 15.2 | 11.9 | 19.4 | 14.0 |
+| detector_offset_ps, detector_hysteresis_ps | -7.33, 11.09 | -6.12, 11.09 | -6.87, 11.40 | -5.52, 10.50 | -6.44, 10.50 | -5.69, 10.78 |
+| hold_engage_cycles, hold_release_cycles | 4, 11.1 | 6, 16.0 | 4, 13.4 | 6, 18.8 | 3, 9.8 | 5, 14.3 |
+| flag_lag_ns, flag_release_lag_ns | 11.30, 6.24 | 11.38, 6.18 | 11.48, 7.57 | 11.49, 7.51 | 9.75, 5.09 | 9.75, 5.00 |
+| hi_assert_mv, vc_limit_mv | 190.2, 293.5 | 190.2, 295.5 | 240.1, 294.7 | 240.1, 288.0 | 169.2, 294.6 | 169.2, 304.5 |
+| leak_200mv_pct | 38.3 | 38.4 | 79.1 | 79.1 | 25.3 | 25.3 |
+
+pdrx's hysteresis of 10.5 to 11.4 ps makes one-sign runs of up to 103 logic cycles in settled tracking, so some runs never qualify lock with R = 6, and it brings the model's dither to the 10 to 13 ps of the transistor loop (doc/notes/model-detector-hysteresis.md). The phase path steps back by 0.2 to 0.9 ps at every swap made at the control limit (doc/notes/model-backward-swap.md), and the model now follows that step, yet no run raised its flag more than 15 ps from lock. The attempts at the lock-time row with the hysteresis removed and the new logic's cycle counts are in doc/notes/model-lock-time.md.
