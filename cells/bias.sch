@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: bandgap, 20 uA mirror and current-sensing start-up} -200 -120 0 0 0.5 0.5 {}
+T {bias: bandgap, 20 uA mirror, current-sensing start-up and latch guard} -200 -120 0 0 0.5 0.5 {}
 C {opin.sym} -200 0 0 0 {name=p1 lab=vbg}
 C {opin.sym} -200 40 0 0 {name=p2 lab=ib0}
 C {opin.sym} -200 80 0 0 {name=p3 lab=ib1}
@@ -232,3 +232,17 @@ C {sg13g2_pr/cap_cpara.sym} 1440 800 0 0 {name=CW3 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1440 770 0 0 {name=lCW3a lab=sd}
 C {lab_pin.sym} 1440 830 0 0 {name=lCW3b lab=gnd}
 T {wire, start-up sense} 1470 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1680 800 0 0 {name=QG model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {lab_pin.sym} 1700 770 0 0 {name=lQGc lab=gc}
+C {lab_pin.sym} 1660 800 0 0 {name=lQGb lab=e}
+C {lab_pin.sym} 1700 830 0 0 {name=lQGe lab=gnd}
+C {lab_pin.sym} 1700 800 0 0 {name=lQGs lab=gnd}
+T {latch guard: e is 0.37 V designed, 0.77 V latched (100 C)} 1710 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RG w=0.5e-6 l=38.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=lRGa lab=bt}
+C {lab_pin.sym} 0 1030 0 0 {name=lRGb lab=gc}
+T {20 k, caps the guard current near 70 uA} 30 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 240 970 0 0 {name=lCW4a lab=gc}
+C {lab_pin.sym} 240 1030 0 0 {name=lCW4b lab=gnd}
+T {wire, guard} 270 1040 0 0 0.2 0.2 {}
