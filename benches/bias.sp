@@ -77,6 +77,12 @@ vilgl ilgl 0 0
 xir irvbg ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 ir8 ir9 ir10 ir11 ir12 ir13 vccs 0 bias
 xlir ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 ir8 ir9 ir10 ir11 ir12 ir13 irgl loads
 virgl irgl 0 0
+* steady supply, transient from the saturated state that the plain operating point found
+* at ff, 100 C, 2.375 V and bcs passives before the cell had its latch guard
+xlat latvbg lat0 lat1 lat2 lat3 lat4 lat5 lat6 lat7 lat8 lat9 lat10 lat11 lat12 lat13 vccs 0 bias
+xllat lat0 lat1 lat2 lat3 lat4 lat5 lat6 lat7 lat8 lat9 lat10 lat11 lat12 lat13 latgl loads
+vlatgl latgl 0 0
+.ic v(xlat.pg)=1.24 v(xlat.bg)=1.83 v(xlat.bt)=1.56 v(xlat.c1)=1.09 v(xlat.k1)=0.78 v(xlat.k2)=0.93 v(xlat.e)=0.765 v(xlat.e2)=0.906 v(xlat.sd)=0.13
 .ic v(xil.pg)=1.53 v(xil.bg)=0.78 v(xil.bt)=0.674 v(xil.c1)=1.85 v(xil.k1)=1.84 v(xil.k2)=1.52 v(xil.e)=0.026 v(xil.e2)=0.034 v(xil.sd)=0
 .ic v(xir.pg)={vdd-1.05} v(xir.bg)=1.2 v(xir.bt)=1.04 v(xir.c1)={vdd-1.05} v(xir.k1)={vdd-1.17} v(xir.k2)={vdd-1.17} v(xir.e)=0.375 v(xir.e2)=0.43
 
@@ -108,8 +114,11 @@ let fvce1 = v(xfast.k1) - v(xfast.e)
 let fvce2 = v(xfast.k2) - v(xfast.e2)
 meas tran fvce1_max max fvce1 from=$&t_fast_rule to=200n
 meas tran fvce2_max max fvce2 from=$&t_fast_rule to=200n
+let fvceg = v(xfast.gc)
+meas tran fvceg_max max fvceg from=$&t_fast_rule to=200n
 let start_fast_ns = (t_fast_settle - 2e-9) * 1e9
-let vce_fast_start_v = (fvce1_max + fvce2_max + abs(fvce1_max - fvce2_max)) / 2
+let fvce_core = (fvce1_max + fvce2_max + abs(fvce1_max - fvce2_max)) / 2
+let vce_fast_start_v = (fvce_core + fvceg_max + abs(fvce_core - fvceg_max)) / 2
 * ngspice has no two-argument max, so the larger of a and b is (a + b + |a - b|) / 2
 let peak_fast = (peak_fast_diode + peak_fast_low + abs(peak_fast_diode - peak_fast_low)) / 2
 let ib_2ns_ua = ib_fast_end * 1e6
@@ -118,7 +127,7 @@ echo "ib_2ns_ua = $&ib_2ns_ua"
 echo "start_fast_ns = $&start_fast_ns"
 echo "vce_fast_start_v = $&vce_fast_start_v"
 
-echo "bias: 1 us ramp and forced states, 1.6 us transient"
+echo "bias: 1 us ramp and forced states, latched state included, 1.6 us transient"
 tran 5n 1.6u
 
 * average the settled values
@@ -132,6 +141,8 @@ meas tran vbg_ic_low avg v(ilvbg) from=1.4u to=1.6u
 meas tran ib_ic_low avg i(v.xlil.vsense) from=1.4u to=1.6u
 meas tran vbg_ic_right avg v(irvbg) from=1.4u to=1.6u
 meas tran ib_ic_right avg i(v.xlir.vsense) from=1.4u to=1.6u
+meas tran vbg_latched avg v(latvbg) from=1.4u to=1.6u
+meas tran ib_latched avg i(v.xllat.vsense) from=1.4u to=1.6u
 
 * find the last exit from the 1 % band
 let vbg_error = abs(v(vbg) - vbg_end)
@@ -152,6 +163,21 @@ meas tran vce1_max max vce1 from=$&t_rule to=1.6u
 meas tran vce2_max max vce2 from=$&t_rule to=1.6u
 meas tran vbc1_max max vbc1 from=$&t_rule to=1.6u
 meas tran vbc2_max max vbc2 from=$&t_rule to=1.6u
+let vceg = v(xdut.gc)
+meas tran vceg_max max vceg from=$&t_rule to=1.6u
+
+* largest Vce of the core and the guard on the way out of the saturated state
+let lvce1 = v(xlat.k1) - v(xlat.e)
+let lvce2 = v(xlat.k2) - v(xlat.e2)
+let lvceg = v(xlat.gc)
+meas tran lvce1_max max lvce1
+meas tran lvce2_max max lvce2
+meas tran lvceg_max max lvceg
+
+* last exit of the latched vbg from its 1 % band
+let latched_error = abs(v(latvbg) - vbg_latched)
+let latched_band = 0.01 * vbg_latched
+meas tran t_latched when latched_error=$&latched_band cross=last
 
 let start_ns = t_settle * 1e9
 let ib_ua = ib_diode * 1e6
@@ -161,7 +187,8 @@ let icc_ma = (-i_supply - i_loads - ib_low - ib_high) * 1e3
 let peak_slow = (peak_diode + peak_low + abs(peak_diode - peak_low)) / 2
 let peak_fast_run = tran1.peak_fast
 let ib_peak_ua = (peak_slow + peak_fast_run + abs(peak_slow - peak_fast_run)) / 2 * 1e6
-let vce_max_v = (vce1_max + vce2_max + abs(vce1_max - vce2_max)) / 2
+let vce_core = (vce1_max + vce2_max + abs(vce1_max - vce2_max)) / 2
+let vce_max_v = (vce_core + vceg_max + abs(vce_core - vceg_max)) / 2
 let vbc_max_v = (vbc1_max + vbc2_max + abs(vbc1_max - vbc2_max)) / 2
 let ib_ic_low_ua = ib_ic_low * 1e6
 let vbg_ic_low_v = vbg_ic_low
@@ -180,8 +207,20 @@ echo "vbg_ic_low_v = $&vbg_ic_low_v"
 echo "ib_ic_low_ua = $&ib_ic_low_ua"
 echo "vbg_ic_right_v = $&vbg_ic_right_v"
 echo "ib_ic_right_ua = $&ib_ic_right_ua"
+let vbg_latched_v = vbg_latched
+let ib_latched_ua = ib_latched * 1e6
+let latched_ns = t_latched * 1e9
+let lvce_core = (lvce1_max + lvce2_max + abs(lvce1_max - lvce2_max)) / 2
+let vce_latched_v = (lvce_core + lvceg_max + abs(lvce_core - lvceg_max)) / 2
+echo "vbg_latched_v = $&vbg_latched_v"
+echo "ib_latched_ua = $&ib_latched_ua"
+echo "latched_ns = $&latched_ns"
+echo "vce_latched_v = $&vce_latched_v"
 
 echo "bias: 10 us ramp, 20 us transient"
+* Integrate the slow ramps with gear. The core snaps on within one print step, and with trap
+* the 10 us ramp at ss_bcs and the 10 us instance at ff_hot_low stopped there with a time step too small.
+option method=gear
 tran 20n 20u
 meas tran vbg_10us avg v(r10vbg) from=18u to=20u
 meas tran ib_10us avg i(v.xlr10.vsense) from=18u to=20u
