@@ -82,16 +82,16 @@ C {lab_pin.sym} 540 220 0 0 {name=l44 lab=gnd}
 T {sampling pair} 490 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 220 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 190 0 0 {name=l45 lab=m_n}
-C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_tap_p}
+C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_p}
 C {lab_pin.sym} 800 250 0 0 {name=l47 lab=em_h}
 C {lab_pin.sym} 800 220 0 0 {name=l48 lab=gnd}
-T {regeneration pair} 750 265 0 0 0.2 0.2 {}
+T {regeneration pair, bases on m: from the taps it kept the last decision} 750 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 190 0 0 {name=l49 lab=m_p}
-C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_tap_n}
+C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_n}
 C {lab_pin.sym} 1060 250 0 0 {name=l51 lab=em_h}
 C {lab_pin.sym} 1060 220 0 0 {name=l52 lab=gnd}
-T {regeneration pair} 1010 265 0 0 0.2 0.2 {}
+T {regeneration pair, bases on m} 1010 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 190 0 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 1300 250 0 0 {name=l54 lab=m_p}
@@ -147,11 +147,11 @@ T {600 ohm, 240 mV keeps Vbc low} 1530 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 440 0 0 {name=C5 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 410 0 0 {name=l85 lab=vcc}
 C {lab_pin.sym} 1820 470 0 0 {name=l86 lab=m_p}
-T {10 fF, centres the sampling instant on ck} 1790 485 0 0 0.2 0.2 {}
+T {6 fF, centres the sampling instant on ck} 1790 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C6 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l87 lab=vcc}
 C {lab_pin.sym} 0 690 0 0 {name=l88 lab=m_n}
-T {10 fF, centres the sampling instant on ck} -30 705 0 0 0.2 0.2 {}
+T {6 fF, centres the sampling instant on ck} -30 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 660 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 260 630 0 0 {name=l89 lab=ckf_p}
 C {lab_pin.sym} 260 690 0 0 {name=l90 lab=gnd}
@@ -240,3 +240,15 @@ C {sg13g2_pr/cap_cpara.sym} 1300 1140 0 0 {name=C14 C=3f model=cparasitic spicep
 C {lab_pin.sym} 1300 1110 0 0 {name=l135 sig_type=std_logic lab=q_tap_n}
 C {lab_pin.sym} 1300 1170 0 0 {name=l136 sig_type=std_logic lab=gnd}
 T {wire estimate} 1340 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 1140 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 1110 0 0 {name=l137 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1580 1140 0 0 {name=l138 sig_type=std_logic lab=m_tap_p}
+C {lab_pin.sym} 1620 1170 0 0 {name=l139 sig_type=std_logic lab=m_tap_p}
+C {lab_pin.sym} 1620 1140 0 0 {name=l140 sig_type=std_logic lab=gnd}
+T {neutralizer, its Cbc cancels the kick of Q11 from q into the master} 1570 1185 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1900 1140 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 1110 0 0 {name=l141 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1880 1140 0 0 {name=l142 sig_type=std_logic lab=m_tap_n}
+C {lab_pin.sym} 1920 1170 0 0 {name=l143 sig_type=std_logic lab=m_tap_n}
+C {lab_pin.sym} 1920 1140 0 0 {name=l144 sig_type=std_logic lab=gnd}
+T {neutralizer, its Cbc cancels the kick of Q12 from q into the master} 1870 1185 0 0 0.2 0.2 {}
