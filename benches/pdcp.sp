@@ -57,6 +57,10 @@ xq14 ex vc_n tc gnd npn13G2 Nx=1
 xq15 vcc vcc ex gnd npn13G2 Nx=2
 xq17 vcc vcc ey gnd npn13G2 Nx=2
 xcw tc gnd cparasitic C=10f
+* Wire on the quad emitters. Without it the step collapses in xq17 in
+* some mismatch samples.
+xcwx ex gnd cparasitic C=5f
+xcwy ey gnd cparasitic C=5f
 .ends
 xmixa vc_p vc_n ib5 vccl 0 ctrlpair
 xmixb vc_p vc_n ib6 vccl 0 ctrlpair
