@@ -2,10 +2,10 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+
+from cowmix import spice
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pdrx.sp"
 SUFFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -94,21 +94,16 @@ def run_measure(tmp_path, bits, swing=SWING, d=True):
         measure,
     ]
 
-    # Run ngspice on the drawn deck, one thread
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "pdrx.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(
-        ["ngspice", "-b", "pdrx.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600
-    )
-    log = result.stdout + result.stderr
+    # Run ngspice on the drawn deck. A crossing that is not found fails its
+    # measure, which the runner reports as an error, and the log is read anyway.
+    try:
+        log = spice.run("\n".join(lines), tmp_path, "pdrx")
+    except spice.SpiceError as error:
+        if "measure" not in str(error):
+            raise
+        log = (tmp_path / "pdrx.log").read_text()
     assert "icc_ma" in log, log[-2000:]
-    figures = {}
-    for name in ("flip_up_ps", "flip_down_ps", "hysteresis_ps", "offset_ps", "width_ps"):
-        match = re.search(rf"^{name} = (\S+)$", log, re.MULTILINE)
-        if match:
-            figures[name] = float(match.group(1))
+    figures = spice.figures(log)
     return figures, log
 
 
