@@ -85,7 +85,8 @@ C {lab_pin.sym} 800 190 0 0 {name=l45 lab=m_n}
 C {lab_pin.sym} 760 220 0 0 {name=l46 lab=m_p}
 C {lab_pin.sym} 800 250 0 0 {name=l47 lab=em_h}
 C {lab_pin.sym} 800 220 0 0 {name=l48 lab=gnd}
-T {regeneration pair, bases on m: from the taps it kept the last decision} 750 265 0 0 0.2 0.2 {}
+T {regeneration pair, bases on m} 750 265 0 0 0.2 0.2 {}
+T {(from the taps it kept the last decision)} 750 285 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 190 0 0 {name=l49 lab=m_p}
 C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=m_n}
@@ -245,10 +246,10 @@ C {lab_pin.sym} 1620 1110 0 0 {name=l137 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1580 1140 0 0 {name=l138 sig_type=std_logic lab=m_tap_p}
 C {lab_pin.sym} 1620 1170 0 0 {name=l139 sig_type=std_logic lab=m_tap_p}
 C {lab_pin.sym} 1620 1140 0 0 {name=l140 sig_type=std_logic lab=gnd}
-T {neutralizer, its Cbc cancels the kick of Q11 from q into the master} 1570 1185 0 0 0.2 0.2 {}
+T {neutralizer, Cbc cancels the kick of Q11} 1570 1185 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 1140 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1920 1110 0 0 {name=l141 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1880 1140 0 0 {name=l142 sig_type=std_logic lab=m_tap_n}
 C {lab_pin.sym} 1920 1170 0 0 {name=l143 sig_type=std_logic lab=m_tap_n}
 C {lab_pin.sym} 1920 1140 0 0 {name=l144 sig_type=std_logic lab=gnd}
-T {neutralizer, its Cbc cancels the kick of Q12 from q into the master} 1870 1185 0 0 0.2 0.2 {}
+T {neutralizer, Cbc cancels the kick of Q12} 1870 1185 0 0 0.2 0.2 {}
