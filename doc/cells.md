@@ -38,7 +38,7 @@ Ports are listed in subcircuit order.
 | mixer | x_p x_n y_p y_n nx nx_b ny ny_b vc_p vc_n out_p out_n ib vcc gnd | sign commutators on X and Y, Gilbert weighting core with vc on its lower pair |
 | xor | a_p a_n b_p b_n out_p out_n ib vcc gnd | CML Gilbert XOR, a on the upper level through an 85 mV shift that draws 40 uA from each a input |
 | outbuf | in_p in_n dcc_p dcc_n out_p out_n ib vcc gnd | CML output buffer with an offset port |
-| pdrx | d_p d_n ck_p ck_n q_p q_n ib vcc gnd | sampling CML master-slave receiver, the data receiver's copy; the regeneration and slave input bases are fed from taps 65 mV below the collector loads |
+| pdrx | d_p d_n ck_p ck_n q_p q_n ib vcc gnd | sampling CML master-slave receiver, the data receiver's copy; the master regeneration bases are on the master outputs, the slave input bases on taps 65 mV below them with a neutralizing Cbc from the opposite q, and the slave regeneration bases on taps of the slave outputs |
 | cp | up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib vcc gnd | differential charge pump with polarity, gear and hold |
 | qbd | vc_p vc_n hi lo ib vcc vdd gnd | replica of the mixer control pair, comparators with hysteresis |
 | cml2cmos | in_p in_n out clk_ok ib vcc vdd gnd | level shift and 1.2 V comparator, with a clock activity detector |
