@@ -21,6 +21,7 @@ xwckn ck_n 0 cparasitic C=20f
 * d, the same clock with its skew against ck held at skewlo for lead
 * cycles, then raised by rate every cycle for nramp cycles and lowered
 * back at the same rate. Skew is d minus ck, so a positive skew is d late.
+* d already high at the ck edge (negative skew) decides 1 (q_p above q_n).
 .param tup={tstart+lead*tbit} tramp={nramp*tbit}
 .func skew(t) {skewlo+rate/tbit*(min(max(t-tup,0),tramp)-min(max(t-tup-tramp,0),tramp))}
 .func phase(x) {x-tbit*floor(x/tbit)}
@@ -113,8 +114,9 @@ let clean = bits[up_first] eq 1 & bits[turn] eq 0 & bits[down_last] eq 1 & up_ch
 let ready = ends[up_first] gt 0.05 & ends[turn] gt 0.05 & ends[down_last] gt 0.05
 echo "pdrx: decision changes $&up_changes going up, $&down_changes going down"
 
-* report only a clean pair of ramps; the hysteresis is positive when the
-* receiver keeps its last decision, flip_up above flip_down
+* report only a clean pair of ramps. Up minus down is positive when the
+* receiver keeps its last decision. The figure is its size, because a
+* negative figure under a lone max fails.
 if bad eq 0 & clean & ready
   let flip_up = (skews[up_flip] + skews[up_flip - 1])/2
   let flip_down = (skews[down_flip] + skews[down_flip - 1])/2
@@ -133,7 +135,7 @@ else
   echo "pdrx: no flip points, failed crossings $&bad, one flip each way $&clean, full-size decisions $&ready"
 end
 
-* headroom of every npn13G2 in pdrx, Q1 to Q16 in order
+* take the headroom of every npn13G2 in pdrx, Q1 to Q16 in order
 let vce = vector(16)*0
 let vbc = vector(16)*0
 let vce[0] = vecmax(v(vcc)-v(xdut.ckf_p))

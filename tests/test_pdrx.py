@@ -20,7 +20,7 @@ def bench_parts():
 
     # The headroom block reads the cell's inner nets, which a drawn deck lacks
     measure = text[text.index(".option"):]
-    start = measure.index("* headroom")
+    start = measure.index("* take the headroom")
     measure = measure[:start] + measure[measure.index("* supply current"):]
     return params, sources, measure
 
