@@ -21,7 +21,7 @@ The remaining 1.2 ps came from the slave. When the slave starts to track, its ou
 
 ## Fix
 
-The regeneration pair Q7 and Q8 now takes its bases from m_p and m_n. Q15 and Q16 are npn13G2 with base and emitter on a tap and the collector on the q of the opposite phase to Q11 and Q12, so their Cbc cancels the kick on each tap. Ports, currents and the tap network are unchanged. In the step deck the last decision now moves the master by 0.2 mV at most (0.1 ps), and the full bench at tt with self-heating off gives 0.07 ps.
+The regeneration pair Q7 and Q8 now takes its bases from m_p and m_n. Q15 and Q16 are npn13G2 with base and emitter on a tap and the collector on the q of the opposite phase to Q11 and Q12, so their Cbc cancels the kick on each tap. Ports, currents and the tap network are unchanged. In the step deck with self-heating off the last decision now moves the master by 0.2 mV at most (0.1 ps), and the full bench at tt with self-heating off gives 0.07 ps.
 
 What is left is thermal, 0.5 ps at tt (0.575 ps with self-heating, 0.07 ps without). The regeneration device that holds the decision dissipates about 0.26 mW for half of each cycle, and with the kit's 11 K/mW for Nx = 1 it runs about 1.5 K warmer than its partner after a long run of equal decisions (an estimate). Its lower Vbe favours that decision.
 
@@ -36,7 +36,7 @@ Runs of `signoff sim signoff/cowmix.toml pdrx` on commit 9c273eb, schematic. The
 | ff_cold | 2.4 | -0.20 | -0.80 | 0.60 | -0.50 | 1.221 | 0.245 | 1.305 |
 | tt | 1.6 | -0.55 | -1.25 | 0.70 | -0.90 | 1.194 | 0.253 | 1.291 |
 
-The supply current was 1.290 mA at tt before the change. At tt the largest forward Vbc is in the master input pair (Q6), as before. Vce and Vbc are the largest over the whole run of all 16 npn13G2 in the cell.
+The supply current was 1.290 mA at tt before the change. At tt the largest forward Vbc is in the master input pair (Q6), as before. Vce and Vbc are the largest over the whole run of all 16 npn13G2 in the cell. The headroom bench at ss_hot (the whole deck, commit e04777f, schematic) gives 1.145 V and 0.271 V, both in devices outside pdrx.
 
 ## Attempts at the 1 ps limit
 
@@ -46,8 +46,9 @@ The supply current was 1.290 mA at tt before the change. At tt the largest forwa
 | regeneration bases on m | 1.82 | missed |
 | regeneration bases on m and neutralizers Q15, Q16 | 0.575 | met, taken (commit 9c273eb) |
 | the same with Q7 and Q8 at Nx = 2 | 0.32 | met, but the offset moved to -6.84 ps, not taken |
+| Nx = 2 and the master output caps C5, C6 removed | 0.28 | met, but the offset is -3.11 ps, not taken |
 
-The larger regeneration pair halves the thermal memory. It would need the master output caps retuned to bring the offset back, which was not tried.
+The larger regeneration pair halves the thermal memory, but its load on m moves the sampling instant, and even without the master output caps the offset stays at -3.11 ps, against -1.06 ps for the cell as taken. The first two rows used the 0.3 ps ramp. The last two are hand runs of the tt deck that signoff wrote for commits 9c273eb and 69cc3c9, with the cell edited in a copy.
 
 ## Detector and pump after the change
 
