@@ -36,7 +36,7 @@ Runs of `signoff sim signoff/cowmix.toml pdrx` on commit 9c273eb, schematic. The
 | ff_cold | 2.4 | -0.20 | -0.80 | 0.60 | -0.50 | 1.221 | 0.245 | 1.305 |
 | tt | 1.6 | -0.55 | -1.25 | 0.70 | -0.90 | 1.194 | 0.253 | 1.291 |
 
-The supply current was 1.290 mA at tt before the change. At tt the largest forward Vbc is in the master input pair (Q6), as before. Vce and Vbc are the largest over the whole run of all 16 npn13G2 in the cell. The headroom bench at ss_hot (the whole deck, commit e04777f, schematic) gives 1.145 V and 0.271 V, both in devices outside pdrx.
+The supply current was 1.290 mA at tt before the change. At tt the largest forward Vbc is in the master input pair (Q6), as before. Vce and Vbc are the largest over the whole run of all 16 npn13G2 in the cell. The headroom bench at ss_hot (the whole deck on the cells of commit 9c273eb, schematic) gives 1.145 V and 0.271 V, both in devices outside pdrx.
 
 ## Attempts at the 1 ps limit
 
