@@ -26,9 +26,9 @@ xs12 ib12 spare
 xs13 ib13 spare
 
 * control voltage, -300 mV to +300 mV and back over 10 us each way, then a
-* turbo-speed ramp of 5 mV/ns, around 1.45 V through 1 kohm per side
+* turbo-speed ramp of 10 mV/ns, around 1.45 V through 1 kohm per side
 vcm cm 0 1.45
-vdiff diff 0 pwl(0 -0.3 0.5u -0.3 10.5u 0.3 20.5u -0.3 20.7u -0.3 20.82u 0.3)
+vdiff diff 0 pwl(0 -0.3 0.5u -0.3 10.5u 0.3 20.5u -0.3 20.7u -0.3 20.76u 0.3)
 bvcp drive_p 0 v = v(cm) + v(diff) / 2
 bvcn drive_n 0 v = v(cm) - v(diff) / 2
 rvcp drive_p vc_p 1k
@@ -61,10 +61,11 @@ xmload_n out_n 0 cparasitic c=20f
 bvc vc 0 v = v(vc_p) - v(vc_n)
 bhalf half 0 v = v(vdd) / 2
 .save v(vc) v(hi) v(lo) v(half) i(vccq) @q.xmix.xq14.qnpn13g2[ic] @q.xmix.xq13.qnpn13g2[ic]
-.save v(xdut.col_p) v(xdut.col_n) v(xdut.tail)
+.save v(xdut.col_p) v(xdut.col_n) v(xdut.tail) v(xmix.ex) v(xmix.ey) v(xmix.tc)
+.save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic]
 
 * cap the step at 2 ns to resolve the comparator edges
-.tran 0.5n 20.9u 0 2n
+.tran 0.5n 20.84u 0 2n
 
 .control
 set noaskquit
@@ -145,6 +146,21 @@ if (t_hi_on > 0)
   let vce_off = v(xdut.col_n) - v(xdut.tail)
   meas tran vce_off_hi find vce_off at=t_hi_on
   print vce_off_hi
+end
+
+* replica against the mixer's control pair at the hi point: collector levels and tail
+if (t_hi_on > 0)
+  let mix_vce_off = v(xmix.ex) - v(xmix.tc)
+  let mix_vce_on = v(xmix.ey) - v(xmix.tc)
+  let vce_on = v(xdut.col_p) - v(xdut.tail)
+  let tail_ua = 1e6 * (@q.xdut.xq1.qnpn13g2[ic] + @q.xdut.xq2.qnpn13g2[ic])
+  let mix_tail_ua = 1e6 * (@q.xmix.xq13.qnpn13g2[ic] + @q.xmix.xq14.qnpn13g2[ic])
+  meas tran mix_vce_off_hi find mix_vce_off at=t_hi_on
+  meas tran mix_vce_on_hi find mix_vce_on at=t_hi_on
+  meas tran vce_on_hi find vce_on at=t_hi_on
+  meas tran tail_hi_ua find tail_ua at=t_hi_on
+  meas tran mix_tail_hi_ua find mix_tail_ua at=t_hi_on
+  print mix_vce_off_hi vce_on_hi mix_vce_on_hi tail_hi_ua mix_tail_hi_ua
 end
 
 let icc_ma = -1000 * icc

@@ -52,18 +52,18 @@ C {sg13g2_pr/rhigh.sym} 1560 0 0 0 {name=R1 w=0.5e-6 l=2.5e-6 model=rhigh body=g
 C {lab_pin.sym} 1560 -30 0 0 {name=l124 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1560 30 0 0 {name=l125 sig_type=std_logic lab=top_p}
 T {50 units in parallel, 60 mV at full tail} 1605 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=19.6e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l126 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1820 30 0 0 {name=l127 sig_type=std_logic lab=sense_p}
-T {about 780 x R1, trimmed on the mixer curve to assert at 0.13%} 1865 -60 0 0 0.2 0.2 {}
+T {about 390 x R1, trimmed on the mixer curve to assert at 0.24%} 1865 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5e-6 l=2.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=50}
 C {lab_pin.sym} 0 170 0 0 {name=l128 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 230 0 0 {name=l129 sig_type=std_logic lab=top_n}
 T {50 units in parallel, 60 mV at full tail} 45 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=38.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=19.6e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 170 0 0 {name=l130 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 260 230 0 0 {name=l131 sig_type=std_logic lab=sense_n}
-T {about 780 x R3, trimmed on the mixer curve to assert at 0.13%} 305 140 0 0 0.2 0.2 {}
+T {about 390 x R3, trimmed on the mixer curve to assert at 0.24%} 305 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 170 0 0 {name=l132 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 500 200 0 0 {name=l133 sig_type=std_logic lab=top_p}
