@@ -12,6 +12,7 @@ BENCHES = {
     "logic": logic.run,
     "reset": reset.run,
     "quadrant": quadrant.run,
+    "window": quadrant.window_run,
     "clockpath": clockpath.run,
 }
 
