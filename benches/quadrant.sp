@@ -74,6 +74,14 @@ xcp up_p up_n pol pol_b turbo turbo_b hold hold_b vc_p vc_n ib_cp vcc 0 cp
 xqbd vc_p vc_n hi lo ib_qbd vcc vdd 0 qbd
 xwvp vc_p 0 cparasitic c=20f
 xwvn vc_n 0 cparasitic c=20f
+
+* preset of vc to 6.2 VT, about 0.4 VT short of the assert point ahead
+* The switch forces only the difference, through 200 ohm, and is open from the
+* moment vc is let go in turbo, so it is never closed at a swap. Its sign follows
+* pol, because the boundary ahead is hi where pol = 0 and lo where pol = 1.
+.model preset_switch sw vt=0.5 vh=0.1 ron=200 roff=1e12
+spreset vc_p target preset_on 0 preset_switch
+btarget target 0 v = v(vc_n) + (1 - 2 * v(pol) / vdd_logic) * 6.2 * 8.617333e-5 * (temper + 273.15)
 rupp up_p_s up_p 50
 rupn up_n_s up_n 50
 
@@ -92,7 +100,7 @@ vrst rst_n 0 pwl(0 0 35n 0 35.05n {vdd_logic})
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/quadrant.vvp"] delay=1p
 alogic_in [rst_n hi lo] [rst_n_d hi_d lo_d] logic_in
 * d_cosim takes the first node of a bracket as the most significant bit
-alogic [lo_d hi_d rst_n_d clk_d] [fine_en_d valid_d done_d clock_on_d turbo_b_d turbo_d pd_b_d pd_d
+alogic [lo_d hi_d rst_n_d clk_d] [preset_d fine_en_d valid_d done_d clock_on_d turbo_b_d turbo_d pd_b_d pd_d
 + hold_b_d hold_d pol_b_d pol_d sel_q_b_d sel_q_d sel_i_b_d sel_i_d] logic
 alogic_out [sel_i_d sel_i_b_d sel_q_d sel_q_b_d pol_d pol_b_d hold_d hold_b_d turbo_d turbo_b_d done_d valid_d]
 + [sel_i sel_i_b sel_q sel_q_b pol pol_b hold hold_b turbo turbo_b done valid] logic_out
@@ -100,6 +108,7 @@ aup [pd_d] [pd_unit] unit_out
 bupn up_n_s 0 v = (vdd - swing + swing * v(pd_unit)) * min(time / 2n, 1)
 bupp up_p_s 0 v = (vdd - swing * v(pd_unit)) * min(time / 2n, 1)
 aclock_on [gate_d] [clock_on] gate_out
+apreset [preset_d] [preset_on] gate_out
 
 * loads on the logic outputs
 xlhi hi 0 cparasitic c=10f
@@ -108,6 +117,7 @@ xllo lo 0 cparasitic c=10f
 bvc vc 0 v = v(vc_p) - v(vc_n)
 
 .save v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) v(valid) v(hold)
+.save v(preset_on) v(i_p) v(i_n) v(xmp.j_p) v(xmp.j_n)
 .save @q.xmp.xa.xq14.qnpn13g2[ic] @q.xmp.xa.xq13.qnpn13g2[ic]
 .option method=trap xtrtol=7
 
@@ -115,7 +125,7 @@ bvc vc 0 v = v(vc_p) - v(vc_n)
 set noaskquit
 let tbus = tbus_cs
 let tstep = tbus / 5
-let tstop = 4e-6
+let tstop = 1.5e-6
 stop when v(done) > 0.9
 tran $&tstep $&tstop 0 $&tstep
 let tend = time[length(time) - 1]
@@ -127,7 +137,7 @@ let iy = @q.xmp.xa.xq13.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata quadrant.txt v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) ix iy
+wrdata quadrant.txt v(ck_out_p) v(ck_out_n) v(ckp_s) v(ckn_s) v(sel_i) v(sel_q) v(vc) v(hi) v(lo) v(clock_on) v(done) v(preset_on) v(i_p) v(i_n) v(xmp.j_p) v(xmp.j_n) ix iy
 rusage trantime totiter
 .endc
 

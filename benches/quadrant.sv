@@ -4,19 +4,18 @@
 
 module quadrant_cosim (
     input  logic [3:0]  in,
-    output logic [15:0] out
+    output logic [16:0] out
 );
 
     localparam int BOUNDARIES = 4;
+    localparam int PRESET = 8;
+    localparam int TRAVEL = 48;
     localparam int WARM = 4;
-    localparam int POST = 4;
+    localparam int POST = 6;
     localparam int LINGER = 4;
 
     // Bench steps
-    typedef enum logic [3:0] {
-        TRAVEL, BACK, AHEAD, CREEP_BACK, FORWARD, WARM_ASSERT, SWAP_ASSERT, SWAP_BACK,
-        RETREAT, CLIMB, WARM_BAND, SWAP_BAND, SETTLE, DONE
-    } step_t;
+    typedef enum logic [2:0] {PRESETTING, TRAVELLING, WARMING, SWAPPING, SETTLING, DONE} step_t;
 
     logic clk, rst_n, hi, lo;
     assign clk   = in[0];
@@ -34,13 +33,11 @@ module quadrant_cosim (
     logic class_both, class_one_sign;
 
     step_t step;
-    logic pd, blank, turbo, clock_on;
-    logic use_lo;
+    logic pd, blank, turbo, clock_on, preset;
     logic [2:0] boundary;
-    logic [9:0] count, inward, span;
-    logic learned, armed;
+    logic [7:0] count;
     logic [1:0] selects;
-    logic flag, swapped;
+    logic swapped;
     logic [2:0] linger;
 
     // Release reset on clk
@@ -103,143 +100,61 @@ module quadrant_cosim (
         .class_one_sign (class_one_sign)
     );
 
-    // Pick the flag of the boundary ahead
-    // pd = 0 turns the phase forward in every quadrant, so the flag ahead is hi
-    // where pol = 0 and lo where pol = 1.
-    assign flag    = use_lo ? lo_sync : hi_sync;
     assign swapped = {sel_q, sel_i} != selects;
 
     // Step through each boundary
-    // The flag ahead counts only once it has been seen released, because at ss_hot
-    // qbd holds both flags asserted for about 20 ns after the reset.
-    // Each visit swaps forward at the assert point, reached in tracking, and back at
-    // once. It then retreats inside the hysteresis band and swaps forward from there.
-    // The first visit learns how long the retreat to the release point takes, and
-    // the later ones retreat for three quarters of that.
-    // Between swaps vc moves in turbo. After the flag asserts it goes back in turbo
-    // until the flag releases, and forward again for half that time, which leaves it
-    // near the middle of the band, so only the last part before the assert point
-    // is covered in tracking. Should the flag assert in turbo, vc creeps back to the
-    // release point in tracking instead.
+    // vc is preset a few mV short of the assert point ahead, with pd forward in
+    // tracking, then released into turbo. It reaches the pump's control limit before
+    // the classes are let through, so the FSM swaps with vc at the limit. The pump
+    // goes back to tracking at the swap, which keeps the phase still for the fit.
+    // pd = 0 turns the phase forward in every quadrant, and the boundary ahead is
+    // hi (vc positive) where pol = 0 and lo where pol = 1.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            step     <= TRAVEL;
+            step     <= PRESETTING;
             pd       <= 1'b0;
             blank    <= 1'b1;
-            turbo    <= 1'b1;
+            turbo    <= 1'b0;
             clock_on <= 1'b0;
-            use_lo   <= 1'b0;
+            preset   <= 1'b1;
             boundary <= '0;
             count    <= '0;
-            inward   <= '0;
-            span     <= '0;
-            learned  <= 1'b0;
-            armed    <= 1'b0;
             selects  <= '0;
         end else begin
             selects <= {sel_q, sel_i};
             if (count != '1) count <= count + 1'b1;
             case (step)
-                TRAVEL: begin
-                    clock_on <= 1'b0;
-                    pd       <= 1'b0;
-                    blank    <= 1'b1;
-                    turbo    <= 1'b1;
-                    use_lo   <= pol;
-                    if (hold) count <= '0;
-                    else if (!(pol ? lo_sync : hi_sync) && count > 2) armed <= 1'b1;
-                    else if (armed && count > 2) begin
-                        step  <= BACK;
-                        pd    <= 1'b1;
-                        count <= '0;
-                        armed <= 1'b0;
+                PRESETTING:
+                    if (count == PRESET - 1) begin
+                        step   <= TRAVELLING;
+                        preset <= 1'b0;
+                        turbo  <= 1'b1;
+                        count  <= '0;
                     end
-                end
-                BACK:
-                    if (!flag) begin
-                        step  <= AHEAD;
-                        pd    <= 1'b0;
-                        span  <= count;
-                        count <= '0;
-                    end
-                AHEAD:
-                    if (flag) begin
-                        step  <= CREEP_BACK;
-                        pd    <= 1'b1;
-                        turbo <= 1'b0;
-                    end else if (count >= (span >> 1)) begin
-                        step  <= FORWARD;
-                        turbo <= 1'b0;
-                    end
-                CREEP_BACK:
-                    if (!flag) begin
-                        step <= FORWARD;
-                        pd   <= 1'b0;
-                    end
-                FORWARD:
-                    if (flag) begin
-                        step     <= WARM_ASSERT;
-                        count    <= '0;
-                        clock_on <= 1'b1;
-                    end
-                WARM_ASSERT:
-                    if (count == WARM - 1) begin
-                        step  <= SWAP_ASSERT;
+                TRAVELLING: begin
+                    if (count == TRAVEL - WARM - 1) clock_on <= 1'b1;
+                    if (count == TRAVEL - 1) begin
+                        step  <= SWAPPING;
                         blank <= 1'b0;
                     end
-                SWAP_ASSERT:
-                    if (swapped) begin
-                        step <= SWAP_BACK;
-                        pd   <= 1'b1;
-                    end
-                SWAP_BACK:
-                    if (swapped) begin
-                        step  <= RETREAT;
-                        blank <= 1'b1;
-                        count <= '0;
-                    end
-                RETREAT: begin
-                    if (count == POST) clock_on <= 1'b0;
-                    if (!learned) begin
-                        if (!flag && count > POST) begin
-                            step    <= CLIMB;
-                            inward  <= count;
-                            learned <= 1'b1;
-                            pd      <= 1'b0;
-                        end
-                    end else begin
-                        if (count + WARM >= (inward >> 1) + (inward >> 2)) clock_on <= 1'b1;
-                        if (count >= (inward >> 1) + (inward >> 2) && count >= POST) begin
-                            step  <= SWAP_BAND;
-                            pd    <= 1'b0;
-                            blank <= 1'b0;
-                        end
-                    end
                 end
-                CLIMB:
-                    if (flag) begin
-                        step     <= WARM_BAND;
-                        count    <= '0;
-                        clock_on <= 1'b1;
-                    end
-                WARM_BAND:
-                    if (count == WARM - 1) begin
-                        step  <= SWAP_BAND;
-                        blank <= 1'b0;
-                    end
-                SWAP_BAND:
+                SWAPPING:
                     if (swapped) begin
-                        step  <= SETTLE;
+                        step  <= SETTLING;
                         blank <= 1'b1;
+                        turbo <= 1'b0;
                         count <= '0;
                     end
-                SETTLE:
-                    if (count == POST) begin
+                SETTLING:
+                    if (count == POST - 1) begin
                         clock_on <= 1'b0;
                         count    <= '0;
                         boundary <= boundary + 1'b1;
                         if (boundary == BOUNDARIES - 1) step <= DONE;
-                        else                            step <= TRAVEL;
+                        else begin
+                            step   <= PRESETTING;
+                            preset <= 1'b1;
+                        end
                     end
                 default: begin
                     pd       <= 1'b0;
@@ -274,5 +189,6 @@ module quadrant_cosim (
     assign out[13] = (step == DONE);
     assign out[14] = !blank;
     assign out[15] = clock_on || (linger != 0);
+    assign out[16] = preset;
 
 endmodule

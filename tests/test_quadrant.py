@@ -77,10 +77,10 @@ def measure(table, expected):
 
 @pytest.mark.parametrize("alternation_ps", [0.0, 1.0])
 def test_known_steps(alternation_ps):
-    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(12)]
-    planted = [1.0, -0.5, 2.0, 0.8, -1.2, 3.0, 0.4, -2.6, 1.5, 0.9, -0.7, 2.2]
+    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(4)]
+    planted = [1.0, -0.5, 3.0, 0.8]
     table = bench(swaps, planted, quadrant.EXPECTED, alternation_ps)
-    print("measuring twelve planted steps", flush=True)
+    print("measuring four planted steps", flush=True)
     found = measure(table, quadrant.EXPECTED) / PS
     assert found == pytest.approx(planted, abs=0.05)
     assert quadrant.worst(found) == pytest.approx(3.0, abs=0.05)
@@ -96,8 +96,8 @@ def test_worst_in_both_orders(planted):
 
 
 def test_missing_swap_fails():
-    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(11)]
-    table = bench(swaps, [1.0] * 11, quadrant.EXPECTED[:11])
+    swaps = [(100 + 80 * k) * CYCLE + 0.3 * CYCLE for k in range(3)]
+    table = bench(swaps, [1.0] * 3, quadrant.EXPECTED[:3])
     with pytest.raises(MeasureError, match="do not match"):
         measure(table, quadrant.EXPECTED)
 
@@ -195,3 +195,116 @@ def test_weight_garbled_fails():
         quadrant.weights(time, ix, iy, [(swaps[0], "i")], CYCLE)
     with pytest.raises(MeasureError, match="no time points"):
         quadrant.weights(time[:1], ix[:1], iy[:1], [(swaps[0], "i")], CYCLE)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_signed_steps_forward(sense):
+    print("orienting forward steps, sense", sense, flush=True)
+    oriented, largest, backward = quadrant.signed([sense * 0.4 * PS, sense * 1.2 * PS], sense)
+    assert oriented / PS == pytest.approx([0.4, 1.2])
+    assert largest / PS == pytest.approx(1.2)
+    assert backward == []
+
+
+@pytest.mark.parametrize("found, sense, expected", [([0.4, -1.2], 1, [1]), ([-1.2, 0.4], 1, [0]),
+                                                    ([0.4, -1.2], -1, [0]), ([-0.05, -1.2], -1, [])])
+def test_backward_step_withholds_figure(found, sense, expected):
+    print("a backward step in", found, flush=True)
+    oriented, largest, backward = quadrant.signed(numpy.array(found) * PS, sense)
+    assert backward == expected
+    assert (largest is None) == bool(expected)
+
+
+@pytest.mark.parametrize("found", [[1.0, 3.0], [3.0, 1.0]])
+def test_signed_worst_in_both_orders(found):
+    _, largest, _ = quadrant.signed(numpy.array(found) * PS, 1)
+    assert largest / PS == pytest.approx(3.0)
+
+
+def half_rate(swaps, travel, stop):
+    """I edges every two periods and J edges that turn by the given travel between swaps."""
+    i_edges = numpy.arange(1, round(stop / (2 * CYCLE))) * 2 * CYCLE + 7 * PS
+    delay = numpy.full(i_edges.size, 100 * PS)
+    for swap in swaps[:-1]:
+        delay += numpy.where(i_edges > swap + 12 * CYCLE, travel, 0.0)
+    return i_edges + delay, i_edges
+
+
+@pytest.mark.parametrize("travel, sense", [(CYCLE / 2, 1), (-CYCLE / 2, -1), (0.45 * CYCLE, 1)])
+def test_direction_known(travel, sense):
+    swaps = [((100 + 80 * k) * CYCLE, "i") for k in range(4)]
+    j_edges, i_edges = half_rate([swap for swap, _ in swaps], travel, 500 * CYCLE)
+    print("direction for a travel of", travel / PS, "ps", flush=True)
+    assert quadrant.direction(swaps, j_edges, i_edges, CYCLE) == sense
+
+
+def test_direction_without_travel_fails():
+    swaps = [((100 + 80 * k) * CYCLE, "i") for k in range(4)]
+    j_edges, i_edges = half_rate([swap for swap, _ in swaps], 0.05 * CYCLE, 500 * CYCLE)
+    with pytest.raises(MeasureError, match="quarter"):
+        quadrant.direction(swaps, j_edges, i_edges, CYCLE)
+
+
+def test_direction_that_turns_fails():
+    swaps = [((100 + 80 * k) * CYCLE, "i") for k in range(3)]
+    j_edges, i_edges = half_rate([swap for swap, _ in swaps[:2]], CYCLE / 2, 500 * CYCLE)
+    late = j_edges > swaps[1][0] + 12 * CYCLE
+    j_edges = numpy.where(late, j_edges - CYCLE / 2, j_edges)
+    with pytest.raises(MeasureError, match="changes direction"):
+        quadrant.direction(swaps, j_edges, i_edges, CYCLE)
+
+
+def test_direction_missing_edges_fails():
+    swaps = [((100 + 80 * k) * CYCLE, "i") for k in range(2)]
+    j_edges, i_edges = half_rate([swap for swap, _ in swaps], CYCLE / 2, 300 * CYCLE)
+    j_edges = j_edges[j_edges < swaps[1][0] - 20 * CYCLE]
+    with pytest.raises(MeasureError, match="no J edge"):
+        quadrant.direction(swaps, j_edges, i_edges, CYCLE)
+    with pytest.raises(MeasureError, match="two swaps"):
+        quadrant.direction(swaps[:1], j_edges, i_edges, CYCLE)
+
+
+def test_held_at_limit():
+    time = numpy.linspace(0.0, 200e-9, 20001)
+    swaps = [(50e-9, "i"), (150e-9, "q")]
+    flat = numpy.where(time < 100e-9, 0.300, -0.305)
+    print("vc held at the limit", flush=True)
+    found = quadrant.held_at_limit(time, flat, swaps, CYCLE)
+    assert [level for level, _ in found] == pytest.approx([0.300, -0.305], abs=1e-6)
+    moving = flat + numpy.where(time > 100e-9, -5e6 * (time - 100e-9), 0.0)
+    with pytest.raises(MeasureError, match="not held"):
+        quadrant.held_at_limit(time, moving, swaps, CYCLE)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_meeting_known(sign):
+    levels = [0.16, 0.17, 0.18, 0.19]
+    found = [sign * value * PS for value in (1.0, 0.5, -0.5, -1.0)]
+    print("meeting point, sign", sign, flush=True)
+    level, weight, oriented, changes = quadrant.meeting(levels, found, [0.4, 0.2, 0.1, 0.05])
+    assert level == pytest.approx(0.175)
+    assert weight == pytest.approx((0.2 * 0.1) ** 0.5)
+    assert oriented[0] > 0 and changes == 1
+
+
+def test_meeting_uneven_steps():
+    # Three quarters of the way from the second level to the third
+    level, weight, _, _ = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 0.75 * PS, -0.25 * PS], [0.4, 0.2, 0.1])
+    assert level == pytest.approx(0.1775)
+    assert weight == pytest.approx(0.2 * 0.5 ** 0.75)
+
+
+def test_meeting_beyond_levels_fails():
+    with pytest.raises(MeasureError, match="meet deeper"):
+        quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 1.0 * PS, 0.5 * PS], [0.4, 0.2, 0.1])
+
+
+def test_meeting_garbled_fails():
+    with pytest.raises(MeasureError, match="deeper one after another"):
+        quadrant.meeting([0.17, 0.16, 0.18], [1.0 * PS, -1.0 * PS, -2.0 * PS], [0.4, 0.2, 0.1])
+    with pytest.raises(MeasureError, match="must match"):
+        quadrant.meeting([0.16, 0.17], [1.0 * PS], [0.4, 0.2])
+    with pytest.raises(MeasureError):
+        quadrant.meeting([0.16, numpy.nan], [1.0 * PS, -1.0 * PS], [0.4, 0.2])
+    with pytest.raises(MeasureError, match="exactly zero"):
+        quadrant.meeting([0.16, 0.17], [0.0, -1.0 * PS], [0.4, 0.2])
