@@ -54,8 +54,11 @@ model: all
 	signoff sim -j 1 --out build/signoff/model.$(CORNER) signoff/cowmix.toml model --corner $(CORNER)
 
 # Run the clock-path or quadrant bench at one corner, with every sample when SAMPLES is set
-clockpath quadrant: all
+clockpath: all
 	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) benches/long.toml $@ --corner $(CORNER)
+
+quadrant: all
+	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) signoff/cowmix.toml $@ --corner $(CORNER)
 
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml

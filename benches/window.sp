@@ -96,8 +96,11 @@ set wr_vecnames
 option numdgt=15
 let tck = 1 / 2.4e9
 
-* creep with the clock still, in coarse steps
-let tslow = 0.5e-9
+* creep with the clock still, in steps of a fifth of a period
+* Gear integration here, because trap stops at ss_hot in the supply ramp with
+* any step above a few ps.
+option method=gear
+let tslow = tck / 5
 let tstop = 0.95e-6
 tran $&tslow $&tstop 0 $&tslow
 echo "window: assert points crossed"
@@ -110,6 +113,7 @@ wrdata window_creep.txt v(vc) v(hi) v(lo) ix iy
 * assert points would cost too many of them.
 alterparam tclock=100n
 alterparam creep=0
+option method=trap
 reset
 let tfine = tck / 50
 let tstop = 100e-9 + 12 * 20 * tck + 2 * tck

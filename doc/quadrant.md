@@ -1,32 +1,64 @@
 # Quadrant bench
 
-The quadrant bench measures the phase step of the output clock at every quadrant swap, with the swaps made where the real boundary detector asserts and releases. It runs mixpair (two mixers and the XOR, included from `spice/mixpair.sp`) fed with I and Q from qdiv, loaded by the output buffer and the receivers' estimated load, with qbd and cp on one vc and the bias cell feeding every block. The phase FSM (`rtl/phase_fsm.sv`) runs in d_cosim on Icarus inside a bench wrapper (`benches/quadrant.sv`), which also holds the detector-class capture, the flag synchronisers and the stimulus sequencer. It takes 10 to 17 core-minutes a run, so it is left out of the signoff configuration and lives in `benches/long.toml`. Run it with `make quadrant CORNER=tt`, which runs both clock rates one after the other, or one rate with
+The quadrant bench measures the phase step of the output clock at a swap made with vc at the pump's control limit, which is where every swap in turbo lands. It runs mixpair (two mixers and the XOR, included from `spice/mixpair.sp`) fed with I and Q from qdiv, loaded by the output buffer and the receivers' estimated load, with qbd and cp on one vc and the bias cell feeding every block. The phase FSM (`rtl/phase_fsm.sv`) runs in d_cosim on Icarus inside a bench wrapper (`benches/quadrant.sv`), which also holds the detector-class capture, the flag synchronisers and the stimulus sequencer. The bench is in `signoff/cowmix.toml` and carries rows quad_step (every corner, 1.6 and 2.4 GHz) and quad_step_mm (8 mismatch samples at tt). Run one case with
 
 ```
-signoff sim -j 1 --samples 0 benches/long.toml quadrant --corner tt --at fclk_ghz=1.6
+signoff sim -j 1 --out build/signoff/quadrant.tt signoff/cowmix.toml quadrant --corner tt --at fclk_ghz=2.4
 ```
+
+or both clock rates one after the other with `make quadrant CORNER=tt`. Add `SAMPLES=8` for the mismatch samples.
 
 ## Stimulus
 
-The sequencer drives the pump's up input through 50 ohm at CML levels and its turbo input, and reads the detector flags. pd = 0 turns the phase forward in every quadrant. Each of the four boundaries is visited in turn:
+The sequencer drives the pump's up input through 50 ohm at CML levels and its turbo input. pd = 0 turns the phase forward in every quadrant, so the boundary ahead is hi (vc positive) where pol = 0 and lo where pol = 1. The FSM starts in quadrant 0 and is taken once round, through quadrants 1, 2 and 3 and back to 0, with one swap at each boundary. Each swap is made in four steps:
 
-1. vc travels forward in turbo until the flag ahead asserts. The flag counts only after it has been seen released, because at ss_hot qbd holds both flags asserted until about 16 ns after the reset.
-2. It goes back in turbo until the flag releases, then forward in turbo for half the time it went back, which leaves it near the middle of the hysteresis band. The rest of the way to the assert point is covered in tracking, so the boundary is reached at tracking speed. Should the flag assert while vc is still in turbo, vc creeps back in tracking to the release point and the approach is made from there.
-3. The detector classes are let through to the FSM, which swaps forward at the assert point, and then back at once.
-4. vc retreats into the hysteresis band in tracking, and the FSM swaps forward from there. On the first visit the retreat goes on to the release point and its length is learned, vc climbs back to the assert point in tracking and the FSM swaps there. Later visits retreat for three quarters of the learned length.
+1. vc is preset to 6.2 VT on the side of the boundary ahead, about 0.4 VT short of the replica's assert point, through a 200 ohm switch that forces only the difference of vc_p and vc_n. The pump runs forward in tracking meanwhile. The preset lasts 8 logic cycles.
+2. The switch opens and the pump drives vc forward in turbo for 48 logic cycles, long enough to reach the control limit at every corner and clock rate. The bus clock starts 4 logic cycles before the end.
+3. The detector classes are let through to the FSM, which sees the flag ahead and swaps under its own rules.
+4. The pump goes back to tracking at the swap, so the phase stays still for the fit, and the clock stops 6 logic cycles later.
 
-This gives twelve swaps, three at each boundary, with the select that changes in the order i, q, i, q. While vc travels, the classes are marked invalid, so the FSM swaps only where the sequencer asks. The FSM's own rules are unchanged.
+While vc travels, the classes are marked invalid, so the FSM swaps only with vc at the limit.
 
-The bus clock runs only in windows around the swaps, from 4 logic cycles before the classes are let through to 4 logic cycles after the last swap of the window, and the logic clock runs at half the bus rate instead of a 32nd. Both are digital sources. The gate changes on a falling edge, so qdiv never sees a short pulse. While the bus clock runs, and for 4 logic cycles after it stops, a gated digital clock at 16 times the bus rate caps the time step at a 32nd of the bus period. Between windows the cap is a fifth of the bus period.
+The bus clock runs only in windows around the swaps, and the logic clock runs at half the bus rate instead of a 32nd. Both are digital sources. The gate changes on a falling edge, so qdiv never sees a short pulse. While the bus clock runs, and for 4 logic cycles after it stops, a gated digital clock at 16 times the bus rate caps the time step at a 32nd of the bus period. Between windows the cap is a fifth of the bus period.
 
 ## Measure
 
-`cowmix.quadrant` reads the table that the deck writes and checks the swaps against the schedule. A missing, extra or reordered swap fails the run. For each swap it takes the rising output edges from 10 bus periods before to 10 after, skips the first four edges after each clock restart and the edges within 3 periods after the swap, and fits the phase against the bus clock with a common slope, an offset step at the swap and an alternation between even and odd edges. The fitted step is the swap's figure.
+`cowmix.quadrant` reads the table that the deck writes and checks the swaps against the schedule (i, q, i, q). A missing, extra or reordered swap fails the run. For each swap it takes the rising output edges from 10 bus periods before to 10 after, skips the first four edges after each clock restart and the edges within 3 periods after the swap, and fits the phase against the bus clock with a common slope, an offset step at the swap and an alternation between even and odd edges. The fitted step is the swap's raw step.
+
+The step is then signed so that forward, the direction of travel, is positive. The direction is read from J against I at half rate, where the travel from one swap to the next turns J by about a quarter of its period and so has an unambiguous sign. The run fails if that travel is not between a quarter and three quarters of a bus period, or if its sign changes from one pair of swaps to the next. It also fails if vc moves by more than 0.5 mV/ns over the 8 periods before a swap, because the swap was then not made at the control limit.
 
 | Figure | Meaning |
 |---|---|
-| step_ps | largest step in magnitude over every swap (rows quad_step and quad_step_mm) |
-| swapN_ps | step at swap N |
+| step_ps | largest step in magnitude over every swap, printed only if no swap steps backward (rows quad_step and quad_step_mm) |
+| swapN_ps | signed step at swap N, forward positive |
+| swapN_vc_mv | vc over the 8 periods before swap N, the control limit |
 | swapN_w_pct | weight of the slot that changes sign at swap N, in percent of mixer A's two slot currents, each averaged over the 4 bus periods before the swap |
+| backward_swaps | number of swaps with a negative signed step |
 
-The deck writes the two slot collector currents of mixer A, and the weight is taken from their averages. If the two average to less than 1 uA before a swap, the weight is undefined and the run fails.
+A backward step makes the bench print no step_ps, so rows quad_step and quad_step_mm fail as a missing figure, and the bench names each backward swap and its step on stderr. The swapN_ps figures are still printed. The deck writes the two slot collector currents of mixer A, and the weight is taken from their averages. If the two average to less than 1 uA before a swap, the weight is undefined and the run fails.
+
+## Window bench
+
+The window bench (`benches/window.sp`, in `benches/long.toml`) measures where the two quadrants' curves meet, which is the idle slot's weight at which a swap gives no phase step, and the replica's assert point against it, on one deck with one mismatch sample. It runs qdiv, mixpair, the output buffer and qbd at 2.4 GHz, with vc driven from the bench through 1 kohm per side. The deck makes two transient runs:
+
+1. With the bus clock still, vc creeps over the hi assert point and then the lo assert point at about 0.13 mV/ns. vc and the mixer weight are read where each flag asserts.
+2. With the clock running, vc steps through six levels beside each boundary, from 6.2 to 9.7 VT in steps of 0.7 VT, and the idle slot's select (sel_i at hi, sel_q at lo) toggles halfway through each level of 20 bus periods.
+
+Each toggle is fitted as in the quadrant bench, with the first 3 periods of a level left out. The step at the first level, the largest weight, sets the forward sign, and the meeting point is interpolated between the two levels where the signed step first turns negative. If every level steps forward, the curves meet deeper and the run fails.
+
+| Figure | Meaning |
+|---|---|
+| hi_assert_mv, lo_assert_mv | replica's assert point as the magnitude of vc |
+| hi_assert_w_pct, lo_assert_w_pct | idle slot's weight in mixer A at that point, static |
+| hi_meet_mv, lo_meet_mv | vc where the quadrants' curves meet |
+| hi_meet_w_pct, lo_meet_w_pct | idle slot's weight there, with the clock running |
+| hi_window_mv, lo_window_mv | meeting point less assert point, which must hold the pump's control limit |
+| hi_window_vt, lo_window_vt | the same in VT at the corner's temperature |
+| window_mv, window_vt | the smaller of the two boundaries |
+| hi_levelN_ps, hi_levelN_w_pct | signed step and idle weight at each level |
+
+Run it with
+
+```
+signoff sim -j 1 --samples 0 --out build/signoff/window.tt benches/long.toml window --corner tt
+```
