@@ -75,10 +75,10 @@ xqbd vc_p vc_n hi lo ib_qbd vcc vdd 0 qbd
 xwvp vc_p 0 cparasitic c=20f
 xwvn vc_n 0 cparasitic c=20f
 
-* preset of vc to 6.2 VT, about 0.4 VT short of the assert point ahead
-* The switch forces only the difference, through 200 ohm, and is open from the
-* moment vc is let go in turbo, so it is never closed at a swap. Its sign follows
-* pol, because the boundary ahead is hi where pol = 0 and lo where pol = 1.
+* preset of vc to 6.2 VT after the reset, about 0.4 VT short of the first assert point
+* The switch forces only the difference, through 200 ohm, and opens when vc is let
+* go in turbo. Its sign follows pol, because the boundary ahead is hi where pol = 0
+* and lo where pol = 1.
 .model preset_switch sw vt=0.5 vh=0.1 ron=200 roff=1e12
 spreset vc_p target preset_on 0 preset_switch
 btarget target 0 v = v(vc_n) + (1 - 2 * v(pol) / vdd_logic) * 6.2 * 8.617333e-5 * (temper + 273.15)

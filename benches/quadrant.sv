@@ -10,12 +10,13 @@ module quadrant_cosim (
     localparam int BOUNDARIES = 4;
     localparam int PRESET = 8;
     localparam int TRAVEL = 48;
+    localparam int CROSS = 220;
     localparam int WARM = 4;
     localparam int POST = 6;
     localparam int LINGER = 4;
 
     // Bench steps
-    typedef enum logic [2:0] {PRESETTING, TRAVELLING, WARMING, SWAPPING, SETTLING, DONE} step_t;
+    typedef enum logic [2:0] {PRESETTING, TRAVELLING, SWAPPING, SETTLING, DONE} step_t;
 
     logic clk, rst_n, hi, lo;
     assign clk   = in[0];
@@ -36,6 +37,7 @@ module quadrant_cosim (
     logic pd, blank, turbo, clock_on, preset;
     logic [2:0] boundary;
     logic [7:0] count;
+    logic [7:0] travel;
     logic [1:0] selects;
     logic swapped;
     logic [2:0] linger;
@@ -103,10 +105,13 @@ module quadrant_cosim (
     assign swapped = {sel_q, sel_i} != selects;
 
     // Step through each boundary
-    // vc is preset a few mV short of the assert point ahead, with pd forward in
+    // vc is preset a few mV short of the first assert point, with pd forward in
     // tracking, then released into turbo. It reaches the pump's control limit before
     // the classes are let through, so the FSM swaps with vc at the limit. The pump
     // goes back to tracking at the swap, which keeps the phase still for the fit.
+    // From there vc crosses the whole quadrant to the next boundary in turbo with the
+    // clock stopped, because a preset switch closing on a vc 470 mV away stopped the
+    // run with a time step too small in mixer A's control pair.
     // pd = 0 turns the phase forward in every quadrant, and the boundary ahead is
     // hi (vc positive) where pol = 0 and lo where pol = 1.
     always_ff @(posedge clk or negedge reset_n)
@@ -119,6 +124,7 @@ module quadrant_cosim (
             preset   <= 1'b1;
             boundary <= '0;
             count    <= '0;
+            travel   <= 8'(TRAVEL);
             selects  <= '0;
         end else begin
             selects <= {sel_q, sel_i};
@@ -132,8 +138,8 @@ module quadrant_cosim (
                         count  <= '0;
                     end
                 TRAVELLING: begin
-                    if (count == TRAVEL - WARM - 1) clock_on <= 1'b1;
-                    if (count == TRAVEL - 1) begin
+                    if (count == travel - WARM - 1) clock_on <= 1'b1;
+                    if (count == travel - 1) begin
                         step  <= SWAPPING;
                         blank <= 1'b0;
                     end
@@ -152,8 +158,9 @@ module quadrant_cosim (
                         boundary <= boundary + 1'b1;
                         if (boundary == BOUNDARIES - 1) step <= DONE;
                         else begin
-                            step   <= PRESETTING;
-                            preset <= 1'b1;
+                            step   <= TRAVELLING;
+                            turbo  <= 1'b1;
+                            travel <= 8'(CROSS);
                         end
                     end
                 default: begin
