@@ -5,9 +5,10 @@
 .param tbus={1e-9/fclk_ghz} tedge=40p swing=0.3
 .csparam tbus_cs={1e-9/fclk_ghz}
 
-* supplies from a 2 ns ramp
-vcc vcc 0 pwl(0 0 2n {vdd})
-vdd vdd 0 pwl(0 0 2n {vdd_logic})
+* supplies from a 20 ns ramp
+* With a 2 ns ramp, trap stopped at ss_hot inside the ramp with a time step too small.
+vcc vcc 0 pwl(0 0 20n {vdd})
+vdd vdd 0 pwl(0 0 20n {vdd_logic})
 
 * bias cell, one output for each block, spares into diode loads
 .subckt spare a
@@ -37,8 +38,8 @@ agate clock_on_d bus_fall_d NULL NULL gate_d gate_b_d gate_flop
 aand [bus_d gate_d] ck_d gate_and
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
 ack [ck_d] [ck_unit] unit_out
-bckp ckp_s 0 v = (vdd - swing + swing * v(ck_unit)) * min(time / 2n, 1)
-bckn ckn_s 0 v = (vdd - swing * v(ck_unit)) * min(time / 2n, 1)
+bckp ckp_s 0 v = (vdd - swing + swing * v(ck_unit)) * min(time / 20n, 1)
+bckn ckn_s 0 v = (vdd - swing * v(ck_unit)) * min(time / 20n, 1)
 rckp ckp_s ck_p 50
 rckn ckn_s ck_n 50
 
@@ -105,8 +106,8 @@ alogic [lo_d hi_d rst_n_d clk_d] [preset_d fine_en_d valid_d done_d clock_on_d t
 alogic_out [sel_i_d sel_i_b_d sel_q_d sel_q_b_d pol_d pol_b_d hold_d hold_b_d turbo_d turbo_b_d done_d valid_d]
 + [sel_i sel_i_b sel_q sel_q_b pol pol_b hold hold_b turbo turbo_b done valid] logic_out
 aup [pd_d] [pd_unit] unit_out
-bupn up_n_s 0 v = (vdd - swing + swing * v(pd_unit)) * min(time / 2n, 1)
-bupp up_p_s 0 v = (vdd - swing * v(pd_unit)) * min(time / 2n, 1)
+bupn up_n_s 0 v = (vdd - swing + swing * v(pd_unit)) * min(time / 20n, 1)
+bupp up_p_s 0 v = (vdd - swing * v(pd_unit)) * min(time / 20n, 1)
 aclock_on [gate_d] [clock_on] gate_out
 apreset [preset_d] [preset_on] gate_out
 

@@ -12,7 +12,7 @@ or both clock rates one after the other with `make quadrant CORNER=tt`. Add `SAM
 
 The sequencer drives the pump's up input through 50 ohm at CML levels and its turbo input. pd = 0 turns the phase forward in every quadrant, so the boundary ahead is hi (vc positive) where pol = 0 and lo where pol = 1. The FSM starts in quadrant 0 and is taken once round, through quadrants 1, 2 and 3 and back to 0, with one swap at each boundary. Each swap is made in three steps:
 
-1. vc travels forward in turbo with the bus clock stopped, for 48 logic cycles to the first boundary and 220 to each later one. That is long enough to reach the control limit at every corner and clock rate. The bus clock starts 4 logic cycles before the end.
+1. vc travels forward in turbo with the bus clock stopped, for 96 logic cycles to the first boundary and 220 to each later one. That is long enough to reach the control limit at every corner and clock rate. The bus clock starts 4 logic cycles before the end.
 2. The detector classes are let through to the FSM, which sees the flag ahead and swaps under its own rules.
 3. The pump goes back to tracking at the swap, so the phase stays still for the fit, and the clock stops 6 logic cycles later.
 
