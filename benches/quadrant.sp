@@ -91,7 +91,9 @@ rupn up_n_s up_n 50
 * FSM's rules are counted in its own cycles.
 alogic_clock bus_fall_d clk_d logic_divider
 .model logic_divider d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
-vrst rst_n 0 pwl(0 0 35n 0 35.05n {vdd_logic})
+* The reset holds the preset until 70 ns, because at ss_hot the bias cell and
+* the pump come up only after about 60 ns.
+vrst rst_n 0 pwl(0 0 70n 0 70.05n {vdd_logic})
 
 * FSM and bench sequencer in d_cosim, every bridge delay set
 .model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p)

@@ -9,7 +9,7 @@ module quadrant_cosim (
 
     localparam int BOUNDARIES = 4;
     localparam int PRESET = 8;
-    localparam int TRAVEL = 96;
+    localparam int TRAVEL = 120;
     localparam int CROSS = 220;
     localparam int WARM = 4;
     localparam int POST = 6;

@@ -12,11 +12,11 @@ or both clock rates one after the other with `make quadrant CORNER=tt`. Add `SAM
 
 The sequencer drives the pump's up input through 50 ohm at CML levels and its turbo input. pd = 0 turns the phase forward in every quadrant, so the boundary ahead is hi (vc positive) where pol = 0 and lo where pol = 1. The FSM starts in quadrant 0 and is taken once round, through quadrants 1, 2 and 3 and back to 0, with one swap at each boundary. Each swap is made in three steps:
 
-1. vc travels forward in turbo with the bus clock stopped, for 96 logic cycles to the first boundary and 220 to each later one. That is long enough to reach the control limit at every corner and clock rate. The bus clock starts 4 logic cycles before the end.
+1. vc travels forward in turbo with the bus clock stopped, for 120 logic cycles to the first boundary and 220 to each later one. That is long enough to reach the control limit at every corner and clock rate. The bus clock starts 4 logic cycles before the end.
 2. The detector classes are let through to the FSM, which sees the flag ahead and swaps under its own rules.
 3. The pump goes back to tracking at the swap, so the phase stays still for the fit, and the clock stops 6 logic cycles later.
 
-Before the first travel, vc is preset to 6.2 VT, about 0.4 VT short of the replica's assert point, through a 200 ohm switch that forces only the difference of vc_p and vc_n, while the reset is held and for 8 logic cycles after it. Later boundaries are reached by crossing the whole quadrant in turbo instead, because a preset switch that closed on a vc 470 mV away stopped the run with a time step too small in mixer A's control pair. The crossing costs few time points, since the clock is stopped.
+Before the first travel, vc is preset to 6.2 VT, about 0.4 VT short of the replica's assert point, through a 200 ohm switch that forces only the difference of vc_p and vc_n, while the reset is held (until 70 ns, because at ss_hot the bias cell and the pump come up only after about 60 ns) and for 8 logic cycles after it. Later boundaries are reached by crossing the whole quadrant in turbo instead, because a preset switch that closed on a vc 470 mV away stopped the run with a time step too small in mixer A's control pair. The crossing costs few time points, since the clock is stopped.
 
 While vc travels, the classes are marked invalid, so the FSM swaps only with vc at the limit.
 
