@@ -38,3 +38,7 @@ The changes that were kept act on the simulated time and the length of the windo
 Run q4 (ss_hot, 2.4 GHz, commit 2cd1b86) measured these three together: 980.51 s (16.3 core-minutes, 200953 iterations, 67424 time points) for 1.476 us, against 1143.06 s for 3.110 us on commit d7072c5. The windows took 43.3k of the time points (about 150 a bus period), and the 1.2 us of travel between them at a fifth of the bus period took the other 24k. At 14.5 ms a point (load average 9), 3 core-minutes allows about 12k time points, less than a third of what the windows alone take with the cap kept, so the budget is not met. The six corner cases on the same commit took 10.7 to 16.3 core-minutes (see the corner-runs note).
 
 What is left to try is a step cap that avoids the tenfold cut and is still as fine as the 16-times clock, for example the triangle at twice its rate, checked against the qdiv restart that stopped q3. It would at best halve the window points at 1.6 GHz, which still leaves a run above 3 core-minutes.
+
+## Swaps at the control limit
+
+The bench now makes one swap at each boundary, with vc at the pump's control limit, and reaches each boundary in turbo with the clock stopped (see the note on swaps at the control limit). A case simulates 0.76 to 1.11 us and costs 1.9 to 2.2 core-minutes (113 to 132 s of "Transient analysis time" on commit 70bacf3, load average 4.5 to 5.7), within 3 core-minutes at both clock rates. The clocked windows are about 30 bus periods each, four a run, against twelve windows of 30 to 40 periods before. With 6 corner cases and 16 mismatch samples a signoff run spends about 46 core-minutes on this bench.
