@@ -48,17 +48,17 @@ xllo lo 0 cparasitic c=10f
 
 * control voltage in units of VT around 1.45 V through 1 kohm per side
 * With the clock still, vc creeps over the hi and then the lo assert point. Once
-* the clock runs, it steps through six levels beside each boundary, 0.7 VT apart,
+* the clock runs, it steps through six levels beside each boundary, 5.5 to 9.0 VT,
 * and the select of the idle slot toggles halfway through each level.
-vunits units 0 pwl(0 {6.2-0.6*creep} {tcreep} {6.2-0.6*creep} {9*tcreep} {6.2+1.4*creep} {9.2*tcreep} {6.2-0.6*creep}
-+ {9.4*tcreep} {6.2-0.6*creep} {17.4*tcreep} {6.2+1.4*creep}
-+ {tclock+0*tlevel} 6.2 {tclock+1*tlevel} 6.2 {tclock+1*tlevel+100p} 6.9
-+ {tclock+2*tlevel} 6.9 {tclock+2*tlevel+100p} 7.6 {tclock+3*tlevel} 7.6 {tclock+3*tlevel+100p} 8.3
-+ {tclock+4*tlevel} 8.3 {tclock+4*tlevel+100p} 9.0 {tclock+5*tlevel} 9.0 {tclock+5*tlevel+100p} 9.7
-+ {tclock+6*tlevel} 9.7 {tclock+6*tlevel+100p} 6.2
-+ {tclock+7*tlevel} 6.2 {tclock+7*tlevel+100p} 6.9
-+ {tclock+8*tlevel} 6.9 {tclock+8*tlevel+100p} 7.6 {tclock+9*tlevel} 7.6 {tclock+9*tlevel+100p} 8.3
-+ {tclock+10*tlevel} 8.3 {tclock+10*tlevel+100p} 9.0 {tclock+11*tlevel} 9.0 {tclock+11*tlevel+100p} 9.7)
+vunits units 0 pwl(0 {5.5-1.0*creep} {tcreep} {5.5-1.0*creep} {9*tcreep} {5.5+2.1*creep} {9.2*tcreep} {5.5-1.0*creep}
++ {9.4*tcreep} {5.5-1.0*creep} {17.4*tcreep} {5.5+2.1*creep}
++ {tclock+0*tlevel} 5.5 {tclock+1*tlevel} 5.5 {tclock+1*tlevel+100p} 6.2
++ {tclock+2*tlevel} 6.2 {tclock+2*tlevel+100p} 6.9 {tclock+3*tlevel} 6.9 {tclock+3*tlevel+100p} 7.6
++ {tclock+4*tlevel} 7.6 {tclock+4*tlevel+100p} 8.3 {tclock+5*tlevel} 8.3 {tclock+5*tlevel+100p} 9.0
++ {tclock+6*tlevel} 9.0 {tclock+6*tlevel+100p} 5.5
++ {tclock+7*tlevel} 5.5 {tclock+7*tlevel+100p} 6.2
++ {tclock+8*tlevel} 6.2 {tclock+8*tlevel+100p} 6.9 {tclock+9*tlevel} 6.9 {tclock+9*tlevel+100p} 7.6
++ {tclock+10*tlevel} 7.6 {tclock+10*tlevel+100p} 8.3 {tclock+11*tlevel} 8.3 {tclock+11*tlevel+100p} 9.0)
 vsign sign 0 pwl(0 1 {9.1*tcreep} 1 {9.2*tcreep} {1-2*creep} {17.5*tcreep} {1-2*creep} {17.6*tcreep} 1 {tclock+6*tlevel} 1 {tclock+6*tlevel+100p} -1)
 bdiff diff 0 v = v(units) * v(sign) * 8.617333e-5 * (temper + 273.15)
 bvcp drive_p 0 v = vcm + v(diff) / 2

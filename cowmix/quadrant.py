@@ -252,9 +252,13 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 def assert_point(time, vc, flag, threshold, start, stop, sign):
-    """vc where the flag last rises between start and stop, with vc of the given sign."""
+    """vc where the flag last rises between start and stop, after it was seen released."""
+    released = time[(time > start) & (time < stop) & (flag < threshold)]
+    if released.size == 0:
+        raise measure.MeasureError(
+            f"the flag is never seen released between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     rises = measure.crossings(time, flag, threshold, +1)
-    rises = rises[(rises > start) & (rises < stop)]
+    rises = rises[(rises > released[0]) & (rises < stop)]
     if rises.size == 0:
         raise measure.MeasureError(
             f"no flag assert between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
@@ -275,22 +279,21 @@ def share(time, ix, iy, moment, select):
     return 100.0 * (current_x if select == "i" else current_y) / total
 
 
-def meeting(levels, steps_found, weights_found):
-    """vc and weight where the oriented step first changes sign, by linear interpolation.
+def meeting(levels, oriented_steps, weights_found):
+    """vc and weight where the forward-signed step first turns negative, by linear interpolation.
 
-    The first level, at the largest idle weight, sets the forward sign. Returns
-    (vc, weight, oriented steps, number of sign changes).
+    Returns (vc, weight, number of sign changes).
     """
     levels = measure._values(levels, "levels")
-    found = measure._values(steps_found, "steps")
+    oriented = measure._values(oriented_steps, "steps")
     weights_in = measure._values(weights_found, "weights")
-    if not (levels.size == found.size == weights_in.size) or levels.size < 2:
+    if not (levels.size == oriented.size == weights_in.size) or levels.size < 2:
         raise measure.MeasureError("levels, steps and weights must match, with two or more levels")
     if not (numpy.diff(numpy.abs(levels)) > 0).all():
         raise measure.MeasureError("the levels do not go deeper one after another")
-    if found[0] == 0:
-        raise measure.MeasureError("the first level's step is exactly zero, so forward is undefined")
-    oriented = found * numpy.sign(found[0])
+    if oriented[0] <= 0:
+        raise measure.MeasureError(
+            f"the first level steps backward already, so the curves meet above {weights_in[0]:.4f}%")
     changes = int(numpy.count_nonzero(numpy.diff(numpy.sign(oriented)) != 0))
     backward = numpy.nonzero(oriented <= 0)[0]
     if backward.size == 0:
@@ -303,7 +306,28 @@ def meeting(levels, steps_found, weights_found):
         raise measure.MeasureError("an idle weight is not positive")
     log_weight = numpy.log(weights_in[index - 1]) + fraction * (
         numpy.log(weights_in[index]) - numpy.log(weights_in[index - 1]))
-    return float(level), float(numpy.exp(log_weight)), oriented, changes
+    return float(level), float(numpy.exp(log_weight)), changes
+
+
+def forward_sense(hi_first, lo_first):
+    """+1 when sel_i rising at hi steps forward, from the steps at the largest weight.
+
+    A swap from quadrant 0 to 1 (sel_i rising at hi) and one from 3 to 0 (sel_q
+    falling at lo) are both forward, so at a large idle weight the sel_i step and the
+    sel_q step taken in the same sense have opposite signs. Both boundaries vote,
+    which keeps the sign where one of them meets near its first level.
+    """
+    vote = _finite_step(hi_first) - _finite_step(lo_first)
+    if vote == 0:
+        raise measure.MeasureError("the first levels give no forward sign")
+    return 1 if vote > 0 else -1
+
+
+def _finite_step(value):
+    number = float(value)
+    if not numpy.isfinite(number):
+        raise measure.MeasureError("a step is not finite")
+    return number
 
 
 def _table(folder, name, columns):
@@ -360,9 +384,9 @@ def window_run() -> dict[str, float]:
     phases = measure.skew(out_edges, reference, period)
     half = LEVEL_PERIODS / 2
     found_weights = weights(time, table["ix"], table["iy"], swaps, period)
+    raw = {}
     for boundary, name in enumerate(("hi", "lo")):
         chosen = swaps[boundary * LEVELS:(boundary + 1) * LEVELS]
-        weights_here = found_weights[boundary * LEVELS:(boundary + 1) * LEVELS]
         levels, differences = [], []
         select_column = table["v(sel_i)" if name == "hi" else "v(sel_q)"]
         for swap, _ in chosen:
@@ -371,10 +395,18 @@ def window_run() -> dict[str, float]:
             differences.append(step if rising else -step)
             span = (time >= swap - WEIGHT_PERIODS * period) & (time <= swap)
             levels.append(abs(float(numpy.mean(vc[span]))))
-        level, weight, oriented, changes = meeting(levels, differences, weights_here)
+        raw[name] = (levels, numpy.array(differences), found_weights[boundary * LEVELS:(boundary + 1) * LEVELS])
+
+    # Sign every step forward and find where it turns
+    # Forward is sel_i rising at hi (quadrant 0 to 1) and sel_q falling at lo (3 to 0).
+    sense = forward_sense(raw["hi"][1][0], raw["lo"][1][0])
+    for name, flip in (("hi", sense), ("lo", -sense)):
+        levels, differences, weights_here = raw[name]
+        oriented = flip * differences
         for index, (value, share_value) in enumerate(zip(oriented, weights_here)):
             figures[f"{name}_level{index}_ps"] = value * 1e12
             figures[f"{name}_level{index}_w_pct"] = share_value
+        level, weight, changes = meeting(levels, oriented, weights_here)
         figures[f"{name}_meet_mv"] = level * 1e3
         figures[f"{name}_meet_w_pct"] = weight
         figures[f"{name}_sign_changes"] = changes

@@ -276,20 +276,19 @@ def test_held_at_limit():
         quadrant.held_at_limit(time, moving, swaps, CYCLE)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_meeting_known(sign):
+def test_meeting_known():
     levels = [0.16, 0.17, 0.18, 0.19]
-    found = [sign * value * PS for value in (1.0, 0.5, -0.5, -1.0)]
-    print("meeting point, sign", sign, flush=True)
-    level, weight, oriented, changes = quadrant.meeting(levels, found, [0.4, 0.2, 0.1, 0.05])
+    found = [value * PS for value in (1.0, 0.5, -0.5, -1.0)]
+    print("meeting point", flush=True)
+    level, weight, changes = quadrant.meeting(levels, found, [0.4, 0.2, 0.1, 0.05])
     assert level == pytest.approx(0.175)
     assert weight == pytest.approx((0.2 * 0.1) ** 0.5)
-    assert oriented[0] > 0 and changes == 1
+    assert changes == 1
 
 
 def test_meeting_uneven_steps():
     # Three quarters of the way from the second level to the third
-    level, weight, _, _ = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 0.75 * PS, -0.25 * PS], [0.4, 0.2, 0.1])
+    level, weight, _ = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 0.75 * PS, -0.25 * PS], [0.4, 0.2, 0.1])
     assert level == pytest.approx(0.1775)
     assert weight == pytest.approx(0.2 * 0.5 ** 0.75)
 
@@ -297,6 +296,8 @@ def test_meeting_uneven_steps():
 def test_meeting_beyond_levels_fails():
     with pytest.raises(MeasureError, match="meet deeper"):
         quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 1.0 * PS, 0.5 * PS], [0.4, 0.2, 0.1])
+    with pytest.raises(MeasureError, match="meet above"):
+        quadrant.meeting([0.16, 0.17, 0.18], [-0.1 * PS, -1.0 * PS, -1.5 * PS], [0.4, 0.2, 0.1])
 
 
 def test_meeting_garbled_fails():
@@ -306,5 +307,32 @@ def test_meeting_garbled_fails():
         quadrant.meeting([0.16, 0.17], [1.0 * PS], [0.4, 0.2])
     with pytest.raises(MeasureError):
         quadrant.meeting([0.16, numpy.nan], [1.0 * PS, -1.0 * PS], [0.4, 0.2])
-    with pytest.raises(MeasureError, match="exactly zero"):
-        quadrant.meeting([0.16, 0.17], [0.0, -1.0 * PS], [0.4, 0.2])
+
+
+@pytest.mark.parametrize("hi_first, lo_first, sense", [(0.5, -0.9, 1), (-0.5, 0.9, -1), (-0.07, -1.37, 1),
+                                                       (1.37, 0.07, 1), (0.07, 1.37, -1)])
+def test_forward_sense(hi_first, lo_first, sense):
+    print("forward sense from", hi_first, lo_first, flush=True)
+    assert quadrant.forward_sense(hi_first * PS, lo_first * PS) == sense
+
+
+def test_forward_sense_undefined_fails():
+    with pytest.raises(MeasureError, match="no forward sign"):
+        quadrant.forward_sense(0.4 * PS, 0.4 * PS)
+    with pytest.raises(MeasureError, match="not finite"):
+        quadrant.forward_sense(numpy.nan, 0.4 * PS)
+
+
+def test_assert_point_after_release():
+    time = numpy.linspace(0.0, 400e-9, 40001)
+    vc = numpy.interp(time, [0.0, 50e-9, 350e-9], [0.12, 0.12, 0.21])
+    # Flag high from the supply ramp, released at 30 ns, asserted again where vc passes 0.171 V
+    flag = numpy.where((time < 30e-9) | (vc > 0.171), 1.2, 0.0)
+    print("assert point after the start-up flag", flush=True)
+    moment, level = quadrant.assert_point(time, vc, flag, 0.6, 0.0, 400e-9, +1)
+    assert level == pytest.approx(0.171, abs=1e-4)
+    stuck = numpy.full_like(time, 1.2)
+    with pytest.raises(MeasureError, match="never seen released"):
+        quadrant.assert_point(time, vc, stuck, 0.6, 0.0, 400e-9, +1)
+    with pytest.raises(MeasureError, match="wrong side"):
+        quadrant.assert_point(time, -vc, flag, 0.6, 0.0, 400e-9, +1)

@@ -13,7 +13,22 @@ Each case was run alone on the schematics, `signoff sim -j 1 --samples 0 signoff
 | ff_cold | 2.4 GHz | -0.107, -0.734, -0.488, -0.477 | 302, -302, 302, -302 | 4 | 2.19 (131.5 s, 765 ns) |
 | ff_cold | 1.6 GHz | 0.333, -0.373, 0.061, -0.335 | 302, -302, 302, -302 | 2 | 1.90 (114.2 s, 1112 ns) |
 
-Swaps 0 and 2 toggle sel_i at hi, and swaps 1 and 3 toggle sel_q at lo. At 2.4 GHz every swap steps backward, by 0.1 to 1.0 ps. At 1.6 GHz the sel_q swaps still step backward by 0.33 to 0.75 ps, while the sel_i swaps lie between -0.08 and +0.33 ps. The idle slot's feedthrough thus differs between the slots and grows with the clock rate, as capacitive feedthrough would. The steps at 2.4 GHz agree with the floor that the window bench finds below 0.1% of weight (-0.4 ps at ff_cold, -0.5 to -0.8 ps at tt and -0.7 to -1.2 ps at ss_hot). Two independent ways of finding the forward sign (J against I in this bench, and the step at the largest weight in the window bench) give the same sign.
+Swaps 0 and 2 toggle sel_i at hi, and swaps 1 and 3 toggle sel_q at lo. At 2.4 GHz every swap steps backward, by 0.1 to 1.0 ps. At 1.6 GHz the sel_q swaps still step backward by 0.33 to 0.82 ps, while the sel_i swaps lie between -0.08 and +0.33 ps. The idle slot's feedthrough thus differs between the slots and grows with the clock rate, as capacitive feedthrough would. The steps at 2.4 GHz agree with the floor that the window bench finds below 0.1% of weight (-0.4 ps at ff_cold, -0.5 to -0.8 ps at tt and -0.7 to -1.2 ps at ss_hot). Two independent ways of finding the forward sign (J against I in this bench, and the step at the largest weight in the window bench) give the same sign.
+
+## Mismatch samples
+
+The 8 samples of row quad_step_mm at tt and 2.4 GHz were run with `signoff sim -j 2 --samples 8 signoff/cowmix.toml quadrant --corner tt --at fclk_ghz=2.4` on commit 70bacf3. Every sample steps backward at three or four of its swaps, so none prints step_ps. The limit spreads from 284 to 313 mV with mismatch. Each sample cost 1.75 to 2.21 core-minutes with two runs side by side.
+
+| Sample | Signed steps, swaps 0 to 3 (ps) | Core-minutes |
+|---|---|---|
+| 1 | -0.438, -0.319, 0.111, -0.651 | 2.08 |
+| 2 | -0.402, -0.888, -0.656, -0.623 | 2.19 |
+| 3 | -0.112, -0.637, -0.375, -0.767 | 2.21 |
+| 4 | -0.566, -0.350, -0.265, -0.883 | 2.18 |
+| 5 | -0.276, -0.618, -0.549, -0.394 | 2.07 |
+| 6 | -0.608, -0.936, -0.434, -0.540 | 1.75 |
+| 7 | -0.395, -0.711, -0.304, -0.773 | 1.80 |
+| 8 | -0.397, -1.006, -0.176, -0.570 | 1.98 |
 
 ## Bench failures on the way
 
