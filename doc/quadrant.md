@@ -42,10 +42,10 @@ A backward step makes the bench print no step_ps, so rows quad_step and quad_ste
 
 The window bench (`benches/window.sp`, in `benches/long.toml`) measures where the two quadrants' curves meet, which is the idle slot's weight at which a swap gives no phase step, and the replica's assert point against it, on one deck with one mismatch sample. It runs qdiv, mixpair, the output buffer and qbd at 2.4 GHz, with vc driven from the bench through 1 kohm per side. The deck makes two transient runs:
 
-1. With the bus clock still, vc creeps over the hi assert point and then the lo assert point at about 0.13 mV/ns. vc and the mixer weight are read where each flag asserts.
-2. With the clock running, vc steps through six levels beside each boundary, from 6.2 to 9.7 VT in steps of 0.7 VT, and the idle slot's select (sel_i at hi, sel_q at lo) toggles halfway through each level of 20 bus periods.
+1. With the bus clock still, vc creeps from 4.5 to 7.6 VT over the hi assert point and then the lo assert point, at about 0.2 mV/ns. vc and the mixer weight are read where each flag asserts, once the flag has been seen released.
+2. With the clock running, vc steps through six levels beside each boundary, from 5.5 to 9.0 VT in steps of 0.7 VT, and the idle slot's select (sel_i at hi, sel_q at lo) toggles halfway through each level of 20 bus periods.
 
-Each toggle is fitted as in the quadrant bench, with the first 3 periods of a level left out. The step at the first level, the largest weight, sets the forward sign, and the meeting point is interpolated between the two levels where the signed step first turns negative. If every level steps forward, the curves meet deeper and the run fails.
+Each toggle is fitted as in the quadrant bench, with the first 3 periods of a level left out. A sel_i rise at hi (quadrant 0 to 1) and a sel_q fall at lo (quadrant 3 to 0) are forward swaps, so at a large weight the two boundaries' steps, taken in the same sense of the select, have opposite signs. Both first levels vote on which sign of the output skew is forward. The meeting point is interpolated between the two levels where the forward-signed step first turns negative. If the first level already steps backward, or every level steps forward, the meeting point lies outside the levels and the run fails.
 
 | Figure | Meaning |
 |---|---|
