@@ -17,9 +17,9 @@ Swaps 0 and 2 toggle sel_i at hi, and swaps 1 and 3 toggle sel_q at lo. At 2.4 G
 
 ## Mismatch samples
 
-The 8 samples of row quad_step_mm at tt and 2.4 GHz were run with `signoff sim -j 2 --samples 8 signoff/cowmix.toml quadrant --corner tt --at fclk_ghz=2.4` on commit 70bacf3. Every sample steps backward at three or four of its swaps, so none prints step_ps. The limit spreads from 284 to 313 mV with mismatch. Each sample cost 1.75 to 2.21 core-minutes with two runs side by side.
+The 8 samples of row quad_step_mm at tt were run at each clock rate with `signoff sim -j 2 --samples 8 signoff/cowmix.toml quadrant --corner tt --at fclk_ghz=F` on commit 70bacf3. Every sample steps backward at one or more of its swaps, so none prints step_ps. At 2.4 GHz three or four swaps of every sample step backward, by up to 1.01 ps. At 1.6 GHz one to three do, by up to 0.68 ps, and the largest forward step is 1.20 ps. The limit spreads from 284 to 313 mV with mismatch. Each sample cost 1.75 to 2.21 core-minutes with two runs side by side.
 
-| Sample | Signed steps, swaps 0 to 3 (ps) | Core-minutes |
+| Sample | Signed steps at 2.4 GHz, swaps 0 to 3 (ps) | Core-minutes |
 |---|---|---|
 | 1 | -0.438, -0.319, 0.111, -0.651 | 2.08 |
 | 2 | -0.402, -0.888, -0.656, -0.623 | 2.19 |
@@ -29,6 +29,17 @@ The 8 samples of row quad_step_mm at tt and 2.4 GHz were run with `signoff sim -
 | 6 | -0.608, -0.936, -0.434, -0.540 | 1.75 |
 | 7 | -0.395, -0.711, -0.304, -0.773 | 1.80 |
 | 8 | -0.397, -1.006, -0.176, -0.570 | 1.98 |
+
+| Sample | Signed steps at 1.6 GHz, swaps 0 to 3 (ps) | Core-minutes |
+|---|---|---|
+| 1 | -0.077, -0.333, 0.272, -0.369 | 1.84 |
+| 2 | 0.581, -0.201, 0.015, 0.050 | 1.92 |
+| 3 | 0.071, -0.628, 1.200, -0.184 | 1.89 |
+| 4 | -0.675, -0.276, 0.408, -0.372 | 1.90 |
+| 5 | -0.001, -0.219, 0.323, -0.040 | 1.85 |
+| 6 | -0.459, -0.464, 0.219, -0.351 | 2.13 |
+| 7 | 0.728, -0.073, -0.274, -0.401 | 2.13 |
+| 8 | -0.039, -0.529, 0.330, -0.119 | 2.16 |
 
 ## Bench failures on the way
 
