@@ -28,3 +28,19 @@ The 8 samples at tt were first run on the bench of commit e01ed14 with `signoff 
 | 7 | 178.5 / 174.3 | 170.8 / 170.8 | -0.163 |
 
 Sample 2 failed because that bench took the forward sign from the first level alone, which at hi already stepped backward (-0.07 ps at 0.255%), so every level looked forward. Sample 8 failed because its hi flag came out of the supply ramp asserted and the creep, which then started at 5.6 VT, never released it. The bench now signs the steps from both boundaries' first levels, starts its levels at 5.5 VT and its creep at 4.5 VT, and reads an assert point only after its flag was seen released. On the same data, sample 2's hi curves meet above 0.255%, a negative window.
+
+The samples were run again on the bench of commit e556eba (levels from 5.5 VT, forward sign from both boundaries), and every sample, and the nominal case, then gave a window. All are negative, so the curves meet before the replica asserts on every sample. Each run cost 1.3 to 1.4 core-minutes of clocked transient analysis, two runs side by side.
+
+| Sample | hi assert / meet (mV) | lo assert / meet (mV) | window_mv | window_vt |
+|---|---|---|---|---|
+| nominal | 172.5 / 168.0 | 172.5 / 173.0 | -4.5 | -0.173 |
+| 1 | 175.3 / 180.6 | 169.3 / 158.6 | -10.7 | -0.414 |
+| 2 | 176.2 / 152.8 | 167.1 / 176.8 | -23.4 | -0.906 |
+| 3 | 177.5 / 173.0 | 170.4 / 163.7 | -6.7 | -0.260 |
+| 4 | 178.6 / 163.5 | 163.6 / 174.9 | -15.1 | -0.582 |
+| 5 | 170.3 / 169.3 | 177.4 / 168.7 | -8.6 | -0.333 |
+| 6 | 171.5 / 158.4 | 169.9 / 178.3 | -13.1 | -0.507 |
+| 7 | 179.2 / 171.3 | 171.5 / 158.9 | -12.6 | -0.486 |
+| 8 | 164.0 / 162.7 | 177.7 / 180.9 | -1.3 | -0.049 |
+
+The meeting points of the same sample moved by 4 to 9 mV between the two level grids (nominal hi from 172.2 to 168.0 mV, sample 1 lo from 167.1 to 158.6 mV), because the step is interpolated linearly between levels 0.7 VT apart where it bends towards its floor, and each fit carries about 0.1 ps of noise against a slope of about 0.7 ps a level. A meeting point is therefore known to about 0.3 VT. That does not change the finding, since the window needs about 1 VT with margin at 3 sigma and the spread of the meeting point alone (one sigma of about 8 mV over these samples) is larger than that.
