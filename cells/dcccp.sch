@@ -227,11 +227,11 @@ C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 930 0 1 {name=l_CW2_p lab=pn}
 C {lab_pin.sym} 1500 990 0 0 {name=l_CW2_m lab=gnd}
 T {wire, integrator node} 1530 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=42u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1170 0 1 {name=l_RF1_p lab=ep}
 C {lab_pin.sym} 1760 1230 0 0 {name=l_RF1_m lab=fp}
-T {11 k, 0.22 V lower base, forward Vbc under 0.3 V at the range end} 1790 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=42u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {5 k, 0.1 V more base-collector margin} 1790 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 1170 0 1 {name=l_RF2_p lab=en}
 C {lab_pin.sym} 2020 1230 0 0 {name=l_RF2_m lab=fn}
-T {11 k, 0.22 V lower base, forward Vbc under 0.3 V at the range end} 2050 1240 0 0 0.2 0.2 {}
+T {5 k, 0.1 V more base-collector margin} 2050 1240 0 0 0.2 0.2 {}
