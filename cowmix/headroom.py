@@ -40,11 +40,13 @@ DCC2_PUSH_AT = 40e-9
 
 # A stopped deck has no edges, so its step only has to meet the gear and hold steps. It
 # starts from the clocked decks' first step, because a 5 ns start stops in the supply ramp.
-# With steps that long the idle level-shift diode of cml2cmos on I stops the run (timestep
-# too small at 1.4 ns with trap, and at 115 ns with gear alone), so this deck integrates
-# with gear and a 1 Gohm shunt on every node, which draws 2.5 nA at most.
-STOPPED_OPTIONS = ".option method=gear rshunt=1e9 xtrtol=7 klu"
-STOPPED_STEP = 5e-9
+# With long steps the idle level-shift diode of cml2cmos on I stops the run (timestep too
+# small at 1.4 ns with trap, at 115 ns with gear alone, at 92 ns at ss_hot with a 1 Gohm
+# shunt, and at 10.5 us at ff_cold with 5 ns steps), so this deck integrates with gear,
+# 1 ns steps at most and a 100 Mohm shunt on every node. The shunts draw 25 nA at most,
+# and differ between vc_p and vc_n by 1% of the leak.
+STOPPED_OPTIONS = ".option method=gear rshunt=1e8 xtrtol=7 klu"
+STOPPED_STEP = 1e-9
 STOP_TURBO_TIME = 400e-9
 STOP_TIME = 10e-6
 
@@ -271,7 +273,7 @@ def check_limit(table: dict, label: str, end: float, sign: int) -> float:
 
 
 def plans() -> list[Plan]:
-    """The two clocked decks with the pump at each limit and dcc1 at each end, and the stop deck."""
+    """The stopped deck, then the two clocked decks with the pump at each limit and each integrator at either end."""
     plans = []
     for sign, duty in ((+1, 0.5 - DUTY_OFFSET), (-1, 0.5 + DUTY_OFFSET)):
         mark, pol = ("+", PLUS_POL) if sign > 0 else ("-", 1 - PLUS_POL)
@@ -284,16 +286,16 @@ def plans() -> list[Plan]:
         ]))
 
     # Clock stopped throughout: the pump is driven to each limit, then held with the leak
+    # outward, so each sign of the leak carries vc away from the limit it starts at
     stop = [Segment("start-up, clock stopped", START_UP, hold=1)]
-    for start, leak in ((+1, +1), (-1, -1), (+1, -1), (-1, +1)):
+    for start, leak in ((+1, +1), (-1, -1)):
         mark, pol = ("+", PLUS_POL) if start > 0 else ("-", 1 - PLUS_POL)
         stop += [
             Segment(f"turbo to {mark}limit, clock stopped", STOP_TURBO_TIME, hold=0, pol=pol),
             Segment(f"{STOP_TIME * 1e6:.0f} us stop from {mark}limit, leak {'+' if leak > 0 else '-'}",
                     STOP_TIME, hold=1, pol=pol, leak=leak),
         ]
-    plans.append(Plan("stopped", False, 0.5, 0.0, stop))
-    return plans
+    return [Plan("stopped", False, 0.5, 0.0, stop)] + plans
 
 
 def plan_body(plan: Plan, corner: dict) -> list[str]:

@@ -281,6 +281,4 @@ def test_plans_cover_both_limits_and_stops():
         for mark in "+-":
             assert any(label.startswith(f"{gear} at {mark}limit") for label in labels)
     stops = [label for label in labels if " us stop " in label]
-    assert len(stops) == 4
-    assert {label[-1] for label in stops} == {"+", "-"}
-    assert {label.split(" from ")[1][0] for label in stops} == {"+", "-"}
+    assert sorted(stops) == ["10 us stop from +limit, leak +", "10 us stop from -limit, leak -"]
