@@ -251,6 +251,16 @@ def worst_states(table: dict, devices, spans: list[tuple[str, float, float]]) ->
     return worst
 
 
+def worst_by_cell(entries) -> dict[str, tuple[float, str, str]]:
+    """The largest of (volts, device, state) entries for each cell instance, worst cell first."""
+    cells = {}
+    for value, path, label in entries:
+        cell = path.rsplit(".", 1)[0] if "." in path else path
+        if cell not in cells or value > cells[cell][0]:
+            cells[cell] = (value, path, label)
+    return dict(sorted(cells.items(), key=lambda item: -item[1][0]))
+
+
 def value_at(table: dict, name: str, time: float) -> float:
     if name not in table:
         raise spice.SpiceError(f"no vector {name} in the table")
@@ -346,7 +356,7 @@ def run() -> dict[str, float]:
     # Run each deck and judge each of its states
     folder = spice.run_folder("headroom")
     worst, failures = {}, []
-    cells = {"vce": {}, "vbc": {}}
+    found = {"vce": [], "vbc": []}
     for plan in plans():
         print(f"headroom: deck {plan.name}, {len(plan.segments)} states", file=sys.stderr)
         control = netlist.table_run(f"{plan.name}.txt", saved)
@@ -356,10 +366,7 @@ def run() -> dict[str, float]:
         for label, start, end in spans:
             ranking = ranked(table, devices, start, end)
             for kind in ("vce", "vbc"):
-                for value, path in ranking[kind]:
-                    cell = path.rsplit(".", 1)[0]
-                    if value > cells[kind].get(cell, (-numpy.inf,))[0]:
-                        cells[kind][cell] = (value, path, label)
+                found[kind] += [(value, path, label) for value, path in ranking[kind]]
             (vce, vce_at), (vbc, vbc_at) = ranking["vce"][0], ranking["vbc"][0]
             vc = value_at(table, "v(vc_p)", end) - value_at(table, "v(vc_n)", end)
             print(f"headroom: {label}: vc {1000 * vc:.1f} mV, vce {vce:.4f} V at {vce_at}, vbc {vbc:.4f} V at {vbc_at}",
@@ -387,7 +394,7 @@ def run() -> dict[str, float]:
 
     # Worst of each cell, then of every state, and every state that was not reached
     for kind in ("vce", "vbc"):
-        for cell, (value, path, label) in sorted(cells[kind].items(), key=lambda item: -item[1][0]):
+        for cell, (value, path, label) in worst_by_cell(found[kind]).items():
             print(f"headroom: {kind} of {cell}: {value:.4f} V at {path} in state {label}", file=sys.stderr)
     for kind, limit in (("vce", VCE_LIMIT), ("vbc", VBC_LIMIT)):
         value, path, label = worst[kind]

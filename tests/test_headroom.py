@@ -282,3 +282,18 @@ def test_plans_cover_both_limits_and_stops():
             assert any(label.startswith(f"{gear} at {mark}limit") for label in labels)
     stops = [label for label in labels if " us stop " in label]
     assert sorted(stops) == ["10 us stop from +limit, leak +", "10 us stop from -limit, leak -"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_cell_both_orders(order):
+    entries = [
+        (0.21, "xtop.xqbd.xq1", "hold"),
+        (0.45, "xtop.xqbd.xq2", "turbo"),
+        (0.33, "xtop.xamp.xq5", "stop"),
+        (0.12, "xtop.xamp.xq6", "turbo"),
+    ][::order]
+    cells = headroom.worst_by_cell(entries)
+    print(f"cells {cells}")
+    assert list(cells) == ["xtop.xqbd", "xtop.xamp"]
+    assert cells["xtop.xqbd"] == (0.45, "xtop.xqbd.xq2", "turbo")
+    assert cells["xtop.xamp"] == (0.33, "xtop.xamp.xq5", "stop")
