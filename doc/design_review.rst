@@ -54,7 +54,7 @@ First review
      - Hysteresis of three times the dither lets a swap happen at 2.4 to 4.6% of weight after a step back, a 7 to 13 ps phase step against the 5 ps row.
      - medium
      - The boundary detector's hysteresis is set in control voltage and lies wholly beyond the 0.5% point (assert below 0.25%, release above 0.5%).
-     - The quadrant bench (rows quad_step, quad_step_mm), which swaps at each boundary from the assert point and again from inside the hysteresis band. It gives 1.39 / 1.09 ps at tt, 0.68 / 1.32 ps at ss_hot and 0.66 / 0.67 ps at ff_cold (1.6 / 2.4 GHz, commit 2cd1b86), but it is left out of CI for its run time, so both rows stand in the pending list.
+     - The qbd bench, which reads the thresholds as weight on a mixer's own control pair: assert at 0.24% and release at 0.47 to 0.50% at every corner (commit 70bacf3). The quadrant bench no longer swaps from inside the hysteresis band, so that part is not covered (pending review-8).
 
 Second review
 -------------
@@ -82,7 +82,7 @@ Second review
      - The loop and quadrant benches cross only the quadrant 0/1 boundary, so an open lo net or a lo comparator that trips at 3% weight passes every row.
      - medium
      - The quadrant bench must turn through all four boundaries in both directions through the analog top's connections, report the largest step and fail when a swap is missing.
-     - The quadrant bench, which turns through all four boundaries in both directions through the FSM and fails when a swap is missing. It is left out of CI for its run time.
+     - The quadrant bench turns through all four boundaries through the FSM and fails when a swap is missing, and runs in every CI again. It swaps forward only, so the reverse direction is not played (pending review-11).
 
 Review of the first landing
 ---------------------------
@@ -127,7 +127,7 @@ The first landing was read block by block, its logic and measurements were run a
      - The qbd replica runs at a fifth of the mixers' current density, so at the release point the mixers still carry 0.71 to 0.77% weight (1.33% with mismatch), a 4.2 to 7 ps step at 1.6 GHz.
      - high
      - The replica at the mixers' current density, with thresholds set against the measured mixer curve.
-     - The qbd bench at every corner, which converts the thresholds to weight on a real mixer's control pair, and the quadrant bench (rows quad_step, quad_step_mm), which swaps at the replica's real assert and release points. The replica runs at 400 uA on the mixers' own device and asserts at 0.123% and releases at 0.24 to 0.26% of weight. The quadrant bench meets quad_step at every corner by hand (at most 1.39 ps, commit 2cd1b86), but it takes 10.7 to 16.3 core-minutes a run, so it is left out of CI and its rows and mismatch runs stand in the pending list.
+     - The qbd bench at every corner, with the replica's tail at 405 uA against the mixers' 407 uA and its thresholds read on a mixer's own control pair (0.24% assert, 0.47 to 0.50% release, commit 70bacf3), and the quadrant bench in every CI (rows quad_step, quad_step_mm), which swaps through the real replica and FSM. The replica's collectors sit about 0.45 V below the mixers' at ss_hot (pending qbd-collector-level).
    * - 18
      - The qdiv latches, the XOR upper quad and pdrx put the full swing across a base-collector junction (0.293 to 0.3015 V against 0.3 V), with self-heating off in every whole-deck run.
      - high
@@ -196,3 +196,118 @@ Review of the changed logic
      - medium
      - One register each for the BIST hold, the DCC window, R, G and L, every field wide enough for its default and the model's largest value, LOCKCNT in Gray code, and configuration crossed through a handshake.
      - The logic bench's cases that write and read every field at its default and largest value, read LOCKCNT while it counts, and make bad writes.
+
+Review of the second landing
+----------------------------
+
+The landing at 6b28465 was read against the specification and the plan, and single-cell decks were run where a number decided a fault. The last four rows come from the review of the changed loop plan, and the final row from whole-deck runs made during that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - With lo held and every class pushing toward it in both quadrants, the loop swaps every 8 logic cycles and each swap yields one reversed class, so lock rises at logic cycle 53 with the phase never reversed inside a quadrant. The model shows a lock 0.25 degrees before a boundary with the flag raised 208 ps from lock, because the curves meet near 0.06% weight and swaps land deeper.
+     - high
+     - Every swap steps forward, with the control limit from a replica tap between the assert point and the meeting weight. A class that arrives with a swap is never a reversal, and a lock in the gap qualifies on one round trip.
+     - The table test of the RTL against the model's logic (true gap ping-pong, fast and slow false ping-pong; the fast false ping-pong has the classes of a true gap lock and locks), the logic bench's cases ping_pong_true and ping_pong_false, the model bench's row false_locks (0 at every corner and both clock rates), and the quadrant bench, which signs every swap and fails today: 2 to 4 of its 4 swaps step backward at every corner and sample (pending quad_step, quad_step_mm, control-limit-window).
+   * - 30
+     - Quadrant 0 plays ones with lo set, the swap happens and quadrant 3 plays zeros twice. The RTL counts 0, 1, 2 because the reversed class does not update the last sign, while the model counts one.
+     - high
+     - One rule set, implemented in both, with the last sign taken from every class.
+     - The table test that plays the same class sequences through the model's logic and the RTL in Icarus and compares counts and flags edge by edge, including this sequence (one count) and two random streams of 800 cycles.
+   * - 31
+     - The step is 34.7 ps, so 20% is 6.9 ps, while the transistors dither by 10 to 13 ps peak to peak. A model with the exact mean fails, and so would two transistor runs that differ only in dither phase.
+     - high
+     - Both traces averaged over each logic cycle, and the figure is the largest of four gaps (averaged trace, time to half the step, time to settle within 15 ps, settled mean), with the swaps equal in number and order.
+     - Not covered yet. model_error_pct keeps the definition of a largest gap per bus cycle (pending model_step).
+   * - 32
+     - Quadrants 2 and 3 take the curves of quadrants 0 and 1, and starts lie only in quadrants 0 and 1, so two of the four physical boundaries are never modelled.
+     - medium
+     - Every quadrant fitted on its own from a block deck of the whole phase path, and starts in every quadrant.
+     - The model bench fits each of the four quadrants on its own from a deck of qdiv, mixpair and outbuf, and starts runs in every quadrant (rows lock_time, false_locks). qdiv is still fed from a 50 ohm source rather than from clkamp.
+   * - 33
+     - In hold at +-250 mV the differential leak is 1.65 uA of base current, 1.47 uA from the loads and 0.27 uA of sink conductance at tt (42% of an 8 uA tracking step), and about 80% at ss_hot from base current alone.
+     - high
+     - Loads matched to within 1%, the base current returned, idle turbo tails steered to vcc, and the common mode held by the diode loads in every gear.
+     - The cp bench (rows cp_leak, cp_leak_mm). A pump with matched loads and a base-current return met cp_leak at every corner and missed cp_leak_mm (15.9%), but it is not in the tree, because the loop's decks did not start with it (doc/notes/cp-matched-loads.md). The pump in the tree misses both rows.
+   * - 34
+     - The headroom bench holds vc at 60 mV, but turbo drives vc to the control limit at every swap. At 300 mV the replica's control pair sees 0.41 V (tt), 0.45 V (ss_hot) and 0.40 V (ff_cold) of forward Vbc against 0.3 V.
+     - high
+     - The headroom bench takes the deck through every reachable state and prints the state and device of the worst, and the limit comes in with the replica's collectors raised to the mixers' level.
+     - Not covered in the tree. A headroom bench over every reachable state (commit df00daa) fails both rows at every corner, with qbd's replica pair at 0.45 to 0.49 V forward at the control limit (pending headroom-states, qbd-collector-level).
+   * - 35
+     - At 1.6 GHz and ss_hot, 5 logic cycles of reset hold, 4 of swap hold, 3 of class pipeline and 6 reversals need 21 logic cycles (420 ns) with one swap and 28 (560 ns) with two, before turbo travel at 4.2 mV/ns.
+     - high
+     - 2 cycles from reset to turbo, 3 cycles a swap with a replica lag of 10 ns or less, and turbo at 10 mV/ns or more at ss_hot.
+     - The RTL cases reset_turbo and swap_i (turbo on the second edge after reset, the pump released on the third edge after a flag), the qbd bench's flag lag at 10 mV/ns (7.5, 7.3 and 6.3 ns), and the model bench (row lock_time, missed at ss_hot and at ff_cold at 2.4 GHz). The pump in the tree slews 1.7 to 4.4 mV a bus cycle in turbo.
+   * - 36
+     - At ff, 100 C and 2.375 V with bcs passives, the operating point finds the bias core latched at vbg 1.83 V and 38.7 uA, and a 2 us transient stays there.
+     - medium
+     - A guard that leaves no such equilibrium.
+     - The bias bench's case that starts in the saturated state (rows bias_vbg_latched, bias_ib_latched) at every corner, and the same case at the crossing corners, where the old cell stays at 1.83 V at ff, 100 C and 2.375 V and the guarded cell returns to 1.1986 V (commit fa09265).
+   * - 37
+     - The output loop copies dcccp's own offset into the output duty, so 50.35% at tt plus 1.66% at 3 sigma is 52.0%. Both DCC loops settle in 25 to 28 ns, so they interact.
+     - high
+     - dcccp's load mismatch cut 2.5 times, and the two loops' bandwidths at least four times apart.
+     - Not covered yet (pending dcccp_offset_mm, duty_mm).
+   * - 38
+     - The clock-path and quadrant benches were moved to a side configuration that CI never reads, so a clkamp change that moved duty to 53% would still land.
+     - high
+     - Both benches back in the signoff configuration, made short by presets.
+     - The quadrant bench runs in every CI again. The clock-path bench does not (pending duty, duty_mm, duty_flag_clear).
+   * - 39
+     - CI took 89 to 105 minutes with the loop at 147 to 175 core-minutes a corner, and the benches still to come bring the total to 1,600 to 2,200 core-minutes against 960 in 120 minutes on 8 cores.
+     - high
+     - The plan's run-time budget, every deck within 25 core-minutes, presets, and the two-run form where a corner still cannot fit.
+     - Not covered yet (pending run-time).
+   * - 40
+     - The loop bench's time limit of 150 minutes is above CI's 120, so a slow run is killed before the pending list or the test log is printed.
+     - medium
+     - signoff under a 105-minute time-out, every bench's limit below it, and the test log printed when the tests end.
+     - Not covered yet. signoff runs without its own time-out.
+   * - 41
+     - The step case runs R and G at their defaults, model_settings compares the RTL's defaults with typed copies, the class-pattern cases bound lock only from above, bist_duty_42 sets the duty flags itself, and no case plays the boundary ping-pong.
+     - medium
+     - Each case asserts its claim, with R, G and L at their largest, lower bounds on lock, the duty flag from the plant's duty, and a true and a false ping-pong.
+     - The logic bench (row logic_bench, 20 cases), whose step case runs R, G and L at 35, 119 and 165, whose class-pattern cases check lock exactly at the LOCKCFG-th reversal, and whose duty flags come from the plant's duty.
+   * - 42
+     - The npn_vbc figures called largest come from a state the loop leaves, the cp_leak reason said the redesign's common mode stayed high while it was still falling, and the run-time, loop-1g6 and duty reasons and the README misstated limits and run times.
+     - medium
+     - Each reason says what was run and what it showed.
+     - The npn_vbc figures in the README now name the state they are judged in, and the cp_leak and lock_time reasons say what was run. The run-time, loop-1g6 and duty reasons and the README's CI limit are not corrected yet.
+   * - 43
+     - From the 0.25% assert point to the 0.06% meeting weight is 1.43 VT, and the pumps drawn so far limit at 289 to 326 mV, beyond the meeting weight. With the replica asserting at 0.125% the window is 17 mV at 0 C, and the replica's 3-sigma offset takes 14 mV of it.
+     - high
+     - The limit from a tap of the replica a fixed fraction of VT past its own assert point, and where the replica-to-mixer offset leaves no margin, a lower idle-slot feedthrough so that the curves meet at a smaller weight.
+     - The window bench (run by hand from benches/long.toml) finds the window empty: the curves meet at 0.18 to 0.31% weight against the replica's 0.24% assert point (pending control-limit-window).
+   * - 44
+     - Wherever a swap steps backward, the trap at the next boundary plays the same class sequence as a true lock in the gap, so lock rises after four swaps, and two round trips at 1.6 GHz, ss_hot and a 45% input take 25.5 logic cycles (510 ns).
+     - high
+     - One round trip qualifies, which is safe only with every swap shown to step forward.
+     - The round-trip rule in lock_detect with the RTL case round_trip and the table test. The rule is safe only with every swap shown to step forward, which the quadrant bench does not show yet.
+   * - 45
+     - The plan's table added to 707 core-minutes against 600, and measured costs put the floor near 820 core-minutes, 103 minutes on 8 cores.
+     - high
+     - The budget sized from measured costs, CI within 100 minutes aiming at 75, signoff's time-out at 105, and presets in every deck that does not measure acquisition.
+     - Not covered yet (pending run-time).
+   * - 46
+     - Of a 512-cycle transistor run in the two-run form, 220 to 350 cycles pass before tracking, leaving 5 to 9 logic cycles in lock and no 512-cycle dither window.
+     - medium
+     - The start-up plus ten logic cycles in lock, and dither from two transistor runs of 512 settled bus cycles each.
+     - Not covered yet. The loop runs whole on transistors at every corner.
+   * - 47
+     - A low clk_ok holds the pump, and a limit that acts through the pump current does nothing in hold, so at the 10% leak budget a 5 us stop carries vc from 225 mV to 440 to 565 mV.
+     - medium
+     - The limit clamps in hold too.
+     - Not covered. The limit does not clamp in hold (pending hold-clamp). The reachable-state headroom bench out of the tree stops the clock for 10 us at each limit, and with the pump in the tree vc falls back to 15 to 40 mV.
+   * - 48
+     - Locked at mid-curve at tt and 2.4 GHz, the whole deck's pdrx flips from early to late at +9 ps of skew and back at -3 ps, and the pump follows within one bus cycle, so the 12 ps of detector memory, not the loop's latency, makes the 9.4 to 12.7 ps of dither. Alone on its bench, crept at 0.15 ps a bus cycle, pdrx flips at +0.03 ps and -11.5 ps.
+     - high
+     - The receiver's latch erased in every track phase, hysteresis under 1 ps at every corner, and the measured hysteresis in the model.
+     - The pdrx bench, which ramps the skew up and then down at 0.1 ps a bus cycle (row pdrx_hysteresis: 0.575, 0.485 and 0.60 ps at tt, ss_hot and ff_cold, commit 9c273eb), the model's detector deck with the same ramp, and the loop bench (row dither: 2.83 ps at tt against 12.64 ps before, by hand on the tree of commit 57fa802).
