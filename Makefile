@@ -66,8 +66,9 @@ signoff: all
 # Run the unit tests beside signoff to save wall time; print the pending list whatever
 # signoff says, then fail on the tests or pass on signoff's status.
 # Each loop job runs three decks side by side, and the step run at ff_cold is the longest
-# path of the run, so the tests and the other benches run at a lower priority.
-SIGNOFF_JOBS ?= 5
+# path of the run, so the tests and the command benches run at a lower priority. Four
+# slots beside the three loop jobs keep the 22 quadrant runs off that path.
+SIGNOFF_JOBS ?= 7
 
 test: all
 	@nice -n 10 $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
