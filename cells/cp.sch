@@ -66,12 +66,12 @@ C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=gl_p}
 C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=gl}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=vcc}
 T {turbo line mirror} 1790 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M50 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M50 l=1u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l33 lab=gl}
 C {lab_pin.sym} -20 220 0 0 {name=l34 lab=gl}
 C {lab_pin.sym} 20 250 0 0 {name=l35 lab=gnd}
 C {lab_pin.sym} 20 220 0 0 {name=l36 lab=gnd}
-T {turbo line, own gate line against hold kicks} -30 265 0 0 0.2 0.2 {}
+T {turbo line, own gate line against hold kicks, wide for headroom} -30 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 220 0 0 {name=M51 l=1u w=2u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 0 {name=l37 lab=sd_g}
 C {lab_pin.sym} 240 220 0 0 {name=l38 lab=ib}
@@ -108,18 +108,18 @@ C {lab_pin.sym} 1540 220 0 0 {name=l58 lab=sd}
 C {lab_pin.sym} 1580 250 0 0 {name=l59 lab=gnd}
 C {lab_pin.sym} 1580 220 0 0 {name=l60 lab=gnd}
 T {tracking half, 4 uA, long for matching} 1530 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 220 0 0 {name=M7 l=1u w=2u ng=1 m=108 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 220 0 0 {name=M7 l=1u w=4u ng=1 m=132 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 190 0 0 {name=l61 lab=gb_p}
 C {lab_pin.sym} 1800 220 0 0 {name=l62 lab=gl}
 C {lab_pin.sym} 1840 250 0 0 {name=l63 lab=gnd}
 C {lab_pin.sym} 1840 220 0 0 {name=l64 lab=gnd}
-T {turbo half, 108 uA for 10 mV/ns} 1790 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=2u ng=1 m=108 model=sg13_hv_nmos spiceprefix=X}
+T {turbo half, 132 uA for 10 mV/ns at ss_hot} 1790 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=4u ng=1 m=132 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l65 lab=gb_n}
 C {lab_pin.sym} -20 440 0 0 {name=l66 lab=gl}
 C {lab_pin.sym} 20 470 0 0 {name=l67 lab=gnd}
 C {lab_pin.sym} 20 440 0 0 {name=l68 lab=gnd}
-T {turbo half, 108 uA for 10 mV/ns} -30 485 0 0 0.2 0.2 {}
+T {turbo half, 132 uA for 10 mV/ns at ss_hot} -30 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=M9 l=8u w=2u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l69 lab=vc_p_drop}
 C {lab_pin.sym} 240 440 0 0 {name=l70 lab=sd}
@@ -288,18 +288,18 @@ C {lab_pin.sym} -20 1320 0 0 {name=l170 lab=ib}
 C {lab_pin.sym} 20 1350 0 0 {name=l171 lab=gnd}
 C {lab_pin.sym} 20 1320 0 0 {name=l172 lab=gnd}
 T {follower sink, 10 uA} -30 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=M23 l=0.45u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=M23 l=0.45u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1290 0 0 {name=l173 lab=vc_n}
 C {lab_pin.sym} 240 1320 0 0 {name=l174 lab=xs_p}
 C {lab_pin.sym} 280 1350 0 0 {name=l175 lab=pump}
 C {lab_pin.sym} 280 1320 0 0 {name=l176 lab=gnd}
-T {steers up to 224 uA, saturated down to vc of 0.9 V} 230 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=M24 l=0.45u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {steers up to 272 uA, saturated down to vc of 0.7 V} 230 1365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=M24 l=0.45u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 0 {name=l177 lab=vc_p}
 C {lab_pin.sym} 500 1320 0 0 {name=l178 lab=xs_n}
 C {lab_pin.sym} 540 1350 0 0 {name=l179 lab=pump}
 C {lab_pin.sym} 540 1320 0 0 {name=l180 lab=gnd}
-T {steers up to 224 uA, saturated down to vc of 0.9 V} 490 1365 0 0 0.2 0.2 {}
+T {steers up to 272 uA, saturated down to vc of 0.7 V} 490 1365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1320 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1290 0 0 {name=l181 lab=pump}
 C {lab_pin.sym} 760 1320 0 0 {name=l182 lab=sel_ref}
@@ -329,65 +329,65 @@ C {lab_pin.sym} 1840 1290 0 0 {name=l197 lab=pump}
 C {lab_pin.sym} 1800 1320 0 0 {name=l198 lab=turbo_hi}
 C {lab_pin.sym} 1840 1350 0 0 {name=l199 lab=gb_p}
 C {lab_pin.sym} 1840 1320 0 0 {name=l200 lab=gnd}
-T {108 uA selector to the pump} 1790 1365 0 0 0.2 0.2 {}
+T {132 uA selector to the pump} 1790 1365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=M30 l=0.45u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l201 lab=vcc}
 C {lab_pin.sym} -20 1540 0 0 {name=l202 lab=turbo_lo}
 C {lab_pin.sym} 20 1570 0 0 {name=l203 lab=gb_p}
 C {lab_pin.sym} 20 1540 0 0 {name=l204 lab=gnd}
-T {108 uA selector, idle to vcc} -30 1585 0 0 0.2 0.2 {}
+T {132 uA selector, idle to vcc} -30 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1540 0 0 {name=M32 l=0.45u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1510 0 0 {name=l205 lab=pump}
 C {lab_pin.sym} 240 1540 0 0 {name=l206 lab=turbo_hi}
 C {lab_pin.sym} 280 1570 0 0 {name=l207 lab=gb_n}
 C {lab_pin.sym} 280 1540 0 0 {name=l208 lab=gnd}
-T {108 uA selector to the pump} 230 1585 0 0 0.2 0.2 {}
+T {132 uA selector to the pump} 230 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1540 0 0 {name=M33 l=0.45u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1510 0 0 {name=l209 lab=vcc}
 C {lab_pin.sym} 500 1540 0 0 {name=l210 lab=turbo_lo}
 C {lab_pin.sym} 540 1570 0 0 {name=l211 lab=gb_n}
 C {lab_pin.sym} 540 1540 0 0 {name=l212 lab=gnd}
-T {108 uA selector, idle to vcc} 490 1585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1540 0 0 {name=M63 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+T {132 uA selector, idle to vcc} 490 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1540 0 0 {name=M63 l=1u w=4u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1510 0 0 {name=l213 lab=ff_g}
 C {lab_pin.sym} 760 1540 0 0 {name=l214 lab=gl}
 C {lab_pin.sym} 800 1570 0 0 {name=l215 lab=gnd}
 C {lab_pin.sym} 800 1540 0 0 {name=l216 lab=gnd}
-T {feed-forward reference, 20 uA} 750 1585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1540 0 0 {name=M67 l=1u w=20uF ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {feed-forward reference, 25 uA} 750 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1540 0 0 {name=M67 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1510 0 0 {name=l217 lab=vcc}
 C {lab_pin.sym} 1020 1540 0 0 {name=l218 lab=ff_g}
 C {lab_pin.sym} 1060 1570 0 0 {name=l219 lab=ff_g}
 C {lab_pin.sym} 1060 1540 0 0 {name=l220 lab=vcc}
 T {feed-forward mirror} 1010 1585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1540 0 0 {name=M68 l=1u w=20uF ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1540 0 0 {name=M68 l=1u w=20u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1510 0 0 {name=l221 lab=vcc}
 C {lab_pin.sym} 1280 1540 0 0 {name=l222 lab=ff_g}
 C {lab_pin.sym} 1320 1570 0 0 {name=l223 lab=ffs_p}
 C {lab_pin.sym} 1320 1540 0 0 {name=l224 lab=vcc}
-T {80 uA into vc_p in turbo, keeps the common mode} 1270 1585 0 0 0.2 0.2 {}
+T {100 uA into vc_p in turbo, short of the tail so vc never floats up} 1270 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1540 0 0 {name=M85 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1510 0 0 {name=l225 lab=ffs_p}
 C {lab_pin.sym} 1540 1540 0 0 {name=l226 lab=ff_sw}
 C {lab_pin.sym} 1580 1570 0 0 {name=l227 lab=vc_p}
 C {lab_pin.sym} 1580 1540 0 0 {name=l228 lab=vcc}
 T {feed-forward switch} 1530 1585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1540 0 0 {name=M69 l=1u w=20uF ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1540 0 0 {name=M69 l=1u w=20u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 1510 0 0 {name=l229 lab=vcc}
 C {lab_pin.sym} 1800 1540 0 0 {name=l230 lab=ff_g}
 C {lab_pin.sym} 1840 1570 0 0 {name=l231 lab=ffs_n}
 C {lab_pin.sym} 1840 1540 0 0 {name=l232 lab=vcc}
-T {80 uA into vc_n in turbo, keeps the common mode} 1790 1585 0 0 0.2 0.2 {}
+T {100 uA into vc_n in turbo, short of the tail so vc never floats up} 1790 1585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=M86 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l233 lab=ffs_n}
 C {lab_pin.sym} -20 1760 0 0 {name=l234 lab=ff_sw}
 C {lab_pin.sym} 20 1790 0 0 {name=l235 lab=vc_n}
 C {lab_pin.sym} 20 1760 0 0 {name=l236 lab=vcc}
 T {feed-forward switch} -30 1805 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1760 0 0 {name=R19 w=0.5e-6 l=194e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1760 0 0 {name=R19 w=0.5e-6 l=97e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1730 0 0 {name=l237 lab=vcc}
 C {lab_pin.sym} 260 1790 0 0 {name=l238 lab=ff_sw}
-T {100 kohm, pulls ff_sw to vcc} 230 1805 0 0 0.2 0.2 {}
+T {50 kohm, turns the feed-forward off within 2 ns} 230 1805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1760 0 0 {name=M87 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1730 0 0 {name=l239 lab=ff_sw}
 C {lab_pin.sym} 500 1760 0 0 {name=l240 lab=turbo}
@@ -530,14 +530,14 @@ C {lab_pin.sym} 500 2420 0 0 {name=l328 lab=sd}
 C {lab_pin.sym} 540 2450 0 0 {name=l329 lab=gnd}
 C {lab_pin.sym} 540 2420 0 0 {name=l330 lab=gnd}
 T {keep-alive, 1 uA} 490 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 2420 0 0 {name=R13 w=0.5e-6 l=48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 2420 0 0 {name=R13 w=0.5e-6 l=46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 2390 0 0 {name=l331 lab=vc_p}
 C {lab_pin.sym} 780 2450 0 0 {name=l332 lab=vc_p_drop}
-T {25 kohm, 0.15 V limit offset at 6 uA} 750 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2420 0 0 {name=R14 w=0.5e-6 l=48e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {23.7 kohm, 0.14 V limit offset at 6 uA} 750 2465 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 2420 0 0 {name=R14 w=0.5e-6 l=46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2390 0 0 {name=l333 lab=vc_n}
 C {lab_pin.sym} 1040 2450 0 0 {name=l334 lab=vc_n_drop}
-T {25 kohm, 0.15 V limit offset at 6 uA} 1010 2465 0 0 0.2 0.2 {}
+T {23.7 kohm, 0.14 V limit offset at 6 uA} 1010 2465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2420 0 0 {name=M39 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2390 0 0 {name=l335 lab=vcc}
 C {lab_pin.sym} 1280 2420 0 0 {name=l336 lab=vc_p_drop}
