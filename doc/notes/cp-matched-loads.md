@@ -80,4 +80,4 @@ The tracking tails, standing sinks and keep-alive sinks are long devices on a ga
 
 ## Open
 
-The control limit still acts through the pump current only, so it does not clamp in hold (the review's finding on a stopped clock). In the long hold at the limit in turbo, vc moved from the limit back to -222 mV (tt), -172 mV (ss_hot) and -178 mV (ff_cold) over 620 ns, towards zero, because the return and the loads do not cancel exactly past 250 mV. The supply current is 0.8 to 1.0 mA against the plan's 0.3 mA, mostly the turbo tails (264 uA) and the sampler (100 uA). The pdcp bench, the headroom bench and the closed loop were not run on this cell here unless stated in the results above.
+The control limit still acts through the pump current only, so it does not clamp in hold (the review's finding on a stopped clock). In the long hold at the limit in turbo, vc moved from the limit back to -222 mV (tt), -172 mV (ss_hot) and -178 mV (ff_cold) over 620 ns, towards zero, because the return and the loads do not cancel exactly past 250 mV. The supply current is 0.8 to 1.0 mA against the plan's 0.3 mA, mostly the turbo tails (264 uA) and the sampler (100 uA). The pdcp bench keeps row offset (1.99 ps at tt) but gives no offset_mm figure, because the pump's gate lines and sampler have not settled when its sweep is read (see the note on pdcp with the matched-load pump). The headroom bench, the model and the closed loop were not run on this cell.

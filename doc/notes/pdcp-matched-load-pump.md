@@ -1,0 +1,14 @@
+# pdcp with the matched-load pump: the pump turns too late on most samples
+
+The pdcp bench was run at tt on the pump with matched diode loads (`signoff sim -j 2 --samples 16 signoff/cowmix.toml pdcp --corner tt`, commit 2b49baf, schematic). Row offset is met with 1.99 ps (the earlier pump gave 0.00 ps). Row offset_mm printed no figure: 10 of the 16 samples gave no offset, so the row counts as not measured.
+
+| Sample | Detector flip, pump turn, receiver flip (cycle) | offset_ps |
+|---|---|---|
+| nominal | 169, 174, 170 | 1.99 |
+| 3, 9, 11, 13, 14, 15 | 163 to 177, 167 to 178, 165 to 178 | -5.49 to 4.99 |
+| 1, 4 to 8, 10, 12, 16 | 160 to 177, 198, 164 to 177 | none, the pump never turned inside the sweep |
+| 2 | 198, 141, 198 | none, the receivers were not ready when the window opened |
+
+On nine samples the pump's vc kept falling to the end of the sweep, so its net charge never changed sign although the detector flipped. The sweep is read from 60 to 85 ns after the supply ramp. The pump's line of long devices (tracking tails, standing sinks and keep-alive sinks, about 0.7 pF on a 12 uA reference) and its turbo line (about 2.5 pF on 20 uA) take 60 to 100 ns to reach their levels, and the base-current sampler takes about 300 ns. In the nominal run the pump's common mode still moved by 67 mV over the sweep. While these lines settle, the tails' mismatch and the unsettled return act as an offset of the pump that the sweep's 0.5 ps a cycle cannot cross in 60 cycles.
+
+The fix is in the pump: a start-up that charges both gate lines and the sampler's base node within the bias cell's own 45 to 60 ns. That was not done here. Sample 2 failed for the detector's start, as in the note on the pdcp offset after the merge.
