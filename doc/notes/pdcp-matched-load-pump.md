@@ -11,4 +11,6 @@ The pdcp bench was run at tt on the pump with matched diode loads (`signoff sim 
 
 On nine samples the pump's vc kept falling to the end of the sweep, so its net charge never changed sign although the detector flipped. The sweep is read from 60 to 85 ns after the supply ramp. The pump's line of long devices (tracking tails, standing sinks and keep-alive sinks, about 0.7 pF on a 12 uA reference) and its turbo line (about 2.5 pF on 20 uA) take 60 to 100 ns to reach their levels, and the base-current sampler takes about 300 ns. In the nominal run the pump's common mode still moved by 67 mV over the sweep. While these lines settle, the tails' mismatch and the unsettled return act as an offset of the pump that the sweep's 0.5 ps a cycle cannot cross in 60 cycles.
 
+Sample 1 was run again by hand from its signoff deck with the sweep moved later (skew0 -235 ps, 500 cycles, read from cycle 440, that is 185 ns after the ramp). It then gave 0 ps, with the detector flip at cycle 475 and the pump turn at 477, so the pump works once settled. Its common mode still moved by 62 mV over that sweep.
+
 The fix is in the pump: a start-up that charges both gate lines and the sampler's base node within the bias cell's own 45 to 60 ns. That was not done here. Sample 2 failed for the detector's start, as in the note on the pdcp offset after the merge.
