@@ -14,3 +14,19 @@ On nine samples the pump's vc kept falling to the end of the sweep, so its net c
 Sample 1 was run again by hand from its signoff deck with the sweep moved later (skew0 -235 ps, 500 cycles, read from cycle 440, that is 185 ns after the ramp). It then gave 0 ps, with the detector flip at cycle 475 and the pump turn at 477, so the pump works once settled. Its common mode still moved by 62 mV over that sweep.
 
 The fix is in the pump: a start-up that charges both gate lines and the sampler's base node within the bias cell's own 45 to 60 ns. That was not done here. Sample 2 failed for the detector's start, as in the note on the pdcp offset after the merge.
+
+## Sweep read from cycle 440
+
+The pump's start-up was not mended, so the bench now reads its sweep from cycle 440 (185 ns after the ramp) over 60 cycles, with skew0 at -235 ps so that the window still opens with ckref 15 ps early (commit 5f59cd4). Sample 1 then took 163 s of transient analysis.
+
+The signoff run at tt (`signoff sim -j 2 --samples 16 --out build/signoff/pdcp.tt signoff/cowmix.toml pdcp --corner tt`, commit 5f59cd4, schematic) was stopped after four samples had started, because the nominal run had already failed. Samples 1 and 2 gave figures.
+
+| Run | Detector flip, pump turn, receiver flip (cycle) | Common mode over the sweep, mV | offset_ps |
+|---|---|---|---|
+| nominal | stopped at 33.7 ns | | none |
+| sample 1 | 470, 472, 471 | -62 | 0.5 |
+| sample 2 | 471, 473, 468 | -91 | 2.5 |
+
+The nominal run stopped at 33.7 ns with "Timestep too small", trouble with xcp.xq3, the return pair. At that time the pump's long-device gate line (node sd) is still at 56 mV, because the bias cell has not started, so the tracking tails, the standing sinks and the return's keep-alive sinks M79, M80 carry nothing. With no load current, vc floats up to 1.98 V common mode while bc_p and bc_n sit near 1.2 V, so Q3 and Q4 are saturated by 0.78 V. The failure depends on the time points. The same deck runs past 45 ns with the step cap at 4 ps in place of 8 ps, or with skew0 at -235.25 ps, and the earlier window (skew0 -85 ps) ran through. Wire loads of 5 fF on bc_t, bc_p and bc_n did not help. Neither change was kept, because each only moves the time points past a saturated return pair.
+
+Rows offset and offset_mm therefore stay unmet at tt. The fix remains in the pump: its gate lines must follow the bias cell within a few ns of its start, and the return pair must stay out of saturation while vc floats up before the tails conduct.
