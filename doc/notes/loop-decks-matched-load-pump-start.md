@@ -23,9 +23,12 @@ Every run below is the schematic. The curve deck at tt ran whole through the loo
 | acquire | ss_hot | clean | 1.58, 1.63, 1.87 | +20.9, +22.3, +19.7 |
 | step | ss_hot | clean | 1.58, 1.62, 1.85 | +78.1, +80.7, +73.9 |
 | middle | ss_hot | clean | 1.58, 1.63, 1.87 | -24.4, -26.0, -23.0 |
+| acquire | ff_cold | clean | 1.83, 2.03, 2.30 | +20.7, +24.8, +17.6 |
+| step | ff_cold | clean | 1.83, 1.99, 2.24 | +77.5, +84.8, +69.5 |
+| middle | ff_cold | clean | 1.83, 2.03, 2.30 | -24.2, -28.7, -21.0 |
 
-The presets are +21.4 mV (acquire), +80.1 mV (step) and -25.0 mV (middle), and every deck holds its difference within 8 mV over the first 60 ns. Runs of 60 ns took 80 to 97 s of CPU each, one at a time on a shared machine.
+The presets are +21.4 mV (acquire), +80.1 mV (step) and -25.0 mV (middle), and every deck holds its difference within 11 mV over the first 60 ns. Runs of 60 ns took 80 to 116 s of CPU each, one at a time on a shared machine.
 
 ## Open
 
-The pump is not ready when the loop starts. Its long-device gate line (node sd) is still at 0.17 V at 60 ns at tt and at 0.05 V at ss_hot, because it follows the bias cell, so the tracking tails and the return's keep-alive sinks carry nothing while the logic leaves reset at 10 ns. Meanwhile vc floats up with no load current, to a common mode of 2.10 V at tt and 1.87 V at ss_hot at 60 ns, against 1.24 V and 1.10 V in tracking in the cp bench. The same state stops the pdcp bench's nominal run at 33.7 ns (see the note on pdcp with the matched-load pump). The closed loop was not run here, so whether the acquisition still meets its lock time from this start is not known.
+The pump is not ready when the loop starts. Its long-device gate line (node sd) is still at 0.17 V at 60 ns at tt, 0.05 V at ss_hot and 0.41 V at ff_cold, because it follows the bias cell, so the tracking tails and the return's keep-alive sinks carry nothing while the logic leaves reset at 10 ns. Meanwhile vc floats up with no load current, to a common mode of 2.10 V (tt), 1.87 V (ss_hot) and 2.30 V (ff_cold) at 60 ns, against 1.24, 1.10 and 1.39 V in tracking in the cp bench. The same state stops the pdcp bench's nominal run at 33.7 ns (see the note on pdcp with the matched-load pump). The closed loop was not run here, so whether the acquisition still meets its lock time from this start is not known.
