@@ -1,21 +1,18 @@
 pdcp static sampling offset of the detector and pump
 
 .param tbit=416.667p tedge=40p swing=0.3
-.param creep=0.5p skew0=-235p cycles=500
-.param tstart=2n first=440
+.param creep=0.5p skew0=-85p cycles=200
+.param tstart=2n first=140
 
 * Supplies ramp up in 2 ns and the run starts with uic, as in the whole
 * deck. The detector, pump and bias cell are on vcc; the data receiver,
 * the converters and the control pairs are their loads, on vccl.
 
-* The sweep is read from cycle 440 (185 ns) on, with ckref 15 ps early.
+* The sweep is read from cycle 140 (60 ns) on, with ckref 15 ps early.
 * The bias cell needs 45 to 60 ns after the ramp, and the receivers only
 * regenerate near full tail current, so an earlier window reads start-up
-* decisions as flips. The pump's long-device gate lines take 60 to 100 ns
-* and its base-current sampler about 150 ns more, and while they settle
-* the pump's own offset outruns the sweep. The measure below also
-* refuses a window that opens before both receivers give full-size
-* decisions.
+* decisions as flips. The measure below also refuses a window that opens
+* before both receivers give full-size decisions.
 vcc vcc 0 pwl(0 0 2n {vdd})
 vccl vccl 0 pwl(0 0 2n {vdd})
 vddl vddl 0 pwl(0 0 2n {vdd_logic})

@@ -113,13 +113,13 @@ def flip_at(cycle):
 
 
 def test_sweep_opens_after_start_up():
-    # Check the window opens after the pump's gate lines and sampler settle
-    assert edge(FIRST) > 184.5e-9
+    # Check the window opens near 60 ns, where the slowest bias start ends
+    assert edge(FIRST) > 59.5e-9
     assert skew(FIRST) == pytest.approx(-15.5, abs=0.01)
     assert skew(CYCLES - 2) == pytest.approx(13.5, abs=0.01)
 
 
-@pytest.mark.parametrize("rx, turn", [(FIRST + 30, FIRST + 40), (FIRST + 36, FIRST + 25)])
+@pytest.mark.parametrize("rx, turn", [(170, 180), (176, 165)])
 def test_offset_known_answer(tmp_path, rx, turn):
     # Place the receiver's flip and the pump's turn, in both orders
     print(f"pdcp measure: receiver flip at cycle {rx}, pump turn at cycle {turn}")
@@ -133,27 +133,27 @@ def test_offset_known_answer(tmp_path, rx, turn):
 
 def test_flip_sign_is_one_to_zero(tmp_path):
     # Swap the decisions, so the sweep opens on 0
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), lambda k: k >= FIRST + 30, FIRST + 35)
+    figures, log = run_measure(tmp_path, flip_at(168), lambda k: k >= 170, 175)
     assert "offset_ps" not in figures
     assert "one flip each 0" in log
 
 
 def test_dithering_receiver_gives_no_offset(tmp_path):
     # Let the receiver flip back once after its first flip
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), lambda k: k < FIRST + 30 or k == FIRST + 33, FIRST + 35)
+    figures, log = run_measure(tmp_path, flip_at(168), lambda k: k < 170 or k == 173, 175)
     assert "offset_ps" not in figures
     assert "decision changes 1 (detector), 3 (receiver)" in log
 
 
 def test_no_flip_gives_no_offset(tmp_path):
     # Hold the receiver at 1 through the sweep
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), lambda k: True, FIRST + 35)
+    figures, log = run_measure(tmp_path, flip_at(168), lambda k: True, 175)
     assert "offset_ps" not in figures
 
 
 def test_small_decisions_at_window_give_no_offset(tmp_path):
     # Keep the receiver's swing at a quarter until well after the window opens
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), flip_at(FIRST + 30), FIRST + 35, rx_settle=FIRST + 5)
+    figures, log = run_measure(tmp_path, flip_at(168), flip_at(170), 175, rx_settle=FIRST + 5)
     assert "offset_ps" not in figures
     assert "receivers ready 0" in log
 
@@ -161,13 +161,13 @@ def test_small_decisions_at_window_give_no_offset(tmp_path):
 @pytest.mark.parametrize("turn", [FIRST, CYCLES])
 def test_pump_turn_outside_sweep_gives_no_offset(tmp_path, turn):
     # Put the pump's lowest reading at either end of the window
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), flip_at(FIRST + 30), turn)
+    figures, log = run_measure(tmp_path, flip_at(168), flip_at(170), turn)
     assert "offset_ps" not in figures
     assert "pump turn inside 0" in log
 
 
 def test_missing_ckref_gives_no_offset(tmp_path):
     # Stop ckref, so no crossing of it is found
-    figures, log = run_measure(tmp_path, flip_at(FIRST + 28), flip_at(FIRST + 30), FIRST + 35, ckref=False)
+    figures, log = run_measure(tmp_path, flip_at(168), flip_at(170), 175, ckref=False)
     assert "offset_ps" not in figures
     assert re.search(r"no offset, failed crossings [1-9]", log)

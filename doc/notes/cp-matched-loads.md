@@ -1,6 +1,8 @@
 # cp: matched diode loads and a base-current return
 
-The pump in `cells/cp.sch` now has diode-connected hv PMOS loads with cross-coupled hv PMOS of exactly the same size (8u/8u) on each side of vc. Each side carries the same current whatever the difference, so the loads restore nothing, while their diodes hold the common mode near vcc - 1.25 V in every gear and in hold without a loop that must settle. The control pairs' base current is given back by a return pair on vc, and the idle turbo tails are steered to vcc. The cell's ports are unchanged.
+This pump is not in the tree. Its cell is `cells/cp.sch` of commit 2b49baf, with the loop-deck and pdcp changes of commit 97233d40. It met cp_leak at every corner, but its gate lines follow the bias cell by tens of ns, so its return pair saturates while vc floats at the start, the pdcp bench stops there, and the closed loop was never run on it (see the notes on the loop decks and on pdcp with this pump). The earlier pump stays in the tree until that start is mended.
+
+The pump described here has diode-connected hv PMOS loads with cross-coupled hv PMOS of exactly the same size (8u/8u) on each side of vc. Each side carries the same current whatever the difference, so the loads restore nothing, while their diodes hold the common mode near vcc - 1.25 V in every gear and in hold without a loop that must settle. The control pairs' base current is given back by a return pair on vc, and the idle turbo tails are steered to vcc. The cell's ports are unchanged.
 
 | Part | Devices | Purpose |
 |---|---|---|

@@ -1,5 +1,7 @@
 # Loop decks with the matched-load pump: start from the supply ramp
 
+Neither this pump nor the deck change below is in the tree (commit 97233d40 holds both).
+
 With the matched-load pump (see the note on the pump's matched diode and cross-coupled loads), the loop bench stopped in its mixer-curve deck at the first time points at tt ("Timestep too small" at 34 fs, trouble with node xtop.xcp.bc_n). This was seen in `signoff sim -j 1 --out build/signoff/loop.tt signoff/cowmix.toml loop --corner tt` on the merge of commit 0542050.
 
 The curve deck drives vc_p and vc_n from ideal sources at 1.45 V plus or minus half the level from time zero, while the supplies ramp from zero over 2 ns with `uic`. The return pair Q3, Q4 has its bases on vc and its collectors on the diode nodes bc_p and bc_n, whose only other paths are hv PMOS devices with their wells on vcc. With vc at 1.45 V and vcc at zero, the base-collector junctions and the PMOS drain junctions are all forward-biased at once, and ngspice finds no first time point. This is the same fault as in the note on the curve deck with the redrawn pump, and the same deck fix applies. The cell itself is not at fault, because on the chip vc is the pump's own node and rises with the supply.

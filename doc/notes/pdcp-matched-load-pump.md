@@ -1,5 +1,7 @@
 # pdcp with the matched-load pump: the pump turns too late on most samples
 
+This pump is not in the tree, and neither is the later pdcp window described below (commit 97233d40 holds both).
+
 The pdcp bench was run at tt on the pump with matched diode loads (`signoff sim -j 2 --samples 16 signoff/cowmix.toml pdcp --corner tt`, commit 2b49baf, schematic). Row offset is met with 1.99 ps (the earlier pump gave 0.00 ps). Row offset_mm printed no figure: 10 of the 16 samples gave no offset, so the row counts as not measured.
 
 | Sample | Detector flip, pump turn, receiver flip (cycle) | offset_ps |
