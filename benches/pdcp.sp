@@ -69,7 +69,9 @@ xwvc_p vc_p 0 cparasitic C=40f
 xwvc_n vc_n 0 cparasitic C=40f
 
 .option method=trap reltol=1e-4
-.tran 2p {tstart+cycles*tbit} 0 8p uic
+* Cap the step at 6 ps, as in the whole deck. With 8 ps one mismatch
+* sample stopped on a collapsing step in a control-pair load.
+.tran 2p {tstart+cycles*tbit} 0 6p uic
 .csparam tb={tbit}
 .csparam ncycles={cycles}
 .csparam first={first}
@@ -127,24 +129,37 @@ while k lt ncycles - 1
   let k = k + 1
 end
 
-* Find the one change of each receiver's decision, from 1 at -15 ps to 0.
-* A sweep that opens on a 0 or changes more than once gives no flip.
+* Find where each receiver's decision changes from 1 at -15 ps to 0.
+* Without memory a receiver may change back and forth once or twice at
+* its threshold, so changes within 2 cycles (1 ps, the hysteresis budget)
+* count as one flip at their middle. A sweep that opens on a 0, ends on a
+* 1 or changes over a wider band gives no flip.
 let det_flip = 0
 let rx_flip = 0
+let det_first = 0
+let rx_first = 0
 let det_changes = 0
 let rx_changes = 0
 let k = first + 1
 while k lt ncycles - 1
   if det_bits[k] ne det_bits[k - 1]
     let det_changes = det_changes + 1
+    if det_first eq 0
+      let det_first = k
+    end
     let det_flip = k
   end
   if rx_bits[k] ne rx_bits[k - 1]
     let rx_changes = rx_changes + 1
+    if rx_first eq 0
+      let rx_first = k
+    end
     let rx_flip = k
   end
   let k = k + 1
 end
+let det_end = det_bits[ncycles - 2]
+let rx_end = rx_bits[ncycles - 2]
 let det_start = det_bits[first]
 let rx_start = rx_bits[first]
 if det_swing lt 1e8 & rx_swing lt 1e8
@@ -188,12 +203,12 @@ echo "pdcp: detector flip at cycle $&det_flip, pump turn at cycle $&pump_flip, d
 * Report only a clean sweep: every crossing found, full-size decisions
 * when the window opens, one flip each, and the pump turning inside it.
 let ready = det_swing gt 0.1 & det_swing lt 1e8 & rx_swing gt 0.1 & rx_swing lt 1e8 & abs(cm_first) lt 1e8 & abs(cm_last) lt 1e8
-let clean = det_start eq 1 & rx_start eq 1 & det_changes eq 1 & rx_changes eq 1
+let clean = det_start eq 1 & rx_start eq 1 & det_end eq 0 & rx_end eq 0 & det_changes gt 0 & rx_changes gt 0 & det_flip - det_first le 2 & rx_flip - rx_first le 2
 let inside = pump_flip gt first + 1 & pump_flip lt ncycles - 2
 if bad eq 0 & ready & clean & inside
   let pump_skew = (skews[pump_flip] + skews[pump_flip - 1])/2
-  let rx_skew = (skews[rx_flip] + skews[rx_flip - 1])/2
-  let det_skew = (skews[det_flip] + skews[det_flip - 1])/2
+  let rx_skew = (skews[rx_flip] + skews[rx_first - 1])/2
+  let det_skew = (skews[det_flip] + skews[det_first - 1])/2
   let offset = pump_skew - rx_skew
   echo "balance_ps = $&pump_skew"
   echo "receiver_ps = $&rx_skew"

@@ -145,6 +145,23 @@ def test_dithering_receiver_gives_no_offset(tmp_path):
     assert "decision changes 1 (detector), 3 (receiver)" in log
 
 
+def test_flip_within_two_cycles_is_one_flip_at_its_middle(tmp_path):
+    # Let the detector change at 167, back at 168 and again at 169, as a receiver without memory does at its threshold
+    figures, log = run_measure(tmp_path, lambda k: k < 167 or k == 168, flip_at(172), 180)
+    step = P["creep"] * 1e12
+    assert "decision changes 3 (detector), 1 (receiver)" in log
+    assert figures["detector_ps"] == pytest.approx((skew(166) + skew(169)) / 2, abs=0.1), log[-1500:]
+    assert figures["receiver_ps"] == pytest.approx(skew(172) - step / 2, abs=0.1)
+    assert figures["offset_ps"] == pytest.approx((180 - 172) * step, abs=0.05)
+
+
+def test_receiver_ending_on_one_gives_no_offset(tmp_path):
+    # Let the receiver flip and come back for good, two changes within the band
+    figures, log = run_measure(tmp_path, flip_at(168), lambda k: k < 170 or k >= 172, 175)
+    assert "offset_ps" not in figures
+    assert "one flip each 0" in log
+
+
 def test_no_flip_gives_no_offset(tmp_path):
     # Hold the receiver at 1 through the sweep
     figures, log = run_measure(tmp_path, flip_at(168), lambda k: True, 175)
