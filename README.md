@@ -17,44 +17,46 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit a17546f with an empty HOME (8 cores, 92 minutes, pytest 522 passed, SIGNOFF OPEN, spec 37 of 54), which includes the loop, model, headroom and block benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit 3096145 with an empty HOME (8 cores, 39 minutes, pytest 595 passed, SIGNOFF OPEN, spec 41 of 58), which includes the loop, model, headroom, quadrant and block benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 402.5 ns after reset) | 1 (lock 452.8 ns after reset) | 1 (lock 347.7 ns after reset) | CI, loop |
-| crossing_tt, crossing: swaps in the acquisition and after the step, the smaller | at least 1 | 1 (1 and 1) | 1 (1 and 1) | 1 (1 and 1) | CI, loop |
-| dither: tracking dither, worst of the acquisition past the boundary and the mid-curve run | at most 15 ps | 12.69 ps (boundary 10.96, mid-curve 12.69) | 11.38 ps (boundary 10.25, mid-curve 11.38) | 12.68 ps (boundary 9.40, mid-curve 12.68) | CI, loop |
-| model_step: model against transistors on the step | at most 20% | 60.8% | 78.7% | 61.9% | CI, loop |
-| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.3 mW | (26.2 mW) | (35.6 mW) | CI, loop |
-| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 1400 / 2000 (false lock) | 1460 / 773 | 680 / 2000 (false lock) | bench model by hand on commit 28cdc1f |
-| offset: static sampling offset, detector and pump | +-15 ps | 0.00 ps | 0.00 ps | -0.50 ps | CI, pdcp |
-| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -10.22 to +10.22 ps (sigma 3.41 ps) | | | CI, pdcp |
-| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | clockpath by hand on commit e3a99d7 (50 ns of settling), not in CI |
-| duty_mm: the same with 8 samples | 48 to 52% | no figure: all 32 samples refused by the settling check | | | clean-clone run of commit 0aa962a (20 ns of settling) |
-| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | clockpath by hand on commit e3a99d7, not in CI |
-| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.39 / 1.09 ps | 0.68 / 1.32 ps | 0.66 / 0.67 ps | quadrant by hand on commit 2cd1b86, not in CI |
-| quad_step_mm: the same with 8 samples | at most 5 ps | not run | | | |
-| supply_jitter, random_jitter | 12 ps pp, 2 ps rms | not built | | | |
-| npn_vce: largest collector-emitter voltage | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | CI, headroom |
-| npn_vbc: largest forward base-collector voltage | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | CI, headroom |
-| bist_good, bist_dcc_flag | 1 | bist bench not built | | | |
-| logic_bench: failures of the logic bench (18 cases) | 0 | 0 | | | CI, RTL |
-| logic_reset: outputs unknown after reset | 0 | 0 | | | CI, RTL |
-| slack_setup, slack_hold, route_violations, logic power and area | | flow not built | | | |
-| cp_leak: pump leak over +-250 mV, share of a tracking step | at most 10% | 44.2% | no figure | 32.4% | CI |
-| cp_leak_mm: the same with 16 samples, mean + 3 sigma | at most 10% | 73.9% | | | CI |
-| dcccp_offset: the DCC integrator's own duty offset | +-0.67% | -0.055% | +0.056% | -0.004% | CI |
-| dcccp_offset_mm: the same with 8 samples, mean +- 3 sigma | +-0.67% | 1.66% | | | CI |
-| bias_vbg_*, bias_ib_*: vbg and output current after every ramp and forced start | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | CI |
-| dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | CI |
+| Row | Limit | tt | ss_hot | ff_cold | Status | Run |
+|---|---|---|---|---|---|---|
+| lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 349.2 ns after reset) | 1 (lock 386.2 ns after reset) | 1 (lock 298.1 ns after reset) | met | CI, loop |
+| crossing_tt, crossing: swaps in the acquisition and after the step, the smaller | at least 1 | 1 (1 and 1) | 1 (1 and 1) | 1 (1 and 1) | met | CI, loop |
+| dither: tracking dither, worst of the acquisition past the boundary and the mid-curve run | at most 15 ps | 2.83 ps (boundary 0.69, mid-curve 2.83) | 1.82 ps (boundary 0.52, mid-curve 1.82) | 5.12 ps (boundary 0.80, mid-curve 5.12) | met | CI, loop |
+| model_step: model against transistors on the step | at most 20% | 22.5% | 48.7% | 34.9% | missed | CI, loop |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.4 mW | (26.2 mW) | (35.6 mW) | met | CI, loop |
+| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 580 / 507 ns | 2000 / 2000 ns (some runs never lock) | 640 / 2000 ns (some runs never lock at 2.4 GHz) | missed | CI, model |
+| false_locks: model runs whose flag rises more than 15 ps from lock, 1.6 / 2.4 GHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met | CI, model |
+| offset: static sampling offset, detector and pump | +-15 ps | 0.505 ps | 0.50 ps | 0.50 ps | met | CI, pdcp |
+| offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -6.31 to +7.93 ps | | | met | CI, pdcp |
+| pdrx_hysteresis: difference of pdrx's flip points going up and down | at most 1 ps | 0.575 ps | 0.485 ps | 0.60 ps | met | CI, pdrx |
+| duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | missed (not in CI) | clockpath by hand on commit e3a99d7 (50 ns of settling) |
+| duty_mm: the same with 8 samples | 48 to 52% | no figure: all 32 samples refused by the settling check | | | missed | clean-clone run of commit 0aa962a (20 ns of settling) |
+| duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | missed (not in CI) | clockpath by hand on commit e3a99d7 |
+| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | no figure: 4 / 2 of 4 swaps step backward (down to -0.96 ps) | no figure: 4 / 4 backward (down to -1.09 ps) | no figure: 2 / 4 backward (down to -0.75 ps) | missed | CI, quadrant |
+| quad_step_mm: the same with 8 samples | at most 5 ps | no figure: 2 to 4 of 4 swaps backward in every sample (down to -1.35 ps) | | | missed | CI, quadrant |
+| supply_jitter, random_jitter | 12 ps pp, 2 ps rms | | | | not built | |
+| npn_vce: largest collector-emitter voltage, vc held at 60 mV | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | met in this state | CI, headroom |
+| npn_vbc: largest forward base-collector voltage, vc held at 60 mV | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | met in this state | CI, headroom |
+| bist_good, bist_dcc_flag | 1 | | | | not built | |
+| logic_bench: failures of the logic bench (20 cases) | 0 | 0 | | | met | CI, RTL |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | met | CI, RTL |
+| slack_setup, slack_hold, route_violations, logic power and area | | | | | not built | |
+| cp_leak: pump leak over +-250 mV, share of a tracking step | at most 10% | 44.2% | no figure | 32.4% | missed | CI |
+| cp_leak_mm: the same with 16 samples, mean + 3 sigma | at most 10% | 66.1% | | | missed | CI |
+| dcccp_offset: the DCC integrator's own duty offset | +-0.67% | -0.055% | +0.056% | -0.004% | met | CI |
+| dcccp_offset_mm: the same with 8 samples, mean +- 3 sigma | +-0.67% | 1.66% | | | missed | CI |
+| bias_vbg_*, bias_ib_*: vbg and output current after every ramp and from the low, designed and saturated states | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | met | CI |
+| dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | met | CI |
 
-Power is a row at tt alone. The loop's boundary run is now two decks, an acquisition that ends 512 bus cycles into tracking at every corner and a step run that starts in lock ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)). A redesigned pump with current-source loads and a base-current return met cp_leak on its own bench and locked the loop at every corner, but in the headroom deck's long hold its common mode stayed high and forward-biased the control pairs by up to 0.77 V, so the earlier pump is back in the tree and cp_leak stands in the pending list ([doc/notes/cp-leak-redesign.md](doc/notes/cp-leak-redesign.md)). The model misses model_step because its block-bench mixer curve differs from the whole path's at the quadrant's end, the transistor pump restarts later after a swap, and the transistors dither more ([doc/notes/model-step-error.md](doc/notes/model-step-error.md)). lock_time is missed at lock positions on a quadrant boundary and with 45 and 55% inputs ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). The clock-path bench's nominal cases meet duty and duty_flag_clear by hand, and its mismatch samples are refused by its settling check ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). It is out of CI for its run time, so all three rows stand in the pending list. The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. The detector no longer remembers its last decision (pdrx's latch is erased in every track phase), and the loop's dither fell from 9.4 to 12.7 ps to 0.5 to 5.1 ps ([doc/notes/pdrx-hysteresis.md](doc/notes/pdrx-hysteresis.md)). The logic now releases the pump in turbo two logic cycles after reset, holds a swap for two cycles, never counts a class that starts a swap as a reversal, and also qualifies lock on one round trip across a boundary ([doc/notes/rtl-logic.md](doc/notes/rtl-logic.md)). lock_time is missed because the pump in the tree leaks 25 to 79% of a tracking step, which makes one-sign runs longer than R in settled tracking, and because its turbo slews at under half the budget ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). A pump with matched loads and a base-current return met cp_leak on its own bench, but it does not start with the bias cell, so it is not in the tree ([doc/notes/cp-matched-loads.md](doc/notes/cp-matched-loads.md)). Every swap at the pump's control limit steps the phase backward by up to about 1 ps, because the quadrants' curves meet at the replica's own assert point, so the quadrant bench prints no step ([doc/notes/quadrant-curves-meet-at-assert.md](doc/notes/quadrant-curves-meet-at-assert.md)). The headroom rows are judged with vc held at 60 mV; a bench over every reachable state, which is not in the tree, finds forward Vbc of 0.45 to 0.87 V at the start-up, at the control limit and with the clock stopped ([doc/notes/headroom-reachable-states.md](doc/notes/headroom-reachable-states.md)). The clock-path bench is out of CI for its run time ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
 | Cell | Figure | Value | Run |
 |---|---|---|---|
-| bias | vbg and output current at tt, ss_hot, ff_cold, the same after 2 ns to 1 ms ramps and from both forced states | 1.2048 / 1.2145 / 1.1996 V, 20.58 / 18.71 / 22.82 uA | CI |
+| bias | vbg and output current at tt, ss_hot, ff_cold, the same after 2 ns to 1 ms ramps and from the low, designed and saturated states | 1.2048 / 1.2145 / 1.1996 V, 20.58 / 18.71 / 22.82 uA | CI, commit 3096145 |
 | bias | supply current | 0.079 mA | CI |
 | clkamp | duty-sensor thresholds at 2.4 GHz, tt (8 samples: mean, sigma) | 56.49 / 43.52% (56.49 +- 0.33, 43.45 +- 0.38%) | bench clkamp, commit 46411a6 |
 | dcccp | slew, common mode, range flags at tt | 3.99 mV/ns, 1.50 V, +-424 mV | CI |
@@ -63,13 +65,13 @@ Block figures, from the schematic. Figures marked CI come from the signoff run o
 | mixpair | phase step at each quadrant boundary (static selects) | 0.59 to 0.61 ps | bench mixpair, commit 35b37e5 |
 | xor | output duty at quadrature inputs, loaded by outbuf | 53.4% | bench xor, commit 7819e6b |
 | outbuf | rise and fall time, swing, edge shift over the dcc port | 54.3 ps, 272 mV, +49 / -47 ps | bench outbuf, commit 1bedd61 |
-| pdrx | static sampling offset (single copy, no mismatch) | -0.33 ps | bench pdrx, commit 35b37e5 |
+| pdrx | flip points going up and down at 0.1 ps a bus cycle, tt / ss_hot / ff_cold | -0.775 and -1.35 / -0.165 and -0.65 / -0.20 and -0.80 ps | CI, commit 3096145 |
 | cp | leak over +-250 mV as a share of a tracking step, tt / ff_cold | 44.2 / 32.4% | CI |
 | cp | turbo step (vc per bus cycle at 2.4 GHz), common mode in tracking and turbo | 2.29 mV, 1.495 / 1.485 V | CI |
-| qbd | hi assert and release (as weight of slot X on a mixer's control pair) | 189.1 mV (0.123%), 170.1 mV (0.251%) | bench qbd, commit a55fc75 |
-| qbd | assert lag at 5 mV/ns | 10.4 ns | bench qbd, commit a55fc75 |
+| qbd | hi assert and release (as weight of slot X on a mixer's control pair), tt / ss_hot / ff_cold | 0.241 / 0.242 / 0.244%, 0.488 / 0.466 / 0.499% | bench qbd, commit 70bacf3 |
+| qbd | assert lag at 10 mV/ns, tt / ss_hot / ff_cold | 7.5 / 7.3 / 6.3 ns | bench qbd, commit 70bacf3 |
 | clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 49.91 to 50.35% | bench clockpath, commit e3a99d7 |
-| quadrant | largest phase step over 12 swaps at the replica's own points, tt, 1.6 / 2.4 GHz | 1.39 / 1.09 ps | bench quadrant, commit 2cd1b86 |
+| quadrant | signed steps of the four swaps at the control limit, tt, 2.4 GHz | -0.96, +0.09, -0.87, +0.02 ps | CI, commit 3096145 |
 
 ## Getting started
 
@@ -90,7 +92,7 @@ On a fresh machine, two commands do all the set-up and the work:
 | `make clockpath CORNER=tt` | the clock path with both duty loops at 45 and 55% input and both clock rates (`SAMPLES=8` adds the mismatch samples) |
 | `make quadrant CORNER=tt` | the quadrant bench at both clock rates (see [doc/quadrant.md](doc/quadrant.md)) |
 
-The quadrant bench takes 10.7 to 16.3 core-minutes a case, so it is left out of the signoff configuration and lives in `benches/long.toml`. Its rows stand in `signoff/pending` with the figures of the runs made by hand. The clock-path bench, at 7.5 to 8.7 minutes a case with 50 ns of settling and 44 cases with its mismatch samples, lives there too (`make clockpath`), because in the signoff configuration it pushed `.ci/run` past two hours.
+The quadrant bench takes about 2 core-minutes a case and runs in the signoff configuration, 22 runs a signoff run with its mismatch samples. The clock-path bench, at 7.5 to 8.7 minutes a case with 50 ns of settling and 44 cases with its mismatch samples, is left out of it and lives in `benches/long.toml` (`make clockpath`), because in the signoff configuration it pushed `.ci/run` past two hours. That file also holds the window bench, which finds where two quadrants' curves meet against the replica's assert point (`signoff sim benches/long.toml window --corner tt`).
 
 ## Repository
 
@@ -98,7 +100,7 @@ The quadrant bench takes 10.7 to 16.3 core-minutes a case, so it is left out of 
 |---|---|
 | `cells/` | xschem leaf cells, netlisted by `make cells` into `build/cells/` |
 | `spice/` | hand-written levels above the leaves: `mixpair.sp` (two mixers and the XOR) and `cowmix.sp` (the analog top) |
-| `benches/` | one ngspice bench for each cell, the pdcp, dcccp_offset and quadrant benches, and the configurations of the long benches and the crossing corners |
+| `benches/` | one ngspice bench for each cell, the pdcp, dcccp_offset, quadrant and window benches, and the configurations of the long benches and the crossing corners |
 | `rtl/` | the loop logic in SystemVerilog (lock and gear, phase FSM, register block, DCC monitor, self-test), run inside ngspice through d_cosim on Icarus |
 | `cowmix/` | the Python package: ngspice runner and waveform measures, block measurements, the fit and the phase-domain model, the loop, headroom, clock-path, logic and reset benches, and the entry points that signoff calls |
 | `beh/` | behavioural views of every cell, used by the behavioural loop test |
@@ -133,25 +135,25 @@ Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice 
 
 ## The phase-domain model
 
-`make model` measures the mixer curve, the pump, the detector and the boundary flags on short block benches, fits the model's parameters and sweeps lock time over 40 start phases, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across both boundaries. The equations, the benches and the results are in [doc/model.md](doc/model.md). The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
+`make model` measures the mixer curve of each of the four quadrants on a deck of the phase path (qdiv, mixpair and outbuf), the pump with its restart after a swap, the detector with its offset and hysteresis, and the boundary flags with their thresholds and lags, on short block benches. It fits the model's parameters and sweeps lock time over 40 start phases in all four quadrants, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across all four boundaries, and counts false locks (runs whose flag rises more than 15 ps from lock). The equations, the benches and the results are in [doc/model.md](doc/model.md). The model's logic is the RTL's, flop for flop, and a table test plays the same class sequences through both. The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
 
-R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. With the pump deck that reads the pump after it settles, the model asks for at most 2, 3 and 15 at ff_cold and at tt at 1.6 GHz, but for G = 19 and L = 39 at tt at 2.4 GHz and up to 35, 119 and 165 at ss_hot (bench model by hand on commit 28cdc1f), because the pump in the tree leaks 25 to 79% of a step at 200 mV. Such values would slow the step response past the loop bench's run, so the defaults wait for the leak to be removed. A redesigned pump, which is not in the tree, brought the asks to at most 2, 3 and 20 at every corner.
+R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for up to 12, 29 and 38 at tt and ff_cold and up to 47, 106 and 153 at ss_hot (bench model on the tree of commit 57fa802, schematic), because the pump in the tree leaks 25 to 79% of a step at 200 mV. A larger G slows the worst lock, so the defaults wait for the leak to be removed.
 
 ## Run time
 
-Core-minutes per bench from `.ci/run` on a clean clone of commit a17546f (8 cores, empty HOME), the last whole CI run. It took 92 minutes and ended SIGNOFF OPEN. The loop bench gives the CPU time that each of its ngspice runs reports. The other benches ran at nice 10 beside the loop decks (command benches) or at the same priority (deck benches), so their figures are wall time summed over their runs and overstate their core-minutes.
+Core-minutes per bench from `.ci/run` on a clean clone of commit 3096145 (8 cores, empty HOME), the last whole CI run. It took 39 minutes, with signoff's seven jobs for 38 of them and the unit tests beside them, and ended SIGNOFF OPEN. The loop bench gives the CPU time that each of its ngspice runs reports. For the deck benches the figure is ngspice's transient time summed over their runs, taken while they shared the cores, so it overstates their own cost. The plan's budget is given beside each bench.
 
-| Bench | tt | ss_hot | ff_cold | Core-minutes |
-|---|---|---|---|---|
-| loop (mixer curve and block benches, then the acquisition of 1550 bus cycles, the step run of 1850 and the mid-curve run of 1000 side by side) | 17 + 49 + 58 + 32 | 15 + 47 + 55 + 30 | 18 + 55 + 66 + 37 | 478 |
-| model, both clock rates (wall) | | | | 74 |
-| pdcp with 16 samples at tt (wall) | | | | 62 |
-| headroom (wall) | | | | 23 |
-| dcccp, dcccp_offset with 8 samples at tt (wall) | | | | 32 |
-| cp with 16 samples at tt, bias (wall) | | | | 23 |
-| logic, reset | | | | under 1 |
+| Bench | Runs | Core-minutes | Plan's budget |
+|---|---|---|---|
+| loop (mixer curve and block benches, then the acquisition of 1550 bus cycles, the step run of 1850 and the mid-curve run of 1000 side by side) | 3 corners | 59 (tt), 55 (ss_hot), 65 (ff_cold); the longest deck is the step run at ff_cold, 24.3 | 230 |
+| model, both clock rates (block decks only) | 6 | 13.7 | 30 |
+| headroom | 3 | 8.6 | 24 |
+| quadrant, with 16 samples at tt | 22 | 76.6 (under contention) | 132 |
+| pdcp, with 16 samples at tt | 19 | 20.2 (under contention) | |
+| cp with 16 samples at tt, pdrx | 22 | 8.4 (under contention) | |
+| bias, dcccp, dcccp_offset, logic, reset | 17 | not measured apart | |
 
-The step run at ff_cold is the longest path: it ended 89 minutes after signoff began, after its mixer curve and 66 core-minutes of its own, because it shared the eight cores with eight other loop decks and the deck benches for its first 45 minutes. The other benches ended 3 minutes after it. The run is over the 75 minutes that CI allows on 8 cores, and a transistor loop run takes 147 to 175 core-minutes a corner against 25. Both limits stand in the pending list, with the attempts in [doc/notes/deck-run-time.md](doc/notes/deck-run-time.md). The clock-path and quadrant benches are out of CI for their run time.
+The loop decks now cost a third of what they cost before the detector lost its memory (147 to 175 core-minutes a corner in the CI run of commit a17546f), with the same lengths in bus cycles. The clock-path bench is still outside CI, and the ripple, bist, noise and extracted-mixpair benches are not built, so the whole budget of the plan has not been measured.
 
 ## Open items
 
