@@ -310,4 +310,4 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - Locked at mid-curve at tt and 2.4 GHz, the whole deck's pdrx flips from early to late at +9 ps of skew and back at -3 ps, and the pump follows within one bus cycle, so the 12 ps of detector memory, not the loop's latency, makes the 9.4 to 12.7 ps of dither. Alone on its bench, crept at 0.15 ps a bus cycle, pdrx flips at +0.03 ps and -11.5 ps.
      - high
      - The receiver's latch erased in every track phase, hysteresis under 1 ps at every corner, and the measured hysteresis in the model.
-     - The pdrx bench, which ramps the skew up and then down at 0.1 ps a bus cycle (row pdrx_hysteresis: 0.575, 0.485 and 0.60 ps at tt, ss_hot and ff_cold, commit 9c273eb), the model's detector deck with the same ramp, and the loop bench (row dither: 2.83 ps at tt against 12.64 ps before, by hand on the tree of commit 57fa802).
+     - The pdrx bench, which ramps the skew up and then down at 0.1 ps a bus cycle (row pdrx_hysteresis: 0.575, 0.485 and 0.60 ps at tt, ss_hot and ff_cold, commit 9c273eb), the model's detector deck with the same ramp, and the loop bench (row dither: 2.83, 1.82 and 5.12 ps at tt, ss_hot and ff_cold in the CI run of commit 3096145, against 12.69, 11.38 and 12.68 ps before).
