@@ -120,7 +120,7 @@ The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuratio
 | step | vc at lock in quadrant 1, with lock set and the tracking gear; ckref steps back 30 degrees at bus cycle 700, so the loop turns back across the same boundary | 1850 bus cycles |
 | mid-curve | vc at lock at the steepest point of quadrant 0, from reset | 1000 bus cycles |
 
-The acquisition's last 512 bus cycles lie in tracking at every corner, because the latest turbo exit seen there is bus cycle 983 (ss_hot). The step run's logic is the same RTL in a wrapper (`benches/cosim_locked.sv`) that loads quadrant 1 at the reset release, and lock and the tracking gear at the run release after clk_ok ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)).
+The acquisition's last 512 bus cycles lay in tracking at every corner in the CI run of commit 3096145, which the bench checks before it prints their dither. The step run's logic is the same RTL in a wrapper (`benches/cosim_locked.sv`) that loads quadrant 1 at the reset release, and lock and the tracking gear at the run release after clk_ok ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)).
 
 | Figure | Meaning |
 |---|---|
