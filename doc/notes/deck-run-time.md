@@ -34,3 +34,7 @@ The whole deck runs at 1.7 to 2.3 s of CPU a bus cycle at 2.4 GHz (boundary runs
 The critical path of `.ci/run` was the ff_cold loop: its mixer curve, then its boundary run of 2650 bus cycles, about 118 minutes of one core. The boundary run is now split at the step into an acquisition of 1550 bus cycles and a step run of 1850 that starts in lock in quadrant 1, from a logic wrapper that loads the quadrant, lock and the tracking gear ([loop-split-runs.md](loop-split-runs.md)). That adds about 750 bus cycles a corner, the step run's approach to the step, but takes 800 off the longest deck.
 
 Attempt 4 shortened the wall time and not the core-minutes. The longest deck fell from 2650 to 1850 bus cycles, and the whole run from more than 120 minutes (commit a052ca3, with the clock-path bench in CI) to 92, but a corner now simulates about 4400 bus cycles of whole deck against 3650, and the nine loop decks that run side by side for the first 45 minutes leave each about 0.9 of a core and raise the CPU time a bus cycle from about 1.7 s, with the bench run alone, to 1.9 to 2.2 s. A further lever, not taken: run signoff itself at nice 10 and let the loop take its priority back, so that the deck benches, which signoff starts at the normal priority, no longer share the first 45 minutes with the loop decks.
+
+## The detector without memory
+
+In the clean-clone CI run of commit 3096145 the same three decks, with the same lengths in bus cycles, took 59, 55 and 65 core-minutes at tt, ss_hot and ff_cold (curve, block decks and the three runs), against 156, 147 and 175 in the run of commit a17546f. The acquisition took 1045 to 1215 s of CPU, the step run 1230 to 1458 s and the mid-curve run 664 to 797 s, so every deck is now within 25 core-minutes, and `.ci/run` took 39 minutes. The change between the two runs that touches every deck is pdrx, whose latch is now erased in every track phase (see the note on pdrx's hysteresis), together with the new lock rules and the trimmed replica. The loop now dithers by 0.5 to 5.1 ps instead of 9 to 13 ps. The time points per bus cycle were not compared between the two runs, so the cause of the speed-up is not shown; the likely one is that the latches no longer regenerate from a held state every cycle, which cost the step-size control its shortest steps.
