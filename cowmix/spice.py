@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import numpy
 
@@ -110,8 +111,13 @@ def write_spiceinit(folder):
             raise SpiceError(f"missing OSDI model {path}")
         lines.append(f"osdi '{path}'")
 
+    # Replace the file whole, because the loop starts three decks in one folder
+    # and an ngspice that reads a half-written file loads no OSDI models.
     path = pathlib.Path(folder) / ".spiceinit"
-    path.write_text("\n".join(lines) + "\n")
+    handle, partial = tempfile.mkstemp(prefix=".spiceinit.", dir=path.parent)
+    with os.fdopen(handle, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    os.replace(partial, path)
     return path
 
 

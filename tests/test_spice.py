@@ -191,6 +191,14 @@ def test_write_spiceinit(tmp_path, fake_kit):
     assert lines[2:] == [f"osdi '{fake_kit / name}'" for name in spice.OSDI_FILES]
 
 
+def test_write_spiceinit_again_leaves_one_whole_file(tmp_path, fake_kit):
+    # Write it twice into one folder, as three loop decks do
+    spice.write_spiceinit(tmp_path)
+    path = spice.write_spiceinit(tmp_path)
+    assert len(path.read_text().splitlines()) == 2 + len(spice.OSDI_FILES)
+    assert [item.name for item in tmp_path.glob(".spiceinit*")] == [".spiceinit"]
+
+
 def test_write_spiceinit_errors(tmp_path, monkeypatch, fake_kit):
     (fake_kit / "r3_cmc.osdi").unlink()
     with pytest.raises(spice.SpiceError, match="r3_cmc.osdi"):
