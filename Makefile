@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells rtl loop model clockpath quadrant signoff test clean
+.PHONY: all setup cells rtl loop model clockpath quadrant check signoff test clean
 
 all: setup cells rtl
 
@@ -60,6 +60,9 @@ clockpath: all
 quadrant: all
 	signoff sim -j 1 --out build/signoff/$@.$(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),--samples 0) signoff/cowmix.toml $@ --corner $(CORNER)
 
+check: all
+	$(PYTHON) -m pytest -q tests
+
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml
 
@@ -70,9 +73,13 @@ signoff: all
 # slots beside the three loop jobs keep the 22 quadrant runs off that path.
 SIGNOFF_JOBS ?= 7
 
+# Stop signoff in time for the pending list to print inside CI's two hours
+SIGNOFF_MINUTES ?= 105
+
 test: all
 	@nice -n 10 $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1 & tests_pid=$$!; \
-	status=0; signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml || status=$$?; \
+	status=0; timeout --kill-after=60 $(SIGNOFF_MINUTES)m signoff run -j $(SIGNOFF_JOBS) signoff/cowmix.toml || status=$$?; \
+	[ $$status -ne 124 ] || echo "signoff stopped after $(SIGNOFF_MINUTES) minutes"; \
 	tests=0; wait $$tests_pid || tests=$$?; \
 	echo "unit tests:"; cat build/pytest.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
