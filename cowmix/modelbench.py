@@ -312,14 +312,24 @@ def run_limits(parameters, frequency, settings=None) -> RunLimits:
 
 # Step response against the transistors
 
-def step_error_pct(transistor_skew, model_skew, step, transistor_quadrant=None, model_quadrant=None) -> float:
-    """Largest gap between the two step responses, as a share of the step, in percent.
+SETTLE_BAND = 15e-12
 
-    Both skews are the output edge against ckref in seconds, one value a bus cycle,
-    from the first output edge after ckref steps to the end of the run, over the same
-    cycles. The error is 100 max |transistor - model| / |step| over that whole span.
-    Where quadrant traces are given and the two runs make a different number of
-    swaps, the responses differ in kind and the error is at least 100%.
+
+def step_gaps(transistor_skew, model_skew, step, transistor_quadrant=None, model_quadrant=None,
+              cycle=model.LOGIC_DIVIDE) -> dict:
+    """The four gaps of the model's step response against the transistors', in percent.
+
+    Both skews are the output edge against ckref in seconds, one value a bus cycle from
+    the first output edge after ckref steps. Each is averaged over logic cycles of
+    `cycle` bus cycles, so the dither that row dither judges does not count twice.
+    trace is the largest gap of the averaged traces and mean the gap of the settled
+    means, both against the step; half and settle are the differences of the times to
+    cross half the step and to settle within 15 ps, against the transistors' times.
+    A settled mean is that of the last quarter of an averaged trace, and both traces'
+    times are taken against the transistors' own, because the loop waits at the quadrant
+    boundary near half the step and a level of the model's own would move its crossing
+    by the whole wait. Where quadrant traces are given, the swaps must match in number
+    and order.
     """
     measured = _trace(transistor_skew, "transistor skew")
     modelled = _trace(model_skew, "model skew")
@@ -331,15 +341,60 @@ def step_error_pct(transistor_skew, model_skew, step, transistor_quadrant=None, 
         raise measure.MeasureError("step error: step is not a number") from None
     if not math.isfinite(size) or size == 0:
         raise measure.MeasureError("step error: step must be finite and not zero")
-    error = 100.0 * float(np.max(np.abs(measured - modelled))) / size
 
     if (transistor_quadrant is None) != (model_quadrant is None):
         raise measure.MeasureError("step error: give both quadrant traces or neither")
     if transistor_quadrant is not None:
-        swaps = [int(np.count_nonzero(np.diff(_trace(trace, "quadrant")))) for trace in (transistor_quadrant, model_quadrant)]
+        swaps = [_swaps(trace) for trace in (transistor_quadrant, model_quadrant)]
         if swaps[0] != swaps[1]:
-            error = max(error, 100.0)
-    return error
+            raise measure.MeasureError(f"step error: transistor quadrants {swaps[0]} against model {swaps[1]}")
+
+    measured = _averaged(measured, cycle, "transistor skew")
+    modelled = _averaged(modelled, cycle, "model skew")
+    settled = _settled(measured)
+    measured_times = _response(measured, settled, size, cycle, "transistor skew")
+    modelled_times = _response(modelled, settled, size, cycle, "model skew")
+    return {
+        "trace": 100.0 * float(np.max(np.abs(measured - modelled))) / size,
+        "half": 100.0 * abs(modelled_times[0] - measured_times[0]) / measured_times[0],
+        "settle": 100.0 * abs(modelled_times[1] - measured_times[1]) / measured_times[1],
+        "mean": 100.0 * abs(_settled(modelled) - settled) / size,
+    }
+
+
+def step_error_pct(transistor_skew, model_skew, step, transistor_quadrant=None, model_quadrant=None,
+                   cycle=model.LOGIC_DIVIDE) -> float:
+    """model_error_pct: the largest of the four gaps of step_gaps."""
+    return max(step_gaps(transistor_skew, model_skew, step, transistor_quadrant, model_quadrant, cycle).values())
+
+
+def _averaged(trace, cycle, name):
+    count = trace.size // cycle
+    if count < 4:
+        raise measure.MeasureError(f"step error: {name} spans {count} logic cycles, fewer than 4")
+    return trace[:count * cycle].reshape(count, cycle).mean(axis=1)
+
+
+def _settled(trace):
+    return float(np.mean(trace[-max(2, trace.size // 4):]))
+
+
+def _response(trace, settled, size, cycle, name):
+    """Times to half the step and to settle within the band around settled, in bus cycles."""
+    error = np.abs(trace - settled)
+    inside = np.flatnonzero(error <= size / 2)
+    if inside.size == 0:
+        raise measure.MeasureError(f"step error: {name} never comes within half the step of the settled mean")
+    outside = np.flatnonzero(error > SETTLE_BAND)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first >= trace.size:
+        raise measure.MeasureError(f"step error: {name} does not settle within 15 ps by its last logic cycle")
+    return (int(inside[0]) + 1) * cycle, (first + 1) * cycle
+
+
+def _swaps(quadrants):
+    trace = _trace(quadrants, "quadrant").astype(int)
+    return [int(value) for value in trace[np.r_[True, np.diff(trace) != 0]]]
 
 
 def _trace(values, name):
@@ -388,7 +443,10 @@ def model_error_pct(parameters, frequency, skew_after, quadrant_after, vc, quadr
     skew_after = _trace(skew_after, "transistor skew")
     trace = model_step_response(parameters, frequency, vc, quadrant, skew_before, step, skew_after.size,
                                 turbo=turbo, locked=locked)
-    return step_error_pct(skew_after, trace.skew, step, quadrant_after, trace.quadrant)
+    gaps = step_gaps(skew_after, trace.skew, step, quadrant_after, trace.quadrant)
+    print("model step gaps: " + ", ".join(f"{name} {value:.1f}%" for name, value in gaps.items()),
+          file=sys.stderr, flush=True)
+    return max(gaps.values())
 
 
 # Bench

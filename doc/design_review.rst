@@ -225,7 +225,7 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - The step is 34.7 ps, so 20% is 6.9 ps, while the transistors dither by 10 to 13 ps peak to peak. A model with the exact mean fails, and so would two transistor runs that differ only in dither phase.
      - high
      - Both traces averaged over each logic cycle, and the figure is the largest of four gaps (averaged trace, time to half the step, time to settle within 15 ps, settled mean), with the swaps equal in number and order.
-     - Not covered yet. model_error_pct keeps the definition of a largest gap per bus cycle (pending model_step).
+     - tests/test_modelbench.py (known answers of each gap, the largest picked in both orders, swaps that differ in number or order, a short or garbled trace, the wait at the boundary near half the step) and the loop bench (row model_step).
    * - 32
      - Quadrants 2 and 3 take the curves of quadrants 0 and 1, and starts lie only in quadrants 0 and 1, so two of the four physical boundaries are never modelled.
      - medium

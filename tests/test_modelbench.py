@@ -13,41 +13,76 @@ STEP = 30 / 360 / FREQUENCY
 
 # Step error
 
-def response(cycles=600, tau=120):
+def response(cycles=1280, tau=120):
     return STEP * numpy.exp(-numpy.arange(cycles) / tau)
 
 
-def test_step_error_known_answer():
-    model_skew = response()
-    transistor = model_skew.copy()
-    transistor[200] += 0.1 * STEP
-    assert modelbench.step_error_pct(transistor, model_skew, STEP) == pytest.approx(10.0)
-    assert modelbench.step_error_pct(model_skew, transistor, STEP) == pytest.approx(10.0)
-    assert modelbench.step_error_pct(transistor, model_skew, -STEP) == pytest.approx(10.0)
+def held(cycles_held, cycles=1280, offset=0.0):
+    return numpy.where(numpy.arange(cycles) < cycles_held, STEP, 0.0) + offset
+
+
+def test_step_gaps_times_known_answer():
+    gaps = modelbench.step_gaps(held(320), held(640), STEP)
+    print(f"step gaps, model twice as slow: {gaps}")
+    assert gaps["half"] == pytest.approx(100 * (672 - 352) / 352)
+    assert gaps["settle"] == pytest.approx(100 * (672 - 352) / 352)
+    assert gaps["trace"] == pytest.approx(100.0)
+    assert gaps["mean"] == pytest.approx(0.0, abs=1e-9)
+    gaps = modelbench.step_gaps(held(640), held(320), STEP)
+    assert gaps["half"] == pytest.approx(100 * (672 - 352) / 672)
+    assert modelbench.step_gaps(held(320), held(640), -STEP)["half"] == pytest.approx(100 * (672 - 352) / 352)
+
+
+def test_step_gaps_settled_mean_known_answer():
+    gaps = modelbench.step_gaps(held(320), held(320, offset=5 * PS), STEP)
+    assert gaps["mean"] == pytest.approx(100 * 5 * PS / STEP)
+    assert gaps["trace"] == pytest.approx(100 * 5 * PS / STEP)
+    assert gaps["half"] == 0.0 and gaps["settle"] == 0.0
+
+
+def test_step_gaps_time_the_model_against_the_transistors_level():
+    # The loop waits at the boundary near half the step; a small shift of the model's
+    # settled mean must not move its crossing by the whole wait
+    cycles = numpy.arange(1280)
+    transistor = numpy.where(cycles < 64, STEP, numpy.where(cycles < 576, 0.505 * STEP, 0.0))
+    modelled = numpy.where(cycles < 576, transistor, 0.02 * STEP)
+    gaps = modelbench.step_gaps(transistor, modelled, STEP)
+    assert gaps["half"] == 0.0
+    assert gaps["mean"] == pytest.approx(2.0)
+
+
+def test_step_gaps_average_each_logic_cycle():
+    transistor = held(320)
+    dithered = transistor + numpy.where(numpy.arange(1280) % 2, 6 * PS, -6 * PS)
+    assert modelbench.step_error_pct(dithered, transistor, STEP) == pytest.approx(0.0, abs=1e-9)
+    bumped = transistor.copy()
+    bumped[384:416] += 0.3 * STEP
+    assert modelbench.step_error_pct(transistor, bumped, STEP) == pytest.approx(30.0)
 
 
 def test_step_error_picks_the_largest_gap_in_both_orders():
-    base = response()
-    transistor = base.copy()
-    transistor[100] += 0.05 * STEP
-    transistor[400] -= 0.15 * STEP
-    assert modelbench.step_error_pct(transistor, base, STEP) == pytest.approx(15.0)
-    transistor = base.copy()
-    transistor[100] -= 0.15 * STEP
-    transistor[400] += 0.05 * STEP
-    assert modelbench.step_error_pct(transistor, base, STEP) == pytest.approx(15.0)
+    slower = modelbench.step_gaps(response(tau=120), response(tau=150), STEP)
+    print(f"step gaps, model 25% slower: {slower}")
+    assert slower["settle"] > slower["trace"]
+    assert modelbench.step_error_pct(response(tau=120), response(tau=150), STEP) == pytest.approx(slower["settle"])
+    transistor = held(320)
+    bumped = transistor.copy()
+    bumped[384:416] += 0.3 * STEP
+    bumped[160:192] = STEP
+    gaps = modelbench.step_gaps(transistor, bumped, STEP)
+    assert gaps["trace"] > gaps["half"]
+    assert modelbench.step_error_pct(transistor, bumped, STEP) == pytest.approx(gaps["trace"])
 
 
-def test_step_error_slower_model_is_caught():
-    assert modelbench.step_error_pct(response(tau=120), response(tau=240), STEP) > 20.0
-
-
-def test_step_error_swap_count_differs():
+def test_step_error_swaps_must_match():
     skew = response()
-    one_swap = numpy.where(numpy.arange(600) < 150, 0, 1)
-    no_swap = numpy.zeros(600)
+    one_swap = numpy.where(numpy.arange(1280) < 150, 0, 1)
     assert modelbench.step_error_pct(skew, skew, STEP, one_swap, one_swap) == 0.0
-    assert modelbench.step_error_pct(skew, skew, STEP, one_swap, no_swap) >= 100.0
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew, skew, STEP, one_swap, numpy.zeros(1280))
+    backward = numpy.where(numpy.arange(1280) < 150, 0, 3)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew, skew, STEP, one_swap, backward)
 
 
 def test_step_error_bad_inputs_fail():
@@ -63,7 +98,12 @@ def test_step_error_bad_inputs_fail():
     with pytest.raises(MeasureError):
         modelbench.step_error_pct([], [], STEP)
     with pytest.raises(MeasureError):
-        modelbench.step_error_pct(skew, skew, STEP, numpy.zeros(600), None)
+        modelbench.step_error_pct(skew, skew, STEP, numpy.zeros(1280), None)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(skew[:100], skew[:100], STEP)
+    restless = numpy.where(numpy.arange(1280) // 32 % 2, 20 * PS, -20 * PS)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(restless, restless, STEP)
 
 
 def test_model_step_response_settles_on_the_step():

@@ -42,3 +42,9 @@ The largest gaps (12.3 ps at ss_hot, 16.5 ps at tt) fall in the last turbo appro
 | 3 | redesigned pump (not in the tree now), pump deck read after it settles (tables of commit 0aa962a, fit of commit b31c632) | 47.6% | 35.4% | 55.7% |
 
 With the step now taken in a run started in lock (doc/notes/loop-split-runs.md), the clean-clone CI of commit a17546f printed 60.8% (tt), 78.7% (ss_hot) and 61.9% (ff_cold). At ss_hot the step run's gear had returned to turbo 5 bus cycles before the step while it slewed from its preset, so the model starts from a turbo state there; with the step in tracking (first version of the step run, commit 0370733) it was 53.4%. The best figures remain those of the single boundary run: 50.6% at tt (commit ee4b0e3), 44.3% at ss_hot (commit 1c310c2) and 59.9% at ff_cold (commit ee4b0e3).
+
+## Averaged over each logic cycle
+
+model_error_pct now follows the definition of the architecture's verification section. Both skew traces are averaged over each logic cycle of 32 bus cycles from the step, and the figure is the largest of four gaps: the largest gap of the averaged traces, the difference of the times to come within half the step, the difference of the times to settle within 15 ps (both against the transistors' times), and the gap of the settled means, the last three in percent of the step or of the transistors' time. A settled mean is the mean of the last quarter of an averaged trace. The swaps must match in number and order, or the figure is not printed. The bench prints the four gaps on its log.
+
+The first version timed each trace against its own settled mean. On the step-run tables of the CI run of commit d0c478b (schematic, 2.4 GHz), recomputed offline with the loop bench's own fit from the block benches of that run, it gave 8.8% at tt and 31.6% at ff_cold. At ff_cold the whole 31.6% was the time to half the step. The step run locks 15 degrees past the boundary and steps 30 degrees back, so the loop waits at the boundary for its swap at very nearly half the step (19.0 ps on transistors, 18.0 ps in the model, against 17.4 ps). The model's plateau, measured against its own settled mean 0.3 ps higher, counted as inside half the step, and its crossing moved by the whole wait of six logic cycles. Both traces are now timed against the transistors' settled mean, so a shift of the model's mean is judged once, by the mean gap. On the same tables that gives 8.8% at tt (trace 8.8, half 0, settle 0, mean 7.8%) and 9.6% at ff_cold (trace 9.6, half 0, settle 5.0, mean 0.6%). The ss_hot run of that CI stopped before its tables were written (doc/notes/loop-spiceinit-race.md), so ss_hot has no figure on this definition yet.
