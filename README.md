@@ -77,12 +77,14 @@ Block figures, from the schematic. Figures marked CI come from the signoff run o
 
 You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`. signoff is a tool the project needs and does not contain: it runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are installed by the build from `requirements.txt`.
 
-On a fresh machine, two commands do all the set-up and the work:
+On a fresh machine, two commands do all the set-up and the work. The times are wall-clock times on 8 cores from the runs named under Run time.
 
-| Command | What it does |
-|---|---|
-| `make loop CORNER=tt` | installs the Python packages, netlists the cells, compiles the logic, and runs the closed loop on transistors at 2.4 GHz through `signoff sim` (add `FCLK=1.6` for the low end of the clock range) |
-| `make test` | the same build, then the unit tests (pytest) beside `signoff run signoff/cowmix.toml` on every corner, the test log and the pending list; it fails when a test fails and otherwise exits with signoff's status |
+| Command | Time | What it does |
+|---|---|---|
+| `make loop CORNER=tt` | about 25 minutes | installs the Python packages, netlists the cells, compiles the logic, and runs the closed loop on transistors at 2.4 GHz through `signoff sim` (add `FCLK=1.6` for the low end of the clock range) |
+| `make test` | about 45 minutes | the same build, then the unit tests (pytest) beside `signoff run signoff/cowmix.toml` on every corner, the test log and the pending list; signoff is stopped after 105 minutes (`SIGNOFF_MINUTES`) so that the list always prints, and the target fails when a test fails and otherwise exits with signoff's status |
+
+For a quick check after a change, `make check` (about 8 minutes) builds everything and runs the unit tests alone, with no transistor-level bench of signoff.
 
 `.ci/run` calls `make test`. Other targets:
 
@@ -129,7 +131,7 @@ The acquisition's last 512 bus cycles lay in tracking at every corner in the CI 
 | dither_pp_ps | the worse of the acquisition's last 512 bus cycles and the mid-curve run's last 512, each printed only when the gear is in tracking throughout |
 | power_mw | power of the IP's own supplies over the step run's last 128 bus cycles (the receiver loads have their own supply) |
 | lock_ns | from the release of reset to the rise of the lock flag, in the acquisition |
-| model_error_pct | the largest gap between the step run's output skew and the model's, one value a bus cycle from the step to the end, in percent of the step; the model is fitted on the block benches at the same corner while the decks run, and started from the run's state over the logic cycle before the step |
+| model_error_pct | the model's step response against the step run's, both averaged over each logic cycle from the step to the end: the largest of the gap of the averaged traces and the gap of the settled means (in percent of the step) and the differences of the times to come within half the step and to settle within 15 ps (in percent of the transistors' times); it is printed only when both make the same swaps in the same order. The model is fitted on the block benches at the same corner while the decks run, and started from the run's state over the logic cycle before the step |
 
 Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice finds no DC operating point for the whole deck. npn13G2 self-heating is on. The time step is capped at a fiftieth of the bus period and at 6 ps, because a CML latch deciding from balance makes the trapezoidal rule's Jacobian singular at a step of about 9 ps. The KLU solver is used, the clocks come from sources that set no breakpoints, and each run keeps only the vectors it reads (under 100 MB). The eight data receivers on ckout are represented by their clock input stages at the receiver's own currents, with 150 fF of wire per side.
 
