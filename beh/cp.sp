@@ -14,8 +14,10 @@ Brun run gnd V=0.5-0.5*tanh(v(hold,hold_b)/0.05)
 * winding up.
 Bpump_p gnd vc_p I=0.24u*v(gear)*v(run)*v(direction)*(1-min((v(vc_p,cm)/0.15)^2,1)*u(v(direction)*v(vc_p,cm)))
 Bpump_n gnd vc_n I=-0.24u*v(gear)*v(run)*v(direction)*(1-min((v(vc_n,cm)/0.15)^2,1)*u(-v(direction)*v(vc_n,cm)))
-Cside_p vc_p gnd 1p
 Cside_n vc_n gnd 1p
+
+* Hold vc_p on a capacitor named as the cell's, so a deck's preset of its inner plate applies
+xc1 vc_p gnd pumpcap
 
 * Leak toward the 1.45 V common mode
 Vcm cm gnd 1.45
@@ -31,3 +33,8 @@ Bcm_n gnd vc_n I=(1.45-(v(vc_p)+v(vc_n))/2)/10k
 Isupply vcc gnd 0.2m
 
 .ends cp
+
+.subckt pumpcap plate gnd
+Rseries plate 1 1
+C1 1 gnd 1p
+.ends pumpcap

@@ -28,16 +28,6 @@ WINDOW_CYCLES = 128
 DITHER_BAND = 15e-12
 FIRST_EDGE = 100e-12
 
-# Preset the difference alone: the supplies start at zero, so a common mode at t = 0 would
-# forward-bias every control pair; the pump's loads bring it up with the supply
-PRESET_COMMON = 0.0
-
-# Cosim vectors, most significant bit first as d_cosim takes them
-LOGIC_INPUTS = ["clk_ok", "lo", "hi", "pd", "rst_n", "clk"]
-LOGIC_OUTPUTS = [
-    "spare", "quad1", "quad0", "lol", "lock", "hold_b", "hold", "turbo_b", "turbo",
-    "pol_b", "pol", "sel_q_b", "sel_q", "sel_i_b", "sel_i",
-]
 LOGIC_MODEL = netlist.ROOT / "build" / "rtl" / "cowmix_cosim.vvp"
 
 # The same logic loaded with quadrant 1, lock and the tracking gear, for the step run
@@ -121,58 +111,41 @@ def runs(setting: Plan) -> tuple[Run, Run, Run]:
     return acquire, step, middle
 
 
-def logic_lines(vdd_logic: float, in_lock: bool = False) -> list[str]:
-    """The RTL in d_cosim between bridges with explicit delays."""
-    model_file = LOGIC_MODEL_LOCKED if in_lock else LOGIC_MODEL
+DECK = netlist.ROOT / "benches" / "loop.sp"
+
+
+def deck_settings(job: Run) -> dict[str, float]:
+    """The loop deck's parameters for one run."""
+    shift = job.steps[0][1] if job.steps else 0.0
+    return {
+        "period": job.period,
+        "delay": job.reference_delay,
+        "vc": job.vc_preset,
+        "step_cycle": job.step_cycle if job.step_cycle is not None else job.end_cycle,
+        "shift": shift,
+        "stop_cycles": job.end_cycle,
+        "release_cycles": RESET_CYCLES,
+    }
+
+
+def prepare(job: Run, folder) -> str:
+    """The run's deck, with its compiled logic linked into its folder as logic.vvp."""
+    model_file = LOGIC_MODEL_LOCKED if job.in_lock else LOGIC_MODEL
     if not model_file.is_file():
         raise spice.SpiceError(f"missing compiled logic {model_file}")
-    digital_in = " ".join(f"{name}_d" for name in LOGIC_INPUTS)
-    digital_out = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
-    analog_out = " ".join(LOGIC_OUTPUTS)
-    threshold = vdd_logic / 2
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(model_file)
 
-    # One threshold: a clock passing through the unknown state gives Icarus a second edge
-    return [
-        f".model logic_in adc_bridge(in_low={threshold:.3f} in_high={threshold:.3f} rise_delay=1p fall_delay=1p)",
-        f".model logic_out dac_bridge(out_low=0 out_high={vdd_logic:.3f} out_undef={threshold:.3f} t_rise=30p t_fall=30p)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{model_file}"] delay=1p',
-        f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_in",
-        f"alogic [{digital_in}] [{digital_out}] logic",
-        f"alogic_out [{digital_out}] [{analog_out}] logic_out",
-    ]
-
-
-def preset_lines(vc: float) -> list[str]:
-    """Initial voltages of vc and of the pump capacitor's inner plate.
-
-    cap_cmim puts its capacitor behind a series resistor, so an .ic on vc_p alone leaves the
-    inner node at zero and the capacitor at half the preset.
-    """
-    high = f"{PRESET_COMMON + vc / 2:.5f}"
-    low = f"{PRESET_COMMON - vc / 2:.5f}"
-    return [f"v(vc_p)={high}", f"v(xtop.xcp.xc1.1)={high}", f"v(vc_n)={low}"]
-
-
-def loop_deck(job: Run, vcc: float, vdd_logic: float) -> str:
-    """The whole deck with the logic, ckin and a stepped ckref, started from a preset vc."""
-    period = job.period
-    stop = job.end_cycle * period
-    high, low = vcc, vcc - netlist.CML_SWING
-
-    body = netlist.supplies()
-    body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
-    body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE + job.reference_delay, high, low, job.steps)
-    body += netlist.receiver_load("ckout_p", "ckout_n")
-    body += logic_lines(vdd_logic, job.in_lock)
-    release = RESET_CYCLES * period
-    body += [
-        f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd_logic:.3f})",
-        netlist.top_instance(),
-        ".ic " + " ".join(preset_lines(job.vc_preset)),
-        *netlist.transient(period, stop),
-    ]
-    control = netlist.table_run(f"{job.name}.txt", " ".join(COLUMNS[1:]))
-    return netlist.deck(f"cowmix closed loop ({job.name})", body, control)
+    # Keep the step out of the last low time of ckref, as the deck switches there
+    if job.steps:
+        rise = netlist.EDGE / job.period
+        shift = job.steps[0][1]
+        if 0.5 * job.period - rise * job.period - abs(shift) < netlist.EDGE:
+            raise spice.SpiceError(f"ckref: a shift of {shift * 1e12:.1f} ps leaves no low time to switch in")
+    return netlist.bench_deck(DECK, deck_settings(job))
 
 
 def run(frequency: float | None = None) -> dict[str, float]:
@@ -188,7 +161,7 @@ def run(frequency: float | None = None) -> dict[str, float]:
     # Run the three decks side by side, and fit the model on its block benches meanwhile
     acquire, step, middle = runs(setting)
     folder = spice.run_folder("loop")
-    jobs = [(loop_deck(job, vcc, vdd_logic), folder, job.name) for job in (acquire, step, middle)]
+    jobs = [(prepare(job, folder / job.name), folder / job.name, "loop") for job in (acquire, step, middle)]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(modelbench.fitted, frequency)
         spice.run_together(jobs)
@@ -198,7 +171,7 @@ def run(frequency: float | None = None) -> dict[str, float]:
             print(f"loop: model not fitted, so model_error_pct is not printed: {type(error).__name__}: {error}",
                   file=sys.stderr)
             parameters = None
-    tables = [spice.read_table(folder / f"{job.name}.txt") for job in (acquire, step, middle)]
+    tables = [spice.read_table(folder / job.name / "loop.txt") for job in (acquire, step, middle)]
 
     t_step = FIRST_EDGE + step.step_cycle * period
     figures, step_response = evaluate_runs(*tables, period, t_step, release, vcc, vdd_logic, threshold)

@@ -1,5 +1,6 @@
 """Deck assembly for the whole-deck benches."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,6 +65,36 @@ def table_run(path: str, vectors: str) -> list[str]:
         "rusage all",
         f"wrdata {path} {vectors}",
     ]
+
+
+def bench_deck(path: Path, settings: dict[str, float]) -> str:
+    """A deck of benches/ with the corner's header and the cells, and its run settings set.
+
+    Each setting replaces the value of a `.param NAME = VALUE` line of the deck, which must
+    hold exactly one such line for it, and `$ROOT` in an include becomes the project root.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise spice.SpiceError(f"cannot read bench deck {path}: {exc.strerror}") from exc
+    title, _, body = text.partition("\n")
+    lines = body.splitlines()
+
+    # Set the run's parameters
+    for name, value in settings.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise spice.SpiceError(f"{path}: {len(found)} lines '.param {name} = ...', expected one")
+        lines[found[0]] = f".param {name} = {value:.9g}"
+
+    # Resolve the includes against the project
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".include"):
+            lines[index] = line.replace("$ROOT", str(ROOT))
+            if "$" in lines[index]:
+                raise spice.SpiceError(f"{path}: unresolved include {line.strip()!r}")
+    return "\n".join([title, spice.header_text(), spice.cells_text(), *lines, ""])
 
 
 def deck(title: str, body: list[str], control: list[str]) -> str:

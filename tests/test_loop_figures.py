@@ -834,8 +834,39 @@ def test_step_traces_fail_on_a_missing_output_edge():
         loop.step_traces(table, STEP_CYCLE * CYCLE, CYCLE, THRESHOLD)
 
 
-def test_preset_charges_the_pump_capacitor_with_its_sign():
-    lines = loop.preset_lines(0.05)
-    print(lines)
-    assert lines == ["v(vc_p)=0.02500", "v(xtop.xcp.xc1.1)=0.02500", "v(vc_n)=-0.02500"]
-    assert loop.preset_lines(-0.05)[1] == "v(xtop.xcp.xc1.1)=-0.02500"
+def test_loop_deck_takes_the_run_settings(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=2.5\n.param vdd_logic=1.2\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    job = loop.Run("step", CYCLE, 123e-12, -0.05, 1850, 700, in_lock=True)
+    deck = netlist.bench_deck(loop.DECK, loop.deck_settings(job))
+    print(deck[:400])
+    lines = deck.splitlines()
+    assert lines[0].startswith("* loop")
+    assert ".param vdd_logic=1.2" in lines and "* cells" in lines
+    assert ".param delay = 1.23e-10" in lines
+    assert ".param vc = -0.05" in lines
+    assert f".param shift = {-loop.STEP_DEG / 360 * CYCLE:.9g}" in lines
+    assert ".param step_cycle = 700" in lines and ".param stop_cycles = 1850" in lines
+    assert not any("$ROOT" in line for line in lines)
+    assert {".ic v(vc_p)={vc / 2}", ".ic v(xtop.xcp.xc1.1)={vc / 2}", ".ic v(vc_n)={-vc / 2}"} <= set(lines)
+
+
+def test_bench_deck_refuses_an_unknown_or_doubled_setting(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.param a = 1\n.param a = 2\n.param b = 3\n.include $HOME/x.sp\n")
+    with pytest.raises(spice.SpiceError):
+        netlist.bench_deck(deck, {"a": 1.0})
+    with pytest.raises(spice.SpiceError):
+        netlist.bench_deck(deck, {"c": 1.0})
+    with pytest.raises(spice.SpiceError):
+        netlist.bench_deck(deck, {"b": 1.0})
+    with pytest.raises(spice.SpiceError):
+        netlist.bench_deck(tmp_path / "missing.sp", {})

@@ -114,7 +114,7 @@ The cell ports, levels and senses are in [doc/cells.md](doc/cells.md), the logic
 
 ## The loop bench
 
-The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary. It then runs three decks side by side.
+The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuration) runs the whole deck on transistors with the logic in d_cosim, at 2.4 GHz unless `fclk_ghz` is set. It first measures the output delay against vc in quadrants 0 and 1 with the pump held, on the same deck. From that curve it places the reference clock ckref so that lock lies 15 degrees past the quadrant 0/1 boundary. It then runs three copies of `benches/loop.sp` side by side, each in its own folder, with the `.param` lines at the top of the deck set for the run (clock period, ckref delay and step, vc preset, run length) and its compiled logic linked as `logic.vvp`.
 
 | Run | Start | Length |
 |---|---|---|
