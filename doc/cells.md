@@ -65,7 +65,7 @@ The senses below fix the loop's polarity, so every cell must keep them.
 | xor | out_p is high when a and b differ |
 | pdrx | q_p goes high when d_p is above d_n at the rising edge of ck, and holds until the next rising edge |
 | cp | with pol = 0, up_p above up_n makes vc_p - vc_n rise; pol = 1 reverses it; hold = 1 stops the pump; turbo = 1 raises the slew without moving the common mode |
-| qbd | hi is asserted when 1 - w of the mixers' own control pair falls below about 0.125% and released when it rises above about 0.25%; lo does the same for w |
+| qbd | hi is asserted when 1 - w of the mixers' own control pair falls below about 0.24% and released when it rises above 0.47 to 0.50%; lo does the same for w |
 | cml2cmos | out is high when in_p is above in_n; clk_ok is high while in toggles and falls within 100 ns of the clock stopping |
 | tspc16 | out is in divided by 16 |
 
