@@ -48,18 +48,18 @@ xllo lo 0 cparasitic c=10f
 
 * control voltage in units of VT around 1.45 V through 1 kohm per side
 * With the clock still, vc creeps over the hi and then the lo assert point. Once
-* the clock runs, it steps through six levels beside each boundary, 5.5 to 9.0 VT,
-* and the select of the idle slot toggles halfway through each level.
+* the clock runs, it steps through eight levels beside each boundary, 5.5 to 13.2 VT,
+* which passes the pump's control limit at every corner, and the select of the idle
+* slot toggles halfway through each level.
 vunits units 0 pwl(0 {5.5-1.0*creep} {tcreep} {5.5-1.0*creep} {9*tcreep} {5.5+2.1*creep} {9.2*tcreep} {5.5-1.0*creep}
 + {9.4*tcreep} {5.5-1.0*creep} {17.4*tcreep} {5.5+2.1*creep}
-+ {tclock+0*tlevel} 5.5 {tclock+1*tlevel} 5.5 {tclock+1*tlevel+100p} 6.2
-+ {tclock+2*tlevel} 6.2 {tclock+2*tlevel+100p} 6.9 {tclock+3*tlevel} 6.9 {tclock+3*tlevel+100p} 7.6
-+ {tclock+4*tlevel} 7.6 {tclock+4*tlevel+100p} 8.3 {tclock+5*tlevel} 8.3 {tclock+5*tlevel+100p} 9.0
-+ {tclock+6*tlevel} 9.0 {tclock+6*tlevel+100p} 5.5
-+ {tclock+7*tlevel} 5.5 {tclock+7*tlevel+100p} 6.2
-+ {tclock+8*tlevel} 6.2 {tclock+8*tlevel+100p} 6.9 {tclock+9*tlevel} 6.9 {tclock+9*tlevel+100p} 7.6
-+ {tclock+10*tlevel} 7.6 {tclock+10*tlevel+100p} 8.3 {tclock+11*tlevel} 8.3 {tclock+11*tlevel+100p} 9.0)
-vsign sign 0 pwl(0 1 {9.1*tcreep} 1 {9.2*tcreep} {1-2*creep} {17.5*tcreep} {1-2*creep} {17.6*tcreep} 1 {tclock+6*tlevel} 1 {tclock+6*tlevel+100p} -1)
++ {tclock+0*tlevel} 5.5 {tclock+1*tlevel} 5.5 {tclock+1*tlevel+100p} 6.6 {tclock+2*tlevel} 6.6 {tclock+2*tlevel+100p} 7.7
++ {tclock+3*tlevel} 7.7 {tclock+3*tlevel+100p} 8.8 {tclock+4*tlevel} 8.8 {tclock+4*tlevel+100p} 9.9 {tclock+5*tlevel} 9.9 {tclock+5*tlevel+100p} 11.0
++ {tclock+6*tlevel} 11.0 {tclock+6*tlevel+100p} 12.1 {tclock+7*tlevel} 12.1 {tclock+7*tlevel+100p} 13.2 {tclock+8*tlevel} 13.2 {tclock+8*tlevel+100p} 5.5
++ {tclock+9*tlevel} 5.5 {tclock+9*tlevel+100p} 6.6 {tclock+10*tlevel} 6.6 {tclock+10*tlevel+100p} 7.7 {tclock+11*tlevel} 7.7 {tclock+11*tlevel+100p} 8.8
++ {tclock+12*tlevel} 8.8 {tclock+12*tlevel+100p} 9.9 {tclock+13*tlevel} 9.9 {tclock+13*tlevel+100p} 11.0 {tclock+14*tlevel} 11.0 {tclock+14*tlevel+100p} 12.1
++ {tclock+15*tlevel} 12.1 {tclock+15*tlevel+100p} 13.2)
+vsign sign 0 pwl(0 1 {9.1*tcreep} 1 {9.2*tcreep} {1-2*creep} {17.5*tcreep} {1-2*creep} {17.6*tcreep} 1 {tclock+8*tlevel} 1 {tclock+8*tlevel+100p} -1)
 bdiff diff 0 v = v(units) * v(sign) * 8.617333e-5 * (temper + 273.15)
 bvcp drive_p 0 v = vcm + v(diff) / 2
 bvcn drive_n 0 v = vcm - v(diff) / 2
@@ -72,11 +72,13 @@ xwvn vc_n 0 cparasitic c=20f
 vsi si_s 0 pwl(0 0
 + {tclock+0.5*tlevel} 0 {tclock+0.5*tlevel+30p} {vdd_logic} {tclock+1.5*tlevel} {vdd_logic} {tclock+1.5*tlevel+30p} 0
 + {tclock+2.5*tlevel} 0 {tclock+2.5*tlevel+30p} {vdd_logic} {tclock+3.5*tlevel} {vdd_logic} {tclock+3.5*tlevel+30p} 0
-+ {tclock+4.5*tlevel} 0 {tclock+4.5*tlevel+30p} {vdd_logic} {tclock+5.5*tlevel} {vdd_logic} {tclock+5.5*tlevel+30p} 0)
++ {tclock+4.5*tlevel} 0 {tclock+4.5*tlevel+30p} {vdd_logic} {tclock+5.5*tlevel} {vdd_logic} {tclock+5.5*tlevel+30p} 0
++ {tclock+6.5*tlevel} 0 {tclock+6.5*tlevel+30p} {vdd_logic} {tclock+7.5*tlevel} {vdd_logic} {tclock+7.5*tlevel+30p} 0)
 vsq sq_s 0 pwl(0 0
-+ {tclock+6.5*tlevel} 0 {tclock+6.5*tlevel+30p} {vdd_logic} {tclock+7.5*tlevel} {vdd_logic} {tclock+7.5*tlevel+30p} 0
 + {tclock+8.5*tlevel} 0 {tclock+8.5*tlevel+30p} {vdd_logic} {tclock+9.5*tlevel} {vdd_logic} {tclock+9.5*tlevel+30p} 0
-+ {tclock+10.5*tlevel} 0 {tclock+10.5*tlevel+30p} {vdd_logic} {tclock+11.5*tlevel} {vdd_logic} {tclock+11.5*tlevel+30p} 0)
++ {tclock+10.5*tlevel} 0 {tclock+10.5*tlevel+30p} {vdd_logic} {tclock+11.5*tlevel} {vdd_logic} {tclock+11.5*tlevel+30p} 0
++ {tclock+12.5*tlevel} 0 {tclock+12.5*tlevel+30p} {vdd_logic} {tclock+13.5*tlevel} {vdd_logic} {tclock+13.5*tlevel+30p} 0
++ {tclock+14.5*tlevel} 0 {tclock+14.5*tlevel+30p} {vdd_logic} {tclock+15.5*tlevel} {vdd_logic} {tclock+15.5*tlevel+30p} 0)
 bsib sib_s 0 v = v(vdd) - v(si_s)
 bsqb sqb_s 0 v = v(vdd) - v(sq_s)
 rsi si_s sel_i 1k
@@ -116,7 +118,7 @@ alterparam creep=0
 option method=trap
 reset
 let tfine = tck / 50
-let tstop = 100e-9 + 12 * 20 * tck + 2 * tck
+let tstop = 100e-9 + 16 * 20 * tck + 2 * tck
 tran $&tfine $&tstop 0 $&tfine
 echo "window: levels done"
 let ix = @q.xmp.xa.xq14.qnpn13g2[ic]

@@ -240,3 +240,27 @@ C {sg13g2_pr/cap_cmim.sym} 100 1400 0 0 {name=C2 model=cap_cmim w=11e-6 l=11e-6 
 C {lab_pin.sym} 100 1370 0 0 {name=l137 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 100 1430 0 0 {name=l138 sig_type=std_logic lab=vcc}
 T {slows the sum so the slots interpolate} 140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1400 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 1370 0 0 {name=l139 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 380 1400 0 0 {name=l140 sig_type=std_logic lab=cx_p}
+C {lab_pin.sym} 420 1430 0 0 {name=l141 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 420 1400 0 0 {name=l142 sig_type=std_logic lab=gnd}
+T {crossed on Q15, Cbc and Cbe outweigh its Cbc} 440 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 1400 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 1370 0 0 {name=l143 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 680 1400 0 0 {name=l144 sig_type=std_logic lab=cx_n}
+C {lab_pin.sym} 720 1430 0 0 {name=l145 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 720 1400 0 0 {name=l146 sig_type=std_logic lab=gnd}
+T {crossed on Q16, Cbc and Cbe outweigh its Cbc} 740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 1400 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 1370 0 0 {name=l147 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 980 1400 0 0 {name=l148 sig_type=std_logic lab=cy_p}
+C {lab_pin.sym} 1020 1430 0 0 {name=l149 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1020 1400 0 0 {name=l150 sig_type=std_logic lab=gnd}
+T {crossed on Q17, Cbc and Cbe outweigh its Cbc} 1040 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 1400 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 1370 0 0 {name=l151 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1280 1400 0 0 {name=l152 sig_type=std_logic lab=cy_n}
+C {lab_pin.sym} 1320 1430 0 0 {name=l153 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1320 1400 0 0 {name=l154 sig_type=std_logic lab=gnd}
+T {crossed on Q18, Cbc and Cbe outweigh its Cbc} 1340 1440 0 0 0.2 0.2 {}

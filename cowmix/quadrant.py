@@ -236,7 +236,7 @@ def run() -> dict[str, float]:
         figures["step_ps"] = largest * 1e12
     return figures
 
-# Window bench: six vc levels beside each boundary, the idle slot's select toggled
+# Window bench: eight vc levels beside each boundary, the idle slot's select toggled
 # halfway through each, and the qbd assert points found while vc creeps with the
 # clock still
 WINDOW_TABLE = "window.txt"
@@ -244,7 +244,7 @@ WINDOW_COLUMNS = ("time", "v(ck_out_p)", "v(ck_out_n)", "v(ckp_s)", "v(ckn_s)", 
                   "v(vc)", "ix", "iy")
 CREEP_TABLE = "window_creep.txt"
 CREEP_COLUMNS = ("time", "v(vc)", "v(hi)", "v(lo)", "ix", "iy")
-LEVELS = 6
+LEVELS = 8
 WINDOW_SELECTS = ("i",) * LEVELS + ("q",) * LEVELS
 LEVEL_PERIODS = 20
 LEVEL_SETTLE = 3.0
@@ -282,7 +282,9 @@ def share(time, ix, iy, moment, select):
 def meeting(levels, oriented_steps, weights_found):
     """vc and weight where the forward-signed step first turns negative, by linear interpolation.
 
-    Returns (vc, weight, number of sign changes).
+    Returns (vc, weight, number of sign changes, met). Where every level steps
+    forward, met is False and the deepest level's vc and weight are returned, so
+    that a window taken from them is a lower bound.
     """
     levels = measure._values(levels, "levels")
     oriented = measure._values(oriented_steps, "steps")
@@ -297,8 +299,7 @@ def meeting(levels, oriented_steps, weights_found):
     changes = int(numpy.count_nonzero(numpy.diff(numpy.sign(oriented)) != 0))
     backward = numpy.nonzero(oriented <= 0)[0]
     if backward.size == 0:
-        raise measure.MeasureError(
-            f"every level steps forward down to {weights_in[-1]:.4f}%, so the curves meet deeper")
+        return float(levels[-1]), float(weights_in[-1]), changes, False
     index = int(backward[0])
     fraction = oriented[index - 1] / (oriented[index - 1] - oriented[index])
     level = levels[index - 1] + fraction * (levels[index] - levels[index - 1])
@@ -306,7 +307,7 @@ def meeting(levels, oriented_steps, weights_found):
         raise measure.MeasureError("an idle weight is not positive")
     log_weight = numpy.log(weights_in[index - 1]) + fraction * (
         numpy.log(weights_in[index]) - numpy.log(weights_in[index - 1]))
-    return float(level), float(numpy.exp(log_weight)), changes
+    return float(level), float(numpy.exp(log_weight)), changes, True
 
 
 def forward_sense(hi_first, lo_first):
@@ -406,9 +407,14 @@ def window_run() -> dict[str, float]:
         for index, (value, share_value) in enumerate(zip(oriented, weights_here)):
             figures[f"{name}_level{index}_ps"] = value * 1e12
             figures[f"{name}_level{index}_w_pct"] = share_value
-        level, weight, changes = meeting(levels, oriented, weights_here)
-        figures[f"{name}_meet_mv"] = level * 1e3
-        figures[f"{name}_meet_w_pct"] = weight
+        level, weight, changes, met = meeting(levels, oriented, weights_here)
+        if met:
+            figures[f"{name}_meet_mv"] = level * 1e3
+            figures[f"{name}_meet_w_pct"] = weight
+        else:
+            figures[f"{name}_forward_to_mv"] = level * 1e3
+            figures[f"{name}_forward_to_w_pct"] = weight
+        figures[f"{name}_met"] = int(met)
         figures[f"{name}_sign_changes"] = changes
         figures[f"{name}_window_mv"] = (level - points[name]) * 1e3
         figures[f"{name}_window_vt"] = (level - points[name]) / thermal

@@ -280,22 +280,33 @@ def test_meeting_known():
     levels = [0.16, 0.17, 0.18, 0.19]
     found = [value * PS for value in (1.0, 0.5, -0.5, -1.0)]
     print("meeting point", flush=True)
-    level, weight, changes = quadrant.meeting(levels, found, [0.4, 0.2, 0.1, 0.05])
+    level, weight, changes, met = quadrant.meeting(levels, found, [0.4, 0.2, 0.1, 0.05])
     assert level == pytest.approx(0.175)
     assert weight == pytest.approx((0.2 * 0.1) ** 0.5)
     assert changes == 1
+    assert met
 
 
 def test_meeting_uneven_steps():
     # Three quarters of the way from the second level to the third
-    level, weight, _ = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 0.75 * PS, -0.25 * PS], [0.4, 0.2, 0.1])
+    level, weight, _, met = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 0.75 * PS, -0.25 * PS], [0.4, 0.2, 0.1])
+    assert met
     assert level == pytest.approx(0.1775)
     assert weight == pytest.approx(0.2 * 0.5 ** 0.75)
 
 
-def test_meeting_beyond_levels_fails():
-    with pytest.raises(MeasureError, match="meet deeper"):
-        quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 1.0 * PS, 0.5 * PS], [0.4, 0.2, 0.1])
+def test_meeting_beyond_levels_gives_bound():
+    # Every level forward: the deepest level bounds the meeting point
+    print("curves that do not meet", flush=True)
+    level, weight, changes, met = quadrant.meeting([0.16, 0.17, 0.18], [2.0 * PS, 1.0 * PS, 0.5 * PS],
+                                                   [0.4, 0.2, 0.1])
+    assert (level, weight, changes, met) == (pytest.approx(0.18), pytest.approx(0.1), 0, False)
+    level, _, changes, met = quadrant.meeting([-0.16, -0.17, -0.18], [2.0 * PS, 0.5 * PS, 1.0 * PS],
+                                              [0.4, 0.2, 0.1])
+    assert (level, changes, met) == (pytest.approx(-0.18), 0, False)
+
+
+def test_meeting_first_level_backward_fails():
     with pytest.raises(MeasureError, match="meet above"):
         quadrant.meeting([0.16, 0.17, 0.18], [-0.1 * PS, -1.0 * PS, -1.5 * PS], [0.4, 0.2, 0.1])
 
