@@ -61,7 +61,7 @@ xmload_n out_n 0 cparasitic c=20f
 bvc vc 0 v = v(vc_p) - v(vc_n)
 bhalf half 0 v = v(vdd) / 2
 .save v(vc) v(hi) v(lo) v(half) i(vccq) @q.xmix.xq14.qnpn13g2[ic] @q.xmix.xq13.qnpn13g2[ic]
-.save v(xdut.col_p) v(xdut.col_n) v(xdut.tail) v(xmix.ex) v(xmix.ey) v(xmix.tc)
+.save v(xdut.col_p) v(xdut.col_n) v(xdut.tail) v(xmix.ex) v(xmix.ey) v(xmix.tc) v(vc_p) v(vc_n)
 .save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic]
 
 * cap the step at 2 ns to resolve the comparator edges
@@ -162,6 +162,17 @@ if (t_hi_on > 0)
   meas tran mix_tail_hi_ua find mix_tail_ua at=t_hi_on
   print mix_vce_off_hi vce_on_hi mix_vce_on_hi tail_hi_ua mix_tail_hi_ua
 end
+
+* replica headroom over the triangle, vc out to the pump's limit of about 300 mV
+let vbc_a = v(vc_p) - v(xdut.col_p)
+let vbc_b = v(vc_n) - v(xdut.col_n)
+let vbc_fwd = (vbc_a + vbc_b + abs(vbc_a - vbc_b)) / 2
+let vce_rep = (v(xdut.col_p) + v(xdut.col_n) + abs(v(xdut.col_p) - v(xdut.col_n))) / 2 - v(xdut.tail)
+let mix_vce = (v(xmix.ex) + v(xmix.ey) + abs(v(xmix.ex) - v(xmix.ey))) / 2 - v(xmix.tc)
+meas tran vbc_max max vbc_fwd from=0.5u to=20.5u
+meas tran vce_max max vce_rep from=0.5u to=20.5u
+meas tran mix_vce_max max mix_vce from=0.5u to=20.5u
+print vbc_max vce_max mix_vce_max
 
 let icc_ma = -1000 * icc
 print icc_ma

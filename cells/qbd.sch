@@ -36,23 +36,23 @@ C {lab_pin.sym} 760 0 0 0 {name=l113 sig_type=std_logic lab=vc_n}
 C {lab_pin.sym} 800 30 0 0 {name=l114 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 800 0 0 0 {name=l115 sig_type=std_logic lab=gnd}
 T {mixer control device at its own 400 uA, no degeneration} 825 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M3 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 -30 0 0 {name=l116 sig_type=std_logic lab=sense_p}
-C {lab_pin.sym} 1020 0 0 0 {name=l117 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1020 0 0 0 {name=l117 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1060 30 0 0 {name=l118 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} 1060 0 0 0 {name=l119 sig_type=std_logic lab=gnd}
-T {cascode, limits the off-side Vce} 1085 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M4 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, small side's collector a Vbe under the ladder} 1085 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l120 sig_type=std_logic lab=sense_n}
-C {lab_pin.sym} 1280 0 0 0 {name=l121 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1280 0 0 0 {name=l121 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 1320 30 0 0 {name=l122 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 1320 0 0 0 {name=l123 sig_type=std_logic lab=gnd}
-T {cascode, limits the off-side Vce} 1345 -60 0 0 0.2 0.2 {}
+T {diode, small side's collector a Vbe under the ladder} 1345 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1560 0 0 0 {name=R1 w=0.5e-6 l=2.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=50}
 C {lab_pin.sym} 1560 -30 0 0 {name=l124 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1560 30 0 0 {name=l125 sig_type=std_logic lab=top_p}
 T {50 units in parallel, 60 mV at full tail} 1605 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=19.6e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R2 w=0.5e-6 l=20.3e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l126 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1820 30 0 0 {name=l127 sig_type=std_logic lab=sense_p}
 T {about 390 x R1, trimmed on the mixer curve to assert at 0.24%} 1865 -60 0 0 0.2 0.2 {}
@@ -60,22 +60,22 @@ C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5e-6 l=2.5e-6 model=rhigh body=gn
 C {lab_pin.sym} 0 170 0 0 {name=l128 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 230 0 0 {name=l129 sig_type=std_logic lab=top_n}
 T {50 units in parallel, 60 mV at full tail} 45 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=19.6e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=R4 w=0.5e-6 l=20.3e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 170 0 0 {name=l130 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 260 230 0 0 {name=l131 sig_type=std_logic lab=sense_n}
 T {about 390 x R3, trimmed on the mixer curve to assert at 0.24%} 305 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 170 0 0 {name=l132 sig_type=std_logic lab=top_p}
-C {lab_pin.sym} 500 200 0 0 {name=l133 sig_type=std_logic lab=top_p}
-C {lab_pin.sym} 540 230 0 0 {name=l134 sig_type=std_logic lab=sense_p}
+C {lab_pin.sym} 500 200 0 0 {name=l133 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 540 230 0 0 {name=l134 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} 540 200 0 0 {name=l135 sig_type=std_logic lab=gnd}
-T {clamp, off at the thresholds, sets the on-side collector} 565 140 0 0 0.2 0.2 {}
+T {takes the on-side current past the ladder, collector a Vbe under vdump} 565 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 170 0 0 {name=l136 sig_type=std_logic lab=top_n}
-C {lab_pin.sym} 760 200 0 0 {name=l137 sig_type=std_logic lab=top_n}
-C {lab_pin.sym} 800 230 0 0 {name=l138 sig_type=std_logic lab=sense_n}
+C {lab_pin.sym} 760 200 0 0 {name=l137 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 800 230 0 0 {name=l138 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 800 200 0 0 {name=l139 sig_type=std_logic lab=gnd}
-T {clamp, off at the thresholds, sets the on-side collector} 825 140 0 0 0.2 0.2 {}
+T {takes the on-side current past the ladder, collector a Vbe under vdump} 825 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 200 0 0 {name=R5 w=0.5e-6 l=33.7e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l140 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 1040 230 0 0 {name=l141 sig_type=std_logic lab=slow_hi}
@@ -364,3 +364,13 @@ C {lab_pin.sym} 1280 1400 0 0 {name=l325 sig_type=std_logic lab=L_yb}
 C {lab_pin.sym} 1320 1430 0 0 {name=l326 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1320 1400 0 0 {name=l327 sig_type=std_logic lab=gnd}
 T {output inverter} 1345 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1400 0 0 {name=R7 w=0.5e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 1370 0 0 {name=l328 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1560 1430 0 0 {name=l329 sig_type=std_logic lab=vdump}
+T {vdump 0.2 V under vcc, dump leak under 6% at release} 1605 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1400 0 0 {name=M13 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1370 0 0 {name=l330 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 1800 1400 0 0 {name=l331 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1840 1430 0 0 {name=l332 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1840 1400 0 0 {name=l333 sig_type=std_logic lab=gnd}
+T {20 uA for vdump} 1865 1340 0 0 0.2 0.2 {}
