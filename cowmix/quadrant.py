@@ -67,9 +67,11 @@ def step_at(swap, out_edges, phases, period, before_periods=BEFORE, after_period
     # Unwrap the phase inside the window and fit a + b t + c [after] + d (-1)^n
     # The last term takes out the alternation between edges that come from the rise
     # and from the fall of J, which the half-rate mixers leave on the output.
+    # Take the parity from the edge count, because an edge half a period from the
+    # swap rounds either way.
     times = out_edges[chosen] - swap
     unwrapped = numpy.unwrap(phases[chosen], period=period)
-    parity = 1.0 - 2.0 * (numpy.round(times / period) % 2)
+    parity = 1.0 - 2.0 * (numpy.nonzero(chosen)[0] % 2)
     basis = numpy.column_stack((numpy.ones_like(times), times, (times > 0).astype(float), parity))
     solution, _, rank, _ = numpy.linalg.lstsq(basis, unwrapped, rcond=None)
     if rank < 4:

@@ -86,6 +86,15 @@ def test_known_steps(alternation_ps):
     assert quadrant.worst(found) == pytest.approx(3.0, abs=0.05)
 
 
+def test_edges_half_a_period_from_the_swap():
+    # The rise and fall edges of J straddle the half-period point after each swap
+    swaps = [200 * CYCLE + DELAY - 0.5 * CYCLE, 300 * CYCLE + DELAY - 0.5 * CYCLE]
+    table = bench(swaps, [1.0, -2.0], ["i", "q"], alternation_ps=1.0)
+    print("steps with edges half a period from the swap", flush=True)
+    found = measure(table, ("i", "q")) / PS
+    assert found == pytest.approx([1.0, -2.0], abs=0.05)
+
+
 @pytest.mark.parametrize("planted", [[1.0, 3.0], [3.0, 1.0], [-3.0, 1.0], [1.0, -3.0]])
 def test_worst_in_both_orders(planted):
     swaps = [200 * CYCLE + 0.3 * CYCLE, 300 * CYCLE + 0.3 * CYCLE]
