@@ -3,15 +3,17 @@
 .include $ROOT/spice/mixpair.sp
 
 .param fck=2.4g tck={1/fck} tedge=40p
-.param vcm=1.45 tstart=3n tstep=4n
+.param vcm=1.45 tstart=80n tstep=4n
 .param sel_i=0 sel_q=0
 
-* feed the supplies
-vcc vcc 0 {vdd}
-vdiv vccd 0 {vdd}
+* feed the supplies from a 2 ns ramp
+* An operating point at full supply does not converge at tt, and the bias cell
+* starts late at ss_hot, so the levels begin at 80 ns.
+vcc vcc 0 pwl(0 0 2n {vdd})
+vdiv vccd 0 pwl(0 0 2n {vdd})
 
 * bias references from a bias cell on its own supply
-vbsup vbsup 0 {vdd}
+vbsup vbsup 0 pwl(0 0 2n {vdd})
 xbias vbg ib_a ib_b ib_x ibd ibn4 ibn5 ibn6 ibn7 ibn8 ibn9 ibn10 ibn11 ibn12 ibn13 vbsup 0 bias
 
 * drive the clock at CML levels through 50 ohm, rising crossing at tedge/2
@@ -52,7 +54,7 @@ xcn out_n 0 cparasitic C=20f
 .control
 set noaskquit
 let tck = 1/2.4e9
-let tstop = 3n + 5*4n
+let tstop = 80n + 5*4n
 let phase = vector(20)
 let icc = vector(4)
 let duty_min = 100
@@ -85,7 +87,7 @@ while q < 4
   * average the phase of two successive rising edges, late in each step
   let k = 0
   while k < 5
-    let t0 = 3n + (k + 1)*4n - 4*tck
+    let t0 = 80n + (k + 1)*4n - 4*tck
     meas tran te1 when dout=0 rise=1 td=$&t0
     meas tran te2 when dout=0 rise=2 td=$&t0
     let p1 = 360*(te1 - 20p)/tck
@@ -125,7 +127,7 @@ while q < 4
     end
     let k = k + 1
   end
-  meas tran ivcc avg i(vcc) from=3n to=$&tstop
+  meas tran ivcc avg i(vcc) from=80n to=$&tstop
   let icc[q] = -1000*ivcc
   let q = q + 1
 end

@@ -43,17 +43,21 @@ A backward step makes the bench print no step_ps, so rows quad_step and quad_ste
 The window bench (`benches/window.sp`, in `benches/long.toml`) measures where the two quadrants' curves meet, which is the idle slot's weight at which a swap gives no phase step, and the replica's assert point against it, on one deck with one mismatch sample. It runs qdiv, mixpair, the output buffer and qbd at 2.4 GHz, with vc driven from the bench through 1 kohm per side. The deck makes two transient runs:
 
 1. With the bus clock still, vc creeps from 4.5 to 7.6 VT over the hi assert point and then the lo assert point, at about 0.2 mV/ns. vc and the mixer weight are read where each flag asserts, once the flag has been seen released.
-2. With the clock running, vc steps through six levels beside each boundary, from 5.5 to 9.0 VT in steps of 0.7 VT, and the idle slot's select (sel_i at hi, sel_q at lo) toggles halfway through each level of 20 bus periods.
+2. With the clock running, vc steps through eight levels beside each boundary, from 5.5 to 13.2 VT in steps of 1.1 VT, and the idle slot's select (sel_i at hi, sel_q at lo) toggles halfway through each level of 20 bus periods. The deepest level lies past the pump's control limit at every corner (13.2 VT is 310 mV at ff_cold).
 
-Each toggle is fitted as in the quadrant bench, with the first 3 periods of a level left out. A sel_i rise at hi (quadrant 0 to 1) and a sel_q fall at lo (quadrant 3 to 0) are forward swaps, so at a large weight the two boundaries' steps, taken in the same sense of the select, have opposite signs. Both first levels vote on which sign of the output skew is forward. The meeting point is interpolated between the two levels where the forward-signed step first turns negative. If the first level already steps backward, or every level steps forward, the meeting point lies outside the levels and the run fails.
+Each toggle is fitted as in the quadrant bench, with the first 3 periods of a level left out. A sel_i rise at hi (quadrant 0 to 1) and a sel_q fall at lo (quadrant 3 to 0) are forward swaps, so at a large weight the two boundaries' steps, taken in the same sense of the select, have opposite signs. Both first levels vote on which sign of the output skew is forward. The meeting point is interpolated between the two levels where the forward-signed step first turns negative. If the first level already steps backward, the run fails.
+
+The mixer's idle-slot feedthrough leads (see the note on it), so on a nominal mixer every level steps forward and the curves do not meet above the deepest level. The bench then prints the deepest level as hi_forward_to_mv and the window from it, which is a lower bound of the window. Note that below about 0.01% the weight is under the resolution of the averaged slot currents, which carry a few nA of junction current, and it can read slightly negative.
 
 | Figure | Meaning |
 |---|---|
 | hi_assert_mv, lo_assert_mv | replica's assert point as the magnitude of vc |
 | hi_assert_w_pct, lo_assert_w_pct | idle slot's weight in mixer A at that point, static |
-| hi_meet_mv, lo_meet_mv | vc where the quadrants' curves meet |
+| hi_meet_mv, lo_meet_mv | vc where the quadrants' curves meet, if they meet within the levels |
 | hi_meet_w_pct, lo_meet_w_pct | idle slot's weight there, with the clock running |
-| hi_window_mv, lo_window_mv | meeting point less assert point, which must hold the pump's control limit |
+| hi_forward_to_mv, hi_forward_to_w_pct | deepest level and its weight, printed instead where every level steps forward |
+| hi_met, lo_met | 1 where the curves meet within the levels, 0 where the window is a lower bound |
+| hi_window_mv, lo_window_mv | meeting point (or deepest level) less assert point, which must hold the pump's control limit |
 | hi_window_vt, lo_window_vt | the same in VT at the corner's temperature |
 | window_mv, window_vt | the smaller of the two boundaries |
 | hi_levelN_ps, hi_levelN_w_pct | signed step and idle weight at each level |
