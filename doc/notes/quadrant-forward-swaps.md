@@ -76,4 +76,6 @@ The lead cannot simply be made larger. The largest step at the limit is already 
 
 Over the 16 sel_i swaps of the samples, the step is 0.73 ps with a spread of 0.21 ps at one sigma at 2.4 GHz, and 0.52 ps with 0.36 ps at 1.6 GHz. The sel_q swaps give 1.69 and 0.29 ps, and 1.14 and 0.29 ps. So the pump's limit at about 300 mV lands every swap forward with 3.5 sigma of margin at 2.4 GHz for the sel_i swaps and 5.8 sigma for the sel_q swaps, but with only 1.4 sigma for the sel_i swaps at 1.6 GHz. The mixer's own mismatch accounts for about 0.05 ps of that spread (the feedthrough note), so most of the 0.36 ps comes from elsewhere in the swap, as the unmatched runs at 1.6 GHz before this change already spread from -0.68 to +1.20 ps.
 
+The phase of the output's rising edges alternates by 1 to 10 ps between edges from J's rise and J's fall, and that alternation settles after each clock restart and changes at a swap. A fit with separate alternation terms before and after the swap, tried on the same tables by hand, moved the sel_i steps at 1.6 GHz by under 0.02 ps (sample 2 from -0.140 to -0.124 ps) and the sel_i steps at 2.4 GHz down by 0.05 to 0.17 ps, so the fit's model does not explain the backward swaps, and the bench's fit was left as it is.
+
 Before the replica's network was changed, samples 1 to 4 at 2.4 GHz on commit 19431f9 stepped forward at every swap, by 0.55 to 1.95 ps, and cost 2.05 to 2.42 core-minutes each.
