@@ -150,3 +150,150 @@ def test_ranked_no_devices_fails():
     table, _ = two_devices(0.2, 0.1)
     with pytest.raises(spice.SpiceError, match="no npn13G2"):
         headroom.ranked(table, [], START)
+
+
+def test_ranked_window_end():
+    table, devices = two_devices(0.1, 0.1)
+    table["v(xq2.b)"] += bump(0.9, at=190e-9)
+    print("bump at 190 ns judged only in a window that holds it")
+    assert headroom.ranked(table, devices, START, 180e-9)["vbc"][0][0] == pytest.approx(0.1, abs=1e-9)
+    assert headroom.ranked(table, devices, START)["vbc"][0] == pytest.approx((0.6, "xq2"), abs=1e-9)
+
+
+def test_ranked_empty_window_fails():
+    table, devices = two_devices(0.1, 0.1)
+    with pytest.raises(spice.SpiceError, match="no time point"):
+        headroom.ranked(table, devices, 150.2e-9, 150.4e-9)
+
+
+# States
+
+SEGMENTS = [
+    headroom.Segment("start", 100e-9, hold=1),
+    headroom.Segment("turbo", 20e-9, hold=0, pol=1),
+    headroom.Segment("stop", 30e-9, hold=1, turbo=0, pol=1, leak=-1),
+]
+
+
+def test_windows_known_answer():
+    spans = headroom.windows(SEGMENTS, start=2e-9)
+    print(f"windows {spans}")
+    assert [label for label, *_ in spans] == ["start", "turbo", "stop"]
+    assert spans[0][1:] == pytest.approx((2e-9, 100e-9))
+    assert spans[1][1:] == pytest.approx((100e-9, 120e-9))
+    assert spans[2][1:] == pytest.approx((120e-9, 150e-9))
+
+
+def test_windows_zero_length_fails():
+    with pytest.raises(spice.SpiceError, match="no length"):
+        headroom.windows([headroom.Segment("empty", 0.0, hold=1)])
+
+
+def test_windows_start_past_first_state_fails():
+    with pytest.raises(spice.SpiceError, match="ends before judging"):
+        headroom.windows(SEGMENTS, start=120e-9)
+
+
+def pwl_points(line):
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_control_lines_levels_and_leak_sign():
+    lines = {line.split()[0]: line for line in headroom.control_lines(SEGMENTS, 1.2, 0.4e-6)}
+    print("\n".join(lines.values()))
+    hold = pwl_points(lines["vhold"])
+    assert hold[0] == (0.0, 1.2)
+    assert hold[1] == pytest.approx((100e-9, 1.2))
+    assert hold[2] == pytest.approx((100e-9 + headroom.LOGIC_EDGE, 0.0))
+    assert hold[-1] == pytest.approx((120e-9 + headroom.LOGIC_EDGE, 1.2))
+    assert pwl_points(lines["vholdb"])[0] == (0.0, 0.0)
+    assert pwl_points(lines["vturbo"])[-1][1] == 0.0
+    assert pwl_points(lines["vpolb"])[-1][1] == 0.0
+
+    # A negative leak leaves vc_p: the source runs from vc_n into vc_p
+    assert lines["ileak"].split()[1:3] == ["vc_n", "vc_p"]
+    leak = pwl_points(lines["ileak"])
+    assert leak[0] == (0.0, 0.0)
+    assert leak[-1] == pytest.approx((120e-9 + headroom.LOGIC_EDGE, -0.4e-6))
+
+
+@pytest.mark.parametrize("first, second, state", [(0.31, 0.22, "early"), (0.22, 0.31, "late")])
+def test_worst_states_both_orders(first, second, state):
+    table, devices = two_devices(0.1, 0.1)
+    table["v(xq1.b)"] += bump(first + 0.3, at=120e-9) + bump(second + 0.3, at=170e-9)
+    worst = headroom.worst_states(table, devices, [("early", 100e-9, 140e-9), ("late", 140e-9, 200e-9)])
+    print(f"worst {worst}")
+    assert worst["vbc"] == pytest.approx((max(first, second), "xq1", state), abs=1e-9)
+
+
+def test_worst_states_device_and_state_of_each_kind():
+    table, devices = two_devices(0.1, 0.1, first_vce=1.1, second_vce=1.1)
+    table["v(xq2.e)"] -= bump(0.15, at=180e-9)
+    table["v(xq1.b)"] += bump(0.6, at=120e-9)
+    worst = headroom.worst_states(table, devices, [("early", 100e-9, 140e-9), ("late", 140e-9, 200e-9)])
+    assert worst["vce"] == pytest.approx((1.25, "xq2", "late"), abs=1e-9)
+    assert worst["vbc"] == pytest.approx((0.3, "xq1", "early"), abs=1e-9)
+
+
+def test_worst_states_none_fails():
+    table, devices = two_devices(0.1, 0.1)
+    with pytest.raises(spice.SpiceError, match="no state"):
+        headroom.worst_states(table, devices, [])
+
+
+# Limit check
+
+def vc_table(vc):
+    return {"time": TIME.copy(), "v(vc_p)": 1.5 + vc / 2, "v(vc_n)": 1.5 - vc / 2}
+
+
+def test_check_limit_settled():
+    vc = 0.3 * (1 - numpy.exp(-TIME / 10e-9))
+    assert headroom.check_limit(vc_table(vc), "turbo", 200e-9, +1) == pytest.approx(0.3, abs=1e-4)
+    assert headroom.check_limit(vc_table(-vc), "turbo", 200e-9, -1) == pytest.approx(-0.3, abs=1e-4)
+
+
+def test_check_limit_still_moving_fails():
+    with pytest.raises(spice.SpiceError, match="short of the limit"):
+        headroom.check_limit(vc_table(TIME * 2e6), "turbo", 200e-9, +1)
+
+
+def test_check_limit_wrong_side_fails():
+    with pytest.raises(spice.SpiceError, match="wrong side"):
+        headroom.check_limit(vc_table(numpy.full_like(TIME, 0.3)), "turbo", 200e-9, -1)
+
+
+def test_value_at_missing_vector_fails():
+    with pytest.raises(spice.SpiceError, match="no vector"):
+        headroom.value_at({"time": TIME}, "v(vc_p)", 100e-9)
+
+
+def test_value_at_outside_table_fails():
+    with pytest.raises(spice.SpiceError, match="not in the table"):
+        headroom.value_at(vc_table(0 * TIME), "v(vc_p)", 300e-9)
+
+
+def test_plans_cover_both_limits_and_stops():
+    labels = [segment.label for plan in headroom.plans() for segment in plan.segments]
+    print("\n".join(labels))
+    for gear in ("turbo", "tracking", "hold"):
+        for mark in "+-":
+            assert any(label.startswith(f"{gear} at {mark}limit") for label in labels)
+    stops = [label for label in labels if " us stop " in label]
+    assert sorted(stops) == ["10 us stop from +limit, leak +", "10 us stop from -limit, leak -"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_cell_both_orders(order):
+    entries = [
+        (0.21, "xtop.xqbd.xq1", "hold"),
+        (0.45, "xtop.xqbd.xq2", "turbo"),
+        (0.33, "xtop.xamp.xq5", "stop"),
+        (0.12, "xtop.xamp.xq6", "turbo"),
+    ][::order]
+    cells = headroom.worst_by_cell(entries)
+    print(f"cells {cells}")
+    assert list(cells) == ["xtop.xqbd", "xtop.xamp"]
+    assert cells["xtop.xqbd"] == (0.45, "xtop.xqbd.xq2", "turbo")
+    assert cells["xtop.xamp"] == (0.33, "xtop.xamp.xq5", "stop")
