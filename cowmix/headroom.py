@@ -226,7 +226,7 @@ def control_lines(segments: list[Segment], vdd: float, leak_amps: float, ramp: f
 
     With a ramp, every logic level rises from zero with the supply until `ramp`.
     """
-    if segments and ramp >= segments[0].length:
+    if segments and ramp > segments[0].length:
         raise spice.SpiceError(f"the supply ramp outlasts state {segments[0].label!r}")
     levels = {"hold": [], "turbo": [], "pol": [], "leak": []}
     time = 0.0
