@@ -304,7 +304,9 @@ def worst_by_cell(entries) -> dict[str, tuple[float, str, str]]:
 def value_at(table: dict, name: str, time: float) -> float:
     if name not in table:
         raise spice.SpiceError(f"no vector {name} in the table")
-    if not table["time"][0] <= time <= table["time"][-1]:
+    # The last time point can fall short of the stop time by rounding
+    slack = 1e-6 * table["time"][-1]
+    if not table["time"][0] <= time <= table["time"][-1] + slack:
         raise spice.SpiceError(f"{name} is not in the table at {time:.3e} s")
     return float(numpy.interp(time, table["time"], table[name]))
 
