@@ -125,22 +125,22 @@ C {lab_pin.sym} 960 480 0 1 {name=l_MT3_g lab=ib}
 C {lab_pin.sym} 1000 510 0 0 {name=l_MT3_s lab=gnd}
 C {lab_pin.sym} 1000 480 0 0 {name=l_MT3_b lab=gnd}
 T {sensor tail 100 uA} 1010 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=RSP1 w=4e-6 l=49.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 480 0 0 {name=RSP1 w=4e-6 l=29.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 450 0 1 {name=l_RSP1_p lab=vcc}
 C {lab_pin.sym} 1240 510 0 0 {name=l_RSP1_m lab=t_p}
-T {tap at 0.77 of 0.42 V, wide for matching} 1270 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=RSP2 w=4e-6 l=14.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tap at 0.77 of 0.26 V, so a held input stays under 0.3 V forward} 1270 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 480 0 0 {name=RSP2 w=4e-6 l=8.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 450 0 1 {name=l_RSP2_p lab=t_p}
 C {lab_pin.sym} 1500 510 0 0 {name=l_RSP2_m lab=s_p}
-T {tap at 0.77 of 0.42 V, wide for matching} 1530 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 480 0 0 {name=RSN1 w=4e-6 l=49.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tap at 0.77 of 0.26 V, so a held input stays under 0.3 V forward} 1530 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1760 480 0 0 {name=RSN1 w=4e-6 l=29.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 450 0 1 {name=l_RSN1_p lab=vcc}
 C {lab_pin.sym} 1760 510 0 0 {name=l_RSN1_m lab=t_n}
-T {tap at 0.77 of 0.42 V, wide for matching} 1790 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 480 0 0 {name=RSN2 w=4e-6 l=14.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tap at 0.77 of 0.26 V, so a held input stays under 0.3 V forward} 1790 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 480 0 0 {name=RSN2 w=4e-6 l=8.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 450 0 1 {name=l_RSN2_p lab=t_n}
 C {lab_pin.sym} 2020 510 0 0 {name=l_RSN2_m lab=s_n}
-T {tap at 0.77 of 0.42 V, wide for matching} 2050 520 0 0 0.2 0.2 {}
+T {tap at 0.77 of 0.26 V, so a held input stays under 0.3 V forward} 2050 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 720 0 0 {name=CSP model=cap_cmim w=23.6e-6 l=23.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 690 0 1 {name=l_CSP_p lab=vcc}
 C {lab_pin.sym} 200 750 0 0 {name=l_CSP_m lab=s_p}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {DCC charge pump: npn sensing pair, 0.9 cross-coupled loads, load-current range flags} -200 -260 0 0 0.4 0.4 {}
+T {DCC charge pump: npn sensing pair, 0.9 cross-coupled loads, range clamp, load-current range flags} -200 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=ck_p}
 C {ipin.sym} -200 -170 0 0 {name=p2 lab=ck_n}
 C {opin.sym} -200 -140 0 0 {name=p3 lab=dcc_p}
@@ -123,18 +123,18 @@ C {lab_pin.sym} 960 480 0 1 {name=l_MRP_g lab=rr}
 C {lab_pin.sym} 1000 510 0 0 {name=l_MRP_d lab=rr}
 C {lab_pin.sym} 1000 480 0 0 {name=l_MRP_b lab=vdd}
 T {20 units, 1 uA each} 1010 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MRH l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MRH l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 450 0 0 {name=l_MRH_s lab=vdd}
 C {lab_pin.sym} 1220 480 0 1 {name=l_MRH_g lab=rr}
 C {lab_pin.sym} 1260 510 0 0 {name=l_MRH_d lab=ch}
 C {lab_pin.sym} 1260 480 0 0 {name=l_MRH_b lab=vdd}
-T {1 uA, a tenth of the mid diode share} 1270 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MRL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 uA, trips ahead of the clamp knee} 1270 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MRL l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l_MRL_s lab=vdd}
 C {lab_pin.sym} 1480 480 0 1 {name=l_MRL_g lab=rr}
 C {lab_pin.sym} 1520 510 0 0 {name=l_MRL_d lab=cl}
 C {lab_pin.sym} 1520 480 0 0 {name=l_MRL_b lab=vdd}
-T {1 uA, a tenth of the mid diode share} 1530 520 0 0 0.2 0.2 {}
+T {2.5 uA, trips ahead of the clamp knee} 1530 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 480 0 0 {name=MFH l=2u w=2.4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 450 0 0 {name=l_MFH_s lab=vcc}
 C {lab_pin.sym} 1740 480 0 1 {name=l_MFH_g lab=pp}
@@ -227,11 +227,23 @@ C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 930 0 1 {name=l_CW2_p lab=pn}
 C {lab_pin.sym} 1500 990 0 0 {name=l_CW2_m lab=gnd}
 T {wire, integrator node} 1530 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=48u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1170 0 1 {name=l_RF1_p lab=ep}
 C {lab_pin.sym} 1760 1230 0 0 {name=l_RF1_m lab=fp}
-T {5 k, 0.1 V more base-collector margin} 1790 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=19.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {12.5 k, 0.25 V: the clamped low side stays within 0.3 V} 1790 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=48u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 1170 0 1 {name=l_RF2_p lab=en}
 C {lab_pin.sym} 2020 1230 0 0 {name=l_RF2_m lab=fn}
-T {5 k, 0.1 V more base-collector margin} 2050 1240 0 0 0.2 0.2 {}
+T {12.5 k, 0.25 V: the clamped low side stays within 0.3 V} 2050 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCA l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 0 {name=l_MCA_s lab=pp}
+C {lab_pin.sym} 180 1200 0 1 {name=l_MCA_g lab=pn}
+C {lab_pin.sym} 220 1230 0 0 {name=l_MCA_d lab=pn}
+C {lab_pin.sym} 220 1200 0 0 {name=l_MCA_b lab=pp}
+T {range clamp, pp to pn; its own well, so no device sees over 0.6 V} 230 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MCB l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1170 0 0 {name=l_MCB_s lab=pn}
+C {lab_pin.sym} 440 1200 0 1 {name=l_MCB_g lab=pp}
+C {lab_pin.sym} 480 1230 0 0 {name=l_MCB_d lab=pp}
+C {lab_pin.sym} 480 1200 0 0 {name=l_MCB_b lab=pn}
+T {range clamp, pn to pp} 490 1240 0 0 0.2 0.2 {}
