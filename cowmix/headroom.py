@@ -440,17 +440,19 @@ def run() -> dict[str, float]:
             if kind not in worst or entry[0] > worst[kind][0]:
                 worst[kind] = entry
 
-        # Where the duty integrators ended
-        if plan.clocked:
-            end = table["time"][-1]
-            flags = {flag: value_at(table, f"v({flag})", end) > corner["vdd"] / 2 for flag in ("rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo")}
+        # Where the duty integrators ended, in each clocked deck and each clock stop
+        ends = [(plan.name, table["time"][-1])] if plan.clocked else [
+            (label, end) for label, _, end in spans if " us stop " in label]
+        for label, end in ends:
+            flags = {flag: value_at(table, f"v({flag})", end) > corner["vdd"] / 2
+                     for flag in ("rng1_hi", "rng1_lo", "rng2_hi", "rng2_lo")}
             dcc = [value_at(table, f"v(xtop.{port}_p)", end) - value_at(table, f"v(xtop.{port}_n)", end)
                    for port in ("dcc1", "dcc2")]
-            print(f"headroom: {plan.name} ends with dcc1 {1000 * dcc[0]:.0f} mV, dcc2 {1000 * dcc[1]:.0f} mV, "
+            print(f"headroom: {label} ends with dcc1 {1000 * dcc[0]:.0f} mV, dcc2 {1000 * dcc[1]:.0f} mV, "
                   + ", ".join(f"{flag} {int(up)}" for flag, up in flags.items()), file=sys.stderr)
             for index in (1, 2):
                 if not (flags[f"rng{index}_hi"] or flags[f"rng{index}_lo"]):
-                    failures.append(f"{plan.name}: dcc{index} did not reach the end of its range")
+                    failures.append(f"{label}: dcc{index} has no range flag at the end of its range")
 
     # Worst of each cell, then of every state, and every state that was not reached
     for kind in ("vce", "vbc"):

@@ -297,3 +297,71 @@ def test_worst_by_cell_both_orders(order):
     assert list(cells) == ["xtop.xqbd", "xtop.xamp"]
     assert cells["xtop.xqbd"] == (0.45, "xtop.xqbd.xq2", "turbo")
     assert cells["xtop.xamp"] == (0.33, "xtop.xamp.xq5", "stop")
+
+
+# Supply ramp
+
+def test_control_lines_follow_the_ramp():
+    lines = {line.split()[0]: line for line in headroom.control_lines(SEGMENTS, 1.2, 0.4e-6, ramp=50e-9)}
+    hold, hold_b = pwl_points(lines["vhold"]), pwl_points(lines["vholdb"])
+    print(f"hold {hold[:3]}, hold_b {hold_b[:3]}")
+    assert hold[:2] == [(0.0, 0.0), pytest.approx((50e-9, 1.2))]
+    assert hold[2] == pytest.approx((100e-9, 1.2))
+    assert hold_b[:2] == [(0.0, 0.0), pytest.approx((50e-9, 0.0))]
+    assert pwl_points(lines["vpolb"])[:2] == [(0.0, 0.0), pytest.approx((50e-9, 1.2))]
+    assert pwl_points(lines["ileak"])[0] == (0.0, 0.0)
+
+
+def test_control_lines_ramp_past_first_state_fails():
+    with pytest.raises(spice.SpiceError, match="outlasts"):
+        headroom.control_lines(SEGMENTS, 1.2, 0.4e-6, ramp=150e-9)
+
+
+def test_supply_lines_take_the_ramp():
+    lines = headroom.supply_lines(1e-6)
+    print("\n".join(lines))
+    assert len(lines) == 3
+    assert all("pwl(0 0 1.000e-06 " in line for line in lines)
+
+
+def test_supply_lines_changed_supplies_fail(monkeypatch):
+    monkeypatch.setattr(headroom.netlist, "supplies", lambda: ["vccip vcc_ip 0 dc 2.5"])
+    with pytest.raises(spice.SpiceError, match="no longer ramp"):
+        headroom.supply_lines(1e-6)
+
+
+def test_plans_judge_the_slow_ramp_alone():
+    stopped, *clocked = headroom.plans()
+    print(f"stopped deck ramp {stopped.ramp}, first state {stopped.segments[0].label!r}")
+    assert stopped.ramp == headroom.SUPPLY_RAMP >= 1e-6
+    assert stopped.segments[0].length == headroom.SUPPLY_RAMP
+    assert stopped.segments[0].ip_only and stopped.segments[0].judged
+    assert all(not segment.ip_only for segment in stopped.segments[1:])
+    for plan in clocked:
+        assert plan.ramp == headroom.netlist.RAMP
+        assert not plan.segments[0].judged
+        assert all(segment.judged for segment in plan.segments[1:])
+
+
+@pytest.mark.parametrize("first, second, state", [(0.35, 0.25, "ramp"), (0.25, 0.35, "late")])
+def test_worst_states_of_own_devices_both_orders(first, second, state):
+    # xq2 peaks in the ramp, where only xq1 is judged
+    table, devices = two_devices(0.1, 0.1)
+    table["v(xq1.b)"] += bump(first + 0.3, at=120e-9) + bump(second + 0.3, at=170e-9)
+    table["v(xq2.b)"] += bump(0.9, at=120e-9)
+    judged = [("ramp", 100e-9, 140e-9, devices[:1]), ("late", 140e-9, 200e-9, devices)]
+    worst = headroom.worst_states_of(table, judged)
+    print(f"worst {worst}")
+    assert worst["vbc"] == pytest.approx((max(first, second), "xq1", state), abs=1e-9)
+
+
+def test_worst_states_of_nothing_fails():
+    table, _ = two_devices(0.1, 0.1)
+    with pytest.raises(spice.SpiceError, match="no state"):
+        headroom.worst_states_of(table, [])
+
+
+def test_value_at_stop_time_rounded_short():
+    table = vc_table(0 * TIME + 0.2)
+    table["time"] = TIME * (1 - 1e-9)
+    assert headroom.value_at(table, "v(vc_p)", 200e-9) == pytest.approx(1.6)
