@@ -51,10 +51,11 @@ DCC2_PUSH_AT = 40e-9
 # shunt, and at 10.5 us at ff_cold with 5 ns steps), so this deck integrates with gear,
 # 1 ns steps at most and a 100 Mohm shunt on every node. The shunts draw 25 nA at most,
 # and differ between vc_p and vc_n by 1% of the leak. On the 1 us supply ramp the same
-# diode stopped the run 25 ns into turbo at tt, so gmin is raised to 0.1 nS, which adds
-# under 0.3 nA at any junction.
+# diode stopped the run again (at 1.1 us with 1 ns steps, at 11.5 us with gmin raised to
+# 0.1 nS as well, at 0.9 us with 1 nS), so the steps are capped at 0.5 ns and gmin stays
+# at 0.1 nS, which adds under 0.3 nA at any junction.
 STOPPED_OPTIONS = ".option method=gear rshunt=1e8 xtrtol=7 klu gmin=1e-10"
-STOPPED_STEP = 1e-9
+STOPPED_STEP = 0.5e-9
 STOP_TURBO_TIME = 400e-9
 STOP_TIME = 10e-6
 
