@@ -33,18 +33,18 @@ C {lab_pin.sym} 700 0 0 1 {name=l_QF2_b lab=ck_n}
 C {lab_pin.sym} 740 30 0 0 {name=l_QF2_e lab=en}
 C {lab_pin.sym} 740 0 0 0 {name=l_QF2_bn lab=gnd}
 T {follower, pair bases a Vbe below the clock} 750 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MTF1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MTF1 l=1u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l_MTF1_d lab=fp}
 C {lab_pin.sym} 960 0 0 1 {name=l_MTF1_g lab=ib}
 C {lab_pin.sym} 1000 30 0 0 {name=l_MTF1_s lab=gnd}
 C {lab_pin.sym} 1000 0 0 0 {name=l_MTF1_b lab=gnd}
-T {follower sink} 1010 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MTF2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 uA follower sink} 1010 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MTF2 l=1u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l_MTF2_d lab=fn}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MTF2_g lab=ib}
 C {lab_pin.sym} 1260 30 0 0 {name=l_MTF2_s lab=gnd}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MTF2_b lab=gnd}
-T {follower sink} 1270 40 0 0 0.2 0.2 {}
+T {40 uA follower sink} 1270 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_QP1_c lab=pn}
 C {lab_pin.sym} 1480 0 0 1 {name=l_QP1_b lab=fp}
@@ -123,18 +123,18 @@ C {lab_pin.sym} 960 480 0 1 {name=l_MRP_g lab=rr}
 C {lab_pin.sym} 1000 510 0 0 {name=l_MRP_d lab=rr}
 C {lab_pin.sym} 1000 480 0 0 {name=l_MRP_b lab=vdd}
 T {20 units, 1 uA each} 1010 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MRH l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 480 0 0 {name=MRH l=1u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 450 0 0 {name=l_MRH_s lab=vdd}
 C {lab_pin.sym} 1220 480 0 1 {name=l_MRH_g lab=rr}
 C {lab_pin.sym} 1260 510 0 0 {name=l_MRH_d lab=ch}
 C {lab_pin.sym} 1260 480 0 0 {name=l_MRH_b lab=vdd}
-T {2.5 uA, trips ahead of the clamp knee} 1270 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MRL l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.75 uA, trips ahead of the clamp knee} 1270 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MRL l=1u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l_MRL_s lab=vdd}
 C {lab_pin.sym} 1480 480 0 1 {name=l_MRL_g lab=rr}
 C {lab_pin.sym} 1520 510 0 0 {name=l_MRL_d lab=cl}
 C {lab_pin.sym} 1520 480 0 0 {name=l_MRL_b lab=vdd}
-T {2.5 uA, trips ahead of the clamp knee} 1530 520 0 0 0.2 0.2 {}
+T {2.75 uA, trips ahead of the clamp knee} 1530 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 480 0 0 {name=MFH l=2u w=2.4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 450 0 0 {name=l_MFH_s lab=vcc}
 C {lab_pin.sym} 1740 480 0 1 {name=l_MFH_g lab=pp}
@@ -227,14 +227,14 @@ C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 930 0 1 {name=l_CW2_p lab=pn}
 C {lab_pin.sym} 1500 990 0 0 {name=l_CW2_m lab=gnd}
 T {wire, integrator node} 1530 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=1e-6 l=48u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=0.5e-6 l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1170 0 1 {name=l_RF1_p lab=ep}
 C {lab_pin.sym} 1760 1230 0 0 {name=l_RF1_m lab=fp}
-T {12.5 k, 0.25 V: the clamped low side stays within 0.3 V} 1790 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=1e-6 l=48u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {6.25 k, 0.25 V at 40 uA; narrow, so the base edges stay fast} 1790 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=0.5e-6 l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 1170 0 1 {name=l_RF2_p lab=en}
 C {lab_pin.sym} 2020 1230 0 0 {name=l_RF2_m lab=fn}
-T {12.5 k, 0.25 V: the clamped low side stays within 0.3 V} 2050 1240 0 0 0.2 0.2 {}
+T {6.25 k, 0.25 V at 40 uA; narrow, so the base edges stay fast} 2050 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCA l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l_MCA_s lab=pp}
 C {lab_pin.sym} 180 1200 0 1 {name=l_MCA_g lab=pn}

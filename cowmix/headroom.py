@@ -38,10 +38,11 @@ PLUS_POL = 1
 DUTY_OFFSET = 0.20
 
 # dcc2 sees the mixers' duty, which the deck cannot skew, so a current between its
-# integrator nodes stands in for the same 20% error once the bias has started: the 80 uA
-# pump's own average at that error. The integrator has no hard end, so where it stops
-# depends on this drive (16 uA left it at 238 mV, inside its flags, and 40 uA at 770 mV, at tt).
-DCC2_PUSH_AMPS = 2 * DUTY_OFFSET * 80e-6
+# integrator nodes stands in for a duty error beyond the output stage's reach once the bias
+# has started. The pump's own average at a 20% error (32 uA) left the clamped integrator
+# at 298 mV at tt, short of its flag, because the loop around outbuf pulls back, so the push
+# is the pump's average at a 35% error.
+DCC2_PUSH_AMPS = 2 * 0.35 * 80e-6
 DCC2_PUSH_AT = 40e-9
 
 # A stopped deck has no edges, so its step only has to meet the gear and hold steps. It
