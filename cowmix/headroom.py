@@ -327,7 +327,7 @@ def check_limit(table: dict, label: str, end: float, sign: int) -> float:
 
 
 def plans() -> list[Plan]:
-    """The stopped deck, then the two clocked decks with the pump at each limit and each integrator at either end."""
+    """The stopped decks, then the two clocked decks with the pump at each limit and each integrator at either end."""
     plans = []
     for sign, duty in ((+1, 0.5 - DUTY_OFFSET), (-1, 0.5 + DUTY_OFFSET)):
         mark, pol = ("+", PLUS_POL) if sign > 0 else ("-", 1 - PLUS_POL)
@@ -340,22 +340,24 @@ def plans() -> list[Plan]:
             Segment(f"hold at {mark}limit, {tag}", HOLD_TIME, hold=1, turbo=0, pol=pol),
         ]))
 
-    # Clock stopped throughout: the pump is driven to each limit, then held with the leak
-    # outward, so each sign of the leak carries vc away from the limit it starts at
+    # Clock stopped throughout: the pump is driven to one limit, then held with the leak
+    # outward, so the leak carries vc away from the limit it starts at. Each limit has its
+    # own deck, because a turbo run from one limit across the other side's qbd thresholds
+    # stalled the time step at tt 11 ns after it started.
     # The loads' emitters and currents are ideal and do not follow the supply, so the ramp
     # itself is judged on the IP alone
-    stop = [
-        Segment(f"{SUPPLY_RAMP * 1e6:.0f} us supply ramp, clock stopped", SUPPLY_RAMP, hold=1, ip_only=True),
-        Segment("start-up, clock stopped", START_UP, hold=1),
-    ]
-    for start, leak in ((+1, +1), (-1, -1)):
-        mark, pol = ("+", PLUS_POL) if start > 0 else ("-", 1 - PLUS_POL)
-        stop += [
+    stopped = []
+    for sign in (+1, -1):
+        mark, pol = ("+", PLUS_POL) if sign > 0 else ("-", 1 - PLUS_POL)
+        stopped.append(Plan(f"stopped{mark}", False, 0.5, None, ramp=SUPPLY_RAMP, segments=[
+            Segment(f"{SUPPLY_RAMP * 1e6:.0f} us supply ramp, clock stopped ({mark})", SUPPLY_RAMP, hold=1,
+                    ip_only=True),
+            Segment(f"start-up, clock stopped ({mark})", START_UP, hold=1),
             Segment(f"turbo to {mark}limit, clock stopped", STOP_TURBO_TIME, hold=0, pol=pol),
-            Segment(f"{STOP_TIME * 1e6:.0f} us stop from {mark}limit, leak {'+' if leak > 0 else '-'}",
-                    STOP_TIME, hold=1, pol=pol, leak=leak),
-        ]
-    return [Plan("stopped", False, 0.5, None, stop, ramp=SUPPLY_RAMP)] + plans
+            Segment(f"{STOP_TIME * 1e6:.0f} us stop from {mark}limit, leak {mark}", STOP_TIME, hold=1, pol=pol,
+                    leak=sign),
+        ]))
+    return stopped + plans
 
 
 def plan_body(plan: Plan, corner: dict) -> list[str]:

@@ -331,12 +331,16 @@ def test_supply_lines_changed_supplies_fail(monkeypatch):
 
 
 def test_plans_judge_the_slow_ramp_alone():
-    stopped, *clocked = headroom.plans()
-    print(f"stopped deck ramp {stopped.ramp}, first state {stopped.segments[0].label!r}")
-    assert stopped.ramp == headroom.SUPPLY_RAMP >= 1e-6
-    assert stopped.segments[0].length == headroom.SUPPLY_RAMP
-    assert stopped.segments[0].ip_only and stopped.segments[0].judged
-    assert all(not segment.ip_only for segment in stopped.segments[1:])
+    plans = headroom.plans()
+    stopped = [plan for plan in plans if not plan.clocked]
+    clocked = [plan for plan in plans if plan.clocked]
+    assert [plan.name for plan in stopped] == ["stopped+", "stopped-"] and len(clocked) == 2
+    for plan in stopped:
+        print(f"{plan.name} ramp {plan.ramp}, first state {plan.segments[0].label!r}")
+        assert plan.ramp == headroom.SUPPLY_RAMP >= 1e-6
+        assert plan.segments[0].length == headroom.SUPPLY_RAMP
+        assert plan.segments[0].ip_only and plan.segments[0].judged
+        assert all(not segment.ip_only for segment in plan.segments[1:])
     for plan in clocked:
         assert plan.ramp == headroom.netlist.RAMP
         assert not plan.segments[0].judged
