@@ -227,14 +227,14 @@ C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1500 930 0 1 {name=l_CW2_p lab=pn}
 C {lab_pin.sym} 1500 990 0 0 {name=l_CW2_m lab=gnd}
 T {wire, integrator node} 1530 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=0.5e-6 l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 1200 0 0 {name=RF1 w=0.5e-6 l=9.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 1170 0 1 {name=l_RF1_p lab=ep}
 C {lab_pin.sym} 1760 1230 0 0 {name=l_RF1_m lab=fp}
-T {6.25 k, 0.25 V at 40 uA; narrow, so the base edges stay fast} 1790 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=0.5e-6 l=12u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {5 k, 0.2 V at 40 uA; narrow, so the base edges stay fast} 1790 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=RF2 w=0.5e-6 l=9.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 1170 0 1 {name=l_RF2_p lab=en}
 C {lab_pin.sym} 2020 1230 0 0 {name=l_RF2_m lab=fn}
-T {6.25 k, 0.25 V at 40 uA; narrow, so the base edges stay fast} 2050 1240 0 0 0.2 0.2 {}
+T {5 k, 0.2 V at 40 uA; narrow, so the base edges stay fast} 2050 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MCA l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l_MCA_s lab=pp}
 C {lab_pin.sym} 180 1200 0 1 {name=l_MCA_g lab=pn}

@@ -4,29 +4,41 @@ The DCC integrator had no hard end. At either end of its range, and whenever the
 
 ## The clamp
 
-Two lv PMOS diodes, MCA and MCB (20u/0.5u), are placed between pp and pn, one for each direction. Each sits in its own well, tied to its source, so no terminal pair sees more than the clamped differential (about 0.5 V). Once the differential output passes about 0.4 V, the diode on the high side carries the pump's excess current across to the low side, which sets the end of the range without touching the common mode. Below the knee the diode is deep in subthreshold and does not load the integrator.
+Two lv PMOS diodes, MCA and MCB (20u/0.5u), are placed between pp and pn, one for each direction. Each sits in its own well, tied to its source, so no terminal pair sees more than the clamped differential (about 0.5 V). Once the differential output passes about 0.35 V, the diode on the high side carries the pump's excess current across to the low side. This sets the end of the range without touching the common mode. Below the knee the diode is deep in subthreshold and does not load the integrator.
 
-The pump pair's bases were lowered by 0.15 V (RF1 and RF2 from 19.2 to 48 um, 12.5 kohm at 20 uA), which moves the clamped low side inside 0.3 V of forward Vbc at ss_hot. The high side keeps the room it needs, because the clamp now stops it near 0.2 V above the middle instead of at vcc.
+The pump pair's bases were lowered by 0.15 V, which moves the clamped low side inside 0.3 V of forward Vbc at ss_hot. The followers now run at 40 uA (MTF1 and MTF2 at m=2) through 6.25 kohm of narrow rppd (RF1 and RF2, 0.5 by 12 um), 0.25 V in all. The high side keeps the room it needs, because the clamp stops it about 0.2 V above the middle instead of at vcc.
 
-The flag references MRH and MRL were raised from 1 to 2.5 uA (w from 1u to 2.5u), so each flag trips while the load current on its side is still a quarter of its share at the middle, ahead of the clamp's knee. With 1 uA the flags tripped only 8 mV below the clamped end at ss_hot, and with 3 uA the flag at ff_cold came within 16 mV of the 250 mV bound of rows dcccp_rng_hi_outside and dcccp_rng_lo_outside.
+The flag references MRH and MRL were raised from 1 to 2.75 uA (w from 1u to 2.75u), so each flag trips while the load current on its side is still about a quarter of its share at the middle, ahead of the clamp's knee.
 
 ## Results
 
-Schematic runs of the dcccp bench on commit 9d5774b (`signoff sim -j 1 signoff/cowmix.toml dcccp --corner CORNER`). The end is the differential output after 200 ns of a 55% clock. The pair's largest Vce was read by hand from the same deck with a probe added (pp less ps).
+Schematic runs of the dcccp bench on commit 069e8b0 (`signoff sim -j 1 signoff/cowmix.toml dcccp --corner CORNER`). The end is the differential output after 200 ns of a 55% clock.
 
-| Corner | rng_hi at (mV) | rng_lo at (mV) | end at 200 ns (mV) | pair Vbc max (V) | pair Vce max (V) | gain (mV/%) | offset (% of duty) |
+| Corner | rng_hi at (mV) | rng_lo at (mV) | end at 200 ns (mV) | pair Vbc max (V) | gain (mV/%) | offset (% of duty) | icc (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 316.7 | -317.0 | 404 | 0.092 | 1.198 | 275 | -0.223 |
-| ss_hot | 370.5 | -370.8 | 409 | 0.152 | 1.056 | 273 | +0.036 |
-| ff_cold | 310.2 | -309.9 | 367 | 0.045 | 1.235 | 178 | -0.006 |
+| tt | 308.1 | -308.2 | 377 | 0.095 | 182 | -0.219 | 0.180 |
+| ss_hot | 358.1 | -358.3 | 372 | 0.157 | 169 | +0.042 | 0.178 |
+| ff_cold | 297.2 | -296.9 | 347 | 0.044 | 129 | -0.006 | 0.183 |
 
-Before the change (commit 1bedd61) the end was 597, 623 and 618 mV and the pair's Vbc 0.299, 0.403 and 0.230 V. Every dcccp row is met at the three corners, and both flags stay asserted with the clock stopped.
-
-With the clock stopped, the cell alone (hand deck with the bench's bias and 50 ohm source, ck_p held high) settles with the pair at 0.18 V Vbc and 1.19 V Vce at tt, 0.26 V and 1.06 V at ss_hot, and 0.12 V and 1.23 V at ff_cold.
+Before the change (commit 1bedd61) the end was 597, 623 and 618 mV, the pair's Vbc 0.299, 0.403 and 0.230 V, and the supply current 0.143 mA. Every dcccp row is met at the three corners. The flag at ss_hot asserts only 14 mV below the end reached in 200 ns, which is the smallest margin of the cell.
 
 ## Attempts
 
-Hand runs of the dcccp bench on the same cell netlist, varied one step at a time:
+The first version lowered the bases with 12.5 kohm of rppd (1 by 48 um) at the old 20 uA. On the dcccp bench it met every row, with the pair at 0.09 to 0.15 V of Vbc and up to 1.24 V of Vce. The dcccp_offset bench with 8 samples at tt then read 5.34% (mean + 3 sigma), against 1.66% before. The integrator drifted at a 50% input by up to 2.6 mV/ns in one sample (sample 3). Hand runs of that sample showed the cause:
+
+| Change to sample 3 | offset (% of duty) |
+|---|---|
+| RF 1 by 48 um rppd, 20 uA (first version) | 3.12 |
+| the same with the clamp turned off | about 3.1 (same drift) |
+| RF back to 1 by 19.2 um, clamp on | 0.94 |
+| RF 4 by 192 um, 20 uA | 44 (drift clamped) |
+| followers' sinks 8u/4u | 11 (drift larger) |
+| RF rhigh 1 by 9 um, 20 uA | 1.72 |
+| RF rhigh 1 by 4.5 um, 40 uA | 0.96 |
+
+The follower's falling edge is slewed by its sink current into the capacitance of the pair's base and of RF. A mismatch of the two sinks then moves the pair's crossing, so a resistor with more area, or a smaller sink current, multiplies the duty offset. rhigh carries the same shift in a tenth of the area, but its negative temperature coefficient leaves the shift too small at ss_hot, where the flags then did not assert at all in 200 ns (end 369 mV). Narrow rppd at 40 uA keeps both the area and the tracking of the bias current.
+
+Flag references tried on the first version (hand runs of the dcccp bench):
 
 | Flag reference | Corner | rng_hi at (mV) | end at 200 ns (mV) |
 |---|---|---|---|
@@ -37,6 +49,6 @@ Hand runs of the dcccp bench on the same cell netlist, varied one step at a time
 | 3 uA | ss_hot | 328 | 409 |
 | 3 uA | ff_cold | 266 | 367 |
 
-The clamp's knee hardly moves between corners (367 to 409 mV), because the lv PMOS threshold falls with temperature as the ss corner raises it. The flags move more (310 to 371 mV at 2.5 uA), because they compare the hv PMOS load current with a fixed fraction of the bias current. The margin between a flag and the end is therefore smallest at ss_hot (38 mV).
+The clamp's knee hardly moves between corners, because the lv PMOS threshold falls with temperature as the ss corner raises it. The flags move more, because they compare the hv PMOS load current with a fixed fraction of the bias current. At 1 and 2 uA the flag sat within 8 mV of the end at tt or ss_hot, and at 3 uA it came within 16 mV of the 250 mV bound of rows dcccp_rng_hi_outside and dcccp_rng_lo_outside at ff_cold.
 
-The lower bases raised the integrator's gain from 151 to 275 mV per % of duty at tt, because the pair now switches fully at every crossing, and moved the offset at tt from -0.055% to -0.223%.
+A clamp of 80u/0.5u in one finger let the high side rise further rather than less (2.17 V against 2.04 V with the clock stopped at ff_cold), which was not traced before it was dropped.
