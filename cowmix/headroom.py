@@ -56,6 +56,12 @@ DCC2_PUSH_AT = 40e-9
 # 0.1 nS as well, at 0.9 us with 1 nS), so the steps are capped at 0.5 ns and gmin stays
 # at 0.1 nS, which adds under 0.3 nA at any junction.
 STOPPED_OPTIONS = ".option method=gear rshunt=1e8 xtrtol=7 klu gmin=1e-10"
+
+# Even so, the run stalled in the ramp at 0.86 us at tt on commit 56179a3, in the same
+# diode. The stopped decks therefore turn off the thermal nodes of cml2cmos's level-shift
+# diodes, which carry under 40 uW each and are diode-connected, so their own headroom
+# figures do not change.
+IDLE_DIODES = "cml2cmos"
 STOPPED_STEP = 0.5e-9
 STOP_TURBO_TIME = 400e-9
 STOP_TIME = 10e-6
@@ -360,6 +366,27 @@ def plans() -> list[Plan]:
     return stopped + plans
 
 
+def without_self_heating(text: str, subcircuit: str) -> str:
+    """The deck with the thermal node of every npn13G2 in one subcircuit turned off."""
+    lines = text.splitlines()
+    inside, changed, found = False, 0, False
+    for index, line in enumerate(lines):
+        tokens = line.lower().split()
+        if tokens[:2] == [".subckt", subcircuit]:
+            inside, found = True, True
+        elif inside and tokens[:1] == [".ends"]:
+            inside = False
+        elif inside and tokens and tokens[0].startswith("x") and NPN in tokens:
+            if "selft=0" not in tokens:
+                lines[index] = line.rstrip() + " selft=0"
+            changed += 1
+    if not found:
+        raise spice.SpiceError(f"no subcircuit {subcircuit} in the deck")
+    if not changed:
+        raise spice.SpiceError(f"subcircuit {subcircuit} has no npn13G2")
+    return "\n".join(lines) + "\n"
+
+
 def plan_body(plan: Plan, corner: dict) -> list[str]:
     vcc, vdd = corner["vcc"], corner["vdd"]
     period = 1.0 / FREQUENCY
@@ -420,7 +447,10 @@ def run() -> dict[str, float]:
     for plan in plans():
         print(f"headroom: deck {plan.name}, {len(plan.segments)} states", file=sys.stderr)
         control = netlist.table_run(f"{plan.name}.txt", saved)
-        spice.run(netlist.deck(f"cowmix headroom {plan.name}", plan_body(plan, corner), control), folder, plan.name)
+        text = netlist.deck(f"cowmix headroom {plan.name}", plan_body(plan, corner), control)
+        if not plan.clocked:
+            text = without_self_heating(text, IDLE_DIODES)
+        spice.run(text, folder, plan.name)
         table = spice.read_table(folder / f"{plan.name}.txt")
         spans = windows(plan.segments, start=0.0 if plan.ramp > netlist.RAMP else netlist.RAMP)
         judged = []

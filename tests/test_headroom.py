@@ -369,3 +369,37 @@ def test_value_at_stop_time_rounded_short():
     table = vc_table(0 * TIME + 0.2)
     table["time"] = TIME * (1 - 1e-9)
     assert headroom.value_at(table, "v(vc_p)", 200e-9) == pytest.approx(1.6)
+
+
+# Thermal nodes of the idle diodes
+
+IDLE = """.subckt cml2cmos in out vcc gnd
+XQ1 in in drop gnd npn13G2 Nx=1
+XQ2 drop drop out gnd npn13G2 Nx=1 selft=0
+XM1 out in gnd gnd sg13_hv_nmos w=1u l=1u
+.ends cml2cmos
+.subckt other a b gnd
+XQ1 a b gnd gnd npn13G2 Nx=1
+.ends other
+"""
+
+
+def test_without_self_heating_only_that_cell():
+    text = headroom.without_self_heating(IDLE, "cml2cmos")
+    print(text)
+    lines = text.splitlines()
+    assert lines[1].endswith("Nx=1 selft=0")
+    assert lines[2].count("selft=0") == 1
+    assert "selft" not in lines[3]
+    assert lines[6] == "XQ1 a b gnd gnd npn13G2 Nx=1"
+
+
+def test_without_self_heating_missing_cell_fails():
+    with pytest.raises(spice.SpiceError, match="no subcircuit nokit"):
+        headroom.without_self_heating(IDLE, "nokit")
+
+
+def test_without_self_heating_cell_without_npn_fails():
+    text = ".subckt plain a gnd\nXM1 a a gnd gnd sg13_hv_nmos w=1u l=1u\n.ends plain\n"
+    with pytest.raises(spice.SpiceError, match="has no npn13G2"):
+        headroom.without_self_heating(text, "plain")

@@ -6,21 +6,41 @@ The DCC integrator had no hard end. At either end of its range, and whenever the
 
 Two lv PMOS diodes, MCA and MCB (20u/0.5u), are placed between pp and pn, one for each direction. Each sits in its own well, tied to its source, so no terminal pair sees more than the clamped differential (about 0.5 V). Once the differential output passes about 0.35 V, the diode on the high side carries the pump's excess current across to the low side. This sets the end of the range without touching the common mode. Below the knee the diode is deep in subthreshold and does not load the integrator.
 
-The pump pair's bases were lowered by 0.15 V, which moves the clamped low side inside 0.3 V of forward Vbc at ss_hot. The followers now run at 40 uA (MTF1 and MTF2 at m=2) through 6.25 kohm of narrow rppd (RF1 and RF2, 0.5 by 12 um), 0.25 V in all. The high side keeps the room it needs, because the clamp stops it about 0.2 V above the middle instead of at vcc.
+The pump pair's bases were lowered by 0.1 V. The followers now run at 40 uA (MTF1 and MTF2 at m=2) through 5 kohm of narrow rppd (RF1 and RF2, 0.5 by 9.6 um), 0.2 V in all. This moves the clamped low side inside 0.3 V of forward Vbc at ss_hot. The high side keeps the room it needs, because the clamp stops it about 0.2 V above the middle instead of at vcc.
 
 The flag references MRH and MRL were raised from 1 to 2.75 uA (w from 1u to 2.75u), so each flag trips while the load current on its side is still about a quarter of its share at the middle, ahead of the clamp's knee.
 
 ## Results
 
-Schematic runs of the dcccp bench on commit 069e8b0 (`signoff sim -j 1 signoff/cowmix.toml dcccp --corner CORNER`). The end is the differential output after 200 ns of a 55% clock.
+Schematic runs of the dcccp bench on commit 56179a3 (`signoff sim -j 1 signoff/cowmix.toml dcccp --corner CORNER`). The end is the differential output after 200 ns of a 55% clock.
 
 | Corner | rng_hi at (mV) | rng_lo at (mV) | end at 200 ns (mV) | pair Vbc max (V) | gain (mV/%) | offset (% of duty) | icc (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 308.1 | -308.2 | 377 | 0.095 | 182 | -0.219 | 0.180 |
-| ss_hot | 358.1 | -358.3 | 372 | 0.157 | 169 | +0.042 | 0.178 |
-| ff_cold | 297.2 | -296.9 | 347 | 0.044 | 129 | -0.006 | 0.183 |
+| tt | 309.9 | -309.8 | 376 | 0.147 | 175 | -0.205 | 0.181 |
+| ss_hot | 360.5 | -360.7 | 369 | 0.216 | 163 | +0.042 | 0.179 |
+| ff_cold | 298.3 | -298.7 | 346 | 0.091 | 128 | -0.006 | 0.184 |
 
-Before the change (commit 1bedd61) the end was 597, 623 and 618 mV, the pair's Vbc 0.299, 0.403 and 0.230 V, and the supply current 0.143 mA. Every dcccp row is met at the three corners. The flag at ss_hot asserts only 14 mV below the end reached in 200 ns, which is the smallest margin of the cell.
+Before the change (commit 1bedd61) the end was 597, 623 and 618 mV, the pair's Vbc 0.299, 0.403 and 0.230 V, and the supply current 0.143 mA. Every dcccp row is met at the three corners. The flag at ss_hot asserts only 9 mV below the end reached in 200 ns, which is the smallest margin of the cell.
+
+DCCP_OFFSET_MM
+
+## Stopped clock
+
+A hand deck of the cell alone (the bench's bias and 50 ohm source) runs a 50% clock for 60 ns, holds ck_p high until 400 ns, then swaps the two input levels over 5 ns, as a stopped clock does when vc drifts and the mixers' still outputs cross. The pair's largest figures, V:
+
+| Base shift | Corner | Vbc, held | Vce, held | Vce, slow crossing |
+|---|---|---|---|---|
+| 0.25 V (RF 12 um) | tt | 0.162 | 1.209 | 1.328 |
+| 0.25 V | ss_hot | 0.234 | 1.079 | not run |
+| 0.25 V | ff_cold | 0.105 | 1.243 | 1.366 |
+| 0.2 V (RF 9.6 um, in the cell) | tt | 0.213 | 1.159 | 1.279 |
+| 0.2 V | ss_hot | 0.290 | 1.023 | 1.136 |
+| 0.2 V | ff_cold | 0.151 | 1.198 | 1.321 |
+| 0.15 V (RF 7.2 um) | tt | 0.264 | 1.109 | 1.230 |
+| 0.15 V | ss_hot | 0.347 | 0.967 | 1.081 |
+| 0.15 V | ff_cold | 0.197 | 1.152 | 1.276 |
+
+Both range flags stay asserted while the clock is held and after the swap. At the slow crossing both pair transistors share the tail, so the emitters fall about 0.12 V while the high side still sits at the clamped end. No fixed base shift meets both rules at every corner: ss_hot needs at least about 0.2 V for the held low side, and ff_cold at most about 0.17 V for the slow crossing. The room between the rules tracks the hv PMOS load's Vsg less the npn Vbe, which is 0.2 V larger at ss_hot than at ff_cold. The cell needs a base shift, or a load common mode, that follows that difference, for example a common-mode loop that holds the integrator's middle a fixed step below the pair's bases. This has not been designed, so the cell still breaks npn_vce by about 20 mV at ff_cold in that state.
 
 ## Attempts
 
