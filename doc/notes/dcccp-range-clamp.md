@@ -22,7 +22,7 @@ Schematic runs of the dcccp bench on commit 56179a3 (`signoff sim -j 1 signoff/c
 
 Before the change (commit 1bedd61) the end was 597, 623 and 618 mV, the pair's Vbc 0.299, 0.403 and 0.230 V, and the supply current 0.143 mA. Every dcccp row is met at the three corners. The flag at ss_hot asserts only 9 mV below the end reached in 200 ns, which is the smallest margin of the cell.
 
-DCCP_OFFSET_MM
+The dcccp_offset bench with 8 samples at tt (`signoff sim -j 1 --samples 8 signoff/cowmix.toml dcccp_offset --corner tt`, commit 56179a3) reads offsets from -0.58 to +0.81% with a sigma of 0.49%, so row dcccp_offset_mm reads 1.60% (mean + 3 sigma) against 1.66% before the change. It stays missed, as it was.
 
 ## Stopped clock
 
@@ -56,7 +56,7 @@ The first version lowered the bases with 12.5 kohm of rppd (1 by 48 um) at the o
 | RF rhigh 1 by 9 um, 20 uA | 1.72 |
 | RF rhigh 1 by 4.5 um, 40 uA | 0.96 |
 
-The follower's falling edge is slewed by its sink current into the capacitance of the pair's base and of RF. A mismatch of the two sinks then moves the pair's crossing, so a resistor with more area, or a smaller sink current, multiplies the duty offset. rhigh carries the same shift in a tenth of the area, but its negative temperature coefficient leaves the shift too small at ss_hot, where the flags then did not assert at all in 200 ns (end 369 mV). Narrow rppd at 40 uA keeps both the area and the tracking of the bias current.
+The follower's falling edge is slewed by its sink current into the capacitance of the pair's base and of RF. A mismatch of the two sinks then moves the pair's crossing, so a resistor with more area, or a smaller sink current, multiplies the duty offset. rhigh carries the same shift in a tenth of the area, but its negative temperature coefficient leaves the shift too small at ss_hot, where the flags then did not assert at all in 200 ns (end 369 mV). Narrow rppd at 40 uA keeps both the area and the tracking of the bias current. With 6.25 kohm (0.5 by 12 um) at 40 uA the same bench read 2.11% (sigma 0.66%) on commit 069e8b0, and with 5 kohm 1.60%.
 
 Flag references tried on the first version (hand runs of the dcccp bench):
 
