@@ -6,7 +6,7 @@ The load was sized for a drop of 0.42 V at full duty, to give the preamps 7.4 mV
 
 ## Results
 
-Schematic run of the clkamp bench on commit 9d5774b (`signoff sim -j 1 signoff/cowmix.toml clkamp --corner tt`), thresholds in % of input duty:
+Schematic run of the clkamp bench at tt on commit 9d5774b (`signoff sim -j 1 signoff/cowmix.toml clkamp --corner tt`), thresholds in % of input duty:
 
 | Figure | Before (commit 58cf152) | After |
 |---|---|---|
@@ -17,6 +17,16 @@ Schematic run of the clkamp bench on commit 9d5774b (`signoff sim -j 1 signoff/c
 | flags at 42%, 45%, 55%, 58% | set, clear, clear, set | set, clear, clear, set |
 | output high-time shift at dcc -250 and +250 mV (ps) | about 45 | 44.8, -44.8 |
 
-CLKAMP_CORNERS
+The same bench at ss_hot and ff_cold on commit 13d0ceb (whose clkamp is that of commit 9d5774b), against the figures of the note on the sensor's spread:
+
+| Figure | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| duty_hi threshold, 2.4 GHz | 56.40 | 56.39 | 56.70 | 56.86 |
+| duty_lo threshold, 2.4 GHz | 43.60 | 43.61 | 43.29 | 43.14 |
+| duty_hi threshold, 1.6 GHz | 56.47 | 56.48 | 56.69 | 56.84 |
+| duty_lo threshold, 1.6 GHz | | 43.52 | 43.31 | 43.16 |
+| output high-time shift at dcc -250 and +250 mV (ps) | | 48.9, -48.9 | 41 | 37.7, -37.1 |
+
+The flags are set at 42% and 58% and clear at 45% and 55% at every corner and both clock rates. At ff_cold the thresholds moved out by 0.15% of duty, as the comparator offsets now weigh more. The high-time shift at ff_cold is 37.7 ps against the 41 ps of the note on the DCC range, which was measured on an earlier cell; it still covers the 35 ps that a 45% input at 1.6 GHz needs. The headroom bench on commit 13d0ceb finds clkamp within 0.29 V of forward Vbc at tt and ss_hot (0.284 V in Q3, the second stage, at tt).
 
 The mismatch spread of the thresholds (8 samples in the README, 0.33 and 0.38% at one sigma) was not run again with the smaller drop.
