@@ -23,29 +23,30 @@ Schematic with estimated wire loads and self-heating on, commit 13d0ceb, one cor
 
 | State | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 1 us supply ramp, Vce | 1.337, bias Q1 | 1.394, bias Q1 | FF_RAMP_VCE |
-| 1 us supply ramp, Vbc | 0.673, mixer A Q1 | 0.578, mixer A Q1 | FF_RAMP_VBC |
-| start-up after the ramp, clock stopped, Vce | 1.187, dcc2 QP1 | 1.265, mixer B Q2 | FF_START_VCE |
-| start-up after the ramp, clock stopped, Vbc | 0.306, mixer A Q18 | 0.305, mixer A Q18 | FF_START_VBC |
-| turbo to either limit, clock stopped, Vce | 1.264, dcc2 QP1 | 1.245, mixer B Q2 | FF_STURBO_VCE |
-| turbo to either limit, clock stopped, Vbc | 0.467, qbd Q1 and Q2 | 0.500, qbd Q1 and Q2 | FF_STURBO_VBC |
-| 10 us stop with the leak, Vce | 1.166, dcc1 QP2 | 1.237, mixer B Q2 | FF_STOP_VCE |
-| 10 us stop with the leak, Vbc | 0.451, qbd Q1 and Q2 | 0.487, qbd Q1 and Q2 | FF_STOP_VBC |
-| vc at either limit in turbo, tracking or hold, Vce | 1.321, dcc2 QP1 (hold, -limit) | 1.272, mixer B Q2 (hold) | FF_LIMIT_VCE |
-| the same states, Vbc | 0.460, qbd Q1 and Q2 (tracking) | 0.494, qbd Q1 and Q2 (tracking) | FF_LIMIT_VBC |
-| headroom.vce_max_v | 1.337, bias Q1 | 1.394, bias Q1 | FF_VCE |
-| headroom.vbc_max_v | 0.673, mixer A Q1 | 0.578, mixer A Q1 | FF_VBC |
-| CPU, stopped+ + stopped- + clocked+ + clocked- (s) | 157 + 125 + 261 + 263 | 147 + 124 + 212 + 236 | FF_CPU |
+| 1 us supply ramp, Vce | 1.337, bias Q1 | 1.394, bias Q1 | 1.289, bias Q1 |
+| 1 us supply ramp, Vbc | 0.673, mixer A Q1 | 0.578, mixer A Q1 | 0.706, mixer A Q1 |
+| start-up after the ramp, clock stopped, Vce | 1.187, dcc2 QP1 | 1.265, mixer B Q2 | 1.226, bias Q1 |
+| start-up after the ramp, clock stopped, Vbc | 0.306, mixer A Q18 | 0.305, mixer A Q18 | 0.312, mixer A Q18 |
+| turbo to either limit, clock stopped, Vce | 1.264, dcc2 QP1 | 1.245, mixer B Q2 | 1.233, dcc2 QP1 |
+| turbo to either limit, clock stopped, Vbc | 0.467, qbd Q1 and Q2 | 0.500, qbd Q1 and Q2 | 0.465, qbd Q1 and Q2 |
+| 10 us stop with the leak, Vce | 1.166, dcc1 QP2 | 1.237, mixer B Q2 | 1.223, bias Q1 |
+| 10 us stop with the leak, Vbc | 0.451, qbd Q1 and Q2 | 0.487, qbd Q1 and Q2 | 0.445, qbd Q1 and Q2 |
+| vc at either limit in turbo, tracking or hold, Vce | 1.321, dcc2 QP1 (hold, -limit) | 1.272, mixer B Q2 (hold) | 1.370, dcc2 QP1 (-limit) |
+| the same states, Vbc | 0.460, qbd Q1 and Q2 (tracking) | 0.494, qbd Q1 and Q2 (tracking) | 0.451, qbd Q1 and Q2 (tracking) |
+| headroom.vce_max_v | 1.337, bias Q1 | 1.394, bias Q1 | 1.370, dcc2 QP1 |
+| headroom.vbc_max_v | 0.673, mixer A Q1 | 0.578, mixer A Q1 | 0.706, mixer A Q1 |
+| CPU, stopped+ + stopped- + clocked+ + clocked- (s) | 157 + 125 + 261 + 263 | 147 + 124 + 212 + 236 | 149 + 184 + 282 + 294 |
 
-A corner takes 12 to 14 core-minutes, with three or four other runs sharing the machine's eight cores. The duty integrators ended at dcc1 -424 and +424 mV, dcc2 +503 and -558 mV at tt (dcc1 -431 and +432, dcc2 +498 and -571 mV at ss_hot), and at 541 to 547 mV in every clock stop, each with its range flag asserted. vc fell back from the limit to +26 and -27 mV over the 10 us stop at tt (+15 and -15 mV at ss_hot).
+A corner takes 12 to 14 core-minutes, with three or four other runs sharing the machine's eight cores. The duty integrators ended at dcc1 -424 and +424 mV, dcc2 +503 and -558 mV at tt (dcc1 -431 and +432, dcc2 +498 and -571 mV at ss_hot, dcc1 -400 and +400, dcc2 +472 and -524 mV at ff_cold), and at 510 to 547 mV in every clock stop, each with its range flag asserted. vc fell back from the limit to +26 and -27 mV over the 10 us stop at tt (+15 and -15 mV at ss_hot, +38 and -40 mV at ff_cold), because the pump in the tree pulls inward in hold harder than the leak budget.
 
-The start-up after the 2 ns ramp, printed by the clocked decks and not judged, gives 2.150 V of Vce in bias Q1 and 0.849 V of Vbc in dcc1 QP1 at tt, 2.036 V and 0.819 V at ss_hot, FF_FAST at ff_cold.
+The start-up after the 2 ns ramp, printed by the clocked decks and not judged, gives 2.150 V of Vce in bias Q1 and 0.849 V of Vbc in dcc1 QP1 at tt, 2.036 V and 0.819 V at ss_hot, 2.266 V and 0.852 V at ff_cold.
 
 ## What still breaks the rows
 
 - **Bias core while off (npn_vce, all corners).** Q1's collector follows vcc until the core starts near vcc 2 V, so it reaches 1.337 V (tt) and 1.394 V (ss_hot) from collector to emitter during the 1 us ramp, and 0.37 to 0.43 V of forward Vbc as the core snaps on. The cell needs a core that starts below vcc 1.55 V, or a collector held down while the core is off without a path that the start-up sense reads as core current (doc/notes/bias-core-off-vce.md).
 - **Mixers during the ramp (npn_vbc, all corners).** Mixer A Q1 and Q7 and mixer B Q2 and Q8 reach 0.58 to 0.67 V of forward Vbc while vcc is below about 1.9 V, and mixer A Q18 0.31 V just after the ramp. The mixers' inner nodes lag their bases as the supply rises. The mixer cell is not part of this work.
 - **qbd's replica pair at the control limit (npn_vbc, all corners).** qbd Q1 and Q2 see 0.45 to 0.50 V of forward Vbc with vc at either limit, clocked or stopped. Its collectors must rise to the mixers' level, which is the change on the branch that mends qbd.
-- **dcc2 at its end with the clock running (npn_vce, tt).** With the 56 uA push, dcc2 QP1 sees 1.321 V at tt with vc at the -limit, where the pair's emitters dip at each crossing while the high side sits at the clamped end. At ss_hot the same state gives 1.170 V. The cell alone with a slow crossing of its held inputs gives 1.32 V at ff_cold (doc/notes/dcccp-range-clamp.md).
+- **dcc2 at its end with the clock running (npn_vce, tt and ff_cold).** With the 56 uA push, dcc2's pair sees 1.321 V (tt) and 1.370 V (ff_cold) from collector to emitter with vc at a limit, because its emitters dip at each clock crossing while the high side sits at the clamped end (472 to 558 mV). At ss_hot the same state gives 1.170 V. dcc1 at its end through a 30% or 70% clock stays within 1.21 V. The cell alone with a slow crossing of its held inputs gives 1.32 V at ff_cold. The dcccp cell needs a base shift or load common mode that follows the hv PMOS Vsg less the npn Vbe (doc/notes/dcccp-range-clamp.md).
+- **clkamp and outbuf with dcc1 or dcc2 at an end (npn_vbc, ff_cold).** clkamp Q3 (second stage) reaches 0.303 V and outbuf Q6 0.323 V with vc at the +limit and the integrators at their ends at ff_cold (0.284 V and 0.310 V at tt). At the range end the dcc pair shifts the first stage's levels, and the next stage's base follows. outbuf is not part of this work.
 
-Before this work the same bench (commit 6b485d5, 2 ns ramp judged) found 0.84 to 0.87 V of Vbc in dcc1 QP1 at start-up, 1.52 to 1.70 V of Vce in the dcccp pairs at their ends and in the clock stop, 0.28 to 0.58 V of Vbc in the dcccp pairs' low sides, and 0.45 V in clkamp Q5 with the input held. On commit 13d0ceb the dcccp pairs stay within 0.29 V of Vbc in every state at tt and ss_hot, and clkamp within 0.29 V.
+Before this work the same bench (commit 6b485d5, 2 ns ramp judged) found 0.84 to 0.87 V of Vbc in dcc1 QP1 at start-up, 1.52 to 1.70 V of Vce in the dcccp pairs at their ends and in the clock stop, 0.28 to 0.58 V of Vbc in the dcccp pairs' low sides, and 0.45 V in clkamp Q5 with the input held. On commit 13d0ceb the dcccp pairs stay within 0.29 V of Vbc in every state at every corner, and clkamp's sensor pair within 0.28 V.
