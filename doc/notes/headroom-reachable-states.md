@@ -50,3 +50,17 @@ The start-up after the 2 ns ramp, printed by the clocked decks and not judged, g
 - **clkamp and outbuf with dcc1 or dcc2 at an end (npn_vbc, ff_cold).** clkamp Q3 (second stage) reaches 0.303 V and outbuf Q6 0.323 V with vc at the +limit and the integrators at their ends at ff_cold (0.284 V and 0.310 V at tt). At the range end the dcc pair shifts the first stage's levels, and the next stage's base follows. outbuf is not part of this work.
 
 Before this work the same bench (commit 6b485d5, 2 ns ramp judged) found 0.84 to 0.87 V of Vbc in dcc1 QP1 at start-up, 1.52 to 1.70 V of Vce in the dcccp pairs at their ends and in the clock stop, 0.28 to 0.58 V of Vbc in the dcccp pairs' low sides, and 0.45 V in clkamp Q5 with the input held. On commit 13d0ceb the dcccp pairs stay within 0.29 V of Vbc in every state at every corner, and clkamp's sensor pair within 0.28 V.
+
+## With the branches that mend qbd and the pump
+
+The bench was run once at tt on a merge of this branch (commit 13d0ceb) with branch swap (commit 6ef215c, qbd's replica collectors and the mixer's cross-coupled copies) and branch pump3 (commit 954c811, the matched-load pump with its hold clamp), schematic, `-j 1`. It failed its own check, because turbo carried vc to +363.6 and -363.5 mV and vc was still falling back by 7.7 mV in the last 2 ns of the 40 ns turbo state. Its figures:
+
+| State | Worst Vce (V) | Worst Vbc (V) |
+|---|---|---|
+| 1 us supply ramp | 1.337, bias Q1 | 0.673, mixer A Q1 |
+| turbo at either limit, clocked | 1.720, mixer A Q14 | 0.870, cp Q3 and Q4 |
+| tracking and hold at either limit, clocked | 1.793, mixer A Q14 | 0.308, outbuf Q6 |
+| turbo to either limit, clock stopped | 1.765, mixer B Q13 and Q14 | 0.618, cp Q4 |
+| 10 us stop with the leak | 1.809, mixer B Q14 | 0.303, mixer A Q16 |
+
+qbd's replica pair no longer sets the Vbc figure in hold, but its Q1 reaches 0.778 V of Vbc in turbo, where vc overshoots the limit, and Q2 1.787 V of Vce in the stop. With the matched-load pump the leak carried vc outward from +298 to +472.7 mV and from -298 to -480.2 mV over the 10 us stop, so the hold clamp does not hold the budget's 0.4 uA at tt, and the mixers' added copies Q13 and Q14 then see up to 1.81 V from collector to emitter. The pump's turbo overshoot needs a longer turbo state in this bench (or a pump that settles within 40 ns), and the mixers' copies, the pump's Q3 and Q4 and the hold clamp need mending on their own branches.
