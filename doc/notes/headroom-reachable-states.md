@@ -43,7 +43,7 @@ The start-up after the 2 ns ramp, printed by the clocked decks and not judged, g
 
 ## What still breaks the rows
 
-- **Bias core while off (npn_vce, all corners).** Q1's collector follows vcc until the core starts near vcc 2 V, so it reaches 1.337 V (tt) and 1.394 V (ss_hot) from collector to emitter during the 1 us ramp, and 0.37 to 0.43 V of forward Vbc as the core snaps on. The cell needs a core that starts below vcc 1.55 V, or a collector held down while the core is off without a path that the start-up sense reads as core current (doc/notes/bias-core-off-vce.md).
+- **Bias core while off (npn_vce at tt and ss_hot, npn_vbc at every corner).** Q1's collector follows vcc until the core starts near vcc 2 V, so it reaches 1.337 V (tt) and 1.394 V (ss_hot) from collector to emitter during the 1 us ramp (1.289 V at ff_cold), and 0.37 to 0.43 V of forward Vbc as the core snaps on. The cell needs a core that starts below vcc 1.55 V, or a collector held down while the core is off without a path that the start-up sense reads as core current (doc/notes/bias-core-off-vce.md).
 - **Mixers during the ramp (npn_vbc, all corners).** Mixer A Q1 and Q7 and mixer B Q2 and Q8 reach 0.58 to 0.67 V of forward Vbc while vcc is below about 1.9 V, and mixer A Q18 0.31 V just after the ramp. The mixers' inner nodes lag their bases as the supply rises. The mixer cell is not part of this work.
 - **qbd's replica pair at the control limit (npn_vbc, all corners).** qbd Q1 and Q2 see 0.45 to 0.50 V of forward Vbc with vc at either limit, clocked or stopped. Its collectors must rise to the mixers' level, which is the change on the branch that mends qbd.
 - **dcc2 at its end with the clock running (npn_vce, tt and ff_cold).** With the 56 uA push, dcc2's pair sees 1.321 V (tt) and 1.370 V (ff_cold) from collector to emitter with vc at a limit, because its emitters dip at each clock crossing while the high side sits at the clamped end (472 to 558 mV). At ss_hot the same state gives 1.170 V. dcc1 at its end through a 30% or 70% clock stays within 1.21 V. The cell alone with a slow crossing of its held inputs gives 1.32 V at ff_cold. The dcccp cell needs a base shift or load common mode that follows the hv PMOS Vsg less the npn Vbe (doc/notes/dcccp-range-clamp.md).
