@@ -181,14 +181,28 @@ def test_cp(capsys):
     assert 0.25 < figures["vd_end"] < 0.3
 
 
+# Edges of the replica per corner (qbd bench, schematic): weight of the idle
+# slot in percent at assert and release, and the lags in ns
+QBD_CORNERS = {
+    "": (0.241, 0.488, 7.5, 4.7),
+    "_ss": (0.242, 0.466, 7.3, 5.7),
+    "_ff": (0.244, 0.499, 6.3, 3.9),
+}
+
+
+def threshold_mv(weight_pct):
+    return math.log((100 - weight_pct) / weight_pct) * THERMAL_VOLTAGE_MV
+
+
 def test_qbd(capsys):
     figures = simulate("qbd", capsys)
-    assert_on = math.log(799) * THERMAL_VOLTAGE_MV
-    release = math.log(399) * THERMAL_VOLTAGE_MV
-    assert figures["hi_on_mv"] == pytest.approx(assert_on, abs=1)
-    assert figures["hi_off_mv"] == pytest.approx(release, abs=1)
-    assert figures["lo_on_mv"] == pytest.approx(-assert_on, abs=1)
-    assert figures["lo_off_mv"] == pytest.approx(-release, abs=1)
+    for suffix, (assert_pct, release_pct, assert_ns, release_ns) in QBD_CORNERS.items():
+        for flag, sign in (("hi", 1), ("lo", -1)):
+            name = flag + suffix
+            assert figures[f"{name}_on_mv"] == pytest.approx(sign * threshold_mv(assert_pct), abs=0.3), name
+            assert figures[f"{name}_off_mv"] == pytest.approx(sign * threshold_mv(release_pct), abs=0.3), name
+            assert figures[f"{name}_assert_lag_ns"] == pytest.approx(assert_ns, abs=0.2), name
+            assert figures[f"{name}_release_lag_ns"] == pytest.approx(release_ns, abs=0.2), name
 
 
 def test_cml2cmos(capsys):

@@ -19,17 +19,31 @@ Inputs draw no current, except that every `ib` input is loaded by 40 kOhm, which
 | outbuf | as the second stage of clkamp, 2 mA into 150 Ohm loads | 2.4 mA, vcc |
 | pdrx | master follows d while ck is low, slave passes it on the rising edge | 1.2 mA, vcc |
 | cp | 0.2 mV a 416.7 ps cycle in tracking and 2 mV in turbo, common mode 1.45 V, each side clamped softly at 150 mV, leak time constant 20 us | 0.2 mA, vcc |
-| qbd | hi latches at ln(399) VT and releases at ln(199) VT, lo mirrored | 0.3 mA, vcc |
+| qbd | hi latches where slot X's weight falls to 0.241% (6.03 VT) and releases where it rises past 0.488% (5.32 VT), and the flag follows 7.5 ns after the assert and 4.7 ns after the release; lo mirrored | 0.43 mA, vcc |
 | cml2cmos | comparator with a 20 ps time constant, clk_ok from a peak detector of the transitions with a 40 ns leak | 0.3 mA, vcc |
 | tspc16 | divide by 16 on rising edges, 200 ps from input to output | 0.8 mA, vdd |
 
 ## Using a view
 
-Include `beh/NAME.sp` instead of `build/cells/NAME.spice`. The views read no parameters, so the same view works in a signoff deck and in a hand-run deck.
+Include `beh/NAME.sp` instead of `build/cells/NAME.spice`. The views read no parameters, apart from qbd's corner figures, which default to tt. The same view therefore works in a signoff deck and in a hand-run deck.
 
 The pump and the duty integrator integrate on their output nodes, so you preset them with `.ic` on vc_p and vc_n (or dcc_p and dcc_n), just as you preset the transistor cells. Without a preset, the operating point puts a pump whose input is static at one end of its range.
 
 Every bias output must be loaded, because an open output has only its 10 MOhm and would rise far above vcc.
+
+## Boundary detector at each corner
+
+qbd switches at the idle slot's weight at which the transistor cell switches. The weight is turned into vc with the behavioural mixer's own law, so that a behavioural deck swaps at the same weight as the cells do. The vc of an edge therefore differs from the cell's (155.9 mV against 171.1 mV for the assert at tt), because the replica's pair does not follow VT exactly. Each flag passes through a node that slews half its swing in one lag, so a flag that has been steady for twice its lag always follows vc after exactly that lag.
+
+The defaults are the tt figures. At ss_hot and ff_cold you pass the corner's figures on the instance (for example `xqbd ... qbd assert_pct=0.242 release_pct=0.466 assert_lag=7.3n release_lag=5.7n`).
+
+| Corner | assert_pct | release_pct | assert_lag | release_lag |
+|---|---|---|---|---|
+| tt (default) | 0.241 | 0.488 | 7.5n | 4.7n |
+| ss_hot | 0.242 | 0.466 | 7.3n | 5.7n |
+| ff_cold | 0.244 | 0.499 | 6.3n | 3.9n |
+
+The weights and the assert lags, on a 10 mV/ns ramp, come from the qbd bench on the schematic (see the note on the replica's thresholds at a quarter percent). That bench times the assert alone, so the release lags are those of the model bench at the pump's turbo slew (CI run of commit d0c478b, 2.4 GHz, schematic).
 
 ## Differences from the transistor cells
 
@@ -40,7 +54,7 @@ These views set the loop polarity and the rough speeds, but they are not fitted 
 - pdrx samples about 4 ps ahead of the ck crossing.
 - The pump common mode is fixed at 1.45 V and does not follow vcc.
 - The supply currents are constant and no view responds to its supply other than through its output levels, so a supply-ripple run on these views shows no supply-induced jitter.
-- The views have no noise, no mismatch and no process corner. Only the mixer and qbd follow the simulation temperature, through VT.
+- The views have no noise, no mismatch and no process corner, except that qbd takes its corner's edges as parameters. Only the mixer and qbd follow the simulation temperature, through VT.
 
 ## Tests
 
@@ -57,11 +71,11 @@ These views set the loop polarity and the rough speeds, but they are not fitted 
 | outbuf | out follows in, duty 50 +- 1% at zero offset, positive offset lowers the duty by more than 3% |
 | pdrx | data that changes 100 ps after a rising edge is read as its old value |
 | cp | +-0.2 and +-2 mV a cycle +-10% for both pol values and both gears, no slope on hold, common mode within 10 mV of 1.45 V, clamp between 250 and 300 mV |
-| qbd | every edge within 1 mV of ln(399) VT or ln(199) VT at 27 C |
+| qbd | every edge within 0.3 mV of its weight point and every lag within 0.2 ns, with the tt defaults and with the ss_hot and ff_cold figures, at 27 C |
 | cml2cmos | out at the input sign, clk_ok up within 5 ns and down within 100 ns of the clock stopping |
 | tspc16 | output period exactly 16 input periods |
 
-Each test also checks the supply current within 2% and prints the cost of its deck a bus cycle. The tests run at 27 C alone. qbd was also run once at 100 C, where its edges came within 0.2 mV of the expected 192.6 and 170.2 mV.
+Each test also checks the supply current within 2% and prints the cost of its deck a bus cycle. The tests run at 27 C alone. qbd was also run by hand on a 0.05 mV/ns creep, with the ss_hot figures at 100 C and the ff_cold figures at 0 C. Its edges came at 193.95 and 172.15 mV against the expected 193.63 and 172.48 mV, and at 141.79 and 124.40 mV against 141.54 and 124.64 mV. The difference is the distance that vc creeps during each lag.
 
 ## Simulation cost
 
