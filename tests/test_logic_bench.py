@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from cowmix import logic, logic_cases, logic_plant, reset, rtl
+from cowmix import logic, logic_cases, logic_plant, model, reset, rtl
 from cowmix.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+# Flip up minus flip down of bench pdrx, commit 9c273eb (schematic)
+PDRX_HYSTERESIS_PS = {"tt": 0.575, "ss_hot": 0.485, "ff_cold": 0.60}
 
 RESET_LOG = """reset bench: rst_n low, no clk or hclk edge, clk_ok low
 reset bench: reset again, clocks start with the inputs moving
@@ -75,14 +78,32 @@ def test_lock_window_counts_reversals():
 
 
 def test_boundary_plants_put_an_edge_inside_the_step():
+    # The typed plants step backward at the control limit, so the ends come in either order
     below, above = logic_plant.boundary_step("ss_hot")
-    assert 180.0 < below < above < 181.0
+    assert abs(below - 180.0) < 1.5 and abs(above - 180.0) < 1.5 and below != above
+    offset_deg = model.TYPED["ss_hot"].detector_offset * logic_plant.FREQUENCY * 360.0
     rising = logic_plant.boundary_plant("ss_hot", falling=False)
     falling = logic_plant.boundary_plant("ss_hot", falling=True)
+    edge_deg = rising.plant._loop.reference[0] * logic_plant.FREQUENCY * 360.0 - offset_deg
+    assert edge_deg == pytest.approx((below + above) / 2, abs=1e-9)
     assert rising.plant.skew - falling.plant.skew == pytest.approx(0.5 / logic_plant.FREQUENCY, rel=1e-6) or \
         falling.plant.skew - rising.plant.skew == pytest.approx(0.5 / logic_plant.FREQUENCY, rel=1e-6)
     assert rising.flags() == logic_plant.dcc_flags(50.0)
     assert logic_plant.plant("tt", 0.0, 0.0, duty_pct=42.0).flags()["duty_lo"] == 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_typed_plant_fits_every_quadrant(corner):
+    print(f"checking the typed {corner} plant", flush=True)
+    parameters = model.TYPED[corner]
+    curve = parameters.curve
+    names = ("offset_deg", "span_deg", "centre_v", "scale_v", "sine", "cosine")
+    quadrants = [tuple(getattr(curve, name)[quadrant] for name in names) for quadrant in range(4)]
+    assert quadrants[2] != quadrants[0] and quadrants[3] != quadrants[1], "quadrants 2 and 3 copy 0 and 1"
+    assert len(curve.residual_deg) == 4 and all(len(row) == len(curve.levels_v) for row in curve.residual_deg)
+    assert curve.residual_deg[2] != curve.residual_deg[0] and curve.residual_deg[3] != curve.residual_deg[1]
+    assert parameters.detector_hysteresis == pytest.approx(PDRX_HYSTERESIS_PS[corner] * 1e-12)
+    assert parameters.flag_release_lag < parameters.flag_lag
 
 
 @pytest.mark.parametrize("duty, raised", [

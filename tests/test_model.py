@@ -123,7 +123,7 @@ def test_detector_keeps_its_last_decision():
 
 
 def test_detector_without_memory_is_unchanged():
-    parameters = model.replace(IDEAL, detector_offset=2e-12)
+    parameters = model.replace(IDEAL, detector_offset=2e-12, detector_hysteresis=0.0)
     analog = model.Analog(parameters, FREQUENCY, 0.0, 0, 0.0)
     delay = analog.delay()[0]
     for last in (False, True):
