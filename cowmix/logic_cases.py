@@ -776,8 +776,8 @@ async def bist_duty_42(dut):
 async def boundary_case(dut, name: str, falling: bool):
     """Start at the control limit in quadrant 0 with an edge of ckref inside the 0/1 step at ss_hot.
 
-    The typed ss_hot plant steps forward at the swap, as every swap must, so the
-    step is a gap of phase that the output never takes.
+    Every swap must step forward, so that the step is a gap of phase that the output
+    never takes, and the case first checks that the typed plant does.
     """
     bench = Bench(dut, name)
     below, above = logic_plant.boundary_step("ss_hot")

@@ -17,10 +17,10 @@ STEP_DEG = 30.0
 STEP_CYCLES = 400
 SETTLED_PS = 15.0
 
-# Largest R, G and L the model has asked for, all at ss_hot: R from bench model at
-# 2.4 GHz in the CI run of commit d0c478b, G and L from the first pump (bench model
-# by hand on commit 28cdc1f)
-LARGEST_RUNS = {"RUNLOCK": 47, "RUNTURBO": 119, "LOLCFG": 165}
+# Largest R, G and L the model has asked for, all at ss_hot: R from modelbench.run_limits
+# on the typed plant at 2.4 GHz, G and L from the first pump (bench model by hand on
+# commit 28cdc1f)
+LARGEST_RUNS = {"RUNLOCK": 51, "RUNTURBO": 119, "LOLCFG": 165}
 
 # Start of the boundary cases, as a fraction of the control limit
 BOUNDARY_START = 0.98
