@@ -702,13 +702,17 @@ async def lock_at_1g6(dut):
     await bench.start(loop)
     await closed_loop_lock(bench, logic_plant.LOCK_LIMIT_NS)
     lock_ns = cocotb.utils.get_sim_time("ns") - bench.release_ns
+    swaps = sum(bench.at(n, "quadrant") != bench.at(n - 1, "quadrant") for n in range(1, bench.lock_edge + 1))
+    bench.check(swaps >= 1 and bench.at(bench.lock_edge, "quadrant") == 1,
+                f"lock in quadrant {bench.at(bench.lock_edge, 'quadrant')} after {swaps} swaps, not across 0/1")
     first = bench.edges
     await bench.edges_wait(200)
     last = bench.edges - 1
     bench.check(bench.high_count(first, last, "lock") == last - first + 1, "lock dropped")
     bench.check(bench.high_count(first, last, "turbo") == 0, "turbo while locked")
     bench.check(abs(loop.error_ps()) < logic_plant.SETTLED_PS, f"skew {loop.error_ps():.1f} ps at the end")
-    bench.info("lock %.0f ns after the release of reset, skew %.2f ps at the end", lock_ns, loop.error_ps())
+    bench.info("lock %.0f ns after the release of reset with %d swaps, skew %.2f ps at the end", lock_ns, swaps,
+               loop.error_ps())
     bench.finish()
 
 

@@ -13,3 +13,5 @@ The behavioural test creeps vc through each edge at 0.02 mV/ns and then ramps it
 | ff_cold figures | 155.58 (155.53) | 136.97 (136.96) | 6.28 (6.3) | 3.91 (3.9) |
 
 lo gives the same figures within 0.05 mV with the sign reversed. The edges of the creep include the 0.1 to 0.15 mV that vc moves during each lag. With a 0.2 ns step limit the release lags came out up to 0.15 ns short, because the step was coarse against the output edge, so the deck limits the step to 0.05 ns. The loop test on behavioural views (`tests/test_loop_behavioural.py`) still locks with one swap before and one after the step on this view.
+
+The view's simulation cost in the note on the behavioural views (1.2 ms a bus cycle) was measured on the old view and has not been measured again.
