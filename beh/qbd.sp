@@ -2,11 +2,11 @@
 .subckt qbd vc_p vc_n hi lo ib vcc vdd gnd
 + params: assert_pct=0.241 release_pct=0.488 assert_lag=7.5n release_lag=4.7n
 
-* Weight of the idle slot at each edge, in thermal voltages of vc
+* Place each edge at its weight of the idle slot, in thermal voltages
 .param assert_vt={ln((100-assert_pct)/assert_pct)}
 .param release_vt={ln((100-release_pct)/release_pct)}
 
-* Slew of the lagged flags, half swing in each lag
+* Slew the lagged flags by half their swing in each lag
 .param assert_rate={0.25/assert_lag}
 .param release_rate={0.25/release_lag}
 

@@ -181,8 +181,9 @@ def test_cp(capsys):
     assert 0.25 < figures["vd_end"] < 0.3
 
 
-# Edges of the replica per corner (qbd bench, schematic): weight of the idle
-# slot in percent at assert and release, and the lags in ns
+# Replica edges per corner: weight of the idle slot in percent at assert and
+# release (qbd bench), then the assert and release lags in ns (qbd and model
+# benches), all on the schematic
 QBD_CORNERS = {
     "": (0.241, 0.488, 7.5, 4.7),
     "_ss": (0.242, 0.466, 7.3, 5.7),

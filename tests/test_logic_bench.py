@@ -78,7 +78,7 @@ def test_lock_window_counts_reversals():
 
 
 def test_boundary_plants_put_an_edge_inside_the_step():
-    # The typed plants step backward at the control limit, so the ends come in either order
+    # Either end may come first, because a plant can step backward at the control limit
     below, above = logic_plant.boundary_step("ss_hot")
     assert abs(below - 180.0) < 1.5 and abs(above - 180.0) < 1.5 and below != above
     offset_deg = model.TYPED["ss_hot"].detector_offset * logic_plant.FREQUENCY * 360.0

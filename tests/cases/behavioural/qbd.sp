@@ -19,7 +19,7 @@ Vdifference difference 0 PWL(0 0 15n 0.15 515n 0.16 520n 0.2 560n 0.2 566n 0.143
 + 1095n -0.15 1595n -0.16 1600n -0.2 1640n -0.2 1646n -0.143 2146n -0.133 2160n 0
 + 2200n 0 2220n 0.2 2260n 0.2 2280n 0 2320n 0 2340n -0.2 2380n -0.2 2400n 0 2430n 0)
 
-* The tt view and the ss_hot and ff_cold figures
+* Place the view with its tt defaults and with the ss_hot and ff_cold figures
 xdut vc_p vc_n hi lo ib vcc vdd 0 qbd
 xss vc_p vc_n hi_ss lo_ss ib_ss vcc_corners vdd 0 qbd assert_pct=0.242 release_pct=0.466 assert_lag=7.3n
 + release_lag=5.7n
