@@ -4,7 +4,7 @@ The logic bench runs the RTL around `model.Plant` on the typed parameters (`mode
 
 ## What the typed plants hold now
 
-Every figure except the detector hysteresis is what bench `model` wrote into its parameters.json at 2.4 GHz in the clean-clone CI run of commit d0c478b (schematic). Each of the four quadrants is fitted on its own, with the residuals at the levels of the curve deck, and the release lag of the flag is kept apart from the assert lag. The cells in that run are those of commit 3096145, and the run printed the same lock_ns at every corner and rate as the CI run of 3096145. The hysteresis is the pdrx bench's (commit 9c273eb, schematic), 0.575, 0.485 and 0.60 ps at tt, ss_hot and ff_cold. The model bench's own detector deck, which ramps the skew by 0.3 ps a bus cycle instead of 0.1 ps, read 0.30, 0.60 and 0.60 ps in the same run.
+Every figure except the detector hysteresis is what bench `model` wrote into its parameters.json at 2.4 GHz in the clean-clone CI run of commit d0c478b (schematic). Each of the four quadrants is fitted on its own, with the residuals at the levels of the curve deck, and the release lag of the flag is kept apart from the assert lag. The cells in that run are those of commit 3096145, and the run printed the same lock_ns at every corner and rate as the CI run of 3096145. Bench `model` run again at each corner on commit 5fb8230 (`signoff sim -j 1`, schematic, about 9 minutes a corner for both rates) wrote parameters.json files identical to those of the CI run, apart from the source line, at both rates. The hysteresis is the pdrx bench's (commit 9c273eb, schematic), 0.575, 0.485 and 0.60 ps at tt, ss_hot and ff_cold. The model bench's own detector deck, which ramps the skew by 0.3 ps a bus cycle instead of 0.1 ps, read 0.30, 0.60 and 0.60 ps in the same run.
 
 | Figure (2.4 GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
