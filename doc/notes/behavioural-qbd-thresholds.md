@@ -14,4 +14,4 @@ The behavioural test creeps vc through each edge at 0.02 mV/ns and then ramps it
 
 lo gives the same figures within 0.05 mV with the sign reversed. The edges of the creep include the 0.1 to 0.15 mV that vc moves during each lag. With a 0.2 ns step limit the release lags came out up to 0.15 ns short, because the step was coarse against the output edge, so the deck limits the step to 0.05 ns. The loop test on behavioural views (`tests/test_loop_behavioural.py`) still locks with one swap before and one after the step on this view.
 
-The view's simulation cost in the note on the behavioural views (1.2 ms a bus cycle) was measured on the old view and has not been measured again.
+Measured as the note on the behavioural views describes, with vc ramped through both edges of each sign during the 200 cycles, the view costs 1.4 ms a bus cycle (three runs of 5.39 to 5.88 s for 20 instances on a shared machine), against 1.2 ms for the old view.

@@ -92,7 +92,7 @@ The cost below is the added transient time of one instance a 2.4 GHz bus cycle. 
 | outbuf | 0.4 |
 | pdrx | 0.9 |
 | cp | 1.7 |
-| qbd | 1.2 |
+| qbd | 1.4 |
 | cml2cmos | 0.6 |
 | tspc16 | 0.4 |
 
