@@ -48,12 +48,12 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ibl}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=gnd}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=gnd}
 T {XOR tail, 30 uA} 1010 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M100 l=1u w=2u ng=1 m=18 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M100 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l391 lab=ibl}
 C {lab_pin.sym} 1280 0 0 0 {name=l392 lab=ibl}
 C {lab_pin.sym} 1320 30 0 0 {name=l393 lab=gnd}
 C {lab_pin.sym} 1320 0 0 0 {name=l394 lab=gnd}
-T {mirror line, 1 uA a unit} 1270 45 0 0 0.2 0.2 {}
+T {mirror line, 20 units for 1 uA a unit, because the feed sits 0.9 V lower than M52} 1270 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=M101 l=2u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l395 lab=vcc}
 C {lab_pin.sym} 1540 0 0 0 {name=l396 lab=sd_g}
@@ -477,11 +477,11 @@ C {lab_pin.sym} 280 2230 0 0 {name=l293 lab=gnd}
 C {lab_pin.sym} 280 2200 0 0 {name=l294 lab=gnd}
 T {return tail mirror} 230 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 2200 0 0 {name=M74 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 0 {name=l295 lab=bc_l}
+C {lab_pin.sym} 540 2170 0 0 {name=l295 lab=bc_t}
 C {lab_pin.sym} 500 2200 0 0 {name=l296 lab=bc_d}
 C {lab_pin.sym} 540 2230 0 0 {name=l297 lab=gnd}
 C {lab_pin.sym} 540 2200 0 0 {name=l298 lab=gnd}
-T {return tail, through M105} 490 2245 0 0 0.2 0.2 {}
+T {return tail} 490 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 780 2200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l299 lab=bc_p}
 C {lab_pin.sym} 760 2200 0 0 {name=l300 lab=vc_p}
@@ -699,8 +699,24 @@ C {lab_pin.sym} 20 3330 0 0 {name=l445 lab=ibl}
 C {lab_pin.sym} 20 3300 0 0 {name=l446 lab=gnd}
 T {charges ibl until M103 wins} -30 3345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 3300 0 0 {name=M105 l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3270 0 0 {name=l447 lab=bc_t}
-C {lab_pin.sym} 240 3300 0 0 {name=l448 lab=sd}
-C {lab_pin.sym} 280 3330 0 0 {name=l449 lab=bc_l}
-C {lab_pin.sym} 280 3300 0 0 {name=l450 lab=gnd}
-T {return off until the tails conduct, 8 uA at most} 230 3345 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 3270 0 0 {name=l451 lab=st}
+C {lab_pin.sym} 240 3300 0 0 {name=l452 lab=sd}
+C {lab_pin.sym} 280 3330 0 0 {name=l453 lab=gnd}
+C {lab_pin.sym} 280 3300 0 0 {name=l454 lab=gnd}
+T {start flag, low once sd conducts} 230 3345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 3300 0 0 {name=M106 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3270 0 0 {name=l455 lab=vcc}
+C {lab_pin.sym} 500 3300 0 0 {name=l456 lab=gnd}
+C {lab_pin.sym} 540 3330 0 0 {name=l457 lab=st}
+C {lab_pin.sym} 540 3300 0 0 {name=l458 lab=vcc}
+T {start flag load, under 1 uA} 490 3345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3300 0 0 {name=M107 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3270 0 0 {name=l459 lab=bc_d}
+C {lab_pin.sym} 760 3300 0 0 {name=l460 lab=st}
+C {lab_pin.sym} 800 3330 0 0 {name=l461 lab=gnd}
+C {lab_pin.sym} 800 3300 0 0 {name=l462 lab=gnd}
+T {holds the return off while st is high} 750 3345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 3300 0 0 {name=C9 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3270 0 0 {name=l463 lab=vcc}
+C {lab_pin.sym} 1040 3330 0 0 {name=l464 lab=st}
+T {starts st high with the supply} 1010 3345 0 0 0.2 0.2 {}
