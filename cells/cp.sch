@@ -464,12 +464,12 @@ C {sg13g2_pr/cap_cmim.sym} 1820 1980 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 1820 1950 0 0 {name=l285 lab=qs_b}
 C {lab_pin.sym} 1820 2010 0 0 {name=l286 lab=gnd}
 T {starts qs_b low, so it settles from below} 1790 2025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=M72 l=4u w=0.5u ng=1 m=25 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=M72 l=4u w=0.5u ng=1 m=23 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 0 {name=l287 lab=vcc}
 C {lab_pin.sym} -20 2200 0 0 {name=l288 lab=qs_b}
 C {lab_pin.sym} 20 2230 0 0 {name=l289 lab=bc_d}
 C {lab_pin.sym} 20 2200 0 0 {name=l290 lab=vcc}
-T {12.5 times, trimmed to three pairs at 400 uA} -30 2245 0 0 0.2 0.2 {}
+T {11.5 times, trimmed on the cp bench over three corners} -30 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 2200 0 0 {name=M73 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2170 0 0 {name=l291 lab=bc_d}
 C {lab_pin.sym} 240 2200 0 0 {name=l292 lab=bc_d}
@@ -530,14 +530,14 @@ C {lab_pin.sym} 500 2420 0 0 {name=l328 lab=sd}
 C {lab_pin.sym} 540 2450 0 0 {name=l329 lab=gnd}
 C {lab_pin.sym} 540 2420 0 0 {name=l330 lab=gnd}
 T {keep-alive, 1 uA} 490 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 2420 0 0 {name=R13 w=0.5e-6 l=46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 2420 0 0 {name=R13 w=0.5e-6 l=60e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 2390 0 0 {name=l331 lab=vc_p}
 C {lab_pin.sym} 780 2450 0 0 {name=l332 lab=vc_p_drop}
-T {23.7 kohm, 0.14 V limit offset at 6 uA} 750 2465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2420 0 0 {name=R14 w=0.5e-6 l=46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {30.9 kohm, 0.19 V limit offset at 6 uA} 750 2465 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 2420 0 0 {name=R14 w=0.5e-6 l=60e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2390 0 0 {name=l333 lab=vc_n}
 C {lab_pin.sym} 1040 2450 0 0 {name=l334 lab=vc_n_drop}
-T {23.7 kohm, 0.14 V limit offset at 6 uA} 1010 2465 0 0 0.2 0.2 {}
+T {30.9 kohm, 0.19 V limit offset at 6 uA} 1010 2465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2420 0 0 {name=M39 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2390 0 0 {name=l335 lab=vcc}
 C {lab_pin.sym} 1280 2420 0 0 {name=l336 lab=vc_p_drop}
@@ -582,18 +582,18 @@ C {sg13g2_pr/rppd.sym} 1040 2640 0 0 {name=R16 w=0.5e-6 l=150e-6 model=rppd body
 C {lab_pin.sym} 1040 2610 0 0 {name=l361 lab=vcc}
 C {lab_pin.sym} 1040 2670 0 0 {name=l362 lab=lim_n}
 T {77 kohm, 0.78 V swing} 1010 2685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2640 0 0 {name=M57 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 2640 0 0 {name=M57 l=0.45u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2610 0 0 {name=l363 lab=vcc}
 C {lab_pin.sym} 1280 2640 0 0 {name=l364 lab=lim_p}
 C {lab_pin.sym} 1320 2670 0 0 {name=l365 lab=ls_p}
 C {lab_pin.sym} 1320 2640 0 0 {name=l366 lab=gnd}
-T {follower, as M55} 1270 2685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2640 0 0 {name=M58 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide follower, so ls meets the XOR level before the limit pair saturates} 1270 2685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2640 0 0 {name=M58 l=0.45u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2610 0 0 {name=l367 lab=vcc}
 C {lab_pin.sym} 1540 2640 0 0 {name=l368 lab=lim_n}
 C {lab_pin.sym} 1580 2670 0 0 {name=l369 lab=ls_n}
 C {lab_pin.sym} 1580 2640 0 0 {name=l370 lab=gnd}
-T {follower, as M56} 1530 2685 0 0 0.2 0.2 {}
+T {as M57} 1530 2685 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2640 0 0 {name=M61 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 2610 0 0 {name=l371 lab=ls_p}
 C {lab_pin.sym} 1800 2640 0 0 {name=l372 lab=ibl}
