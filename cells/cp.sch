@@ -720,3 +720,33 @@ C {sg13g2_pr/cap_cmim.sym} 1040 3300 0 0 {name=C9 model=cap_cmim w=4e-6 l=4e-6 m
 C {lab_pin.sym} 1040 3270 0 0 {name=l463 lab=vcc}
 C {lab_pin.sym} 1040 3330 0 0 {name=l464 lab=st}
 T {starts st high with the supply} 1010 3345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3520 0 0 {name=M108 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3490 0 0 {name=l465 lab=vc_p}
+C {lab_pin.sym} -20 3520 0 0 {name=l466 lab=ls_p}
+C {lab_pin.sym} 20 3550 0 0 {name=l467 lab=hc}
+C {lab_pin.sym} 20 3520 0 0 {name=l468 lab=gnd}
+T {hold clamp, a quarter of M110} -30 3565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 3520 0 0 {name=M109 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3490 0 0 {name=l469 lab=vc_n}
+C {lab_pin.sym} 240 3520 0 0 {name=l470 lab=ls_n}
+C {lab_pin.sym} 280 3550 0 0 {name=l471 lab=hc}
+C {lab_pin.sym} 280 3520 0 0 {name=l472 lab=gnd}
+T {hold clamp, a quarter of M111} 230 3565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3520 0 0 {name=M110 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3490 0 0 {name=l473 lab=vcc}
+C {lab_pin.sym} 500 3520 0 0 {name=l474 lab=xs_p}
+C {lab_pin.sym} 540 3550 0 0 {name=l475 lab=hc}
+C {lab_pin.sym} 540 3520 0 0 {name=l476 lab=gnd}
+T {clamp idle into vcc} 490 3565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3520 0 0 {name=M111 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3490 0 0 {name=l477 lab=vcc}
+C {lab_pin.sym} 760 3520 0 0 {name=l478 lab=xs_n}
+C {lab_pin.sym} 800 3550 0 0 {name=l479 lab=hc}
+C {lab_pin.sym} 800 3520 0 0 {name=l480 lab=gnd}
+T {clamp idle into vcc} 750 3565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3520 0 0 {name=M112 l=8u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3490 0 0 {name=l481 lab=hc}
+C {lab_pin.sym} 1020 3520 0 0 {name=l482 lab=sd}
+C {lab_pin.sym} 1060 3550 0 0 {name=l483 lab=gnd}
+C {lab_pin.sym} 1060 3520 0 0 {name=l484 lab=gnd}
+T {clamp tail, 4 uA in every gear} 1010 3565 0 0 0.2 0.2 {}
