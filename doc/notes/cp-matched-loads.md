@@ -1,6 +1,6 @@
 # cp: matched diode loads and a base-current return
 
-This pump is not in the tree. Its cell is `cells/cp.sch` of commit 2b49baf, with the loop-deck and pdcp changes of commit 97233d40. It met cp_leak at every corner, but its gate lines follow the bias cell by tens of ns, so its return pair saturates while vc floats at the start, the pdcp bench stops there, and the closed loop was never run on it (see the notes on the loop decks and on pdcp with this pump). The earlier pump stays in the tree until that start is mended.
+This pump is the cell in the tree (`cells/cp.sch`), with a start-up added on commit 1f271f0 so that its gate lines follow the bias cell within 20 to 30 ns and its return stays off until the tails conduct (see the note on its start with the bias cell). It was first drawn on commit 2b49baf and kept out of the tree because its return pair saturated while vc floated at the start, which stopped the pdcp bench. The figures under Results are of commit 2b49baf, and those under Results with the start-up are of the cell in the tree.
 
 The pump described here has diode-connected hv PMOS loads with cross-coupled hv PMOS of exactly the same size (8u/8u) on each side of vc. Each side carries the same current whatever the difference, so the loads restore nothing, while their diodes hold the common mode near vcc - 1.25 V in every gear and in hold without a loop that must settle. The control pairs' base current is given back by a return pair on vc, and the idle turbo tails are steered to vcc. The cell's ports are unchanged.
 
@@ -9,10 +9,11 @@ The pump described here has diode-connected hv PMOS loads with cross-coupled hv 
 | matched loads | M35 to M38 | zero differential conductance, common mode from the load current |
 | follower level shift | M55, M56, M59, M60 (and M57, M58, M61, M62 for the limit) | drop the XOR levels by a Vgs, so the steering pair M23, M24 stays saturated with vc near 1.1 V |
 | tracking tails on a line of long devices | M51 to M54, M5, M6, M9, M10, M79, M80 | 1 uA units of 2u/8u, so that the tails, standing sinks and keep-alive sinks match |
-| turbo tails on their own line | M47 to M50, M7, M8 | 132 uA a side in 4u/1u units, idle into vcc through M30, M33 |
+| turbo tails on their own line | M49, M50, M7, M8 | 132 uA a side in 4u/1u units, idle into vcc through M30, M33 |
 | switched feed-forward | M63, M67 to M69, M85 to M88, R19 | 100 uA a side into vc in turbo without hold, so the common mode holds in turbo |
 | hold folded into the turbo shifter | M89, M90 | hold turns the turbo tails to vcc at the shifter |
 | base-current sampler | M70 to M73, Q1, Q2, C8 | one npn13G2 at 100 uA, its base current times 12.5 |
+| start-up | M91 to M107, C9 | followers that charge sd_g, sd, gl and ibl and turn off at half current, and a flag that holds the return off until sd conducts |
 | return pair | M74 to M78, Q3, Q4 | splits the sampled current by the same tanh as the control pairs and returns it to the side that draws it |
 
 The sampler runs at a quarter of a control pair's current, so it costs 100 uA where a full-current sampler costs 400 uA. The current gain of one npn13G2 at 400 uA is 0.88, 0.89 and 0.81 of its gain at 100 uA (tt, ss_hot, ff_cold, operating point), so three pairs need about 13.5 times the sampled base current. A DC run with vc forced showed that 13.5 returned 12% too much at tt and 7% at ss_hot, and the mirror ratio was trimmed to 12.5. Note that C8 holds the sampler's base node low during the supply ramp, so that it settles from below with its mirror conducting. Without it the node started high and had not settled 340 ns after the ramp.
@@ -42,6 +43,27 @@ The limit's knee is soft because the pump gates sit only 30 mV under vcc (R10), 
 
 The hold leak has an offset of about +3% of a step at 0 mV and its worst point is at +100 mV, where the return exceeds the base current. The tracking figure is worst at -200 and -250 mV, where the limit's knee begins.
 
+## Results with the start-up
+
+cp bench, schematic, commit 07c6655 (`signoff sim -j 1 --samples 0 signoff/cowmix.toml cp --corner CORNER`). This cell has the start-up, the return trimmed to 11.5 times, the wider limit followers with a 0.19 V offset and the clamp in hold (see the notes on the pump's start and on the limit in hold, and attempts 21 to 28).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| leak_pct (hold, tracking) | 5.44 (5.44, 4.83) | 6.46 (4.50, 6.46) | 6.40 (5.70, 6.40) |
+| tracking step at 0 mV, mV a bus cycle | 0.235 | 0.186 | 0.300 |
+| turbo slew, slower direction, mV/ns | 16.1 | 10.8 | 23.0 |
+| common mode in tracking (lowest), V | 1.236 | 1.092 | 1.383 |
+| common mode shift with turbo (mean), mV | +125 | +39 | +76 |
+| lowest common mode in turbo, in hold, at the limit, V | 0.999, 0.858, 0.729 | 0.816, 0.655, 0.503 | 1.099, 1.020, 0.919 |
+| common mode at the end of the long hold, V | 1.226 | 1.073 | 1.376 |
+| highest common mode in the long hold, V | 1.522 | 1.092 | 1.758 |
+| vd at the end of the long hold, from the limit, mV | -204 | -129 | -192 |
+| limit in turbo, mV | 349, -325 | 309, -268 | 314, -300 |
+| limit in tracking, mV | 296, -276 | 225, -186 | 285, -287 |
+| supply current of pump and bias cell, mA | 0.94 | 0.84 | 1.08 |
+
+Against commit 2b49baf the turbo limit moved by -5 to +11 mV, the lowest common mode at the limit fell by 19 mV at tt and 34 mV at ss_hot, and the supply current rose by 4 to 6%, mostly the start-up's sense feeds and the clamp's tail. The hold leak still carries an offset of +2.6 to +4.0% of a step at 0 mV at every corner, whose cause was not found. It is not the return, because trimming the return changed only the odd part of the hold leak.
+
 ## Attempts
 
 Attempts 9, 18 and 19 are signoff runs of the schematic. The others ran in scratch decks that put the SPICE netlist of the cell into the cp bench, one corner at a time. Leak is the worst of hold and tracking over the seven levels, as a share of the tracking step.
@@ -69,6 +91,14 @@ Attempts 9, 18 and 19 are signoff runs of the schematic. The others ran in scrat
 | 18 | feed-forward switch line 25 kohm | 6.83% ff_cold, but turbo 5.5 mV/ns at ss_hot (signoff run), because M87 and M88 could not pull the line low against 100 uA at 1.14 V logic, so it went back to 50 kohm |
 | 19 | attempt 17 as the schematic, commit 2b49baf | the results above, and 15.9% mean + 3 sigma over 16 samples at tt |
 | 20 | XOR high level 0.15 V under vcc, limit loads 30 kohm, limit offset 0.28 V | 23.5% tt (-23% in tracking at +250 mV), turbo 11.0 mV/ns at tt, not kept |
+| 21 | start-up with the return gated by a series device on sd, commit 13c190f (signoff runs) | 7.96% tt, 12.99% ss_hot, 7.12% ff_cold, the return tail starved at ss_hot |
+| 22 | start flag on the return's mirror gate, mirror line with 20 units, commit 1f271f0 (signoff runs) | 7.28% tt, 7.96% ss_hot, 7.08% ff_cold; 12.02% mean + 3 sigma over 16 samples at tt |
+| 23 | clamp in hold: a pair on ls_p, ls_n against the XOR levels, 4 uA tail on sd | 12.7% ss_hot, limit in tracking 233 and -196 mV, not kept |
+| 24 | limit followers M57, M58 at 80u | 14.9% ss_hot, limit in tracking 212 and -181 mV |
+| 25 | followers at 80u, limit offset 60 um | 7.39% ss_hot, 7.27% tt, 8.00% ff_cold, limit in turbo 354 and -331 mV at tt |
+| 26 | return mirror M72 at 23 units (11.5 times) | 6.25% tt, odd part of the hold leak 3.1% against 5.0% |
+| 27 | return mirror at 21 units (10.5 times) | 8.06% tt (tracking at +250 mV), 16.6% ss_hot, where the hold leak turned restoring (8.1% at -250 mV), 4.59% ff_cold |
+| 28 | followers at 80u, limit offset 60 um, return mirror at 23 units, commit 660e0c1 | 5.44% tt, 6.29% ss_hot, 6.39% ff_cold (scratch decks) |
 
 ## Failures met on the way
 
@@ -78,8 +108,10 @@ The common mode collapsed to about 0.45 V whenever the turbo tails reached the p
 
 The tracking slope just after each preset was up to 39% low at ss_hot (attempt 9), although a DC run with vc forced gave equal up and down currents. The return mirrors were 8u/8u at 1 to 5 uA and followed a step of vc only after about 15 ns, so the return still matched the previous level. Mirrors of 3u/3u follow within about 1 ns, and the tracking leak fell from 35.6 to 6.8% at tt.
 
-The tracking tails, standing sinks and keep-alive sinks are long devices on a gate line of about 0.7 pF, which takes 60 to 100 ns to reach its level after the supply ramp, and the sampler's base node settles over about 300 ns. The bench therefore settles 700 bus cycles before it measures. Note that the loop's first lock starts before that.
+The tracking tails, standing sinks and keep-alive sinks are long devices on a gate line of about 0.7 pF, which took 60 to 100 ns to reach its level after the supply ramp, and the sampler's base node settles over about 300 ns. The bench therefore settles 700 bus cycles before it measures. The start-up of commit 1f271f0 brings the gate lines to their levels within 20 to 30 ns of the bias current, but the sampler's base node still settles over about 300 ns at tt (see the note on the pump's start).
 
 ## Open
 
-The control limit still acts through the pump current only, so it does not clamp in hold (the review's finding on a stopped clock). In the long hold at the limit in turbo, vc moved from the limit back to -222 mV (tt), -172 mV (ss_hot) and -178 mV (ff_cold) over 620 ns, towards zero, because the return and the loads do not cancel exactly past 250 mV. The supply current is 0.8 to 1.0 mA against the plan's 0.3 mA, mostly the turbo tails (264 uA) and the sampler (100 uA). The pdcp bench keeps row offset (1.99 ps at tt) but gives no offset_mm figure, because the pump's gate lines and sampler have not settled when its sweep is read (see the note on pdcp with the matched-load pump). The headroom bench, the model and the closed loop were not run on this cell.
+In a long turbo run the common mode falls to about 0.8 V at tt, because the turbo tails (264 uA) exceed the feed-forward (200 uA), and it rises to 1.8 V at turbo's start and dips to 0.7 V at its end. In the loop at tt that cost the output clock four edges after the step (see the note on the loop's common mode in turbo). The feed-forward must match the tails and switch in step with them.
+
+The sampler's base node still settles over about 300 ns at tt, at the rate of its own base current. The hold leak's offset of +2.6 to +4.0% of a step at 0 mV is not explained. The supply current is 0.84 to 1.08 mA against the plan's 0.3 mA, mostly the turbo tails (264 uA) and the sampler (100 uA), and the start-up's sense feeds add 36 uA. The limit sits at 309 to 349 mV in turbo, which the quadrant and window benches must judge, and the clamp in hold follows it. The headroom bench was not run on this cell.

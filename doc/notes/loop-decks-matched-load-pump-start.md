@@ -1,6 +1,6 @@
 # Loop decks with the matched-load pump: start from the supply ramp
 
-Neither this pump nor the deck change below is in the tree (commit 97233d40 holds both).
+The pump and the deck change below are in the tree again, the deck change since commit 13c190f and the pump's start-up since commit 1f271f0. The start runs below are of commit 97233d40, before the start-up.
 
 With the matched-load pump (see the note on the pump's matched diode and cross-coupled loads), the loop bench stopped in its mixer-curve deck at the first time points at tt ("Timestep too small" at 34 fs, trouble with node xtop.xcp.bc_n). This was seen in `signoff sim -j 1 --out build/signoff/loop.tt signoff/cowmix.toml loop --corner tt` on the merge of commit 0542050.
 
@@ -31,6 +31,6 @@ Every run below is the schematic. The curve deck at tt ran whole through the loo
 
 The presets are +21.4 mV (acquire), +80.1 mV (step) and -25.0 mV (middle), and every deck holds its difference within 11 mV over the first 60 ns. Runs of 60 ns took 80 to 116 s of CPU each, one at a time on a shared machine.
 
-## Open
+## With the start-up
 
-The pump is not ready when the loop starts. Its long-device gate line (node sd) is still at 0.17 V at 60 ns at tt, 0.05 V at ss_hot and 0.41 V at ff_cold, because it follows the bias cell, so the tracking tails and the return's keep-alive sinks carry nothing while the logic leaves reset at 10 ns. Meanwhile vc floats up with no load current, to a common mode of 2.10 V (tt), 1.87 V (ss_hot) and 2.30 V (ff_cold) at 60 ns, against 1.24, 1.10 and 1.39 V in tracking in the cp bench. The same state stops the pdcp bench's nominal run at 33.7 ns (see the note on pdcp with the matched-load pump). The closed loop was not run here, so whether the acquisition still meets its lock time from this start is not known.
+The pump's gate lines now reach their levels within 20 to 30 ns of the bias current, and its return stays off until the tails conduct (see the note on the pump's start). The loop bench at tt ran through on commit 07c6655 and met rows lock_tt, lock, crossing_tt, crossing and dither, with lock at 335.8 ns (see the note on the loop's common mode in turbo). In its three loop decks the common mode of vc was 1.65 to 1.68 V from 5 to 40 ns, before the bias cell had started, 1.37 V at 60 ns and 1.22 to 1.25 V once the loop was locked in tracking, against 2.10 V at 60 ns before the start-up. The loop at ss_hot and ff_cold was not run on this cell.

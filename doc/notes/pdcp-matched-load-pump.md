@@ -1,6 +1,21 @@
-# pdcp with the matched-load pump: the pump turns too late on most samples
+# pdcp with the matched-load pump
 
-This pump is not in the tree, and neither is the later pdcp window described below (commit 97233d40 holds both).
+The matched-load pump is in the tree with its start-up (see the note on its start with the bias cell), and the pdcp bench reads its sweep from cycle 140, 60 ns after the ramp, as it did with the earlier pump. That is where the bias cell and both receivers are ready, and by then the pump's gate lines have settled too.
+
+Nominal run at tt, scratch copy of the signoff deck with the pump's lines saved, commit 1f271f0, schematic. The bias current into the pump reaches its level at about 18 ns.
+
+| Time, ns | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 85 |
+|---|---|---|---|---|---|---|---|---|
+| sd, V | 0.069 | 0.083 | 0.264 | 0.900 | 0.884 | 0.879 | 0.885 | 0.894 |
+| gl, V | 0.256 | 0.291 | 0.328 | 0.613 | 0.638 | 0.636 | 0.640 | 0.647 |
+| sampler base qs_b, V | 1.223 | 1.264 | 1.301 | 1.330 | 1.361 | 1.385 | 1.405 | 1.432 |
+| common mode of vc, V | 1.611 | 1.637 | 1.655 | 1.612 | 1.464 | 1.383 | 1.399 | 1.397 |
+
+The run ends at 85 ns without error, where the cell of commit 2b49baf stopped at 33.7 ns. The detector flips at cycle 169, the pump turns at 171 and the data receiver flips at 169, so offset_ps is 1. The common mode moves by +15 mV over the sweep, against -62 to -91 mV in the runs of commit 5f59cd4 below, because the sampler's surplus return is held off until the tails conduct.
+
+## Without the start-up: the pump turned too late on most samples
+
+The runs in this section are of the cell of commit 2b49baf, which had no start-up.
 
 The pdcp bench was run at tt on the pump with matched diode loads (`signoff sim -j 2 --samples 16 signoff/cowmix.toml pdcp --corner tt`, commit 2b49baf, schematic). Row offset is met with 1.99 ps (the earlier pump gave 0.00 ps). Row offset_mm printed no figure: 10 of the 16 samples gave no offset, so the row counts as not measured.
 
@@ -17,7 +32,7 @@ Sample 1 was run again by hand from its signoff deck with the sweep moved later 
 
 The fix is in the pump: a start-up that charges both gate lines and the sampler's base node within the bias cell's own 45 to 60 ns. That was not done here. Sample 2 failed for the detector's start, as in the note on the pdcp offset after the merge.
 
-## Sweep read from cycle 440
+## Without the start-up: sweep read from cycle 440
 
 The pump's start-up was not mended, so the bench now reads its sweep from cycle 440 (185 ns after the ramp) over 60 cycles, with skew0 at -235 ps so that the window still opens with ckref 15 ps early (commit 5f59cd4). Sample 1 then took 163 s of transient analysis.
 

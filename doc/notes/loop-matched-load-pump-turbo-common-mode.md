@@ -1,0 +1,25 @@
+# Loop with the matched-load pump: common mode in turbo
+
+The loop bench was run at tt on the matched-load pump with its start-up and hold clamp (`signoff sim -j 1 --out build/signoff/loop.tt signoff/cowmix.toml loop --corner tt`, commit 07c6655, schematic, 2.4 GHz). Rows lock_tt, lock, crossing_tt, crossing and dither are met. Row model_step printed no figure, because the output clock lost edges after the step.
+
+| Figure | tt |
+|---|---|
+| locked, acquisition held | 1, 1 |
+| swaps before, after the step | 1, 1 |
+| lock_ns | 335.8 |
+| lock after the step, ns | 82.5 |
+| dither, boundary run, mid-curve run (ps) | 1.49, 5.26 |
+| power_mw | 31.67 |
+| CPU of the acquisition, step and mid-curve runs (s) | 1376, 1636, 864 |
+
+Row power_stretch (at most 25 mW) is missed at 31.67 mW, as with the earlier pump.
+
+## Edges lost at the end of turbo
+
+In the step run the output clock stopped for 1.72 ns, four bus cycles, from 573.4 ns, just as the gear left turbo after the swap, while the lock flag was still high. The mid-curve run lost one edge (a gap of 788 ps) at 147.4 ns, also at the end of a turbo run. At both points the common mode of vc was at its lowest, 0.70 and 0.735 V, and the output swing collapsed from 0.28 V to under 0.1 V. The acquisition run's common mode reached 0.706 V in turbo and its output kept every edge.
+
+The common mode moves a long way in turbo. In the step run it rose from 1.24 to 1.77 V within 5 ns of turbo's start, fell to 0.79 to 0.84 V after 30 to 50 ns of turbo, and dipped again to 0.70 V as turbo ended, before it came back to 1.22 V over about 40 ns of tracking. The turbo tails sink 264 uA while the feed-forward gives 200 uA, so in a long turbo run the diode loads carry 64 uA more than in tracking and pull the common mode down to about 0.8 V at tt. The feed-forward reaches vc at once and the tails' pull on the common mode comes later, which makes the rise at turbo's start, and the feed-forward stops before the tails leave the pump, which makes the dip at its end. The cp bench shows the same (lowest common mode 1.00 V in 30 cycles of turbo and 0.73 V at the limit, commit 07c6655), but its turbo segments are short. At 0.7 V the control pairs' emitters sit near ground, so their tails lose their headroom and the mixers' weights, and with them the output, collapse.
+
+In the same run vd reached 418 mV in turbo after the step, past the turbo limit of 349 mV on the cp bench, while the common mode was falling from 1.8 V.
+
+The fix belongs in the pump: a feed-forward equal to the turbo tails, switched in step with them on entry and exit, so that the common mode stays near its tracking level in turbo. That was not done here. The loop at ss_hot and ff_cold was not run on this cell, and the cp bench's lowest common mode at the limit at ss_hot (0.50 V) suggests the loss of edges is worse there.
