@@ -13,6 +13,28 @@ Nominal run at tt, scratch copy of the signoff deck with the pump's lines saved,
 
 The run ends at 85 ns without error, where the cell of commit 2b49baf stopped at 33.7 ns. The detector flips at cycle 169, the pump turns at 171 and the data receiver flips at 169, so offset_ps is 1. The common mode moves by +15 mV over the sweep, against -62 to -91 mV in the runs of commit 5f59cd4 below, because the sampler's surplus return is held off until the tails conduct.
 
+With 16 mismatch samples (`signoff sim -j 2 --samples 16 --out build/signoff/pdcp.tt signoff/cowmix.toml pdcp --corner tt`, commit 07c6655, schematic) every sample gives an offset. Row offset is met with 1 ps and row offset_mm with 10.01 ps at 3 sigma against 15 ps.
+
+| Run | Detector flip, pump turn, receiver flip (cycle) | Common mode over the sweep, mV | offset_ps |
+|---|---|---|---|
+| nominal | 169, 171, 169 | +11 | 1.00 |
+| 1 | 170, 172, 168 | +5 | 2.00 |
+| 2 | 171, 173, 170 | +23 | 1.50 |
+| 3 | 162, 164, 170 | +5 | -3.00 |
+| 4 | 167, 169, 172 | +5 | -1.50 |
+| 5 | 168, 170, 171 | +14 | -0.49 |
+| 6 | 168, 170, 166 | +12 | 2.00 |
+| 7 | 172, 174, 168 | +7 | 3.00 |
+| 8 | 168, 170, 167 | +5 | 1.50 |
+| 9 | 169, 171, 162 | +13 | 4.50 |
+| 10 | 176, 178, 171 | +12 | 3.49 |
+| 11 | 173, 175, 164 | +5 | 5.50 |
+| 12 | 165, 167, 166 | +5 | 0.49 |
+| 13 | 167, 169, 171 | +11 | -1.00 |
+| 14 | 169, 171, 169 | +11 | 1.00 |
+| 15 | 169, 171, 170 | +12 | 0.49 |
+| 16 | 172, 174, 158 | +18 | 7.99 |
+
 ## Without the start-up: the pump turned too late on most samples
 
 The runs in this section are of the cell of commit 2b49baf, which had no start-up.
