@@ -1,6 +1,6 @@
 # cp: matched diode loads and a base-current return
 
-This pump is the cell in the tree (`cells/cp.sch`), with a start-up added on commit 1f271f0 so that its gate lines follow the bias cell within 20 to 30 ns and its return stays off until the tails conduct (see the note on its start with the bias cell). It was first drawn on commit 2b49baf and kept out of the tree because its return pair saturated while vc floated at the start, which stopped the pdcp bench. The figures under Results are of commit 2b49baf, and those under Results with the start-up are of the cell in the tree.
+This pump is the cell in the tree (`cells/cp.sch`), with a start-up added on commit 1f271f0 so that its gate lines follow the bias cell within 20 to 30 ns and its return stays off until the tails conduct (see the note on its start with the bias cell). It was first drawn on commit 2b49baf and kept out of the tree because its return pair saturated while vc floated at the start, which stopped the pdcp bench. The figures under Results are of commit 2b49baf, and those under Results with the start-up are of the cell in the tree. On the cell in the tree rows cp_leak, cp_turbo_slew and cp_leak_mm are met: 5.44, 6.46 and 6.40% at tt, ss_hot and ff_cold, 10.8 mV/ns at ss_hot, and 8.91% at 3 sigma over 16 samples at tt (commit 07c6655).
 
 The pump described here has diode-connected hv PMOS loads with cross-coupled hv PMOS of exactly the same size (8u/8u) on each side of vc. Each side carries the same current whatever the difference, so the loads restore nothing, while their diodes hold the common mode near vcc - 1.25 V in every gear and in hold without a loop that must settle. The control pairs' base current is given back by a return pair on vc, and the idle turbo tails are steered to vcc. The cell's ports are unchanged.
 
@@ -64,6 +64,8 @@ cp bench, schematic, commit 07c6655 (`signoff sim -j 1 --samples 0 signoff/cowmi
 
 Against commit 2b49baf the turbo limit moved by -5 to +11 mV, the lowest common mode at the limit fell by 19 mV at tt and 34 mV at ss_hot, and the supply current rose by 4 to 6%, mostly the start-up's sense feeds and the clamp's tail. The hold leak still carries an offset of +2.6 to +4.0% of a step at 0 mV at every corner, whose cause was not found. It is not the return, because trimming the return changed only the odd part of the hold leak.
 
+With 16 mismatch samples at tt (`signoff sim -j 3 --samples 16 --out build/signoff/cp.mm signoff/cowmix.toml cp --corner tt`, commit 07c6655, schematic) leak_pct runs from 3.76 to 7.81% (mean 5.69%, sigma 1.07%), so mean + 3 sigma is 8.91% and row cp_leak_mm is met. Over the samples the turbo limit spreads from 289 to 383 mV and from -260 to -366 mV, the turbo slew from 14.6 to 17.3 mV/ns, and the lowest common mode at the limit from 0.66 to 0.77 V.
+
 ## Attempts
 
 Attempts 9, 18 and 19 are signoff runs of the schematic. The others ran in scratch decks that put the SPICE netlist of the cell into the cp bench, one corner at a time. Leak is the worst of hold and tracking over the seven levels, as a share of the tracking step.
@@ -99,6 +101,8 @@ Attempts 9, 18 and 19 are signoff runs of the schematic. The others ran in scrat
 | 26 | return mirror M72 at 23 units (11.5 times) | 6.25% tt, odd part of the hold leak 3.1% against 5.0% |
 | 27 | return mirror at 21 units (10.5 times) | 8.06% tt (tracking at +250 mV), 16.6% ss_hot, where the hold leak turned restoring (8.1% at -250 mV), 4.59% ff_cold |
 | 28 | followers at 80u, limit offset 60 um, return mirror at 23 units, commit 660e0c1 | 5.44% tt, 6.29% ss_hot, 6.39% ff_cold (scratch decks) |
+| 29 | attempt 28 with the clamp in hold, commit 07c6655 (signoff runs) | 5.44% tt, 6.46% ss_hot, 6.40% ff_cold; 8.91% mean + 3 sigma over 16 samples at tt (samples 3.76 to 7.81%), so row cp_leak_mm is met |
+| 30 | feed-forward at 31 units (124 uA a side), against the common mode's fall in turbo | leak unchanged, but the mean common mode in turbo 550 mV higher at tt and the turbo limit at 409 and -419 mV, not kept |
 
 ## Failures met on the way
 
@@ -112,6 +116,6 @@ The tracking tails, standing sinks and keep-alive sinks are long devices on a ga
 
 ## Open
 
-In a long turbo run the common mode falls to about 0.8 V at tt, because the turbo tails (264 uA) exceed the feed-forward (200 uA), and it rises to 1.8 V at turbo's start and dips to 0.7 V at its end. In the loop at tt that cost the output clock four edges after the step (see the note on the loop's common mode in turbo). The feed-forward must match the tails and switch in step with them.
+In a long turbo run the common mode falls to about 0.8 V at tt, because the turbo tails (264 uA) exceed the feed-forward (200 uA), and it rises to 1.8 V at turbo's start and dips to 0.7 V at its end. In the loop at tt that cost the output clock four edges after the step (see the note on the loop's common mode in turbo). Raising the feed-forward to 124 uA a side floated the common mode up instead (attempt 30), so the feed-forward must follow the tails' own current and switch in step with them, or the common mode needs a path of its own in turbo.
 
 The sampler's base node still settles over about 300 ns at tt, at the rate of its own base current. The hold leak's offset of +2.6 to +4.0% of a step at 0 mV is not explained. The supply current is 0.84 to 1.08 mA against the plan's 0.3 mA, mostly the turbo tails (264 uA) and the sampler (100 uA), and the start-up's sense feeds add 36 uA. The limit sits at 309 to 349 mV in turbo, which the quadrant and window benches must judge, and the clamp in hold follows it. The headroom bench was not run on this cell.

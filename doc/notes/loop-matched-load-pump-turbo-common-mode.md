@@ -22,4 +22,4 @@ The common mode moves a long way in turbo. In the step run it rose from 1.24 to 
 
 In the same run vd reached 418 mV in turbo after the step, past the turbo limit of 349 mV on the cp bench, while the common mode was falling from 1.8 V.
 
-The fix belongs in the pump: a feed-forward equal to the turbo tails, switched in step with them on entry and exit, so that the common mode stays near its tracking level in turbo. That was not done here. The loop at ss_hot and ff_cold was not run on this cell, and the cp bench's lowest common mode at the limit at ss_hot (0.50 V) suggests the loss of edges is worse there.
+One attempt was made on the cp bench (scratch decks, commit 07c6655 with M63 at 31 units, a feed-forward of 124 uA a side). The lowest common mode in turbo rose from 1.00 to 1.24 V at tt and from 0.82 to 1.09 V at ss_hot, but the mean common mode in turbo rose by 550 mV at tt and 309 mV at ss_hot, and the turbo limit moved out to 409 and -419 mV at tt, so it was not kept. With diode loads alone the common mode in turbo rests on the small difference of two large currents, 264 uA of tails against the feed-forward, and no fixed ratio holds it near its tracking level. The fix belongs in the pump: a feed-forward that follows the tails' own current and switches in step with them on entry and exit, or a common-mode path that takes the difference in turbo. That was not done here. The loop at ss_hot and ff_cold was not run on this cell, and the cp bench's lowest common mode at the limit at ss_hot (0.50 V) suggests the loss of edges is worse there.
