@@ -33,4 +33,4 @@ The presets are +21.4 mV (acquire), +80.1 mV (step) and -25.0 mV (middle), and e
 
 ## With the start-up
 
-The pump's gate lines now reach their levels within 20 to 30 ns of the bias current, and its return stays off until the tails conduct (see the note on the pump's start). The loop bench at tt ran through on commit 07c6655 and met rows lock_tt, lock, crossing_tt, crossing and dither, with lock at 335.8 ns (see the note on the loop's common mode in turbo). In its three loop decks the common mode of vc was 1.65 to 1.68 V from 5 to 40 ns, before the bias cell had started, 1.37 V at 60 ns and 1.22 to 1.25 V once the loop was locked in tracking, against 2.10 V at 60 ns before the start-up. The loop at ss_hot and ff_cold was not run on this cell.
+The pump's gate lines now reach their levels within 20 to 30 ns of the bias current, and its return stays off until the tails conduct (see the note on the pump's start). The loop bench at tt ran through on commit 07c6655 and met rows lock_tt, lock, crossing_tt, crossing and dither, with lock at 335.8 ns (see the note on the loop's common mode in turbo). In its three loop decks the common mode of vc was 1.65 to 1.68 V from 5 to 40 ns, before the bias cell had started, 1.37 V at 60 ns and 1.22 to 1.25 V once the loop was locked in tracking, against 2.10 V at 60 ns before the start-up. At ss_hot the same rows are met, but the output loses edges in turbo and row dither printed no figure. The loop at ff_cold was not run on this cell.

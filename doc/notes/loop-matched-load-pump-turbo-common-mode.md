@@ -22,4 +22,11 @@ The common mode moves a long way in turbo. In the step run it rose from 1.24 to 
 
 In the same run vd reached 418 mV in turbo after the step, past the turbo limit of 349 mV on the cp bench, while the common mode was falling from 1.8 V.
 
-One attempt was made on the cp bench (scratch decks, commit 07c6655 with M63 at 31 units, a feed-forward of 124 uA a side). The lowest common mode in turbo rose from 1.00 to 1.24 V at tt and from 0.82 to 1.09 V at ss_hot, but the mean common mode in turbo rose by 550 mV at tt and 309 mV at ss_hot, and the turbo limit moved out to 409 and -419 mV at tt, so it was not kept. With diode loads alone the common mode in turbo rests on the small difference of two large currents, 264 uA of tails against the feed-forward, and no fixed ratio holds it near its tracking level. The fix belongs in the pump: a feed-forward that follows the tails' own current and switches in step with them on entry and exit, or a common-mode path that takes the difference in turbo. That was not done here. The loop at ss_hot and ff_cold was not run on this cell, and the cp bench's lowest common mode at the limit at ss_hot (0.50 V) suggests the loss of edges is worse there.
+One attempt was made on the cp bench (scratch decks, commit 07c6655 with M63 at 31 units, a feed-forward of 124 uA a side). The lowest common mode in turbo rose from 1.00 to 1.24 V at tt and from 0.82 to 1.09 V at ss_hot, but the mean common mode in turbo rose by 550 mV at tt and 309 mV at ss_hot, and the turbo limit moved out to 409 and -419 mV at tt, so it was not kept. With diode loads alone the common mode in turbo rests on the small difference of two large currents, 264 uA of tails against the feed-forward, and no fixed ratio holds it near its tracking level. The fix belongs in the pump: a feed-forward that follows the tails' own current and switches in step with them on entry and exit, or a common-mode path that takes the difference in turbo. That was not done here. 
+
+## ss_hot
+
+The loop bench at ss_hot on the same commit (`signoff sim -j 1 --out build/signoff/loop.ss_hot signoff/cowmix.toml loop --corner ss_hot`) met rows lock_tt, lock, crossing_tt and crossing, with lock at 319.5 ns, lock 106.2 ns after the step, one swap before and one after the step, and 27.26 mW. Row dither printed no figure and row model_step none either.
+
+The loss of edges is worse there. In turbo the common mode sat at 0.55 to 0.65 V, and the output clock stopped for up to 9.4 ns at a time: gaps of 5.0, 9.2 and 7.9 ns between 165 and 190 ns and of 1.5 and 4.2 ns at 263 ns in the acquisition run, and gaps of 1.7 to 9.4 ns between 490 and 585 ns in the step run, with the lowest common mode at 0.46 V. In the acquisition run the gear went back to turbo at about 455 ns with the lock flag high, the output stopped for 6.7 ns at 476 ns, and the common mode came back to 1.08 V only at 520 ns, so the boundary run had no settled window for the dither. The mid-curve run gave 2.85 ps of dither. The loop at ff_cold was not run on this cell.
+
