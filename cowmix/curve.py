@@ -82,11 +82,9 @@ def measure_curve(frequency: float) -> Curve:
     body += netlist.clock_source("ckin", "ckin_p", "ckin_n", period, FIRST_EDGE, high, low)
     body += netlist.clock_source("ckref", "ckref_p", "ckref_n", period, FIRST_EDGE, high, low)
     body += netlist.receiver_load("ckout_p", "ckout_n")
-    # Scale vc with the supply ramp, because vc held above a supply at zero forward-biases
-    # the pump's return pair and hv PMOS loads, and the step collapses at the first time point
     body += [
-        "bvcp vc_p 0 v=(1.45+0.5*v(vcdrive))*v(vcc_ip)/{vdd}",
-        "bvcn vc_n 0 v=(1.45-0.5*v(vcdrive))*v(vcc_ip)/{vdd}",
+        "bvcp vc_p 0 v=1.45+0.5*v(vcdrive)",
+        "bvcn vc_n 0 v=1.45-0.5*v(vcdrive)",
         f"vvcdrive vcdrive 0 {_pwl(vc_points)}",
         f"vseldrive seldrive 0 {_pwl(sel_points)}",
     ]

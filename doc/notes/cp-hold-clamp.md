@@ -1,6 +1,6 @@
 # cp: control limit in hold
 
-The pump's control limit acts through the pump current (M45, M46 against the steering pair), so it did nothing while the pump was held. A stopped bus clock holds the pump, and the leak then carries vc past the limit towards forward base-collector bias on the control pairs (the review's finding on a stopped clock). Since commit 07c6655 the cell also clamps vc in hold.
+The pump's control limit acts through the pump current (M45, M46 against the steering pair), so it did nothing while the pump was held. A stopped bus clock holds the pump, and the leak then carries vc past the limit towards forward base-collector bias on the control pairs (the review's finding on a stopped clock). The matched-load pump of commit 07c6655 also clamps vc in hold. That pump is not in the tree (see the note on why it stays out), so the pump in the tree still has no clamp in hold.
 
 ## Design
 

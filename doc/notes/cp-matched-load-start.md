@@ -1,6 +1,6 @@
 # cp: start of the matched-load pump with the bias cell
 
-The matched-load pump (see the note on the pump's matched diode and cross-coupled loads) is back in the tree with a start-up, on commit 1f271f0. Its gate lines follow the bias cell by 20 to 30 ns at tt, against 60 to 150 ns before, and the base-current return stays off until the tails conduct, so the return pair no longer saturates while vc floats up.
+The matched-load pump (see the note on the pump's matched diode and cross-coupled loads) was given a start-up on commit 1f271f0. It is not in the tree (see the note on why it stays out). Its gate lines follow the bias cell by 20 to 30 ns at tt, against 60 to 150 ns before, and the base-current return stays off until the tails conduct, so the return pair no longer saturates while vc floats up.
 
 ## Design
 

@@ -1,6 +1,6 @@
 # cp: matched diode loads and a base-current return
 
-This pump is the cell in the tree (`cells/cp.sch`), with a start-up added on commit 1f271f0 so that its gate lines follow the bias cell within 20 to 30 ns and its return stays off until the tails conduct (see the note on its start with the bias cell). It was first drawn on commit 2b49baf and kept out of the tree because its return pair saturated while vc floated at the start, which stopped the pdcp bench. The figures under Results are of commit 2b49baf, and those under Results with the start-up are of the cell in the tree. On the cell in the tree rows cp_leak, cp_turbo_slew and cp_leak_mm are met: 5.44, 6.46 and 6.40% at tt, ss_hot and ff_cold, 10.8 mV/ns at ss_hot, and 8.91% at 3 sigma over 16 samples at tt (commit 07c6655).
+This pump is not in the tree. Its last form is `cells/cp.sch` of commit 07c6655, with a start-up added on commit 1f271f0 so that its gate lines follow the bias cell within 20 to 30 ns and its return stays off until the tails conduct (see the note on its start with the bias cell). It was first drawn on commit 2b49baf and kept out of the tree because its return pair saturated while vc floated at the start, which stopped the pdcp bench. The figures under Results are of commit 2b49baf, and those under Results with the start-up are of commit 07c6655. On that cell rows cp_leak, cp_turbo_slew and cp_leak_mm are met: 5.44, 6.46 and 6.40% at tt, ss_hot and ff_cold, 10.8 mV/ns at ss_hot, and 8.91% at 3 sigma over 16 samples at tt (commit 07c6655).
 
 The pump described here has diode-connected hv PMOS loads with cross-coupled hv PMOS of exactly the same size (8u/8u) on each side of vc. Each side carries the same current whatever the difference, so the loads restore nothing, while their diodes hold the common mode near vcc - 1.25 V in every gear and in hold without a loop that must settle. The control pairs' base current is given back by a return pair on vc, and the idle turbo tails are steered to vcc. The cell's ports are unchanged.
 

@@ -6,4 +6,4 @@ The curve deck drives vc_p and vc_n from ideal sources at 1.45 V plus or minus h
 
 Scaling both vc sources by the supply ramp, v(vcc_ip) over its final value, so that vc reaches its level with the supply, made the curve deck run through with the redesigned pump (5 ns start at tt, then the whole deck at every corner in the run of commit 0aa962a). The redesigned pump was then taken out of the tree (see the note on the redesign against the leak), and the curve deck drives vc from time zero again, as in every run with the earlier pump. The scaling must come back with any pump whose loads sit on vcc.
 
-The scaling came back with the matched-load pump, whose diode loads and return pair sit on vcc (commit 13c190f).
+The scaling came back with the matched-load pump, whose diode loads and return pair sit on vcc (commit 13c190f), and left the tree with that pump.

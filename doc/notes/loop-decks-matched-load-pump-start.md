@@ -1,6 +1,6 @@
 # Loop decks with the matched-load pump: start from the supply ramp
 
-The pump and the deck change below are in the tree again, the deck change since commit 13c190f and the pump's start-up since commit 1f271f0. The start runs below are of commit 97233d40, before the start-up.
+The pump and the deck change below are not in the tree. They were brought back on commit 13c190f, with the pump's start-up on commit 1f271f0, and taken out again (see the note on why the matched-load pump stays out). The start runs below are of commit 97233d40, before the start-up.
 
 With the matched-load pump (see the note on the pump's matched diode and cross-coupled loads), the loop bench stopped in its mixer-curve deck at the first time points at tt ("Timestep too small" at 34 fs, trouble with node xtop.xcp.bc_n). This was seen in `signoff sim -j 1 --out build/signoff/loop.tt signoff/cowmix.toml loop --corner tt` on the merge of commit 0542050.
 

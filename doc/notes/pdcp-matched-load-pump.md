@@ -1,6 +1,6 @@
 # pdcp with the matched-load pump
 
-The matched-load pump is in the tree with its start-up (see the note on its start with the bias cell), and the pdcp bench reads its sweep from cycle 140, 60 ns after the ramp, as it did with the earlier pump. That is where the bias cell and both receivers are ready, and by then the pump's gate lines have settled too.
+With the matched-load pump and its start-up (commit 07c6655, not in the tree; see the note on its start with the bias cell), the pdcp bench reads its sweep from cycle 140, 60 ns after the ramp, as it did with the earlier pump. That is where the bias cell and both receivers are ready, and by then the pump's gate lines have settled too.
 
 Nominal run at tt, scratch copy of the signoff deck with the pump's lines saved, commit 1f271f0, schematic. The bias current into the pump reaches its level at about 18 ns.
 
