@@ -215,7 +215,7 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - With lo held and every class pushing toward it in both quadrants, the loop swaps every 8 logic cycles and each swap yields one reversed class, so lock rises at logic cycle 53 with the phase never reversed inside a quadrant. The model shows a lock 0.25 degrees before a boundary with the flag raised 208 ps from lock, because the curves meet near 0.06% weight and swaps land deeper.
      - high
      - Every swap steps forward, with the control limit from a replica tap between the assert point and the meeting weight. A class that arrives with a swap is never a reversal, and a lock in the gap qualifies on one round trip.
-     - The table test of the RTL against the model's logic (true gap ping-pong, fast and slow false ping-pong; the fast false ping-pong has the classes of a true gap lock and locks), the logic bench's cases ping_pong_true and ping_pong_false, the model bench's row false_locks (0 at every corner and both clock rates), and the quadrant bench, which signs every swap and fails today: 2 to 4 of its 4 swaps step backward at every corner and sample (pending quad_step, quad_step_mm, control-limit-window).
+     - The table test of the RTL against the model's logic (true gap ping-pong, fast and slow false ping-pong; the fast false ping-pong has the classes of a true gap lock and locks), the logic bench's cases ping_pong_true and ping_pong_false, the model bench's row false_locks (0 at every corner and both clock rates), and the quadrant bench, which signs every swap: with the mixer's idle slot leading every swap steps forward except one at ff_cold and two of the 8 samples at 1.6 GHz, by 0.025 to 0.140 ps (pending quad_step, quad_step_mm). The logic bench's plant is typed from bench model on that mixer, where the ping-pong cases pass.
    * - 30
      - Quadrant 0 plays ones with lo set, the swap happens and quadrant 3 plays zeros twice. The RTL counts 0, 1, 2 because the reversed class does not update the last sign, while the model counts one.
      - high
@@ -235,12 +235,12 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - In hold at +-250 mV the differential leak is 1.65 uA of base current, 1.47 uA from the loads and 0.27 uA of sink conductance at tt (42% of an 8 uA tracking step), and about 80% at ss_hot from base current alone.
      - high
      - Loads matched to within 1%, the base current returned, idle turbo tails steered to vcc, and the common mode held by the diode loads in every gear.
-     - The cp bench (rows cp_leak, cp_leak_mm). A pump with matched loads and a base-current return met cp_leak at every corner and missed cp_leak_mm (15.9%), but it is not in the tree, because the loop's decks did not start with it (doc/notes/cp-matched-loads.md). The pump in the tree misses both rows.
+     - The cp bench (rows cp_leak, cp_leak_mm). The matched-load pump with a start-up and a hold clamp (commit 07c6655) meets both rows (5.44 to 6.46%, and 8.91% at 3 sigma), but it is not in the tree, because merged with the other cells it broke rows npn_vbc, dither and false_locks at ss_hot (doc/notes/cp-matched-load-pump-out.md). The pump in the tree misses both rows.
    * - 34
      - The headroom bench holds vc at 60 mV, but turbo drives vc to the control limit at every swap. At 300 mV the replica's control pair sees 0.41 V (tt), 0.45 V (ss_hot) and 0.40 V (ff_cold) of forward Vbc against 0.3 V.
      - high
      - The headroom bench takes the deck through every reachable state and prints the state and device of the worst, and the limit comes in with the replica's collectors raised to the mixers' level.
-     - Not covered in the tree. A headroom bench over every reachable state (commit df00daa) fails both rows at every corner, with qbd's replica pair at 0.45 to 0.49 V forward at the control limit (pending headroom-states, qbd-collector-level).
+     - Not covered in the tree. The headroom bench over every reachable state, with the start-up on a 1 us ramp and a clock stop at each limit (commit 13d0ceb), fails both rows at every corner: the bias core while it is off in the ramp, the mixers in the ramp and dcc2 at its end (pending headroom-states). The dcccp range clamp and the raised replica collectors came out of it.
    * - 35
      - At 1.6 GHz and ss_hot, 5 logic cycles of reset hold, 4 of swap hold, 3 of class pipeline and 6 reversals need 21 logic cycles (420 ns) with one swap and 28 (560 ns) with two, before turbo travel at 4.2 mV/ns.
      - high
@@ -285,7 +285,7 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - From the 0.25% assert point to the 0.06% meeting weight is 1.43 VT, and the pumps drawn so far limit at 289 to 326 mV, beyond the meeting weight. With the replica asserting at 0.125% the window is 17 mV at 0 C, and the replica's 3-sigma offset takes 14 mV of it.
      - high
      - The limit from a tap of the replica a fixed fraction of VT past its own assert point, and where the replica-to-mixer offset leaves no margin, a lower idle-slot feedthrough so that the curves meet at a smaller weight.
-     - The window bench (run by hand from benches/long.toml) finds the window empty: the curves meet at 0.18 to 0.31% weight against the replica's 0.24% assert point (pending control-limit-window).
+     - The window bench (run by hand from benches/long.toml) finds that the curves no longer meet down to 13.2 VT, now that the mixer's idle slot leads: the window is at least 6.35 to 6.62 VT at the corners and 5.80 VT on all 8 samples at tt (commit 6ef215c). The quadrant bench then steps forward at the limit everywhere but at ff_cold and in 2 of 8 samples at 1.6 GHz (pending quad_step, quad_step_mm).
    * - 44
      - Wherever a swap steps backward, the trap at the next boundary plays the same class sequence as a true lock in the gap, so lock rises after four swaps, and two round trips at 1.6 GHz, ss_hot and a 45% input take 25.5 logic cycles (510 ns).
      - high
@@ -305,7 +305,7 @@ The landing at 6b28465 was read against the specification and the plan, and sing
      - A low clk_ok holds the pump, and a limit that acts through the pump current does nothing in hold, so at the 10% leak budget a 5 us stop carries vc from 225 mV to 440 to 565 mV.
      - medium
      - The limit clamps in hold too.
-     - Not covered. The limit does not clamp in hold (pending hold-clamp). The reachable-state headroom bench out of the tree stops the clock for 10 us at each limit, and with the pump in the tree vc falls back to 15 to 40 mV.
+     - Not covered in the tree. The pump in the tree does not clamp in hold (pending hold-clamp). The matched-load pump of commit 07c6655 clamps in hold (a scratch run with the leak budget stopped at 345 mV), and the reachable-state headroom bench on it let the leak carry vc to 473 to 480 mV over its 10 us stop, so the clamp is not yet shown there.
    * - 48
      - Locked at mid-curve at tt and 2.4 GHz, the whole deck's pdrx flips from early to late at +9 ps of skew and back at -3 ps, and the pump follows within one bus cycle, so the 12 ps of detector memory, not the loop's latency, makes the 9.4 to 12.7 ps of dither. Alone on its bench, crept at 0.15 ps a bus cycle, pdrx flips at +0.03 ps and -11.5 ps.
      - high
