@@ -125,10 +125,8 @@ class Parameters:
 class LogicSettings:
     """Register values of the loop logic, in logic cycles.
 
-    On the typed corners with this logic (modelbench.run_limits at 1.6 and 2.4 GHz) the
-    model asks for R 2 and, with G at 7, L 26. It asks for G 23 at tt and 1.6 GHz alone,
-    because one start crosses ckref's falling edge in turbo and leaves turbo about 160 ps from
-    lock. G stays 7, since 23 slows the worst ss_hot lock at 2.4 GHz from 493 to 667 ns.
+    R, G and L keep the defaults of the RTL. Bench model prints what each corner and clock
+    rate asks for (run_lock_need, run_turbo_need, run_loss_need) by the architecture's rules.
     hold_cycles and reset_hold_edges are fixed in rtl/ and change only with it.
     """
 
