@@ -17,16 +17,16 @@ cowmix is a receive-clock delay-locked loop for the read path of a DRAM interfac
 
 ## Results
 
-Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit 3096145 with an empty HOME (8 cores, 39 minutes, pytest 595 passed, SIGNOFF OPEN, spec 41 of 58), which includes the loop, model, headroom, quadrant and block benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
+Every row of the specification at every corner, from the schematic with estimated wire loads. Figures marked CI come from `.ci/run` on a clean clone of commit c8f59cd with an empty HOME (8 cores, 44 minutes, pytest 604 passed, SIGNOFF OPEN, spec 41 of 58), which includes the loop, model, headroom, quadrant and block benches. Model figures are from the phase-domain model fitted to block benches at the same corner. A row that is not met, or not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status | Run |
 |---|---|---|---|---|---|---|
 | lock_tt, lock: lock held after the start and the 30-degree step, 2.4 GHz | 1 | 1 (lock 349.2 ns after reset) | 1 (lock 386.2 ns after reset) | 1 (lock 298.1 ns after reset) | met | CI, loop |
 | crossing_tt, crossing: swaps in the acquisition and after the step, the smaller | at least 1 | 1 (1 and 1) | 1 (1 and 1) | 1 (1 and 1) | met | CI, loop |
-| dither: tracking dither, worst of the acquisition past the boundary and the mid-curve run | at most 15 ps | 2.83 ps (boundary 0.69, mid-curve 2.83) | 1.82 ps (boundary 0.52, mid-curve 1.82) | 5.12 ps (boundary 0.80, mid-curve 5.12) | met | CI, loop |
-| model_step: model against transistors on the step | at most 20% | 22.5% | 48.7% | 34.9% | missed | CI, loop |
-| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.4 mW | (26.2 mW) | (35.6 mW) | met | CI, loop |
-| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 580 / 507 ns | 2000 / 2000 ns (some runs never lock) | 640 / 2000 ns (some runs never lock at 2.4 GHz) | missed | CI, model |
+| dither: tracking dither, worst of the acquisition past the boundary and the mid-curve run | at most 15 ps | 2.59 ps (boundary 0.65, mid-curve 2.59) | 1.70 ps (boundary 0.50, mid-curve 1.70) | 4.89 ps (boundary 0.76, mid-curve 4.89) | met | CI, loop |
+| model_step: model against transistors on the step, largest of four gaps on logic-cycle averages | at most 20% | 8.53% | 54.7% (the step run is in turbo at the step) | 9.78% | missed at ss_hot | CI, loop |
+| power_analog: power of the IP's supplies, 2.4 GHz (stretch 25 mW) | at most 40 mW | 30.6 mW | (26.5 mW) | (36.0 mW) | met | CI, loop |
+| lock_time: lock from any start, worst over the sweep, 1.6 / 2.4 GHz | at most 500 ns | 560 / 533 ns | 2000 / 2000 ns (some runs never lock) | 2000 / 493 ns (some runs never lock at 1.6 GHz) | missed | CI, model |
 | false_locks: model runs whose flag rises more than 15 ps from lock, 1.6 / 2.4 GHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met | CI, model |
 | offset: static sampling offset, detector and pump | +-15 ps | 0.505 ps | 0.50 ps | 0.50 ps | met | CI, pdcp |
 | offset_mm: with mismatch, 16 samples, mean +- 3 sigma | +-15 ps | -6.31 to +7.93 ps | | | met | CI, pdcp |
@@ -34,8 +34,8 @@ Every row of the specification at every corner, from the schematic with estimate
 | duty: output duty after DCC, 45 / 55% input, 1.6 and 2.4 GHz | 48 to 52% | 49.91 to 50.35% | 50.10 to 50.52% | 49.68 to 50.28% | missed (not in CI) | clockpath by hand on commit e3a99d7 (50 ns of settling) |
 | duty_mm: the same with 8 samples | 48 to 52% | no figure: all 32 samples refused by the settling check | | | missed | clean-clone run of commit 0aa962a (20 ns of settling) |
 | duty_flag_clear: no DCC-range flag at 45 and 55% | 0 | 0 (four cases) | 0 (four cases) | 0 (four cases) | missed (not in CI) | clockpath by hand on commit e3a99d7 |
-| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | no figure: 4 / 2 of 4 swaps step backward (down to -0.96 ps) | no figure: 4 / 4 backward (down to -1.09 ps) | no figure: 2 / 4 backward (down to -0.75 ps) | missed | CI, quadrant |
-| quad_step_mm: the same with 8 samples | at most 5 ps | no figure: 2 to 4 of 4 swaps backward in every sample (down to -1.35 ps) | | | missed | CI, quadrant |
+| quad_step: phase step at a quadrant swap, 1.6 / 2.4 GHz | at most 5 ps | 1.18 / 1.87 ps | 1.40 / 2.30 ps | no figure: swap 0 steps back by 0.025 ps at 1.6 GHz / 1.29 ps | missed at ff_cold, 1.6 GHz | CI, quadrant |
+| quad_step_mm: the same with 8 samples | at most 5 ps | 1.6 GHz: no figure, samples 2 and 5 step back at swap 2 (-0.140 and -0.051 ps); 2.4 GHz: 1.54 to 2.12 ps | | | missed at 1.6 GHz | CI, quadrant |
 | supply_jitter, random_jitter | 12 ps pp, 2 ps rms | | | | not built | |
 | npn_vce: largest collector-emitter voltage, vc held at 60 mV | at most 1.3 V | 1.160 V | 1.145 V | 1.236 V | met in this state | CI, headroom |
 | npn_vbc: largest forward base-collector voltage, vc held at 60 mV | at most 0.3 V | 0.283 V | 0.271 V | 0.293 V | met in this state | CI, headroom |
@@ -45,10 +45,10 @@ Every row of the specification at every corner, from the schematic with estimate
 | slack_setup, slack_hold, route_violations, logic power and area | | | | | not built | |
 | cp_leak: pump leak over +-250 mV, share of a tracking step | at most 10% | 44.2% | no figure | 32.4% | missed | CI |
 | cp_leak_mm: the same with 16 samples, mean + 3 sigma | at most 10% | 66.1% | | | missed | CI |
-| dcccp_offset: the DCC integrator's own duty offset | +-0.67% | -0.055% | +0.056% | -0.004% | met | CI |
-| dcccp_offset_mm: the same with 8 samples, mean +- 3 sigma | +-0.67% | 1.66% | | | missed | CI |
+| dcccp_offset: the DCC integrator's own duty offset | +-0.67% | -0.205% | +0.042% | -0.006% | met | CI |
+| dcccp_offset_mm: the same with 8 samples, mean +- 3 sigma | +-0.67% | 1.60% | | | missed | CI |
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and from the low, designed and saturated states | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | met | CI |
-| dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met | met | met | met | CI |
+| dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met (298.3 to 360.5 mV over the corners) | met | met | met | CI |
 
 Power is a row at tt alone. The detector no longer remembers its last decision (pdrx's latch is erased in every track phase), and the loop's dither fell from 9.4 to 12.7 ps to 0.5 to 5.1 ps ([doc/notes/pdrx-hysteresis.md](doc/notes/pdrx-hysteresis.md)). The logic now releases the pump in turbo two logic cycles after reset, holds a swap for two cycles, never counts a class that starts a swap as a reversal, and also qualifies lock on one round trip across a boundary ([doc/notes/rtl-logic.md](doc/notes/rtl-logic.md)). lock_time is missed because the pump in the tree leaks 25 to 79% of a tracking step, which makes one-sign runs longer than R in settled tracking, and because its turbo slews at under half the budget ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). A pump with matched loads and a base-current return met cp_leak on its own bench, but it does not start with the bias cell, so it is not in the tree ([doc/notes/cp-matched-loads.md](doc/notes/cp-matched-loads.md)). Every swap at the pump's control limit steps the phase backward by up to about 1 ps, because the quadrants' curves meet at the replica's own assert point, so the quadrant bench prints no step ([doc/notes/quadrant-curves-meet-at-assert.md](doc/notes/quadrant-curves-meet-at-assert.md)). The headroom rows are judged with vc held at 60 mV; a bench over every reachable state, which is not in the tree, finds forward Vbc of 0.45 to 0.87 V at the start-up, at the control limit and with the clock stopped ([doc/notes/headroom-reachable-states.md](doc/notes/headroom-reachable-states.md)). The clock-path bench is out of CI for its run time ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
@@ -58,20 +58,20 @@ Block figures, from the schematic. Figures marked CI come from the signoff run o
 |---|---|---|---|
 | bias | vbg and output current at tt, ss_hot, ff_cold, the same after 2 ns to 1 ms ramps and from the low, designed and saturated states | 1.2048 / 1.2145 / 1.1996 V, 20.58 / 18.71 / 22.82 uA | CI, commit 3096145 |
 | bias | supply current | 0.079 mA | CI |
-| clkamp | duty-sensor thresholds at 2.4 GHz, tt (8 samples: mean, sigma) | 56.49 / 43.52% (56.49 +- 0.33, 43.45 +- 0.38%) | bench clkamp, commit 46411a6 |
-| dcccp | slew, common mode, range flags at tt | 3.99 mV/ns, 1.50 V, +-424 mV | CI |
-| dcccp | own duty offset, tt (8 samples: mean + 3 sigma) | -0.055% (1.66%) | CI |
+| clkamp | duty-sensor thresholds at 2.4 GHz, tt / ss_hot / ff_cold, with the sensor's load drop cut to 0.26 V | 56.45 / 43.55, 56.39 / 43.61, 56.86 / 43.14% | bench clkamp, commits 9d5774b and 13d0ceb |
+| dcccp | rng_hi asserts at, with the range clamp, tt / ss_hot / ff_cold | 309.9 / 360.5 / 298.3 mV | bench dcccp, commit 56179a3 |
+| dcccp | own duty offset, tt (8 samples: mean + 3 sigma) | -0.205% (1.60%) | CI, commit c8f59cd |
 | qdiv | quadrature error at 2.4 GHz, swing | -0.19 degrees, 237 mV | bench qdiv, commit 35b37e5 |
-| mixpair | phase step at each quadrant boundary (static selects) | 0.59 to 0.61 ps | bench mixpair, commit 35b37e5 |
+| mixpair | phase step at each quadrant boundary, vc at 250 mV, with the idle slot leading | +1.005 / +0.94 ps | bench mixpair, commit 6e99822 |
 | xor | output duty at quadrature inputs, loaded by outbuf | 53.4% | bench xor, commit 7819e6b |
 | outbuf | rise and fall time, swing, edge shift over the dcc port | 54.3 ps, 272 mV, +49 / -47 ps | bench outbuf, commit 1bedd61 |
 | pdrx | flip points going up and down at 0.1 ps a bus cycle, tt / ss_hot / ff_cold | -0.775 and -1.35 / -0.165 and -0.65 / -0.20 and -0.80 ps | CI, commit 3096145 |
 | cp | leak over +-250 mV as a share of a tracking step, tt / ff_cold | 44.2 / 32.4% | CI |
 | cp | turbo step (vc per bus cycle at 2.4 GHz), common mode in tracking and turbo | 2.29 mV, 1.495 / 1.485 V | CI |
-| qbd | hi assert and release (as weight of slot X on a mixer's control pair), tt / ss_hot / ff_cold | 0.241 / 0.242 / 0.244%, 0.488 / 0.466 / 0.499% | bench qbd, commit 70bacf3 |
-| qbd | assert lag at 10 mV/ns, tt / ss_hot / ff_cold | 7.5 / 7.3 / 6.3 ns | bench qbd, commit 70bacf3 |
+| qbd | hi assert and release (as weight of slot X on a mixer's control pair), tt / ss_hot / ff_cold | 0.240 / 0.242 / 0.241%, 0.493 / 0.473 / 0.496% | bench qbd, commit 6ced5ba |
+| qbd | assert lag at 10 mV/ns, tt / ss_hot / ff_cold | 5.3 / 6.6 / 4.6 ns | bench qbd, commit 6ced5ba |
 | clock path | output duty after both DCC loops, 45 and 55% input, tt, 1.6 and 2.4 GHz | 49.91 to 50.35% | bench clockpath, commit e3a99d7 |
-| quadrant | signed steps of the four swaps at the control limit, tt, 2.4 GHz | -0.96, +0.09, -0.87, +0.02 ps | CI, commit 3096145 |
+| quadrant | signed steps of the four swaps at the control limit, tt, 2.4 GHz | +0.61, +1.83, +0.74, +1.88 ps | CI, commit c8f59cd |
 
 ## Getting started
 
@@ -139,23 +139,23 @@ Every whole-deck run starts from a 2 ns supply ramp with `uic`, because ngspice 
 
 `make model` measures the mixer curve of each of the four quadrants on a deck of the phase path (qdiv, mixpair and outbuf), the pump with its restart after a swap, the detector with its offset and hysteresis, and the boundary flags with their thresholds and lags, on short block benches. It fits the model's parameters and sweeps lock time over 40 start phases in all four quadrants, both directions, 45, 50 and 55% input duty and lock positions at mid-curve, near and across all four boundaries, and counts false locks (runs whose flag rises more than 15 ps from lock). The equations, the benches and the results are in [doc/model.md](doc/model.md). The model's logic is the RTL's, flop for flop, and a table test plays the same class sequences through both. The model also provides the plant that the logic bench closes the RTL around, and the comparison with the transistors' step response that the loop bench prints as model_error_pct.
 
-R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. The model asks for up to 12, 29 and 38 at tt and ff_cold and up to 47, 106 and 153 at ss_hot (bench model on the tree of commit 57fa802, schematic), because the pump in the tree leaks 25 to 79% of a step at 200 mV. A larger G slows the worst lock, so the defaults wait for the leak to be removed.
+R, G and L, the one-sign runs that set lock, the return to turbo and loss of lock, are 6, 7 and 30 logic cycles by default. In the CI run of commit c8f59cd the model asks for up to 11, 16 and 35 at tt, 14, 17 and 32 at ff_cold and 42, 43 and 78 at ss_hot, because the pump in the tree leaks 25 to 79% of a step at 200 mV. A larger G slows the worst lock, so the defaults wait for a pump that meets the leak row. With the matched-load pump that does (commit 07c6655, not in the tree) the model asked for 14, 27 and 47 at tt and 15, 16 and 32 at ss_hot, and locked within 387 and 427 ns at 2.4 GHz with them (doc/notes/cp-matched-load-pump-out.md).
 
 ## Run time
 
-Core-minutes per bench from `.ci/run` on a clean clone of commit 3096145 (8 cores, empty HOME), the last whole CI run. It took 39 minutes, with signoff's seven jobs for 38 of them and the unit tests beside them, and ended SIGNOFF OPEN. The loop bench gives the CPU time that each of its ngspice runs reports. For the deck benches the figure is ngspice's transient time summed over their runs, taken while they shared the cores, so it overstates their own cost. The plan's budget is given beside each bench.
+Core-minutes per bench from `.ci/run` on a clean clone of commit c8f59cd (8 cores, empty HOME), the last whole CI run. It took 44 minutes, with signoff's seven jobs and the unit tests beside them, and ended SIGNOFF OPEN. The loop, model and headroom benches give the CPU time that each of their ngspice runs reports. For the deck benches the figure is ngspice's analysis time summed over their runs, taken while they shared the cores, so it overstates their own cost. The plan's budget is given beside each bench.
 
 | Bench | Runs | Core-minutes | Plan's budget |
 |---|---|---|---|
-| loop (mixer curve and block benches, then the acquisition of 1550 bus cycles, the step run of 1850 and the mid-curve run of 1000 side by side) | 3 corners | 59 (tt), 55 (ss_hot), 65 (ff_cold); the longest deck is the step run at ff_cold, 24.3 | 230 |
-| model, both clock rates (block decks only) | 6 | 13.7 | 30 |
-| headroom | 3 | 8.6 | 24 |
-| quadrant, with 16 samples at tt | 22 | 76.6 (under contention) | 132 |
-| pdcp, with 16 samples at tt | 19 | 20.2 (under contention) | |
-| cp with 16 samples at tt, pdrx | 22 | 8.4 (under contention) | |
+| loop (mixer curve and block benches, then the acquisition of 1550 bus cycles, the step run of 1850 and the mid-curve run of 1000 side by side) | 3 corners | 65.8 (tt), 62.6 (ss_hot), 74.4 (ff_cold); the longest deck is the step run at ff_cold, 27.4 | 230 |
+| model, both clock rates (block decks only) | 6 | 16.1 | 30 |
+| headroom | 3 | 9.3 | 24 |
+| quadrant, with 16 samples at tt | 22 | 84.8 (under contention) | 132 |
+| pdcp, with 16 samples at tt | 19 | 22.9 (under contention) | |
+| cp with 16 samples at tt, pdrx | 22 | 10.3 (under contention) | |
 | bias, dcccp, dcccp_offset, logic, reset | 17 | not measured apart | |
 
-The loop decks now cost a third of what they cost before the detector lost its memory (147 to 175 core-minutes a corner in the CI run of commit a17546f), with the same lengths in bus cycles. The clock-path bench is still outside CI, and the ripple, bist, noise and extracted-mixpair benches are not built, so the whole budget of the plan has not been measured.
+The step run at ff_cold took 27.4 core-minutes, over the 25 allowed to one deck, against 24.3 in the CI run of commit 3096145: the mixer's lead devices add to every deck. The clock-path bench is still outside CI, and the ripple, bist, noise and extracted-mixpair benches are not built, so the whole budget of the plan has not been measured.
 
 ## Open items
 

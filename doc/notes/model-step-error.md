@@ -48,3 +48,5 @@ With the step now taken in a run started in lock (doc/notes/loop-split-runs.md),
 model_error_pct now follows the definition of the architecture's verification section. Both skew traces are averaged over each logic cycle of 32 bus cycles from the step, and the figure is the largest of four gaps: the largest gap of the averaged traces, the difference of the times to come within half the step, the difference of the times to settle within 15 ps (both against the transistors' times), and the gap of the settled means, the last three in percent of the step or of the transistors' time. A settled mean is the mean of the last quarter of an averaged trace. The swaps must match in number and order, or the figure is not printed. The bench prints the four gaps on its log.
 
 The first version timed each trace against its own settled mean. On the step-run tables of the CI run of commit d0c478b (schematic, 2.4 GHz), recomputed offline with the loop bench's own fit from the block benches of that run, it gave 8.8% at tt and 31.6% at ff_cold. At ff_cold the whole 31.6% was the time to half the step. The step run locks 15 degrees past the boundary and steps 30 degrees back, so the loop waits at the boundary for its swap at very nearly half the step (19.0 ps on transistors, 18.0 ps in the model, against 17.4 ps). The model's plateau, measured against its own settled mean 0.3 ps higher, counted as inside half the step, and its crossing moved by the whole wait of six logic cycles. Both traces are now timed against the transistors' settled mean, so a shift of the model's mean is judged once, by the mean gap. On the same tables that gives 8.8% at tt (trace 8.8, half 0, settle 0, mean 7.8%) and 9.6% at ff_cold (trace 9.6, half 0, settle 5.0, mean 0.6%). The ss_hot run of that CI stopped before its tables were written (doc/notes/loop-spiceinit-race.md), so ss_hot has no figure on this definition yet.
+
+In the CI run of commit c8f59cd (schematic, the mixer whose idle slot leads) the bench printed 8.53% at tt (trace 8.5, half 0, settle 0, mean 7.7%), 54.7% at ss_hot (trace 54.7, half 38.9, settle 33.3, mean 18.1%) and 9.78% at ff_cold (trace 9.8, half 0, settle 5.0, mean 0.7%). Row model_step is met at tt and ff_cold and missed at ss_hot. At ss_hot the step run's gear has returned to turbo before the step, as noted above for commit a17546f, because the pump in the tree leaks about 80% of a step at 200 mV and the settled one-sign runs outgrow G. The model starts from that turbo state and reaches the new lock sooner than the transistors. A pump that meets the leak row removes the cause.
