@@ -50,7 +50,7 @@ Every row of the specification at every corner, from the schematic with estimate
 | bias_vbg_*, bias_ib_*: vbg and output current after every ramp and from the low, designed and saturated states | 1.15 to 1.25 V, 16 to 24 uA | 1.2048 V, 20.58 uA | 1.2145 V, 18.71 uA | 1.1996 V, 22.82 uA | met | CI |
 | dcccp range flags: assert at the end, clear inside, beyond +-250 mV | | met (298.3 to 360.5 mV over the corners) | met | met | met | CI |
 
-Power is a row at tt alone. The detector no longer remembers its last decision (pdrx's latch is erased in every track phase), and the loop's dither fell from 9.4 to 12.7 ps to 0.5 to 5.1 ps ([doc/notes/pdrx-hysteresis.md](doc/notes/pdrx-hysteresis.md)). The logic now releases the pump in turbo two logic cycles after reset, holds a swap for two cycles, never counts a class that starts a swap as a reversal, and also qualifies lock on one round trip across a boundary ([doc/notes/rtl-logic.md](doc/notes/rtl-logic.md)). lock_time is missed because the pump in the tree leaks 25 to 79% of a tracking step, which makes one-sign runs longer than R in settled tracking, and because its turbo slews at under half the budget ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). A pump with matched loads and a base-current return met cp_leak on its own bench, but it does not start with the bias cell, so it is not in the tree ([doc/notes/cp-matched-loads.md](doc/notes/cp-matched-loads.md)). Every swap at the pump's control limit steps the phase backward by up to about 1 ps, because the quadrants' curves meet at the replica's own assert point, so the quadrant bench prints no step ([doc/notes/quadrant-curves-meet-at-assert.md](doc/notes/quadrant-curves-meet-at-assert.md)). The headroom rows are judged with vc held at 60 mV; a bench over every reachable state, which is not in the tree, finds forward Vbc of 0.45 to 0.87 V at the start-up, at the control limit and with the clock stopped ([doc/notes/headroom-reachable-states.md](doc/notes/headroom-reachable-states.md)). The clock-path bench is out of CI for its run time ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
+Power is a row at tt alone. The detector no longer remembers its last decision (pdrx's latch is erased in every track phase), and the loop's dither fell from 9.4 to 12.7 ps to 0.5 to 5.1 ps ([doc/notes/pdrx-hysteresis.md](doc/notes/pdrx-hysteresis.md)). The logic now releases the pump in turbo two logic cycles after reset, holds a swap for two cycles, never counts a class that starts a swap as a reversal, and also qualifies lock on one round trip across a boundary ([doc/notes/rtl-logic.md](doc/notes/rtl-logic.md)). lock_time is missed because the pump in the tree leaks 25 to 79% of a tracking step, which makes one-sign runs longer than R in settled tracking, and because its turbo slews at under half the budget ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). A pump with matched loads, a base-current return, a start-up and a clamp in hold meets cp_leak and cp_leak_mm on its own bench, but merged with the other cells its common mode fell in turbo and it broke rows npn_vbc, dither and false_locks at ss_hot, so it is not in the tree ([doc/notes/cp-matched-load-pump-out.md](doc/notes/cp-matched-load-pump-out.md)). The mixer's idle slot now leads, so swaps at the pump's control limit step forward everywhere except at ff_cold and in two mismatch samples at 1.6 GHz, by up to 0.14 ps backward ([doc/notes/quadrant-forward-swaps.md](doc/notes/quadrant-forward-swaps.md)). The headroom rows are judged with vc held at 60 mV. A bench over every reachable state with a 1 us supply ramp, which is not in the tree, still finds up to 1.39 V Vce in the bias core while it is off and 0.58 to 0.71 V forward Vbc in the mixers during the ramp ([doc/notes/headroom-reachable-states.md](doc/notes/headroom-reachable-states.md)). The clock-path bench is out of CI for its run time ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
 Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
@@ -122,7 +122,7 @@ The loop bench (`python3 -m cowmix.entry loop`, bench `loop` in the configuratio
 | step | vc at lock in quadrant 1, with lock set and the tracking gear; ckref steps back 30 degrees at bus cycle 700, so the loop turns back across the same boundary | 1850 bus cycles |
 | mid-curve | vc at lock at the steepest point of quadrant 0, from reset | 1000 bus cycles |
 
-The acquisition's last 512 bus cycles lay in tracking at every corner in the CI run of commit 3096145, which the bench checks before it prints their dither. The step run's logic is the same RTL in a wrapper (`benches/cosim_locked.sv`) that loads quadrant 1 at the reset release, and lock and the tracking gear at the run release after clk_ok ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)).
+The acquisition's last 512 bus cycles lay in tracking at every corner in the CI run of commit c8f59cd, which the bench checks before it prints their dither. The step run's logic is the same RTL in a wrapper (`benches/cosim_locked.sv`) that loads quadrant 1 at the reset release, and lock and the tracking gear at the run release after clk_ok ([doc/notes/loop-split-runs.md](doc/notes/loop-split-runs.md)).
 
 | Figure | Meaning |
 |---|---|
