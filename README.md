@@ -52,7 +52,7 @@ Every row of the specification at every corner, from the schematic with estimate
 
 Power is a row at tt alone. The detector no longer remembers its last decision (pdrx's latch is erased in every track phase), and the loop's dither fell from 9.4 to 12.7 ps to 0.5 to 5.1 ps ([doc/notes/pdrx-hysteresis.md](doc/notes/pdrx-hysteresis.md)). The logic now releases the pump in turbo two logic cycles after reset, holds a swap for two cycles, never counts a class that starts a swap as a reversal, and also qualifies lock on one round trip across a boundary ([doc/notes/rtl-logic.md](doc/notes/rtl-logic.md)). lock_time is missed because the pump in the tree leaks 25 to 79% of a tracking step, which makes one-sign runs longer than R in settled tracking, and because its turbo slews at under half the budget ([doc/notes/model-lock-time.md](doc/notes/model-lock-time.md)). A pump with matched loads, a base-current return, a start-up and a clamp in hold meets cp_leak and cp_leak_mm on its own bench, but merged with the other cells its common mode fell in turbo and it broke rows npn_vbc, dither and false_locks at ss_hot, so it is not in the tree ([doc/notes/cp-matched-load-pump-out.md](doc/notes/cp-matched-load-pump-out.md)). The mixer's idle slot now leads, so swaps at the pump's control limit step forward everywhere except at ff_cold and in two mismatch samples at 1.6 GHz, by up to 0.14 ps backward ([doc/notes/quadrant-forward-swaps.md](doc/notes/quadrant-forward-swaps.md)). The headroom rows are judged with vc held at 60 mV. A bench over every reachable state with a 1 us supply ramp, which is not in the tree, still finds up to 1.39 V Vce in the bias core while it is off and 0.58 to 0.71 V forward Vbc in the mixers during the ramp ([doc/notes/headroom-reachable-states.md](doc/notes/headroom-reachable-states.md)). The clock-path bench is out of CI for its run time ([doc/notes/clockpath-in-signoff.md](doc/notes/clockpath-in-signoff.md)). The lock transient plot in [doc/lock_tt.png](doc/lock_tt.png) is from the first landing's run and has not been made again.
 
-Block figures, from the schematic. Figures marked CI come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
+Block figures, from the schematic. Figures marked CI with no commit come from the signoff run of commit d7072c5 (`signoff run signoff/cowmix.toml`, tt unless stated). The others come from single-bench runs (`signoff sim`) on the commit named.
 
 | Cell | Figure | Value | Run |
 |---|---|---|---|
