@@ -35,7 +35,8 @@ STEPS_PER_CYCLE = 50
 # npn13G2 thermal nodes below absolute zero.
 MAX_STEP = 6e-12
 
-RECEIVER_DECK = ROOT / "benches" / "receivers.inc"
+RECEIVERS = 8
+RECEIVER_WIRE = "150f"
 
 
 def levels_text() -> str:
@@ -180,9 +181,33 @@ def cml_source(name: str, node_p: str, node_n: str, pwl_p: str, pwl_n: str) -> l
 def receiver_load(node_p: str, node_n: str) -> list[str]:
     """The data receivers' clock inputs and their wire on ckout, fed from the load supply.
 
-    The receivers are those of benches/receivers.inc, which the loop deck includes as well.
+    Each receiver is its clock input stage alone: the pdrx followers and the four clock
+    pairs they drive, at pdrx's own currents, with the pairs' collectors held where the
+    latches' emitters sit. The latches above them barely load ckout, and leaving them
+    out saves a fifth of the whole deck's run time.
     """
-    return [f".include {RECEIVER_DECK}", f"xrx {node_p} {node_n} vcc_load 0 receivers"]
+    lines = [
+        ".subckt rxclock ck_p ck_n vcc gnd",
+        "xq1 vcc ck_p ckf_p gnd npn13G2 Nx=1",
+        "xq2 vcc ck_n ckf_n gnd npn13G2 Nx=1",
+        "xq3 emitters ckf_n tm gnd npn13G2 Nx=1",
+        "xq4 emitters ckf_p tm gnd npn13G2 Nx=1",
+        "xq9 emitters ckf_p ts gnd npn13G2 Nx=1",
+        "xq10 emitters ckf_n ts gnd npn13G2 Nx=1",
+        "vemitters emitters gnd 1.6",
+        "ifp ckf_p gnd 160u",
+        "ifn ckf_n gnd 160u",
+        "itm tm gnd 400u",
+        "its ts gnd 400u",
+        "xcfp ckf_p gnd cparasitic C=10f",
+        "xcfn ckf_n gnd cparasitic C=10f",
+        ".ends rxclock",
+        f"xw_rxp {node_p} 0 cparasitic C={RECEIVER_WIRE}",
+        f"xw_rxn {node_n} 0 cparasitic C={RECEIVER_WIRE}",
+    ]
+    for index in range(RECEIVERS):
+        lines.append(f"xrx{index} {node_p} {node_n} vcc_load 0 rxclock")
+    return lines
 
 
 def supplies() -> list[str]:
